@@ -1,0 +1,72 @@
+# Ixthal rule table: reads the rule values of the kit's KLayout DRC deck.
+# The deck's Ruby rule files read the same JSON file (key drc_rules) as drc_rules['M1_b'];
+# here the values come back as a Tcl dict under the deck's own names (M1_b, Cnt_c, NW_e ...).
+package require json
+
+namespace eval ::ixthal::rules {
+    variable table {}
+    variable source {}
+}
+
+# Path of the deck's rule-value file under PDK_ROOT.
+proc ::ixthal::rules::deck_path {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "rule table: PDK_ROOT is not set, so the kit's DRC deck cannot be found"
+    }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+}
+
+# Parse a deck JSON file into a dict {name value ...}. Any problem stops with an error naming the file.
+proc ::ixthal::rules::parse {path} {
+    if {![file readable $path]} {
+        error "rule table: cannot read deck file $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {[catch {::json::json2dict $text} top]} {
+        error "rule table: $path is not valid JSON ($top)"
+    }
+    if {[catch {dict exists $top drc_rules} has] || !$has} {
+        error "rule table: $path has no key drc_rules"
+    }
+    set rules [dict get $top drc_rules]
+    if {[catch {dict size $rules} n] || $n == 0} {
+        error "rule table: $path key drc_rules holds no rule values"
+    }
+    # The deck marks a rule it does not define with the text "No value" (LBE_h in 0.3.0);
+    # such a rule is kept as text and refused by get. Any other non-number stops the parse.
+    dict for {k v} $rules {
+        if {![string is double -strict $v] && $v ne "No value"} {
+            error "rule table: $path rule $k has a non-numeric value '$v'"
+        }
+    }
+    return $rules
+}
+
+# Load the table once (from the deck, or from an explicit path for tests).
+proc ::ixthal::rules::load {{path {}}} {
+    variable table
+    variable source
+    if {$path eq {}} { set path [deck_path] }
+    set table [parse $path]
+    set source $path
+    return $table
+}
+
+# Ask for a rule by the deck's name; an unknown name stops the run.
+proc ::ixthal::rules::get {name} {
+    variable table
+    variable source
+    if {[dict size $table] == 0} {
+        error "rule table: no table loaded (call ::ixthal::rules::load first)"
+    }
+    if {![dict exists $table $name]} {
+        error "rule table: unknown rule '$name' (not in $source)"
+    }
+    set v [dict get $table $name]
+    if {![string is double -strict $v]} {
+        error "rule table: rule '$name' has no numeric value in $source ('$v')"
+    }
+    return $v
+}
