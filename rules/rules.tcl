@@ -17,15 +17,24 @@ proc ::ixthal::rules::deck_path {} {
 }
 
 # Parse a deck JSON file into a dict {name value ...}. Any problem stops with an error naming the file.
+# The file must be exactly one JSON document (tcllib's json2dict alone accepts trailing text), an object
+# with key drc_rules holding an object of rule values; each value a JSON number.
 proc ::ixthal::rules::parse {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "rule table: cannot read deck file $path"
     }
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    if {[catch {
+        set f [open $path r]
+        set text [read $f]
+        close $f
+    } msg]} {
+        error "rule table: cannot read deck file $path ($msg)"
+    }
     if {[catch {::json::json2dict $text} top]} {
         error "rule table: $path is not valid JSON ($top)"
+    }
+    if {![::json::validate $text] || [catch {::json::many-json2dict $text} docs] || [llength $docs] != 1} {
+        error "rule table: $path is not valid JSON (not exactly one well-formed document)"
     }
     if {[catch {dict exists $top drc_rules} has] || !$has} {
         error "rule table: $path has no key drc_rules"
@@ -35,9 +44,10 @@ proc ::ixthal::rules::parse {path} {
         error "rule table: $path key drc_rules holds no rule values"
     }
     # The deck marks a rule it does not define with the text "No value" (LBE_h in 0.3.0);
-    # such a rule is kept as text and refused by get. Any other non-number stops the parse.
+    # such a rule is kept as text and refused by get. Any other value that is not a JSON number
+    # (NaN, Inf, hex, text) stops the parse.
     dict for {k v} $rules {
-        if {![string is double -strict $v] && $v ne "No value"} {
+        if {![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $v] && $v ne "No value"} {
             error "rule table: $path rule $k has a non-numeric value '$v'"
         }
     }
@@ -48,6 +58,9 @@ proc ::ixthal::rules::parse {path} {
 proc ::ixthal::rules::load {{path {}}} {
     variable table
     variable source
+    # a failed load leaves no table behind, so a later get cannot use stale values
+    set table {}
+    set source {}
     if {$path eq {}} { set path [deck_path] }
     set table [parse $path]
     set source $path

@@ -1,0 +1,405 @@
+# Ixthal netlist generator: threshold function -> gate netlist (.gnet) and CDL.
+#
+# Structure: the threshold-gate structure of "Design of Asynchronous Circuits for High Soft Error
+# Tolerance in Deep Submicron CMOS Circuits" (Kuang, Zhao, Yuan, DeMara), section IV.A and its
+# threshold-gate structure figure (Fig. 4(a)): four transistor networks, a feedback pair Mp/Mn and an
+# output inverter. The internal node X drives the inverter, Z = not X.
+#   go_data   NMOS, X to VSS: the series-parallel form of f = (sum w_i x_i >= m)
+#             (series = and, parallel = or; form from ::ixthal::thfunc::sp).
+#   hold_null PMOS, X to VDD: the series/parallel dual of go_data, in series with fb_p.
+#   fb_p      Mp, PMOS, gate Z.
+#   go_null   PMOS, X to VDD: every input in series.
+#   hold_data NMOS, X to VSS: every input in parallel, in series with fb_n.
+#   fb_n      Mn, NMOS, gate Z.
+#   out_p, out_n  the output inverter, gate X, drain Z.
+# Feedback placement: NEXT TO THE RAIL. Mp has its source on VDD and its drain on the node shared with
+# the Hold-NULL network; Mn has its source on VSS and its drain on the node shared with the Hold-DATA
+# network. The project's copy of the paper is a text transcription that has lost the drawing; the
+# figure's labels survive in the order "Go to NULL, Hold NULL, Go to DATA, Vdd, Mp, Mn, Hold DATA, GND",
+# with Mp listed beside Vdd. This generator takes that reading (Mp at the VDD rail) and places Mn the
+# same way at the VSS rail; the placement was not checked against the drawn figure.
+#
+# Devices: PMOS named MP0, MP1 ..., NMOS MN0, MN1 ..., each counter in generation order:
+#   go_null, hold_null, fb_p, go_data, hold_data, fb_n, out_p, out_n.
+# Inside a network, series chains run from X towards the rail; each device's d is the end nearer X,
+# its s the end nearer the rail. Internal nodes n1, n2 ... are numbered in the order they are made.
+#
+# Usage:
+#   tclsh netlist/thgen.tcl -cell TH22 -cells netlist/cells.json -sizing netlist/sizing.json \
+#         -gnet OUT.gnet -cdl OUT.cdl
+#   tclsh netlist/thgen.tcl -m 3 -weights "2 1 1 1" [-inputs "A B C D"] [-output Z] [-name TH34W2] \
+#         -sizing netlist/sizing.json [-entry default] -gnet OUT.gnet -cdl OUT.cdl
+#   A cell of kind fill (cells.json) gets a CDL only: a subcircuit with VDD and VSS and no devices.
+# A malformed function is refused with a message naming the field, exit status 1, and nothing written.
+#
+# Procs for other stages and tests:
+#   ::ixthal::thgen::build name m weights inputs output sizing_entry -> .gnet dict (see gnet.tcl)
+#   ::ixthal::thgen::cdl g ?comments?       -> CDL text of a gate
+#   ::ixthal::thgen::fill_cdl name          -> CDL text of a fill cell
+#   ::ixthal::thgen::load_sizing path entry -> dict network -> {w W l L}
+#   ::ixthal::thgen::load_cell path name    -> the cell's entry from cells.json
+
+set ::env(PDK) ihp-sg13g2
+package require json
+package require cmdline
+
+set ::ixthal_netlist_dir [file dirname [file normalize [info script]]]
+source [file join $::ixthal_netlist_dir thfunc.tcl]
+source [file join $::ixthal_netlist_dir gnet.tcl]
+
+namespace eval ::ixthal::thgen {
+    variable netorder {go_null hold_null fb_p go_data hold_data fb_n out_p out_n}
+}
+
+proc ::ixthal::thgen::read_json {path what} {
+    if {![file readable $path]} {
+        error "thgen: cannot read $what file $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {![::json::validate $text] || [catch {::json::many-json2dict $text} docs] || [llength $docs] != 1} {
+        error "thgen: $what file $path is not one valid JSON document"
+    }
+    return [lindex $docs 0]
+}
+
+# Number as short text: 1.12 -> 1.12, 0.130 -> 0.13, 2.0 -> 2.
+proc ::ixthal::thgen::num {v} {
+    set t [format %.6f $v]
+    set t [string trimright $t 0]
+    return [string trimright $t .]
+}
+
+# Sizing entry -> dict network -> {w W l L}. l is one number or a dict per network.
+proc ::ixthal::thgen::load_sizing {path entry} {
+    variable netorder
+    set top [read_json $path sizing]
+    if {[catch {dict exists $top $entry} has] || !$has} {
+        error "thgen: sizing file $path has no entry '$entry'"
+    }
+    set e [dict get $top $entry]
+    foreach k {w l} {
+        if {[catch {dict exists $e $k} has] || !$has} {
+            error "thgen: sizing entry '$entry' in $path has no field '$k'"
+        }
+    }
+    set out {}
+    foreach net $netorder {
+        set wd [dict get $e w]
+        if {[catch {dict exists $wd $net} has] || !$has} {
+            error "thgen: sizing entry '$entry' in $path: field w has no width for network $net"
+        }
+        set w [dict get $wd $net]
+        set ld [dict get $e l]
+        if {[string is double -strict $ld]} {
+            set l $ld
+        } elseif {![catch {dict exists $ld $net} has] && $has} {
+            set l [dict get $ld $net]
+        } else {
+            error "thgen: sizing entry '$entry' in $path: field l has no length for network $net"
+        }
+        foreach {k v} [list w $w l $l] {
+            if {![string is double -strict $v] || $v <= 0} {
+                error "thgen: sizing entry '$entry' in $path: field $k of network $net is '$v', not a positive number"
+            }
+        }
+        dict set out $net [dict create w [num $w] l [num $l]]
+    }
+    return $out
+}
+
+proc ::ixthal::thgen::load_cell {path name} {
+    set top [read_json $path cells]
+    if {[catch {dict exists $top cells} has] || !$has} {
+        error "thgen: cells file $path has no key 'cells'"
+    }
+    set cells [dict get $top cells]
+    if {[catch {dict exists $cells $name} has] || !$has} {
+        error "thgen: cell '$name' is not in $path"
+    }
+    set c [dict get $cells $name]
+    if {[catch {dict exists $c kind} has] || !$has} {
+        error "thgen: cell '$name' in $path has no field 'kind'"
+    }
+    switch -- [dict get $c kind] {
+        threshold {
+            foreach k {m weights inputs output sizing} {
+                if {![dict exists $c $k]} {
+                    error "thgen: cell '$name' in $path has no field '$k'"
+                }
+            }
+        }
+        fill {
+            if {![dict exists $c sites]} {
+                error "thgen: cell '$name' in $path has no field 'sites'"
+            }
+            set s [dict get $c sites]
+            if {![regexp {^[0-9]+$} $s] || $s == 0} {
+                error "thgen: cell '$name' in $path: field sites '$s' is not a positive integer"
+            }
+        }
+        default {
+            error "thgen: cell '$name' in $path: field kind '[dict get $c kind]' is not threshold or fill"
+        }
+    }
+    return $c
+}
+
+# Builder state, reset by build.
+namespace eval ::ixthal::thgen {
+    variable st
+}
+
+proc ::ixthal::thgen::newnode {} {
+    variable st
+    dict incr st nodes
+    return "n[dict get $st nodes]"
+}
+
+proc ::ixthal::thgen::add {type d g s net} {
+    variable st
+    if {$type eq "pmos"} {
+        set name "MP[dict get $st np]"
+        dict incr st np
+        set b [dict get $st vdd]
+    } else {
+        set name "MN[dict get $st nn]"
+        dict incr st nn
+        set b [dict get $st vss]
+    }
+    set sz [dict get $st sizing $net]
+    dict lappend st devices [dict create name $name type $type d $d g $g s $s b $b \
+        w [dict get $sz w] l [dict get $sz l] network $net]
+}
+
+# Series-parallel tree between node top (the X side) and node bot (the rail side).
+proc ::ixthal::thgen::net {tree top bot type netname} {
+    lassign $tree kind arg
+    switch -- $kind {
+        var { add $type $top $arg $bot $netname }
+        or  { foreach c $arg { net $c $top $bot $type $netname } }
+        and {
+            set a $top
+            set k [llength $arg]
+            set i 0
+            foreach c $arg {
+                incr i
+                set b [expr {$i == $k ? $bot : [newnode]}]
+                net $c $a $b $type $netname
+                set a $b
+            }
+        }
+        default { error "thgen: tree node '$kind' cannot be built as a network" }
+    }
+}
+
+proc ::ixthal::thgen::build {name m weights inputs output sizing} {
+    variable st
+    ::ixthal::thfunc::check $m $weights $inputs $output
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "thgen: cell name '$name' is not a plain name (letter, then letters, digits, _)"
+    }
+    # normalise the integers (strict decimal)
+    scan [string trim $m] %d m
+    set ws {}
+    foreach w $weights { scan [string trim $w] %d wi; lappend ws $wi }
+    set weights $ws
+    set X X
+    set VDD VDD
+    set VSS VSS
+    set st [dict create nodes 0 np 0 nn 0 devices {} vdd $VDD vss $VSS sizing $sizing]
+    set f [::ixthal::thfunc::sp $m $weights $inputs]
+    set fd [::ixthal::thfunc::dual $f]
+    set allser [::ixthal::thfunc::mk and [lmap i $inputs {list var $i}]]
+    set allpar [::ixthal::thfunc::mk or  [lmap i $inputs {list var $i}]]
+    # go_null: all inputs in series, X to VDD
+    net $allser $X $VDD pmos go_null
+    # hold_null: dual of go_data from X to node h, then Mp from h to VDD (next to the rail)
+    set h [newnode]
+    net $fd $X $h pmos hold_null
+    add pmos $h $output $VDD fb_p
+    # go_data: f, X to VSS
+    net $f $X $VSS nmos go_data
+    # hold_data: all inputs in parallel from X to node k, then Mn from k to VSS (next to the rail)
+    set k [newnode]
+    net $allpar $X $k nmos hold_data
+    add nmos $k $output $VSS fb_n
+    # output inverter
+    add pmos $output $X $VDD out_p
+    add nmos $output $X $VSS out_n
+    return [dict create cell $name m $m weights $weights inputs $inputs output $output \
+        internal $X supplies [list $VDD $VSS] devices [dict get $st devices] \
+        go_data_form [::ixthal::thfunc::text $f] hold_null_form [::ixthal::thfunc::text $fd]]
+}
+
+# Width or length in the kit CDL's form: 740.00n below 1 um, 1.12u from 1 um up.
+proc ::ixthal::thgen::cdlnum {um} {
+    if {$um < 1.0} {
+        return "[format %.2f [expr {$um * 1000.0}]]n"
+    }
+    set t [string trimright [format %.3f $um] 0]
+    if {[regexp {\.[0-9]$} $t]} { append t 0 }
+    if {[string index $t end] eq "."} { append t 00 }
+    return "${t}u"
+}
+
+proc ::ixthal::thgen::model {type} {
+    return [expr {$type eq "pmos" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+}
+
+proc ::ixthal::thgen::cdl {g {comments {}}} {
+    variable netorder
+    set name [dict get $g cell]
+    lassign [dict get $g supplies] vdd vss
+    set out {}
+    lappend out "************************************************************************"
+    foreach c $comments { lappend out "* $c" }
+    lappend out "************************************************************************"
+    lappend out ""
+    set ports [list {*}[dict get $g inputs] [dict get $g output] $vdd $vss]
+    lappend out ".SUBCKT $name [join $ports]"
+    set pin {}
+    foreach i [dict get $g inputs] { lappend pin "$i:I" }
+    lappend pin "[dict get $g output]:O" "$vdd:B" "$vss:B"
+    lappend out "*.PININFO [join $pin]"
+    foreach net $netorder {
+        set first 1
+        foreach d [dict get $g devices] {
+            if {[dict get $d network] ne $net} { continue }
+            if {$first} { lappend out "* network $net"; set first 0 }
+            lappend out [format "%s %s %s %s %s %s m=1 w=%s l=%s ng=1" \
+                [dict get $d name] [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d b] \
+                [model [dict get $d type]] [cdlnum [dict get $d w]] [cdlnum [dict get $d l]]]
+        }
+    }
+    lappend out ".ENDS"
+    return "[join $out \n]\n"
+}
+
+proc ::ixthal::thgen::fill_cdl {name {comments {}}} {
+    set out {}
+    lappend out "************************************************************************"
+    foreach c $comments { lappend out "* $c" }
+    lappend out "************************************************************************"
+    lappend out ""
+    lappend out ".SUBCKT $name VDD VSS"
+    lappend out "*.PININFO VDD:B VSS:B"
+    lappend out ".ENDS"
+    return "[join $out \n]\n"
+}
+
+proc ::ixthal::thgen::gnet_comments {g entry} {
+    return [list \
+        "Ixthal gate netlist of [dict get $g cell], written by netlist/thgen.tcl from its threshold function." \
+        "f = (sum w_i x_i >= [dict get $g m]), weights [dict get $g weights], sizing entry '$entry'." \
+        "Structure: NCL soft-error paper (Kuang et al.), section IV.A, threshold-gate structure figure." \
+        "go_data form: [dict get $g go_data_form]; hold_null form (its dual): [dict get $g hold_null_form]." \
+        "Feedback next to the rails: fb_p (Mp, gate [dict get $g output]) between VDD and hold_null;" \
+        "fb_n (Mn, gate [dict get $g output]) between hold_data and VSS."]
+}
+
+proc ::ixthal::thgen::cdl_comments {g entry} {
+    return [list \
+        "Ixthal cell [dict get $g cell]: CDL written by netlist/thgen.tcl from the threshold function" \
+        "m=[dict get $g m] weights {[dict get $g weights]}, sizing entry '$entry' (never from a layout)." \
+        "go_data form: [dict get $g go_data_form]. Feedback devices next to the rails." \
+        "Ports: inputs, output, VDD, VSS."]
+}
+
+# Write text to path through a temporary file in the same folder.
+proc ::ixthal::thgen::put {path text} {
+    file mkdir [file dirname $path]
+    set tmp "$path.tmp[pid]"
+    set f [open $tmp w]
+    fconfigure $f -translation lf
+    puts -nonewline $f $text
+    close $f
+    file rename -force $tmp $path
+}
+
+proc ::ixthal::thgen::main {argv} {
+    set opts {
+        {cell.arg   ""  "cell name in the cells file"}
+        {cells.arg  ""  "cells file (netlist/cells.json)"}
+        {sizing.arg ""  "sizing file (netlist/sizing.json)"}
+        {entry.arg  ""  "sizing entry (default: the cell's, or 'default')"}
+        {m.arg      ""  "threshold"}
+        {weights.arg "" "weights w1..wn"}
+        {inputs.arg ""  "input names (default A B C D ...)"}
+        {output.arg ""  "output name (default Z)"}
+        {name.arg   ""  "cell name (default THmn[Ww..])"}
+        {gnet.arg   ""  "gate netlist to write"}
+        {cdl.arg    ""  "CDL to write"}
+    }
+    set usage "tclsh thgen.tcl (-cell NAME -cells FILE | -m M -weights {W..} \[-inputs {..}\] \[-output Z\] \[-name N\]) -sizing FILE \[-entry E\] \[-gnet F\] \[-cdl F\]"
+    if {[catch {::cmdline::getoptions argv $opts $usage} o]} {
+        error "thgen: bad command line\n$o"
+    }
+    if {[llength $argv]} {
+        error "thgen: unexpected arguments: $argv"
+    }
+    set gnet [dict get $o gnet]
+    set cdlf [dict get $o cdl]
+    if {$gnet eq {} && $cdlf eq {}} {
+        error "thgen: nothing to write: give -gnet and/or -cdl"
+    }
+    set entry [dict get $o entry]
+    if {[dict get $o cell] ne {}} {
+        if {[dict get $o m] ne {} || [dict get $o weights] ne {} || [dict get $o inputs] ne {} || [dict get $o output] ne {} || [dict get $o name] ne {}} {
+            error "thgen: give either -cell (with -cells) or -m/-weights, not both"
+        }
+        if {[dict get $o cells] eq {}} { error "thgen: -cell needs -cells FILE" }
+        set name [dict get $o cell]
+        set c [load_cell [dict get $o cells] $name]
+        if {[dict get $c kind] eq "fill"} {
+            if {$gnet ne {}} {
+                error "thgen: cell $name is a fill cell (no devices): it has no gate netlist; drop -gnet"
+            }
+            put $cdlf [fill_cdl $name [list \
+                "Ixthal cell $name: fill, [dict get $c sites] site(s), no devices." \
+                "CDL written by netlist/thgen.tcl from netlist/cells.json. Ports: VDD, VSS."]]
+            return
+        }
+        set m [dict get $c m]
+        set weights [dict get $c weights]
+        set inputs [dict get $c inputs]
+        set output [dict get $c output]
+        if {$entry eq {}} { set entry [dict get $c sizing] }
+    } else {
+        if {[dict get $o m] eq {} && [dict get $o weights] eq {}} {
+            error "thgen: give -cell NAME -cells FILE, or -m and -weights"
+        }
+        set m [dict get $o m]
+        set weights [dict get $o weights]
+        set inputs [dict get $o inputs]
+        set output [dict get $o output]
+        if {$output eq {}} { set output Z }
+        if {$inputs eq {}} {
+            if {[catch {llength $weights} nw]} { set nw 0 }
+            set inputs [lrange {A B C D E F G H} 0 [expr {$nw - 1}]]
+            if {$nw > 8} { set inputs {} }
+        }
+        ::ixthal::thfunc::check $m $weights $inputs $output
+        set name [dict get $o name]
+        if {$name eq {}} { set name [::ixthal::thfunc::name $m $weights] }
+    }
+    if {$entry eq {}} { set entry default }
+    if {[dict get $o sizing] eq {}} { error "thgen: -sizing FILE is required" }
+    set sizing [load_sizing [dict get $o sizing] $entry]
+    set g [build $name $m $weights $inputs $output $sizing]
+    # everything is checked before anything is written
+    set gtext [::ixthal::gnet::text $g [gnet_comments $g $entry]]
+    ::ixthal::gnet::parse $gtext "generated $name"
+    set ctext [cdl $g [cdl_comments $g $entry]]
+    if {$gnet ne {}} { put $gnet $gtext }
+    if {$cdlf ne {}} { put $cdlf $ctext }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::ixthal::thgen::main $::argv} msg]} {
+        puts stderr $msg
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,602 @@
+# Unit tests of the netlist stage: threshold functions, the generator (netlist/thgen.tcl), the .gnet
+# reader, the switch-level evaluator (netlist/switch.tcl) and the generated cases (netlist/gencases.tcl).
+# Run: tclsh tests/unit/netlist.test   (exit status 1 when any test fails)
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root netlist thgen.tcl]
+source [file join $root netlist switch.tcl]
+source [file join $root netlist gencases.tcl]
+set ::env(PDK) ihp-sg13g2
+
+set gen   [file join $root netlist thgen.tcl]
+set cells [file join $root netlist cells.json]
+set sizing [file join $root netlist sizing.json]
+set tmp   [file join $root build netlist unit.[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+proc slurp {path} {
+    set f [open $path r]
+    set t [read $f]
+    close $f
+    return $t
+}
+proc spit {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+# Run the generator; returns {exit-status output}.
+proc run_gen {args} {
+    if {[catch {exec [info nameofexecutable] $::gen {*}$args 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+        return [list -1 $out]
+    }
+    return [list 0 $out]
+}
+# Build a gate in process, write its .gnet to a file and read it back: the tests judge the file.
+proc gnet_of {name m weights {inputs {}} {output Z}} {
+    if {$inputs eq {}} { set inputs [lrange {A B C D} 0 [expr {[llength $weights] - 1}]] }
+    set s [::ixthal::thgen::load_sizing $::sizing default]
+    set g [::ixthal::thgen::build $name $m $weights $inputs $output $s]
+    set path [file join $::tmp $name.gnet]
+    spit $path [::ixthal::gnet::text $g [::ixthal::thgen::gnet_comments $g default]]
+    return [::ixthal::gnet::read $path]
+}
+proc refusal {m weights {inputs {}} {output {}}} {
+    if {[catch {::ixthal::thfunc::check $m $weights $inputs $output} msg]} { return $msg }
+    return accepted
+}
+proc field_of {msg} {
+    if {[regexp {field (\w+)} $msg -> f]} { return $f }
+    return "none: $msg"
+}
+
+# For each input vector: which rails X reaches through one network (with its feedback device).
+# Returns the list of mismatches against the rule given as a script in terms of f, any, none, z.
+proc network_mismatches {g nets z rail rule} {
+    set m [dict get $g m]
+    set w [dict get $g weights]
+    set bad {}
+    foreach v [::ixthal::thfunc::vectors [llength $w]] {
+        set f [::ixthal::thfunc::eval $m $w $v]
+        set any [expr {[lsearch -exact $v 1] >= 0}]
+        set none [expr {!$any}]
+        set want [expr $rule]
+        set got [::ixthal::switch::gnet_reach $g $v $z $nets]
+        set conducts [expr {$got eq [list $rail]}]
+        if {$got ne {} && $got ne [list $rail]} { lappend bad [list $v z=$z reaches $got] ; continue }
+        if {$conducts != $want} { lappend bad [list $v z=$z conducts $conducts wants $want] }
+    }
+    return $bad
+}
+# Whole gate: X reaches exactly the expected rail in every input state and both held output values.
+proc drive_mismatches {g} {
+    lassign [dict get $g supplies] vdd vss
+    set bad {}
+    foreach v [::ixthal::thfunc::vectors [llength [dict get $g weights]]] {
+        foreach z {0 1} {
+            set got [::ixthal::switch::gnet_reach $g $v $z]
+            set e [::ixthal::switch::expected [dict get $g m] [dict get $g weights] $v $z]
+            set want [expr {$e eq "hi" ? $vdd : $vss}]
+            if {$got ne [list $want]} { lappend bad [list $v z=$z got $got want $want] }
+        }
+    }
+    return $bad
+}
+proc inverter_mismatches {g} {
+    set bad {}
+    set devs [::ixthal::gnet::devices $g {out_p out_n}]
+    foreach x {0 1} {
+        set got [::ixthal::switch::reach $devs [dict create X $x] [dict get $g output] [dict get $g supplies]]
+        set want [expr {$x ? "VSS" : "VDD"}]
+        if {$got ne [list $want]} { lappend bad [list X=$x got $got] }
+    }
+    return $bad
+}
+
+# ---------------------------------------------------------------- threshold functions
+test thfunc-eval-1 {TH22 truth table} -body {
+    lmap v {{0 0} {0 1} {1 0} {1 1}} { ::ixthal::thfunc::eval 2 {1 1} $v }
+} -result {0 0 0 1}
+test thfunc-eval-2 {weighted: m=3, weights 2 1 1} -body {
+    lmap v [::ixthal::thfunc::vectors 3] { ::ixthal::thfunc::eval 3 {2 1 1} $v }
+} -result {0 0 0 0 0 1 1 1}
+test thfunc-eval-3 {threshold reached exactly (sum = m) and one short (sum = m-1)} -body {
+    list [::ixthal::thfunc::eval 4 {2 1 1 1} {1 1 1 0}] [::ixthal::thfunc::eval 4 {2 1 1 1} {1 1 0 0}]
+} -result {1 0}
+test thfunc-eval-4 {value count must match weights} -body {
+    ::ixthal::thfunc::eval 2 {1 1} {1}
+} -returnCodes error -match glob -result {*1 values for 2 weights*}
+test thfunc-eval-5 {values must be 0 or 1} -body {
+    ::ixthal::thfunc::eval 2 {1 1} {1 2}
+} -returnCodes error -match glob -result {*not 0 or 1*}
+test thfunc-name-1 {names in the paper's convention} -body {
+    list [::ixthal::thfunc::name 2 {1 1}] [::ixthal::thfunc::name 3 {2 1 1 1}] \
+         [::ixthal::thfunc::name 2 {2 1 1}] [::ixthal::thfunc::name 4 {1 1 1 1}] [::ixthal::thfunc::name 3 {1 2 1}]
+} -result {TH22 TH34W2 TH23W2 TH44 TH33W12}
+
+foreach {id m w form} {
+    TH22   2 {1 1}     {A*B}
+    TH12   1 {1 1}     {A+B}
+    TH23   2 {1 1 1}   {A*(B+C)+B*C}
+    TH33   3 {1 1 1}   {A*B*C}
+    TH23W2 2 {2 1 1}   {A+B*C}
+    TH33W2 3 {2 1 1}   {A*(B+C)}
+    TH34W2 3 {2 1 1 1} {A*(B+C+D)+B*C*D}
+    TH44   4 {1 1 1 1} {A*B*C*D}
+    TH14   1 {1 1 1 1} {A+B+C+D}
+    TH33W112 3 {1 1 2} {C*(A+B)}
+} {
+    test thfunc-sp-$id "series-parallel form of $id" -body {
+        ::ixthal::thfunc::text [::ixthal::thfunc::sp $m $w [lrange {A B C D} 0 [expr {[llength $w]-1}]]]
+    } -result $form
+}
+test thfunc-dual-1 {dual of TH23's form} -body {
+    ::ixthal::thfunc::text [::ixthal::thfunc::dual [::ixthal::thfunc::sp 2 {1 1 1} {A B C}]]
+} -result {(A+B*C)*(B+C)}
+
+# ---------------------------------------------------------------- refusals, each naming its field
+# Each limit with one case just inside (accepted) and one just past (refused).
+foreach {id m w inputs output want} {
+    sum-in     2 {1 1}         {}          {} accepted
+    sum-out    3 {1 1}         {}          {} threshold
+    weight-in  2 {2 1 1}       {}          {} accepted
+    weight-out 2 {3 1 1}       {}          {} weights
+    count-in   4 {1 1 1 1}     {}          {} accepted
+    count-out  4 {1 1 1 1 1}   {}          {} inputs
+    m-pos-in   1 {1 1}         {}          {} accepted
+    m-zero     0 {1 1}         {}          {} threshold
+    m-neg      -1 {1 1}        {}          {} threshold
+    w-pos-in   1 {1 1}         {}          {} accepted
+    w-zero     2 {0 2}         {}          {} weights
+    w-neg      2 {2 -1}        {}          {} weights
+    m-frac     2.5 {1 1 1}     {}          {} threshold
+    m-float    2.0 {1 1}       {}          {} threshold
+    m-exp      2e0 {1 1}       {}          {} threshold
+    m-hex      0x2 {1 1}       {}          {} threshold
+    m-word     two {1 1}       {}          {} threshold
+    m-empty    {} {1 1}        {}          {} threshold
+    w-frac     2 {1.5 1}       {}          {} weights
+    w-word     2 {1 one}       {}          {} weights
+    w-none     2 {}            {}          {} weights
+    w-list     2 "\{1 1"       {}          {} weights
+    names-more 2 {1 1}         {A B C}     {} inputs
+    names-less 2 {1 1 1}       {A B}       {} inputs
+    names-same 2 {1 1}         {A A}       {} inputs
+    names-rsvd 2 {1 1}         {A X}       {} inputs
+    names-node 2 {1 1}         {A n1}      {} inputs
+    names-ok   2 {1 1}         {IN0 IN_1}  {} accepted
+    out-input  2 {1 1}         {A B}       A  output
+    out-rail   2 {1 1}         {A B}       VDD output
+    out-ok     2 {1 1}         {A B}       Y  accepted
+} {
+    test refuse-$id "malformed function $id: refused naming field $want" -body {
+        set r [refusal $m $w $inputs $output]
+        expr {$r eq "accepted" ? "accepted" : [field_of $r]}
+    } -result $want
+}
+
+# The command line: non-zero exit, the field named, nothing written.
+foreach {id args field} {
+    sum    {-m 3 -weights {1 1}}         threshold
+    weight {-m 1 -weights {2 1}}         weights
+    count  {-m 2 -weights {1 1 1 1 1}}   inputs
+    frac   {-m 1.5 -weights {1 1}}       threshold
+    wfrac  {-m 2 -weights {1 0.5 1}}     weights
+    zero   {-m 2 -weights {1 0 2}}       weights
+    names  {-m 2 -weights {1 1} -inputs {A B C}} inputs
+} {
+    test cli-refuse-$id "thgen refuses $args naming $field" -body {
+        set g [file join $tmp refused-$id.gnet]
+        set c [file join $tmp refused-$id.cdl]
+        lassign [run_gen {*}$args -sizing $sizing -gnet $g -cdl $c] rc out
+        list [expr {$rc != 0}] [field_of $out] [file exists $g] [file exists $c]
+    } -result [list 1 $field 0 0]
+}
+test cli-refuse-nothing {no output asked for} -body {
+    lassign [run_gen -m 2 -weights {1 1} -sizing $sizing] rc out
+    list [expr {$rc != 0}] [string match *nothing* $out]
+} -result {1 1}
+test cli-refuse-both {-cell and -m together} -body {
+    lassign [run_gen -cell TH22 -cells $cells -m 2 -weights {1 1} -sizing $sizing -cdl [file join $tmp both.cdl]] rc out
+    list [expr {$rc != 0}] [file exists [file join $tmp both.cdl]]
+} -result {1 0}
+test cli-refuse-cell {unknown cell} -body {
+    lassign [run_gen -cell TH99 -cells $cells -sizing $sizing -cdl [file join $tmp th99.cdl]] rc out
+    list [expr {$rc != 0}] [string match {*TH99*} $out]
+} -result {1 1}
+test cli-refuse-fill-gnet {a fill cell has no gate netlist} -body {
+    lassign [run_gen -cell FILL_1 -cells $cells -sizing $sizing -gnet [file join $tmp f.gnet]] rc out
+    list [expr {$rc != 0}] [file exists [file join $tmp f.gnet]]
+} -result {1 0}
+test cli-missing-cells {missing cells file} -body {
+    lassign [run_gen -cell TH22 -cells [file join $tmp nosuch.json] -sizing $sizing -cdl [file join $tmp x.cdl]] rc out
+    list [expr {$rc != 0}] [string match {*nosuch.json*} $out]
+} -result {1 1}
+test cli-garbled-sizing {garbled sizing file} -body {
+    spit [file join $tmp bad-sizing.json] "\{\"default\": \{\"l\": 0.13, "
+    lassign [run_gen -m 2 -weights {1 1} -sizing [file join $tmp bad-sizing.json] -cdl [file join $tmp x2.cdl]] rc out
+    list [expr {$rc != 0}] [string match {*bad-sizing.json*} $out] [file exists [file join $tmp x2.cdl]]
+} -result {1 1 0}
+
+# ---------------------------------------------------------------- sizing and cells files
+test sizing-1 {default entry: every network's w and l as in the sizing file} -body {
+    set s [::ixthal::thgen::load_sizing $sizing default]
+    set raw [dict get [::json::json2dict [slurp $sizing]] default]
+    set bad {}
+    foreach net {go_null hold_null fb_p out_p go_data hold_data fb_n out_n} {
+        if {[dict get $s $net w] != [dict get $raw w $net] || [dict get $s $net l] != [dict get $raw l]} { lappend bad $net }
+    }
+    set bad
+} -result {}
+test sizing-2 {missing entry names it} -body {
+    ::ixthal::thgen::load_sizing $sizing nosuch
+} -returnCodes error -match glob -result {*no entry 'nosuch'*}
+test sizing-3 {missing network width names the network} -body {
+    spit [file join $tmp s3.json] {{"e": {"l": 0.13, "w": {"go_null": 1, "hold_null": 1, "fb_p": 1, "out_p": 1, "go_data": 1, "hold_data": 1, "fb_n": 1}}}}
+    ::ixthal::thgen::load_sizing [file join $tmp s3.json] e
+} -returnCodes error -match glob -result {*network out_n*}
+test sizing-4 {zero width refused naming the field} -body {
+    spit [file join $tmp s4.json] {{"e": {"l": 0.13, "w": {"go_null": 1, "hold_null": 1, "fb_p": 1, "out_p": 1, "go_data": 1, "hold_data": 0, "fb_n": 1, "out_n": 1}}}}
+    ::ixthal::thgen::load_sizing [file join $tmp s4.json] e
+} -returnCodes error -match glob -result {*field w of network hold_data*}
+test sizing-5 {length per network} -body {
+    spit [file join $tmp s5.json] {{"e": {"l": {"go_null": 0.13, "hold_null": 0.13, "fb_p": 0.15, "out_p": 0.13, "go_data": 0.13, "hold_data": 0.13, "fb_n": 0.13, "out_n": 0.13}, "w": {"go_null": 1, "hold_null": 1, "fb_p": 1, "out_p": 1, "go_data": 1, "hold_data": 1, "fb_n": 1, "out_n": 1}}}}
+    set s [::ixthal::thgen::load_sizing [file join $tmp s5.json] e]
+    list [dict get $s fb_p l] [dict get $s go_null l]
+} -result {0.15 0.13}
+test cells-1 {TH22 entry} -body {
+    set c [::ixthal::thgen::load_cell $cells TH22]
+    list [dict get $c kind] [dict get $c m] [dict get $c weights] [dict get $c inputs] [dict get $c output]
+} -result {threshold 2 {1 1} {A B} Z}
+test cells-2 {FILL_1 entry} -body {
+    dict get [::ixthal::thgen::load_cell $cells FILL_1] kind
+} -result fill
+test cells-3 {entry without a field} -body {
+    spit [file join $tmp c3.json] {{"cells": {"T": {"kind": "threshold", "m": 2, "weights": [1, 1], "inputs": ["A", "B"], "sizing": "default"}}}}
+    ::ixthal::thgen::load_cell [file join $tmp c3.json] T
+} -returnCodes error -match glob -result {*no field 'output'*}
+test cells-4 {unknown kind} -body {
+    spit [file join $tmp c4.json] {{"cells": {"T": {"kind": "latch"}}}}
+    ::ixthal::thgen::load_cell [file join $tmp c4.json] T
+} -returnCodes error -match glob -result {*field kind 'latch'*}
+
+# ---------------------------------------------------------------- networks, exhaustively
+# The named gates of the issue and the specification, then every generated case.
+set funcs {
+    TH22    2 {1 1}
+    TH12    1 {1 1}
+    TH23    2 {1 1 1}
+    TH13    1 {1 1 1}
+    TH33    3 {1 1 1}
+    TH23W2  2 {2 1 1}
+    TH33W2  3 {2 1 1}
+    TH34W2  3 {2 1 1 1}
+    TH44    4 {1 1 1 1}
+    TH14    1 {1 1 1 1}
+}
+set fdoc [::json::json2dict [slurp [file join $root tests cases functions functions.json]]]
+foreach c [dict get $fdoc functions] {
+    lappend funcs [dict get $c name] [dict get $c m] [dict get $c weights]
+}
+test cases-count {the generated list holds 40 functions} -body {
+    llength [dict get $fdoc functions]
+} -result 40
+
+foreach {id m w} $funcs {
+    set g [gnet_of $id $m $w]
+    test net-$id-go_data "$id: Go-to-DATA conducts X-VSS exactly when f=1" -body {
+        concat [network_mismatches $g go_data 0 VSS {$f}] [network_mismatches $g go_data 1 VSS {$f}]
+    } -result {}
+    test net-$id-hold_null "$id: Hold-NULL (with Mp) conducts X-VDD exactly when f=0 and Z=0, never with Z=1" -body {
+        concat [network_mismatches $g {hold_null fb_p} 0 VDD {!$f}] [network_mismatches $g {hold_null fb_p} 1 VDD {0}]
+    } -result {}
+    test net-$id-hold_null_alone "$id: Hold-NULL network alone (Mp shorted) conducts exactly when f=0" -body {
+        # the network between X and Mp's drain: reach that node from X
+        set mp [lindex [lmap d [dict get $g devices] {expr {[dict get $d network] eq "fb_p" ? [dict get $d d] : [continue]}}] 0]
+        set bad {}
+        foreach v [::ixthal::thfunc::vectors [llength $w]] {
+            set vals [dict create]
+            foreach n [dict get $g inputs] x $v { dict set vals $n $x }
+            set got [::ixthal::switch::reach [::ixthal::gnet::devices $g hold_null] $vals X [list $mp]]
+            if {($got ne {}) != ![::ixthal::thfunc::eval $m $w $v]} { lappend bad $v }
+        }
+        set bad
+    } -result {}
+    test net-$id-go_null "$id: Go-to-NULL conducts X-VDD exactly when every input is 0" -body {
+        concat [network_mismatches $g go_null 0 VDD {$none}] [network_mismatches $g go_null 1 VDD {$none}]
+    } -result {}
+    test net-$id-hold_data "$id: Hold-DATA (with Mn) conducts X-VSS exactly when an input is 1 and Z=1, never with Z=0" -body {
+        concat [network_mismatches $g {hold_data fb_n} 1 VSS {$any}] [network_mismatches $g {hold_data fb_n} 0 VSS {0}]
+    } -result {}
+    test net-$id-drive "$id: whole gate, X reaches exactly the rail of the threshold gate with hysteresis" -body {
+        drive_mismatches $g
+    } -result {}
+    test net-$id-drive_check "$id: drive_check on the device list finds no state without exactly one rail" -body {
+        ::ixthal::switch::drive_check [::ixthal::gnet::devices $g] [dict get $g inputs] Z X VDD VSS
+    } -result {}
+    test net-$id-inverter "$id: output stage Z = not X" -body {
+        inverter_mismatches $g
+    } -result {}
+    test net-$id-count "$id: device count = 2n + 2 leaves(f) + 4" -body {
+        set L [::ixthal::thfunc::leaves [::ixthal::thfunc::sp $m $w [dict get $g inputs]]]
+        expr {[llength [dict get $g devices]] == 2 * [llength $w] + 2 * $L + 4}
+    } -result 1
+    test net-$id-tags "$id: every device carries its network tag and the right type and bulk" -body {
+        set bad {}
+        foreach d [dict get $g devices] {
+            set n [dict get $d network]
+            set t [expr {$n in {go_null hold_null fb_p out_p} ? "pmos" : "nmos"}]
+            set b [expr {$t eq "pmos" ? "VDD" : "VSS"}]
+            set p [expr {$t eq "pmos" ? "MP" : "MN"}]
+            if {[dict get $d type] ne $t || [dict get $d b] ne $b || ![string match $p* [dict get $d name]]} { lappend bad [dict get $d name] }
+        }
+        set bad
+    } -result {}
+}
+
+test net-TH22-12 {TH22 has 12 devices} -body {
+    llength [dict get [gnet_of TH22c 2 {1 1}] devices]
+} -result 12
+test net-TH23-20 {TH23 has 20 devices} -body {
+    llength [dict get [gnet_of TH23c 2 {1 1 1}] devices]
+} -result 20
+test net-feedback-rail {feedback devices sit next to the rails, gate Z} -body {
+    set g [gnet_of TH22f 2 {1 1}]
+    lmap d [dict get $g devices] {
+        if {[dict get $d network] ni {fb_p fb_n}} continue
+        list [dict get $d network] [dict get $d g] [dict get $d s]
+    }
+} -result {{fb_p Z VDD} {fb_n Z VSS}}
+test net-names {device and node names are fixed: TH22 device lines} -body {
+    set g [gnet_of TH22n 2 {1 1}]
+    lmap d [dict get $g devices] { list [dict get $d name] [dict get $d d] [dict get $d g] [dict get $d s] }
+} -result {{MP0 X A n1} {MP1 n1 B VDD} {MP2 X A n2} {MP3 X B n2} {MP4 n2 Z VDD} {MN0 X A n3} {MN1 n3 B VSS} {MN2 X A n4} {MN3 X B n4} {MN4 n4 Z VSS} {MP5 Z X VDD} {MN5 Z X VSS}}
+
+# ---------------------------------------------------------------- the checks can fail
+# A Hold-NULL transistor dropped from TH22: the drive check fails in exactly the states that only
+# Hold-NULL drives (one input high, Z held low) and passes in every other state.
+test fault-hold_null-dropped {drive check catches a dropped Hold-NULL device, and only in its states} -body {
+    set g [gnet_of TH22d 2 {1 1}]
+    set devs {}
+    foreach d [dict get $g devices] {
+        if {[dict get $d name] eq "MP2"} continue
+        lappend devs [list [dict get $d type] [dict get $d d] [dict get $d g] [dict get $d s]]
+    }
+    ::ixthal::switch::drive_check $devs {A B} Z X VDD VSS
+} -result {{{0 1} 0 {}}}
+test fault-go_data-dropped {drive check catches a dropped Go-to-DATA device} -body {
+    set g [gnet_of TH22e 2 {1 1}]
+    set devs [lmap d [dict get $g devices] {
+        if {[dict get $d name] eq "MN1"} continue
+        list [dict get $d type] [dict get $d d] [dict get $d g] [dict get $d s]
+    }]
+    ::ixthal::switch::drive_check $devs {A B} Z X VDD VSS
+} -result {{{1 1} 0 {}}}
+test fault-short {drive check catches X reaching both rails} -body {
+    set g [gnet_of TH22s 2 {1 1}]
+    set devs [::ixthal::gnet::devices $g]
+    lappend devs {pmos X B VDD}
+    ::ixthal::switch::drive_check $devs {A B} Z X VDD VSS
+} -result {{{1 0} 1 {VDD VSS}}}
+test fault-weight-swap {TH23W2 with its weight-2 input swapped with a unit input fails the network check} -body {
+    set g [gnet_of TH23W2x 2 {1 2 1}]
+    dict set g weights {2 1 1}
+    expr {[llength [network_mismatches $g go_data 0 VSS {$f}]] > 0}
+} -result 1
+
+# ---------------------------------------------------------------- switch evaluator
+test switch-1 {generic device list with kit model names} -body {
+    set devs {{sg13_lv_nmos X A n1} {sg13_lv_nmos n1 B VSS} {sg13_lv_pmos X A VDD}}
+    list [::ixthal::switch::reach $devs {A 1 B 1} X {VDD VSS}] [::ixthal::switch::reach $devs {A 0 B 1} X {VDD VSS}] \
+         [::ixthal::switch::reach $devs {A 1 B 0} X {VDD VSS}]
+} -result {VSS VDD {}}
+test switch-2 {paths stop at a rail} -body {
+    ::ixthal::switch::reach {{nmos X A VSS} {nmos VSS A Y} {pmos Y A VDD}} {A 1} X {VDD VSS}
+} -result VSS
+test switch-3 {a gate without a value on the path is an error, not a pass} -body {
+    ::ixthal::switch::reach {{nmos X G VSS}} {A 1} X {VDD VSS}
+} -returnCodes error -match glob -result {*gate node 'G'*no value*}
+test switch-4 {an unknown device type is an error} -body {
+    ::ixthal::switch::reach {{res X A VSS}} {A 1} X {VDD VSS}
+} -returnCodes error -match glob -result {*neither nmos nor pmos*}
+test switch-5 {a device off the explored path may have an unknown gate} -body {
+    ::ixthal::switch::reach {{nmos X A VSS} {nmos Q G VDD}} {A 1} X {VDD VSS}
+} -result VSS
+test switch-6 {a short device record is an error} -body {
+    ::ixthal::switch::reach {{nmos X A}} {A 1} X {VDD VSS}
+} -returnCodes error -match glob -result {*not {type d g s}*}
+test switch-7 {the expected rail follows the hysteresis} -body {
+    lmap {v z} {{0 0} 1 {1 0} 0 {1 0} 1 {1 1} 0 {1 1} 1 {0 0} 0} { ::ixthal::switch::expected 2 {1 1} $v $z }
+} -result {hi hi lo lo lo hi}
+
+# ---------------------------------------------------------------- .gnet reader
+test gnet-1 {missing file} -body {
+    ::ixthal::gnet::read [file join $tmp nosuch.gnet]
+} -returnCodes error -match glob -result {*cannot read*nosuch.gnet*}
+test gnet-2 {a line that is not a Tcl list names the line} -body {
+    ::ixthal::gnet::parse "cell T\ndevice MP0 pmos d \{X g A\n" t.gnet
+} -returnCodes error -match glob -result {*t.gnet line 2*}
+test gnet-3 {unknown record} -body {
+    ::ixthal::gnet::parse "cell T\nwire A B\n" t.gnet
+} -returnCodes error -match glob -result {*unknown record 'wire'*}
+test gnet-4 {device lacking a key} -body {
+    ::ixthal::gnet::parse "device MP0 pmos d X g A s n1 b VDD w 1.12 l 0.13 net go_null\n" t.gnet
+} -returnCodes error -match glob -result {*unknown key 'net'*}
+test gnet-5 {device type against its network} -body {
+    ::ixthal::gnet::parse "device MP0 nmos d X g A s n1 b VDD w 1.12 l 0.13 network go_null\n" t.gnet
+} -returnCodes error -match glob -result {*nmos but network go_null holds pmos*}
+test gnet-6 {truncated file: no devices} -body {
+    set t [slurp [file join $tmp TH22.gnet]]
+    set t [string range $t 0 [expr {[string first "device" $t] - 1}]]
+    ::ixthal::gnet::parse $t trunc.gnet
+} -returnCodes error -match glob -result {*trunc.gnet has no device records*}
+test gnet-7 {missing header record} -body {
+    ::ixthal::gnet::parse "cell T\ndevice MP0 pmos d X g A s n1 b VDD w 1.12 l 0.13 network go_null\n" t.gnet
+} -returnCodes error -match glob -result {*no 'function' record*}
+test gnet-8 {round trip: text of a parsed file equals the file without comments} -body {
+    set t [slurp [file join $tmp TH22.gnet]]
+    set g [::ixthal::gnet::parse $t]
+    set a [join [lsearch -all -inline -not -regexp [split $t \n] {^#}] \n]
+    expr {[::ixthal::gnet::text $g] eq $a}
+} -result 1
+test gnet-9 {zero width} -body {
+    ::ixthal::gnet::parse "device MP0 pmos d X g A s n1 b VDD w 0 l 0.13 network go_null\n" t.gnet
+} -returnCodes error -match glob -result {*w '0' is not a positive number*}
+
+# ---------------------------------------------------------------- CDL
+test cdlnum-1 {CDL numbers in the kit's form, both sides of 1 um} -body {
+    lmap v {0.74 0.13 0.995 1 1.12 1.045 2.24} { ::ixthal::thgen::cdlnum $v }
+} -result {740.00n 130.00n 995.00n 1.00u 1.12u 1.045u 2.24u}
+
+test cli-TH22 {thgen -cell TH22 writes the .gnet and the CDL} -body {
+    lassign [run_gen -cell TH22 -cells $cells -sizing $sizing -gnet [file join $tmp cli TH22.gnet] -cdl [file join $tmp cli TH22.cdl]] rc out
+    list $rc [file exists [file join $tmp cli TH22.gnet]] [file exists [file join $tmp cli TH22.cdl]]
+} -result {0 1 1}
+test cdl-TH22-ports {port order: inputs, output, VDD, VSS} -body {
+    set t [slurp [file join $tmp cli TH22.cdl]]
+    list [lsearch -inline -regexp [split $t \n] {^\.SUBCKT}] [lsearch -inline -regexp [split $t \n] {^\*\.PININFO}]
+} -result {{.SUBCKT TH22 A B Z VDD VSS} {*.PININFO A:I B:I Z:O VDD:B VSS:B}}
+test cdl-TH22-devices {12 M-lines, each in the kit's form with the sizing file's w and l} -body {
+    set t [slurp [file join $tmp cli TH22.cdl]]
+    set m [lsearch -all -inline -regexp [split $t \n] {^M}]
+    set s [::ixthal::thgen::load_sizing $sizing default]
+    set g [::ixthal::gnet::read [file join $tmp cli TH22.gnet]]
+    set bad {}
+    foreach line $m d [dict get $g devices] {
+        set net [dict get $d network]
+        set w [string map {. \\.} [::ixthal::thgen::cdlnum [dict get $s $net w]]]
+        set l [string map {. \\.} [::ixthal::thgen::cdlnum [dict get $s $net l]]]
+        set re [expr {[dict get $d type] eq "pmos" ? "^MP\[0-9\]+ \\S+ \\S+ \\S+ VDD sg13_lv_pmos" : "^MN\[0-9\]+ \\S+ \\S+ \\S+ VSS sg13_lv_nmos"}]
+        append re " m=1 w=$w l=$l ng=1\$"
+        if {![regexp $re $line]} { lappend bad $line }
+    }
+    list [llength $m] $bad [lindex [split [string trim $t] \n] end]
+} -result {12 {} .ENDS}
+test cdl-TH22-matches-gnet {CDL devices equal the .gnet devices (name d g s b)} -body {
+    set g [::ixthal::gnet::read [file join $tmp cli TH22.gnet]]
+    set a [lmap d [dict get $g devices] { list [dict get $d name] [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d b] }]
+    set b [lmap l [lsearch -all -inline -regexp [split [slurp [file join $tmp cli TH22.cdl]] \n] {^M}] { lrange $l 0 4 }]
+    expr {[lsort $a] eq [lsort $b]}
+} -result 1
+test cdl-4in-ports {a four-input function: ports A B C D Z VDD VSS, device count} -body {
+    lassign [run_gen -m 3 -weights {2 1 1 1} -sizing $sizing -cdl [file join $tmp cli TH34W2.cdl]] rc out
+    set t [slurp [file join $tmp cli TH34W2.cdl]]
+    list $rc [lsearch -inline -regexp [split $t \n] {^\.SUBCKT}] [llength [lsearch -all -regexp [split $t \n] {^M}]]
+} -result {0 {.SUBCKT TH34W2 A B C D Z VDD VSS} 26}
+test cdl-names {-inputs/-output/-name} -body {
+    lassign [run_gen -m 2 -weights {1 1} -inputs {a0 b0} -output Q -name C2 -sizing $sizing -cdl [file join $tmp cli C2.cdl]] rc out
+    list $rc [lsearch -inline -regexp [split [slurp [file join $tmp cli C2.cdl]] \n] {^\.SUBCKT}]
+} -result {0 {.SUBCKT C2 a0 b0 Q VDD VSS}}
+test cdl-FILL_1 {FILL_1: VDD VSS, no devices} -body {
+    lassign [run_gen -cell FILL_1 -cells $cells -sizing $sizing -cdl [file join $tmp cli FILL_1.cdl]] rc out
+    set l [lsearch -all -inline -not -regexp [split [slurp [file join $tmp cli FILL_1.cdl]] \n] {^\*|^$}]
+    list $rc $l
+} -result {0 {{.SUBCKT FILL_1 VDD VSS} .ENDS}}
+test cli-deterministic {two runs give the same files} -body {
+    run_gen -cell TH22 -cells $cells -sizing $sizing -gnet [file join $tmp cli TH22b.gnet] -cdl [file join $tmp cli TH22b.cdl]
+    list [expr {[slurp [file join $tmp cli TH22.gnet]] eq [slurp [file join $tmp cli TH22b.gnet]]}] \
+         [expr {[slurp [file join $tmp cli TH22.cdl]] eq [slurp [file join $tmp cli TH22b.cdl]]}]
+} -result {1 1}
+test committed-TH22 {committed cells/TH22/TH22.cdl equals the regenerated one} -body {
+    expr {[slurp [file join $root cells TH22 TH22.cdl]] eq [slurp [file join $tmp cli TH22.cdl]]}
+} -result 1
+test committed-FILL_1 {committed cells/FILL_1/FILL_1.cdl equals the regenerated one} -body {
+    expr {[slurp [file join $root cells FILL_1 FILL_1.cdl]] eq [slurp [file join $tmp cli FILL_1.cdl]]}
+} -result 1
+
+# A sample of the generated cases through the command line: the .gnet it writes passes the drive check.
+foreach c [lrange [dict get $fdoc functions] 0 end] {
+    if {[scan [dict get $c id] TC%d] % 8 != 1} continue
+    set id [dict get $c id]
+    test cli-case-$id "thgen command line on case $id: drive check of the written .gnet" -body {
+        lassign [run_gen -m [dict get $c m] -weights [dict get $c weights] -inputs [dict get $c inputs] \
+            -output [dict get $c output] -name $id -sizing $sizing -gnet [file join $tmp cli $id.gnet]] rc out
+        list $rc [drive_mismatches [::ixthal::gnet::read [file join $tmp cli $id.gnet]]]
+    } -result {0 {}}
+}
+
+# ---------------------------------------------------------------- generated cases
+test gencases-1 {the committed list equals the regenerated one} -body {
+    set out [file join $tmp functions.json]
+    exec [info nameofexecutable] [file join $root netlist gencases.tcl] -out $out
+    expr {[slurp $out] eq [slurp [file join $root tests cases functions functions.json]]}
+} -result 1
+test gencases-2 {40 distinct functions, 2-4 inputs, all accepted, every input relevant, truth matches} -body {
+    set bad {}
+    set seen {}
+    foreach c [dict get $fdoc functions] {
+        set m [dict get $c m]; set w [dict get $c weights]
+        if {[catch {::ixthal::thfunc::check $m $w [dict get $c inputs] [dict get $c output]} e]} { lappend bad "[dict get $c id] $e" }
+        if {[llength $w] < 2 || [llength $w] > 4} { lappend bad "[dict get $c id] n" }
+        if {![::ixthal::gencases::all_relevant $m $w]} { lappend bad "[dict get $c id] irrelevant input" }
+        set t [::ixthal::gencases::truth $m $w]
+        if {$t ne [dict get $c truth]} { lappend bad "[dict get $c id] truth" }
+        if {$t in $seen} { lappend bad "[dict get $c id] duplicate" }
+        lappend seen $t
+    }
+    list [llength $seen] $bad
+} -result {40 {}}
+test gencases-3 {the form of each case evaluates to f} -body {
+    set bad {}
+    foreach c [dict get $fdoc functions] {
+        set in [dict get $c inputs]
+        set tree [::ixthal::thfunc::sp [dict get $c m] [dict get $c weights] $in]
+        if {[::ixthal::thfunc::text $tree] ne [dict get $c form]} { lappend bad [dict get $c id] }
+        foreach v [::ixthal::thfunc::vectors [llength $in]] {
+            set vals [dict create]
+            foreach n $in x $v { dict set vals $n $x }
+            if {[::ixthal::thfunc::tree_eval $tree $vals] != [::ixthal::thfunc::eval [dict get $c m] [dict get $c weights] $v]} {
+                lappend bad "[dict get $c id] $v"
+            }
+        }
+    }
+    set bad
+} -result {}
+test gencases-4 {another seed gives another list} -body {
+    expr {[::ixthal::gencases::generate 40 1] ne [::ixthal::gencases::generate 40 20260402]}
+} -result 1
+test gencases-5 {too few attempts for the count asked stops with an error (a count limit)} -body {
+    ::ixthal::gencases::generate 40 20260402 40
+} -returnCodes error -match glob -result {*distinct functions after 41 attempts*}
+test gencases-6 {enough attempts: the list is the same as with the default limit} -body {
+    expr {[::ixthal::gencases::generate 40 20260402 100000] eq [::ixthal::gencases::generate 40 20260402]}
+} -result 1
+
+# ---------------------------------------------------------------- spec/SPEC.md and spec/unmet.tsv
+# The unmet list names rows of the specification: two tab-separated fields, an ID that is a row of
+# SPEC.md, each ID once. SPEC.md row IDs are unique.
+test spec-ids-unique {every SPEC.md row ID appears once} -body {
+    set ids [regexp -all -inline -line {^\| ([A-Z][A-Z0-9]*\.[A-Z0-9_]+) \|} [slurp [file join $root spec SPEC.md]]]
+    set ids [lmap {all id} $ids {set id}]
+    list [expr {[llength $ids] > 100}] [expr {[llength $ids] == [llength [lsort -unique $ids]]}]
+} -result {1 1}
+test spec-unmet-rows {every unmet.tsv line is ID<TAB>text with an ID from SPEC.md, each once} -body {
+    set spec [slurp [file join $root spec SPEC.md]]
+    set bad {}
+    set seen {}
+    set n 0
+    foreach line [split [string trimright [slurp [file join $root spec unmet.tsv]] \n] \n] {
+        incr n
+        set f [split $line \t]
+        if {[llength $f] != 2 || [lindex $f 1] eq {}} { lappend bad "line $n: $line"; continue }
+        set id [lindex $f 0]
+        if {![string match "*\n| $id |*" $spec]} { lappend bad "not in SPEC.md: $id" }
+        if {$id in $seen} { lappend bad "twice: $id" }
+        lappend seen $id
+    }
+    list [expr {$n > 0}] $bad
+} -result {1 {}}
+test spec-unmet-not-built-here {rows this issue builds are not in unmet.tsv} -body {
+    set ids [lmap line [split [string trim [slurp [file join $root spec unmet.tsv]]] \n] {lindex [split $line \t] 0}]
+    lmap id {S4.TH22 S3.FILL_1 S12.CASES40 F.GEN_GNET F.GEN_CDL F.GEN_REFUSE F.RULE_TABLE} { expr {$id in $ids ? $id : [continue]} }
+} -result {}
+
+set failed $::tcltest::numTests(Failed)
+file delete -force $tmp
+cleanupTests
+if {$failed > 0} { exit 1 }
