@@ -106,14 +106,11 @@ proc ::ixthal::draw::cell {g plan devgeom magdir builddir} {
     cellname delete $hier
     # ports, in the CDL's order: inputs, output, VDD, VSS
     set pinshapes [::ixthal::shapes::pins $g [dict get $plan pins] $K]
-    if {![llength [dict get $g devices]]} {
-        set pinshapes [lrange $pinshapes end-1 end]
-    }
     set idx 0
     foreach p $pinshapes {
-        lassign $p name x0 y0 x1 y1 class use
+        lassign $p name x0 y0 x1 y1 class use layer
         box values $x0 $y0 $x1 $y1
-        label $name c metal1
+        label $name c $layer
         select clear
         select area label
         port make [incr idx]
@@ -122,7 +119,7 @@ proc ::ixthal::draw::cell {g plan devgeom magdir builddir} {
         select clear
     }
     property FIXED_BBOX "0 0 [::ixthal::geom::snap $W] [::ixthal::geom::snap $H]"
-    property LEFclass "CORE"
+    property LEFclass [expr {[llength [dict get $g devices]] ? "CORE" : "CORE SPACER"}]
     property LEFsite [::ixthal::plan::T site_name]
     property LEFsymmetry "X Y"
     # fixed outputs for reproducible files
@@ -130,10 +127,13 @@ proc ::ixthal::draw::cell {g plan devgeom magdir builddir} {
     set here [pwd]
     cd $magdir
     save $cell
-    lef write $cell
+    ::ixthal::stamps::mag [file join $magdir $cell.mag]
+    # LEF: each pin is its label's rectangle; the rest of the cell's metal is obstruction
+    lef write $cell -pinonly
     cd $builddir
-    gds datestamp 0
+    gds datestamp no
     gds write $cell
+    ::ixthal::stamps::gds [file join $builddir $cell.gds]
     # the problems Magic reports while writing GDS (none expected)
     set nfb [feedback count]
     cd $here

@@ -186,5 +186,6 @@ proc ::ixthal::plan::PinSpot {p net} {
     }
     if {![llength $cands]} { return {} }
     set best [lindex [lsort -index 2 -integer [lsort -index 1 -integer [lsort -index 0 -integer $cands]]] 0]
-    return [lrange $best 0 1]
+    # the pin is drawn on Metal1 where the Metal2 above is free, else on the net's own Metal2 pad
+    return [list [lindex $best 0] [lindex $best 1] [expr {[lindex $best 2] >= 100 ? "metal2" : "metal1"}]]
 }

@@ -175,22 +175,28 @@ proc ::ixthal::shapes::routes {routes} {
     return $out
 }
 
-# Pin label rectangles: signal pins on their reserved track crossing; VDD and VSS on the rails.
+# Pin label rectangles {name x1 y1 x2 y2 class use layer}: signal pins on their track crossing (on
+# Metal1, or on the net's Metal2 Via1 pad where the Metal2 above the spot is the net's own); VDD and
+# VSS on the rails.
 proc ::ixthal::shapes::pins {g pins K} {
     set out {}
     set site [T site]; set track [T track]; set H [T height]
     set W [expr {$K * $site}]
     set rw [expr {[T rail_w] / 2.0}]
-    set idx 0
-    foreach net [dict get $g inputs] {
-        lassign [dict get $pins $net] k j
-        lappend out [concat [list $net] [::ixthal::geom::centred [expr {$k * $site}] [expr {$j * $track}] [T pin_w] [T pin_h]] [list input signal [incr idx]]]
+    set sig {}
+    foreach net [dict get $g inputs] { lappend sig $net input }
+    if {[dict get $g output] ne ""} { lappend sig [dict get $g output] output }
+    foreach {net class} $sig {
+        lassign [dict get $pins $net] k j layer
+        if {$layer eq "metal1"} {
+            set r [::ixthal::geom::centred [expr {$k * $site}] [expr {$j * $track}] [T pin_w] [T pin_h]]
+        } else {
+            set r [::ixthal::geom::centred [expr {$k * $site}] [expr {$j * $track}] [T m2_pad_x] [T m2_pad_y]]
+        }
+        lappend out [concat [list $net] $r [list $class signal $layer]]
     }
-    set net [dict get $g output]
-    lassign [dict get $pins $net] k j
-    lappend out [concat [list $net] [::ixthal::geom::centred [expr {$k * $site}] [expr {$j * $track}] [T pin_w] [T pin_h]] [list output signal [incr idx]]]
     lassign [dict get $g supplies] vdd vss
-    lappend out [concat [list $vdd] [::ixthal::geom::segment 0 $H $W $H $rw] [list inout power [incr idx]]]
-    lappend out [concat [list $vss] [::ixthal::geom::segment 0 0 $W 0 $rw] [list inout ground [incr idx]]]
+    lappend out [concat [list $vdd] [::ixthal::geom::segment 0 $H $W $H $rw] [list inout power metal1]]
+    lappend out [concat [list $vss] [::ixthal::geom::segment 0 0 $W 0 $rw] [list inout ground metal1]]
     return $out
 }
