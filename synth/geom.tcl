@@ -19,6 +19,12 @@ proc ::ixthal::geom::snap {v} {
     return [format "%.${digits}f" [expr {round($v / $grid) * $grid}]]
 }
 
+# Half a grid step: the tolerance for comparing lengths computed in floating point.
+proc ::ixthal::geom::eps {} {
+    variable grid
+    return [expr {$grid / 2.0}]
+}
+
 # Rectangle centred on (x, y) with width w and height h, snapped.
 proc ::ixthal::geom::centred {x y w h} {
     return [list [snap [expr {$x - $w / 2.0}]] [snap [expr {$y - $h / 2.0}]] \

@@ -38,7 +38,8 @@ proc ::ixthal::draw::measure {g} {
         box values {*}[box values]
         set diff [expr {[dict get $d type] eq "nmos" ? "ndiff" : "pdiff"}]
         set dc [expr {[dict get $d type] eq "nmos" ? "ndc" : "pdc"}]
-        set big 100
+        # a box as tall as the cell holds any one device
+        set big [::ixthal::plan::T height]
         box values -$big -$big $big $big
         lassign [bbox_of pc] px0 py0 px1 py1
         set pcx [expr {($px0 + $px1) / 2.0}]; set pcy [expr {($py0 + $py1) / 2.0}]
@@ -139,7 +140,7 @@ proc ::ixthal::draw::cell {g plan devgeom magdir builddir} {
     cd $here
     if {$nfb > 0} {
         set msgs {}
-        for {set i 0} {$i < min($nfb, 3)} {incr i} { lappend msgs [feedback why $i] }
+        for {set i 0} {$i < $nfb} {incr i} { lappend msgs [feedback why $i] }
         puts stderr "synth: Magic reported $nfb problems writing $cell: $msgs"
     }
     # the plan in words, for the cell's report

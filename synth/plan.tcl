@@ -24,7 +24,7 @@ proc ::ixthal::plan::cell {g tmpl_ devgeom} {
     foreach d $devs {
         set w [dict get $d w]
         set max [expr {[dict get $d type] eq "nmos" ? [T wn_max] : [T wp_max]}]
-        if {$w > $max + 1e-9} {
+        if {$w > $max + [::ixthal::geom::eps]} {
             error "plan: device [dict get $d name] W $w exceeds the template's row ($max um)"
         }
     }
@@ -35,7 +35,7 @@ proc ::ixthal::plan::cell {g tmpl_ devgeom} {
     set pv [::ixthal::order::variants $pchains]
     foreach nc $nv {
         foreach pc $pv {
-            foreach netorder_rot {0 1 2 3} {
+            for {set netorder_rot 0} {$netorder_rot < [T route_orders]} {incr netorder_rot} {
                 set r [Attempt $g $devmap $nc $pc $netorder_rot $devgeom]
                 if {[dict get $r ok]} { return $r }
                 lappend tried [dict get $r why]
@@ -53,7 +53,8 @@ proc ::ixthal::plan::Attempt {g devmap nchains pchains rot devgeom} {
     set last 0
     foreach c [concat $ncols $pcols] { set last [expr {max($last, [lindex $c 0])}] }
     set K [expr {$last + 1}]
-    set p [::ixthal::route::new $K $J]
+    set p [::ixthal::route::new $K $J [T route_via_cost] [T route_passes] \
+               [T route_pres_first] [T route_pres_growth]]
     foreach r [T rows_m1] { dict set p rowm1 $r 1 }
     # terminals and fixed Metal1 nodes
     set rowsn [T rows_nsd]; set rowsp [T rows_psd]
@@ -146,7 +147,8 @@ proc ::ixthal::plan::ViaRowOk {j} {
     set b [::ixthal::rules::get M1_b]
     foreach edge [FixedM1Edges] {
         lassign $edge e0 e1
-        if {$hi + $b > $e0 + 1e-9 && $lo - $b < $e1 - 1e-9} { return 0 }
+        set e [::ixthal::geom::eps]
+        if {$hi + $b > $e0 + $e && $lo - $b < $e1 - $e} { return 0 }
     }
     return 1
 }
@@ -182,10 +184,10 @@ proc ::ixthal::plan::PinSpot {p net} {
         if {$busy} continue
         set o2 [::ixthal::route::OwnerOf $p [::ixthal::route::key 2 $k $j]]
         if {$o2 eq ""} { set rank 0 } elseif {$o2 eq $net} { set rank 1 } else continue
-        lappend cands [list $k $j [expr {$rank * 100 + abs($j - $mid)}]]
+        lappend cands [list $k $j $rank [expr {abs($j - $mid)}]]
     }
     if {![llength $cands]} { return {} }
-    set best [lindex [lsort -index 2 -integer [lsort -index 1 -integer [lsort -index 0 -integer $cands]]] 0]
+    set best [lindex [lsort -index 2 -integer [lsort -index end -integer [lsort -index 1 -integer [lsort -index 0 -integer $cands]]]] 0]
     # the pin is drawn on Metal1 where the Metal2 above is free, else on the net's own Metal2 pad
-    return [list [lindex $best 0] [lindex $best 1] [expr {[lindex $best 2] >= 100 ? "metal2" : "metal1"}]]
+    return [list [lindex $best 0] [lindex $best 1] [expr {[lindex $best 2] ? "metal2" : "metal1"}]]
 }

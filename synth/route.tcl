@@ -8,8 +8,9 @@
 namespace eval ::ixthal::route {}
 
 # Create a routing problem. K: columns 1..K-1 usable; J: rows 1..J-1 usable.
-proc ::ixthal::route::new {K J} {
-    return [dict create K $K J $J m1 {} owner {} via_ok {} m1join {} vias {} terms {} cost_via 3]
+proc ::ixthal::route::new {K J cost_via passes {pres_first 1} {pres_growth 2}} {
+    return [dict create K $K J $J m1 {} owner {} via_ok {} m1join {} vias {} terms {} \
+                cost_via $cost_via passes $passes pres_first $pres_first pres_growth $pres_growth]
 }
 
 proc ::ixthal::route::key {l k j} { return "$l,$k,$j" }
@@ -107,8 +108,9 @@ proc ::ixthal::route::Neighbours {p l k j net} {
 # on contested nodes grow from pass to pass, until no node is used by two nets. Fixed order and no
 # randomness, so the result is the same on every run. Stores key routes: net -> list of steps
 # {l1 k1 j1 l2 k2 j2}; fails with an error naming the contested nodes after the last pass.
-proc ::ixthal::route::run {pvar order {passes 40}} {
+proc ::ixthal::route::run {pvar order} {
     upvar 1 $pvar p
+    set passes [dict get $p passes]
     dict set p routes {}
     dict set p hist {}
     set nets {}
@@ -118,7 +120,7 @@ proc ::ixthal::route::run {pvar order {passes 40}} {
         if {[llength [dict get $p terms $net]] >= 2} { lappend nets $net }
     }
     set use [dict create]      ;# node -> {net ...} of the current routes
-    set pres 0.5
+    set pres [dict get $p pres_first]
     for {set pass 0} {$pass < $passes} {incr pass} {
         foreach net $nets {
             # rip up this net
@@ -154,9 +156,9 @@ proc ::ixthal::route::run {pvar order {passes 40}} {
             set h [expr {[dict exists $p hist $key] ? [dict get $p hist $key] : 0}]
             dict set p hist $key [expr {$h + 1}]
         }
-        set pres [expr {$pres * 1.6}]
+        set pres [expr {$pres * [dict get $p pres_growth]}]
     }
-    error "route: contested after $passes passes: [lrange $over 0 5]"
+    error "route: contested after $passes passes: [join $over]"
 }
 
 # One net: a Steiner tree grown from its first terminal. Returns {steps nodes vias} or {}.

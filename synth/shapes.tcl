@@ -40,7 +40,7 @@ proc ::ixthal::shapes::frame {K} {
         }
         # Metal1 over the ring; the rails are wider
         foreach y [list $y0 $y1] {
-            set h [expr {($y == 0 || abs($y - $H) < 1e-9) ? $rw : $mw}]
+            set h [expr {($y == 0 || abs($y - $H) < [::ixthal::geom::eps]) ? $rw : $mw}]
             R metal1 [::ixthal::geom::segment 0 $y $W $y $h]
             # end caps of the horizontal strips reach the diffusion's end (M1.c1 at the corner contacts)
             R metal1 [::ixthal::geom::segment [expr {-$hw + $mw}] $y [expr {$W + $hw - $mw}] $y $mw]
@@ -87,11 +87,13 @@ proc ::ixthal::shapes::row {cols kind devgeom vdd vss} {
         }
         # neighbours in the same chain are the gate columns at k-1 / k+1
         set left {}; set right {}
-        if {$i > 0 && [lindex $cols $i-1 1] eq "gate" && [lindex $cols $i-1 0] == $k - 1} {
-            set left [lindex $cols $i-1 3]
+        if {$i > 0} {
+            lassign [lindex $cols $i-1] pk pwhat pnet pdev
+            if {$pwhat eq "gate" && $pk == $k - 1} { set left $pdev }
         }
-        if {$i < $n - 1 && [lindex $cols $i+1 1] eq "gate" && [lindex $cols $i+1 0] == $k + 1} {
-            set right [lindex $cols $i+1 3]
+        if {$i < $n - 1} {
+            lassign [lindex $cols $i+1] pk pwhat pnet pdev
+            if {$pwhat eq "gate" && $pk == $k + 1} { set right $pdev }
         }
         set xs {}; set ys {}
         set ay0 {}; set ay1 {}

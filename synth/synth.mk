@@ -28,3 +28,10 @@ endef
 
 $(foreach c,$(SYNTH_CELLS_TH),$(eval $(call SYNTH_RULES,$(c),$(NETLIST_BUILD)/$(c).gnet)))
 $(foreach c,$(SYNTH_CELLS_FILL),$(eval $(call SYNTH_RULES,$(c),)))
+
+# Gates of this stage: the rule table against the deck; two runs identical; committed .mag current.
+.PHONY: rules-check synth-repro
+rules-check:
+	tclsh $(ROOT)/rules/check.tcl
+synth-repro: synth
+	@st=0; for c in $(SYNTH_CELLS_TH) $(SYNTH_CELLS_FILL); do tclsh $(ROOT)/synth/repro.tcl $$c || st=1; done; exit $$st

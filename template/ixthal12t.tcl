@@ -88,6 +88,17 @@ set m2_pad_x     [expr {$v1 + 2 * [rule V1_c1]}]                   ;# 0.29
 set m2_pad_y     [expr {$v1 + 2 * [rule Mn_c]}]                    ;# 0.20
 # A source/drain terminal's Metal1 reaches from its contacts to its column (x = k * site).
 
+# ---- router effort -----------------------------------------------------------------------------
+# Choices of the template, not dimensions: the cost of a Via1 against one grid step, the number of
+# negotiated-congestion passes, and how many net orders are tried per placement.
+set route_via_cost 3
+set route_passes   40
+set route_orders   4
+# Negotiated congestion: the cost of sharing a node starts at route_pres_first and is multiplied
+# by route_pres_growth after each pass that left a node shared.
+set route_pres_first  0.5
+set route_pres_growth 1.6
+
 # ---- pins --------------------------------------------------------------------------------------
 # Signal pins: a Metal1 rectangle of the net, centred on a track crossing (column k, row j), the size
 # of a Via1 landing pad, so a router's Via1 on the Metal2 track above lands on it.
