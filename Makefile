@@ -9,7 +9,7 @@ all:
 include netlist/netlist.mk
 include synth/synth.mk
 
-all: netlist synth
+all: netlist synth-install
 
 test:
 	tclsh tests/run.tcl

@@ -1,8 +1,8 @@
 # Reproducibility and committed-view gate for one cell:
 #   tclsh synth/repro.tcl CELL
 # Runs the synthesiser a second time into build/repro/<CELL>/ and compares its .mag, LEF and GDS byte
-# for byte with the first run (cells/<CELL>/, build/<CELL>/); then compares the regenerated .mag with
-# the committed one (build/committed/cells/<CELL>/<CELL>.mag, snapshot taken by tests/run.tcl).
+# for byte with the first run (build/<CELL>/); then compares the regenerated .mag with the committed
+# one (build/committed/cells/<CELL>/<CELL>.mag, the snapshot that `make snapshot` takes).
 # Prints `GATE repro <CELL> ...` and `GATE mag <CELL> ...`.
 set root [file normalize [file join [file dirname [info script]] ..]]
 lassign $argv cell
@@ -17,8 +17,8 @@ proc same {a b} {
     set f [open $b rb]; set y [read $f]; close $f
     return [expr {$x eq $y}]
 }
-set first_mag [file join $root cells $cell $cell.mag]
-set first_lef [file join $root cells $cell $cell.lef]
+set first_mag [file join $root build $cell $cell.mag]
+set first_lef [file join $root build $cell $cell.lef]
 set first_gds [file join $root build $cell $cell.gds]
 set dir [file join $root build repro $cell]
 file delete -force $dir
@@ -41,7 +41,7 @@ if {$rc} {
 }
 set committed [file join $root build committed cells $cell $cell.mag]
 if {![file exists $committed]} {
-    gate mag $cell 0 "no committed .mag snapshot at build/committed (run through tests/run.tcl)"
+    gate mag $cell 0 "no committed .mag snapshot at build/committed (make snapshot)"
 } else {
     gate mag $cell [same $committed $first_mag] [expr {[same $committed $first_mag] ? "regenerated .mag equals the committed one" : "regenerated .mag differs from the committed one"}]
 }

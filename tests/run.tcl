@@ -97,14 +97,8 @@ source [file join $root tests gates.tcl]
 
 # ---- build ------------------------------------------------------------------------------------
 if {[want build]} {
-    # the committed views, as they were before this run regenerated them
-    set snap [file join $root build committed]
-    file delete -force $snap
-    file mkdir $snap
-    foreach d {cells lib} {
-        if {[file isdirectory $d]} { file copy $d [file join $snap $d] }
-    }
-    set r [pool_run 1 [list [list make $root "make -j4 all"]]]
+    # the committed views, as they were before this run regenerated them (make snapshot)
+    set r [pool_run 1 [list [list make $root "make snapshot && make -j4 all"]]]
     lassign [dict get $r make] rc of
     if {$rc == 0} {
         count_gate "GATE build all PASS make regenerated every cell and view"
