@@ -8,6 +8,8 @@ all:
 
 include netlist/netlist.mk
 include synth/synth.mk
+include signoff/signoff.mk
+include signoff/behav.mk
 
 all: netlist synth-install
 
