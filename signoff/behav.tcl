@@ -1,0 +1,478 @@
+#!/usr/bin/env tclsh
+# Ixthal behaviour gate (issue item 6c): the extracted netlist of a threshold cell simulated in ngspice
+# with the kit's models at each corner of spec/numbers.json behaviour.corners, and the same stimulus
+# through the cell's Verilog model in Icarus.
+#
+#   tclsh signoff/behav.tcl CELL ?-pex FILE? ?-verilog FILE? ?-numbers FILE? ?-cells FILE?
+#                                ?-run DIR? ?-corners {tt ss}? ?-only spice|verilog?
+#
+# Defaults: -pex build/CELL/ext/CELL.pex.spice, -verilog cells/CELL/CELL.v, -numbers spec/numbers.json,
+# -cells netlist/cells.json, -run build/CELL/behav.
+# Prints   GATE behaviour CELL/<corner> PASS|FAIL <figure>    (one per corner)
+#          GATE behaviour-verilog CELL PASS|FAIL <figure>
+# and exits 0 only when every line is PASS.
+#
+# Stimulus (signoff/behav_lib.tcl stimulus): from all inputs low, DATA/NULL cycles raising the inputs one
+# at a time and lowering them one at a time, in every pairing of rise and fall orders; one input
+# changes every behaviour.step_ns with a ramp of behaviour.input_transition_ns. Z is sampled
+# behaviour.sample_after_ns after each step starts. The expected value of each sample comes from the
+# threshold function with hysteresis, Z' = f_data + Z * not f_null (behav_lib hyst_next), never from a
+# written list. A sample reads 1 at or above behaviour.logic_high_min_frac * VDD, 0 at or below
+# behaviour.logic_low_max_frac * VDD, and anything between is undecided (a FAIL).
+#
+# Hold test: a resistor of behaviour.hold_leak_kohm joins the internal node (the gate net of the output
+# stage, found from the netlist) to the output Z. In every held state it pulls the internal node toward
+# the opposite state, standing in for leakage over a long hold. A node held through conducting
+# transistors moves by a few per cent of VDD; a node that floats in some state (for example with one
+# Hold-NULL transistor missing) is pulled over and the output flips, which the samples catch.
+# The load on Z is behaviour.load_pf; the transient step is behaviour.tran_step_ps.
+# The corners run side by side, one ngspice process each with the kit's .spiceinit copied beside the
+# deck plus `set num_threads=1`. Run folder per corner: <run>/<corner>/ (deck.sp, ngspice.log,
+# samples.txt); the Icarus bench in <run>/verilog/.
+# With step_ns 4, sample_after_ns 3.8 and hold_leak_kohm 100, the three corners of a 12-device TH22
+# took about 3 s together on an 8-core machine.
+
+source [file join [file dirname [file normalize [info script]]] behav_lib.tcl]
+
+namespace eval ::ixthal::behav {}
+
+# Keys of spec/numbers.json this gate reads (besides corners.<c>.models/vdd/temp).
+proc ::ixthal::behav::params {numbers} {
+    set p [dict create]
+    foreach k {step_ns sample_after_ns input_transition_ns load_pf logic_low_max_frac
+               logic_high_min_frac hold_leak_kohm tran_step_ps} {
+        dict set p $k [::ixthal::bv::num $numbers behaviour $k]
+    }
+    if {[dict get $p sample_after_ns] <= [dict get $p input_transition_ns] ||
+        [dict get $p sample_after_ns] >= [dict get $p step_ns]} {
+        error "behaviour.sample_after_ns must lie after the input ramp and before the next step"
+    }
+    if {[dict get $p logic_low_max_frac] >= [dict get $p logic_high_min_frac]} {
+        error "behaviour.logic_low_max_frac is not below behaviour.logic_high_min_frac"
+    }
+    return $p
+}
+
+proc ::ixthal::behav::corner {numbers c} {
+    set d [dict create]
+    foreach k {vdd temp} { dict set d $k [::ixthal::bv::num $numbers corners $c $k] }
+    if {![dict exists $numbers corners $c models]} { error "numbers: no key corners.$c.models" }
+    dict set d models [dict get $numbers corners $c models]
+    return $d
+}
+
+# Judge sampled voltages against expected logic values.
+# Returns dict ok, matched, total, least (least margin in V), at (sample index of it), bad (list of
+# {index expected volts read}). Margin: v - high*VDD for an expected 1, low*VDD - v for an expected 0;
+# the least margin is the smallest over all samples (negative when a sample fails).
+proc ::ixthal::behav::judge {expected volts vdd lowfrac highfrac} {
+    if {[llength $expected] != [llength $volts]} {
+        error "[llength $volts] samples for [llength $expected] expected values"
+    }
+    set lo [expr {$lowfrac * $vdd}]
+    set hi [expr {$highfrac * $vdd}]
+    set matched 0
+    set bad {}
+    set least {}
+    set at -1
+    set i 0
+    foreach e $expected v $volts {
+        if {$v >= $hi} { set r 1 } elseif {$v <= $lo} { set r 0 } else { set r X }
+        set m [expr {$e ? $v - $hi : $lo - $v}]
+        if {$least eq {} || $m < $least} { set least $m; set at $i }
+        if {$r eq $e} { incr matched } else { lappend bad [list $i $e $v $r] }
+        incr i
+    }
+    return [dict create ok [expr {[llength $bad] == 0}] matched $matched total [llength $expected] \
+        least $least at $at bad $bad]
+}
+
+proc ::ixthal::behav::figure {j} {
+    set f "[dict get $j matched]/[dict get $j total] samples as the equation, least margin [format %.3f [dict get $j least]] V at s[dict get $j at]"
+    if {[llength [dict get $j bad]]} {
+        lassign [lindex [dict get $j bad] 0] i e v r
+        append f ", first miss s$i expected $e read [format %.3f $v] V ($r)"
+    }
+    return $f
+}
+
+# Parse ngspice batch output for measurements s0..s(n-1). A missing or failed one is an error.
+proc ::ixthal::behav::parse_meas {text n} {
+    set vals [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(s[0-9]+)\s*=\s*(\S+)} $line -> k v]} {
+            if {![string is double -strict $v]} { error "measurement $k = '$v' is not a number" }
+            dict set vals $k $v
+        }
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {![dict exists $vals s$i]} {
+            set why ""
+            foreach line [split $text \n] {
+                if {[regexp -nocase "measure\\s+s$i\\M" $line]} { set why ": [string trim $line]"; break }
+            }
+            error ".meas s$i failed or missing$why"
+        }
+        lappend out [dict get $vals s$i]
+    }
+    return $out
+}
+
+# Times (ns) of step k's start and sample.
+proc ::ixthal::behav::t_step {p k} { return [expr {$k * [dict get $p step_ns]}] }
+proc ::ixthal::behav::t_sample {p k} { return [expr {$k * [dict get $p step_ns] + [dict get $p sample_after_ns]}] }
+
+# PWL text for input i over the vectors, levels 0 / vdd.
+proc ::ixthal::behav::pwl {p vectors i vdd} {
+    set tr [dict get $p input_transition_ns]
+    set prev [lindex $vectors 0 $i]
+    set pts [list 0 [expr {$prev * $vdd}]]
+    set k 0
+    foreach v $vectors {
+        set x [lindex $v $i]
+        if {$k > 0 && $x != $prev} {
+            set t [t_step $p $k]
+            lappend pts ${t}n [expr {$prev * $vdd}] [expr {$t + $tr}]n [expr {$x * $vdd}]
+        }
+        set prev $x
+        incr k
+    }
+    return "PWL([join $pts { }])"
+}
+
+# The extracted subcircuit, renamed CELL__behav with the internal node added as a last port.
+proc ::ixthal::behav::probe_subckt {text cell xnode} {
+    set out {}
+    set done 0
+    foreach line [split $text \n] {
+        if {!$done && [regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s" "$line "]} {
+            set tok [regexp -all -inline {\S+} $line]
+            lset tok 1 ${cell}__behav
+            lappend tok $xnode
+            set line [join $tok " "]
+            set done 1
+        }
+        lappend out $line
+    }
+    if {!$done} { error "no .subckt $cell line to add the probe port to" }
+    return [join $out \n]
+}
+
+proc ::ixthal::behav::deck {cell p c cdict func ports xnode vectors expected} {
+    set vdd [dict get $cdict vdd]
+    set n [llength $vectors]
+    set inputs [dict get $func inputs]
+    set L {}
+    lappend L "* Ixthal behaviour bench: $cell at corner $c ([dict get $cdict models], $vdd V, [dict get $cdict temp] C)"
+    lappend L "* written by signoff/behav.tcl; expected values from Z' = f_data + Z * not f_null"
+    lappend L ".lib cornerMOSlv.lib [dict get $cdict models]"
+    lappend L ".include ${cell}__behav.spice"
+    lappend L ".temp [dict get $cdict temp]"
+    lappend L "Vvdd vdd 0 $vdd"
+    lappend L "Vvss vss 0 0"
+    set i 0
+    foreach in $inputs {
+        lappend L "Vin_$in in_$in 0 [pwl $p $vectors $i $vdd]"
+        incr i
+    }
+    set conn {}
+    foreach port $ports {
+        if {$port in $inputs} {
+            lappend conn in_$port
+        } elseif {$port eq [dict get $func output]} {
+            lappend conn out
+        } elseif {$port eq "VDD"} {
+            lappend conn vdd
+        } elseif {$port eq "VSS"} {
+            lappend conn vss
+        } else {
+            error "extracted subcircuit port '$port' is not an input, the output, VDD or VSS"
+        }
+    }
+    foreach need [concat $inputs [list [dict get $func output] VDD VSS]] {
+        if {$need ni $ports} { error "extracted subcircuit has no port $need" }
+    }
+    lappend L "Xdut [join $conn { }] xint ${cell}__behav"
+    lappend L "Cload out 0 [dict get $p load_pf]p"
+    lappend L "Rhold xint out [dict get $p hold_leak_kohm]k"
+    set tstop [expr {$n * [dict get $p step_ns]}]
+    lappend L ".tran [dict get $p tran_step_ps]p ${tstop}n"
+    for {set k 0} {$k < $n} {incr k} {
+        lappend L "* expect s$k [lindex $expected $k] after inputs [join $inputs {}]=[join [lindex $vectors $k] {}]"
+        lappend L ".meas tran s$k FIND v(out) AT=[t_sample $p $k]n"
+    }
+    lappend L ".end"
+    return "[join $L \n]\n"
+}
+
+proc ::ixthal::behav::spiceinit {dir} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set src [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set t [::ixthal::bv::readfile $src "kit .spiceinit"]
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "$t\n* added by Ixthal: one thread per ngspice run\nset num_threads=1"
+    close $f
+}
+
+proc ::ixthal::behav::writefile {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Run ngspice on deck.sp in each dir, side by side (one process per corner, one thread each: the
+# .spiceinit sets num_threads=1). Returns dict dir -> {0 log} or {1 reason}; ngspice missing, not
+# starting or exiting non-zero is a reason. Each run's output is kept in dir/ngspice.log.
+namespace eval ::ixthal::behav { variable pending 0; variable runs }
+proc ::ixthal::behav::run_ngspice_all {dirs} {
+    variable pending
+    variable runs
+    array unset runs
+    set res [dict create]
+    set ng [auto_execok ngspice]
+    if {$ng eq {}} {
+        foreach d $dirs { dict set res $d [list 1 "ngspice not found on PATH"] }
+        return $res
+    }
+    set pending 0
+    foreach d $dirs {
+        set cwd [pwd]
+        cd $d
+        set st [catch {open |[list {*}$ng -b deck.sp 2>@1] r} ch]
+        cd $cwd
+        if {$st} { dict set res $d [list 1 "ngspice did not start: $ch"]; continue }
+        fconfigure $ch -blocking 0
+        set runs($ch) [list $d ""]
+        incr pending
+        fileevent $ch readable [list ::ixthal::behav::on_read $ch]
+    }
+    while {$pending > 0} { vwait ::ixthal::behav::pending }
+    foreach {ch r} [array get runs] {
+        lassign $r d log code
+        writefile [file join $d ngspice.log] $log
+        if {$code ne "0"} {
+            set errs [lsearch -all -inline -regexp [split $log \n] {(?i)error}]
+            dict set res $d [list 1 "ngspice exit $code[expr {[llength $errs] ? ": [string trim [lindex $errs 0]]" : ""}]"]
+        } else {
+            dict set res $d [list 0 $log]
+        }
+    }
+    return $res
+}
+
+proc ::ixthal::behav::on_read {ch} {
+    variable pending
+    variable runs
+    lassign $runs($ch) d log
+    append log [read $ch]
+    if {![eof $ch]} { set runs($ch) [list $d $log]; return }
+    fileevent $ch readable {}
+    fconfigure $ch -blocking 1
+    set code 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code "? ($msg)" }
+    }
+    set runs($ch) [list $d $log $code]
+    incr pending -1
+}
+
+proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vectors expected} {
+    set lines {}
+    set ok 1
+    # read the extracted netlist and find the internal node once; a failure fails every corner
+    if {[catch {
+        set text [::ixthal::bv::readfile $pexfile "extracted netlist"]
+        set net [::ixthal::bv::spice_parse $text $cell $pexfile]
+        foreach d [dict get $net devices] {
+            if {![string match -nocase x* [dict get $d name]]} {
+                error "device [dict get $d name] is an M-line; the kit's sg13_lv_nmos/pmos are ngspice subcircuits, called by X-lines"
+            }
+        }
+        set xnode [::ixthal::bv::find_internal [dict get $net devices] [dict get $func output] VDD VSS]
+        set sub [probe_subckt $text $cell $xnode]
+    } err]} {
+        foreach c $corners {
+            lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 "cannot read $pexfile: $err"]
+        }
+        return $lines
+    }
+    # prepare every corner, run the prepared ones side by side, then judge each
+    set prep [dict create]
+    foreach c $corners {
+        set dir [file join $rundir $c]
+        if {[catch {
+            set cd [corner $numbers $c]
+            file delete -force $dir
+            file mkdir $dir
+            writefile [file join $dir ${cell}__behav.spice] $sub
+            writefile [file join $dir deck.sp] [deck $cell $p $c $cd $func [dict get $net ports] $xnode $vectors $expected]
+            spiceinit $dir
+            set cd
+        } res]} {
+            dict set prep $c [list 1 $res]
+        } else {
+            dict set prep $c [list 0 $res $dir]
+        }
+    }
+    set dirs {}
+    dict for {c r} $prep { if {[lindex $r 0] == 0} { lappend dirs [lindex $r 2] } }
+    set runs [run_ngspice_all $dirs]
+    foreach c $corners {
+        lassign [dict get $prep $c] bad cd dir
+        if {$bad} {
+            lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 $cd]
+            continue
+        }
+        if {[catch {
+            lassign [dict get $runs $dir] failed log
+            if {$failed} { error $log }
+            set volts [parse_meas $log [llength $vectors]]
+            set j [judge $expected $volts [dict get $cd vdd] [dict get $p logic_low_max_frac] [dict get $p logic_high_min_frac]]
+            writefile [file join $dir samples.txt] "[join $volts \n]\n"
+            list [dict get $j ok] [figure $j]
+        } res]} {
+            lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 $res]
+        } else {
+            lappend lines [::ixthal::bv::gate_line behaviour $cell/$c {*}$res]
+        }
+    }
+    return $lines
+}
+
+# Icarus testbench: the same vectors at the same step times, Z printed at the same sample times.
+proc ::ixthal::behav::verilog_tb {cell p func vectors} {
+    set inputs [dict get $func inputs]
+    set out [dict get $func output]
+    set L {}
+    lappend L "// Ixthal behaviour bench for $cell (written by signoff/behav.tcl)"
+    lappend L "`timescale 1ns/1ps"
+    lappend L "module ixthal_behav_tb;"
+    lappend L "  reg [join $inputs {, }];"
+    lappend L "  wire $out;"
+    set conn {}
+    foreach in $inputs { lappend conn ".$in\($in\)" }
+    lappend conn ".$out\($out\)"
+    lappend L "  $cell dut ([join $conn {, }]);"
+    lappend L "  initial begin"
+    set now 0.0
+    set k 0
+    foreach v $vectors {
+        set ts [t_step $p $k]
+        if {$ts > $now} { lappend L "    #[format %.4f [expr {$ts - $now}]];"; set now $ts }
+        set as {}
+        foreach in $inputs x $v { lappend as "$in = 1'b$x;" }
+        lappend L "    [join $as { }]"
+        set tsm [t_sample $p $k]
+        lappend L "    #[format %.4f [expr {$tsm - $now}]]; \$display(\"S $k %b\", $out);"
+        set now $tsm
+        incr k
+    }
+    lappend L "    \$finish;"
+    lappend L "  end"
+    lappend L "endmodule"
+    return "[join $L \n]\n"
+}
+
+proc ::ixthal::behav::parse_vvp {text n} {
+    set vals [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^S ([0-9]+) (\S+)$} [string trim $line] -> k v]} { dict set vals $k $v }
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {![dict exists $vals $i]} { error "Icarus printed no sample $i" }
+        lappend out [dict get $vals $i]
+    }
+    return $out
+}
+
+proc ::ixthal::behav::verilog_gate {cell p func vfile rundir vectors expected} {
+    if {[catch {
+        if {![file readable $vfile]} { error "Verilog model $vfile is missing" }
+        foreach tool {iverilog vvp} {
+            if {[auto_execok $tool] eq {}} { error "$tool not found on PATH" }
+        }
+        set dir [file join $rundir verilog]
+        file delete -force $dir
+        file mkdir $dir
+        writefile [file join $dir tb.v] [verilog_tb $cell $p $func $vectors]
+        if {[catch {exec {*}[auto_execok iverilog] -g2012 -gspecify -o [file join $dir tb.vvp] \
+                         [file join $dir tb.v] $vfile 2>@1} msg]} {
+            error "iverilog failed: [string trim $msg]"
+        }
+        if {[catch {exec {*}[auto_execok vvp] -n [file join $dir tb.vvp] 2>@1} log]} {
+            error "vvp failed: [string trim $log]"
+        }
+        writefile [file join $dir vvp.log] $log
+        set got [parse_vvp $log [llength $vectors]]
+        set bad {}
+        set i 0
+        foreach e $expected g $got {
+            if {$g ne $e} { lappend bad "s$i expected $e got $g" }
+            incr i
+        }
+        if {[llength $bad]} {
+            list 0 "[expr {[llength $vectors] - [llength $bad]}]/[llength $vectors] samples as the equation, first miss [lindex $bad 0]"
+        } else {
+            list 1 "[llength $vectors]/[llength $vectors] samples as the equation (same stimulus and sample times as ngspice)"
+        }
+    } res]} {
+        return [::ixthal::bv::gate_line behaviour-verilog $cell 0 $res]
+    }
+    return [::ixthal::bv::gate_line behaviour-verilog $cell {*}$res]
+}
+
+proc ::ixthal::behav::main {argv} {
+    set ::env(PDK) ihp-sg13g2
+    if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} {
+        puts stderr "usage: behav.tcl CELL ?-pex FILE? ?-verilog FILE? ?-numbers FILE? ?-cells FILE? ?-run DIR? ?-corners LIST? ?-only spice|verilog?"
+        return 2
+    }
+    set cell [lindex $argv 0]
+    set root [::ixthal::bv::root]
+    set o [dict create -pex [file join $root build $cell ext $cell.pex.spice] \
+        -verilog [file join $root cells $cell $cell.v] -numbers {} -cells {} \
+        -run [file join $root build $cell behav] -corners {} -only {}]
+    foreach {k v} [lrange $argv 1 end] {
+        if {![dict exists $o $k]} { puts stderr "behav.tcl: unknown option $k"; return 2 }
+        dict set o $k $v
+    }
+    set lines {}
+    if {[catch {
+        set numbers [::ixthal::bv::numbers [dict get $o -numbers]]
+        set corners [dict get $o -corners]
+        if {$corners eq {}} {
+            if {![dict exists $numbers behaviour corners]} { error "numbers file has no key behaviour.corners" }
+            set corners [dict get $numbers behaviour corners]
+        }
+        if {[llength $corners] == 0} { error "no corners to run" }
+        set p [params $numbers]
+        set func [::ixthal::bv::cellfunc $cell [dict get $o -cells]]
+        set vectors [::ixthal::bv::stimulus [dict get $func inputs]]
+        set expected [::ixthal::bv::expected [dict get $func m] [dict get $func weights] $vectors]
+    } err]} {
+        puts [::ixthal::bv::gate_line behaviour $cell 0 $err]
+        return 1
+    }
+    file mkdir [dict get $o -run]
+    if {[dict get $o -only] ne "verilog"} {
+        lappend lines {*}[spice_gate $cell $p $numbers $corners $func [dict get $o -pex] [dict get $o -run] $vectors $expected]
+    }
+    if {[dict get $o -only] ne "spice"} {
+        lappend lines [verilog_gate $cell $p $func [dict get $o -verilog] [dict get $o -run] $vectors $expected]
+    }
+    set rc 0
+    foreach l $lines {
+        puts $l
+        if {[lindex [split $l " "] 3] ne "PASS"} { set rc 1 }
+    }
+    if {[llength $lines] == 0} { puts [::ixthal::bv::gate_line behaviour $cell 0 "nothing checked"]; set rc 1 }
+    return $rc
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::ixthal::behav::main $::argv]
+}

@@ -1,0 +1,366 @@
+#!/usr/bin/env tclsh
+# Ixthal Verilog gate (issue item 6g): the cell's Verilog model in Icarus against the threshold function
+# with hysteresis, and its specify delays against the Liberty file.
+#
+#   tclsh signoff/behav_verilog.tcl CELL ?-verilog FILE? ?-lib FILE? ?-numbers FILE? ?-cells FILE? ?-run DIR?
+#
+# Defaults: -verilog cells/CELL/CELL.v, -lib lib/<corners.<verilog.corner>.lib>.lib, -numbers
+# spec/numbers.json, -cells netlist/cells.json, -run build/CELL/verilog.
+#
+# Threshold cells print two lines:
+#   GATE verilog CELL PASS|FAIL <figure>
+#     Every held state (v, z) the gate can be in (reached from all inputs high for z = 1 or all low for
+#     z = 0, then v) followed by every single-input change to 0, 1 or x, and by every set of inputs
+#     turned to x one at a time (see cases); Z is sampled behaviour.sample_after_ns after each vector and compared with the reference
+#     Z' = f_data + Z * not f_null (signoff/behav_lib.tcl hyst_next; an x input or state is resolved
+#     both ways and the reference is x when the resolutions differ). This reference is separate code
+#     from the table views/verilog.tcl writes.
+#   GATE verilog-delay CELL PASS|FAIL <figure>
+#     The specify block has one path (IN => Z) = (rise, fall) per input and rise/fall equal the
+#     Liberty cell_rise/cell_fall of the arc IN -> Z at spec/numbers.json verilog.table_point; and in
+#     Icarus (-gspecify) Z rises that long after IN completes the threshold and falls that long after
+#     IN is the last input to fall (within the 1 ps time precision), so rise and fall swapped fail.
+# Fill cells print one line: GATE verilog CELL PASS|FAIL, the model compiles, has no ports and
+# instantiates with no connections.
+# Exits 0 only when every line is PASS.
+
+source [file join [file dirname [file normalize [info script]]] behav_lib.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] views verilog.tcl]
+
+namespace eval ::ixthal::vcheck {}
+
+# Reference next state with x: resolve every x input and an x state both ways through hyst_next.
+proc ::ixthal::vcheck::ref_next {m weights values z} {
+    set slots [concat $values [list $z]]
+    set xs [lsearch -all -exact $slots x]
+    set results {}
+    for {set k 0} {$k < (1 << [llength $xs])} {incr k} {
+        set s $slots
+        set b 0
+        foreach i $xs { lset s $i [expr {($k >> $b) & 1}]; incr b }
+        set r [::ixthal::bv::hyst_next $m $weights [lrange $s 0 end-1] [lindex $s end]]
+        if {$r ni $results} { lappend results $r }
+    }
+    foreach v [concat $values [list $z]] {
+        if {$v ni {0 1 x}} { error "value '$v' is not 0, 1 or x" }
+    }
+    return [expr {[llength $results] == 1 ? [lindex $results 0] : "x"}]
+}
+
+proc ::ixthal::vcheck::vectors {n alphabet} {
+    set out [list {}]
+    for {set i 0} {$i < $n} {incr i} {
+        set nxt {}
+        foreach c $out { foreach a $alphabet { lappend nxt [concat $c $a] } }
+        set out $nxt
+    }
+    return $out
+}
+
+# The step sequence and the reference after each step. For every held state (v, z): a reset vector
+# (all inputs high for z = 1, all low for z = 0), then v, then one step that changes a single input to
+# each other value in {0, 1, x}; and, for every non-empty set of inputs, the reset, v, then those inputs
+# set to x one at a time. Only one input changes per step (besides the monotonic reset -> v move, whose
+# intermediate vectors all hold z), so no step depends on the order in which the simulator applies
+# simultaneous changes.
+proc ::ixthal::vcheck::cases {m weights} {
+    set n [llength $weights]
+    set ones [lrepeat $n 1]
+    set zeros [lrepeat $n 0]
+    set held {}
+    foreach v [vectors $n {0 1}] {
+        foreach z {0 1} {
+            set reset [expr {$z ? $ones : $zeros}]
+            if {[::ixthal::bv::hyst_next $m $weights $reset 0] != $z} { continue }
+            if {[::ixthal::bv::hyst_next $m $weights $v $z] != $z} { continue }
+            lappend held [list $v $z $reset]
+        }
+    }
+    set seq {}
+    set n01 0
+    set nx 0
+    foreach h $held {
+        lassign $h v z reset
+        for {set i 0} {$i < $n} {incr i} {
+            foreach b {0 1 x} {
+                if {$b eq [lindex $v $i]} { continue }
+                lappend seq $reset $v [lreplace $v $i $i $b]
+                if {$b eq "x"} { incr nx } else { incr n01 }
+            }
+        }
+        for {set k 1} {$k < (1 << $n)} {incr k} {
+            lappend seq $reset $v
+            set u $v
+            for {set i 0} {$i < $n} {incr i} {
+                if {($k >> $i) & 1} { lset u $i x; lappend seq $u; incr nx }
+            }
+        }
+    }
+    set ref {}
+    set z x
+    foreach vec $seq {
+        set z [ref_next $m $weights $vec $z]
+        lappend ref $z
+    }
+    return [dict create seq $seq ref $ref held [llength $held] n01 $n01 nx $nx]
+}
+
+proc ::ixthal::vcheck::writefile {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+proc ::ixthal::vcheck::icarus {dir tb vfile} {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq {}} { error "$tool not found on PATH" }
+    }
+    if {![file readable $vfile]} { error "Verilog model $vfile is missing" }
+    file mkdir $dir
+    writefile [file join $dir tb.v] $tb
+    if {[catch {exec {*}[auto_execok iverilog] -g2012 -gspecify -o [file join $dir tb.vvp] \
+                     [file join $dir tb.v] $vfile 2>@1} msg]} {
+        error "iverilog failed: [string trim $msg]"
+    }
+    if {[catch {exec {*}[auto_execok vvp] -n [file join $dir tb.vvp] 2>@1} log]} {
+        error "vvp failed: [string trim $log]"
+    }
+    writefile [file join $dir vvp.log] $log
+    return $log
+}
+
+proc ::ixthal::vcheck::function_tb {cell func seq step sample} {
+    set inputs [dict get $func inputs]
+    set out [dict get $func output]
+    set L [list "`timescale 1ns/1ps" "module ixthal_vcheck_tb;" "  reg [join $inputs {, }];" "  wire $out;"]
+    set conn {}
+    foreach in $inputs { lappend conn ".$in\($in\)" }
+    lappend conn ".$out\($out\)"
+    lappend L "  $cell dut ([join $conn {, }]);" "  initial begin"
+    set k 0
+    foreach v $seq {
+        set as {}
+        foreach in $inputs x $v { lappend as "$in = 1'b$x;" }
+        lappend L "    [join $as { }] #$sample; \$display(\"S $k %b\", $out); #[expr {$step - $sample}];"
+        incr k
+    }
+    lappend L "    \$finish;" "  end" "endmodule"
+    return "[join $L \n]\n"
+}
+
+proc ::ixthal::vcheck::function_gate {cell func vfile dir p} {
+    set c [cases [dict get $func m] [dict get $func weights]]
+    set seq [dict get $c seq]
+    set ref [dict get $c ref]
+    set log [icarus $dir [function_tb $cell $func $seq [dict get $p step_ns] [dict get $p sample_after_ns]] $vfile]
+    set got [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^S ([0-9]+) (\S+)$} [string trim $line] -> k v]} { dict set got $k [string tolower $v] }
+    }
+    set bad {}
+    for {set k 0} {$k < [llength $seq]} {incr k} {
+        if {![dict exists $got $k]} { error "Icarus printed no sample $k" }
+        if {[dict get $got $k] ne [lindex $ref $k]} {
+            lappend bad "step $k inputs [join [lindex $seq $k] {}] expected [lindex $ref $k] got [dict get $got $k]"
+        }
+    }
+    set total [expr {[dict get $c n01] + [dict get $c nx]}]
+    set fig "[dict get $c n01] single-input steps over 0/1 and [dict get $c nx] steps to x from [dict get $c held] held states, [expr {[llength $seq] - [llength $bad]}]/[llength $seq] samples as the equation"
+    if {[llength $bad]} { append fig ", first miss [lindex $bad 0]" }
+    return [list [expr {[llength $bad] == 0}] $fig]
+}
+
+# specify paths of the model text: dict input -> {rise fall} (numbers), error on a repeated path.
+proc ::ixthal::vcheck::specify_paths {text output} {
+    if {![regexp {(?s)\yspecify\y(.*?)\yendspecify\y} $text -> body]} { error "model has no specify block" }
+    regsub -all {//[^\n]*} $body {} body
+    set paths [dict create]
+    foreach {all in out r f} [regexp -all -inline {\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s)]+)\s*,\s*([^,\s)]+)\s*\)\s*;} $body] {
+        if {$out ne $output} { error "specify path $in => $out does not end at $output" }
+        if {[dict exists $paths $in]} { error "specify has two paths from $in" }
+        foreach x [list $r $f] { if {![string is double -strict $x]} { error "specify delay '$x' is not a number" } }
+        dict set paths $in [list $r $f]
+    }
+    return $paths
+}
+
+# A vector where input i completes the threshold: the others chosen in input order until f_data holds
+# with i and not without it.
+proc ::ixthal::vcheck::critical_vector {m weights i} {
+    set n [llength $weights]
+    foreach v [vectors $n {0 1}] {
+        if {[lindex $v $i] != 0} { continue }
+        set w [lreplace $v $i $i 1]
+        if {[::ixthal::bv::hyst_next $m $weights $w 0] == 1 && [::ixthal::bv::hyst_next $m $weights $v 0] == 0} {
+            return $v
+        }
+    }
+    error "input [expr {$i + 1}] never completes the threshold"
+}
+
+proc ::ixthal::vcheck::delay_tb {cell func step} {
+    set inputs [dict get $func inputs]
+    set out [dict get $func output]
+    set m [dict get $func m]
+    set weights [dict get $func weights]
+    set n [llength $inputs]
+    set L [list "`timescale 1ns/1ps" "module ixthal_vdelay_tb;" "  reg [join $inputs {, }];" "  wire $out;" \
+        "  realtime t_change, t_edge;" "  always @($out) t_change = \$realtime;"]
+    set conn {}
+    foreach in $inputs { lappend conn ".$in\($in\)" }
+    lappend conn ".$out\($out\)"
+    lappend L "  $cell dut ([join $conn {, }]);" "  initial begin"
+    set i 0
+    foreach in $inputs {
+        set v [critical_vector $m $weights $i]
+        set as {}
+        foreach x $inputs { lappend as "$x = 1'b0;" }
+        lappend L "    [join $as { }] #$step;"
+        set as {}
+        foreach x $inputs b $v { lappend as "$x = 1'b$b;" }
+        lappend L "    [join $as { }] #$step;"
+        lappend L "    t_edge = \$realtime; $in = 1'b1; #$step;"
+        lappend L "    if (t_change > t_edge && $out === 1'b1) \$display(\"D $in rise %0.6f\", t_change - t_edge); else \$display(\"D $in rise none\");"
+        # from all high, lower the others (Z holds 1), then IN last
+        set as {}
+        foreach x $inputs { lappend as "$x = 1'b1;" }
+        lappend L "    [join $as { }] #$step;"
+        set as {}
+        foreach x $inputs { if {$x ne $in} { lappend as "$x = 1'b0;" } }
+        if {[llength $as]} { lappend L "    [join $as { }] #$step;" }
+        lappend L "    t_edge = \$realtime; $in = 1'b0; #$step;"
+        lappend L "    if (t_change > t_edge && $out === 1'b0) \$display(\"D $in fall %0.6f\", t_change - t_edge); else \$display(\"D $in fall none\");"
+        incr i
+    }
+    lappend L "    \$finish;" "  end" "endmodule"
+    return "[join $L \n]\n"
+}
+
+proc ::ixthal::vcheck::delay_gate {cell func vfile lpath numbers dir p} {
+    set text [::ixthal::bv::readfile $vfile "Verilog model"]
+    set output [dict get $func output]
+    set paths [specify_paths $text $output]
+    set si [dict get $numbers verilog table_point slew_index]
+    set li [dict get $numbers verilog table_point load_index]
+    set s [lindex [dict get $numbers liberty slews_ns] $si]
+    set l [lindex [dict get $numbers liberty loads_pf] $li]
+    if {$s eq {} || $l eq {}} { error "verilog.table_point ($si, $li) is outside liberty.slews_ns / loads_pf" }
+    set lib [::ixthal::verilog::lib_parse [::ixthal::bv::readfile $lpath "Liberty file"] $lpath]
+    set bad {}
+    set lv [dict create]
+    foreach in [dict get $func inputs] {
+        if {![dict exists $paths $in]} { lappend bad "no specify path from $in"; continue }
+        lassign [dict get $paths $in] r f
+        set lr [dict get [::ixthal::verilog::lib_point $lib $lpath $cell $output $in cell_rise $si $li $s $l] value]
+        set lf [dict get [::ixthal::verilog::lib_point $lib $lpath $cell $output $in cell_fall $si $li $s $l] value]
+        dict set lv $in [list $lr $lf]
+        # the writer prints ns with 6 decimals
+        if {abs($r - $lr) > 0.6e-6} { lappend bad "$in rise $r, Liberty cell_rise $lr" }
+        if {abs($f - $lf) > 0.6e-6} { lappend bad "$in fall $f, Liberty cell_fall $lf" }
+    }
+    foreach in [dict keys $paths] {
+        if {$in ni [dict get $func inputs]} { lappend bad "specify path from $in, not an input" }
+    }
+    # simulated delays: within half the 1 ps time precision plus rounding of the printout
+    set log [icarus $dir [delay_tb $cell $func [dict get $p step_ns]] $vfile]
+    set seen 0
+    foreach line [split $log \n] {
+        if {![regexp {^D (\w+) (rise|fall) (\S+)$} [string trim $line] -> in dir v]} { continue }
+        incr seen
+        if {![dict exists $lv $in]} { continue }
+        set want [lindex [dict get $lv $in] [expr {$dir eq "rise" ? 0 : 1}]]
+        if {![string is double -strict $v]} { lappend bad "$in $dir: Z did not change in Icarus"; continue }
+        if {abs($v - $want) > 0.0005 + 1e-9} { lappend bad "$in $dir in Icarus [format %.4f $v] ns, Liberty [format %.4f $want] ns" }
+    }
+    if {$seen != 2 * [llength [dict get $func inputs]]} { lappend bad "Icarus printed $seen of [expr {2 * [llength [dict get $func inputs]]}] delays" }
+    set fig "[dict size $paths] specify paths against cell_rise/cell_fall at $s ns, $l pF (table point $si,$li) of [file tail $lpath], simulated in Icarus"
+    if {[llength $bad]} { append fig ": [llength $bad] differ, first: [lindex $bad 0]" }
+    return [list [expr {[llength $bad] == 0}] $fig]
+}
+
+proc ::ixthal::vcheck::fill_gate {cell vfile dir} {
+    set text [::ixthal::bv::readfile $vfile "Verilog model"]
+    if {![regexp "\\ymodule\\s+$cell\\s*(\\(\\s*\\))?\\s*;" $text]} {
+        error "$vfile has no port-less module $cell"
+    }
+    set tb "`timescale 1ns/1ps\nmodule ixthal_fill_tb;\n  $cell u_fill ();\n  initial begin #1; \$display(\"FILL ok\"); \$finish; end\nendmodule\n"
+    set log [icarus $dir $tb $vfile]
+    if {[string first "FILL ok" $log] < 0} { error "Icarus did not run the fill bench" }
+    return [list 1 "compiles in Icarus, no ports, instantiated with no connections"]
+}
+
+proc ::ixthal::vcheck::main {argv} {
+    if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} {
+        puts stderr "usage: behav_verilog.tcl CELL ?-verilog FILE? ?-lib FILE? ?-numbers FILE? ?-cells FILE? ?-run DIR?"
+        return 2
+    }
+    set cell [lindex $argv 0]
+    set root [::ixthal::bv::root]
+    set o [dict create -verilog [file join $root cells $cell $cell.v] -lib {} -numbers {} -cells {} \
+        -run [file join $root build $cell verilog]]
+    foreach {k v} [lrange $argv 1 end] {
+        if {![dict exists $o $k]} { puts stderr "behav_verilog.tcl: unknown option $k"; return 2 }
+        dict set o $k $v
+    }
+    set cpath [dict get $o -cells]
+    if {$cpath eq {}} { set cpath [file join $root netlist cells.json] }
+    set lines {}
+    if {[catch {
+        set cells [::ixthal::verilog::json_file $cpath "cell list"]
+        if {![dict exists $cells cells $cell kind]} { error "cell list $cpath has no cell $cell with a kind" }
+        set kind [dict get $cells cells $cell kind]
+    } err]} {
+        puts [::ixthal::bv::gate_line verilog $cell 0 $err]
+        return 1
+    }
+    if {$kind eq "fill"} {
+        if {[catch {fill_gate $cell [dict get $o -verilog] [file join [dict get $o -run] fill]} res]} {
+            set res [list 0 $res]
+        }
+        lappend lines [::ixthal::bv::gate_line verilog $cell {*}$res]
+    } else {
+        if {[catch {
+            set numbers [::ixthal::bv::numbers [dict get $o -numbers]]
+            set p [dict create]
+            foreach k {step_ns sample_after_ns} { dict set p $k [::ixthal::bv::num $numbers behaviour $k] }
+            set func [::ixthal::bv::cellfunc $cell $cpath]
+        } err]} {
+            puts [::ixthal::bv::gate_line verilog $cell 0 $err]
+            puts [::ixthal::bv::gate_line verilog-delay $cell 0 $err]
+            return 1
+        }
+        if {[catch {function_gate $cell $func [dict get $o -verilog] [file join [dict get $o -run] function] $p} res]} {
+            set res [list 0 $res]
+        }
+        lappend lines [::ixthal::bv::gate_line verilog $cell {*}$res]
+        if {[catch {
+            set lpath [dict get $o -lib]
+            if {$lpath eq {}} {
+                foreach k {{verilog corner}} {
+                    if {![dict exists $numbers {*}$k]} { error "numbers file has no key [join $k .]" }
+                }
+                set corner [dict get $numbers verilog corner]
+                if {![dict exists $numbers corners $corner lib]} { error "numbers file has no key corners.$corner.lib" }
+                set lpath [file join $root lib [dict get $numbers corners $corner lib].lib]
+            }
+            foreach k {{verilog table_point slew_index} {verilog table_point load_index} {liberty slews_ns} {liberty loads_pf}} {
+                if {![dict exists $numbers {*}$k]} { error "numbers file has no key [join $k .]" }
+            }
+            delay_gate $cell $func [dict get $o -verilog] $lpath $numbers [file join [dict get $o -run] delay] $p
+        } res]} {
+            set res [list 0 $res]
+        }
+        lappend lines [::ixthal::bv::gate_line verilog-delay $cell {*}$res]
+    }
+    set rc 0
+    foreach l $lines {
+        puts $l
+        if {[lindex [split $l " "] 3] ne "PASS"} { set rc 1 }
+    }
+    return $rc
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::ixthal::vcheck::main $::argv]
+}

@@ -1,0 +1,31 @@
+* Hand-written TH22 netlist with one extra PMOS from VDD to the internal node, gated by B: in the state
+* A=1 B=0 Z=1 the internal node is held low by Hold-DATA and pulled high by the extra device (a fight).
+* Written by the project as a test input for the drive check; not an extraction of any layout.
+.subckt TH22 A B Z VDD VSS
+* Go-to-NULL: VDD - A - n1 - B - x_int
+X0 n1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X1 x_int B n1 VDD sg13_lv_pmos w=1.12u l=0.13u
+* Hold-NULL: VDD - Mp(Z) - n2 - (A | B) - x_int
+X2 n2 Z VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X3 x_int A n2 VDD sg13_lv_pmos w=1.12u l=0.13u
+X4 x_int B n2 VDD sg13_lv_pmos w=1.12u l=0.13u
+* Go-to-DATA: x_int - A - n3 - B - VSS
+X5 x_int A n3 VSS sg13_lv_nmos w=0.74u l=0.13u
+X6 n3 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+* Hold-DATA: x_int - (A | B) - n4 - Mn(Z) - VSS
+X7 x_int A n4 VSS sg13_lv_nmos w=0.74u l=0.13u
+X8 x_int B n4 VSS sg13_lv_nmos w=0.74u l=0.13u
+X9 n4 Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+* the extra device
+X12 x_int B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+* output inverter
+X10 Z x_int VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X11 Z x_int VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+C0 x_int VSS 0.62f
+C1 x_int VDD 0.41f
+C2 Z VSS 0.35f
+C3 A VSS 0.28f
+C4 B VSS 0.28f
+C5 n2 VDD 0.12f
+C6 n4 VSS 0.10f
+.ends
