@@ -1,6 +1,8 @@
 # Ixthal rule table: reads the rule values of the kit's KLayout DRC deck.
 # The deck's Ruby rule files read the same JSON file (key drc_rules) as drc_rules['M1_b'];
 # here the values come back as a Tcl dict under the deck's own names (M1_b, Cnt_c, NW_e ...).
+# (The deck, ihp-sg13g2.drc get_drc_values, also reads the kit's sg13g2_tech_mod.json and merges
+# this file's values over it, so for every key this file holds its value is the one the deck uses.)
 package require json
 
 namespace eval ::ixthal::rules {

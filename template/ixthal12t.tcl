@@ -16,6 +16,8 @@ set tracks      12                ;# choice: 12 Metal1 tracks per row
 set track       0.42              ;# kit tech LEF Metal1 PITCH
 set site        0.48              ;# kit tech LEF Metal2 PITCH; one site is one Metal2 track wide
 set height      [expr {$tracks * $track}]   ;# 5.04
+set track_x0    0                 ;# kit tech LEF Metal2 OFFSET: Metal2 tracks at x = k * site
+set track_y0    0                 ;# kit tech LEF Metal1 OFFSET: Metal1 tracks at y = j * track
 
 # ---- ties, rings and rails ---------------------------------------------------------------------
 # A tie segment (ptap1 in the substrate, ntap1 in NWell) is one row of Cont in Activ:

@@ -7,7 +7,6 @@ set cell_gates {
     {drc-FILL_1  "make -s drc-FILL_1"}
     {array       "make -s array"}
     {lvs-TH22    "make -s lvs-TH22"}
-    {lvs-FILL_1  "make -s lvs-FILL_1"}
     {xor         "make -s xor"}
     {lef         "make -s lefcheck"}
     {behaviour   "make -s drive behaviour"}

@@ -1,0 +1,87 @@
+# Ixthal sign-off gates: make fragment, included by the top Makefile.
+# Needs ROOT (the repository root); BUILD defaults to $(ROOT)/build.
+# Targets (each prints GATE lines and fails when one of them is FAIL):
+#   drc-<CELL>      the kit's KLayout DRC (main + maximal decks, deep, no density) on <CELL>'s GDS
+#   lvs-<CELL>      (signoff-lvs: the cells of SIGNOFF_LVS_CELLS) the kit's KLayout LVS (deep, strict ports) of <CELL>'s GDS against its CDL, and the
+#                   CDL's .SUBCKT port order against the .mag's port order
+#   array           the abutment array (instances of the cells' GDS) and the kit's DRC on it
+#   xor             KLayout XOR of Activ, GatPoly, Metal1 of every cell against every kit cell
+#   lefcheck        the LEF check of every cell (lefcheck-<CELL> for one)
+#   signoff         all of the above; signoff-test: tests/unit/signoff.test
+#   signoff-clean   removes $(BUILD)/signoff
+# Inputs per cell: the synthesiser's output $(BUILD)/<CELL>/<CELL>.{gds,mag,lef} (the .mag gives the
+# layout's port order, the .lef the array's cell size), the CDL cells/<CELL>/<CELL>.cdl, and the committed
+# LEF as it was before the run, $(SIGNOFF_LEF_COMMITTED_DIR)/<CELL>/<CELL>.lef (`make snapshot`), which the
+# LEF check reads and compares with the regenerated $(BUILD)/<CELL>/<CELL>.lef.
+# Run folders: $(BUILD)/signoff/<gate>/<CELL>/ (each holds report.txt).
+
+BUILD ?= $(ROOT)/build
+TCLSH ?= tclsh
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
+SIGNOFF_DIR       := $(ROOT)/signoff
+SIGNOFF_BUILD     := $(BUILD)/signoff
+SIGNOFF_CELLS     ?= TH22 FILL_1
+# LVS cells: the kit's deck extracts no circuit from a cell without devices and reports a mismatch for
+# it (the kit's own sg13g2_fill_1 included), so fills are not in the default LVS list.
+SIGNOFF_LVS_CELLS ?= TH22
+SIGNOFF_TEMPLATE  ?= $(ROOT)/template/ixthal12t.tcl
+# The array's middle row (orientation N unless /FN); array.py adds the row flipped about each rail.
+SIGNOFF_ARRAY_ROW ?= TH22 FILL_1 TH22/FN
+SIGNOFF_ARRAY_CELLS ?= TH22 FILL_1
+# The committed views as they were before the run (synth.mk: snapshot).
+SIGNOFF_LEF_COMMITTED_DIR ?= $(BUILD)/committed/cells
+# Extra options for lefcheck.tcl, e.g. -xoff/-yoff while the template does not set track_x0/track_y0.
+SIGNOFF_LEF_OPTS  ?=
+
+signoff_gds = $(BUILD)/$(1)/$(1).gds
+signoff_built = $(BUILD)/$(1)/$(1).$(2)
+signoff_cell = $(ROOT)/cells/$(1)/$(1).$(2)
+
+.PHONY: signoff signoff-drc signoff-lvs array xor lefcheck signoff-test signoff-clean \
+        $(foreach c,$(SIGNOFF_CELLS),drc-$(c) lvs-$(c) lefcheck-$(c))
+
+signoff: signoff-drc signoff-lvs array xor lefcheck
+
+signoff-drc: $(foreach c,$(SIGNOFF_CELLS),drc-$(c))
+signoff-lvs: $(foreach c,$(SIGNOFF_LVS_CELLS),lvs-$(c))
+
+define SIGNOFF_CELL_RULES
+drc-$(1):
+	$(TCLSH) $(SIGNOFF_DIR)/drc.tcl run -subject $(1) -gds $(call signoff_gds,$(1)) -top $(1) \
+	    -rundir $(SIGNOFF_BUILD)/drc/$(1)
+
+lvs-$(1):
+	$(TCLSH) $(SIGNOFF_DIR)/lvs.tcl run -subject $(1) -gds $(call signoff_gds,$(1)) \
+	    -cdl $(call signoff_cell,$(1),cdl) -mag $(call signoff_built,$(1),mag) -top $(1) \
+	    -rundir $(SIGNOFF_BUILD)/lvs/$(1)
+
+lefcheck-$(1):
+	$(TCLSH) $(SIGNOFF_DIR)/lefcheck.tcl -cell $(1) -lef $(SIGNOFF_LEF_COMMITTED_DIR)/$(1)/$(1).lef \
+	    -regen $(call signoff_built,$(1),lef) -gds $(call signoff_gds,$(1)) \
+	    -template $(SIGNOFF_TEMPLATE) -rundir $(SIGNOFF_BUILD)/lef/$(1) $(SIGNOFF_LEF_OPTS)
+endef
+$(foreach c,$(SIGNOFF_CELLS),$(eval $(call SIGNOFF_CELL_RULES,$(c))))
+
+array:
+	$(TCLSH) $(SIGNOFF_DIR)/drc.tcl array -subject array -rundir $(SIGNOFF_BUILD)/array \
+	    -cells "$(foreach c,$(SIGNOFF_ARRAY_CELLS),$(c) $(call signoff_gds,$(c)) $(call signoff_built,$(c),lef))" \
+	    -row "$(SIGNOFF_ARRAY_ROW)" -template $(SIGNOFF_TEMPLATE)
+
+xor:
+	$(PYTHON_EXE) $(SIGNOFF_DIR)/xor.py $(foreach c,$(SIGNOFF_CELLS),$(c)=$(call signoff_gds,$(c)))
+
+# Every cell is checked even when an earlier one fails; the target fails if any did.
+lefcheck:
+	@st=0; for c in $(SIGNOFF_CELLS); do \
+	    $(TCLSH) $(SIGNOFF_DIR)/lefcheck.tcl -cell $$c -lef $(SIGNOFF_LEF_COMMITTED_DIR)/$$c/$$c.lef \
+	        -regen $(BUILD)/$$c/$$c.lef -gds $(BUILD)/$$c/$$c.gds \
+	        -template $(SIGNOFF_TEMPLATE) -rundir $(SIGNOFF_BUILD)/lef/$$c $(SIGNOFF_LEF_OPTS) || st=1; \
+	done; exit $$st
+
+signoff-test:
+	$(TCLSH) $(ROOT)/tests/unit/signoff.test
+
+signoff-clean:
+	rm -rf $(SIGNOFF_BUILD)
