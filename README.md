@@ -1,0 +1,85 @@
+# Ixthal
+
+Ixthal is a rule-driven layout synthesiser for NCL threshold gates with hysteresis on the IHP SG13G2
+open kit. A gate is given as a threshold function (threshold m, integer weights); Ixthal writes its
+transistor netlist and CDL from that equation, orders the diffusion, draws every transistor through
+Magic's sg13g2 device generators inside a 12-track template with a ptap1 ring around the NMOS and an
+ntap1 ring around the PMOS, routes it on Metal1 and Metal2, puts the pins on tracks, and writes the
+views a library needs: .mag, GDS, LEF, CDL, Verilog and Liberty. Every dimension comes from the kit's
+DRC rule values or from the template file. Each view is checked with the kit's own decks and tools.
+
+Built so far: TH22 (the C-element) and FILL_1. Everything else of the specification is in the unmet
+list (`spec/unmet.tsv`, printed by CI).
+
+## The two commands
+
+    make          # regenerate every built cell and view (netlist, CDL, layout, LEF, Liberty, Verilog)
+    make test     # run every gate, unit test and planted fault; ends with "N passed, N failed"
+
+Both need the kit under `$PDK_ROOT` (ihp-sg13g2) and the tools of this machine kind on PATH: Magic
+8.3, KLayout (and a Python with the `klayout` module in `$PYTHON_EXE`), ngspice 45, Icarus Verilog,
+OpenSTA (`sta`), OpenROAD, netgen, and Tcl with tcllib. Every script sets `PDK=ihp-sg13g2` itself.
+`.ci/run` installs the Debian and PyPI packages the checks use where they are missing, then runs
+`make test`.
+
+## Layout of the repository
+
+    spec/      SPEC.md (the specification, one ID per row), numbers.json (every number a check reads:
+               corners, limits, table indices, tolerances, the block's SDC, the fault list), unmet.tsv
+    rules/     rules.tcl reads the kit's DRC rule values (tcllib json); check.tcl compares them with the deck
+    template/  ixthal12t.tcl: the template (tracks, site, rails, rings, implant edges, router effort)
+    netlist/   cells.json, sizing.json; thgen.tcl: threshold function -> gate netlist (.gnet) and CDL
+    synth/     the Magic synthesiser: ordering, grid router, shapes, drawing, LEF/GDS writing
+    char/      ngspice benches, the characteriser and its anchor on the kit's sg13g2_inv_1
+    views/     Liberty and Verilog writers
+    signoff/   DRC, abutment array, LVS, XOR, LEF check, extraction, behaviour, drive check
+    block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
+    cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v
+    lib/       committed Liberty files, one per corner
+    tests/     run.tcl (the runner), gates.tcl (gate list), unit/ (tcltest), cases/ (inputs written
+               here), fixtures/ (files taken from elsewhere), faults/ (planted-bug patches)
+
+`make` writes build output under `build/` (git-ignored): `build/<CELL>/` holds the GDS, the regenerated
+.mag and LEF, the extraction and the gate run folders; `build/signoff/`, `build/block/`,
+`build/char/` hold the reports of those stages; `build/tests/` holds one output file per gate run of
+`make test`, and `build/faults/<fault>/` the copy of the repository each planted fault ran in.
+
+## The gates
+
+`make test` (tests/run.tcl) prints one `GATE <gate> <subject> PASS|FAIL <figure>` line per verdict.
+A gate that cannot run (missing tool, file or report section, an unparsed line, a crash) prints FAIL.
+
+| gate | what it checks |
+|---|---|
+| build | `make` regenerates every cell and view |
+| rules | the rule table the synthesiser loads equals the kit's deck value for value (read again by Python's json) |
+| repro, mag | two synthesiser runs give identical .mag, LEF and GDS; the regenerated .mag equals the committed one |
+| drc | the kit's run_drc.py, main and maximal decks, deep mode, `--no_density`, on each cell and on an abutment array (TH22, FILL_1, TH22 FN, with rows flipped about both rails, assembled from the cells' GDS in KLayout); violations counted from the report database |
+| lvs | the kit's run_lvs.py (deep) of TH22 against its CDL from the equation; the verdict is read from the run; the CDL's port order is compared with the layout's |
+| xor | Activ, GatPoly and Metal1 of each cell against every kit cell: no cell equals a kit cell |
+| lef | pins on their own metal and on tracks, OBS over the rest, SITE and SIZE, committed LEF equals regenerated |
+| pex, drive | Magic extraction with parasitic capacitance; in every input and held output state the internal node reaches exactly one rail |
+| behaviour | the extracted TH22 in ngspice at tt/ss/ff: rises only with both inputs high, holds through partial release, falls only with both low; the same stimulus through the Verilog model in Icarus |
+| verilog | the Verilog model against the hysteresis equation; specify delays equal the Liberty's |
+| liberty, anchor | see char/: the committed Liberty against a regeneration, one arc re-simulated off-grid, the characteriser against the kit's sg13g2_inv_1 tables |
+| block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
+
+Then each planted fault of `spec/numbers.json` is applied as a patch (`tests/faults/`) to a copy of
+the repository, and its gates must fail: `FAULT <name> CAUGHT <gates>` or `FAULT <name> MISSED`.
+Last come the unmet list (`UNMET <id> <what>`) and the count.
+
+## Design notes
+
+- Template (template/ixthal12t.tcl): 12 Metal1 tracks of 0.42 um, one site 0.48 um (SITE
+  IxthalSite12T); Metal1 rails 0.30 um wide on the cell edges; ring side segments straddle the cell
+  edges so that abutted cells share them; the NMOS row sits between the VSS rail and the ptap1 ring's
+  top segment (row 4), the PMOS row between the ntap1 ring's bottom segment (row 6) and the VDD rail.
+  With gate contacts on routing rows 3 and 7 the rows take NMOS up to 0.56 um and PMOS up to 1.40 um
+  wide; the default sizing is 0.50 um NMOS and 1.12 um PMOS. Each value's rule is named in the file.
+- Placement: one row of NMOS and one of PMOS, each ordered into chains of shared source/drain (Euler
+  trails); gates and source/drain columns alternate on the 0.48 um Metal2 tracks, so a device takes
+  two sites. TH22 comes out 16 sites (7.68 um) wide.
+- Routing: a grid router on the track grid (Metal2 everywhere, Metal1 on terminal stubs and on rows 5
+  and 11) by negotiated congestion; two Via1 of different nets never sit on neighbouring columns of a
+  row (their Metal2 endcaps run along x).
+- Closed rings carry Metal1, so every signal between the NMOS and PMOS halves crosses them in Metal2.
