@@ -25,14 +25,18 @@ file delete -force $dir
 file mkdir $dir
 set gnet [file join $root build netlist $cell.gnet]
 if {![file exists $gnet]} { set gnet "" }
-set sites [exec tclsh [file join $root synth cellinfo.tcl] [file join $root netlist cells.json] $cell sites]
+if {[catch {exec tclsh [file join $root synth cellinfo.tcl] [file join $root netlist cells.json] $cell sites} sites]} {
+    gate repro $cell 0 "cannot read the cell's entry: $sites"
+    set sites ""
+}
 set env(PDK) ihp-sg13g2
 set env(IXTHAL_ROOT) $root; set env(IXTHAL_CELL) $cell; set env(IXTHAL_GNET) $gnet
 set env(IXTHAL_SITES) $sites; set env(IXTHAL_MAG) $dir; set env(IXTHAL_BUILD) $dir
-set rc [catch {exec magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] [file join $root synth synth.tcl] > [file join $dir synth.log] 2>@1} err]
-if {$rc} {
+set rc [expr {!$ok}]
+if {$ok} { set rc [catch {exec magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] [file join $root synth synth.tcl] > [file join $dir synth.log] 2>@1} err] }
+if {$rc && $ok} {
     gate repro $cell 0 "second synthesiser run failed: [string range $err 0 200]"
-} else {
+} elseif {$ok} {
     set diffs {}
     foreach {a b} [list $first_mag $dir/$cell.mag $first_lef $dir/$cell.lef $first_gds $dir/$cell.gds] {
         if {![same $a $b]} { lappend diffs [file tail $b] }

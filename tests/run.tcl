@@ -72,21 +72,6 @@ proc readfile {path} {
     return $t
 }
 
-# GATE lines of an output; a job with rc != 0 and no FAIL line gets one.
-proc gate_lines {text rc name} {
-    set lines {}
-    foreach l [split $text \n] {
-        if {[regexp {^GATE \S+ \S+ (PASS|FAIL)( |$)} $l]} { lappend lines $l }
-    }
-    set anyfail [expr {[lsearch -regexp $lines {^GATE \S+ \S+ FAIL}] >= 0}]
-    if {![llength $lines]} {
-        lappend lines "GATE $name - FAIL no verdict printed (exit code $rc)"
-    } elseif {$rc != 0 && !$anyfail} {
-        lappend lines "GATE $name - FAIL exit code $rc with no FAIL verdict"
-    }
-    return $lines
-}
-
 proc count_gate {line} {
     if {[regexp {^GATE \S+ \S+ PASS} $line]} { incr ::passed } else { incr ::failed }
     say $line
@@ -94,6 +79,7 @@ proc count_gate {line} {
 
 set numbers [::json::json2dict [readfile spec/numbers.json]]
 source [file join $root tests gates.tcl]
+source [file join $root tests runlib.tcl]
 
 # ---- build ------------------------------------------------------------------------------------
 if {[want build]} {
@@ -183,26 +169,18 @@ if {[want faults]} {
             say "FAULT $name MISSED patch did not apply"
             continue
         }
-        set got {}
+        set passes [expr {[dict exists $f passes] ? [dict get $f passes] : {}}]
+        lassign [fault_verdict $text [dict get $f caught_by] $passes] caught got missing badpass
         set why {}
-        foreach gate [dict get $f caught_by] {
-            set hit [lsearch -inline -regexp [split $text \n] "^GATE $gate \\S+ FAIL"]
-            if {$hit ne ""} { lappend got $gate; lappend why [string range $hit 5 end] }
+        foreach gate $got {
+            lappend why [string range [lsearch -inline -regexp [split $text \n] "^GATE $gate \\S+ FAIL"] 5 end]
         }
-        # gates that must still pass on this copy (LVS cannot see a device dropped from both views)
-        set badpass {}
-        if {[dict exists $f passes]} {
-            foreach gate [dict get $f passes] {
-                if {[lsearch -regexp [split $text \n] "^GATE $gate \\S+ PASS"] < 0} { lappend badpass $gate }
-            }
-        }
-        if {[llength $got] == [llength [dict get $f caught_by]] && ![llength $badpass]} {
+        if {$caught} {
             incr passed
             say "FAULT $name CAUGHT [join $got ,] ([join $why {; }])"
         } else {
             incr failed
-            set miss [lmap g [dict get $f caught_by] {expr {$g in $got ? [continue] : $g}}]
-            say "FAULT $name MISSED not failed by: [join $miss ,][expr {[llength $badpass] ? "; expected PASS missing: [join $badpass ,]" : ""}]"
+            say "FAULT $name MISSED not failed by: [join $missing ,][expr {[llength $badpass] ? "; expected PASS missing: [join $badpass ,]" : ""}]"
         }
     }
 }

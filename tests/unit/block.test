@@ -1,0 +1,357 @@
+# Unit tests of the block stage (block/): SDC writer and checker, corner/RC pairs, STA log reader and worst arc,
+# simulation trace checker, Verilog reader and CDL writer, LEF readers, and the gates on missing or garbled inputs.
+# Small synthetic inputs from tests/cases/block/; the tools run are sta and iverilog/vvp on a three-cell netlist
+# (well under a second each), the kit's DRC on a truncated GDS (about 3 s), and the gates on inputs that are
+# missing (they stop before any tool). The whole file took about 6 s.
+# Run: tclsh tests/unit/block.test   (exit status 1 when any test fails)
+package require tcltest
+package require json
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root block blocklib.tcl]
+source [file join $root block lefinfo.tcl]
+set ::env(PDK) ihp-sg13g2
+set cases [file join $root tests cases block]
+set driver [file join $root block block.tcl]
+set tmp [file join $root build block unit.[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
+proc spit {path text} { file mkdir [file dirname $path]; set f [open $path w]; puts -nonewline $f $text; close $f; return $path }
+set N [::json::json2dict [slurp [file join $root spec numbers.json]]]
+set top [dict get $N block name]
+
+# Run the block driver; returns {exit-status output}.
+proc run_block {args} {
+    if {[catch {exec [info nameofexecutable] $::driver {*}$args 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+        return [list -1 $out]
+    }
+    return [list 0 $out]
+}
+proc gates {out} { return [regexp -all -inline -line {^GATE .*$} $out] }
+proc verdict_of {out gate subject} {
+    foreach l [gates $out] { if {[lindex $l 1] eq $gate && [lindex $l 2] eq $subject} { return [lindex $l 3] } }
+    return none
+}
+
+# ---- SDC ---------------------------------------------------------------------------------------------------------
+test block-sdc-1 {the written SDC holds every numbers.json sdc and derate value} -body {
+    set d [::ixthal::block::sdc_parse [::ixthal::block::sdc_text $N]]
+    set bad {}
+    dict for {k v} [dict get $N block sdc] {
+        if {[dict get $d $k] ne $v} { lappend bad $k }
+    }
+    foreach k {early late} {
+        if {[dict get $d derate_$k] != [dict get $N block derates $k]} { lappend bad derate_$k }
+    }
+    list $bad [::ixthal::block::sdc_diff [::ixthal::block::sdc_text $N] $N]
+} -result {{} {}}
+
+test block-sdc-2 {each sdc or derate value changed in the numbers makes the SDC differ} -body {
+    set sdc [::ixthal::block::sdc_text $N]
+    set caught {}
+    foreach path {{block sdc period_ns} {block sdc input_delay_ns} {block sdc output_delay_ns}
+                  {block sdc input_transition_ns} {block sdc output_load_pf} {block derates early} {block derates late}} {
+        set M $N
+        # one step past the value: the smallest change shows
+        dict set M {*}$path [expr {[dict get $N {*}$path] + 0.0001}]
+        if {[llength [::ixthal::block::sdc_diff $sdc $M]] == 1} { lappend caught [lindex $path end] }
+    }
+    set M $N; dict set M block sdc virtual_clock other
+    if {[llength [::ixthal::block::sdc_diff $sdc $M]] > 0} { lappend caught virtual_clock }
+    set caught
+} -result {period_ns input_delay_ns output_delay_ns input_transition_ns output_load_pf early late virtual_clock}
+
+test block-sdc-3 {an SDC edited by one value, or missing a line, or with an unknown line, differs} -body {
+    set sdc [::ixthal::block::sdc_text $N]
+    set p [dict get $N block sdc period_ns]
+    set edited [string map [list "-period $p" "-period [expr {$p * 2}]"] $sdc]
+    set noload [join [lsearch -all -inline -not [split $sdc \n] {set_load*}] \n]
+    set extra "$sdc\nset_max_delay 1 -from \[all_inputs\]\n"
+    list [llength [::ixthal::block::sdc_diff $edited $N]] [llength [::ixthal::block::sdc_diff $noload $N]] \
+        [string match "*not understood*" [lindex [::ixthal::block::sdc_diff $extra $N] 0]]
+} -result {1 1 1}
+
+test block-sdc-4 {the same value written differently (10 and 10.0) is equal} -body {
+    set M $N; dict set M block sdc period_ns [expr {double([dict get $N block sdc period_ns])}]
+    set sdc [string map [list "-period [dict get $M block sdc period_ns]" "-period [dict get $M block sdc period_ns]00"] \
+                 [::ixthal::block::sdc_text $M]]
+    ::ixthal::block::sdc_diff $sdc $N
+} -result {}
+
+# ---- corner / RC pairs --------------------------------------------------------------------------------------------
+test block-rc-1 {STA runs one corner per numbers corner, with its Liberty and its RC corner} -body {
+    set want {}
+    dict for {c cd} [dict get $N corners] { lappend want [list $c [dict get $cd lib] [dict get $N block corner_rc $c]] }
+    expr {[::ixthal::block::sta_runs $N] eq $want}
+} -result 1
+
+test block-rc-2 {a corner without an RC pair, or an RC pair for no corner, stops the STA} -body {
+    set M $N; dict unset M block corner_rc ss
+    set a [catch {::ixthal::block::sta_runs $M} e1]
+    set M $N; dict set M block corner_rc xx typ
+    set b [catch {::ixthal::block::sta_runs $M} e2]
+    list $a [string match *corner_rc.ss* $e1] $b [string match *xx* $e2]
+} -result {1 1 1 1}
+
+test block-rc-3 {an STA log run with another RC corner or another Liberty than the numbers name fails} -body {
+    set log [slurp [file join $cases sta_ok.txt]]
+    set r1 [::ixthal::block::sta_read $log tt ixthal_tt_1p20V_27C other {a b c d} z]
+    set r2 [::ixthal::block::sta_read $log tt ixthal_ss_1p08V_125C typ {a b c d} z]
+    set r3 [::ixthal::block::sta_read $log ss ixthal_tt_1p20V_27C typ {a b c d} z]
+    list [dict get $r1 ok] [dict get $r2 ok] [dict get $r3 ok]
+} -result {0 0 0}
+
+# ---- worst arc -------------------------------------------------------------------------------------------------------
+test block-worst-1 {the worst arc is the largest delay, in both input orders} -body {
+    list [::ixthal::block::worst {{a->z 0.2} {b->z 0.5}}] [::ixthal::block::worst {{b->z 0.5} {a->z 0.2}}]
+} -result {{b->z 0.5} {b->z 0.5}}
+
+test block-worst-2 {the STA reader picks the max arc whichever line comes first} -body {
+    set log [slurp [file join $cases sta_ok.txt]]
+    set r1 [::ixthal::block::sta_read $log tt ixthal_tt_1p20V_27C typ {a b c d} z]
+    # swap the two largest lines: the worst arc must not change
+    set sw [string map {"ARC a z 0.3012" "ARC b z 0.3019" "ARC b z 0.3019" "ARC a z 0.3012"} $log]
+    set r2 [::ixthal::block::sta_read $sw tt ixthal_tt_1p20V_27C typ {a b c d} z]
+    list [dict get $r1 ok] [dict get $r1 worst] [dict get $r2 ok] [dict get $r2 worst]
+} -result {1 {b->z 0.3019} 1 {b->z 0.3019}}
+
+test block-worst-3 {no arcs, or an arc without a finite delay, is an error} -body {
+    list [catch {::ixthal::block::worst {}}] [catch {::ixthal::block::worst {{a->z Inf}}}] \
+        [catch {::ixthal::block::worst {{a->z NaN}}}]
+} -result {1 1 1}
+
+# ---- STA log ---------------------------------------------------------------------------------------------------------
+proc sta_reason {log {ins {a b c d}}} {
+    set r [::ixthal::block::sta_read $log tt ixthal_tt_1p20V_27C typ $ins z]
+    return [list [dict get $r ok] [dict get $r reason]]
+}
+test block-sta-1 {an STA log with an error line fails} -body {
+    lindex [sta_reason [slurp [file join $cases sta_error.txt]]] 0
+} -result 0
+
+test block-sta-2 {an STA log without its end section fails; an empty log fails} -body {
+    list [lindex [sta_reason [slurp [file join $cases sta_noend.txt]]] 0] [lindex [sta_reason ""] 0]
+} -result {0 0}
+
+test block-sta-3 {a missing arc, an extra arc, a non-finite or repeated arc, a missing read fail} -body {
+    set log [slurp [file join $cases sta_ok.txt]]
+    set noarc [join [lsearch -all -inline -not [split $log \n] {ARC d z*}] \n]
+    set inf [string map {"ARC c z 0.2987" "ARC c z inf"} $log]
+    set nan [string map {"ARC c z 0.2987" "ARC c z nan"} $log]
+    set rep [string map {"ARC c z 0.2987" "ARC b z 0.2987"} $log]
+    set nosdc [join [lsearch -all -inline -not [split $log \n] {STA read sdc*}] \n]
+    set garbled [string map {"STA read spef" "STA reed spef"} $log]
+    list [lindex [sta_reason $noarc] 0] [lindex [sta_reason $log {a b c}] 0] [lindex [sta_reason $inf] 0] \
+        [lindex [sta_reason $nan] 0] [lindex [sta_reason $rep] 0] [lindex [sta_reason $nosdc] 0] \
+        [lindex [sta_reason $garbled] 0] [lindex [sta_reason $log] 0]
+} -result {0 0 0 0 0 0 0 1}
+
+# ---- simulation trace ------------------------------------------------------------------------------------------------
+proc sim {file cycles} {
+    set r [::ixthal::block::sim_check [slurp [file join $::cases $file]] $cycles]
+    return [list [dict get $r ok] [dict get $r rises] [dict get $r falls]]
+}
+test block-sim-1 {a trace that keeps every rule passes} -body { sim good.trace 2 } -result {1 2 2}
+
+test block-sim-2 {z rising after only three inputs rose fails} -body {
+    set r [::ixthal::block::sim_check [slurp [file join $cases rise_after_three.trace]] 2]
+    list [dict get $r ok] [string match "*while d was 0*" [dict get $r reason]]
+} -result {0 1}
+
+test block-sim-3 {z falling before the fourth input fell fails} -body {
+    set r [::ixthal::block::sim_check [slurp [file join $cases fall_early.trace]] 2]
+    list [dict get $r ok] [string match "*fell*while b was 1*" [dict get $r reason]]
+} -result {0 1}
+
+test block-sim-4 {z rising in the same picosecond as the last input fails, one picosecond later passes} -body {
+    set same [slurp [file join $cases rise_same_time.trace]]
+    set later [string map {"V 900 z 1" "V 901 z 1"} $same]
+    list [dict get [::ixthal::block::sim_check $same 2] ok] [dict get [::ixthal::block::sim_check $later 2] ok]
+} -result {0 1}
+
+test block-sim-5 {the cycle count must be the numbers' count: one fewer and one more fail} -body {
+    list [lindex [sim good.trace 1] 0] [lindex [sim good.trace 2] 0] [lindex [sim good.trace 3] 0]
+} -result {0 1 0}
+
+test block-sim-6 {a trace cut short, garbled, stuck, with x on z, or with an input falling in a DATA wave fails} -body {
+    set g [slurp [file join $cases good.trace]]
+    set cut [join [lrange [split $g \n] 0 20] \n]
+    set garbled [string map {"V 1500 a 0" "V 1500 a"} $g]
+    set stuck [string map {"V 2500 z 1" "STUCK 2 DATA"} $g]
+    set xz [string map {"V 1900 z 0" "V 1900 z x"} $g]
+    set wrongdir [string map {"V 2100 c 1" "V 2050 a 0\nV 2100 c 1"} $g]
+    lmap t [list $cut $garbled $stuck $xz $wrongdir ""] { dict get [::ixthal::block::sim_check $t 2] ok }
+} -result {0 0 0 0 0 0}
+
+# ---- Verilog reader and CDL writer ------------------------------------------------------------------------------------
+set pgnet {module ixthal_ctree4 (a,
+    b, c, d, z, VSS, VDD);
+ input a; input b; input c; input d;
+ output z;
+ inout VSS; inout VDD;
+ wire ab; wire cd;
+ FILL_1 FILLER_0_0 (.VDD(VDD), .VSS(VSS));
+ TH22 u_ab (.VDD(VDD), .VSS(VSS), .A(a), .B(b), .Z(ab));
+ TH22 u_cd (.VDD(VDD), .VSS(VSS), .A(c), .B(d), .Z(cd));
+ TH22 u_z (.VDD(VDD), .VSS(VSS), .A(ab), .B(cd), .Z(z));
+endmodule
+}
+test block-cdl-1 {the CDL has the cells' CDL, one X-line per logic cell in the cell's port order, no fill} -body {
+    set V [::ixthal::block::verilog_read $pgnet]
+    set cdl [::ixthal::block::cdl_write $V [dict create TH22 ".SUBCKT TH22 A B Z VDD VSS\n.ENDS\n"] FILL_1]
+    list [regexp -all -inline -line {^X.*$} $cdl] [regexp -line {^\.SUBCKT ixthal_ctree4 a b c d z VSS VDD$} $cdl] \
+        [string match *FILL* $cdl] [regexp -line {^\.SUBCKT TH22 A B Z VDD VSS$} $cdl]
+} -result {{{Xu_ab a b ab VDD VSS TH22} {Xu_cd c d cd VDD VSS TH22} {Xu_z ab cd z VDD VSS TH22}} 1 0 1}
+
+test block-cdl-2 {X-lines follow the cell CDL's port order} -body {
+    set V [::ixthal::block::verilog_read $pgnet]
+    set cdl [::ixthal::block::cdl_write $V [dict create TH22 ".SUBCKT TH22 B A Z VSS VDD\n.ENDS\n"] FILL_1]
+    regexp -inline -line {^Xu_ab.*$} $cdl
+} -result {{Xu_ab b a ab VSS VDD TH22}}
+
+test block-cdl-3 {a cell without CDL, a pin without connection, or an unknown pin stops the CDL} -body {
+    set V [::ixthal::block::verilog_read $pgnet]
+    set a [catch {::ixthal::block::cdl_write $V {} FILL_1} e1]
+    # the structural netlist has no VDD/VSS connections: not a netlist to build the LVS CDL from
+    set S [::ixthal::block::verilog_read [slurp [file join $root block ctree4.v]]]
+    set b [catch {::ixthal::block::cdl_write $S [dict create TH22 ".SUBCKT TH22 A B Z VDD VSS\n.ENDS\n"] FILL_1} e2]
+    set c [catch {::ixthal::block::cdl_write $V [dict create TH22 ".SUBCKT TH22 A B Q VDD VSS\n.ENDS\n"] FILL_1} e3]
+    list $a [string match "*no CDL for cell TH22*" $e1] $b [string match "*port VDD*" $e2] $c [string match "*port Q*" $e3]
+} -result {1 1 1 1 1 1}
+
+test block-verilog-1 {the Verilog reader refuses garbled or unfinished netlists} -body {
+    set a [catch {::ixthal::block::verilog_read [string map {endmodule {}} $pgnet]}]
+    set b [catch {::ixthal::block::verilog_read [string map {".A(a)" ".A a"} $pgnet]}]
+    set c [catch {::ixthal::block::verilog_read [string map {"wire ab;" "wire \[1:0\] ab;"} $pgnet]}]
+    set d [catch {::ixthal::block::verilog_read ""}]
+    list $a $b $c $d
+} -result {1 1 1 1}
+
+test block-verilog-2 {the structural netlist's module is numbers.json block.name} -body {
+    dict get [::ixthal::block::verilog_read [slurp [file join $root block ctree4.v]]] module
+} -result $top
+
+# ---- LEF readers ------------------------------------------------------------------------------------------------------
+test block-lef-1 {the SITE comes from the macros' SITE and the one-site fill cell; rail width from the rails} -body {
+    set lef [file join $cases cells.lef]
+    list [lefinfo::template_site [list $lef] FILL_1] [lefinfo::rail_width [list $lef]]
+} -result {{TestSite 0.480 5.040} 0.3000}
+
+test block-lef-2 {a SITE block in the LEF is used; a cell off the site height or grid, or no fill, stops} -body {
+    set lef [slurp [file join $cases cells.lef]]
+    set withsite [spit [file join $tmp site.lef] "SITE TestSite\n  CLASS CORE ;\n  SIZE 0.240 BY 5.040 ;\nEND TestSite\n$lef"]
+    set a [lefinfo::template_site [list $withsite] FILL_1]
+    set tall [spit [file join $tmp tall.lef] [string map {"SIZE 4.320 BY 5.040" "SIZE 4.320 BY 5.460"} $lef]]
+    set b [catch {lefinfo::template_site [list $tall] FILL_1} e2]
+    set offgrid [spit [file join $tmp off.lef] [string map {"SIZE 4.320 BY 5.040" "SIZE 4.330 BY 5.040"} $lef]]
+    set c [catch {lefinfo::template_site [list $offgrid] FILL_1} e3]
+    set d [catch {lefinfo::template_site [list [file join $cases cells.lef]] FILL_2} e4]
+    set e [catch {lefinfo::template_site [list [file join $tmp none.lef]] FILL_1} e5]
+    list $a $b $c $d $e
+} -result {{TestSite 0.240 5.040} 1 1 1 1}
+
+test block-lef-3 {the tech LEF copy gains the SITE block once, before END LIBRARY} -body {
+    set src [spit [file join $tmp tech.lef] "VERSION 5.7 ;\nLAYER Metal1\n  TYPE ROUTING ;\n  DIRECTION HORIZONTAL ;\n  PITCH 0.42 ;\n  WIDTH 0.16 ;\nEND Metal1\nEND LIBRARY\n"]
+    set dst [lefinfo::write_tech_with_site $src [file join $tmp tech_site.lef] TestSite 0.480 5.040]
+    list [lefinfo::sites $dst] [lefinfo::routing_layers $dst] [catch {lefinfo::write_tech_with_site $dst [file join $tmp t2.lef] TestSite 1 1}]
+} -result {{TestSite {class CORE w 0.480 h 5.040}} {{Metal1 HORIZONTAL 0.42 0 0.16 {}}} 1}
+
+# ---- the gates on missing, garbled and per-corner inputs ----------------------------------------------------------------
+# A work area with the structural netlist standing in for the routed one (same ports and cells), a SPEF with one
+# lumped net, three corner Liberty files from th22.lib.in, and cell models from tests/cases/block.
+proc workarea {name model {garble {}}} {
+    set w [file join $::tmp $name]
+    file delete -force $w
+    set out [file join $w out]
+    file mkdir $out
+    file copy [file join $::root block ctree4.v] [file join $out ${::top}_routed.v]
+    foreach rc [lsort -unique [dict values [dict get $::N block corner_rc]]] {
+        spit [file join $out ${::top}_$rc.spef] "*SPEF \"ieee 1481-1999\"\n*DESIGN \"$::top\"\n*DATE \"\"\n*VENDOR \"test\"\n*PROGRAM \"test\"\n*VERSION \"1\"\n*DESIGN_FLOW \"NAME_SCOPE LOCAL\" \"PIN_CAP NONE\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER \[\]\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n*PORTS\na I\nb I\nc I\nd I\nz O\n\n*D_NET ab 0.001\n*CONN\n*I u_ab:Z O\n*I u_z:A I\n*END\n"
+    }
+    set k 0.1
+    dict for {c cd} [dict get $::N corners] {
+        set k [expr {$k + 0.1}]
+        set text [string map [list @NAME@ [dict get $cd lib] @K@ $k] [slurp [file join $::cases th22.lib.in]]]
+        if {$c eq $garble} { set text [string range $text 0 [expr {[string length $text] / 2}]] }
+        spit [file join $w lib [dict get $cd lib].lib] $text
+    }
+    file mkdir [file join $w cells TH22]
+    if {$model ne ""} { file copy [file join $::cases $model] [file join $w cells TH22 TH22.v] }
+    return $w
+}
+proc opts {w} { return [list -out [file join $w out] -lib [file join $w lib] -cells [file join $w cells] -gds [file join $w gds]] }
+
+test block-gate-sta-1 {STA at every corner: each passes with its worst arc} -body {
+    set w [workarea sta_ok th22_hyst.v]
+    lassign [run_block sta {*}[opts $w]] rc out
+    set v {}
+    dict for {c cd} [dict get $N corners] { lappend v [verdict_of $out block-sta $c] }
+    list $rc $v [regexp -line {^GATE block-sta tt PASS worst [abcd]->z [0-9.]+ ns$} $out]
+} -result {0 {PASS PASS PASS} 1}
+
+test block-gate-sta-2 {one garbled corner Liberty: that corner fails, the others pass, the gate fails} -body {
+    set w [workarea sta_ss th22_hyst.v ss]
+    lassign [run_block sta {*}[opts $w]] rc out
+    list $rc [verdict_of $out block-sta tt] [verdict_of $out block-sta ss] [verdict_of $out block-sta ff]
+} -result {1 PASS FAIL PASS}
+
+test block-gate-sim-1 {simulation of the tree of C-elements passes; of AND or OR cells fails} -body {
+    set r {}
+    foreach m {th22_hyst.v th22_and.v th22_or.v} {
+        set w [workarea sim_[file rootname $m] $m]
+        lassign [run_block sim {*}[opts $w]] rc out
+        lappend r $rc [verdict_of $out block-sim $top]
+    }
+    set r
+} -result {0 PASS 1 FAIL 1 FAIL}
+
+test block-gate-missing-1 {missing routed netlist: sta, sim and lvs fail} -body {
+    set w [workarea missing th22_hyst.v]
+    file delete [file join $w out ${top}_routed.v]
+    set r {}
+    foreach step {sta sim lvs} {
+        lassign [run_block $step {*}[opts $w]] rc out
+        lappend r $rc [lsort -unique [lmap l [gates $out] {lindex $l 3}]]
+    }
+    set r
+} -result {1 FAIL 1 FAIL 1 FAIL}
+
+test block-gate-missing-2 {missing merged GDS: drc and lvs fail; missing cell model: sim fails} -body {
+    set w [workarea nogds ""]
+    lassign [run_block drc {*}[opts $w]] rc1 out1
+    lassign [run_block lvs {*}[opts $w]] rc2 out2
+    lassign [run_block sim {*}[opts $w]] rc3 out3
+    list $rc1 [verdict_of $out1 block-drc $top] $rc2 [verdict_of $out2 block-lvs $top] \
+        $rc3 [verdict_of $out3 block-sim $top] [string match "*missing cell model*" $out3]
+} -result {1 FAIL 1 FAIL 1 FAIL 1}
+
+test block-gate-garbled-1 {a truncated merged GDS: the kit DRC run fails and the drc gate fails} -body {
+    set w [workarea garbled ""]
+    # a GDS header record (HEADER, version 600) and nothing after it
+    set g [open [file join $w out $top.gds] wb]; puts -nonewline $g [binary format SSS 6 2 600]; close $g
+    lassign [run_block drc {*}[opts $w]] rc out
+    list $rc [verdict_of $out block-drc $top]
+} -result {1 FAIL}
+
+test block-gate-missing-3 {a netlist whose module is not numbers.json block.name fails every gate} -body {
+    set w [workarea badname th22_hyst.v]
+    spit [file join $w other.v] [string map [list "module $top" "module other_name"] [slurp [file join $root block ctree4.v]]]
+    lassign [run_block sim {*}[opts $w] -netlist [file join $w other.v]] rc out
+    list $rc [lindex [lindex [gates $out] 0] 3] [string match "*other_name*" $out]
+} -result {1 FAIL 1}
+
+test block-gate-missing-4 {pnr with a missing cell LEF stops before OpenROAD with an error} -body {
+    set w [workarea nolef ""]
+    lassign [run_block pnr {*}[opts $w]] rc out
+    list $rc [string match "*missing input*TH22.lef*" $out]
+} -result {1 1}
+
+set failed $::tcltest::numTests(Failed)
+file delete -force $tmp
+cleanupTests
+if {$failed > 0} { exit 1 }

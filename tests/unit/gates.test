@@ -1,0 +1,138 @@
+# Tests of the project's own gates: the rule-table check (rules/check.tcl), the reproducibility and
+# committed-.mag gate (synth/repro.tcl) on missing inputs, and the runner's verdict parsing
+# (tests/runlib.tcl): a gate with no verdict or a crash is never a pass, and a planted fault counts as
+# caught only when every named gate failed.
+package require tcltest
+namespace import ::tcltest::*
+package require json
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests runlib.tcl]
+set tmp [file join $root build tests gates_unit]
+file delete -force $tmp
+file mkdir $tmp
+set deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+
+proc check {args} {
+    set rc [catch {exec tclsh [file join $::root rules check.tcl] {*}$args 2>@1} out]
+    return [list $rc $out]
+}
+proc deck_copy {name edit} {
+    set f [open $::deck]; set t [read $f]; close $f
+    set t [{*}$edit $t]
+    set p [file join $::tmp $name]
+    set f [open $p w]; puts -nonewline $f $t; close $f
+    return $p
+}
+
+test rules-check-1 {the deck itself passes the rule-table check} -body {
+    lassign [check $deck] rc out
+    list $rc [regexp {^GATE rules deck PASS 378 values} $out]
+} -result {0 1}
+
+# A copy of rules/ whose loader edits one value by one grid step, as the planted fault does.
+proc edited_check {name op} {
+    set r [file join $::tmp $name]
+    file delete -force $r
+    file mkdir $r
+    file copy [file join $::root rules] [file join $r rules]
+    set p [file join $r rules rules.tcl]
+    set f [open $p]; set t [read $f]; close $f
+    set t [string map [list {    set table [parse $path]} "    set table \[parse \$path\]\n    dict set table M1_b \[expr {\[dict get \$table M1_b\] $op \[dict get \$table grid\]}\]"] $t]
+    set f [open $p w]; puts -nonewline $f $t; close $f
+    set rc [catch {exec tclsh [file join $r rules check.tcl] $::deck 2>@1} out]
+    return [list $rc $out]
+}
+
+test rules-check-2 {a table with one value one grid step below the deck's fails} -body {
+    lassign [edited_check below -] rc out
+    list $rc [regexp {FAIL 1 of 378 values differ: \{M1_b 0.175 vs deck 0.18\}} $out]
+} -result {1 1}
+
+test rules-check-3 {one step above the deck's value fails too} -body {
+    lassign [edited_check above +] rc out
+    list $rc [regexp {FAIL 1 of 378 values differ: \{M1_b 0.185 vs deck 0.18\}} $out]
+} -result {1 1}
+
+test rules-check-4 {a missing deck fails, naming the file} -body {
+    lassign [check [file join $tmp nokit.json]] rc out
+    list $rc [regexp {GATE rules deck FAIL .*nokit.json} $out]
+} -result {1 1}
+
+test rules-check-5 {a truncated deck fails} -body {
+    set p [deck_copy trunc.json {apply {{t} {string range $t 0 [expr {[string length $t] / 2}]}}}]
+    lassign [check $p] rc out
+    list $rc [regexp {GATE rules deck FAIL} $out]
+} -result {1 1}
+
+test rules-check-6 {a deck whose values are all dropped fails} -body {
+    set p [deck_copy empty.json {apply {{t} {return "{\"drc_rules\": {}}"}}}]
+    lassign [check $p] rc out
+    list $rc [regexp {GATE rules deck FAIL} $out]
+} -result {1 1}
+
+test rules-check-7 {without python3 on PATH the check fails, it does not pass} -body {
+    set save $::env(PATH)
+    set bin [file join $tmp bin]
+    file mkdir $bin
+    # a PATH with tclsh only
+    file link -symbolic [file join $bin tclsh] [auto_execok tclsh]
+    set ::env(PATH) $bin
+    set rc [catch {exec [file join $bin tclsh] [file join $root rules check.tcl] $deck 2>@1} out]
+    set ::env(PATH) $save
+    list $rc [regexp {GATE rules deck FAIL independent parser failed} $out]
+} -result {1 1}
+
+test repro-1 {the committed-.mag gate fails when there is no snapshot of the committed views} -body {
+    # run the gate's second half alone: no build/committed in a scratch root
+    set r [file join $tmp root]
+    file mkdir [file join $r synth] [file join $r build FILL_1]
+    file copy [file join $root synth repro.tcl] [file join $r synth repro.tcl]
+    set rc [catch {exec tclsh [file join $r synth repro.tcl] FILL_1 2>@1} out]
+    list $rc [regexp {GATE mag FILL_1 FAIL no committed .mag snapshot} $out] [regexp {GATE repro FILL_1 FAIL} $out]
+} -result {1 1 1}
+
+# ---- runner verdicts --------------------------------------------------------------------------
+test runner-1 {a gate that prints no verdict is a FAIL} -body {
+    gate_lines "some output\n" 0 drc
+} -result {{GATE drc - FAIL no verdict printed (exit code 0)}}
+
+test runner-2 {a gate that exits non-zero with only PASS lines gets a FAIL} -body {
+    gate_lines "GATE drc TH22 PASS 0 violations\n" 2 drc
+} -result {{GATE drc TH22 PASS 0 violations} {GATE drc - FAIL exit code 2 with no FAIL verdict}}
+
+test runner-3 {PASS lines with exit code 0 stand} -body {
+    gate_lines "GATE drc TH22 PASS 0 violations\nnoise\nGATE drc FILL_1 PASS 0 violations\n" 0 drc
+} -result {{GATE drc TH22 PASS 0 violations} {GATE drc FILL_1 PASS 0 violations}}
+
+test runner-4 {a line that only looks like a verdict is not one} -body {
+    gate_lines "GATE drc TH22 PASSED\nxGATE drc TH22 PASS\n" 0 drc
+} -result {{GATE drc - FAIL no verdict printed (exit code 0)}}
+
+test fault-1 {a fault is caught only when every named gate failed} -body {
+    list [lindex [fault_verdict "GATE rules deck FAIL x\nGATE drc TH22 PASS 0" {rules drc} {}] 0] \
+         [lindex [fault_verdict "GATE rules deck FAIL x\nGATE drc TH22 FAIL 3" {rules drc} {}] 0]
+} -result {0 1}
+
+test fault-2 {a fault whose gate never ran is missed} -body {
+    fault_verdict "make: *** no rule" {lvs} {}
+} -result {0 {} lvs {}}
+
+test fault-3 {a gate that must still pass (LVS on a device dropped from both views) must print PASS} -body {
+    list [lindex [fault_verdict "GATE drive TH22 FAIL 1\nGATE behaviour TH22/tt FAIL z\nGATE lvs TH22 PASS match" {drive behaviour} {lvs}] 0] \
+         [lindex [fault_verdict "GATE drive TH22 FAIL 1\nGATE behaviour TH22/tt FAIL z" {drive behaviour} {lvs}] 0] \
+         [lindex [fault_verdict "GATE drive TH22 FAIL 1\nGATE behaviour TH22/tt FAIL z\nGATE lvs TH22 FAIL x" {drive behaviour} {lvs}] 0]
+} -result {1 0 0}
+
+test fault-4 {the fault list names a patch that exists for every fault, each starting with its test-bug notice} -body {
+    set f [open [file join $root spec numbers.json]]; set n [::json::json2dict [read $f]]; close $f
+    set bad {}
+    foreach fl [dict get $n faults] {
+        set p [file join $root [dict get $fl patch]]
+        if {![file exists $p]} { lappend bad "[dict get $fl name]: no patch"; continue }
+        set h [open $p]; set first [gets $h]; close $h
+        if {![string match "DELIBERATE TEST BUG*" $first]} { lappend bad "[dict get $fl name]: first line" }
+    }
+    set bad
+} -result {}
+
+cleanupTests
