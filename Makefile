@@ -10,6 +10,7 @@ include netlist/netlist.mk
 include synth/synth.mk
 include signoff/signoff.mk
 include signoff/behav.mk
+include block/block.mk
 
 all: netlist synth-install
 

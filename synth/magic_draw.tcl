@@ -129,8 +129,9 @@ proc ::ixthal::draw::cell {g plan devgeom magdir builddir} {
     cd $magdir
     save $cell
     ::ixthal::stamps::mag [file join $magdir $cell.mag]
-    # LEF: each pin is its label's rectangle; the rest of the cell's metal is obstruction
-    lef write $cell -pinonly
+    # LEF: each pin is its net's routing metal; the other nets' metal is obstruction
+    lef write $cell
+    ::ixthal::lef::metal_only [file join $magdir $cell.lef] {Metal1 Metal2}
     cd $builddir
     gds datestamp no
     gds write $cell

@@ -14,7 +14,7 @@ proc ixthal_main {} {
     set root $env(IXTHAL_ROOT)
     set cell $env(IXTHAL_CELL)
     foreach f {rules/rules.tcl synth/template.tcl synth/gnet.tcl synth/order.tcl synth/route.tcl
-               synth/geom.tcl synth/plan.tcl synth/shapes.tcl synth/stamps.tcl synth/magic_draw.tcl} {
+               synth/geom.tcl synth/plan.tcl synth/shapes.tcl synth/stamps.tcl synth/lef.tcl synth/magic_draw.tcl} {
         uplevel #0 [list source [file join $root $f]]
     }
     set rulefile {}

@@ -13,4 +13,5 @@ set cell_gates {
     {verilog     "make -s verilog"}
 }
 set block_gates {
+    {block       "make -s block-gates"}
 }

@@ -1,0 +1,69 @@
+# Ixthal block stage (issue item 6h): make fragment, included by the top Makefile.
+# Needs ROOT (the repository root); BUILD defaults to $(ROOT)/build.
+# Inputs: cells/<CELL>/<CELL>.lef, .cdl, .v; $(BUILD)/<CELL>/<CELL>.gds; lib/<corner lib>.lib; spec/numbers.json.
+# Targets:
+#   block        place and route (OpenROAD, block/pnr.tcl) and merge (KLayout, block/merge.py) into
+#                $(BUILD)/block/<top>.def .odb .gds _routed.v _routed_pg.v _<rc>.spef
+#   block-drc    GATE block-drc <top>: the kit's DRC (deep, main + maximal decks, no density) on the merged GDS
+#   block-lvs    GATE block-lvs <top>: the kit's LVS (deep) of the merged GDS against the routed netlist's CDL
+#   block-sta    GATE block-sta <corner>: OpenSTA at each corner, worst input-to-output arc
+#   block-sim    GATE block-sim <top>: Icarus, routed netlist with the cell models, DATA/NULL cycles
+#   block-gates  rebuild (pnr, merge) and run the four gates above in that order; a failed build still prints
+#                a FAIL line for every gate
+#   block-test   tests/unit/block.test
+#   block-clean  removes $(BUILD)/block
+# Every gate exits non-zero unless all its GATE lines are PASS.
+
+BUILD ?= $(ROOT)/build
+TCLSH ?= tclsh
+
+BLOCK_DIR   := $(ROOT)/block
+BLOCK_BUILD := $(BUILD)/block
+BLOCK_TCL   := $(TCLSH) $(BLOCK_DIR)/block.tcl
+# where the block takes its inputs (override to run against other copies, e.g. a fault copy)
+BLOCK_CELLS ?= $(ROOT)/cells
+BLOCK_GDS   ?= $(BUILD)
+BLOCK_LIB   ?= $(ROOT)/lib
+BLOCK_OPTS   = -root $(ROOT) -build $(BUILD) -out $(BLOCK_BUILD) -cells $(BLOCK_CELLS) -gds $(BLOCK_GDS) -lib $(BLOCK_LIB)
+BLOCK_CELLNAMES ?= TH22 FILL_1
+BLOCK_SRC   := $(BLOCK_DIR)/ctree4.v $(BLOCK_DIR)/pnr.tcl $(BLOCK_DIR)/lefinfo.tcl $(BLOCK_DIR)/merge.py \
+               $(BLOCK_DIR)/block.tcl $(BLOCK_DIR)/blocklib.tcl $(ROOT)/spec/numbers.json
+BLOCK_LEFS  := $(foreach c,$(BLOCK_CELLNAMES),$(BLOCK_CELLS)/$(c)/$(c).lef)
+BLOCK_GDSS  := $(foreach c,$(BLOCK_CELLNAMES),$(BLOCK_GDS)/$(c)/$(c).gds)
+BLOCK_LIBS  := $(wildcard $(BLOCK_LIB)/*.lib)
+
+.PHONY: block block-drc block-lvs block-sta block-sim block-gates block-test block-clean
+
+# stamps: the outputs carry the top module's name (numbers.json block.name)
+block: $(BLOCK_BUILD)/merge.done
+
+$(BLOCK_BUILD)/pnr.done: $(BLOCK_SRC) $(BLOCK_LEFS) $(BLOCK_LIBS)
+	rm -f $@
+	$(BLOCK_TCL) pnr $(BLOCK_OPTS)
+	touch $@
+
+$(BLOCK_BUILD)/merge.done: $(BLOCK_BUILD)/pnr.done $(BLOCK_GDSS)
+	rm -f $@
+	$(BLOCK_TCL) merge $(BLOCK_OPTS)
+	touch $@
+
+block-drc: block
+	$(BLOCK_TCL) drc $(BLOCK_OPTS)
+
+block-lvs: block
+	$(BLOCK_TCL) lvs $(BLOCK_OPTS)
+
+block-sta: block
+	$(BLOCK_TCL) sta $(BLOCK_OPTS)
+
+block-sim: block
+	$(BLOCK_TCL) sim $(BLOCK_OPTS)
+
+block-gates:
+	$(BLOCK_TCL) all $(BLOCK_OPTS)
+
+block-test:
+	$(TCLSH) $(ROOT)/tests/unit/block.test
+
+block-clean:
+	rm -rf $(BLOCK_BUILD)

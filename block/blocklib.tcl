@@ -1,0 +1,391 @@
+# blocklib.tcl - the block checks' pure procedures (no tool runs): SDC writer and checker, STA log reader and
+# worst-arc picker, Verilog reader and CDL writer, simulation trace checker.
+# Used by block/block.tcl (the gates) and tests/unit/block.test.
+#
+# API (namespace ::ixthal::block):
+#   sdc_text N                     -> SDC text from numbers dict N (block.sdc and block.derates)
+#   sdc_parse text                 -> dict of the values in an SDC written by sdc_text (error on an unknown line)
+#   sdc_diff text N                -> list of differences between an SDC text and N (empty when equal)
+#   sta_runs N                     -> list of {corner lib rc}: each corner of N with its Liberty name and RC corner
+#   worst arcs                     -> {arc ns} of the largest delay in a list of {arc ns} (error when empty)
+#   sta_read text corner lib rc inputs outputs
+#                                  -> dict ok 0|1 reason .. worst {arc ns} arcs {...}: reads a log of block/sta.tcl
+#   verilog_read text              -> dict module ports {..} dirs {port dir} insts {{name master {pin net ...}} ...}
+#   cdl_ports text cell            -> the port list of .SUBCKT cell in a CDL text (error when absent)
+#   cdl_write V cellcdl skip       -> CDL text: the cells' CDL text, then the top subcircuit of V (X-lines, ports
+#                                     in each cell's CDL order); instances of masters in skip are left out
+#   sim_check text cycles          -> dict ok 0|1 reason .. rises n falls n: checks a testbench trace
+
+namespace eval ::ixthal::block {}
+
+proc ::ixthal::block::num {N args} {
+    if {![dict exists $N {*}$args]} { error "numbers file has no value at [join $args .]" }
+    set v [dict get $N {*}$args]
+    return $v
+}
+
+proc ::ixthal::block::isnum {v} { return [string is double -strict $v] }
+
+# A finite number (Inf and NaN are not).
+proc ::ixthal::block::finite {v} {
+    if {![string is double -strict $v]} { return 0 }
+    if {[catch {expr {abs($v) < Inf}} r]} { return 0 }
+    return $r
+}
+
+# ---- SDC ------------------------------------------------------------------------------------------------------
+proc ::ixthal::block::sdc_text {N} {
+    set s [num $N block sdc]
+    foreach k {virtual_clock period_ns input_delay_ns output_delay_ns input_transition_ns output_load_pf} {
+        num $N block sdc $k
+    }
+    foreach k {early late} { num $N block derates $k }
+    set clk [dict get $s virtual_clock]
+    set t "# SDC of the block, written by block/block.tcl from spec/numbers.json block.sdc and block.derates.\n"
+    append t "# Units: ns, pF (the Liberty's). A virtual clock times the input-to-output arcs.\n"
+    append t "create_clock -name $clk -period [dict get $s period_ns]\n"
+    append t "set_input_delay [dict get $s input_delay_ns] -clock $clk \[all_inputs\]\n"
+    append t "set_output_delay [dict get $s output_delay_ns] -clock $clk \[all_outputs\]\n"
+    append t "set_input_transition [dict get $s input_transition_ns] \[all_inputs\]\n"
+    append t "set_load [dict get $s output_load_pf] \[all_outputs\]\n"
+    append t "set_timing_derate -early [num $N block derates early]\n"
+    append t "set_timing_derate -late [num $N block derates late]\n"
+    return $t
+}
+
+proc ::ixthal::block::sdc_parse {text} {
+    set d [dict create]
+    set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[regexp {^create_clock -name (\S+) -period (\S+)$} $line -> c p]} {
+            dict set d virtual_clock $c; dict set d period_ns $p
+        } elseif {[regexp {^set_input_delay (\S+) -clock (\S+) \[all_inputs\]$} $line -> v c]} {
+            dict set d input_delay_ns $v; dict set d input_delay_clock $c
+        } elseif {[regexp {^set_output_delay (\S+) -clock (\S+) \[all_outputs\]$} $line -> v c]} {
+            dict set d output_delay_ns $v; dict set d output_delay_clock $c
+        } elseif {[regexp {^set_input_transition (\S+) \[all_inputs\]$} $line -> v]} {
+            dict set d input_transition_ns $v
+        } elseif {[regexp {^set_load (\S+) \[all_outputs\]$} $line -> v]} {
+            dict set d output_load_pf $v
+        } elseif {[regexp {^set_timing_derate -(early|late) (\S+)$} $line -> k v]} {
+            dict set d derate_$k $v
+        } else {
+            error "SDC line $ln not understood: $line"
+        }
+    }
+    return $d
+}
+
+# Differences between an SDC text and the numbers: every value compared, a missing one is a difference.
+proc ::ixthal::block::sdc_diff {text N} {
+    if {[catch {sdc_parse $text} d]} { return [list $d] }
+    set want [dict create]
+    foreach k {virtual_clock period_ns input_delay_ns output_delay_ns input_transition_ns output_load_pf} {
+        if {[catch {dict set want $k [num $N block sdc $k]} e]} { return [list $e] }
+    }
+    foreach k {early late} {
+        if {[catch {dict set want derate_$k [num $N block derates $k]} e]} { return [list $e] }
+    }
+    dict set want input_delay_clock [dict get $want virtual_clock]
+    dict set want output_delay_clock [dict get $want virtual_clock]
+    set diffs {}
+    dict for {k w} $want {
+        if {![dict exists $d $k]} { lappend diffs "$k missing from the SDC (numbers: $w)"; continue }
+        set g [dict get $d $k]
+        if {[isnum $w] && [isnum $g]} {
+            if {$g != $w} { lappend diffs "$k is $g in the SDC, $w in the numbers" }
+        } elseif {$g ne $w} {
+            lappend diffs "$k is $g in the SDC, $w in the numbers"
+        }
+    }
+    return $diffs
+}
+
+# ---- STA ------------------------------------------------------------------------------------------------------
+proc ::ixthal::block::sta_runs {N} {
+    set runs {}
+    set corners [num $N corners]
+    if {[dict size $corners] == 0} { error "numbers file has no corners" }
+    dict for {c cd} $corners {
+        set lib [num $N corners $c lib]
+        set rc  [num $N block corner_rc $c]
+        lappend runs [list $c $lib $rc]
+    }
+    # every RC pair must name a corner
+    dict for {c rc} [num $N block corner_rc] {
+        if {![dict exists $corners $c]} { error "numbers block.corner_rc names corner $c that is not in corners" }
+    }
+    return $runs
+}
+
+# Largest delay of {arc ns} pairs; ties keep the first.
+proc ::ixthal::block::worst {arcs} {
+    if {[llength $arcs] == 0} { error "no arcs" }
+    set best ""
+    foreach a $arcs {
+        lassign $a arc ns
+        if {![finite $ns]} { error "arc $arc has no finite delay ($ns)" }
+        if {$best eq "" || $ns > [lindex $best 1]} { set best [list $arc $ns] }
+    }
+    return $best
+}
+
+# Reads the log of block/sta.tcl. Expected lines (anything else from sta is allowed unless it is an error):
+#   STA begin <corner> lib <liberty file> rc <rc corner>
+#   STA read liberty|netlist|spef|sdc <file>
+#   ARC <in> <out> <ns>            one per input-output pair (the max over rise and fall)
+#   STA end <corner>
+proc ::ixthal::block::sta_read {text corner lib rc inputs outputs} {
+    set res [dict create ok 0 reason "" worst "" arcs {}]
+    set begun 0; set ended 0; set reads {}; set arcs [dict create]
+    set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        set t [string trim $line]
+        if {[regexp -nocase {^(error|\[error|fatal)} $t] || [string match "STA ERROR*" $t]} {
+            dict set res reason "sta error at line $ln: $t"; return $res
+        }
+        if {[string match "STA *" $t]} {
+            if {[regexp {^STA begin (\S+) lib (\S+) rc (\S+)$} $t -> c l r]} {
+                if {$begun} { dict set res reason "second STA begin at line $ln"; return $res }
+                if {$c ne $corner} { dict set res reason "log is for corner $c, not $corner"; return $res }
+                if {[file rootname [file tail $l]] ne $lib} { dict set res reason "corner $corner read $l, numbers name $lib"; return $res }
+                if {$r ne $rc} { dict set res reason "corner $corner used RC corner $r, numbers name $rc"; return $res }
+                set begun 1
+            } elseif {[regexp {^STA read (liberty|netlist|spef|sdc) (\S+)$} $t -> what f]} {
+                if {!$begun || $ended} { dict set res reason "read outside the run at line $ln"; return $res }
+                lappend reads $what
+            } elseif {[regexp {^STA end (\S+)$} $t -> c]} {
+                if {!$begun || $c ne $corner} { dict set res reason "unexpected end at line $ln: $t"; return $res }
+                set ended 1
+            } else {
+                dict set res reason "line $ln not understood: $t"; return $res
+            }
+            continue
+        }
+        if {[string match "ARC *" $t]} {
+            if {![regexp {^ARC (\S+) (\S+) (\S+)$} $t -> i o ns] || !$begun || $ended} {
+                dict set res reason "line $ln not understood: $t"; return $res
+            }
+            if {![finite $ns]} {
+                dict set res reason "arc $i->$o delay '$ns' is not finite"; return $res
+            }
+            if {$ns < 0} { dict set res reason "arc $i->$o delay $ns is negative"; return $res }
+            if {[dict exists $arcs $i->$o]} { dict set res reason "arc $i->$o reported twice"; return $res }
+            dict set arcs $i->$o $ns
+        }
+    }
+    if {!$begun} { dict set res reason "no 'STA begin' section (corner $corner)"; return $res }
+    if {!$ended} { dict set res reason "no 'STA end' section (corner $corner): run did not finish"; return $res }
+    foreach w {liberty netlist sdc} {
+        if {$w ni $reads} { dict set res reason "the $w was not read"; return $res }
+    }
+    set list {}
+    foreach i $inputs {
+        foreach o $outputs {
+            if {![dict exists $arcs $i->$o]} { dict set res reason "no arc $i->$o reported"; return $res }
+            lappend list [list $i->$o [dict get $arcs $i->$o]]
+        }
+    }
+    dict for {k v} $arcs {
+        if {[lsearch -exact -index 0 $list $k] < 0} { dict set res reason "arc $k is not an input-to-output pair"; return $res }
+    }
+    dict set res arcs $list
+    dict set res worst [worst $list]
+    dict set res ok 1
+    return $res
+}
+
+# ---- Verilog and CDL --------------------------------------------------------------------------------------------
+# Reads one flat structural module as written by OpenROAD's write_verilog (no buses, no assigns).
+proc ::ixthal::block::verilog_read {text} {
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all -line {//.*$} $text "" text
+    set stmts [split $text ";"]
+    set mod ""; set ports {}; set dirs [dict create]; set insts {}; set wires {}; set ended 0
+    foreach s $stmts {
+        set s [string trim [regsub -all {\s+} $s " "]]
+        if {$s eq ""} continue
+        if {$ended} { error "text after endmodule: $s" }
+        if {[regexp {^module (\S+) \((.*)\)$} $s -> mod plist]} {
+            foreach p [split $plist ,] { set p [string trim $p]; if {$p ne ""} { lappend ports $p } }
+            continue
+        }
+        if {$mod eq ""} { error "statement before the module header: $s" }
+        if {[string match "endmodule*" $s]} {
+            set rest [string trim [string range $s 9 end]]
+            set ended 1
+            if {$rest eq ""} continue
+            error "text after endmodule: $rest"
+        }
+        if {[regexp {^(input|output|inout|wire) (.*)$} $s -> kw names]} {
+            if {[string first {[} $names] >= 0} { error "bus declarations are not handled: $s" }
+            foreach n [split $names ,] {
+                set n [string trim $n]
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $n]} { error "name not handled: '$n' in: $s" }
+                if {$kw eq "wire"} { lappend wires $n } else { dict set dirs $n $kw }
+            }
+            continue
+        }
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_$]*) ([A-Za-z_][A-Za-z0-9_$]*) \((.*)\)$} $s -> master name conns]} {
+            set pins {}
+            set conns [string trim $conns]
+            if {$conns ne ""} {
+                foreach c [split $conns ,] {
+                    set c [string trim $c]
+                    if {![regexp {^\.([A-Za-z_][A-Za-z0-9_$]*)\s*\(\s*([A-Za-z_][A-Za-z0-9_$]*)?\s*\)$} $c -> pin net]} {
+                        error "connection not handled in instance $name: '$c'"
+                    }
+                    if {[dict exists $pins $pin]} { error "pin $pin of $name connected twice" }
+                    dict set pins $pin $net
+                }
+            }
+            lappend insts [list $name $master $pins]
+            continue
+        }
+        error "statement not understood: $s"
+    }
+    if {$mod eq ""} { error "no module found" }
+    if {!$ended} { error "module $mod has no endmodule" }
+    foreach p $ports { if {![dict exists $dirs $p]} { error "port $p of $mod has no direction" } }
+    return [dict create module $mod ports $ports dirs $dirs insts $insts wires $wires]
+}
+
+proc ::ixthal::block::cdl_ports {text cell} {
+    # join continuation lines
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set t [regexp -all -inline {\S+} $line]
+        if {[string toupper [lindex $t 0]] eq ".SUBCKT" && [lindex $t 1] eq $cell} {
+            set ports {}
+            foreach p [lrange $t 2 end] { if {[string first = $p] >= 0} break ; lappend ports $p }
+            return $ports
+        }
+    }
+    error "no .SUBCKT $cell in the CDL"
+}
+
+# V: dict from verilog_read; cellcdl: dict master -> CDL text; skip: masters to leave out (physical only).
+proc ::ixthal::block::cdl_write {V cellcdl skip} {
+    set top [dict get $V module]
+    set out "* $top: CDL written by block/block.tcl from the routed netlist, with the cells' CDL included.\n"
+    set used {}
+    foreach inst [dict get $V insts] {
+        lassign $inst name master pins
+        if {$master in $skip} continue
+        if {$master ni $used} { lappend used $master }
+    }
+    foreach m [lsort $used] {
+        if {![dict exists $cellcdl $m]} { error "no CDL for cell $m" }
+        append out "\n* ---- cell $m\n[string trimright [dict get $cellcdl $m]]\n"
+    }
+    append out "\n.SUBCKT $top [join [dict get $V ports] { }]\n"
+    foreach inst [dict get $V insts] {
+        lassign $inst name master pins
+        if {$master in $skip} continue
+        set order [cdl_ports [dict get $cellcdl $master] $master]
+        set nets {}
+        foreach p $order {
+            if {![dict exists $pins $p]} { error "instance $name ($master) has no connection for port $p" }
+            set n [dict get $pins $p]
+            if {$n eq ""} { error "instance $name ($master) port $p is unconnected" }
+            lappend nets $n
+        }
+        foreach p [dict keys $pins] {
+            if {$p ni $order} { error "instance $name connects pin $p that $master's CDL does not have" }
+        }
+        append out "X$name [join $nets { }] $master\n"
+    }
+    append out ".ENDS\n"
+    return $out
+}
+
+# ---- simulation trace ---------------------------------------------------------------------------------------------
+# Trace lines written by block/tb_ctree4.v:
+#   V <time> <sig> <0|1|x|z>   a value of a, b, c, d or z at that time (time in ps, non-decreasing)
+#   PHASE <n> DATA|NULL         the testbench starts cycle n's DATA or NULL wave
+#   STUCK <n> DATA|NULL         z did not reach the phase's value within the testbench's step budget
+#   END <cycles>                the testbench finished
+# Rules: before the first PHASE line the testbench sets the inputs to 0 and z settles (no check); at the first
+# PHASE every input and z must be 0; inputs rise only in DATA waves and fall only in NULL waves. From then on every value is 0 or 1; z rises only when all four inputs are 1
+# and strictly after the last of them changed; z falls only when all four are 0 and strictly after the last
+# changed; every cycle has one rise and one fall; the count of cycles is the numbers' count.
+proc ::ixthal::block::sim_check {text cycles} {
+    set res [dict create ok 0 reason "" rises 0 falls 0 cycles 0]
+    set ins {a b c d}
+    foreach s [concat $ins z] { set val($s) x; set at($s) -1 }
+    set tprev -1; set rises 0; set falls 0; set phases {}; set endn ""; set started 0
+    set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        set t [string trim $line]
+        if {$t eq ""} continue
+        if {$endn ne ""} { dict set res reason "line $ln after END: $t"; return $res }
+        if {[regexp {^V (\d+) ([abcdz]) ([01xz])$} $t -> tm s v]} {
+            if {$tm < $tprev} { dict set res reason "time goes back at line $ln"; return $res }
+            set tprev $tm
+            if {!$started} {
+                # before the first wave: the testbench sets every input to 0 and lets z settle
+                set val($s) $v; set at($s) $tm
+                continue
+            }
+            if {$v ni {0 1}} { dict set res reason "$s is $v at $tm ps"; return $res }
+            if {$s ne "z"} {
+                # four-phase stimulus: inputs rise only in a DATA wave and fall only in a NULL wave
+                set w [lindex $phases end 1]
+                if {$v ne $val($s) && (($v && $w ne "DATA") || (!$v && $w ne "NULL"))} {
+                    dict set res reason "input $s went to $v at $tm ps in a $w wave"; return $res
+                }
+                set val($s) $v; set at($s) $tm
+                continue
+            }
+            if {$v eq $val(z)} continue
+            foreach i $ins {
+                if {$val($i) ne $v} {
+                    dict set res reason "z [expr {$v ? {rose} : {fell}}] at $tm ps while $i was $val($i)"; return $res
+                }
+                if {$at($i) >= $tm} {
+                    dict set res reason "z [expr {$v ? {rose} : {fell}}] at $tm ps, not after $i changed ($at($i) ps)"; return $res
+                }
+            }
+            if {$v} { incr rises } else { incr falls }
+            set val(z) $v; set at(z) $tm
+        } elseif {[regexp {^PHASE (\d+) (DATA|NULL)$} $t -> n w]} {
+            if {!$started} {
+                foreach s [concat $ins z] {
+                    if {$val($s) ne "0"} { dict set res reason "$s is $val($s), not 0, when the first wave starts"; return $res }
+                }
+                set started 1
+            }
+            lappend phases [list $n $w]
+        } elseif {[regexp {^STUCK (\d+) (\S+)$} $t -> n w]} {
+            dict set res reason "z did not follow the $w wave of cycle $n"; return $res
+        } elseif {[regexp {^END (\d+)$} $t -> endn]} {
+        } else {
+            dict set res reason "line $ln not understood: $t"; return $res
+        }
+    }
+    dict set res rises $rises; dict set res falls $falls
+    if {$endn eq ""} { dict set res reason "no END line: the testbench did not finish"; return $res }
+    # phases must be 1 DATA, 1 NULL, 2 DATA, ...
+    set k 0
+    foreach p $phases {
+        set n [expr {$k / 2 + 1}]; set w [expr {$k % 2 ? "NULL" : "DATA"}]
+        if {$p ne [list $n $w]} { dict set res reason "phase [join $p] out of order (expected $n $w)"; return $res }
+        incr k
+    }
+    set ncyc [expr {[llength $phases] / 2}]
+    dict set res cycles $ncyc
+    if {$endn != $cycles || $ncyc != $cycles || [llength $phases] != 2 * $cycles} {
+        dict set res reason "$ncyc cycles run (END $endn), numbers ask for $cycles"; return $res
+    }
+    if {$rises != $cycles || $falls != $cycles} {
+        dict set res reason "$rises rises and $falls falls of z in $cycles cycles"; return $res
+    }
+    dict set res ok 1
+    return $res
+}
+
