@@ -34,7 +34,7 @@ set ring_m1_w   [rule Cnt_a]                                       ;# 0.16
 set rail_w      $tie_w                                              ;# 0.30
 # Ring side segments straddle the cell's left and right edges (half outside the boundary): abutted
 # cells then share one side segment of the same net, and a cell's own devices stay clear of its
-# neighbour's. (Fully inside and flush needs a fourth site per cell: see docs/template.md.)
+# neighbour's. (Side segments fully inside the cell were not tried here: see docs/template.md.)
 set side_straddle 1
 
 # Rows of the ring segments between the NMOS and PMOS halves (track numbers).

@@ -19,8 +19,9 @@ Layout Rules, Rev. 0.4, by section). This page records the choices that are not 
   under the VDD rail; rails and those segments are centred on the cell edge, so a row flipped about a
   rail shares them.
 - Side segments straddle the cell's left and right edges (half outside the boundary): abutted cells
-  share one side segment of the same net. Fully inside and flush with the edge needs a further site
-  per cell (the tie contacts must stay clear of the neighbour's).
+  share one side segment of the same net. Side segments fully inside the cell were not tried here; a
+  measurement on an inverter layout made before this project (the shared toolchain notes) found they
+  were clean only with the tie contacts at least 0.09 um from the edge, at the cost of a site.
 - A cell too narrow to leave Act.b inside a ring (the one-site fill) gets solid tie blocks instead:
   two side segments 0.48 um apart would leave a hole narrower than Act.b.
 - Tie contacts stand on the site grid along horizontal segments and on the track grid along the sides,
