@@ -4,18 +4,32 @@ BUILD ?= $(ROOT)/build
 export PDK := ihp-sg13g2
 
 .PHONY: all test clean
-all:
+default: all
 
 include netlist/netlist.mk
 include synth/synth.mk
 include signoff/signoff.mk
 include signoff/behav.mk
 include block/block.mk
+include char/char.mk
 
-all: netlist synth-install
+# In order: netlists and CDL, layouts and LEF (installed into cells/), extraction, Liberty from the
+# extracted netlist (into lib/), Verilog with the Liberty's delays.
+all:
+	$(MAKE) netlist
+	$(MAKE) synth-install
+	$(MAKE) pex-TH22
+	$(MAKE) liberty
+	$(MAKE) verilog-views
 
 test:
 	tclsh tests/run.tcl
+
+# Liberty gates on the libraries `make` just wrote, against the committed ones (make snapshot).
+.PHONY: liberty-gates
+liberty-gates:
+	$(TCLSH) $(ROOT)/views/liberty_check.tcl all -committed $(BUILD)/committed/lib -regen $(ROOT)/lib \
+	    -netlist $(CHAR_NETLIST_TH22) -out $(CHAR_BUILD)/check
 
 clean:
 	rm -rf $(BUILD)

@@ -27,11 +27,13 @@ BEHAV_LIBSRC     := $(BEHAV_SIGNOFF)/behav_lib.tcl
 
 .PHONY: behaviour drive verilog verilog-views behav-test behav-clean
 
-# pex-<CELL>: always re-extracted from the layout the synthesiser just wrote (build output)
+# pex-<CELL>: extracted from the layout the synthesiser wrote (build output), again whenever the
+# layout or the CDL is newer than the extraction; the gates that read it run it no second time.
 BEHAV_PEX_CELLS ?= $(BEHAV_CELL)
 .PHONY: $(foreach c,$(BEHAV_PEX_CELLS),pex-$(c))
 define BEHAV_PEX_RULE
-pex-$(1): $(BUILD)/$(1)/$(1).gds $(ROOT)/cells/$(1)/$(1).cdl
+pex-$(1): $(BUILD)/$(1)/ext/$(1).pex.spice
+$(BUILD)/$(1)/ext/$(1).pex.spice: $(BUILD)/$(1)/$(1).gds $(ROOT)/cells/$(1)/$(1).cdl
 	$(TCLSH) $(BEHAV_SIGNOFF)/pex.tcl $(1) -mag $(BUILD)/$(1)/$(1).mag -out $(BUILD)/$(1)/ext
 endef
 $(foreach c,$(BEHAV_PEX_CELLS),$(eval $(call BEHAV_PEX_RULE,$(c))))

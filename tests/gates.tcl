@@ -11,6 +11,8 @@ set cell_gates {
     {lef         "make -s lefcheck"}
     {behaviour   "make -s drive behaviour"}
     {verilog     "make -s verilog"}
+    {liberty     "make -s liberty-gates"}
+    {anchor      "make -s anchor"}
 }
 set block_gates {
     {block       "make -s block-gates"}

@@ -86,6 +86,10 @@ if {[want build]} {
     # the committed views, as they were before this run regenerated them (make snapshot)
     set r [pool_run 1 [list [list make $root "make snapshot && make -j4 all"]]]
     lassign [dict get $r make] rc of
+    # verdicts printed while building (the extraction's)
+    foreach l [split [readfile $of] \n] {
+        if {[regexp {^GATE \S+ \S+ (PASS|FAIL)( |$)} $l]} { count_gate $l }
+    }
     if {$rc == 0} {
         count_gate "GATE build all PASS make regenerated every cell and view"
     } else {

@@ -1,0 +1,741 @@
+# Ixthal characteriser: ngspice 45 benches for NLDM timing, pin capacitance and leakage.
+#
+# The cell's SPICE subcircuit (CDL M-lines or extracted X-lines) is normalised into an include
+# file; each bench deck drives one input through an inverter driver whose load capacitance is
+# tuned, point by point, until the 20-80 % slew at the cell's input equals the table slew; the
+# other inputs sit at the level that lets the output switch. Decks run side by side, one ngspice
+# process per worker, one run folder per worker. Corners, table indices and thresholds come from
+# spec/numbers.json; nothing in here is a check limit.
+package require json
+package require json::write
+
+namespace eval ::ixthal::char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Method settings of the benches: how the characteriser measures. No check compares against
+    # them; changing one changes the figures, which the Liberty regeneration check then reports.
+    variable method [dict create]
+    # driver: an inverter of the kit's x1 device sizes (um), multiplied by driver_m, fed by a
+    # linear ramp whose 0-100 % time is ramp_factor * slew / (upper - lower threshold)
+    dict set method driver_m 8
+    dict set method driver_wn 0.74
+    dict set method driver_wp 1.12
+    dict set method driver_l 0.13
+    dict set method ramp_factor 1.0
+    # the other inputs step (side_ramp_ns) at side_at_ns; the driven edge starts at edge_at_ns
+    dict set method side_ramp_ns 0.01
+    dict set method side_at_ns 0.1
+    dict set method edge_at_ns 0.5
+    # driver-load search: stop within tune_tol of the table slew, at most tune_maxit simulations
+    dict set method tune_tol 0.002
+    dict set method tune_maxit 12
+    # transient step limit: min(tmax_tin * ramp time, tout_ps + tout_ohm * load) / tmax_div,
+    # not below tmax_min_ps; window after the ramp: 3 slews + win_ps + win_ohm * load
+    dict set method tmax_div 10.0
+    dict set method tmax_tin 1.0
+    dict set method tout_ps 50.0
+    dict set method tout_ohm 2000.0
+    dict set method tmax_min_ps 0.25
+    dict set method win_ps 500.0
+    dict set method win_ohm 2.0e4
+    dict set method options klu
+    # an output counts as switched when it ends within settle_frac * VDD of its rail
+    dict set method settle_frac 0.1
+    # side-by-side ngspice processes, and the guard that stops a hung one (recorded as a failure)
+    dict set method workers 3
+    dict set method deck_guard_s 900
+}
+
+# ---------------------------------------------------------------------------------------------
+# spec/numbers.json
+proc ::ixthal::char::numbers_path {} {
+    variable root
+    if {[info exists ::env(IXTHAL_NUMBERS)]} { return $::env(IXTHAL_NUMBERS) }
+    return [file join $root spec numbers.json]
+}
+
+proc ::ixthal::char::load_numbers {{path {}}} {
+    if {$path eq {}} { set path [numbers_path] }
+    if {![file readable $path]} { error "char: cannot read numbers file $path" }
+    set f [open $path r]; set t [read $f]; close $f
+    if {[catch {::json::json2dict $t} d]} { error "char: $path is not valid JSON ($d)" }
+    foreach key {corners liberty anchor} {
+        if {![dict exists $d $key]} { error "char: $path has no key '$key'" }
+    }
+    foreach key {slews_ns loads_pf delay_threshold slew_lower slew_upper} {
+        if {![dict exists $d liberty $key]} { error "char: $path has no key liberty.$key" }
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------------------------------------
+# Netlist: read a SPICE/CDL file, join continuation lines, turn CDL M-lines that name the kit's
+# MOS subcircuits into X-lines, drop .end and CDL annotations. Returns {text ports}.
+proc ::ixthal::char::normalise_netlist {path subckt} {
+    if {![file readable $path]} { error "char: cannot read netlist $path" }
+    set f [open $path r]; set raw [read $f]; close $f
+    set lines {}
+    foreach l [split [string map {"\r" ""} $raw] \n] {
+        if {[string match {+*} [string trimleft $l]] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $l] 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    set out {}
+    set ports {}
+    set found 0
+    foreach l $lines {
+        set t [string trim $l]
+        if {$t eq {}} continue
+        if {[string index $t 0] eq "*"} continue
+        if {[string match -nocase {.end} $t]} continue
+        if {[regexp -nocase {^\.option.*\mscale\M} $t]} {
+            error "char: $path sets .option scale, which would also scale the bench's own devices"
+        }
+        # CDL annotations start with ' $' ( $[...], $PINS ...)
+        regsub {\s\$.*$} $t {} t
+        if {[regexp -nocase {^m(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)(.*)$} $t -> nm d g s b model rest]} {
+            set t "XM$nm $d $g $s $b $model$rest"
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t -> nm rest]} {
+            if {[string equal -nocase $nm $subckt]} {
+                if {$found} { error "char: $path defines subcircuit $subckt twice" }
+                set found 1
+                foreach p $rest {
+                    if {[string first = $p] >= 0} break
+                    lappend ports $p
+                }
+            }
+        }
+        lappend out $t
+    }
+    if {!$found} { error "char: $path has no .subckt $subckt" }
+    return [list "[join $out \n]\n" $ports]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Cell descriptions. A description is a dict:
+#   name subckt ports inputs output vdd vss
+#   arcs:   list of {pin P out O in_edge rise|fall out_edge rise|fall sense positive_unate|negative_unate
+#                    start {pin level ...} side {pin level ...}}
+#           start = levels at t=0 (fixes the held output), side = levels applied before the edge.
+#   states: list of {vec {pin level ...} pre {pin level ...} out level when STRING}
+#   kind: threshold|inverter, m/weights for threshold cells.
+
+# Threshold gate with hysteresis: Z rises when the weighted sum of high inputs reaches m, falls only
+# when every input is low, and holds otherwise.
+proc ::ixthal::char::describe_threshold {name inputs output m weights {ports {}} {vdd VDD} {vss VSS}} {
+    set n [llength $inputs]
+    if {$n != [llength $weights]} { error "char: $name has [llength $inputs] inputs but [llength $weights] weights" }
+    if {$ports eq {}} { set ports [concat $inputs [list $output $vdd $vss]] }
+    set arcs {}
+    for {set i 0} {$i < $n} {incr i} {
+        set pin [lindex $inputs $i]
+        set wi [lindex $weights $i]
+        # rising arc: the first assignment of the other inputs (binary order, largest sum first)
+        # whose sum is below m and reaches m with this input.
+        set best {}
+        set bestsum -1
+        set others [lreplace $inputs $i $i]
+        set ow [lreplace $weights $i $i]
+        for {set code 0} {$code < (1 << ($n - 1))} {incr code} {
+            set s 0
+            set side {}
+            for {set k 0} {$k < $n - 1} {incr k} {
+                set bit [expr {($code >> ($n - 2 - $k)) & 1}]
+                dict set side [lindex $others $k] $bit
+                if {$bit} { incr s [lindex $ow $k] }
+            }
+            if {$s < $m && $s + $wi >= $m && $s > $bestsum} {
+                set best $side
+                set bestsum $s
+            }
+        }
+        if {$bestsum < 0} { error "char: $name input $pin can never switch the output" }
+        set start {}
+        foreach p $inputs { dict set start $p 0 }
+        lappend arcs [dict create pin $pin out $output in_edge rise out_edge rise sense positive_unate \
+            start $start side $best]
+        set start {}
+        set side {}
+        foreach p $inputs { dict set start $p 1 }
+        foreach p $others { dict set side $p 0 }
+        lappend arcs [dict create pin $pin out $output in_edge fall out_edge fall sense positive_unate \
+            start $start side $side]
+    }
+    set states {}
+    for {set code 0} {$code < (1 << $n)} {incr code} {
+        set vec {}
+        set s 0
+        set any 0
+        for {set k 0} {$k < $n} {incr k} {
+            set bit [expr {($code >> ($n - 1 - $k)) & 1}]
+            dict set vec [lindex $inputs $k] $bit
+            if {$bit} { incr s [lindex $weights $k]; set any 1 }
+        }
+        if {$s >= $m} {
+            set outs {1}
+        } elseif {!$any} {
+            set outs {0}
+        } else {
+            set outs {0 1}
+        }
+        foreach o $outs {
+            set pre {}
+            foreach p $inputs { dict set pre $p $o }
+            lappend states [dict create vec $vec pre $pre out $o when [when_string $vec $output $o]]
+        }
+    }
+    return [dict create name $name subckt $name ports $ports inputs $inputs output $output \
+        vdd $vdd vss $vss arcs $arcs states $states kind threshold m $m weights $weights]
+}
+
+# Inverter (the anchor cell): negative unate, no side inputs.
+proc ::ixthal::char::describe_inverter {name input output ports {vdd VDD} {vss VSS}} {
+    set arcs [list \
+        [dict create pin $input out $output in_edge fall out_edge rise sense negative_unate \
+            start [dict create $input 1] side {}] \
+        [dict create pin $input out $output in_edge rise out_edge fall sense negative_unate \
+            start [dict create $input 0] side {}]]
+    set states {}
+    foreach a {0 1} {
+        set o [expr {1 - $a}]
+        lappend states [dict create vec [dict create $input $a] pre [dict create $input $a] out $o \
+            when [when_string [dict create $input $a] $output $o]]
+    }
+    return [dict create name $name subckt $name ports $ports inputs [list $input] output $output \
+        vdd $vdd vss $vss arcs $arcs states $states kind inverter]
+}
+
+proc ::ixthal::char::when_string {vec output out} {
+    set terms {}
+    dict for {p v} $vec { lappend terms [expr {$v ? $p : "!$p"}] }
+    lappend terms [expr {$out ? $output : "!$output"}]
+    return [join $terms &]
+}
+
+# A finite number (Tcl's string is double accepts NaN and Inf, which no measurement may be).
+proc ::ixthal::char::finite {x} {
+    if {![string is double -strict $x]} { return 0 }
+    if {[catch {expr {abs(double($x)) < Inf}} ok]} { return 0 }
+    return $ok
+}
+
+# ---------------------------------------------------------------------------------------------
+# Deck pieces
+proc ::ixthal::char::fmt {x} { return [format %.6g $x] }
+
+proc ::ixthal::char::deck_header {title corner dutfile} {
+    return "* $title\n.lib cornerMOSlv.lib [dict get $corner models]\n.temp [dict get $corner temp]\n.include [file normalize $dutfile]\n"
+}
+
+proc ::ixthal::char::dut_line {cell inst nodemap} {
+    set conn {}
+    foreach p [dict get $cell ports] {
+        if {![dict exists $nodemap $p]} { error "char: port $p of [dict get $cell subckt] has no bench node" }
+        lappend conn [dict get $nodemap $p]
+    }
+    return "$inst [join $conn] [dict get $cell subckt]\n"
+}
+
+proc ::ixthal::char::node_map {cell {suffix {}}} {
+    set m {}
+    foreach p [dict get $cell inputs] { dict set m $p n_$p$suffix }
+    dict set m [dict get $cell output] n_[dict get $cell output]$suffix
+    dict set m [dict get $cell vdd] n_vdd$suffix
+    dict set m [dict get $cell vss] n_vss$suffix
+    return $m
+}
+
+# One timing bench: one arc, one table slew, every table load. The driver load cdrv is tuned per
+# point by a secant search inside ngspice's control loop until the 20-80 % input slew matches.
+# Each point prints: RES j ok iterations cdrv slew_in delay transition charge out_before out_end
+proc ::ixthal::char::timing_deck {cell corner arc slew_ns loads_pf numbers dutfile {guess_f {}}} {
+    variable method
+    set vdd [dict get $corner vdd]
+    set lib [dict get $numbers liberty]
+    set vth [expr {$vdd * [dict get $lib delay_threshold]}]
+    set vlo [expr {$vdd * [dict get $lib slew_lower]}]
+    set vhi [expr {$vdd * [dict get $lib slew_upper]}]
+    set frac [expr {[dict get $lib slew_upper] - [dict get $lib slew_lower]}]
+    set slew [expr {$slew_ns * 1e-9}]
+    set tin [expr {[dict get $method ramp_factor] * $slew / $frac}]
+    set t1 [expr {[dict get $method side_at_ns] * 1e-9}]
+    set tside [expr {[dict get $method side_ramp_ns] * 1e-9}]
+    set t0 [expr {[dict get $method edge_at_ns] * 1e-9}]
+    set pin [dict get $arc pin]
+    set out [dict get $arc out]
+    set ie [dict get $arc in_edge]
+    set oe [dict get $arc out_edge]
+    set start [dict get $arc start]
+    if {[dict get $start $pin] != ($ie eq "rise" ? 0 : 1)} {
+        error "char: arc $pin $ie starts $pin at [dict get $start $pin]"
+    }
+    # the driver inverts: its input moves opposite to the cell's input
+    set din0 [expr {$ie eq "rise" ? $vdd : 0.0}]
+    set din1 [expr {$ie eq "rise" ? 0.0 : $vdd}]
+    set m [dict get $method driver_m]
+    set t "[deck_header "Ixthal timing bench: [dict get $cell name] arc $pin $ie -> $out $oe, slew [fmt $slew_ns] ns" $corner $dutfile]"
+    if {[dict get $method options] ne {}} { append t ".option [dict get $method options]\n" }
+    append t ".subckt ixthal_char_drv y a vdd vss\n"
+    append t "xn y a vss vss sg13_lv_nmos w=[dict get $method driver_wn]u l=[dict get $method driver_l]u ng=1 m=$m\n"
+    append t "xp y a vdd vdd sg13_lv_pmos w=[dict get $method driver_wp]u l=[dict get $method driver_l]u ng=1 m=$m\n"
+    append t ".ends\n"
+    set nm [node_map $cell]
+    append t "vdut_vdd n_vdd 0 [fmt $vdd]\nvdut_vss n_vss 0 0\nvdrv_vdd n_dvdd 0 [fmt $vdd]\n"
+    append t "vdrv_in n_din 0 pwl(0 [fmt $din0] [fmt $t0] [fmt $din0] [fmt [expr {$t0 + $tin}]] [fmt $din1])\n"
+    append t "xdrv n_drv n_din n_dvdd 0 ixthal_char_drv\n"
+    append t "cdrv n_drv 0 1f\n"
+    append t "vsense n_drv n_$pin 0\n"
+    foreach p [dict get $cell inputs] {
+        if {$p eq $pin} continue
+        set a [expr {[dict get $start $p] ? $vdd : 0.0}]
+        set b $a
+        if {[dict exists $arc side $p]} { set b [expr {[dict get $arc side $p] ? $vdd : 0.0}] }
+        append t "vin_$p n_$p 0 pwl(0 [fmt $a] [fmt $t1] [fmt $a] [fmt [expr {$t1 + $tside}]] [fmt $b])\n"
+    }
+    append t [dut_line $cell xdut $nm]
+    append t "cload n_$out 0 1f\n"
+    set ied [expr {$ie eq "rise" ? "rise" : "fall"}]
+    set oed [expr {$oe eq "rise" ? "rise" : "fall"}]
+    set i_lo [expr {$ie eq "rise" ? $vlo : $vhi}]
+    set i_hi [expr {$ie eq "rise" ? $vhi : $vlo}]
+    set o_lo [expr {$oe eq "rise" ? $vlo : $vhi}]
+    set o_hi [expr {$oe eq "rise" ? $vhi : $vlo}]
+    append t ".control\n"
+    append t "set noaskquit\n"
+    foreach v {ca cb cn sa it ok r_sl r_d r_tr r_q r_zp r_ze tgt tol} { append t "let $v = 0\n" }
+    append t "let tgt = [fmt $slew]\nlet tol = [fmt [dict get $method tune_tol]]\n"
+    # first guess of the driver load: from the caller (a previous run) or a strength estimate
+    if {$guess_f eq {}} { set guess_f [expr {max(1e-16, $m * 2.5e-4 * $slew)}] }
+    append t "let cb = [fmt $guess_f]\n"
+    set j 0
+    foreach load $loads_pf {
+        set lf [expr {$load * 1e-12}]
+        # time window: the ramp, then enough for the slowest output edge at this load
+        set tstop [expr {$t0 + $tin + 3.0 * $slew / $frac + [dict get $method win_ps] * 1e-12 + [dict get $method win_ohm] * $lf}]
+        set tmax [expr {max([dict get $method tmax_min_ps] * 1e-12, min([dict get $method tmax_tin] * $tin, [dict get $method tout_ps] * 1e-12 + [dict get $method tout_ohm] * $lf) / [dict get $method tmax_div])}]
+        append t "* point $j: load [fmt $load] pF\n"
+        append t "alter cload [fmt $lf]\n"
+        append t "let ca = -1\nlet sa = 0\nlet it = 0\nlet ok = 0\n"
+        append t "while it < [dict get $method tune_maxit]\n"
+        append t "  alter cdrv \$&cb\n"
+        # -999 marks a measurement that ngspice could not make
+        foreach v {r_sl r_d r_tr r_q r_zp r_ze} { append t "  let $v = -999\n" }
+        append t "  tran [fmt [expr {$tmax}]] [fmt $tstop] 0 [fmt $tmax]\n"
+        append t "  meas tran m_sl trig v(n_$pin) val=[fmt $i_lo] $ied=1 targ v(n_$pin) val=[fmt $i_hi] $ied=1\n"
+        append t "  meas tran m_d trig v(n_$pin) val=[fmt $vth] $ied=1 targ v(n_$out) val=[fmt $vth] $oed=1\n"
+        append t "  meas tran m_tr trig v(n_$out) val=[fmt $o_lo] $oed=1 targ v(n_$out) val=[fmt $o_hi] $oed=1\n"
+        append t "  meas tran m_ta when v(n_$pin)=[fmt $i_lo] $ied=1\n"
+        append t "  meas tran m_tb when v(n_$pin)=[fmt $i_hi] $ied=1\n"
+        append t "  meas tran m_q integ i(vsense) from=m_ta to=m_tb\n"
+        append t "  meas tran m_zp find v(n_$out) at=[fmt $t0]\n"
+        append t "  meas tran m_ze find v(n_$out) at=[fmt [expr {$tstop - 2 * $tmax}]]\n"
+        append t "  let r_sl = m_sl\n  let r_d = m_d\n  let r_tr = m_tr\n  let r_q = m_q\n  let r_zp = m_zp\n  let r_ze = m_ze\n"
+        append t "  destroy all\n"
+        append t "  let it = it + 1\n"
+        # no input slew measured: the input edge ran past the window (driver load far too big)
+        append t "  if r_sl <= 0\n    let ca = -1\n    let cn = cb / 4\n  else\n"
+        append t "    if abs(r_sl - tgt) <= tol * tgt\n      let ok = 1\n      break\n    end\n"
+        append t "    if ca < 0\n      let cn = cb * tgt / r_sl\n    else\n"
+        append t "      if r_sl = sa\n        break\n      end\n"
+        append t "      let cn = cb + (tgt - r_sl) * (cb - ca) / (r_sl - sa)\n    end\n"
+        append t "    if cn < 1e-18\n      let cn = cb / 4\n    end\n"
+        append t "    let ca = cb\n    let sa = r_sl\n  end\n"
+        append t "  let cb = cn\n"
+        append t "end\n"
+        append t "echo RES $j \$&ok \$&it \$&cb \$&r_sl \$&r_d \$&r_tr \$&r_q \$&r_zp \$&r_ze\n"
+        incr j
+    }
+    append t "echo END\n.endc\n.end\n"
+    return $t
+}
+
+# Parse a timing bench's output into a list of point dicts (one per load); any missing, failed or
+# unsettled point is an error naming the point.
+proc ::ixthal::char::parse_timing {text nloads vdd outedge {settle_frac 0.1} {what bench}} {
+    set pts {}
+    foreach l [split $text \n] {
+        if {[regexp {^RES\s+(\d+)\s+(.*)$} $l -> j rest]} {
+            if {[llength $rest] != 9} { error "char: $what: unparsed result line '$l'" }
+            foreach v $rest {
+                if {![finite $v]} { error "char: $what: unparsed result line '$l'" }
+            }
+            lassign $rest ok it c sl d tr q zp ze
+            dict set pts $j [dict create ok $ok it $it cdrv $c slew $sl delay $d trans $tr q $q zpre $zp zend $ze]
+        }
+    }
+    if {![regexp -line {^END$} $text]} { error "char: $what: ngspice did not reach the end of the bench" }
+    set res {}
+    for {set j 0} {$j < $nloads} {incr j} {
+        if {![dict exists $pts $j]} { error "char: $what: no result for load point $j" }
+        set p [dict get $pts $j]
+        if {[dict get $p ok] != 1} {
+            error "char: $what: load point $j: driver tuning did not reach the slew (iterations [dict get $p it], slew [dict get $p slew])"
+        }
+        foreach k {delay trans q zpre zend} {
+            if {[dict get $p $k] == -999} { error "char: $what: load point $j: $k was not measured" }
+        }
+        if {[dict get $p trans] <= 0} { error "char: $what: load point $j: transition [dict get $p trans] is not positive" }
+        set lo [expr {$settle_frac * $vdd}]
+        set hi [expr {(1.0 - $settle_frac) * $vdd}]
+        if {$outedge eq "rise"} {
+            set good [expr {[dict get $p zpre] < $lo && [dict get $p zend] > $hi}]
+        } else {
+            set good [expr {[dict get $p zpre] > $hi && [dict get $p zend] < $lo}]
+        }
+        if {!$good} {
+            error "char: $what: load point $j: output did not switch cleanly (before [dict get $p zpre] V, end [dict get $p zend] V)"
+        }
+        lappend res $p
+    }
+    return $res
+}
+
+# Leakage bench: one cell instance per state, each with its own supply, DC inputs and a source
+# holding the output at its held level (the operating point of a bistable cell is otherwise not
+# unique, and a transient start leaves stacked internal nodes settling for microseconds).
+# Power = sum of V*I delivered by the cell's supply, its high inputs and the output source. The
+# output source's own current is printed so that a state the cell would not hold by itself (the
+# output stage fighting the source) is seen and refused.
+# Prints: LEAK k power_W out_source_current_A
+proc ::ixthal::char::leakage_deck {cell corner dutfile} {
+    variable method
+    set vdd [dict get $corner vdd]
+    set t [deck_header "Ixthal leakage bench: [dict get $cell name]" $corner $dutfile]
+    append t ".option abstol=1e-16 reltol=1e-6\n"
+    set k 0
+    set out [dict get $cell output]
+    set ctl ""
+    foreach st [dict get $cell states] {
+        set nm [node_map $cell _s$k]
+        append t "vsup_$k n_vdd_s$k 0 [fmt $vdd]\nvgnd_$k n_vss_s$k 0 0\n"
+        set pw ""
+        foreach p [dict get $cell inputs] {
+            set b [expr {[dict get $st vec $p] ? $vdd : 0.0}]
+            append t "vin_${p}_$k n_${p}_s$k 0 [fmt $b]\n"
+            if {[dict get $st vec $p]} { append pw " - [fmt $vdd] * i(vin_${p}_$k)" }
+        }
+        set zo [expr {[dict get $st out] ? $vdd : 0.0}]
+        append t "vhold_$k n_${out}_s$k 0 [fmt $zo]\n"
+        if {[dict get $st out]} { append pw " - [fmt $vdd] * i(vhold_$k)" }
+        append t [dut_line $cell xdut_$k $nm]
+        append ctl "let r_p = -999\nlet r_o = -999\n"
+        append ctl "let r_p = - [fmt $vdd] * i(vsup_$k)$pw\nlet r_o = i(vhold_$k)\n"
+        append ctl "echo LEAK $k \$&r_p \$&r_o\n"
+        incr k
+    }
+    append t ".control\nset noaskquit\nlet r_p = 0\nlet r_o = 0\n"
+    append t "op\n"
+    append t $ctl
+    append t "echo END\n.endc\n.end\n"
+    return $t
+}
+
+proc ::ixthal::char::parse_leakage {text cell vdd {settle_frac 0.1} {what bench}} {
+    set got {}
+    foreach l [split $text \n] {
+        if {[regexp {^LEAK\s+(\d+)\s+(.*)$} $l -> k rest]} {
+            if {[llength $rest] != 2 || ![finite [lindex $rest 0]] || ![finite [lindex $rest 1]]} {
+                error "char: $what: unparsed leakage line '$l'"
+            }
+            dict set got $k $rest
+        }
+    }
+    if {![regexp -line {^END$} $text]} { error "char: $what: ngspice did not reach the end of the bench" }
+    set res {}
+    set k 0
+    foreach st [dict get $cell states] {
+        if {![dict exists $got $k]} { error "char: $what: no leakage result for state $k ([dict get $st when])" }
+        lassign [dict get $got $k] p o
+        if {$p == -999 || $o == -999} { error "char: $what: leakage state $k ([dict get $st when]) was not measured" }
+        if {$p <= 0} { error "char: $what: leakage state $k ([dict get $st when]) power $p W is not positive" }
+        # the output source may carry at most the cell's own leakage: more means the cell does not
+        # hold this output level by itself
+        if {abs($o) * $vdd > $p} {
+            error "char: $what: leakage state $k ([dict get $st when]): the cell does not hold its output (output source carries [format %.3g $o] A)"
+        }
+        lappend res [dict create when [dict get $st when] power_w $p out_i $o]
+        incr k
+    }
+    return $res
+}
+
+# ---------------------------------------------------------------------------------------------
+# Worker pool: at most N ngspice processes at a time, each in its own run folder (one folder per
+# worker, reused for that worker's decks one after another).
+proc ::ixthal::char::prepare_run_dir {dir} {
+    file mkdir $dir
+    if {![info exists ::env(PDK_ROOT)]} { error "char: PDK_ROOT is not set" }
+    set src [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $src]} { error "char: the kit's .spiceinit is missing ($src)" }
+    set f [open $src r]; set t [read $f]; close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts $f [string trimright $t]
+    puts $f "set num_threads=1"
+    close $f
+}
+
+proc ::ixthal::char::ngspice_exe {} {
+    if {[info exists ::env(IXTHAL_NGSPICE)]} { return $::env(IXTHAL_NGSPICE) }
+    set exe [auto_execok ngspice]
+    if {$exe eq {}} { error "char: ngspice is not on PATH" }
+    return [lindex $exe 0]
+}
+
+# jobs: list of {name deck-text}. Returns dict name -> {status output}. status is ok or the error.
+proc ::ixthal::char::run_jobs {jobs basedir {nworkers {}}} {
+    variable method
+    variable pool
+    set ::env(PDK) ihp-sg13g2
+    if {$nworkers eq {}} { set nworkers [dict get $method workers] }
+    set exe [ngspice_exe]
+    set pool [dict create queue $jobs running 0 results {} free {}]
+    for {set w 0} {$w < $nworkers} {incr w} {
+        set dir [file join $basedir w$w]
+        prepare_run_dir $dir
+        dict lappend pool free $dir
+    }
+    set ::ixthal::char::pool_done 0
+    _pool_fill $exe
+    if {[dict get $pool running] > 0} { vwait ::ixthal::char::pool_done }
+    return [dict get $pool results]
+}
+
+proc ::ixthal::char::_pool_fill {exe} {
+    variable pool
+    variable method
+    while {[llength [dict get $pool queue]] && [llength [dict get $pool free]]} {
+        set job [lindex [dict get $pool queue] 0]
+        dict set pool queue [lrange [dict get $pool queue] 1 end]
+        set dir [lindex [dict get $pool free] 0]
+        dict set pool free [lrange [dict get $pool free] 1 end]
+        lassign $job name deck
+        set deckfile [file join $dir $name.cir]
+        set f [open $deckfile w]; puts -nonewline $f $deck; close $f
+        set cmd [list | sh -c {cd "$1" && exec "$2" -b "$3" 2>&1} sh $dir $exe $name.cir]
+        if {[catch {open $cmd r} ch]} {
+            dict set pool results $name [list "cannot start ngspice: $ch" {}]
+            dict lappend pool free $dir
+            continue
+        }
+        fconfigure $ch -blocking 0 -translation auto
+        set guard [after [expr {1000 * [dict get $method deck_guard_s]}] [list ::ixthal::char::_pool_guard $ch $name]]
+        dict set pool ch $ch [dict create name $name dir $dir buf {} guard $guard exe $exe]
+        dict incr pool running
+        fileevent $ch readable [list ::ixthal::char::_pool_read $ch]
+    }
+    if {[dict get $pool running] == 0 && [llength [dict get $pool queue]] == 0} {
+        set ::ixthal::char::pool_done 1
+    }
+}
+
+proc ::ixthal::char::_pool_read {ch} {
+    variable pool
+    set data [read $ch]
+    dict with pool ch $ch { append buf $data }
+    if {![eof $ch]} return
+    _pool_finish $ch {}
+}
+
+proc ::ixthal::char::_pool_guard {ch name} {
+    # a deck that hangs is stopped and recorded as failed (never a pass)
+    catch {exec kill {*}[pid $ch]}
+    _pool_finish $ch "ngspice did not finish within the hang guard"
+}
+
+proc ::ixthal::char::_pool_finish {ch forced} {
+    variable pool
+    if {![dict exists $pool ch $ch]} return
+    set info [dict get $pool ch $ch]
+    after cancel [dict get $info guard]
+    fileevent $ch readable {}
+    fconfigure $ch -blocking 1
+    catch {append buf [read $ch]}
+    set status ok
+    if {[catch {close $ch} err]} {
+        set status "ngspice exited with an error: [string range $err 0 300]"
+    }
+    if {$forced ne {}} { set status $forced }
+    set name [dict get $info name]
+    set out [dict get $info buf]
+    set f [open [file join [dict get $info dir] $name.log] w]; puts -nonewline $f $out; close $f
+    dict set pool results $name [list $status $out]
+    dict unset pool ch $ch
+    dict incr pool running -1
+    dict lappend pool free [dict get $info dir]
+    _pool_fill [dict get $info exe]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Characterise one cell at a list of corners. corners: dict name -> {models vdd temp}.
+# Returns dict corner -> result dict; errors are collected, and any error stops with all of them.
+proc ::ixthal::char::characterise {cell netlist corners outdir numbers {nworkers {}}} {
+    variable method
+    lassign [normalise_netlist $netlist [dict get $cell subckt]] text ports
+    if {[llength $ports] != [llength [dict get $cell ports]]} {
+        error "char: $netlist subcircuit [dict get $cell subckt] has ports {$ports}, expected {[dict get $cell ports]}"
+    }
+    foreach p $ports q [dict get $cell ports] {
+        if {![string equal -nocase $p $q]} {
+            error "char: $netlist subcircuit [dict get $cell subckt] has ports {$ports}, expected {[dict get $cell ports]}"
+        }
+    }
+    file mkdir $outdir
+    set dut [file join $outdir [dict get $cell subckt].dut.spice]
+    set f [open $dut w]; puts -nonewline $f $text; close $f
+    set slews [dict get $numbers liberty slews_ns]
+    set loads [dict get $numbers liberty loads_pf]
+    set jobs {}
+    dict for {cn corner} $corners {
+        set ai 0
+        foreach arc [dict get $cell arcs] {
+            set si 0
+            foreach s $slews {
+                lappend jobs [list t_${cn}_a${ai}_s$si [timing_deck $cell $corner $arc $s $loads $numbers $dut]]
+                incr si
+            }
+            incr ai
+        }
+        lappend jobs [list l_$cn [leakage_deck $cell $corner $dut]]
+    }
+    set results [run_jobs $jobs [file join $outdir run] $nworkers]
+    set errors {}
+    set out {}
+    dict for {cn corner} $corners {
+        set vdd [dict get $corner vdd]
+        set arcres {}
+        set ai 0
+        foreach arc [dict get $cell arcs] {
+            set rows {}
+            for {set si 0} {$si < [llength $slews]} {incr si} {
+                set name t_${cn}_a${ai}_s$si
+                lassign [dict get $results $name] status text
+                if {$status ne "ok"} { lappend errors "$name: $status"; continue }
+                if {[catch {parse_timing $text [llength $loads] $vdd [dict get $arc out_edge] \
+                        [dict get $method settle_frac] "$cn [dict get $arc pin] [dict get $arc in_edge] slew $si"} pts]} {
+                    lappend errors $pts
+                    continue
+                }
+                lappend rows $pts
+            }
+            if {[llength $rows] == [llength $slews]} {
+                set tab [dict create delay {} trans {} slew {} q {} cdrv {}]
+                foreach row $rows {
+                    # times in ns (the Liberty time unit), charge in C, driver load in F
+                    foreach k {delay trans slew q cdrv} {
+                        set r {}
+                        set sc [expr {$k in {delay trans slew} ? 1e9 : 1.0}]
+                        foreach p $row { lappend r [expr {[dict get $p $k] * $sc}] }
+                        dict lappend tab $k $r
+                    }
+                }
+                lappend arcres [dict merge $arc $tab]
+            }
+            incr ai
+        }
+        lassign [dict get $results l_$cn] status text
+        set leak {}
+        if {$status ne "ok"} {
+            lappend errors "l_$cn: $status"
+        } elseif {[catch {parse_leakage $text $cell $vdd [dict get $method settle_frac] "$cn leakage"} leak]} {
+            lappend errors $leak
+            set leak {}
+        }
+        dict set out $cn [dict create corner $cn models [dict get $corner models] vdd $vdd \
+            temp [dict get $corner temp] arcs $arcres leakage $leak]
+    }
+    if {[llength $errors]} {
+        error "char: [llength $errors] bench(es) failed:\n  [join $errors "\n  "]"
+    }
+    # pin capacitance from the charge into each input while it moves between the slew thresholds:
+    # C = |Q| / ((upper - lower) VDD), averaged over the table points of the pin's edges
+    set frac [expr {[dict get $numbers liberty slew_upper] - [dict get $numbers liberty slew_lower]}]
+    dict for {cn r} $out {
+        set caps {}
+        foreach arc [dict get $r arcs] {
+            set pin [dict get $arc pin]
+            set key [expr {[dict get $arc in_edge] eq "rise" ? "rise" : "fall"}]
+            foreach row [dict get $arc q] {
+                foreach q $row { dict lappend caps $pin,$key [expr {abs($q) / ($frac * [dict get $r vdd]) * 1e12}] }
+            }
+        }
+        set pins {}
+        foreach pin [dict get $cell inputs] {
+            foreach key {rise fall} {
+                if {![dict exists $caps $pin,$key]} { error "char: $cn: no $key edge measured on pin $pin" }
+                set v [dict get $caps $pin,$key]
+                set mean [expr {[tcl::mathop::+ {*}$v] / double([llength $v])}]
+                dict set pins $pin $key $mean
+                dict set pins $pin ${key}_range [list [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]]
+            }
+        }
+        dict set out $cn pins $pins
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# Result files (JSON), one per corner.
+proc ::ixthal::char::_jnum {x} { return [format %.6g $x] }
+proc ::ixthal::char::_jmat {m} {
+    set rows {}
+    foreach r $m {
+        set v {}
+        foreach x $r { lappend v [_jnum $x] }
+        lappend rows [::json::write array {*}$v]
+    }
+    return [::json::write array {*}$rows]
+}
+
+proc ::ixthal::char::write_result {path cell r numbers netlist} {
+    ::json::write indented 0
+    set arcs {}
+    foreach a [dict get $r arcs] {
+        lappend arcs [::json::write object \
+            pin [::json::write string [dict get $a pin]] out [::json::write string [dict get $a out]] \
+            in_edge [::json::write string [dict get $a in_edge]] out_edge [::json::write string [dict get $a out_edge]] \
+            sense [::json::write string [dict get $a sense]] \
+            delay [_jmat [dict get $a delay]] trans [_jmat [dict get $a trans]] \
+            slew [_jmat [dict get $a slew]] q [_jmat [dict get $a q]] cdrv [_jmat [dict get $a cdrv]]]
+    }
+    set leak {}
+    foreach l [dict get $r leakage] {
+        lappend leak [::json::write object when [::json::write string [dict get $l when]] \
+            power_w [_jnum [dict get $l power_w]] out_i [_jnum [dict get $l out_i]]]
+    }
+    set pins {}
+    dict for {p v} [dict get $r pins] {
+        lappend pins $p [::json::write object rise [_jnum [dict get $v rise]] fall [_jnum [dict get $v fall]] \
+            rise_range [::json::write array {*}[lmap x [dict get $v rise_range] {_jnum $x}]] \
+            fall_range [::json::write array {*}[lmap x [dict get $v fall_range] {_jnum $x}]]]
+    }
+    set inputs [lmap p [dict get $cell inputs] {::json::write string $p}]
+    set extra {}
+    if {[dict get $cell kind] eq "threshold"} {
+        lappend extra m [dict get $cell m] weights [::json::write array {*}[dict get $cell weights]]
+    }
+    set text [::json::write object \
+        cell [::json::write string [dict get $cell name]] kind [::json::write string [dict get $cell kind]] \
+        inputs [::json::write array {*}$inputs] output [::json::write string [dict get $cell output]] \
+        {*}$extra \
+        corner [::json::write string [dict get $r corner]] models [::json::write string [dict get $r models]] \
+        vdd [_jnum [dict get $r vdd]] temp [_jnum [dict get $r temp]] \
+        netlist [::json::write string $netlist] \
+        slews_ns [::json::write array {*}[lmap x [dict get $numbers liberty slews_ns] {_jnum $x}]] \
+        loads_pf [::json::write array {*}[lmap x [dict get $numbers liberty loads_pf] {_jnum $x}]] \
+        arcs [::json::write array {*}$arcs] leakage [::json::write array {*}$leak] \
+        pins [::json::write object {*}$pins]]
+    file mkdir [file dirname $path]
+    set f [open $path w]; puts $f $text; close $f
+}
+
+proc ::ixthal::char::read_result {path} {
+    if {![file readable $path]} { error "char: cannot read result file $path" }
+    set f [open $path r]; set t [read $f]; close $f
+    if {[catch {::json::json2dict $t} d]} { error "char: $path is not valid JSON" }
+    foreach k {cell corner vdd temp arcs leakage pins slews_ns loads_pf} {
+        if {![dict exists $d $k]} { error "char: $path has no key '$k'" }
+    }
+    return $d
+}
