@@ -12,8 +12,8 @@
 #                                  -> dict ok 0|1 reason .. worst {arc ns} arcs {...}: reads a log of block/sta.tcl
 #   verilog_read text              -> dict module ports {..} dirs {port dir} insts {{name master {pin net ...}} ...}
 #   cdl_ports text cell            -> the port list of .SUBCKT cell in a CDL text (error when absent)
-#   cdl_write V cellcdl skip       -> CDL text: the cells' CDL text, then the top subcircuit of V (X-lines, ports
-#                                     in each cell's CDL order); instances of masters in skip are left out
+#   cdl_write V cellcdl physical   -> CDL text: the cells' CDL text, then the top subcircuit of V (X-lines, ports
+#                                     in each cell's CDL order); instances of masters in physical are left out
 #   sim_check text cycles          -> dict ok 0|1 reason .. rises n falls n: checks a testbench trace
 
 namespace eval ::ixthal::block {}
@@ -268,14 +268,14 @@ proc ::ixthal::block::cdl_ports {text cell} {
     error "no .SUBCKT $cell in the CDL"
 }
 
-# V: dict from verilog_read; cellcdl: dict master -> CDL text; skip: masters to leave out (physical only).
-proc ::ixthal::block::cdl_write {V cellcdl skip} {
+# V: dict from verilog_read; cellcdl: dict master -> CDL text; physical: masters with no devices (fill), left out.
+proc ::ixthal::block::cdl_write {V cellcdl physical} {
     set top [dict get $V module]
     set out "* $top: CDL written by block/block.tcl from the routed netlist, with the cells' CDL included.\n"
     set used {}
     foreach inst [dict get $V insts] {
         lassign $inst name master pins
-        if {$master in $skip} continue
+        if {$master in $physical} continue
         if {$master ni $used} { lappend used $master }
     }
     foreach m [lsort $used] {
@@ -285,7 +285,7 @@ proc ::ixthal::block::cdl_write {V cellcdl skip} {
     append out "\n.SUBCKT $top [join [dict get $V ports] { }]\n"
     foreach inst [dict get $V insts] {
         lassign $inst name master pins
-        if {$master in $skip} continue
+        if {$master in $physical} continue
         set order [cdl_ports [dict get $cellcdl $master] $master]
         set nets {}
         foreach p $order {

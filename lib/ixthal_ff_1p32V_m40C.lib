@@ -1,6 +1,6 @@
 /* Ixthal cells at corner ff: mos_ff, 1.32 V, -40 C.
    Written by views/liberty.tcl from the characteriser's ngspice runs (char/characterise.tcl);
-   regenerate with 'make liberty', never edit by hand.
+   regenerate with 'make liberty', do not edit the file itself.
    TH22 characterised from build/TH22/ext/TH22.pex.spice.
 */
 library (ixthal_ff_1p32V_m40C) {

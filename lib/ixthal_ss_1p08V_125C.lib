@@ -1,6 +1,6 @@
 /* Ixthal cells at corner ss: mos_ss, 1.08 V, 125 C.
    Written by views/liberty.tcl from the characteriser's ngspice runs (char/characterise.tcl);
-   regenerate with 'make liberty', never edit by hand.
+   regenerate with 'make liberty', do not edit the file itself.
    TH22 characterised from build/TH22/ext/TH22.pex.spice.
 */
 library (ixthal_ss_1p08V_125C) {

@@ -75,7 +75,7 @@ def main():
         import klayout.db as db
         from common_layers import kit_layer
         bnd_ld = kit_layer("prBoundary.boundary")
-    except Exception as e:  # a missing KLayout module or kit is a failure, never a skip
+    except Exception as e:  # a missing KLayout module or kit is a failure
         die("cannot start: %s" % e)
 
     cells = {}

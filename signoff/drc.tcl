@@ -1,7 +1,8 @@
 # Ixthal sign-off, DRC gate (issue item 6a).
 #
 # Runs the kit's KLayout DRC (libs.tech/klayout/tech/drc/run_drc.py) on one GDS and top cell in its own
-# run folder, main deck plus maximal deck (no --disable_extra_rules), deep mode, no density, and reads the
+# run folder, main deck plus maximal deck (all rules: the option that drops the extra rules is not given),
+# deep mode, no density, and reads the
 # verdict from the merged report database: the number of <item> entries, per category. The exit code of
 # run_drc.py is only cross-checked against that count, never used alone.
 #

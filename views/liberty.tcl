@@ -121,7 +121,7 @@ proc ::ixthal::libw::write_lib {path cname corner numbers results areas fills} {
     set tmpl "ixthal_delay_7x7"
     set t "/* Ixthal cells at corner $cname: [dict get $corner models], [dict get $corner vdd] V, [dict get $corner temp] C.\n"
     append t "   Written by views/liberty.tcl from the characteriser's ngspice runs (char/characterise.tcl);\n"
-    append t "   regenerate with 'make liberty', never edit by hand.\n"
+    append t "   regenerate with 'make liberty', do not edit the file itself.\n"
     foreach cell [lsort [dict keys $results]] {
         append t "   $cell characterised from [relpath [dict get $results $cell netlist]].\n"
     }
