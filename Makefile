@@ -31,5 +31,11 @@ liberty-gates:
 	$(TCLSH) $(ROOT)/views/liberty_check.tcl all -committed $(BUILD)/committed/lib -regen $(ROOT)/lib \
 	    -netlist $(CHAR_NETLIST_TH22) -out $(CHAR_BUILD)/check
 
+# The per-cell reports of the last `make test`, copied beside the cells (committed as short text).
+.PHONY: reports
+reports:
+	@test -d $(BUILD)/reports || { echo "no reports: run make test first"; exit 1; }
+	for f in $(BUILD)/reports/*.txt; do c=$$(basename $$f .txt); cp $$f $(ROOT)/cells/$$c/report.txt; done
+
 clean:
 	rm -rf $(BUILD)

@@ -72,8 +72,10 @@ proc readfile {path} {
     return $t
 }
 
+set all_gates {}
 proc count_gate {line} {
     if {[regexp {^GATE \S+ \S+ PASS} $line]} { incr ::passed } else { incr ::failed }
+    lappend ::all_gates $line
     say $line
 }
 
@@ -204,6 +206,26 @@ if {[want unmet]} {
     }
     foreach r $rows { say "UNMET [lindex $r 0] [lindex $r 1]" }
     say "UNMET count [llength $rows]"
+}
+# ---- per-cell reports (build/reports/<CELL>.txt; `make reports` copies them beside the cells) ---
+if {$only eq {}} {
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne "" ? " (with uncommitted changes)" : ""}]
+    set cells [dict keys [dict get [::json::json2dict [readfile netlist/cells.json]] cells]]
+    file mkdir [file join $root build reports]
+    foreach cell $cells {
+        set lines [lsearch -all -inline -regexp $::all_gates "^GATE \\S+ ${cell}(/\\S+)? "]
+        set f [open [file join $root build reports $cell.txt] w]
+        puts $f "Ixthal report of $cell"
+        puts $f "Made by `make test` (tests/run.tcl) at commit $commit$dirty, [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]."
+        puts $f "The lines are that run's verdicts on this cell (the block, the faults and the unit tests are in"
+        puts $f "the run's own output). A cell without a line for a gate was not checked by it."
+        set lef [file join $root cells $cell $cell.lef]
+        if {[regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [readfile $lef] -> w h]} { puts $f "Size: $w x $h um (cells/$cell/$cell.lef)" }
+        puts $f ""
+        foreach l $lines { puts $f $l }
+        close $f
+    }
 }
 say [format "wall time %.1f minutes" $minutes]
 say "$passed passed, $failed failed"
