@@ -135,4 +135,39 @@ test fault-4 {the fault list names a patch that exists for every fault, each sta
     set bad
 } -result {}
 
+# ---- the numbers the checks load against the specification's values ----------------------------
+# The values below are the specification's (SPEC.md rows G.LIBERTY, G.ANCHOR, S11/S14 corners, S17);
+# a limit loosened in spec/numbers.json, or a corner moved, fails here.
+proc num {args} {
+    set f [open [file join $::root spec numbers.json]]; set n [::json::json2dict [read $f]]; close $f
+    return [dict get $n {*}$args]
+}
+test spec-1 {corners: tt 1.20 V 27 C, ss 1.08 V 125 C, ff 1.32 V -40 C} -body {
+    lmap c {tt ss ff} {list [num corners $c models] [expr {[num corners $c vdd] * 1.0}] [num corners $c temp]}
+} -result {{mos_tt 1.2 27} {mos_ss 1.08 125} {mos_ff 1.32 -40}}
+test spec-2 {anchor corners: the kit's typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C} -body {
+    lmap c {typ slow fast} {list [num anchor corners $c models] [expr {[num anchor corners $c vdd] * 1.0}] [num anchor corners $c temp]}
+} -result {{mos_tt 1.2 25} {mos_ss 1.08 125} {mos_ff 1.32 -40}}
+test spec-3 {Liberty table indices are the kit's} -body {
+    list [num liberty slews_ns] [num liberty loads_pf]
+} -result {{0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}}
+test spec-4 {measurement points: delays at 50 %, slews 20-80 %} -body {
+    list [num liberty delay_threshold] [num liberty slew_lower] [num liberty slew_upper]
+} -result {0.5 0.2 0.8}
+test spec-5 {limits: regeneration 1 % or 0.5 ps, re-simulation 5 % or 2 ps} -body {
+    list [num liberty regen_rel_max] [num liberty regen_abs_ps_max] [num liberty resim_rel_max] [num liberty resim_abs_ps_max]
+} -result {0.01 0.5 0.05 2.0}
+test spec-6 {anchor limits: median 2 %, every point 8 % or 3 ps} -body {
+    list [num anchor median_rel_max] [num anchor point_rel_max] [num anchor point_abs_ps_max]
+} -result {0.02 0.08 3.0}
+test spec-7 {DRC: zero violations, deep mode, no density} -body {
+    list [num drc violations_max] [num drc run_mode] [num drc extra_args]
+} -result {0 deep --no_density}
+test spec-8 {block: 50 DATA/NULL cycles; CI within 60 minutes} -body {
+    list [num block cycles] [num ci minutes_max]
+} -result {50 60}
+test spec-9 {LVS setup step: 5 nm (the kit's deck compares W and L exactly; the rule table's grid)} -body {
+    num lvs mos_wl_step_um
+} -result 0.005
+
 cleanupTests
