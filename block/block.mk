@@ -67,3 +67,16 @@ block-test:
 
 block-clean:
 	rm -rf $(BLOCK_BUILD)
+
+# block-xcheck       GATE block-xcheck <corner>: the STA gate's worst arc against ngspice on the routed tree (the
+#                    extracted cells, the SPEF's R and C, the SDC's input transition through a tuned inverter driver
+#                    and its output load), per corner; block/xcheck.tcl, report in $(BLOCK_BUILD)/xcheck/report.txt.
+#                    Reads $(XCHECK_PEX)/<CELL>/ext/<CELL>.pex.spice (make pex-TH22, part of `make all`).
+# block-xcheck-test  tests/unit/block_xcheck.test
+XCHECK_PEX ?= $(BUILD)
+.PHONY: block-xcheck block-xcheck-test
+block-xcheck: block
+	$(TCLSH) $(BLOCK_DIR)/xcheck.tcl -root $(ROOT) -build $(BUILD) -out $(BLOCK_BUILD) -lib $(BLOCK_LIB) -pex $(XCHECK_PEX)
+
+block-xcheck-test:
+	$(TCLSH) $(ROOT)/tests/unit/block_xcheck.test

@@ -15,5 +15,5 @@ set cell_gates {
     {anchor      "make -s anchor"}
 }
 set block_gates {
-    {block       "make -s block-gates"}
+    {block       "make -s block-gates; make -s block-xcheck"}
 }

@@ -1,0 +1,456 @@
+# Unit tests of the block cross-check (block/xcheck.tcl, block/xchecklib.tcl): the STA-against-SPICE verdict at and
+# past its limit, the worst/best pickers in both orders, one corner failing among passing ones, the SPEF reader,
+# the tree's logic levels, the bench reader, and the gate end to end on synthetic inputs with stand-in `sta` and
+# `ngspice` scripts (they print canned logs; no simulator runs), including a missing SPEF, a missing extracted
+# netlist, ngspice missing from PATH and an unparsed .meas result. The whole file took about 1.5 s.
+# Run: tclsh tests/unit/block_xcheck.test   (exit status 1 when any test fails)
+package require tcltest
+package require json
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root block blocklib.tcl]
+source [file join $root block xchecklib.tcl]
+# the gate's own procedures (its main runs only when it is the script)
+source [file join $root block xcheck.tcl]
+set ::env(PDK) ihp-sg13g2
+set driver [file join $root block xcheck.tcl]
+set tmp [file join $root build block xcheck_unit.[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
+proc spit {path text} { file mkdir [file dirname $path]; set f [open $path w]; puts -nonewline $f $text; close $f; return $path }
+set N [::json::json2dict [slurp [file join $root spec numbers.json]]]
+set top [dict get $N block name]
+set REL [dict get $N block xcheck rel_max]
+set cellsj [::json::json2dict [slurp [file join $root netlist cells.json]]]
+set th22 [dict get $cellsj cells TH22]
+set CELLS [dict create TH22 [dict create ports {A B Z VDD VSS} inputs [dict get $th22 inputs] \
+                                output [dict get $th22 output] m [dict get $th22 m] weights [dict get $th22 weights]]]
+
+# ---- synthetic inputs: the tree's routed netlist, a SPEF, an extracted-cell stub ------------------------------------
+set VTEXT "module $top (a, b, c, d, z, VSS, VDD);
+ input a; input b; input c; input d; output z; inout VSS; inout VDD;
+ wire ab; wire cd;
+ TH22 u_ab (.A(a), .B(b), .Z(ab));
+ TH22 u_cd (.A(c), .B(d), .Z(cd));
+ TH22 u_z (.A(ab), .B(cd), .Z(z));
+endmodule
+"
+set V [::ixthal::block::verilog_read $VTEXT]
+
+# SPEF: each net a star from its source (port or driving pin) through one inner node to each sink
+proc spef_text {{drop {}} {extra {}}} {
+    set nets {a {{P a I} {I u_ab:A I}} b {{P b I} {I u_ab:B I}} c {{P c I} {I u_cd:A I}} d {{P d I} {I u_cd:B I}}
+              ab {{I u_ab:Z O} {I u_z:A I}} cd {{I u_cd:Z O} {I u_z:B I}} z {{I u_z:Z O} {P z O}}}
+    set t "*SPEF \"ieee 1481-1999\"\n*DESIGN \"$::top\"\n*DIVIDER /\n*DELIMITER :\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n*PORTS\na I\nb I\nc I\nd I\nz O\n\n"
+    foreach {n conns} $nets {
+        if {$n in $drop} continue
+        append t "*D_NET $n 0.002\n*CONN\n"
+        foreach c $conns { append t "*[lindex $c 0] [lindex $c 1] [lindex $c 2][expr {[lindex $c 0] eq "I" ? " *D TH22" : ""}]\n" }
+        append t "*CAP\n1 $n:1 0.001\n2 $n:2 0.001\n*RES\n"
+        set k 0
+        foreach c $conns { incr k; append t "$k [lindex $c 1] $n:1 0.02\n" }
+        append t "[incr k] $n:1 $n:2 0.004\n$extra*END\n\n"
+    }
+    return $t
+}
+set PEXTEXT "* stub of the extracted TH22 for the gate's input checks (never simulated here)\n.subckt TH22 A B Z VDD VSS\n.ends\n"
+
+# ---- verdict: the limit on both sides, factor of 2, min for max, swapped edge -----------------------------------
+# measured-like arcs (ns): falling arcs slower than rising ones by more than the limit
+set SIM {{a->z rise 0.5598} {a->z fall 0.5925} {b->z rise 0.5533} {b->z fall 0.5928}
+         {c->z rise 0.5671} {c->z fall 0.6076} {d->z rise 0.5605} {d->z fall 0.6079}}
+set SIM [lmap s $SIM {list "[lindex $s 0] [lindex $s 1]" [lindex $s 2]}]
+set STA {{a->z rise 0.5778} {a->z fall 0.6141} {b->z rise 0.5706} {b->z fall 0.6136}
+         {c->z rise 0.5747} {c->z fall 0.6192} {d->z rise 0.5674} {d->z fall 0.6186}}
+set STA [lmap s $STA {list "[lindex $s 0] [lindex $s 1]" [lindex $s 2]}]
+proc vok {arc ns {sim {}}} {
+    if {$sim eq {}} { set sim $::SIM }
+    dict get [::ixthal::xcheck::verdict $arc $ns $sim $::REL] ok
+}
+
+test xcheck-verdict-1 {the measured-like STA worst passes; the same figure doubled or halved fails} -body {
+    lassign [::ixthal::xcheck::pick_max $STA] arc ns
+    list $arc [vok $arc $ns] [vok $arc [expr {2 * $ns}]] [vok $arc [expr {$ns / 2}]]
+} -result {{c->z fall} 1 0 0}
+
+test xcheck-verdict-2 {STA's best arc in place of its worst (min for max) fails} -body {
+    lassign [::ixthal::xcheck::pick_min $STA] arc ns
+    list $arc [vok $arc $ns]
+} -result {{d->z rise} 0}
+
+test xcheck-verdict-3 {a swapped edge fails where the edges differ by more than the limit} -body {
+    # the worst named with the other edge (right figure), and the other edge's figure under its own name
+    set r1 [vok {c->z rise} 0.6192]
+    set r2 [vok {c->z rise} 0.5747]
+    # constructed: rise and fall apart by twice the limit on every input; STA's per-edge list with edges swapped
+    set sim {}; set sta {}
+    foreach i {a b c d} k {0 1 2 3} {
+        set f [expr {0.6 + 0.001 * $k}]
+        set r [expr {$f * (1 - 2 * $REL)}]
+        lappend sim [list "$i->z rise" $r] [list "$i->z fall" $f]
+        lappend sta [list "$i->z rise" $f] [list "$i->z fall" $r]
+    }
+    lassign [::ixthal::xcheck::pick_max $sta] arc ns
+    # the measured ff arcs, where the edges of the worst input lie closest (3.8 %)
+    set ff [list [list {c->z rise} 0.3856] [list {c->z fall} 0.4010] [list {d->z rise} 0.3764] [list {d->z fall} 0.3968]]
+    list $r1 $r2 $arc [vok $arc $ns $sim] [vok {c->z fall} 0.4098 $ff] [vok {c->z rise} 0.4098 $ff]
+} -result {0 0 {d->z rise} 0 1 0}
+
+test xcheck-verdict-4 {STA just within the limit passes and just past it fails, above and below the simulation} -body {
+    set max [lindex [::ixthal::xcheck::pick_max $SIM] 1]
+    set s 1e-4
+    lmap f [list [expr {1 + $REL - $s}] [expr {1 + $REL + $s}] [expr {1 - $REL + $s}] [expr {1 - $REL - $s}]] {
+        vok {d->z fall} [expr {$max * $f}]
+    }
+} -result {1 0 1 0}
+
+test xcheck-verdict-5 {the arc STA names simulating just within the limit of the max passes, just past fails} -body {
+    set s 1e-4
+    set out {}
+    foreach f [list [expr {1 - $REL + $s}] [expr {1 - $REL - $s}]] {
+        set sim [list [list {x->z rise} 1.0] [list {y->z rise} $f]]
+        lappend out [vok {y->z rise} 1.0 $sim]
+    }
+    set out
+} -result {1 0}
+
+test xcheck-verdict-6 {the figure names STA's arc, the simulated max arc and the signed difference} -body {
+    dict get [::ixthal::xcheck::verdict {c->z fall} 0.6192 $SIM $REL] figure
+} -result {sta 0.6192 (c->z fall) vs spice 0.6079 (d->z fall) err +1.86%}
+
+test xcheck-verdict-7 {an arc STA names that was not simulated, no simulated arcs, or a non-delay is an error} -body {
+    list [catch {::ixthal::xcheck::verdict {q->z rise} 0.6 $SIM $REL}] \
+         [catch {::ixthal::xcheck::verdict {a->z rise} 0.6 {} $REL}] \
+         [catch {::ixthal::xcheck::verdict {a->z rise} NaN $SIM $REL}] \
+         [catch {::ixthal::xcheck::verdict {a->z rise} 0.6 {{{a->z rise} Inf}} $REL}]
+} -result {1 1 1 1}
+
+test xcheck-limit-1 {the limit in numbers.json fails a factor of 2 and lies above the measured 2.2 %} -body {
+    list [expr {$REL < 0.5}] [expr {$REL > 0.022}]
+} -result {1 1}
+
+# ---- pickers ---------------------------------------------------------------------------------------------------------
+test xcheck-pick-1 {max and min pickers on unequal inputs in both orders} -body {
+    set x {{{a->z rise} 0.2} {{b->z fall} 0.5}}
+    set y [lreverse $x]
+    list [::ixthal::xcheck::pick_max $x] [::ixthal::xcheck::pick_max $y] \
+         [::ixthal::xcheck::pick_min $x] [::ixthal::xcheck::pick_min $y]
+} -result {{{b->z fall} 0.5} {{b->z fall} 0.5} {{a->z rise} 0.2} {{a->z rise} 0.2}}
+
+test xcheck-pick-2 {the verdict's simulated max does not depend on the order of the arcs} -body {
+    list [dict get [::ixthal::xcheck::verdict {c->z fall} 0.6192 $SIM $REL] sim_arc] \
+         [dict get [::ixthal::xcheck::verdict {c->z fall} 0.6192 [lreverse $SIM] $REL] sim_arc]
+} -result {{d->z fall} {d->z fall}}
+
+test xcheck-name-1 {STA's worst gets the edge of its larger per-edge delay, in both orders} -body {
+    set arcs {{a->z 0.6141} {c->z 0.6192}}
+    set x [list [list {c->z rise} 0.574726 c z rise rise] [list {c->z fall} 0.619157 c z fall fall] \
+               [list {a->z rise} 0.577752 a z rise rise] [list {a->z fall} 0.614117 a z fall fall]]
+    list [::xck::name_worst {c->z 0.6192} $arcs $x] [::xck::name_worst {c->z 0.6192} $arcs [lreverse $x]]
+} -result {{{c->z fall} 0.6192} {{c->z fall} 0.6192}}
+
+test xcheck-name-2 {per-edge STA disagreeing with block/sta.tcl beyond its printed digits is an error} -body {
+    set arcs {{c->z 0.6192}}
+    set ok [list [list {c->z fall} 0.61924 c z fall fall] [list {c->z rise} 0.5 c z rise rise]]
+    set off [list [list {c->z fall} 0.61926 c z fall fall] [list {c->z rise} 0.5 c z rise rise]]
+    list [catch {::xck::name_worst {c->z 0.6192} $arcs $ok}] [catch {::xck::name_worst {c->z 0.6192} $arcs $off}]
+} -result {0 1}
+
+# ---- one verdict per corner ------------------------------------------------------------------------------------------
+test xcheck-corners-1 {one corner failing while the others pass fails; all passing passes; none fails} -body {
+    set good [list {c->z fall} 0.6192 $SIM]
+    set bad  [list {c->z fall} [expr {2 * 0.6192}] $SIM]
+    set r1 [::ixthal::xcheck::judge_corners [list [list tt ok $good] [list ss ok $bad] [list ff ok $good]] $REL]
+    set r2 [::ixthal::xcheck::judge_corners [list [list tt ok $good] [list ss ok $good] [list ff ok $good]] $REL]
+    set r3 [::ixthal::xcheck::judge_corners [list [list tt ok $good] [list ss error "no SPEF"] [list ff ok $good]] $REL]
+    set r4 [::ixthal::xcheck::judge_corners {} $REL]
+    list [lindex $r1 0] [lmap l [lindex $r1 1] {lindex $l 1}] [lindex $r2 0] [lindex $r3 0] \
+         [lindex [lindex $r3 1] 1 2] [lindex $r4 0]
+} -result {0 {1 0 1} 1 0 {cannot run: no SPEF} 0}
+
+# ---- SPEF --------------------------------------------------------------------------------------------------------------
+test xcheck-spef-1 {the synthetic SPEF gives every net's R and C in ohm and farad on the instances' pin nodes} -body {
+    set S [::ixthal::xcheck::spef_parse [spef_text]]
+    set t [::ixthal::xcheck::spice_tree $S $V $CELLS {VDD n_vdd VSS 0}]
+    list [dict size [dict get $S nets]] [regexp -line {^Xu_z i_u_z_A i_u_z_B i_u_z_Z n_vdd 0 TH22$} $t] \
+        [regexp -all -line {^C_x\d+ w_\S+ 0 1e-15$} $t] [regexp -line {^R_x\d+ p_a w_a_1 20$} $t] \
+        [::ixthal::xcheck::net_probe $S $V $CELLS]
+} -result {7 1 14 1 {a p_a b p_b c p_c d p_d z p_z ab i_u_ab_Z cd i_u_cd_Z}}
+
+test xcheck-spef-2 {a garbled line, a net without *END, no units, an unknown unit or an empty SPEF is refused} -body {
+    set t [spef_text]
+    list [catch {::ixthal::xcheck::spef_parse [string map {"*CAP\n1 a:1 0.001" "*CAP\n1 a:1 zero"} $t]}] \
+         [catch {::ixthal::xcheck::spef_parse [string range $t 0 [string last *END $t]-1]}] \
+         [catch {::ixthal::xcheck::spef_parse [string map {"*C_UNIT 1 PF\n" ""} $t]}] \
+         [catch {::ixthal::xcheck::spef_parse [string map {"*R_UNIT 1 KOHM" "*R_UNIT 1 FURLONG"} $t]}] \
+         [catch {::ixthal::xcheck::spef_parse ""}] \
+         [catch {::ixthal::xcheck::spef_parse [string map {"*RES\n" "*INDUC\n"} $t]}]
+} -result {1 1 1 1 1 1}
+
+test xcheck-spef-3 {a net of the netlist missing from the SPEF, or connected differently, is refused} -body {
+    set S1 [::ixthal::xcheck::spef_parse [spef_text cd]]
+    set S2 [::ixthal::xcheck::spef_parse [string map {"*I u_z:B I" "*I u_z:A I"} [spef_text]]]
+    list [catch {::ixthal::xcheck::spice_tree $S1 $V $CELLS {VDD n_vdd VSS 0}} e1] [string match "*net cd*" $e1] \
+         [catch {::ixthal::xcheck::spice_tree $S2 $V $CELLS {VDD n_vdd VSS 0}} e2] [string match "*net cd connects*" $e2]
+} -result {1 1 1 1}
+
+test xcheck-spef-4 {a zero resistance becomes a 0 V source, a coupling capacitor joins two nets} -body {
+    set S [::ixthal::xcheck::spef_parse [spef_text {} "*CAP\n"]]
+    set t [spef_text]
+    set t [string map {"*RES\n1 a a:1 0.02" "*RES\n1 a a:1 0"} $t]
+    set t [string map {"*CAP\n1 b:1 0.001" "*CAP\n1 b:1 0.001\n3 b:2 c:2 0.0005"} $t]
+    set S [::ixthal::xcheck::spef_parse $t]
+    set s [::ixthal::xcheck::spice_tree $S $V $CELLS {VDD n_vdd VSS 0}]
+    list [regexp -line {^V_x\d+ p_a w_a_1 0$} $s] [regexp -line {^C_x\d+ w_b_2 w_c_2 5e-16$} $s]
+} -result {1 1}
+
+# ---- logic levels of the tree ------------------------------------------------------------------------------------------
+test xcheck-logic-1 {a's rising arc: b c d high first, then every net high; falling: ab holds high until a falls} -body {
+    set arcs [::ixthal::xcheck::arcs $V]
+    set out {}
+    foreach name {{a->z rise} {a->z fall}} {
+        set arc [lindex $arcs [lsearch -exact -index 1 $arcs $name]]
+        lassign [::ixthal::xcheck::arc_levels $V $CELLS $arc] pre end
+        lappend out [lmap n {a b c d ab cd z} {dict get $pre $n}] [lmap n {a b c d ab cd z} {dict get $end $n}]
+    }
+    list [llength $arcs] {*}$out
+} -result {8 {0 1 1 1 0 1 0} {1 1 1 1 1 1 1} {1 0 0 0 1 0 1} {0 0 0 0 0 0 0}}
+
+test xcheck-logic-2 {the levels do not depend on the order of the instances in the netlist} -body {
+    set R $V
+    dict set R insts [lreverse [dict get $V insts]]
+    set arcs [::ixthal::xcheck::arcs $R]
+    set out {}
+    foreach arc $arcs {
+        lappend out [expr {[::ixthal::xcheck::arc_levels $R $CELLS $arc] eq [::ixthal::xcheck::arc_levels $V $CELLS $arc]}]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1}
+
+# ---- bench deck and reader ---------------------------------------------------------------------------------------------
+set PROBES {a p_a b p_b c p_c d p_d ab i_u_ab_Z cd i_u_cd_Z z p_z}
+proc bench_out {{res "RES 1 3 1.7e-13 9.66e-11 5.6e-10"} {lvl {}}} {
+    if {$lvl eq {}} {
+        set lvl "LVL a 0 1.2\nLVL b 1.2 1.2\nLVL c 1.2 1.2\nLVL d 1.2 1.2\nLVL ab 0 1.2\nLVL cd 1.2 1.2\nLVL z 0 1.2\n"
+    }
+    return "m_d = 5.6e-10\n$res\n${lvl}END\n"
+}
+proc bench_P {} {
+    set arcs [::ixthal::xcheck::arcs $::V]
+    set arc [lindex $arcs [lsearch -exact -index 1 $arcs {a->z rise}]]
+    lassign [::ixthal::xcheck::arc_levels $::V $::CELLS $arc] pre end
+    return [list $arc [dict create vdd 1.2 slew_ns 0.0966 slew_tol [dict get $::N block xcheck slew_rel_tol] \
+                           level_frac [dict get $::N block xcheck level_frac] pre $pre end $end]]
+}
+
+test xcheck-bench-1 {a good bench output reads and checks clean} -body {
+    lassign [bench_P] arc P
+    set R [::ixthal::xcheck::bench_read [bench_out] $PROBES]
+    list [dict get $R delay] [::ixthal::xcheck::bench_check $R $arc $P]
+} -result {5.6e-10 {}}
+
+test xcheck-bench-2 {an unparsed .meas result, a missing level, no END or no RES line is an error} -body {
+    list [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 m_d"] $PROBES}] \
+         [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11"] $PROBES}] \
+         [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 5.6e-10" "LVL a 0 1.2\n"] $PROBES}] \
+         [catch {::ixthal::xcheck::bench_read [string map {END ""} [bench_out]] $PROBES}] \
+         [catch {::ixthal::xcheck::bench_read [string map {RES XXX} [bench_out]] $PROBES}]
+} -result {1 1 1 1 1}
+
+test xcheck-bench-3 {untuned driver, a slew off the SDC, an unmeasured delay or a net at the wrong level is refused} -body {
+    lassign [bench_P] arc P
+    set out {}
+    foreach r {"RES 0 12 1.7e-13 9.0e-11 5.6e-10" "RES 1 3 1.7e-13 9.8e-11 5.6e-10" "RES 1 3 1.7e-13 9.66e-11 -999"} {
+        lappend out [expr {[::ixthal::xcheck::bench_check [::ixthal::xcheck::bench_read [bench_out $r] $PROBES] $arc $P] ne ""}]
+    }
+    # z already high at the edge
+    set lvl "LVL a 0 1.2\nLVL b 1.2 1.2\nLVL c 1.2 1.2\nLVL d 1.2 1.2\nLVL ab 0 1.2\nLVL cd 1.2 1.2\nLVL z 1.1 1.2\n"
+    set R [::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 5.6e-10" $lvl] $PROBES]
+    lappend out [::ixthal::xcheck::bench_check $R $arc $P]
+} -result {1 1 1 {net z is 1.1 V at the edge, expected low}}
+
+test xcheck-deck-1 {the deck loads the output with the SDC load, ramps the driver for the SDC slew, sets the side inputs} -body {
+    lassign [bench_P] arc P
+    set S [::ixthal::xcheck::spef_parse [spef_text]]
+    dict set P N $N
+    dict set P tree [::ixthal::xcheck::spice_tree $S $V $CELLS {VDD n_vdd VSS 0}]
+    dict set P probes [::ixthal::xcheck::net_probe $S $V $CELLS]
+    dict set P pex {x.spice}
+    dict set P load_pf [dict get $N block sdc output_load_pf]
+    set d [::ixthal::xcheck::bench_deck $arc [dict get $N corners ss] $P]
+    set tin [expr {[dict get $N block sdc input_transition_ns] * 1e-9 / ([dict get $N liberty slew_upper] - [dict get $N liberty slew_lower])}]
+    set t0 [expr {[dict get $::ixthal::xcheck::method edge_at_ns] * 1e-9}]
+    list [regexp -line "^cload p_z 0 [::ixthal::xcheck::fmt [expr {[dict get $N block sdc output_load_pf] * 1e-12}]]$" $d] \
+         [regexp -line "^vdin n_din 0 pwl\\(0 1.08 [::ixthal::xcheck::fmt $t0] 1.08 [::ixthal::xcheck::fmt [expr {$t0 + $tin}]] 0\\)$" $d] \
+         [regexp -all -line {^vside_[bcd] p_[bcd] 0 pwl\(0 0 \S+ 0 \S+ 1.08\)$} $d] \
+         [regexp -line {^\.lib cornerMOSlv.lib mos_ss$} $d] [regexp -line {^\.temp 125$} $d] [regexp -line {^\.include x.spice$} $d]
+} -result {1 1 3 1 1 1}
+
+test xcheck-sta-1 {per-edge STA log: an error line, no end, a missing edge, a repeated arc each fail} -body {
+    set good "XSTA begin tt\n"
+    foreach i {a b c d} { append good "XARC $i z rise rise 0.5\nXARC $i z fall fall 0.6\n" }
+    append good "XSTA end tt\n"
+    set r0 [::ixthal::xcheck::sta_xarc_read $good tt {a b c d} z]
+    set r1 [::ixthal::xcheck::sta_xarc_read "$good\nError: oops" tt {a b c d} z]
+    set r2 [::ixthal::xcheck::sta_xarc_read [string map {"XSTA end tt" ""} $good] tt {a b c d} z]
+    set r3 [::ixthal::xcheck::sta_xarc_read [string map {"XARC d z fall fall 0.6\n" ""} $good] tt {a b c d} z]
+    set r4 [::ixthal::xcheck::sta_xarc_read [string map {"XARC d z fall fall 0.6\n" "XARC d z fall fall 0.6\nXARC d z fall fall 0.6\n"} $good] tt {a b c d} z]
+    list [dict get $r0 ok] [llength [dict get $r0 arcs]] [dict get $r1 ok] [dict get $r2 ok] [dict get $r3 ok] [dict get $r4 ok]
+} -result {1 8 0 0 0 0}
+
+# ---- the gate end to end, with stand-in sta and ngspice ----------------------------------------------------------------
+# Canned logs: sta_<corner>.log and xsta_<corner>.log for the two STA scripts, spice_<models>_<in>_<edge>.out for
+# each bench (levels from the tree's logic, the delay from simtab). simtab / statab: dict corner -> list {arc ns}.
+set tclsh [info nameofexecutable]
+proc fake_tools {dir {with_ngspice 1}} {
+    file mkdir $dir/bin
+    spit $dir/bin/sta "#!$::tclsh
+set s \[lindex \$argv end\]
+set f \[file join \$::env(XCK_FAKE) \[expr {\[string match *xcheck_sta.tcl \$s\] ? {xsta} : {sta}}\]_\$::env(STA_CORNER).log\]
+set h \[open \$f\]; puts -nonewline \[read \$h\]; close \$h
+"
+    file attributes $dir/bin/sta -permissions 0755
+    if {$with_ngspice} {
+        spit $dir/bin/ngspice "#!$::tclsh
+set h \[open \[lindex \$argv end\]\]; set d \[read \$h\]; close \$h
+regexp {arc (\\S+)->\\S+ (rise|fall), corner (\\S+)} \$d -> i e m
+set h \[open \[file join \$::env(XCK_FAKE) spice_\${m}_\${i}_\$e.out\]\]; puts -nonewline \[read \$h\]; close \$h
+"
+        file attributes $dir/bin/ngspice -permissions 0755
+    }
+    # the bench pool starts ngspice through sh
+    file link -symbolic $dir/bin/sh [lindex [auto_execok sh] 0]
+}
+proc fake_logs {dir simtab statab} {
+    set arcs [::ixthal::xcheck::arcs $::V]
+    dict for {c cd} [dict get $::N corners] {
+        set vdd [dict get $cd vdd]
+        set lib [file join $::root lib [dict get $cd lib].lib]
+        set rc [dict get $::N block corner_rc $c]
+        set t "STA begin $c lib $lib rc $rc\nSTA read liberty $lib\nSTA read netlist n.v\nSTA read spef s.spef\nSTA read sdc s.sdc\n"
+        set x "XSTA begin $c\n"
+        foreach i {a b c d} {
+            set r [lindex [lsearch -exact -index 0 -inline [dict get $statab $c] "$i->z rise"] 1]
+            set f [lindex [lsearch -exact -index 0 -inline [dict get $statab $c] "$i->z fall"] 1]
+            append t [format "ARC %s z %.4f\n" $i [expr {max($r, $f)}]]
+            append x [format "XARC %s z rise rise %.6f\nXARC %s z fall fall %.6f\n" $i $r $i $f]
+        }
+        append t "STA end $c\n"; append x "XSTA end $c\n"
+        spit $dir/sta_$c.log $t
+        spit $dir/xsta_$c.log $x
+        foreach arc $arcs {
+            lassign [::ixthal::xcheck::arc_levels $::V $::CELLS $arc] pre end
+            set ns [lindex [lsearch -exact -index 0 -inline [dict get $simtab $c] [dict get $arc name]] 1]
+            set o "RES 1 3 1.7e-13 [expr {[dict get $::N block sdc input_transition_ns] * 1e-9}] [expr {$ns * 1e-9}]\n"
+            foreach n [lsort [dict keys $pre]] {
+                append o "LVL $n [expr {[dict get $pre $n] * $vdd}] [expr {[dict get $end $n] * $vdd}]\n"
+            }
+            append o "END\n"
+            spit $dir/spice_[dict get $cd models]_[dict get $arc in]_[dict get $arc edge].out $o
+        }
+    }
+}
+# a complete synthetic setup in dir; returns the options for block/xcheck.tcl
+proc fake_setup {dir {simtab {}} {statab {}}} {
+    if {$simtab eq {}} { foreach c [dict keys [dict get $::N corners]] { dict set simtab $c $::SIM } }
+    if {$statab eq {}} { foreach c [dict keys [dict get $::N corners]] { dict set statab $c $::STA } }
+    spit $dir/out/${::top}_routed.v $::VTEXT
+    dict for {c rc} [dict get $::N block corner_rc] { spit $dir/out/${::top}_$rc.spef [spef_text] }
+    spit $dir/pex/TH22/ext/TH22.pex.spice $::PEXTEXT
+    fake_logs $dir/fake $simtab $statab
+    return [list -out $dir/out -pex $dir/pex -lib [file join $::root lib] -run $dir/run]
+}
+# Run the gate with PATH holding only the stand-ins; returns {exit-status gate-lines}.
+proc run_xcheck {dir opts} {
+    set save $::env(PATH)
+    set ::env(PATH) [file join $dir bin]
+    set ::env(XCK_FAKE) [file join $dir fake]
+    set rc 0
+    if {[catch {exec $::tclsh $::driver {*}$opts 2>@1} out opts2]} {
+        set ec [dict get $opts2 -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    set ::env(PATH) $save
+    return [list $rc [regexp -all -inline -line {^GATE .*$} $out]]
+}
+proc verdicts {lines} { lmap l $lines {list [lindex $l 2] [lindex $l 3]} }
+
+test xcheck-gate-1 {synthetic inputs and canned tool logs: every corner passes, exit 0} -body {
+    set d $tmp/g1
+    set o [fake_setup $d]; fake_tools $d
+    lassign [run_xcheck $d $o] rc lines
+    list $rc [verdicts $lines] [lindex $lines 0]
+} -result {0 {{tt PASS} {ss PASS} {ff PASS}} {GATE block-xcheck tt PASS sta 0.6192 (c->z fall) vs spice 0.6079 (d->z fall) err +1.86%}}
+
+test xcheck-gate-2 {one corner's STA doubled: that corner fails, the others pass, exit 1} -body {
+    set d $tmp/g2
+    set sta2 [lmap s $STA {list [lindex $s 0] [expr {2 * [lindex $s 1]}]}]
+    set o [fake_setup $d {} [dict create tt $STA ss $sta2 ff $STA]]; fake_tools $d
+    lassign [run_xcheck $d $o] rc lines
+    list $rc [verdicts $lines]
+} -result {1 {{tt PASS} {ss FAIL} {ff PASS}}}
+
+test xcheck-gate-3 {an unparsed .meas result in one bench fails its corner} -body {
+    set d $tmp/g3
+    set o [fake_setup $d]; fake_tools $d
+    set f $d/fake/spice_mos_ff_b_fall.out
+    spit $f [regsub {RES 1 3 (\S+) (\S+) \S+} [slurp $f] {RES 1 3 \1 \2 m_d}]
+    lassign [run_xcheck $d $o] rc lines
+    list $rc [verdicts $lines] [string match "*unparsed bench line*" [lindex $lines 2]]
+} -result {1 {{tt PASS} {ss PASS} {ff FAIL}} 1}
+
+test xcheck-gate-4 {missing SPEF fails every corner} -body {
+    set d $tmp/g4
+    set o [fake_setup $d]; fake_tools $d
+    foreach f [glob $d/out/*.spef] { file delete $f }
+    lassign [run_xcheck $d $o] rc lines
+    list $rc [verdicts $lines] [string match "*missing file*.spef*" [lindex $lines 0]]
+} -result {1 {{tt FAIL} {ss FAIL} {ff FAIL}} 1}
+
+test xcheck-gate-5 {missing extracted netlist fails every corner} -body {
+    set d $tmp/g5
+    set o [fake_setup $d]; fake_tools $d
+    file delete $d/pex/TH22/ext/TH22.pex.spice
+    lassign [run_xcheck $d $o] rc lines
+    list $rc [verdicts $lines] [string match "*missing file*TH22.pex.spice*" [lindex $lines 0]]
+} -result {1 {{tt FAIL} {ss FAIL} {ff FAIL}} 1}
+
+test xcheck-gate-6 {ngspice missing from PATH fails every corner} -body {
+    set d $tmp/g6
+    set o [fake_setup $d]; fake_tools $d 0
+    lassign [run_xcheck $d $o] rc lines
+    list $rc [verdicts $lines] [string match "*ngspice not found on PATH*" [lindex $lines 0]]
+} -result {1 {{tt FAIL} {ss FAIL} {ff FAIL}} 1}
+
+test xcheck-gate-7 {an extracted netlist without the cell's subcircuit, or a garbled SPEF, fails every corner} -body {
+    set d $tmp/g7
+    set o [fake_setup $d]; fake_tools $d
+    spit $d/pex/TH22/ext/TH22.pex.spice "* empty\n"
+    lassign [run_xcheck $d $o] rc1 l1
+    set o [fake_setup $d]
+    foreach f [glob $d/out/*.spef] { spit $f [string map {"*CAP\n1 z:1 0.001" "*CAP\n1 z:1 O.001"} [slurp $f]] }
+    lassign [run_xcheck $d $o] rc2 l2
+    list $rc1 [verdicts $l1] $rc2 [verdicts $l2] [string match "*SPEF line*not understood*" [lindex $l2 0]]
+} -result {1 {{tt FAIL} {ss FAIL} {ff FAIL}} 1 {{tt FAIL} {ss FAIL} {ff FAIL}} 1}
+
+test xcheck-gate-8 {per-edge STA disagreeing with the STA gate's own figure fails that corner} -body {
+    set d $tmp/g8
+    set o [fake_setup $d]; fake_tools $d
+    set f $d/fake/xsta_tt.log
+    spit $f [string map {"XARC c z fall fall 0.619200" "XARC c z fall fall 0.629200"} [slurp $f]]
+    lassign [run_xcheck $d $o] rc lines
+    list $rc [verdicts $lines] [string match "*per-edge STA gives c->z*" [lindex $lines 0]]
+} -result {1 {{tt FAIL} {ss PASS} {ff PASS}} 1}
+
+test xcheck-gate-9 {a missing numbers file fails with one verdict} -body {
+    set d $tmp/g9
+    set o [fake_setup $d]; fake_tools $d
+    lassign [run_xcheck $d [concat $o [list -numbers $d/none.json]]] rc lines
+    list $rc [verdicts $lines]
+} -result {1 {{all FAIL}}}
+
+file delete -force $tmp
+cleanupTests

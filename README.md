@@ -63,6 +63,7 @@ A gate that cannot run (missing tool, file or report section, an unparsed line, 
 | verilog | the Verilog model against the hysteresis equation; specify delays equal the Liberty's |
 | liberty, anchor | see char/: the committed Liberty against a regeneration, one arc re-simulated off-grid, the characteriser against the kit's sg13g2_inv_1 tables |
 | block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
+| block-xcheck | the tree's worst arc from STA against an ngspice run of the three extracted TH22 with the routed wires' R and C, per corner |
 
 Then each planted fault of `spec/numbers.json` is applied as a patch (`tests/faults/`) to a copy of
 the repository, and its gates must fail: `FAULT <name> CAUGHT <gates>` or `FAULT <name> MISSED`.
