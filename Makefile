@@ -12,6 +12,7 @@ include signoff/signoff.mk
 include signoff/behav.mk
 include block/block.mk
 include char/char.mk
+include views/xcheck.mk
 
 # In order: netlists and CDL, layouts and LEF (installed into cells/), extraction, Liberty from the
 # extracted netlist (into lib/), Verilog with the Liberty's delays.

@@ -366,6 +366,10 @@ proc ::ixthal::char::parse_timing {text nloads vdd outedge {settle_frac 0.1} {wh
         }
     }
     if {![regexp -line {^END$} $text]} { error "char: $what: ngspice did not reach the end of the bench" }
+    # a DC operating point that ngspice only reached by its transient fallback is not a result
+    if {[string first "Transient op started" $text] >= 0} {
+        error "char: $what: no DC operating point (ngspice fell back to a transient op)"
+    }
     set res {}
     for {set j 0} {$j < $nloads} {incr j} {
         if {![dict exists $pts $j]} { error "char: $what: no result for load point $j" }
@@ -403,7 +407,9 @@ proc ::ixthal::char::leakage_deck {cell corner dutfile} {
     variable method
     set vdd [dict get $corner vdd]
     set t [deck_header "Ixthal leakage bench: [dict get $cell name]" $corner $dutfile]
-    append t ".option abstol=1e-16 reltol=1e-6\n"
+    # abstol 1e-15: with 1e-16 the ff corner found no DC operating point and ngspice fell back to a
+    # transient op whose currents did not balance (measured by views/liberty_xcheck.tcl)
+    append t ".option abstol=1e-15 reltol=1e-6\n"
     set k 0
     set out [dict get $cell output]
     set ctl ""
@@ -443,6 +449,10 @@ proc ::ixthal::char::parse_leakage {text cell vdd {settle_frac 0.1} {what bench}
         }
     }
     if {![regexp -line {^END$} $text]} { error "char: $what: ngspice did not reach the end of the bench" }
+    # a DC operating point that ngspice only reached by its transient fallback is not a result
+    if {[string first "Transient op started" $text] >= 0} {
+        error "char: $what: no DC operating point (ngspice fell back to a transient op)"
+    }
     set res {}
     set k 0
     foreach st [dict get $cell states] {

@@ -48,29 +48,29 @@ library (ixthal_ff_1p32V_m40C) {
   cell (TH22) {
     area : 38.7072;
     cell_footprint : "TH22";
-    cell_leakage_power : 406.755;
+    cell_leakage_power : 392.585;
     leakage_power () {
-      value : 457.459;
+      value : 448.718;
       when : "!A&!B&!Z";
     }
     leakage_power () {
-      value : 404.678;
+      value : 388.128;
       when : "!A&B&!Z";
     }
     leakage_power () {
-      value : 350.346;
+      value : 339.844;
       when : "!A&B&Z";
     }
     leakage_power () {
-      value : 334.338;
+      value : 316.649;
       when : "A&!B&!Z";
     }
     leakage_power () {
-      value : 426.784;
+      value : 414.553;
       when : "A&!B&Z";
     }
     leakage_power () {
-      value : 466.928;
+      value : 447.617;
       when : "A&B&Z";
     }
     /* hysteresis: IQ' = (A&B) | (IQ & (A|B)); Z = IQ */

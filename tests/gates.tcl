@@ -12,6 +12,7 @@ set cell_gates {
     {behaviour   "make -s drive behaviour"}
     {verilog     "make -s verilog"}
     {liberty     "make -s liberty-gates"}
+    {liberty-xcheck "make -s liberty-xcheck"}
     {anchor      "make -s anchor"}
 }
 set block_gates {

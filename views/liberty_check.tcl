@@ -15,11 +15,16 @@
 #       the three above, on libraries already regenerated into -regen
 #   tclsh views/liberty_check.tcl full -committed DIR -netlist FILE ?-work DIR? ?-regen DIR? ?-out DIR?
 #       characterises the cell into -work, writes the libraries into -regen, then all three checks
+#   tclsh views/liberty_check.tcl xcheck -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
+#       pin capacitance (rise/fall, their ranges, capacitance) and leakage (every `when` state and
+#       cell_leakage_power) against independent ngspice benches (views/liberty_xcheck.tcl), run in
+#       -out/xcheck; prints GATE liberty-xcheck <corner> PASS|FAIL worst ... (not part of all/full)
 #
 # Limits come from spec/numbers.json (liberty). Exit status 0 only when every GATE line is PASS.
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_read.tcl]
 source [file join $here liberty_resim.tcl]
+source [file join $here liberty_xcheck.tcl]
 package require json
 
 namespace eval ::ixthal::libcheck {
@@ -415,6 +420,13 @@ proc ::ixthal::libcheck::do_sta {opts numbers} {
     return [list $ok $lines]
 }
 
+# Pin capacitance and leakage against independent benches (views/liberty_xcheck.tcl).
+proc ::ixthal::libcheck::do_xcheck {opts numbers} {
+    set xo [dict create -lib [dict get $opts -lib] -netlist [dict get $opts -netlist] -cell [dict get $opts -cell] \
+        -cells [dict get $opts -cells] -corners [dict get $opts -corners] -out [file join [dict get $opts -out] xcheck]]
+    return [::ixthal::xcheck::run $xo $numbers]
+}
+
 # Characterise the cell again (char/characterise.tcl) and write the libraries (views/liberty.tcl).
 proc ::ixthal::libcheck::regenerate {opts} {
     variable root
@@ -449,7 +461,8 @@ proc ::ixthal::libcheck::main {argv} {
         sta { list sta }
         all { list regen resim sta }
         full { list regen resim sta }
-        default { error "usage: liberty_check.tcl regen|resim|sta|all|full ?options?" }
+        xcheck { list xcheck }
+        default { error "usage: liberty_check.tcl regen|resim|sta|all|full|xcheck ?options?" }
     }]
     if {$mode in {all full}} { dict set opts -lib [dict get $opts -committed] }
     if {$mode eq "full"} {

@@ -132,7 +132,9 @@ test char-3.3 {leakage output: good states parse; a missing state, an unmeasured
     lappend r [catch {::ixthal::char::parse_leakage "LEAK 0 4e-11 1e-11\nLEAK 1 -999 -999\nEND\n" $c 1.2} e] [string match "*not measured*" $e]
     lappend r [catch {::ixthal::char::parse_leakage "LEAK 0 4e-11 1e-11\nLEAK 1 8e-11 -1e-3\nEND\n" $c 1.2} e] [string match "*does not hold*" $e]
     lappend r [catch {::ixthal::char::parse_leakage "LEAK 0 4e-11 1e-11\nLEAK 1 8e-11 -2e-11\n" $c 1.2} e] [string match "*end of the bench*" $e]
-} -result {{!A&Y A&!Y} 1 1 1 1 1 1 1 1}
+    # an operating point reached only by ngspice's transient fallback is refused
+    lappend r [catch {::ixthal::char::parse_leakage "Transient op started\n$good" $c 1.2} e] [string match "*no DC operating point*" $e]
+} -result {{!A&Y A&!Y} 1 1 1 1 1 1 1 1 1 1}
 
 # ---------------------------------------------------------------------------------------------
 # A short real bench: the inverter driver tuning reaches the table slew; leakage of two states

@@ -61,7 +61,8 @@ A gate that cannot run (missing tool, file or report section, an unparsed line, 
 | pex, drive | Magic extraction with parasitic capacitance; in every input and held output state the internal node reaches exactly one rail |
 | behaviour | the extracted TH22 in ngspice at tt/ss/ff: rises only with both inputs high, holds through partial release, falls only with both low; the same stimulus through the Verilog model in Icarus |
 | verilog | the Verilog model against the hysteresis equation; specify delays equal the Liberty's |
-| liberty, anchor | see char/: the committed Liberty against a regeneration, one arc re-simulated off-grid, the characteriser against the kit's sg13g2_inv_1 tables |
+| liberty, anchor | see char/: the committed Liberty against a regeneration, one arc re-simulated off-grid, OpenSTA reads each file, the characteriser against the kit's sg13g2_inv_1 tables |
+| liberty-xcheck | TH22's pin capacitances and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |
 | block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
 | block-xcheck | the tree's worst arc from STA against an ngspice run of the three extracted TH22 with the routed wires' R and C, per corner |
 
