@@ -218,12 +218,18 @@ if {$only eq {}} {
         set f [open [file join $root build reports $cell.txt] w]
         puts $f "Ixthal report of $cell"
         puts $f "Made by `make test` (tests/run.tcl) at commit $commit$dirty, [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]."
-        puts $f "The lines are that run's verdicts on this cell (the block, the faults and the unit tests are in"
-        puts $f "the run's own output). A cell without a line for a gate was not checked by it."
+        puts $f "The lines are that run's verdicts on this cell, then its library-wide verdicts (per corner and"
+        puts $f "the abutment array); the block, the faults and the unit tests are in the run's own output."
         set lef [file join $root cells $cell $cell.lef]
         if {[regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [readfile $lef] -> w h]} { puts $f "Size: $w x $h um (cells/$cell/$cell.lef)" }
         puts $f ""
         foreach l $lines { puts $f $l }
+        set wide [lsearch -all -inline -regexp $::all_gates {^GATE (liberty\S*|anchor|drc) (tt|ss|ff|typ/\S+|slow/\S+|fast/\S+|summary|array) }]
+        if {[llength $wide]} {
+            puts $f ""
+            puts $f "Library-wide verdicts of the same run:"
+            foreach l $wide { puts $f $l }
+        }
         close $f
     }
 }

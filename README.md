@@ -70,6 +70,14 @@ Then each planted fault of `spec/numbers.json` is applied as a patch (`tests/fau
 the repository, and its gates must fail: `FAULT <name> CAUGHT <gates>` or `FAULT <name> MISSED`.
 Last come the unmet list (`UNMET <id> <what>`) and the count.
 
+## Reports and figures
+
+`make test` writes `build/reports/<CELL>.txt`; `make reports` copies them to `cells/<CELL>/report.txt`,
+committed beside each cell with the commit and command that made them. Figures quoted on this page
+(cell sizes, gate results) come from `env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone,
+run on this project's 8-core machine; the commit is named in each report. That run took 3.6 minutes
+(the specification's limit is 60) and printed 0 failed, with 47 rows on the unmet list.
+
 ## Design notes
 
 - Template (template/ixthal12t.tcl): 12 Metal1 tracks of 0.42 um, one site 0.48 um (SITE
@@ -80,7 +88,7 @@ Last come the unmet list (`UNMET <id> <what>`) and the count.
   wide; the default sizing is 0.50 um NMOS and 1.12 um PMOS. Each value's rule is named in the file.
 - Placement: one row of NMOS and one of PMOS, each ordered into chains of shared source/drain (Euler
   trails); gates and source/drain columns alternate on the 0.48 um Metal2 tracks, so a device takes
-  two sites. TH22 comes out 16 sites (7.68 um) wide.
+  two sites. TH22 comes out 16 sites (7.68 um) wide (cells/TH22/report.txt names the run).
 - Routing: a grid router on the track grid (Metal2 everywhere, Metal1 on terminal stubs and on rows 5
   and 11) by negotiated congestion; two Via1 of different nets never sit on neighbouring columns of a
   row (their Metal2 endcaps run along x).

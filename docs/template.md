@@ -9,7 +9,7 @@ Layout Rules, Rev. 0.4, by section). This page records the choices that are not 
   placer's rows put every cell column on a Metal2 track and every cell row on a Metal1 track.
 - Gates and source/drain columns alternate on the columns, so a transistor takes two sites. A denser
   pitch (source/drain shared at the contacted pitch of about 0.51 um) does not keep both gates and
-  source/drains on the 0.48 um tracks; TH22 is 16 sites (7.68 um) wide with this choice.
+  source/drains on the 0.48 um tracks; TH22 is 16 sites (7.68 um) wide with this choice (`make`; the LEF SIZE, cells/TH22/report.txt names the commit).
 
 ## Rings and rails
 - ptap1 ring (psd + psc in Magic, p+ Activ with Cont under Metal1, tied to VSS) around the NMOS half;
