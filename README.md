@@ -75,7 +75,7 @@ Last come the unmet list (`UNMET <id> <what>`) and the count.
 `make test` writes `build/reports/<CELL>.txt`; `make reports` copies them to `cells/<CELL>/report.txt`,
 committed beside each cell with the commit and command that made them. Figures quoted on this page
 (cell sizes, gate results) come from `env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone,
-run on this project's 8-core machine; the commit is named in each report. That run took 3.6 minutes
+run on this project's 8-core machine; the commit is named in each report. The run at commit 820e747 took 3.9 minutes
 (the specification's limit is 60) and printed 0 failed, with 47 rows on the unmet list.
 
 ## Design notes
