@@ -52,28 +52,7 @@ proc ::blk::writef {path text} {
 }
 
 # Run a command with its output in logfile; returns the exit code; error when it cannot start.
-proc ::blk::run {logfile cmd {envset {}}} {
-    file mkdir [file dirname $logfile]
-    # set the run's variables one by one and put each back afterwards (unsetting the whole env array would
-    # cut Tcl's link to the process environment)
-    set saved {}
-    foreach {k v} $envset {
-        lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 ""]}]
-        set ::env($k) $v
-    }
-    set rc 0
-    set err [catch {exec -ignorestderr {*}$cmd >& $logfile} msg opts]
-    foreach {k was} $saved {
-        if {[lindex $was 0]} { set ::env($k) [lindex $was 1] } else { unset -nocomplain ::env($k) }
-    }
-    if {$err} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2]
-        } elseif {[lindex $ec 0] eq "CHILDKILLED"} { set rc "killed:[lindex $ec 2]"
-        } else { error "cannot run [lindex $cmd 0]: $msg" }
-    }
-    return $rc
-}
+interp alias {} ::blk::run {} ::ixthal::block::run
 
 proc ::blk::tool {name} {
     set p [auto_execok $name]

@@ -66,26 +66,7 @@ proc ::xck::tool {name} {
 }
 
 # Run a command with its output in logfile and the given environment variables; returns the exit code.
-proc ::xck::run {logfile cmd {envset {}}} {
-    file mkdir [file dirname $logfile]
-    set saved {}
-    foreach {k v} $envset {
-        lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 ""]}]
-        set ::env($k) $v
-    }
-    set rc 0
-    set err [catch {exec -ignorestderr {*}$cmd >& $logfile} msg opts]
-    foreach {k was} $saved {
-        if {[lindex $was 0]} { set ::env($k) [lindex $was 1] } else { unset -nocomplain ::env($k) }
-    }
-    if {$err} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2]
-        } elseif {[lindex $ec 0] eq "CHILDKILLED"} { set rc "killed:[lindex $ec 2]"
-        } else { error "cannot run [lindex $cmd 0]: $msg" }
-    }
-    return $rc
-}
+interp alias {} ::xck::run {} ::ixthal::block::run
 
 # ---- ngspice pool: at most $workers runs at once, each worker its own folder with the kit's .spiceinit ------------
 proc ::xck::spiceinit {dir} {

@@ -352,17 +352,17 @@ proc ::ixthal::lef::compare_regen {committed regen} {
     set a [split [::ixthal::signoff::read_file $committed] "\n"]
     set b [split [::ixthal::signoff::read_file $regen] "\n"]
     # The one stated header line: the first line, when it is a comment in both files.
-    set skip 0
+    set hdr 0
     if {[string index [lindex $a 0] 0] eq "#" && [string index [lindex $b 0] 0] eq "#"} {
         set a [lrange $a 1 end]
         set b [lrange $b 1 end]
-        set skip 1
+        set hdr 1
     }
     if {$a eq $b} { return {} }
     set n [expr {max([llength $a], [llength $b])}]
     for {set i 0} {$i < $n} {incr i} {
         if {[lindex $a $i] ne [lindex $b $i]} {
-            return [list "committed LEF differs from the regenerated one at line [expr {$i + 1 + $skip}] ('[string trim [lindex $a $i]]' vs '[string trim [lindex $b $i]]')"]
+            return [list "committed LEF differs from the regenerated one at line [expr {$i + 1 + $hdr}] ('[string trim [lindex $a $i]]' vs '[string trim [lindex $b $i]]')"]
         }
     }
     return [list "committed LEF differs from the regenerated one"]

@@ -1,7 +1,7 @@
 # Ixthal sign-off, LVS gate (issue item 6b).
 #
-# Runs the kit's KLayout LVS (libs.tech/klayout/tech/lvs/run_lvs.py, deep mode, strict top-level ports:
-# never --ignore_top_ports_mismatch) of a GDS against a CDL in its own run folder. The kit's runner exits 0
+# Runs the kit's KLayout LVS (libs.tech/klayout/tech/lvs/run_lvs.py, deep mode, top-level ports compared
+# strictly) of a GDS against a CDL in its own run folder. The kit's runner exits 0
 # when the netlists do not match, so the verdict is read from the run, twice:
 #   - the deck's log must hold "Congratulations! Netlists match." and not "Netlists don't match", and must
 #     show the comparison ran in strict port mode;
@@ -255,7 +255,7 @@ proc ::ixthal::lvs::run_one {subject gds cdl mag top dir} {
         set mode [::ixthal::signoff::number [::ixthal::signoff::numbers] lvs run_mode]
         if {$mode ne "deep"} { error "numbers lvs.run_mode is '$mode', the sign-off run is deep" }
         set dir [::ixthal::signoff::fresh_dir $dir]
-        # Never --ignore_top_ports_mismatch: top-level ports are compared strictly.
+        # Top-level ports are compared strictly: the option that ignores port mismatches is never given.
         set cmd [list $py $runner --layout=[file normalize $gds] --netlist=[file normalize $cdl] \
                      --topcell=$top --run_mode=$mode --run_dir=$dir]
         ::ixthal::signoff::write_file [file join $dir lvs.cmd] "[join $cmd { }]\n"

@@ -7,14 +7,14 @@ namespace eval ::ixthal::lef {}
 proc ::ixthal::lef::metal_only {path keep} {
     set f [open $path r]; set lines [split [read $f] \n]; close $f
     set out {}
-    set skip 0
+    set drop 0
     foreach l $lines {
         if {[regexp {^\s*LAYER\s+(\S+)\s*;} $l -> layer]} {
-            set skip [expr {$layer ni $keep}]
+            set drop [expr {$layer ni $keep}]
         } elseif {[regexp {^\s*END\b} $l]} {
-            set skip 0
+            set drop 0
         }
-        if {!$skip} { lappend out $l }
+        if {!$drop} { lappend out $l }
     }
     set f [open $path w]; puts -nonewline $f [join $out \n]; close $f
 }

@@ -5,7 +5,7 @@
 * Go-to-NULL: VDD - A - n1 - B - x_int
 X0 n1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 X1 x_int B n1 VDD sg13_lv_pmos w=1.12u l=0.13u
-* Hold-NULL with its A device dropped (the planted fault, by hand): VDD - Mp(Z) - n2 - B - x_int
+* Hold-NULL with its A device dropped (the planted fault, written into this file): VDD - Mp(Z) - n2 - B - x_int
 X2 n2 Z VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 X4 x_int B n2 VDD sg13_lv_pmos w=1.12u l=0.13u
 * Go-to-DATA: x_int - A - n3 - B - VSS
