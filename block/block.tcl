@@ -40,19 +40,11 @@ proc ::blk::gate {gate subject ok figure} {
 
 proc ::blk::note {msg} { puts "BLOCK $msg"; flush stdout }
 
-proc ::blk::readf {path} {
-    if {![file readable $path]} { error "missing file $path" }
-    set f [open $path r]; set t [read $f]; close $f
-    return $t
-}
-proc ::blk::writef {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]; puts -nonewline $f $text; close $f
-    return $path
-}
 
 # Run a command with its output in logfile; returns the exit code; error when it cannot start.
 interp alias {} ::blk::run {} ::ixthal::block::run
+interp alias {} ::blk::readf {} ::ixthal::block::readf
+interp alias {} ::blk::writef {} ::ixthal::block::writef
 
 proc ::blk::tool {name} {
     set p [auto_execok $name]

@@ -413,3 +413,15 @@ proc ::ixthal::block::run {logfile cmd {envset {}}} {
     }
     return $rc
 }
+
+# Whole-file read (a missing file is an error) and write (making the folder).
+proc ::ixthal::block::readf {path} {
+    if {![file readable $path]} { error "missing file $path" }
+    set f [open $path r]; set t [read $f]; close $f
+    return $t
+}
+proc ::ixthal::block::writef {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
+}

@@ -49,16 +49,6 @@ proc ::xck::gate {subject ok figure} {
     lappend verdicts $v
     return $ok
 }
-proc ::xck::readf {path} {
-    if {![file readable $path]} { error "missing file $path" }
-    set f [open $path r]; set t [read $f]; close $f
-    return $t
-}
-proc ::xck::writef {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]; puts -nonewline $f $text; close $f
-    return $path
-}
 proc ::xck::tool {name} {
     set p [auto_execok $name]
     if {$p eq ""} { error "$name not found on PATH" }
@@ -67,6 +57,8 @@ proc ::xck::tool {name} {
 
 # Run a command with its output in logfile and the given environment variables; returns the exit code.
 interp alias {} ::xck::run {} ::ixthal::block::run
+interp alias {} ::xck::readf {} ::ixthal::block::readf
+interp alias {} ::xck::writef {} ::ixthal::block::writef
 
 # ---- ngspice pool: at most $workers runs at once, each worker its own folder with the kit's .spiceinit ------------
 proc ::xck::spiceinit {dir} {

@@ -394,13 +394,13 @@ test pex-9 {Magic extraction of a small tied layout: bulks on the rails, ports i
 test pex-10 {Magic extraction of the same layout without its ties fails on the bulks} -body {
     set m [make_inv_mag [file join $TMP p10]]
     set out {}
-    set skip 0
+    set drop 0
     foreach l [split [rfile $m] \n] {
         if {[string match "<< *" $l]} {
-            set skip [expr {$l in {{<< psubdiff >>} {<< psubdiffcont >>} {<< nsubdiff >>} {<< nsubdiffcont >>}}}]
-            if {$skip} continue
+            set drop [expr {$l in {{<< psubdiff >>} {<< psubdiffcont >>} {<< nsubdiff >>} {<< nsubdiffcont >>}}}]
+            if {$drop} continue
         }
-        if {!$skip} { lappend out $l }
+        if {!$drop} { lappend out $l }
     }
     wfile $m [join $out \n]
     set c [wfile [file join $TMP p10 pexinv.cdl] ".SUBCKT pexinv A Y VDD VSS\n.ENDS\n"]

@@ -1,8 +1,9 @@
 # Tests of the sign-off gate wrappers (signoff/): DRC, abutment array, LVS, kit XOR, LEF check.
 #
-# Most cases judge small synthetic inputs from tests/fixtures/signoff/ (see the README there). Cases with
-# the constraint `tools` run the kit's tools (KLayout DRC and LVS) on cells copied out of the kit's
-# standard-cell GDS into build/signoff/tests/ (test inputs only). Set IXTHAL_SIGNOFF_FAST=1 to skip them.
+# Most cases judge small synthetic inputs from tests/fixtures/signoff/ (see the README there). The cases
+# named *-kit-*, *-tool-*, xor-* and drc-array-* run the kit's tools (KLayout DRC and LVS) on cells copied
+# out of the kit's standard-cell GDS into build/signoff/tests/ (test inputs only); every case runs on every
+# call.
 #
 #   tclsh tests/unit/signoff.test
 package require tcltest
@@ -21,7 +22,6 @@ source [file join $so lvs.tcl]
 source [file join $so lefcheck.tcl]
 ::ixthal::signoff::setup_env
 
-testConstraint tools [expr {!([info exists env(IXTHAL_SIGNOFF_FAST)] && $env(IXTHAL_SIGNOFF_FAST) eq "1")}]
 
 file delete -force $tb
 file mkdir $tb
@@ -78,49 +78,47 @@ file attributes $nokpy -permissions 0755
 spit [file join $tb some.gds] "x"
 
 # ====================================================================================================
-# Background tool runs (constraint tools): the kit's DRC on three test layouts, started now, at most three
+# Background tool runs: the kit's DRC on three test layouts, started now, at most three
 # at a time, and read by the tests further down.
 # ====================================================================================================
 set kt [file join $tb kit]
 set bg [dict create]
-if {[testConstraint tools]} {
-    exec [::ixthal::signoff::python_exe] [file join $fix kitcells.py] $kt \
-        sg13g2_inv_1 sg13g2_fill_1 sg13g2_fill_2 sg13g2_nand2_1 --edge sg13g2_fill_2 edgetest
-    set kitlef [::ixthal::signoff::kit_path libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
-    # LEF of the edge test cell: the kit's fill_2 macro under the test cell's name.
-    set in 0
-    set t ""
-    foreach line [split [slurp $kitlef] "\n"] {
-        if {$line eq "MACRO sg13g2_fill_2"} { set in 1 }
-        if {$in} { append t [string map {sg13g2_fill_2 edgetest} $line] "\n" }
-        if {$line eq "END sg13g2_fill_2"} { set in 0 }
-    }
-    spit [file join $kt edgetest.lef] "$t\nEND LIBRARY\n"
-    proc bg_start {name args} {
-        global tclsh so bg
-        dict set bg $name [open |[list $tclsh [file join $so drc.tcl] {*}$args 2>@1] r]
-    }
-    proc bg_wait {name} {
-        global bg
-        set ch [dict get $bg $name]
-        set out [read $ch]
-        set rc 0
-        if {[catch {close $ch} msg opts]} {
-            set ec [dict get $opts -errorcode]
-            set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "err"}]
-        }
-        return [list $rc $out]
-    }
-    bg_start edgecell run -subject edgetest -gds [file join $kt edgetest.gds] -top edgetest \
-        -rundir [file join $tb drc_edgecell]
-    bg_start edgearray array -subject edgearray -rundir [file join $tb array_edge] \
-        -cells [list edgetest [file join $kt edgetest.gds] [file join $kt edgetest.lef]] \
-        -row {edgetest edgetest/FN}
-    bg_start kitarray array -subject kitarray -rundir [file join $tb array_kit] \
-        -cells [list sg13g2_inv_1 [file join $kt sg13g2_inv_1.gds] $kitlef \
-                     sg13g2_fill_1 [file join $kt sg13g2_fill_1.gds] $kitlef] \
-        -row {sg13g2_inv_1 sg13g2_fill_1 sg13g2_inv_1/FN} -height 3.78
+exec [::ixthal::signoff::python_exe] [file join $fix kitcells.py] $kt \
+    sg13g2_inv_1 sg13g2_fill_1 sg13g2_fill_2 sg13g2_nand2_1 --edge sg13g2_fill_2 edgetest
+set kitlef [::ixthal::signoff::kit_path libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+# LEF of the edge test cell: the kit's fill_2 macro under the test cell's name.
+set in 0
+set t ""
+foreach line [split [slurp $kitlef] "\n"] {
+    if {$line eq "MACRO sg13g2_fill_2"} { set in 1 }
+    if {$in} { append t [string map {sg13g2_fill_2 edgetest} $line] "\n" }
+    if {$line eq "END sg13g2_fill_2"} { set in 0 }
 }
+spit [file join $kt edgetest.lef] "$t\nEND LIBRARY\n"
+proc bg_start {name args} {
+    global tclsh so bg
+    dict set bg $name [open |[list $tclsh [file join $so drc.tcl] {*}$args 2>@1] r]
+}
+proc bg_wait {name} {
+    global bg
+    set ch [dict get $bg $name]
+    set out [read $ch]
+    set rc 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "err"}]
+    }
+    return [list $rc $out]
+}
+bg_start edgecell run -subject edgetest -gds [file join $kt edgetest.gds] -top edgetest \
+    -rundir [file join $tb drc_edgecell]
+bg_start edgearray array -subject edgearray -rundir [file join $tb array_edge] \
+    -cells [list edgetest [file join $kt edgetest.gds] [file join $kt edgetest.lef]] \
+    -row {edgetest edgetest/FN}
+bg_start kitarray array -subject kitarray -rundir [file join $tb array_kit] \
+    -cells [list sg13g2_inv_1 [file join $kt sg13g2_inv_1.gds] $kitlef \
+                 sg13g2_fill_1 [file join $kt sg13g2_fill_1.gds] $kitlef] \
+    -row {sg13g2_inv_1 sg13g2_fill_1 sg13g2_inv_1/FN} -height 3.78
 
 # ====================================================================================================
 # Shared gate procedures
@@ -289,7 +287,7 @@ test drc-run-5 {a missing option is a FAIL line, not a crash} -body {
     lassign [gate_run drc.tcl run -subject t -gds x.gds] rc out
     list $rc [gates $out]
 } -result {1 {{drc t FAIL {option -top is required}}}}
-test drc-array-1 {array: a cell height other than the template's fails the assembly} -constraints tools -body {
+test drc-array-1 {array: a cell height other than the template's fails the assembly} -body {
     lassign [gate_run drc.tcl array -subject arr -rundir [file join $tb array_h] \
                  -cells [list sg13g2_inv_1 [file join $kt sg13g2_inv_1.gds] $kitlef] -row sg13g2_inv_1 -height 5.04] rc out
     list $rc [gates $out]
@@ -299,7 +297,7 @@ test drc-array-2 {array: a missing cell GDS fails the assembly} -body {
                  -cells [list C [file join $tb nothere.gds] [file join $tb nothere.lef]] -row C] rc out
     list $rc [gates $out]
 } -match glob -result {1 {{drc arr FAIL {array assembly failed: array: GDS * missing or empty}}}}
-test drc-array-3 {array: a GDS boundary that disagrees with the LEF SIZE fails the assembly} -constraints tools -body {
+test drc-array-3 {array: a GDS boundary that disagrees with the LEF SIZE fails the assembly} -body {
     set lef [string map {{SIZE 1.44 BY 3.78} {SIZE 1.92 BY 3.78}} [slurp $kitlef]]
     spit [file join $tb wrongsize.lef] $lef
     lassign [gate_run drc.tcl array -subject arr -rundir [file join $tb array_size] \
@@ -435,39 +433,37 @@ test lvs-run-2 {klayout missing from PATH fails} -body {
 } -result {1 {{lvs TH22 FAIL {klayout not found on PATH}}}}
 
 # LVS with the kit's deck on a kit cell (sg13g2_nand2_1) against the kit's CDL and edited copies.
-if {[testConstraint tools]} {
-    set kcdl [slurp [::ixthal::signoff::kit_path libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]]
-    regexp {\.SUBCKT sg13g2_nand2_1 .*?\.ENDS\n} $kcdl nand
-    spit [file join $kt nand2.cdl] $nand
-    spit [file join $kt nand2_w.cdl] [string map {{MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u} {MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.125u}} $nand]
-    spit [file join $kt nand2_l.cdl] [string map {{MN1 net1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n} {MN1 net1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=135.00n}} $nand]
-    spit [file join $kt nand2_swap.cdl] [string map {{.SUBCKT sg13g2_nand2_1 Y A B} {.SUBCKT sg13g2_nand2_1 Y B A}} $nand]
-}
+set kcdl [slurp [::ixthal::signoff::kit_path libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]]
+regexp {\.SUBCKT sg13g2_nand2_1 .*?\.ENDS\n} $kcdl nand
+spit [file join $kt nand2.cdl] $nand
+spit [file join $kt nand2_w.cdl] [string map {{MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u} {MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.125u}} $nand]
+spit [file join $kt nand2_l.cdl] [string map {{MN1 net1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n} {MN1 net1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=135.00n}} $nand]
+spit [file join $kt nand2_swap.cdl] [string map {{.SUBCKT sg13g2_nand2_1 Y A B} {.SUBCKT sg13g2_nand2_1 Y B A}} $nand]
 proc lvs_kit {variant} {
     global kt tb fix
     gate_run lvs.tcl run -subject $variant -gds [file join $kt sg13g2_nand2_1.gds] -cdl [file join $kt $variant.cdl] \
         -mag [file join $fix nand2_ports.mag] -top sg13g2_nand2_1 -rundir [file join $tb lvs_$variant]
 }
-test lvs-kit-1 {the original CDL matches} -constraints tools -body {
+test lvs-kit-1 {the original CDL matches} -body {
     lassign [lvs_kit nand2] rc out
     list $rc [gates $out]
 } -result {0 {{lvs nand2 PASS {match, ports Y A B VDD VSS}}}}
-test lvs-kit-2 {one device's W 5 nm larger fails} -constraints tools -body {
+test lvs-kit-2 {one device's W 5 nm larger fails} -body {
     lassign [lvs_kit nand2_w] rc out
     list $rc [lindex [gates $out] 0 2] [string match "netlists do not match:*" [lindex [gates $out] 0 3]]
 } -result {1 FAIL 1}
-test lvs-kit-3 {the edit changed exactly one W by 5 nm} -constraints tools -body {
+test lvs-kit-3 {the edit changed exactly one W by 5 nm} -body {
     set a [split [slurp [file join $kt nand2.cdl]] "\n"]
     set b [split [slurp [file join $kt nand2_w.cdl]] "\n"]
     set d {}
     foreach x $a y $b { if {$x ne $y} { lappend d [regexp -inline {w=\S+} $x] [regexp -inline {w=\S+} $y] } }
     set d
 } -result {w=1.12u w=1.125u}
-test lvs-kit-4 {one device's L 5 nm larger fails} -constraints tools -body {
+test lvs-kit-4 {one device's L 5 nm larger fails} -body {
     lassign [lvs_kit nand2_l] rc out
     list $rc [lindex [gates $out] 0 2] [string match "netlists do not match:*" [lindex [gates $out] 0 3]]
 } -result {1 FAIL 1}
-test lvs-kit-5 {two ports swapped in the .SUBCKT line fail (the kit's deck alone matches them by name)} -constraints tools -body {
+test lvs-kit-5 {two ports swapped in the .SUBCKT line fail (the kit's deck alone matches them by name)} -body {
     lassign [lvs_kit nand2_swap] rc out
     list $rc [gates $out]
 } -result {1 {{lvs nand2_swap FAIL {netlists match by name but port order differs: CDL .SUBCKT Y B A VDD VSS vs layout Y A B VDD VSS}}}}
@@ -475,18 +471,18 @@ test lvs-kit-5 {two ports swapped in the .SUBCKT line fail (the kit's deck alone
 # ====================================================================================================
 # Kit XOR
 # ====================================================================================================
-test xor-1 {a kit cell passed in as a generated cell fails} -constraints tools -body {
+test xor-1 {a kit cell passed in as a generated cell fails} -body {
     lassign [py_run xor.py sg13g2_inv_1=[file join $kt sg13g2_inv_1.gds]] rc out
     list $rc [gates $out]
 } -result {1 {{xor sg13g2_inv_1 FAIL {equal to sg13g2_inv_1}}}}
-test xor-2 {a kit cell moved and mirrored under another name fails} -constraints tools -body {
+test xor-2 {a kit cell moved and mirrored under another name fails} -body {
     set py [::ixthal::signoff::python_exe]
     spit [file join $tb mirror.py] "import klayout.db as db, sys\nly=db.Layout(); ly.read(sys.argv\[1\]); c=ly.top_cell()\nc.transform(db.Trans(db.Trans.M90, 7000, 1234)); c.name='MOVED'\nly.write(sys.argv\[2\])\n"
     exec $py [file join $tb mirror.py] [file join $kt sg13g2_nand2_1.gds] [file join $tb moved.gds]
     lassign [py_run xor.py MOVED=[file join $tb moved.gds]] rc out
     list $rc [gates $out]
 } -result {1 {{xor MOVED FAIL {equal to sg13g2_nand2_1 (FN)}}}}
-test xor-3 {a cell differing in one Metal1 shape passes; with a kit cell beside it the gate fails} -constraints tools -body {
+test xor-3 {a cell differing in one Metal1 shape passes; with a kit cell beside it the gate fails} -body {
     set py [::ixthal::signoff::python_exe]
     spit [file join $tb addm1.py] "import klayout.db as db, sys\nly=db.Layout(); ly.read(sys.argv\[1\]); c=ly.top_cell()\nc.shapes(ly.layer(8,0)).insert(db.Box(600,1900,760,2400)); c.name='CHANGED'\nly.write(sys.argv\[2\])\n"
     exec $py [file join $tb addm1.py] [file join $kt sg13g2_fill_2.gds] [file join $tb changed.gds]
@@ -507,7 +503,7 @@ test xor-6 {python without the KLayout module fails} -body {
     }
     list $rc [gates $out]
 } -match glob -result {1 {{xor TH22 FAIL {cannot start: *klayout*}}}}
-test xor-7 {a cell with no Activ, GatPoly or Metal1 fails (nothing to compare)} -constraints tools -body {
+test xor-7 {a cell with no Activ, GatPoly or Metal1 fails (nothing to compare)} -body {
     set py [::ixthal::signoff::python_exe]
     spit [file join $tb blank.py] "import klayout.db as db, sys\nly=db.Layout(); c=ly.create_cell('BLANK'); c.shapes(ly.layer(189,4)).insert(db.Box(0,0,480,3780))\nly.write(sys.argv\[1\])\n"
     exec $py [file join $tb blank.py] [file join $tb blank.gds]
@@ -640,17 +636,17 @@ test lef-27 {a pin shape that covers only part of its GDS pin shape fails} -body
 } -match glob -result {1 {{lef IXTEST FAIL {2 problem(s): GDS pin shape of A on Metal1 at (0.140,1.960;0.340,2.760) is not covered by LEF PIN A; Metal1 metal not covered*}}}}
 
 # ====================================================================================================
-# Real DRC runs started at the top (constraint tools)
+# Real DRC runs started at the top
 # ====================================================================================================
-test drc-tool-1 {the kit's DRC on a cell that is clean alone: PASS 0 violations} -constraints tools -body {
+test drc-tool-1 {the kit's DRC on a cell that is clean alone: PASS 0 violations} -body {
     lassign [bg_wait edgecell] rc out
     list $rc [gates $out] [file exists [file join $tb drc_edgecell report.txt]]
 } -result {0 {{drc edgetest PASS {0 violations}}} 1}
-test drc-tool-2 {the array of that cell abutted mirrored (N | FN, rows flipped about both rails) fails} -constraints tools -body {
+test drc-tool-2 {the array of that cell abutted mirrored (N | FN, rows flipped about both rails) fails} -body {
     lassign [bg_wait edgearray] rc out
     list $rc [lindex [gates $out] 0 2] [regexp {^\d+ violations \(M1.b \d+\)$} [lindex [gates $out] 0 3]]
 } -result {1 FAIL 1}
-test drc-tool-3 {an array of kit cells (inv | fill | inv FN, flipped rows) passes} -constraints tools -body {
+test drc-tool-3 {an array of kit cells (inv | fill | inv FN, flipped rows) passes} -body {
     lassign [bg_wait kitarray] rc out
     set a [slurp [file join $tb array_kit array.out]]
     list $rc [gates $out] [regexp -all {row:} $a] [regexp {\(9 instances\)} $a]
