@@ -3,9 +3,12 @@
 # A threshold function is f(x) = (sum_i w_i * x_i >= m) with integer threshold m and integer
 # weights w_1..w_n (n <= 4), each input 0 or 1. The gate built from it (netlist/thgen.tcl)
 # switches its output high when f = 1 and low only when every input is 0 (hysteresis).
+# A weight above m gives the same function as a weight of m (that input reaches m alone either way):
+# check accepts it and clamp takes it down to m.
 #
 # API (used by thgen.tcl, the tests and later stages):
 #   ::ixthal::thfunc::check m weights ?inputs? ?output?  -> error naming the field, or nothing
+#   ::ixthal::thfunc::clamp m weights                     -> weights with each w_i above m taken as m
 #   ::ixthal::thfunc::eval m weights values               -> 0 or 1
 #   ::ixthal::thfunc::sp m weights inputs                 -> series-parallel tree of f
 #   ::ixthal::thfunc::dual tree                           -> series/parallel dual of a tree
@@ -95,14 +98,23 @@ proc ::ixthal::thfunc::check {m weights {inputs {}} {output {}}} {
     if {$mi > $sum} {
         error "threshold function: field threshold: $mi is above the sum of weights ($sum)"
     }
-    set i 0
-    foreach w $ws {
-        incr i
-        if {$w > $mi} {
-            error "threshold function: field weights: weight $i is $w, above the threshold $mi"
-        }
-    }
+    # A weight above the threshold is not refused: such an input reaches the threshold alone, as it
+    # would with weight m, so the function is the same (clamp gives the weights the generator builds).
     return
+}
+
+# Weights with each weight above the threshold taken as the threshold: min(w_i, m). The function is
+# the same. Integers are read strictly, as check reads them; call check first for the messages.
+proc ::ixthal::thfunc::clamp {m weights} {
+    set mi [int_value threshold "threshold" $m]
+    set out {}
+    set i 0
+    foreach w $weights {
+        incr i
+        set wi [int_value weights "weight $i" $w]
+        lappend out [expr {$wi > $mi ? $mi : $wi}]
+    }
+    return $out
 }
 
 # f(values) for threshold m and weights; values is a list of 0/1, one per weight.

@@ -19,6 +19,12 @@
 # with Mp listed beside Vdd. This generator takes that reading (Mp at the VDD rail) and places Mn the
 # same way at the VSS rail; the placement was not checked against the drawn figure.
 #
+# Weights above the threshold: a weight w_i > m is taken as m before the gate is built, named and
+# written (an input that reaches m alone does so with weight m as well: the function is the same).
+# The .gnet function record and the CDL hold the clamped weights; their comments name the weights as
+# given. Both command-line forms (-cell and -m/-weights) clamp; the default name (THmn[Ww..]) is that
+# of the clamped weights, so -m 2 -weights "3 1 1" is TH23W2.
+#
 # Devices: PMOS named MP0, MP1 ..., NMOS MN0, MN1 ..., each counter in generation order:
 #   go_null, hold_null, fb_p, go_data, hold_data, fb_n, out_p, out_n.
 # Inside a network, series chains run from X towards the rail; each device's d is the end nearer X,
@@ -30,10 +36,12 @@
 #   tclsh netlist/thgen.tcl -m 3 -weights "2 1 1 1" [-inputs "A B C D"] [-output Z] [-name TH34W2] \
 #         -sizing netlist/sizing.json [-entry default] -gnet OUT.gnet -cdl OUT.cdl
 #   A cell of kind fill (cells.json) gets a CDL only: a subcircuit with VDD and VSS and no devices.
-# A malformed function is refused with a message naming the field, exit status 1, and nothing written.
+# A malformed function is refused with a message naming the field, exit status 1, and nothing written
+# (a weight above the threshold is not malformed: it is clamped, see above).
 #
 # Procs for other stages and tests:
-#   ::ixthal::thgen::build name m weights inputs output sizing_entry -> .gnet dict (see gnet.tcl)
+#   ::ixthal::thgen::build name m weights inputs output sizing_entry -> .gnet dict (see gnet.tcl),
+#                                         plus given_weights
 #   ::ixthal::thgen::cdl g ?comments?       -> CDL text of a gate
 #   ::ixthal::thgen::fill_cdl name          -> CDL text of a fill cell
 #   ::ixthal::thgen::load_sizing path entry -> dict network -> {w W l L}
@@ -200,11 +208,11 @@ proc ::ixthal::thgen::build {name m weights inputs output sizing} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "thgen: cell name '$name' is not a plain name (letter, then letters, digits, _)"
     }
-    # normalise the integers (strict decimal)
+    # normalise the integers (strict decimal), then take each weight above m as m
     scan [string trim $m] %d m
-    set ws {}
-    foreach w $weights { scan [string trim $w] %d wi; lappend ws $wi }
-    set weights $ws
+    set given {}
+    foreach w $weights { scan [string trim $w] %d wi; lappend given $wi }
+    set weights [::ixthal::thfunc::clamp $m $given]
     set X X
     set VDD VDD
     set VSS VSS
@@ -228,7 +236,7 @@ proc ::ixthal::thgen::build {name m weights inputs output sizing} {
     # output inverter
     add pmos $output $X $VDD out_p
     add nmos $output $X $VSS out_n
-    return [dict create cell $name m $m weights $weights inputs $inputs output $output \
+    return [dict create cell $name m $m weights $weights given_weights $given inputs $inputs output $output \
         internal $X supplies [list $VDD $VSS] devices [dict get $st devices] \
         go_data_form [::ixthal::thfunc::text $f] hold_null_form [::ixthal::thfunc::text $fd]]
 }
@@ -289,22 +297,34 @@ proc ::ixthal::thgen::fill_cdl {name {comments {}}} {
     return "[join $out \n]\n"
 }
 
+# Comment lines on weights above the threshold, or nothing when none was clamped.
+proc ::ixthal::thgen::clamp_comment {g} {
+    if {![dict exists $g given_weights] || [dict get $g given_weights] eq [dict get $g weights]} { return {} }
+    return [list "Weights as given: [dict get $g given_weights]. A weight above the threshold [dict get $g m] is taken as [dict get $g m]" \
+        "(the same function): built with weights [dict get $g weights]."]
+}
+
 proc ::ixthal::thgen::gnet_comments {g entry} {
-    return [list \
+    set out [list \
         "Ixthal gate netlist of [dict get $g cell], written by netlist/thgen.tcl from its threshold function." \
-        "f = (sum w_i x_i >= [dict get $g m]), weights [dict get $g weights], sizing entry '$entry'." \
+        "f = (sum w_i x_i >= [dict get $g m]), weights [dict get $g weights], sizing entry '$entry'."]
+    lappend out {*}[clamp_comment $g]
+    lappend out \
         "Structure: NCL soft-error paper (Kuang et al.), section IV.A, threshold-gate structure figure." \
         "go_data form: [dict get $g go_data_form]; hold_null form (its dual): [dict get $g hold_null_form]." \
         "Feedback next to the rails: fb_p (Mp, gate [dict get $g output]) between VDD and hold_null;" \
-        "fb_n (Mn, gate [dict get $g output]) between hold_data and VSS."]
+        "fb_n (Mn, gate [dict get $g output]) between hold_data and VSS."
+    return $out
 }
 
 proc ::ixthal::thgen::cdl_comments {g entry} {
-    return [list \
+    set out [list \
         "Ixthal cell [dict get $g cell]: CDL written by netlist/thgen.tcl from the threshold function" \
-        "m=[dict get $g m] weights {[dict get $g weights]}, sizing entry '$entry' (never from a layout)." \
-        "go_data form: [dict get $g go_data_form]. Feedback devices next to the rails." \
-        "Ports: inputs, output, VDD, VSS."]
+        "m=[dict get $g m] weights {[dict get $g weights]}, sizing entry '$entry' (never from a layout)."]
+    lappend out {*}[clamp_comment $g]
+    lappend out "go_data form: [dict get $g go_data_form]. Feedback devices next to the rails." \
+        "Ports: inputs, output, VDD, VSS."
+    return $out
 }
 
 # Write text to path through a temporary file in the same folder.
@@ -382,7 +402,11 @@ proc ::ixthal::thgen::main {argv} {
         }
         ::ixthal::thfunc::check $m $weights $inputs $output
         set name [dict get $o name]
-        if {$name eq {}} { set name [::ixthal::thfunc::name $m $weights] }
+        # the default name is that of the clamped weights (a weight above m taken as m)
+        if {$name eq {}} {
+            scan [string trim $m] %d mi
+            set name [::ixthal::thfunc::name $mi [::ixthal::thfunc::clamp $m $weights]]
+        }
     }
     if {$entry eq {}} { set entry default }
     if {[dict get $o sizing] eq {}} { error "thgen: -sizing FILE is required" }

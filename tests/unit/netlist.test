@@ -140,12 +140,13 @@ test thfunc-dual-1 {dual of TH23's form} -body {
 } -result {(A+B*C)*(B+C)}
 
 # ---------------------------------------------------------------- refusals, each naming its field
-# Each limit with one case just inside (accepted) and one just past (refused).
+# Each limit with one case just inside (accepted) and one just past (refused). A weight above the
+# threshold is not a limit: it is accepted and clamped (weight-abv; before, that row was refused).
 foreach {id m w inputs output want} {
     sum-in     2 {1 1}         {}          {} accepted
     sum-out    3 {1 1}         {}          {} threshold
     weight-in  2 {2 1 1}       {}          {} accepted
-    weight-out 2 {3 1 1}       {}          {} weights
+    weight-abv 2 {3 1 1}       {}          {} accepted
     count-in   4 {1 1 1 1}     {}          {} accepted
     count-out  4 {1 1 1 1 1}   {}          {} inputs
     m-pos-in   1 {1 1}         {}          {} accepted
@@ -183,7 +184,6 @@ foreach {id m w inputs output want} {
 # The command line: non-zero exit, the field named, nothing written.
 foreach {id args field} {
     sum    {-m 3 -weights {1 1}}         threshold
-    weight {-m 1 -weights {2 1}}         weights
     count  {-m 2 -weights {1 1 1 1 1}}   inputs
     frac   {-m 1.5 -weights {1 1}}       threshold
     wfrac  {-m 2 -weights {1 0.5 1}}     weights
@@ -222,6 +222,68 @@ test cli-garbled-sizing {garbled sizing file} -body {
     lassign [run_gen -m 2 -weights {1 1} -sizing [file join $tmp bad-sizing.json] -cdl [file join $tmp x2.cdl]] rc out
     list [expr {$rc != 0}] [string match {*bad-sizing.json*} $out] [file exists [file join $tmp x2.cdl]]
 } -result {1 1 0}
+
+# ---------------------------------------------------------------- weights above the threshold
+# A weight above m is taken as m (the function is the same). Each side of the limit: w = m kept,
+# w = m + 1 clamped; the weight above m in the first and in the last position.
+proc devlines {path} { lsearch -all -inline -regexp [split [slurp $path] \n] {^M} }
+proc subckt {path} { lsearch -inline -regexp [split [slurp $path] \n] {^\.SUBCKT} }
+proc gnet_devices {path} { dict get [::ixthal::gnet::read $path] devices }
+test clamp-1 {w = m kept, w = m + 1 taken as m, in the first and the last position} -body {
+    list [::ixthal::thfunc::clamp 2 {2 1 1}] [::ixthal::thfunc::clamp 2 {3 1 1}] [::ixthal::thfunc::clamp 2 {1 1 2}] \
+         [::ixthal::thfunc::clamp 2 {1 1 3}] [::ixthal::thfunc::clamp 3 {1 9 1 3}]
+} -result {{2 1 1} {2 1 1} {1 1 2} {1 1 2} {1 3 1 3}}
+test clamp-2 {clamped weights give the same truth table} -body {
+    set bad {}
+    foreach {m w} {2 {3 1 1} 2 {1 1 3} 1 {3 1} 3 {5 1 1 1} 3 {1 1 1 4} 2 {4 2}} {
+        set c [::ixthal::thfunc::clamp $m $w]
+        foreach v [::ixthal::thfunc::vectors [llength $w]] {
+            if {[::ixthal::thfunc::eval $m $w $v] != [::ixthal::thfunc::eval $m $c $v]} { lappend bad [list $m $w $v] }
+        }
+    }
+    set bad
+} -result {}
+test clamp-3 {clamp reads integers strictly} -body {
+    ::ixthal::thfunc::clamp 2 {3 1.5}
+} -returnCodes error -match glob -result {*field weights: weight 2 '1.5' is not an integer*}
+foreach {id m over clamped} {
+    first      2 {3 1 1}   {2 1 1}
+    last       2 {1 1 3}   {1 1 2}
+    four-first 3 {4 1 1 1} {3 1 1 1}
+    four-last  3 {1 1 1 4} {1 1 1 3}
+    m1-first   1 {2 1}     {1 1}
+    m1-last    1 {1 2}     {1 1}
+} {
+    test clamp-cli-$id "-m $m -weights {$over}: the same .gnet devices, CDL device lines, name and function record as {$clamped}" -body {
+        set d [file join $tmp clamp $id]
+        lassign [run_gen -m $m -weights $over -sizing $sizing -gnet $d/over.gnet -cdl $d/over.cdl] rc1 out1
+        lassign [run_gen -m $m -weights $clamped -sizing $sizing -gnet $d/clamped.gnet -cdl $d/clamped.cdl] rc2 out2
+        list $rc1 $rc2 [expr {[gnet_devices $d/over.gnet] eq [gnet_devices $d/clamped.gnet]}] \
+            [expr {[devlines $d/over.cdl] eq [devlines $d/clamped.cdl]}] [expr {[llength [devlines $d/over.cdl]] > 0}] \
+            [expr {[subckt $d/over.cdl] eq [subckt $d/clamped.cdl]}] [dict get [::ixthal::gnet::read $d/over.gnet] weights]
+    } -result [list 0 0 1 1 1 1 $clamped]
+}
+test clamp-cli-cell {-cell form: entries with a weight above m (first and last position) build as the clamped weights} -body {
+    spit [file join $tmp clamp-cells.json] {{"cells": {
+        "TXF": {"kind": "threshold", "m": 2, "weights": [3, 1, 1], "inputs": ["A", "B", "C"], "output": "Z", "sizing": "default"},
+        "TXL": {"kind": "threshold", "m": 2, "weights": [1, 1, 3], "inputs": ["A", "B", "C"], "output": "Z", "sizing": "default"}}}}
+    set d [file join $tmp clamp cell]
+    set r {}
+    foreach {c w} {TXF {2 1 1} TXL {1 1 2}} {
+        lassign [run_gen -cell $c -cells [file join $tmp clamp-cells.json] -sizing $sizing -gnet $d/$c.gnet -cdl $d/$c.cdl] rc1 out1
+        lassign [run_gen -m 2 -weights $w -name $c -sizing $sizing -gnet $d/$c.ref.gnet -cdl $d/$c.ref.cdl] rc2 out2
+        lappend r $rc1 $rc2 [expr {[gnet_devices $d/$c.gnet] eq [gnet_devices $d/$c.ref.gnet]}] \
+            [expr {[devlines $d/$c.cdl] eq [devlines $d/$c.ref.cdl]}] [dict get [::ixthal::gnet::read $d/$c.gnet] weights]
+    }
+    set r
+} -result {0 0 1 1 {2 1 1} 0 0 1 1 {1 1 2}}
+test clamp-comments {the .gnet and CDL comments name the weights as given; a gate with none clamped has no such line} -body {
+    set d [file join $tmp clamp first]
+    list [llength [lsearch -all -regexp [split [slurp $d/over.gnet] \n] {^# Weights as given: 3 1 1\. A weight above the threshold 2 is taken as 2}]] \
+         [llength [lsearch -all -regexp [split [slurp $d/over.cdl] \n] {^\* Weights as given: 3 1 1\. A weight above the threshold 2 is taken as 2}]] \
+         [llength [lsearch -all -regexp [split [slurp $d/clamped.gnet] \n] {Weights as given}]] \
+         [llength [lsearch -all -regexp [split [slurp $d/clamped.cdl] \n] {Weights as given}]]
+} -result {1 1 0 0}
 
 # ---------------------------------------------------------------- sizing and cells files
 test sizing-1 {default entry: every network's w and l as in the sizing file} -body {

@@ -215,7 +215,7 @@ is marked "withdrawn" rather than deleted.
 | F.TEMPLATE_CROSSING | With closed rings no GatPoly crosses between the NMOS and PMOS halves; gate inputs cross on metal. |
 | F.GEN_GNET | A generator turns a threshold function (threshold m, integer weights w1..wn, n at most 4) and a sizing entry into the gate netlist the synthesiser reads: Go-to-NULL and Hold-NULL PMOS networks, Go-to-DATA and Hold-DATA NMOS networks, the feedback pair (Mp, Mn) and the output stage, every device tagged with its network, as in the paper's threshold-gate structure (section IV.A). |
 | F.GEN_CDL | The same generator writes the LVS CDL from the same equation, never from layout, in the kit's CDL form (M-lines with sg13_lv_nmos / sg13_lv_pmos, w, l, ng, m); ports in the order inputs, output, VDD, VSS. |
-| F.GEN_REFUSE | A malformed function is refused with a message naming the field: threshold above the sum of weights, a weight above the threshold, more than four inputs, a non-integer, a zero or negative value, or input names not matching the weights. |
+| F.GEN_REFUSE | A malformed function is refused with a message naming the field: threshold above the sum of weights, more than four inputs, a non-integer, a zero or negative value, or input names not matching the weights. A weight above the threshold is not refused: it is taken as the threshold (the function is the same) before the gate is built, named and written. |
 | F.GEN_FILL | The fill cell's CDL (VDD, VSS, no devices) comes from the same generator. |
 | F.SYNTH_TOOL | The synthesiser runs as Tcl in Magic 8.3 with the kit's tech file and reads the gate netlist, the rule table and the template. |
 | F.SYNTH_ORDER | It orders diffusion along shared-node chains (Euler-path style), sharing source/drain between neighbours where the netlist allows. |
