@@ -9,6 +9,7 @@
 # API (used by thgen.tcl, the tests and later stages):
 #   ::ixthal::thfunc::check m weights ?inputs? ?output?  -> error naming the field, or nothing
 #   ::ixthal::thfunc::clamp m weights                     -> weights with each w_i above m taken as m
+#   ::ixthal::thfunc::is_static m weights                 -> 1 when every (clamped) weight equals m
 #   ::ixthal::thfunc::eval m weights values               -> 0 or 1
 #   ::ixthal::thfunc::sp m weights inputs                 -> series-parallel tree of f
 #   ::ixthal::thfunc::dual tree                           -> series/parallel dual of a tree
@@ -115,6 +116,17 @@ proc ::ixthal::thfunc::clamp {m weights} {
         lappend out [expr {$wi > $mi ? $mi : $wi}]
     }
     return $out
+}
+
+# 1 when every input alone reaches the threshold (every clamped weight equals m): f is then the OR
+# of the inputs, f = 1 exactly when some input is 1, which is also when the NULL condition (every
+# input 0) is false. The gate has nothing to hold and is built in static form (netlist/thgen.tcl).
+proc ::ixthal::thfunc::is_static {m weights} {
+    set mi [int_value threshold "threshold" $m]
+    foreach w [clamp $m $weights] {
+        if {$w != $mi} { return 0 }
+    }
+    return 1
 }
 
 # f(values) for threshold m and weights; values is a list of 0/1, one per weight.

@@ -25,6 +25,16 @@
 # given. Both command-line forms (-cell and -m/-weights) clamp; the default name (THmn[Ww..]) is that
 # of the clamped weights, so -m 2 -weights "3 1 1" is TH23W2.
 #
+# Static form: when every (clamped) weight equals m, every input alone reaches the threshold, so
+# f = 1 exactly when some input is 1, which is exactly when the NULL condition (every input 0) is
+# false: the gate has nothing to hold. The generator then writes a static OR:
+#   go_data   NMOS, every input in parallel from X to VSS;
+#   go_null   PMOS, every input in series from X to VDD (together a NOR with output X);
+#   out_p, out_n  the output inverter, Z = not X;
+# and no hold_null, hold_data, fb_p or fb_n devices. TH12, TH13, TH14 (m = 1, unit weights) take this
+# form (TH12: 6 devices), and so does any function whose weights all reach m (m = 2, weights 2 2).
+# The CDL is written from this form, from the same equation, as for the other gates.
+#
 # Devices: PMOS named MP0, MP1 ..., NMOS MN0, MN1 ..., each counter in generation order:
 #   go_null, hold_null, fb_p, go_data, hold_data, fb_n, out_p, out_n.
 # Inside a network, series chains run from X towards the rail; each device's d is the end nearer X,
@@ -41,7 +51,7 @@
 #
 # Procs for other stages and tests:
 #   ::ixthal::thgen::build name m weights inputs output sizing_entry -> .gnet dict (see gnet.tcl),
-#                                         plus given_weights
+#                                         plus form (static or hysteresis) and given_weights
 #   ::ixthal::thgen::cdl g ?comments?       -> CDL text of a gate
 #   ::ixthal::thgen::fill_cdl name          -> CDL text of a fill cell
 #   ::ixthal::thgen::load_sizing path entry -> dict network -> {w W l L}
@@ -213,6 +223,7 @@ proc ::ixthal::thgen::build {name m weights inputs output sizing} {
     set given {}
     foreach w $weights { scan [string trim $w] %d wi; lappend given $wi }
     set weights [::ixthal::thfunc::clamp $m $given]
+    set static [::ixthal::thfunc::is_static $m $weights]
     set X X
     set VDD VDD
     set VSS VSS
@@ -223,21 +234,26 @@ proc ::ixthal::thgen::build {name m weights inputs output sizing} {
     set allpar [::ixthal::thfunc::mk or  [lmap i $inputs {list var $i}]]
     # go_null: all inputs in series, X to VDD
     net $allser $X $VDD pmos go_null
-    # hold_null: dual of go_data from X to node h, then Mp from h to VDD (next to the rail)
-    set h [newnode]
-    net $fd $X $h pmos hold_null
-    add pmos $h $output $VDD fb_p
-    # go_data: f, X to VSS
+    if {!$static} {
+        # hold_null: dual of go_data from X to node h, then Mp from h to VDD (next to the rail)
+        set h [newnode]
+        net $fd $X $h pmos hold_null
+        add pmos $h $output $VDD fb_p
+    }
+    # go_data: f, X to VSS (in static form f is every input in parallel)
     net $f $X $VSS nmos go_data
-    # hold_data: all inputs in parallel from X to node k, then Mn from k to VSS (next to the rail)
-    set k [newnode]
-    net $allpar $X $k nmos hold_data
-    add nmos $k $output $VSS fb_n
+    if {!$static} {
+        # hold_data: all inputs in parallel from X to node k, then Mn from k to VSS (next to the rail)
+        set k [newnode]
+        net $allpar $X $k nmos hold_data
+        add nmos $k $output $VSS fb_n
+    }
     # output inverter
     add pmos $output $X $VDD out_p
     add nmos $output $X $VSS out_n
     return [dict create cell $name m $m weights $weights given_weights $given inputs $inputs output $output \
         internal $X supplies [list $VDD $VSS] devices [dict get $st devices] \
+        form [expr {$static ? "static" : "hysteresis"}] \
         go_data_form [::ixthal::thfunc::text $f] hold_null_form [::ixthal::thfunc::text $fd]]
 }
 
@@ -304,16 +320,28 @@ proc ::ixthal::thgen::clamp_comment {g} {
         "(the same function): built with weights [dict get $g weights]."]
 }
 
+proc ::ixthal::thgen::is_static_gate {g} {
+    return [expr {[dict exists $g form] && [dict get $g form] eq "static"}]
+}
+
 proc ::ixthal::thgen::gnet_comments {g entry} {
     set out [list \
         "Ixthal gate netlist of [dict get $g cell], written by netlist/thgen.tcl from its threshold function." \
         "f = (sum w_i x_i >= [dict get $g m]), weights [dict get $g weights], sizing entry '$entry'."]
     lappend out {*}[clamp_comment $g]
-    lappend out \
-        "Structure: NCL soft-error paper (Kuang et al.), section IV.A, threshold-gate structure figure." \
-        "go_data form: [dict get $g go_data_form]; hold_null form (its dual): [dict get $g hold_null_form]." \
-        "Feedback next to the rails: fb_p (Mp, gate [dict get $g output]) between VDD and hold_null;" \
-        "fb_n (Mn, gate [dict get $g output]) between hold_data and VSS."
+    if {[is_static_gate $g]} {
+        lappend out \
+            "Static form: every input alone reaches the threshold, so f is the OR of the inputs and the gate has" \
+            "nothing to hold. go_data (NMOS in parallel, X to VSS) and go_null (PMOS in series, X to VDD) form a" \
+            "NOR driving the output inverter; no hold networks, no feedback pair." \
+            "go_data form: [dict get $g go_data_form]."
+    } else {
+        lappend out \
+            "Structure: NCL soft-error paper (Kuang et al.), section IV.A, threshold-gate structure figure." \
+            "go_data form: [dict get $g go_data_form]; hold_null form (its dual): [dict get $g hold_null_form]." \
+            "Feedback next to the rails: fb_p (Mp, gate [dict get $g output]) between VDD and hold_null;" \
+            "fb_n (Mn, gate [dict get $g output]) between hold_data and VSS."
+    }
     return $out
 }
 
@@ -322,8 +350,13 @@ proc ::ixthal::thgen::cdl_comments {g entry} {
         "Ixthal cell [dict get $g cell]: CDL written by netlist/thgen.tcl from the threshold function" \
         "m=[dict get $g m] weights {[dict get $g weights]}, sizing entry '$entry' (never from a layout)."]
     lappend out {*}[clamp_comment $g]
-    lappend out "go_data form: [dict get $g go_data_form]. Feedback devices next to the rails." \
-        "Ports: inputs, output, VDD, VSS."
+    if {[is_static_gate $g]} {
+        lappend out "go_data form: [dict get $g go_data_form]. Static form (every input alone reaches the threshold):" \
+            "a NOR and the output inverter, no hold networks, no feedback pair."
+    } else {
+        lappend out "go_data form: [dict get $g go_data_form]. Feedback devices next to the rails."
+    }
+    lappend out "Ports: inputs, output, VDD, VSS."
     return $out
 }
 

@@ -285,6 +285,33 @@ test clamp-comments {the .gnet and CDL comments name the weights as given; a gat
          [llength [lsearch -all -regexp [split [slurp $d/clamped.cdl] \n] {Weights as given}]]
 } -result {1 1 0 0}
 
+# ---------------------------------------------------------------- static form
+# Static exactly when every (clamped) weight equals m; one weight m - 1 keeps the hysteresis form.
+test static-1 {static form just inside and just past, in both input orders} -body {
+    lmap {m w} {2 {2 2} 2 {2 1} 2 {1 2} 2 {3 2} 2 {2 3} 2 {3 1} 2 {1 3} 1 {1 1 1 1} 3 {3 3 3 2}} { ::ixthal::thfunc::is_static $m $w }
+} -result {1 0 0 1 1 0 0 1 0}
+test static-TH12 {TH12: 6 devices, a NOR (go_null in series, go_data in parallel) and the output inverter} -body {
+    set g [gnet_of TH12s 1 {1 1}]
+    lmap d [dict get $g devices] { list [dict get $d name] [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d network] }
+} -result {{MP0 X A n1 go_null} {MP1 n1 B VDD go_null} {MN0 X A VSS go_data} {MN1 X B VSS go_data} {MP2 Z X VDD out_p} {MN2 Z X VSS out_n}}
+test static-counts {devices: TH12 6, TH13 8, TH14 10, m 2 weights 2 2 (TC20) 6, m 1 weights 3 1 (clamped) 6; m 2 weights 2 1 and 1 2 keep the hysteresis form (10)} -body {
+    lmap {id m w} {s12 1 {1 1} s13 1 {1 1 1} s14 1 {1 1 1 1} s22 2 {2 2} s31 1 {3 1} h21 2 {2 1} h12 2 {1 2}} {
+        llength [dict get [gnet_of $id $m $w] devices]
+    }
+} -result {6 8 10 6 6 10 10}
+test static-hyst-edge {m 2 weights 2 1: hold networks and the feedback pair are there} -body {
+    set g [gnet_of h21b 2 {2 1}]
+    lsort -unique [lmap d [dict get $g devices] { dict get $d network }]
+} -result {fb_n fb_p go_data go_null hold_data hold_null out_n out_p}
+test static-cli {thgen -m 2 -weights {2 2}: CDL of the static form (6 M-lines, networks go_null go_data out_p out_n), its comments say so} -body {
+    lassign [run_gen -m 2 -weights {2 2} -name TC20s -sizing $sizing -gnet [file join $tmp cli TC20s.gnet] -cdl [file join $tmp cli TC20s.cdl]] rc out
+    set t [split [slurp [file join $tmp cli TC20s.cdl]] \n]
+    set gt [split [slurp [file join $tmp cli TC20s.gnet]] \n]
+    list $rc [llength [lsearch -all -regexp $t {^M}]] [lmap l [lsearch -all -inline -regexp $t {^\* network}] {lindex $l 2}] \
+        [expr {[llength [lsearch -all -regexp $t {^\* .*Static form}]] == 1}] \
+        [expr {[llength [lsearch -all -regexp $gt {^# Static form}]] == 1}] [llength [lsearch -all -regexp $gt {Feedback}]]
+} -result {0 6 {go_null go_data out_p out_n} 1 1 0}
+
 # ---------------------------------------------------------------- sizing and cells files
 test sizing-1 {default entry: every network's w and l as in the sizing file} -body {
     set s [::ixthal::thgen::load_sizing $sizing default]
@@ -328,7 +355,9 @@ test cells-4 {unknown kind} -body {
 } -returnCodes error -match glob -result {*field kind 'latch'*}
 
 # ---------------------------------------------------------------- networks, exhaustively
-# The named gates of the issue and the specification, then every generated case.
+# The named gates of the issue and the specification, then every generated case. Functions in
+# static form (every weight reaches m: TH12, TH13, TH14, TC07, TC20) get the static tests in place of
+# the hold-network and count tests (which they had before the static form).
 set funcs {
     TH22    2 {1 1}
     TH12    1 {1 1}
@@ -354,6 +383,29 @@ foreach {id m w} $funcs {
     test net-$id-go_data "$id: Go-to-DATA conducts X-VSS exactly when f=1" -body {
         concat [network_mismatches $g go_data 0 VSS {$f}] [network_mismatches $g go_data 1 VSS {$f}]
     } -result {}
+    set static [::ixthal::thfunc::is_static $m $w]
+    if {$static} {
+    # static form (every weight reaches m): in place of the hold and count tests below
+    test net-$id-static "$id: static form: no hold network, no feedback pair" -body {
+        lmap d [dict get $g devices] { expr {[dict get $d network] in {hold_null hold_data fb_p fb_n} ? [dict get $d name] : [continue]} }
+    } -result {}
+    test net-$id-static_nor "$id: static form: go_data every input in parallel X-VSS, go_null every input in series X to VDD" -body {
+        set nd [lmap d [dict get $g devices] { expr {[dict get $d network] eq "go_data" ? [list [dict get $d d] [dict get $d g] [dict get $d s]] : [continue]} }]
+        set pd [lmap d [dict get $g devices] { expr {[dict get $d network] eq "go_null" ? [list [dict get $d d] [dict get $d g] [dict get $d s]] : [continue]} }]
+        set bad {}
+        foreach x $nd i [dict get $g inputs] { if {$x ne [list X $i VSS]} { lappend bad "go_data $x" } }
+        set at X
+        foreach x $pd i [dict get $g inputs] {
+            if {[lindex $x 0] ne $at || [lindex $x 1] ne $i} { lappend bad "go_null $x" }
+            set at [lindex $x 2]
+        }
+        if {$at ne "VDD"} { lappend bad "go_null ends at $at" }
+        set bad
+    } -result {}
+    test net-$id-count "$id: static form: device count = 2n + 2" -body {
+        expr {[llength [dict get $g devices]] == 2 * [llength $w] + 2}
+    } -result 1
+    } else {
     test net-$id-hold_null "$id: Hold-NULL (with Mp) conducts X-VDD exactly when f=0 and Z=0, never with Z=1" -body {
         concat [network_mismatches $g {hold_null fb_p} 0 VDD {!$f}] [network_mismatches $g {hold_null fb_p} 1 VDD {0}]
     } -result {}
@@ -369,12 +421,15 @@ foreach {id m w} $funcs {
         }
         set bad
     } -result {}
+    }
     test net-$id-go_null "$id: Go-to-NULL conducts X-VDD exactly when every input is 0" -body {
         concat [network_mismatches $g go_null 0 VDD {$none}] [network_mismatches $g go_null 1 VDD {$none}]
     } -result {}
+    if {!$static} {
     test net-$id-hold_data "$id: Hold-DATA (with Mn) conducts X-VSS exactly when an input is 1 and Z=1, never with Z=0" -body {
         concat [network_mismatches $g {hold_data fb_n} 1 VSS {$any}] [network_mismatches $g {hold_data fb_n} 0 VSS {0}]
     } -result {}
+    }
     test net-$id-drive "$id: whole gate, X reaches exactly the rail of the threshold gate with hysteresis" -body {
         drive_mismatches $g
     } -result {}
@@ -384,10 +439,12 @@ foreach {id m w} $funcs {
     test net-$id-inverter "$id: output stage Z = not X" -body {
         inverter_mismatches $g
     } -result {}
+    if {!$static} {
     test net-$id-count "$id: device count = 2n + 2 leaves(f) + 4" -body {
         set L [::ixthal::thfunc::leaves [::ixthal::thfunc::sp $m $w [dict get $g inputs]]]
         expr {[llength [dict get $g devices]] == 2 * [llength $w] + 2 * $L + 4}
     } -result 1
+    }
     test net-$id-tags "$id: every device carries its network tag and the right type and bulk" -body {
         set bad {}
         foreach d [dict get $g devices] {

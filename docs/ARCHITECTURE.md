@@ -46,6 +46,14 @@ A Tcl-list text file, one record per line, `#` starts a comment line:
 
 `network` is one of go_null, hold_null (PMOS), go_data, hold_data (NMOS), fb_p, fb_n (the feedback pair, gate Z),
 out_p, out_n (the output inverter). Internal nodes other than X are named n1, n2 ... in a fixed order.
+The `function` record holds the weights as built: a weight above the threshold is taken as the threshold
+(the same function), and a comment line names the weights as given.
+
+Static form: when every weight (once clamped) equals the threshold (TH12, TH13, TH14; also m 2, weights 2 2),
+every input alone reaches the threshold and the gate has nothing to hold. The file then holds only go_data
+(NMOS, every input in parallel from X to VSS), go_null (PMOS, every input in series from X to VDD) and
+out_p/out_n: no hold_null, hold_data, fb_p or fb_n records (TH12: 6 devices). The records and their format
+are the same; a reader tells the form by the networks present, and a comment line says "Static form".
 
 ## The CDL, written by netlist/thgen.tcl from the equation (never from layout)
 `cells/<CELL>/<CELL>.cdl`, kit form: `.SUBCKT TH22 A B Z VDD VSS`, then
