@@ -40,6 +40,10 @@
 # Inside a network, series chains run from X towards the rail; each device's d is the end nearer X,
 # its s the end nearer the rail. Internal nodes n1, n2 ... are numbered in the order they are made.
 #
+# Sizing: netlist/sizing.json, one width per network and a length. In the entry default the output
+# stage is sized as the kit's sg13g2_inv_1 (its CDL in the kit's standard-cell library: NMOS
+# w=740.00n, PMOS w=1.12u, l=130.00n): out_n 0.74, out_p 1.12; the other networks NMOS 0.50, PMOS 1.12.
+#
 # Usage:
 #   tclsh netlist/thgen.tcl -cell TH22 -cells netlist/cells.json -sizing netlist/sizing.json \
 #         -gnet OUT.gnet -cdl OUT.cdl

@@ -26,5 +26,5 @@ MN4 n4 Z VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 * network out_p
 MP5 Z X VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * network out_n
-MN5 Z X VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN5 Z X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 .ENDS

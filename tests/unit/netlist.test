@@ -322,6 +322,22 @@ test sizing-1 {default entry: every network's w and l as in the sizing file} -bo
     }
     set bad
 } -result {}
+test sizing-inv1 {default entry: the output stage has the widths and length of the kit's sg13g2_inv_1 (read from the kit's CDL)} -body {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: the kit's CDL cannot be read" }
+    set kcdl [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
+    set lines [split [slurp $kcdl] \n]
+    set i [lsearch -regexp $lines {^\.SUBCKT sg13g2_inv_1 }]
+    if {$i < 0} { error "$kcdl has no sg13g2_inv_1" }
+    set kit {}
+    foreach l [lrange $lines $i end] {
+        if {[string match .ENDS* $l]} break
+        if {[regexp {^M\S+ \S+ \S+ \S+ \S+ (sg13_lv_[np]mos) .* w=(\S+) l=(\S+) } $l -> model w l]} { dict set kit $model [list $w $l] }
+    }
+    set s [::ixthal::thgen::load_sizing $sizing default]
+    list [expr {[dict size $kit] == 2}] \
+        [expr {[dict get $kit sg13_lv_nmos] eq [list [::ixthal::thgen::cdlnum [dict get $s out_n w]] [::ixthal::thgen::cdlnum [dict get $s out_n l]]]}] \
+        [expr {[dict get $kit sg13_lv_pmos] eq [list [::ixthal::thgen::cdlnum [dict get $s out_p w]] [::ixthal::thgen::cdlnum [dict get $s out_p l]]]}]
+} -result {1 1 1}
 test sizing-2 {missing entry names it} -body {
     ::ixthal::thgen::load_sizing $sizing nosuch
 } -returnCodes error -match glob -result {*no entry 'nosuch'*}
