@@ -44,6 +44,23 @@
 # stage is sized as the kit's sg13g2_inv_1 (its CDL in the kit's standard-cell library: NMOS
 # w=740.00n, PMOS w=1.12u, l=130.00n): out_n 0.74, out_p 1.12; the other networks NMOS 0.50, PMOS 1.12.
 #
+# CDL widths: each device line is `M.. d g s b sg13_lv_nmos|sg13_lv_pmos m=1 w=W l=L ng=1` with W the
+# device's total width from the sizing entry, whatever number of fingers the layout draws it with; the
+# CDL does not depend on the layout. This form was chosen from runs of the kit's KLayout LVS
+# (run_lvs.py, deep mode; the verdict read from its log and from its database) on two small test
+# cells made in Magic batch, each an NMOS drawn through the kit's generator as nf fingers of 0.37 um
+# (the generator's w is the width of one finger: its Activ came out 0.37 um tall for w 0.37 at nf 1,
+# 2 and 3) plus a one-finger NMOS of 0.50 um, wired in Metal1 with a Metal2 bar joining the gates,
+# ports labelled; CDL lines tried for the fingered device:
+#   nf 2: matched   w=740.00n ng=1; w=740.00n ng=2; two parallel lines w=370.00n; m=2 w=370.00n
+#         mismatch  w=370.00n ng=2; w=745.00n ng=1
+#   nf 3: matched   w=1.11u ng=1; w=1.11u ng=3; three parallel lines w=370.00n; m=3 w=370.00n
+#         mismatch  w=370.00n ng=3; w=740.00n ng=1
+# The deck's CDL reader takes W as w times m and does not read ng; the extracted netlist the run wrote
+# held the fingers as one device of the total width (the deck's simplify step is on by default). A
+# finger width off the 5 nm grid is drawn at another width (the generator drew w 0.373333 as 0.37),
+# so a total width that nf does not divide on the grid cannot match: one 5 nm step off did not.
+#
 # Usage:
 #   tclsh netlist/thgen.tcl -cell TH22 -cells netlist/cells.json -sizing netlist/sizing.json \
 #         -gnet OUT.gnet -cdl OUT.cdl
@@ -360,7 +377,8 @@ proc ::ixthal::thgen::cdl_comments {g entry} {
     } else {
         lappend out "go_data form: [dict get $g go_data_form]. Feedback devices next to the rails."
     }
-    lappend out "Ports: inputs, output, VDD, VSS."
+    lappend out "Each w is the device's total width, whatever number of fingers the layout draws it with." \
+        "Ports: inputs, output, VDD, VSS."
     return $out
 }
 

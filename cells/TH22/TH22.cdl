@@ -2,6 +2,7 @@
 * Ixthal cell TH22: CDL written by netlist/thgen.tcl from the threshold function
 * m=2 weights {1 1}, sizing entry 'default' (never from a layout).
 * go_data form: A*B. Feedback devices next to the rails.
+* Each w is the device's total width, whatever number of fingers the layout draws it with.
 * Ports: inputs, output, VDD, VSS.
 ************************************************************************
 
