@@ -361,6 +361,32 @@ test cells-1 {TH22 entry} -body {
 test cells-2 {FILL_1 entry} -body {
     dict get [::ixthal::thgen::load_cell $cells FILL_1] kind
 } -result fill
+test cells-spec {the specification's threshold cells are in cells.json, each named by its function, inputs A.., output Z, sizing default} -body {
+    set want {TH22 TH12 TH13 TH23 TH33 TH23W2 TH34W2 TH44}
+    set bad {}
+    foreach c $want {
+        if {[catch {::ixthal::thgen::load_cell $cells $c} e]} { lappend bad "$c: $e"; continue }
+        set n [llength [dict get $e weights]]
+        if {[dict get $e kind] ne "threshold"} { lappend bad "$c kind" }
+        if {[::ixthal::thfunc::name [dict get $e m] [dict get $e weights]] ne $c} { lappend bad "$c name" }
+        if {[dict get $e inputs] ne [lrange {A B C D} 0 [expr {$n - 1}]]} { lappend bad "$c inputs" }
+        if {[dict get $e output] ne "Z" || [dict get $e sizing] ne "default"} { lappend bad "$c output/sizing" }
+    }
+    set bad
+} -result {}
+test cells-build {every threshold cell of cells.json builds through thgen -cell and passes the drive check; devices per cell} -body {
+    set doc [::json::json2dict [slurp $cells]]
+    set r {}
+    foreach c [lsort [dict keys [dict get $doc cells]]] {
+        if {[dict get $doc cells $c kind] ne "threshold"} continue
+        set gp [file join $tmp cells $c.gnet]
+        lassign [run_gen -cell $c -cells $cells -sizing $sizing -gnet $gp -cdl [file join $tmp cells $c.cdl]] rc out
+        if {$rc} { lappend r $c $out; continue }
+        set g [::ixthal::gnet::read $gp]
+        lappend r $c [llength [dict get $g devices]] [drive_mismatches $g]
+    }
+    set r
+} -result {TH12 6 {} TH13 8 {} TH22 12 {} TH23 20 {} TH23W2 16 {} TH33 16 {} TH34W2 26 {} TH44 20 {}}
 test cells-3 {entry without a field} -body {
     spit [file join $tmp c3.json] {{"cells": {"T": {"kind": "threshold", "m": 2, "weights": [1, 1], "inputs": ["A", "B"], "sizing": "default"}}}}
     ::ixthal::thgen::load_cell [file join $tmp c3.json] T
