@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Ixthal Verilog writer (issue item 6g): a simulation model for any threshold cell of netlist/cells.json
-# (or of a .gnet), with hysteresis and a specify block whose delays are read from the Liberty file.
+# (or of a .gnet), with hysteresis (or, for a static cell, combinational: see below) and a specify
+# block whose delays are read from the Liberty file.
 #
 #   tclsh views/verilog.tcl CELL ?-lib FILE? ?-numbers FILE? ?-cells FILE? ?-gnet FILE? ?-out FILE?
 #
@@ -18,6 +19,13 @@
 # (slew_index into liberty.slews_ns, load_index into liberty.loads_pf); the writer checks that the
 # table's own index values at that point equal those numbers.
 #
+# Static threshold cells: when every weight (a weight above the threshold taken as the threshold, as
+# netlist/thfunc.tcl clamp does) equals m, every input alone reaches the threshold, f_data is 1 exactly
+# when f_null is 0, and the equation above reduces to Z' = f_data: the OR of the inputs, nothing held.
+# netlist/thgen.tcl builds such a cell in static form (a NOR and the output inverter, no feedback), and
+# the model is combinational: Verilog's `or` gate (1 when an input is 1, else x when an input is x, else
+# 0: the same as resolving x both ways), no UDP, no state, and the same specify block as above.
+#
 # Fill cells (kind fill): an empty module with no ports. The block netlist instantiates fill cells
 # with no connections, and the kit's own fill model (sg13g2_fill_1) has no ports either; a fill cell
 # has no logic, so there is nothing for supply ports to power in simulation.
@@ -25,6 +33,8 @@
 namespace eval ::ixthal::verilog {
     variable here [file dirname [file normalize [info script]]]
 }
+# clamp and is_static of the threshold function
+source [file join [file dirname $::ixthal::verilog::here] netlist thfunc.tcl]
 
 proc ::ixthal::verilog::root {} {
     variable here
@@ -329,12 +339,15 @@ proc ::ixthal::verilog::fmt_delay {d} {
 }
 
 # Text of the model for a threshold cell. delays: dict input -> {rise fall} in ns (Liberty text kept).
-proc ::ixthal::verilog::threshold_text {cell m weights inputs output delays point_comment} {
+proc ::ixthal::verilog::threshold_text {cell m weights inputs output delays point_comment {given {}}} {
     set n [llength $inputs]
     set udp ixthal_${cell}_hyst
     set L {}
     lappend L "// Ixthal $cell: threshold gate with hysteresis, threshold $m, weights [join $weights { }]."
     lappend L "// Written by views/verilog.tcl from netlist/cells.json; do not edit."
+    if {$given ne {} && $given ne $weights} {
+        lappend L "// Weights as given: [join $given { }]; a weight above the threshold is taken as the threshold."
+    }
     lappend L "// Z' = f_data + Z * not f_null: Z rises when sum(w_i * x_i) >= $m, falls when every input is 0,"
     lappend L "// otherwise holds. An x input or state is resolved both ways: the output is x only when the"
     lappend L "// resolutions disagree."
@@ -360,6 +373,37 @@ proc ::ixthal::verilog::threshold_text {cell m weights inputs output delays poin
     lappend L "  output $output;"
     lappend L ""
     lappend L "  $udp u_hyst ($output, [join $inputs {, }]);"
+    lappend L ""
+    lappend L "  specify"
+    foreach c $point_comment { lappend L "    // $c" }
+    foreach in $inputs {
+        lassign [dict get $delays $in] r f
+        lappend L "    ($in => $output) = ($r, $f);"
+    }
+    lappend L "  endspecify"
+    lappend L "endmodule"
+    lappend L "`endcelldefine"
+    return "[join $L \n]\n"
+}
+
+# Text of the combinational model of a static cell (every weight equals m): Z = OR of the inputs.
+proc ::ixthal::verilog::static_text {cell m weights inputs output delays point_comment {given {}}} {
+    set L {}
+    lappend L "// Ixthal $cell: static threshold gate, threshold $m, weights [join $weights { }]: every input alone"
+    lappend L "// reaches the threshold. Written by views/verilog.tcl from netlist/cells.json; do not edit."
+    if {$given ne {} && $given ne $weights} {
+        lappend L "// Weights as given: [join $given { }]; a weight above the threshold is taken as the threshold."
+    }
+    lappend L "// Z' = f_data + Z * not f_null reduces to $output = f_data here (f_data is 1 exactly when f_null is 0):"
+    lappend L "// the OR of the inputs, combinational, nothing held (netlist/thgen.tcl's static form)."
+    lappend L "`timescale 1ns/1ps"
+    lappend L ""
+    lappend L "`celldefine"
+    lappend L "module $cell ([join $inputs {, }], $output);"
+    lappend L "  input [join $inputs {, }];"
+    lappend L "  output $output;"
+    lappend L ""
+    lappend L "  or u_or ($output, [join $inputs {, }]);"
     lappend L ""
     lappend L "  specify"
     foreach c $point_comment { lappend L "    // $c" }
@@ -417,6 +461,11 @@ proc ::ixthal::verilog::model {cell opts} {
         }
     }
     if {[llength $weights] != [llength $inputs]} { error "cell $cell: [llength $weights] weights for [llength $inputs] inputs" }
+    # a weight above the threshold is taken as the threshold (the same function)
+    set given $weights
+    if {[catch {::ixthal::thfunc::clamp $m $weights} weights]} { error "cell $cell: $weights" }
+    scan [string trim $m] %d m
+    set static [::ixthal::thfunc::is_static $m $weights]
     set npath [dict get $opts -numbers]
     if {$npath eq {}} { set npath [file join $root spec numbers.json] }
     set numbers [json_file $npath "numbers file"]
@@ -453,7 +502,10 @@ proc ::ixthal::verilog::model {cell opts} {
         "Delays in ns: cell_rise, cell_fall of each arc IN -> $output in [file tail $lpath]," \
         "at input slew [lindex $slews $si] ns (index_1 point $si) and load [lindex $loads $li] pF (index_2 point $li):" \
         "the table point spec/numbers.json verilog.table_point {slew_index $si load_index $li}."]
-    return [threshold_text $cell $m $weights $inputs $output $delays $comment]
+    if {$static} {
+        return [static_text $cell $m $weights $inputs $output $delays $comment $given]
+    }
+    return [threshold_text $cell $m $weights $inputs $output $delays $comment $given]
 }
 
 proc ::ixthal::verilog::main {argv} {

@@ -1,4 +1,5 @@
-# Tests of the Verilog writer (views/verilog.tcl) and the Verilog gate (signoff/behav_verilog.tcl).
+# Tests of the Verilog writer (views/verilog.tcl) and the Verilog gate (signoff/behav_verilog.tcl),
+# with the hysteresis model (TH22) and the combinational model of static cells (TH12 and others).
 # Run: tclsh tests/unit/verilog.test
 # Inputs: tests/cases/behaviour/standin_tt.lib (a stand-in Liberty with invented numbers whose table
 # point (1,1) differs from its neighbours and between arcs and between rise and fall), and files the
@@ -243,5 +244,93 @@ test vwrite-14 {a .gnet for another cell is refused} -body {
 device MN5 nmos d Z g X s VSS b VSS w 0.74 l 0.13 network out_n\n"]
     write_th22 other.v -gnet $g
 } -returnCodes error -match glob -result {*describes*TH12*not TH22*}
+
+# ---------------------------------------------------------------- static cells (every weight reaches m)
+# A stand-in Liberty for another cell name: the stand-in's TH22 tables under that name.
+proc lib_for {cell} {
+    global TMP LIB
+    return [wfile [file join $TMP lib_$cell.lib] [string map [list "cell (TH22)" "cell ($cell)"] [rfile $LIB]]]
+}
+# A cell list holding one two-input threshold cell.
+proc cells_for {cell m weights} {
+    global TMP
+    return [wfile [file join $TMP cells_$cell.json] "{\"cells\": {\"$cell\": {\"kind\": \"threshold\", \"m\": $m, \"weights\": \[[join $weights {, }]\], \"inputs\": \[\"A\", \"B\"\], \"output\": \"Z\", \"sizing\": \"default\"}}}"]
+}
+proc write_cell {cell args} {
+    global TMP NUM
+    set out [file join $TMP $cell.v]
+    set o [dict create -lib [lib_for $cell] -numbers $NUM]
+    foreach {k v} $args { dict set o $k $v }
+    lassign [run views/verilog.tcl $cell {*}$o -out $out] rc msg
+    if {$rc} { error $msg }
+    return $out
+}
+# Icarus: for every input vector v, Z after (all inputs 0, then v) and after (all inputs 1, then v).
+# Returns the vectors where the two differ: the states the model holds.
+proc held_vectors {cell vfile n} {
+    global TMP
+    set ins [lrange {A B C D} 0 [expr {$n - 1}]]
+    set L [list "`timescale 1ns/1ps" "module tb;" "  reg [join $ins {, }];" "  wire Z;"]
+    set conn [lmap i $ins {string cat ".$i\($i\)"}]
+    lappend L "  $cell dut ([join $conn {, }], .Z(Z));" "  initial begin"
+    foreach v [::ixthal::vcheck::vectors $n {0 1}] {
+        foreach pre {0 1} {
+            lappend L "    [join [lmap i $ins {string cat "$i = 1'b$pre;"}] { }] #2;"
+            lappend L "    [join [lmap i $ins b $v {string cat "$i = 1'b$b;"}] { }] #2;"
+            lappend L "    \$display(\"H [join $v {}] $pre %b\", Z);"
+        }
+    }
+    lappend L "    \$finish;" "  end" "endmodule"
+    set log [::ixthal::vcheck::icarus [file join $TMP held_$cell] "[join $L \n]\n" $vfile]
+    set z [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^H (\S+) ([01]) (\S+)$} [string trim $line] -> v pre val]} { dict set z $v $pre $val }
+    }
+    set held {}
+    foreach v [::ixthal::vcheck::vectors $n {0 1}] {
+        set k [join $v {}]
+        if {![dict exists $z $k 0] || ![dict exists $z $k 1]} { error "Icarus printed no sample for $k" }
+        if {[dict get $z $k 0] ne [dict get $z $k 1]} { lappend held $k }
+    }
+    return $held
+}
+
+test vstatic-1 {TH12 (cells.json): a combinational OR, no UDP, no state; specify delays from the Liberty as for TH22} -body {
+    set t [rfile [write_cell TH12]]
+    regsub -all {//[^\n]*} $t {} code
+    list [regexp {\n  or u_or \(Z, A, B\);\n} $t] [regexp {\y(primitive|reg|table)\y} $code] \
+         [::ixthal::vcheck::specify_paths $t Z]
+} -result {1 0 {A {0.1234 0.1567} B {0.1345 0.1678}}}
+
+test vstatic-2 {in Icarus the static model holds nothing (Z the same after either history), the hysteresis model holds 01 and 10} -body {
+    list [held_vectors TH12 [write_cell TH12 -cells [cells_for TH12 1 {1 1}]] 2] \
+         [held_vectors TH22 [write_th22 held22.v] 2]
+} -result {{} {01 10}}
+
+test vstatic-3 {the static model passes the Verilog gate: the hysteresis equation and the Liberty delays} -body {
+    set v [write_cell TH12]
+    lassign [run signoff/behav_verilog.tcl TH12 -verilog $v -lib [lib_for TH12] -numbers $NUM -run [file join $TMP rs3]] rc out
+    list $rc [gates $out]
+} -result {0 {{GATE verilog TH12 PASS} {GATE verilog-delay TH12 PASS}}}
+
+# The limit: static exactly when every weight (once clamped) equals m; each side, both input orders.
+# Where a weight is above m the model's comment names the weights as given.
+foreach {id m w static} {
+    s22 2 {2 2} 1
+    h21 2 {2 1} 0
+    h12 2 {1 2} 0
+    s32 2 {3 2} 1
+    s23 2 {2 3} 1
+    h31 2 {3 1} 0
+    h13 2 {1 3} 0
+} {
+    test vstatic-edge-$id "m $m weights {$w}: [expr {$static ? {static model} : {hysteresis model}}]" -body {
+        set c TX$id
+        set t [rfile [write_cell $c -cells [cells_for $c $m $w]]]
+        set held [held_vectors $c [file join $TMP $c.v] 2]
+        list [regexp {\n  or u_or } $t] [regexp {\yprimitive\y} $t] [expr {[llength $held] > 0}] \
+             [regexp {// Weights as given} $t]
+    } -result [list $static [expr {!$static}] [expr {!$static}] [expr {$w ne [::ixthal::thfunc::clamp $m $w]}]]
+}
 
 cleanupTests
