@@ -1,9 +1,13 @@
-# Ixthal: `make` regenerates every built cell and view; `make test` runs every gate and test.
+# Ixthal: `make` regenerates every cell of netlist/cells.json and every view; `make test` runs every
+# gate and test. No make file names a cell: the lists come from netlist/cells.json (netlist/netlist.mk).
 ROOT  := $(abspath .)
 BUILD ?= $(ROOT)/build
 export PDK := ihp-sg13g2
+# `make` runs its steps side by side on every core of the machine
+NPROC := $(shell nproc)
 
-.PHONY: all test clean
+.PHONY: all regenerate verilog-regen test clean
+.DELETE_ON_ERROR:
 default: all
 
 include netlist/netlist.mk
@@ -14,23 +18,34 @@ include block/block.mk
 include char/char.mk
 include views/xcheck.mk
 
-# In order: netlists and CDL, layouts and LEF (installed into cells/), extraction, Liberty from the
-# extracted netlist (into lib/), Verilog with the Liberty's delays.
+# One make run on $(NPROC) jobs, going on past a cell that fails (-k) so that every other cell is still
+# regenerated; the exit code is non-zero when anything failed. Output is grouped per step (-O).
 all:
-	$(MAKE) netlist
-	$(MAKE) synth-install
-	$(MAKE) pex-TH22
-	$(MAKE) liberty
-	$(MAKE) verilog-views
+	+$(MAKE) -j$(NPROC) -k -Otarget regenerate
+
+# What `all` makes, as a graph: the netlists and CDL of every cell; each cell's layout and LEF
+# (synthesised side by side, installed into cells/); the extraction of each characterised cell; the
+# Liberty from the extracted netlists (into lib/); then the Verilog models with the Liberty's delays.
+regenerate: netlist synth-install $(foreach c,$(NETLIST_CHAR_CELLS),pex-$(c)) liberty verilog-regen
+
+# The Verilog models read the library that `liberty` just wrote.
+verilog-regen: liberty
+	+$(MAKE) verilog-views
 
 test:
 	tclsh tests/run.tcl
 
-# Liberty gates on the libraries `make` just wrote, against the committed ones (make snapshot).
+# Liberty gates on the libraries `make` just wrote, against the committed ones (make snapshot): every
+# figure regenerated (regen), one arc of each characterised cell re-simulated (resim) and OpenSTA (sta),
+# on the committed libraries as they were before the run.
 .PHONY: liberty-gates
-liberty-gates:
-	$(TCLSH) $(ROOT)/views/liberty_check.tcl all -committed $(BUILD)/committed/lib -regen $(ROOT)/lib \
-	    -netlist $(CHAR_NETLIST_TH22) -out $(CHAR_BUILD)/check
+liberty-gates: char-cells-json
+	@st=0; \
+	$(TCLSH) $(ROOT)/views/liberty_check.tcl regen -committed $(BUILD)/committed/lib -regen $(ROOT)/lib \
+	    -out $(CHAR_BUILD)/check || st=1; \
+	$(call char_resim,$(BUILD)/committed/lib) \
+	$(TCLSH) $(ROOT)/views/liberty_check.tcl sta -lib $(BUILD)/committed/lib -out $(CHAR_BUILD)/check || st=1; \
+	exit $$st
 
 # The per-cell reports of the last `make test`, copied beside the cells (committed as short text).
 .PHONY: reports

@@ -25,7 +25,10 @@ BLOCK_CELLS ?= $(ROOT)/cells
 BLOCK_GDS   ?= $(BUILD)
 BLOCK_LIB   ?= $(ROOT)/lib
 BLOCK_OPTS   = -root $(ROOT) -build $(BUILD) -out $(BLOCK_BUILD) -cells $(BLOCK_CELLS) -gds $(BLOCK_GDS) -lib $(BLOCK_LIB)
-BLOCK_CELLNAMES ?= TH22 FILL_1
+# The cells the block reads: the one cell its netlist (block/ctree4.v, three TH22) instantiates, and the
+# fill cells of netlist/cells.json (the gaps are filled with FILL_1, block/block.tcl).
+BLOCK_NETLIST_CELL := TH22
+override BLOCK_CELLNAMES := $(BLOCK_NETLIST_CELL) $(NETLIST_FILL_CELLS)
 BLOCK_SRC   := $(BLOCK_DIR)/ctree4.v $(BLOCK_DIR)/pnr.tcl $(BLOCK_DIR)/lefinfo.tcl $(BLOCK_DIR)/merge.py \
                $(BLOCK_DIR)/block.tcl $(BLOCK_DIR)/blocklib.tcl $(ROOT)/spec/numbers.json
 BLOCK_LEFS  := $(foreach c,$(BLOCK_CELLNAMES),$(BLOCK_CELLS)/$(c)/$(c).lef)

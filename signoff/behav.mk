@@ -1,53 +1,60 @@
 # Ixthal extraction, behaviour, drive and Verilog (issue items 6c and 6g): make fragment, included by
-# the top Makefile. Needs ROOT (the repository root); BUILD defaults to $(ROOT)/build.
+# the top Makefile. Needs ROOT (the repository root) and the cell lists of netlist/netlist.mk; BUILD
+# defaults to $(ROOT)/build.
+# Cells: the characterised cells of netlist/cells.json ("characterise": true, BEHAV_CELLS) get the
+# extraction, the behaviour and drive gates and a Verilog model with the Liberty's delays; the fill
+# cells get a Verilog model without delays.
 # Inputs: the regenerated layout $(BUILD)/<CELL>/<CELL>.mag (synthesiser output), cells/<CELL>/<CELL>.cdl,
 #         netlist/cells.json, spec/numbers.json,
 #         lib/<corners.<verilog.corner>.lib>.lib (for the Verilog delays).
 # Targets:
 #   pex-<CELL>     Magic extraction with parasitic capacitance -> $(BUILD)/<CELL>/ext/<CELL>.pex.spice
 #                  (GATE pex <CELL>)
-#   behaviour      ngspice on the extracted TH22 at each corner and the same stimulus through the Verilog
-#                  model in Icarus (GATE behaviour TH22/<corner>, GATE behaviour-verilog TH22)
-#   drive          switch-level drive check of the extracted TH22 (GATE drive TH22)
-#   verilog-views  writes cells/TH22/TH22.v (delays from the Liberty file) and cells/FILL_1/FILL_1.v
-#   verilog        verilog-views, then the Verilog gate (GATE verilog TH22, GATE verilog-delay TH22,
-#                  GATE verilog FILL_1)
+#   behaviour      ngspice on each extracted characterised cell at each corner and the same stimulus
+#                  through its Verilog model in Icarus (GATE behaviour <CELL>/<corner>,
+#                  GATE behaviour-verilog <CELL>); behaviour-<CELL> for one cell
+#   drive          switch-level drive check of each extracted characterised cell (GATE drive <CELL>);
+#                  drive-<CELL> for one cell
+#   verilog-views  writes cells/<CELL>/<CELL>.v (delays from the Liberty file) of the characterised
+#                  cells and cells/<FILL>/<FILL>.v of the fill cells
+#   verilog        verilog-views, then the Verilog gate (GATE verilog <CELL>, GATE verilog-delay <CELL>,
+#                  GATE verilog <FILL>)
 #   behav-test     tests/unit/behaviour.test and tests/unit/verilog.test
 #   behav-clean    removes the build folders of these steps
-# Every gate exits non-zero unless all its GATE lines are PASS.
+# Every gate exits non-zero unless all its GATE lines are PASS; each cell is checked even when an
+# earlier one failed.
 
 BUILD ?= $(ROOT)/build
 TCLSH ?= tclsh
 
-BEHAV_CELL       ?= TH22
-BEHAV_FILL_CELLS ?= FILL_1
+override BEHAV_CELLS      := $(NETLIST_CHAR_CELLS)
+override BEHAV_FILL_CELLS := $(NETLIST_FILL_CELLS)
 BEHAV_SIGNOFF    := $(ROOT)/signoff
-BEHAV_LIB        ?= $(ROOT)/lib/ixthal_tt_1p20V_27C.lib
+BEHAV_LIB        := $(ROOT)/lib/ixthal_tt_1p20V_27C.lib
 BEHAV_LIBSRC     := $(BEHAV_SIGNOFF)/behav_lib.tcl
+behav_pex = $(BUILD)/$(1)/ext/$(1).pex.spice
 
-.PHONY: behaviour drive verilog verilog-views behav-test behav-clean
+.PHONY: behaviour drive verilog verilog-views behav-test behav-clean \
+        $(foreach c,$(BEHAV_CELLS),pex-$(c) behaviour-$(c) drive-$(c))
 
 # pex-<CELL>: extracted from the layout the synthesiser wrote (build output), again whenever the
 # layout or the CDL is newer than the extraction; the gates that read it run it no second time.
-BEHAV_PEX_CELLS ?= $(BEHAV_CELL)
-.PHONY: $(foreach c,$(BEHAV_PEX_CELLS),pex-$(c))
-define BEHAV_PEX_RULE
-pex-$(1): $(BUILD)/$(1)/ext/$(1).pex.spice
-$(BUILD)/$(1)/ext/$(1).pex.spice: $(BUILD)/$(1)/$(1).gds $(ROOT)/cells/$(1)/$(1).cdl
+define BEHAV_CELL_RULES
+pex-$(1): $(call behav_pex,$(1))
+$(call behav_pex,$(1)): $(BUILD)/$(1)/$(1).gds $(ROOT)/cells/$(1)/$(1).cdl
 	$(TCLSH) $(BEHAV_SIGNOFF)/pex.tcl $(1) -mag $(BUILD)/$(1)/$(1).mag -out $(BUILD)/$(1)/ext
-endef
-$(foreach c,$(BEHAV_PEX_CELLS),$(eval $(call BEHAV_PEX_RULE,$(c))))
 
-behaviour: pex-$(BEHAV_CELL) $(ROOT)/cells/$(BEHAV_CELL)/$(BEHAV_CELL).v
-	$(TCLSH) $(BEHAV_SIGNOFF)/behav.tcl $(BEHAV_CELL) -pex $(BUILD)/$(BEHAV_CELL)/ext/$(BEHAV_CELL).pex.spice \
-	    -run $(BUILD)/$(BEHAV_CELL)/behav
+behaviour-$(1): pex-$(1) $(ROOT)/cells/$(1)/$(1).v
+	$(TCLSH) $(BEHAV_SIGNOFF)/behav.tcl $(1) -pex $(call behav_pex,$(1)) -run $(BUILD)/$(1)/behav
 
-drive: pex-$(BEHAV_CELL)
-	$(TCLSH) $(BEHAV_SIGNOFF)/drive.tcl $(BEHAV_CELL) -pex $(BUILD)/$(BEHAV_CELL)/ext/$(BEHAV_CELL).pex.spice
+drive-$(1): pex-$(1)
+	$(TCLSH) $(BEHAV_SIGNOFF)/drive.tcl $(1) -pex $(call behav_pex,$(1))
 
-$(ROOT)/cells/$(BEHAV_CELL)/$(BEHAV_CELL).v: $(ROOT)/views/verilog.tcl $(ROOT)/netlist/cells.json \
+$(ROOT)/cells/$(1)/$(1).v: $(ROOT)/views/verilog.tcl $(ROOT)/netlist/cells.json \
         $(ROOT)/spec/numbers.json $(BEHAV_LIB)
-	$(TCLSH) $(ROOT)/views/verilog.tcl $(BEHAV_CELL) -lib $(BEHAV_LIB) -out $@
+	$(TCLSH) $(ROOT)/views/verilog.tcl $(1) -lib $(BEHAV_LIB) -out $$@
+endef
+$(foreach c,$(BEHAV_CELLS),$(eval $(call BEHAV_CELL_RULES,$(c))))
 
 define BEHAV_FILL_RULE
 $(ROOT)/cells/$(1)/$(1).v: $(ROOT)/views/verilog.tcl $(ROOT)/netlist/cells.json
@@ -55,16 +62,27 @@ $(ROOT)/cells/$(1)/$(1).v: $(ROOT)/views/verilog.tcl $(ROOT)/netlist/cells.json
 endef
 $(foreach c,$(BEHAV_FILL_CELLS),$(eval $(call BEHAV_FILL_RULE,$(c))))
 
-verilog-views: $(ROOT)/cells/$(BEHAV_CELL)/$(BEHAV_CELL).v $(foreach c,$(BEHAV_FILL_CELLS),$(ROOT)/cells/$(c)/$(c).v)
+# One cell after the other, all of them even when one fails; the target fails if any did.
+behaviour:
+	@st=0; for c in $(BEHAV_CELLS); do $(MAKE) -s behaviour-$$c || st=1; done; exit $$st
+
+drive:
+	@st=0; for c in $(BEHAV_CELLS); do $(MAKE) -s drive-$$c || st=1; done; exit $$st
+
+verilog-views: $(foreach c,$(BEHAV_CELLS) $(BEHAV_FILL_CELLS),$(ROOT)/cells/$(c)/$(c).v)
 
 verilog: verilog-views
-	$(TCLSH) $(BEHAV_SIGNOFF)/behav_verilog.tcl $(BEHAV_CELL) -lib $(BEHAV_LIB) -run $(BUILD)/$(BEHAV_CELL)/verilog
-	$(foreach c,$(BEHAV_FILL_CELLS),$(TCLSH) $(BEHAV_SIGNOFF)/behav_verilog.tcl $(c) -run $(BUILD)/$(c)/verilog &&) true
+	@st=0; \
+	for c in $(BEHAV_CELLS); do \
+	    $(TCLSH) $(BEHAV_SIGNOFF)/behav_verilog.tcl $$c -lib $(BEHAV_LIB) -run $(BUILD)/$$c/verilog || st=1; done; \
+	for c in $(BEHAV_FILL_CELLS); do \
+	    $(TCLSH) $(BEHAV_SIGNOFF)/behav_verilog.tcl $$c -run $(BUILD)/$$c/verilog || st=1; done; \
+	exit $$st
 
 behav-test:
 	$(TCLSH) $(ROOT)/tests/unit/behaviour.test
 	$(TCLSH) $(ROOT)/tests/unit/verilog.test
 
 behav-clean:
-	rm -rf $(BUILD)/$(BEHAV_CELL)/ext $(BUILD)/$(BEHAV_CELL)/behav $(BUILD)/$(BEHAV_CELL)/verilog \
+	rm -rf $(foreach c,$(BEHAV_CELLS),$(BUILD)/$(c)/ext $(BUILD)/$(c)/behav $(BUILD)/$(c)/verilog) \
 	    $(foreach c,$(BEHAV_FILL_CELLS),$(BUILD)/$(c)/verilog) $(BUILD)/tests/behaviour $(BUILD)/tests/verilog

@@ -1,9 +1,10 @@
 # Ixthal sign-off gates: make fragment, included by the top Makefile.
-# Needs ROOT (the repository root); BUILD defaults to $(ROOT)/build.
+# Needs ROOT (the repository root) and the cell lists of netlist/netlist.mk (from netlist/cells.json);
+# BUILD defaults to $(ROOT)/build.
 # Targets (each prints GATE lines and fails when one of them is FAIL):
 #   drc-<CELL>      the kit's KLayout DRC (main + maximal decks, deep, no density) on <CELL>'s GDS
-#   lvs-<CELL>      (signoff-lvs: the cells of SIGNOFF_LVS_CELLS) the kit's KLayout LVS (deep, strict ports) of <CELL>'s GDS against its CDL, and the
-#                   CDL's .SUBCKT port order against the .mag's port order
+#   lvs-<CELL>      (threshold cells) the kit's KLayout LVS (deep, strict ports) of <CELL>'s GDS against
+#                   its CDL, and the CDL's .SUBCKT port order against the .mag's port order
 #   array           the abutment array (instances of the cells' GDS) and the kit's DRC on it
 #   xor             KLayout XOR of Activ, GatPoly, Metal1 of every cell against every kit cell
 #   lefcheck        the LEF check of every cell (lefcheck-<CELL> for one)
@@ -22,18 +23,18 @@ export PYTHON_EXE
 
 SIGNOFF_DIR       := $(ROOT)/signoff
 SIGNOFF_BUILD     := $(BUILD)/signoff
-SIGNOFF_CELLS     ?= TH22 FILL_1
-# LVS cells: the kit's deck extracts no circuit from a cell without devices and reports a mismatch for
-# it (the kit's own sg13g2_fill_1 included), so fills are not in the default LVS list.
-SIGNOFF_LVS_CELLS ?= TH22
-SIGNOFF_TEMPLATE  ?= $(ROOT)/template/ixthal12t.tcl
-# The array's middle row (orientation N unless /FN); array.py adds the row flipped about each rail.
-SIGNOFF_ARRAY_ROW ?= TH22 FILL_1 TH22/FN
-SIGNOFF_ARRAY_CELLS ?= TH22 FILL_1
+# Every cell of cells.json; LVS on the threshold cells: the kit's deck extracts no circuit from a cell
+# without devices and reports a mismatch for it (the kit's own sg13g2_fill_1 included), so fills are
+# not in the LVS list (spec/unmet.tsv).
+override SIGNOFF_CELLS     := $(NETLIST_CELLS)
+override SIGNOFF_LVS_CELLS := $(NETLIST_TH_CELLS)
+SIGNOFF_TEMPLATE  := $(ROOT)/template/ixthal12t.tcl
+# The array's middle row (orientation N unless /FN): every cell in the order of cells.json, then the
+# first threshold cell mirrored (FN); array.py adds the row flipped about each rail.
+override SIGNOFF_ARRAY_CELLS := $(SIGNOFF_CELLS)
+override SIGNOFF_ARRAY_ROW   := $(SIGNOFF_CELLS) $(firstword $(NETLIST_TH_CELLS))/FN
 # The committed views as they were before the run (synth.mk: snapshot).
-SIGNOFF_LEF_COMMITTED_DIR ?= $(BUILD)/committed/cells
-# Extra options for lefcheck.tcl, e.g. -xoff/-yoff while the template does not set track_x0/track_y0.
-SIGNOFF_LEF_OPTS  ?=
+SIGNOFF_LEF_COMMITTED_DIR := $(BUILD)/committed/cells
 
 signoff_gds = $(BUILD)/$(1)/$(1).gds
 signoff_built = $(BUILD)/$(1)/$(1).$(2)
@@ -60,7 +61,7 @@ lvs-$(1):
 lefcheck-$(1):
 	$(TCLSH) $(SIGNOFF_DIR)/lefcheck.tcl -cell $(1) -lef $(SIGNOFF_LEF_COMMITTED_DIR)/$(1)/$(1).lef \
 	    -regen $(call signoff_built,$(1),lef) -gds $(call signoff_gds,$(1)) \
-	    -template $(SIGNOFF_TEMPLATE) -rundir $(SIGNOFF_BUILD)/lef/$(1) $(SIGNOFF_LEF_OPTS)
+	    -template $(SIGNOFF_TEMPLATE) -rundir $(SIGNOFF_BUILD)/lef/$(1)
 endef
 $(foreach c,$(SIGNOFF_CELLS),$(eval $(call SIGNOFF_CELL_RULES,$(c))))
 
@@ -74,11 +75,7 @@ xor:
 
 # Every cell is checked even when an earlier one fails; the target fails if any did.
 lefcheck:
-	@st=0; for c in $(SIGNOFF_CELLS); do \
-	    $(TCLSH) $(SIGNOFF_DIR)/lefcheck.tcl -cell $$c -lef $(SIGNOFF_LEF_COMMITTED_DIR)/$$c/$$c.lef \
-	        -regen $(BUILD)/$$c/$$c.lef -gds $(BUILD)/$$c/$$c.gds \
-	        -template $(SIGNOFF_TEMPLATE) -rundir $(SIGNOFF_BUILD)/lef/$$c $(SIGNOFF_LEF_OPTS) || st=1; \
-	done; exit $$st
+	@st=0; for c in $(SIGNOFF_CELLS); do $(MAKE) -s lefcheck-$$c || st=1; done; exit $$st
 
 signoff-test:
 	$(TCLSH) $(ROOT)/tests/unit/signoff.test

@@ -1,19 +1,20 @@
 # Ixthal Liberty cross-check of pin capacitance and leakage (make fragment; the including Makefile
-# sets ROOT and BUILD).
+# sets ROOT and BUILD and includes netlist/netlist.mk and char/char.mk first).
 #
-#   liberty-xcheck  every input's rise/fall capacitance, their ranges and `capacitance`, every
-#                   leakage_power `when` state and cell_leakage_power of TH22 in $(LIB_DIR) against
-#                   independent ngspice benches on the extracted netlist (views/liberty_xcheck.tcl);
-#                   run folders build/char/xcheck/w0..w2, every figure in build/char/xcheck/report.txt
+#   liberty-xcheck  for each characterised cell ("characterise": true in netlist/cells.json): every
+#                   input's rise/fall capacitance, their ranges and `capacitance`, every leakage_power
+#                   `when` state and cell_leakage_power in $(LIB_DIR) against independent ngspice
+#                   benches on the cell's extracted netlist (views/liberty_check.tcl xcheck); run folders
+#                   build/char/<CELL>/xcheck/w0..w2, every figure in build/char/<CELL>/xcheck/report.txt.
+#                   Each cell is checked even when an earlier one failed.
 ROOT  ?= .
 BUILD ?= $(ROOT)/build
 TCLSH ?= tclsh
 
-CHAR_NETLIST_TH22 ?= $(BUILD)/TH22/ext/TH22.pex.spice
-CHAR_BUILD        ?= $(BUILD)/char
-LIB_DIR           ?= $(ROOT)/lib
-
 .PHONY: liberty-xcheck
 
-liberty-xcheck:
-	$(TCLSH) $(ROOT)/views/liberty_check.tcl xcheck -lib $(LIB_DIR) -netlist $(CHAR_NETLIST_TH22) -out $(CHAR_BUILD)
+liberty-xcheck: char-cells-json
+	@st=0; for c in $(CHAR_CELLS); do \
+	    $(TCLSH) $(ROOT)/views/liberty_check.tcl xcheck -lib $(LIB_DIR) -cells $(CHAR_CELLS_JSON) -cell $$c \
+	        -netlist $(BUILD)/$$c/ext/$$c.pex.spice -out $(CHAR_BUILD)/$$c || st=1; done; \
+	exit $$st
