@@ -170,4 +170,186 @@ test spec-9 {LVS setup step: 5 nm (the kit's deck compares W and L exactly; the 
     num lvs mos_wl_step_um
 } -result 0.005
 
+# ---- the cell lists come from netlist/cells.json -------------------------------------------------
+# A scratch root with the Makefile and every make fragment and a cells.json given here; `make -n`
+# (nothing runs) shows what each target would make.
+proc mkroot {name cells} {
+    set r [file join $::tmp mk-$name]
+    file delete -force $r
+    file mkdir [file join $r tests]
+    foreach p {Makefile netlist synth template rules signoff char views block spec lib tests/cases.mk tests/case.tcl tests/cases} {
+        file copy [file join $::root $p] [file join $r $p]
+    }
+    set f [open [file join $r netlist cells.json] w]; puts -nonewline $f $cells; close $f
+    return $r
+}
+proc mk {r args} {
+    set rc [catch {exec make -n -C $r {*}$args 2>@1} out]
+    return [list $rc $out]
+}
+set th22 {"TH22": {"kind": "threshold", "m": 2, "weights": [1, 1], "inputs": ["A", "B"], "output": "Z", "sizing": "default", "characterise": true}}
+set fill {"FILL_1": {"kind": "fill", "sites": 1}}
+set th23 {"TH23": {"kind": "threshold", "m": 2, "weights": [1, 1, 1], "inputs": ["A", "B", "C"], "output": "Z", "sizing": "default"}}
+proc cellsjson {args} { return "{\"cells\": {[join $args {, }]}}" }
+
+test cells-1 {the committed cells.json: every cell synthesised, TH22 characterised} -body {
+    set r [mkroot committed [cellsjson $th22 $fill]]
+    lassign [mk $r synth] rc out
+    lassign [mk $r liberty] rc2 out2
+    list $rc [regexp {IXTHAL_CELL=TH22 } $out] [regexp {IXTHAL_CELL=FILL_1 } $out] $rc2 [regexp {characterise.tcl -cell TH22 } $out2]
+} -result {0 1 1 0 1}
+
+test cells-2 {one entry added to cells.json: netlist, layout, DRC, LVS, LEF, XOR and array take it; no characterised view} -body {
+    set r [mkroot added [cellsjson $th22 $fill $th23]]
+    set got {}
+    foreach {target pattern} {
+        netlist {thgen.tcl -cell TH23 .* -cdl \S+/cells/TH23/TH23.cdl}
+        netlist {thgen.tcl -cell TH23 .* -gnet \S+/build/netlist/TH23.gnet}
+        synth {IXTHAL_CELL=TH23 IXTHAL_GNET=\S+/TH23.gnet}
+        synth-install {cp \S+/build/TH23/TH23.mag \S+/build/TH23/TH23.lef \S+/cells/TH23/}
+        signoff-drc {drc.tcl run -subject TH23 }
+        signoff-lvs {lvs.tcl run -subject TH23 }
+        lefcheck-TH23 {lefcheck.tcl -cell TH23 }
+        xor {TH23=\S+/build/TH23/TH23.gds}
+        array {-row "TH22 FILL_1 TH23 TH22/FN"}
+    } {
+        lassign [mk $r $target] rc out
+        lappend got [expr {$rc == 0 && [regexp $pattern $out]}]
+    }
+    lassign [mk $r liberty verilog-views] rc out
+    lappend got $rc [regexp {TH23} $out]
+} -result {1 1 1 1 1 1 1 1 1 0 0}
+
+test cells-3 {"characterise": true on the added entry gives it extraction, Liberty, behaviour and Verilog} -body {
+    set r [mkroot added-char [cellsjson $th22 $fill [string map {{"default"} {"default", "characterise": true}} $th23]]]
+    set got {}
+    foreach {target pattern} {
+        liberty {characterise.tcl -cell TH23 -netlist \S+/build/TH23/ext/TH23.pex.spice}
+        pex-TH23 {pex.tcl TH23 }
+        behaviour-TH23 {behav.tcl TH23 }
+        drive-TH23 {drive.tcl TH23 }
+        verilog-views {verilog.tcl TH23 -lib }
+        liberty-xcheck {-cell \$c}
+    } {
+        lassign [mk $r $target] rc out
+        lappend got [expr {$rc == 0 && [regexp $pattern $out]}]
+    }
+    set got
+} -result {1 1 1 1 1 1}
+
+test cells-4 {a fill cell is not in the LVS list} -body {
+    set r [mkroot fill-lvs [cellsjson $th22 $fill]]
+    lassign [mk $r signoff-lvs] rc out
+    list $rc [regexp {subject TH22 } $out] [regexp {FILL_1} $out]
+} -result {0 1 0}
+
+test cells-5 {a garbled cells.json stops make with the reason} -body {
+    set r [mkroot garbled [string range [cellsjson $th22 $fill] 0 40]]
+    lassign [mk $r synth] rc out
+    list $rc [regexp {netlist.mk: no cell list from \S+cells.json} $out]
+} -result {1 1}
+
+test cells-6 {a missing cells.json stops make} -body {
+    set r [mkroot missing [cellsjson $th22]]
+    file delete [file join $r netlist cells.json]
+    lassign [mk $r netlist] rc out
+    list $rc [regexp {netlist.mk: no cell list} $out]
+} -result {1 1}
+
+test cells-7 {an entry of another kind, characterise on a fill, or characterise not true/false stops make, naming it} -body {
+    set got {}
+    foreach {name cells} [list \
+        kind [cellsjson $th22 {"INV_X1": {"kind": "inverter"}}] \
+        fillchar [cellsjson $th22 {"FILL_1": {"kind": "fill", "sites": 1, "characterise": true}}] \
+        charstr [cellsjson [string map {"true" "\"true\""} $th22]] \
+        charnum [cellsjson [string map {"true" "1"} $th22]] \
+        name [cellsjson $th22 {"TH 23": {"kind": "threshold"}}]] {
+        set r [mkroot bad-$name $cells]
+        lassign [mk $r synth] rc out
+        lappend got $rc [regexp {netlist.mk: no cell list from \S+: ERROR entries .*: (INV_X1|FILL_1|TH22|TH 23)\.\s+Stop\.} $out]
+    }
+    set got
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test cells-8 {a cells.json without threshold cell stops make} -body {
+    set r [mkroot nothreshold [cellsjson $fill]]
+    lassign [mk $r synth] rc out
+    list $rc [regexp {lists no cell of kind threshold} $out]
+} -result {1 1}
+
+test cells-9 {the cell lists cannot be set from the command line} -body {
+    set r [mkroot override [cellsjson $th22 $fill]]
+    lassign [mk $r synth NETLIST_CELLS=FILL_1 SYNTH_CELLS=FILL_1 NETLIST_TH_CELLS=] rc out
+    list $rc [regexp {IXTHAL_CELL=TH22 } $out]
+} -result {0 1}
+
+test cells-10 {make runs on every core, going on past a failing cell} -body {
+    set r [mkroot jobs [cellsjson $th22 $fill]]
+    lassign [mk $r all] rc out
+    list $rc [regexp "make -j[string trim [exec nproc]] -k -Otarget regenerate" $out]
+} -result {0 1}
+
+test cells-11 {no make file and no runner file names a cell (the block names the one cell of its netlist)} -body {
+    set hits {}
+    foreach p {Makefile netlist/netlist.mk synth/synth.mk signoff/signoff.mk signoff/behav.mk block/block.mk
+               char/char.mk views/xcheck.mk tests/cases.mk tests/gates.tcl tests/run.tcl} {
+        set f [open [file join $root $p]]; set lines [split [read $f] \n]; close $f
+        set n 0
+        foreach l $lines {
+            incr n
+            if {[regexp {^\s*#} $l]} continue
+            if {$p eq "block/block.mk" && [regexp {^BLOCK_NETLIST_CELL := TH22$} $l]} continue
+            if {[regexp {\m(TH[0-9]+\w*|FILL_\w+|TC[0-9]+)\M} $l -> w]} { lappend hits "$p:$n: $w" }
+        }
+    }
+    set hits
+} -result {}
+
+test cells-12 {the fault copies synthesise the one cell their gates read, not every cell} -body {
+    set f [open [file join $root spec numbers.json]]; set n [::json::json2dict [read $f]]; close $f
+    set bad {}
+    foreach fl [dict get $n faults] { if {"synth" in [dict get $fl targets]} { lappend bad [dict get $fl name] } }
+    set bad
+} -result {}
+
+# ---- the runner's gate list comes from cells.json --------------------------------------------------
+source [file join $root tests gates.tcl]
+proc names {cells} { lmap g [gates_list $cells] {lindex $g 0} }
+proc cellsfile {name text} {
+    set p [file join $::tmp $name.json]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+test gatelist-1 {the committed cells.json: the gates of TH22 and FILL_1} -body {
+    names [gates_cells [cellsfile g1 [cellsjson $th22 $fill]]]
+} -result {rules repro-TH22 repro-FILL_1 drc-TH22 drc-FILL_1 array lvs-TH22 xor lef-TH22 lef-FILL_1 behaviour-TH22 verilog liberty liberty-xcheck anchor}
+
+test gatelist-2 {an added threshold cell gets repro, DRC, LVS and LEF gates, and no behaviour gate} -body {
+    names [gates_cells [cellsfile g2 [cellsjson $th22 $fill $th23]]]
+} -result {rules repro-TH22 repro-FILL_1 repro-TH23 drc-TH22 drc-FILL_1 drc-TH23 array lvs-TH22 lvs-TH23 xor lef-TH22 lef-FILL_1 lef-TH23 behaviour-TH22 verilog liberty liberty-xcheck anchor}
+
+test gatelist-3 {each gate runs the make target of its cell} -body {
+    lsearch -inline -index 0 [gates_list [gates_cells [cellsfile g3 [cellsjson $th22 $fill $th23]]]] lvs-TH23
+} -result {lvs-TH23 {make -s lvs-TH23}}
+
+test gatelist-4 {a garbled, a missing or a threshold-less cells.json is refused} -body {
+    list [catch {gates_cells [cellsfile g4 [string range [cellsjson $th22] 0 20]]}] \
+         [catch {gates_cells [file join $tmp nokit.json]}] \
+         [catch {gates_cells [cellsfile g5 [cellsjson $fill]]} e] $e
+} -match glob -result {1 1 1 {*lists no threshold cell}}
+
+test gatelist-5 {the runner turns an unreadable cells.json into a FAIL gate} -body {
+    set r [file join $tmp gl-root]
+    file delete -force $r
+    file mkdir [file join $r netlist]
+    set f [open [file join $r netlist cells.json] w]; puts $f [string range [cellsjson $th22] 0 20]; close $f
+    set save $root
+    set root $r
+    source [file join $save tests gates.tcl]
+    set root $save
+    lassign [lindex $cell_gates 0] name cmd
+    set rc [catch {exec sh -c $cmd} out]
+    list [llength $cell_gates] $name $rc [regexp {^GATE cells netlist/cells.json FAIL } $out]
+} -result {1 cells 1 1}
+
 cleanupTests
