@@ -22,7 +22,7 @@ include tests/cases.mk
 # One make run on $(NPROC) jobs, going on past a cell that fails (-k) so that every other cell is still
 # regenerated; the exit code is non-zero when anything failed. Output is grouped per step (-O).
 all:
-	+$(MAKE) -j$(NPROC) -k -Otarget regenerate
+	+$(MAKE) -j$(NPROC) -k -Otarget --no-print-directory regenerate
 
 # What `all` makes, as a graph: the netlists and CDL of every cell; each cell's layout and LEF
 # (synthesised side by side, installed into cells/); the extraction of each characterised cell; the

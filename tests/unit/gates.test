@@ -286,7 +286,7 @@ test cells-9 {the cell lists cannot be set from the command line} -body {
 test cells-10 {make runs on every core, going on past a failing cell} -body {
     set r [mkroot jobs [cellsjson $th22 $fill]]
     lassign [mk $r all] rc out
-    list $rc [regexp "make -j[string trim [exec nproc]] -k -Otarget regenerate" $out]
+    list $rc [regexp "make -j[string trim [exec nproc]] -k -Otarget --no-print-directory regenerate" $out]
 } -result {0 1}
 
 test cells-11 {no make file and no runner file names a cell (the block names the one cell of its netlist)} -body {

@@ -8,13 +8,37 @@ ntap1 ring around the PMOS, routes it on Metal1 and Metal2, puts the pins on tra
 views a library needs: .mag, GDS, LEF, CDL, Verilog and Liberty. Every dimension comes from the kit's
 DRC rule values or from the template file. Each view is checked with the kit's own decks and tools.
 
-Built so far: TH22 (the C-element) and FILL_1. Everything else of the specification is in the unmet
-list (`spec/unmet.tsv`, printed by CI).
+The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element)
+and FILL_1. Everything else of the specification is in the unmet list (`spec/unmet.tsv`, printed by
+CI).
 
 ## The two commands
 
-    make          # regenerate every built cell and view (netlist, CDL, layout, LEF, Liberty, Verilog)
-    make test     # run every gate, unit test and planted fault; ends with "N passed, N failed"
+    make          # regenerate every cell of netlist/cells.json and every view (netlist, CDL, layout,
+                  # LEF, extraction, Liberty, Verilog), side by side on every core (make -j`nproc`)
+    make test     # run every gate, the generated cases, unit tests and planted faults;
+                  # ends with "N passed, N failed"
+
+`make` keeps going past a cell that fails (`-k`), so every other cell is still regenerated, and exits
+non-zero. One cell alone: `make synth-<CELL>` (layout and LEF into `build/<CELL>/`), `make drc-<CELL>`,
+`make lvs-<CELL>`, `make lefcheck-<CELL>`; one generated case: `make case-TC05`.
+
+## Adding a function
+
+Add one entry to `netlist/cells.json` and run `make`:
+
+    "TH23": {"kind": "threshold", "m": 2, "weights": [1, 1, 1], "inputs": ["A", "B", "C"],
+             "output": "Z", "sizing": "default"}
+
+`m` is the threshold, `weights` one integer per input, `sizing` an entry of `netlist/sizing.json`.
+`make` then writes its CDL from the equation (`cells/TH23/TH23.cdl`), its gate netlist, layout and LEF
+(`build/TH23/`, the .mag and LEF installed into `cells/TH23/`), and `make test` gives it the
+repro/mag, DRC, LVS, LEF, XOR gates, a place in the abutment array and a report. No make file or
+script lists cells by name: every list is read from `netlist/cells.json` (`netlist/netlist.mk`; the
+runner's gate list in `tests/gates.tcl`). The characterised views (extraction, behaviour and drive
+gates, Liberty, Verilog with delays) are made for the entries that also hold `"characterise": true`
+(TH22 today). A fill cell is `{"kind": "fill", "sites": N}`. Commit the new `cells/<CELL>/` files
+(.cdl, .mag, .lef) that `make` wrote; the LEF and .mag gates compare the regenerated views with them.
 
 Both need the kit under `$PDK_ROOT` (ihp-sg13g2) and the tools of this machine kind on PATH: Magic
 8.3, KLayout (and a Python with the `klayout` module in `$PYTHON_EXE`), ngspice 45, Icarus Verilog,
@@ -36,11 +60,13 @@ OpenSTA (`sta`), OpenROAD, netgen, and Tcl with tcllib. Every script sets `PDK=i
     block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
     cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v
     lib/       committed Liberty files, one per corner
-    tests/     run.tcl (the runner), gates.tcl (gate list), unit/ (tcltest), cases/ (inputs written
-               here), fixtures/ (files taken from elsewhere), faults/ (planted-bug patches)
+    tests/     run.tcl (the runner), gates.tcl (gate list, built from netlist/cells.json), case.tcl and
+               cases.mk (one generated case through synthesis, DRC and LVS), unit/ (tcltest), cases/
+               (inputs written here), fixtures/ (files taken from elsewhere), faults/ (planted-bug patches)
 
 `make` writes build output under `build/` (git-ignored): `build/<CELL>/` holds the GDS, the regenerated
-.mag and LEF, the extraction and the gate run folders; `build/signoff/`, `build/block/`,
+.mag and LEF, the synthesiser's plan, log and run time (`synth.seconds`), the extraction and the gate
+run folders; `build/cases/<ID>/` one generated case; `build/signoff/`, `build/block/`,
 `build/char/` hold the reports of those stages; `build/tests/` holds one output file per gate run of
 `make test`, and `build/faults/<fault>/` the copy of the repository each planted fault ran in.
 
@@ -51,20 +77,39 @@ A gate that cannot run (missing tool, file or report section, an unparsed line, 
 
 | gate | what it checks |
 |---|---|
-| build | `make` regenerates every cell and view |
+| build | `make` regenerates every cell and view; the figure gives the time of the whole `make`, and names the cells whose synthesis left no layout |
 | rules | the rule table the synthesiser loads equals the kit's deck value for value (read again by Python's json) |
-| repro, mag | two synthesiser runs give identical .mag, LEF and GDS; the regenerated .mag equals the committed one |
-| drc | the kit's run_drc.py, main and maximal decks, deep mode, `--no_density`, on each cell and on an abutment array (TH22, FILL_1, TH22 FN, with rows flipped about both rails, assembled from the cells' GDS in KLayout); violations counted from the report database |
-| lvs | the kit's run_lvs.py (deep) of TH22 against its CDL from the equation; the verdict is read from the run; the CDL's port order is compared with the layout's |
+| repro, mag | per cell: two synthesiser runs give identical .mag, LEF and GDS; the regenerated .mag equals the committed one |
+| drc | the kit's run_drc.py, main and maximal decks, deep mode, `--no_density`, on each cell and on an abutment array (every cell of cells.json in a row, then the first threshold cell mirrored (FN), with rows flipped about both rails, assembled from the cells' GDS in KLayout); violations counted from the report database |
+| lvs | the kit's run_lvs.py (deep) of each threshold cell against its CDL from the equation; the verdict is read from the run; the CDL's port order is compared with the layout's (fill cells have no LVS: the kit's deck cannot compare a cell without devices; on the unmet list) |
 | xor | Activ, GatPoly and Metal1 of each cell against every kit cell: no cell equals a kit cell |
-| lef | pins on their own metal and on tracks, OBS over the rest, SITE and SIZE, committed LEF equals regenerated |
-| pex, drive | Magic extraction with parasitic capacitance; in every input and held output state the internal node reaches exactly one rail |
-| behaviour | the extracted TH22 in ngspice at tt/ss/ff: rises only with both inputs high, holds through partial release, falls only with both low; the same stimulus through the Verilog model in Icarus |
-| verilog | the Verilog model against the hysteresis equation; specify delays equal the Liberty's |
+| lef | per cell: pins on their own metal and on tracks, OBS over the rest, SITE and SIZE, committed LEF equals regenerated |
+| pex, drive | characterised cells: Magic extraction with parasitic capacitance; in every input and held output state the internal node reaches exactly one rail |
+| behaviour | each characterised cell extracted, in ngspice at tt/ss/ff: rises only on a full DATA set, holds through partial release, falls only once every input is low; the same stimulus through the Verilog model in Icarus |
+| verilog | the Verilog models against the hysteresis equation; specify delays equal the Liberty's |
 | liberty, anchor | see char/: the committed Liberty against a regeneration, one arc re-simulated off-grid, OpenSTA reads each file, the characteriser against the kit's sg13g2_inv_1 tables |
 | liberty-xcheck | TH22's pin capacitances and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |
 | block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
 | block-xcheck | the tree's worst arc from STA against an ngspice run of the three extracted TH22 with the routed wires' R and C, per corner |
+| cases | the 40 generated functions of `tests/cases/functions/functions.json`, see below |
+| report | per cell: the report's figures exist (width in sites and lower bound from the synthesiser's `build/<CELL>/<CELL>.plan`, synthesis time from `build/<CELL>/synth.seconds`); a figure that is missing prints `missing` and fails this gate, not the build |
+
+### The generated cases
+
+Each function of `tests/cases/functions/functions.json` (S12: 40 weighted threshold functions of up to
+four inputs, fixed seed, `make netlist-cases`) is a case, built only under `build/cases/<ID>/` (nothing
+of a case is committed): `netlist/thgen.tcl` writes its gate netlist and its CDL from the equation, the
+synthesiser draws it (`IXTHAL_CELL=<ID>`, timed into `synth.seconds`), then the kit's DRC (main and
+maximal decks, deep, `--no_density`) and the kit's LVS against that CDL run in the case's folder
+(`make case-<ID>`, tests/case.tcl). The runner runs the cases side by side with the cell gates and prints
+`GATE case-drc <ID> PASS|FAIL ...` and `GATE case-lvs <ID> PASS|FAIL ...` per case (a failed synthesis
+prints FAIL on both with the synthesiser's error). These lines are not counted: only
+`GATE cases summary PASS|FAIL <clean>/40 clean (specification: at least 36)` is (the 36 and the 40 are in
+`spec/numbers.json`, key `cases`). A case with a missing, second or unparsed line counts as not clean.
+Each case that is not clean is a listed miss, printed in the unmet list as
+`UNMET S12.CLEAN36 <ID>: <reason>`, and stays in the case list. A case's synthesis runs under a hang
+guard (`cases.synth_hang_guard_s`, 1800 s, coreutils `timeout`): a synthesis stopped by it counts as
+failed; it only keeps a hung run from holding a worker for good.
 
 Then each planted fault of `spec/numbers.json` is applied as a patch (`tests/faults/`) to a copy of
 the repository, and its gates must fail: `FAULT <name> CAUGHT <gates>` or `FAULT <name> MISSED`.
@@ -72,8 +117,13 @@ Last come the unmet list (`UNMET <id> <what>`) and the count.
 
 ## Reports and figures
 
-`make test` writes `build/reports/<CELL>.txt`; `make reports` copies them to `cells/<CELL>/report.txt`,
-committed beside each cell with the commit and command that made them. Figures quoted on this page
+`make test` writes `build/reports/<CELL>.txt` for every cell of `netlist/cells.json`; `make reports`
+copies them to `cells/<CELL>/report.txt`, committed beside each cell with the commit and command that
+made them. A report gives the cell's LEF size, its width in sites and the lower bound of its width
+(from the synthesiser's plan file), its synthesis time (the make rule times the Magic run) and the
+time of the whole `make` (timed by the runner), then that run's verdicts on the cell. The generated
+cases leave their run folders in `build/cases/<ID>/` (layout, CDL, `drc/`, `lvs/`, `synth.log`); gate
+outputs are in `build/tests/<gate>.out`. Figures quoted on this page
 (cell sizes, gate results) come from `env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone,
 run on this project's 8-core machine; the commit is named in each report. The run at commit 820e747 took 3.9 minutes
 (the specification's limit is 60) and printed 0 failed, with 47 rows on the unmet list.
