@@ -174,10 +174,10 @@ if {[llength $cell_list] || [want cases]} {
             foreach l [split $t \n] { if {[string match "GATE case-*" $l]} { say $l } }
         }
         set v [case_verdicts $text $case_ids]
-        set case_summary [cases_summary $v [dict get $numbers cases count] [dict get $numbers cases clean_min]]
-        if {$case_problem ne ""} {
-            set case_summary [string map {" PASS " " FAIL "} $case_summary]
-            append case_summary "; $case_problem"
+        if {$case_problem eq ""} {
+            set case_summary [cases_summary $v [dict get $numbers cases count] [dict get $numbers cases clean_min]]
+        } else {
+            set case_summary "GATE cases summary FAIL 0/0 clean; $case_problem"
         }
         count_gate $case_summary
         dict for {id why} $v { if {$why ne ""} { lappend case_misses [list $id $why] } }
