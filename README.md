@@ -19,6 +19,12 @@ CI).
     make test     # run every gate, the generated cases, unit tests and planted faults;
                   # ends with "N passed, N failed"
 
+Both need the kit under `$PDK_ROOT` (ihp-sg13g2) and the tools of this machine kind on PATH: Magic
+8.3, KLayout (and a Python with the `klayout` module in `$PYTHON_EXE`), ngspice 45, Icarus Verilog,
+OpenSTA (`sta`), OpenROAD, netgen, and Tcl with tcllib. Every script sets `PDK=ihp-sg13g2` itself.
+`.ci/run` installs the Debian and PyPI packages the checks use where they are missing, then runs
+`make test`.
+
 `make` keeps going past a cell that fails (`-k`), so every other cell is still regenerated, and exits
 non-zero. One cell alone: `make synth-<CELL>` (layout and LEF into `build/<CELL>/`), `make drc-<CELL>`,
 `make lvs-<CELL>`, `make lefcheck-<CELL>`; one generated case: `make case-TC05`.
@@ -39,12 +45,6 @@ runner's gate list in `tests/gates.tcl`). The characterised views (extraction, b
 gates, Liberty, Verilog with delays) are made for the entries that also hold `"characterise": true`
 (TH22 today). A fill cell is `{"kind": "fill", "sites": N}`. Commit the new `cells/<CELL>/` files
 (.cdl, .mag, .lef) that `make` wrote; the LEF and .mag gates compare the regenerated views with them.
-
-Both need the kit under `$PDK_ROOT` (ihp-sg13g2) and the tools of this machine kind on PATH: Magic
-8.3, KLayout (and a Python with the `klayout` module in `$PYTHON_EXE`), ngspice 45, Icarus Verilog,
-OpenSTA (`sta`), OpenROAD, netgen, and Tcl with tcllib. Every script sets `PDK=ihp-sg13g2` itself.
-`.ci/run` installs the Debian and PyPI packages the checks use where they are missing, then runs
-`make test`.
 
 ## Layout of the repository
 
