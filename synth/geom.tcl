@@ -25,6 +25,20 @@ proc ::ixthal::geom::eps {} {
     return [expr {$grid / 2.0}]
 }
 
+# A tolerance far below the grid (the grid step squared, in um) for comparing computed distances
+# with a rule value: a distance on the grid that breaks a rule is short by a whole grid step, and a
+# diagonal distance is compared almost exactly.
+proc ::ixthal::geom::tiny {} {
+    variable grid
+    return [expr {$grid * $grid}]
+}
+
+# Is the point (x, y) strictly inside the rectangle {x0 y0 x1 y1}?
+proc ::ixthal::geom::inside {x y rect} {
+    lassign $rect x0 y0 x1 y1
+    return [expr {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1}]
+}
+
 # Rectangle centred on (x, y) with width w and height h, snapped.
 proc ::ixthal::geom::centred {x y w h} {
     return [list [snap [expr {$x - $w / 2.0}]] [snap [expr {$y - $h / 2.0}]] \

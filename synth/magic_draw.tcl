@@ -1,56 +1,58 @@
-# The Magic side of the synthesiser: measures the kit's device generators, places one generated
-# device per transistor, paints the planned shapes, labels the ports, flattens, and writes the
-# .mag, GDS and LEF.
-namespace eval ::ixthal::draw {}
+# The Magic side of the synthesiser: generates each device variant with the kit's sg13g2 device
+# generator and measures it, places one generated cell per run of fingers, paints the planned
+# shapes, labels the ports, flattens, and writes the .mag, GDS and LEF.
+namespace eval ::ixthal::draw {
+    variable cells [dict create]
+}
 
-# Generator parameters for one device: one finger, the gate contact towards the middle of the cell
-# (top for NMOS, bottom for PMOS), no generator vias (the synthesiser routes), no guard ring.
-proc ::ixthal::draw::params {d} {
-    set top [expr {[dict get $d type] eq "nmos"}]
-    return [dict create w [dict get $d w] l [dict get $d l] m 1 nf 1 topc $top botc [expr {!$top}] \
+# Generator parameters for a variant {type w l nf}: the gate contacts towards the middle of the
+# cell (top for NMOS, bottom for PMOS), no generator vias (the synthesiser routes), no guard ring.
+proc ::ixthal::draw::params {variant} {
+    lassign $variant type w l nf
+    set top [expr {$type eq "nmos"}]
+    return [dict create w $w l $l m 1 nf $nf topc $top botc [expr {!$top}] \
                 viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]
 }
 
-proc ::ixthal::draw::gen {d} {
-    set lib [expr {[dict get $d type] eq "nmos" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
-    set p [params $d]
-    # the generator's own parameter check (gencell_makecell skips it)
+proc ::ixthal::draw::gen {variant} {
+    set lib [expr {[lindex $variant 0] eq "nmos" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    set p [params $variant]
+    # the generator's own parameter check (gencell_makecell skips it); a changed value is refused
     set checked [${lib}_check [dict merge [${lib}_defaults] $p]]
+    dict for {k v} $p {
+        if {[dict exists $checked $k] && [dict get $checked $k] != $v} {
+            error "draw: the device generator changed $k from $v to [dict get $checked $k] for $variant"
+        }
+    }
     return [magic::gencell_makecell $lib {*}$p]
 }
 
-proc ::ixthal::draw::bbox_of {type} {
-    select clear
-    select area $type
-    set b [select bbox]
-    select clear
-    return $b
-}
-
-# Geometry of each generated device relative to its gate-contact centre (x: gate centre).
-proc ::ixthal::draw::measure {g} {
+# Generate every variant once, save it as <builddir>/devices/dev<i>.mag, and measure it from that
+# text (synth/devgeom.tcl). Returns dict variant -> geometry; the cells stay loaded for drawing.
+proc ::ixthal::draw::measure {variants builddir} {
+    variable cells
     set out [dict create]
-    foreach d [dict get $g devices] {
-        set name [gen $d]
+    set dir [file join $builddir devices]
+    file mkdir $dir
+    # Magic's internal unit in um
+    units microns
+    box values 0 0 1 1
+    units internal
+    set unit [expr {1.0 / [lindex [box values] 2]}]
+    units microns
+    set here [pwd]
+    set i 0
+    foreach v $variants {
+        set name [gen $v]
         load $name
-        units microns
-        select top cell
-        box values {*}[box values]
-        set diff [expr {[dict get $d type] eq "nmos" ? "ndiff" : "pdiff"}]
-        set dc [expr {[dict get $d type] eq "nmos" ? "ndc" : "pdc"}]
-        # a box as tall as the cell holds any one device
-        set big [::ixthal::plan::T height]
-        box values -$big -$big $big $big
-        lassign [bbox_of pc] px0 py0 px1 py1
-        set pcx [expr {($px0 + $px1) / 2.0}]; set pcy [expr {($py0 + $py1) / 2.0}]
-        box values -$big -$big $big $big
-        lassign [bbox_of $diff] ax0 ay0 ax1 ay1
-        box values -$big -$big $big $big
-        lassign [bbox_of $dc] cx0 cy0 cx1 cy1
-        dict set out [dict get $d name] [dict create cell $name pcx $pcx pcy $pcy \
-            act_x0 [expr {$ax0 - $pcx}] act_x1 [expr {$ax1 - $pcx}] \
-            act_y0 [expr {$ay0 - $pcy}] act_y1 [expr {$ay1 - $pcy}] \
-            sdc_x1 [expr {$cx1 - $pcx}] sdc_y0 [expr {$cy0 - $pcy}] sdc_y1 [expr {$cy1 - $pcy}]]
+        set dev "dev[incr i]"
+        cd $dir
+        save $dev
+        cd $here
+        set f [open [file join $dir $dev.mag]]; set text [read $f]; close $f
+        lassign $v type w l nf
+        dict set out $v [::ixthal::devgeom::parse $text $unit $nf]
+        dict set cells $v $dev
     }
     return $out
 }
@@ -68,37 +70,22 @@ proc ::ixthal::draw::paint_shapes {shapes} {
     }
 }
 
-proc ::ixthal::draw::cell {g plan devgeom magdir builddir} {
+proc ::ixthal::draw::cell {g plan magdir builddir} {
+    variable cells
     set cell [dict get $g cell]
-    set site [::ixthal::plan::T site]; set track [::ixthal::plan::T track]; set H [::ixthal::plan::T height]
+    set site [::ixthal::plan::T site]; set H [::ixthal::plan::T height]
     set K [dict get $plan K]
     set W [expr {$K * $site}]
     set hier ${cell}_placed
     cellname create $hier
     load $hier
     units microns
-    # devices: one generated cell per transistor, its gate-contact centre on the gate row
-    set devmap [dict create]
-    foreach d [dict get $g devices] { dict set devmap [dict get $d name] $d }
-    foreach {cols kind} [list [dict get $plan ncols] n [dict get $plan pcols] p] {
-        set row [::ixthal::plan::T [expr {$kind eq "n" ? "row_ngate" : "row_pgate"}]]
-        foreach c $cols {
-            lassign $c k what net dev
-            if {$what ne "gate"} continue
-            set dg [dict get $devgeom $dev]
-            box values 0 0 0 0
-            getcell [dict get $dg cell] child [dict get $dg pcx] [dict get $dg pcy] \
-                parent [::ixthal::geom::snap [expr {$k * $site}]] [::ixthal::geom::snap [expr {$row * $track}]]
-        }
+    foreach in [dict get $plan insts] {
+        lassign $in row sdnets gnets ox oy geom variant
+        box values 0 0 0 0
+        getcell [dict get $cells $variant] child 0 0 parent $ox $oy
     }
-    lassign [dict get $g supplies] vdd vss
-    set shapes [::ixthal::shapes::frame $K]
-    if {[llength [dict get $g devices]]} {
-        lappend shapes {*}[::ixthal::shapes::row [dict get $plan ncols] n $devgeom $vdd $vss]
-        lappend shapes {*}[::ixthal::shapes::row [dict get $plan pcols] p $devgeom $vdd $vss]
-        lappend shapes {*}[::ixthal::shapes::routes [dict get $plan routes]]
-    }
-    paint_shapes $shapes
+    paint_shapes [dict get $plan shapes]
     # flatten into the final cell
     select top cell
     flatten $cell
@@ -106,9 +93,8 @@ proc ::ixthal::draw::cell {g plan devgeom magdir builddir} {
     units microns
     cellname delete $hier
     # ports, in the CDL's order: inputs, output, VDD, VSS
-    set pinshapes [::ixthal::shapes::pins $g [dict get $plan pins] $K]
     set idx 0
-    foreach p $pinshapes {
+    foreach p [::ixthal::shapes::pins $g [dict get $plan pins] $K] {
         lassign $p name x0 y0 x1 y1 class use layer
         box values $x0 $y0 $x1 $y1
         label $name c $layer
@@ -142,13 +128,23 @@ proc ::ixthal::draw::cell {g plan devgeom magdir builddir} {
     if {$nfb > 0} {
         set msgs {}
         for {set i 0} {$i < $nfb} {incr i} { lappend msgs [feedback why $i] }
-        puts stderr "synth: Magic reported $nfb problems writing $cell: $msgs"
+        error "draw: Magic reported $nfb problems writing $cell: $msgs"
     }
-    # the plan in words, for the cell's report
+    # the plan in words, for the cell's report: `key value` lines
     set f [open [file join $builddir $cell.plan] w]
-    puts $f "cell $cell sites $K width [::ixthal::geom::snap $W]"
-    puts $f "nmos_chains [dict exists $plan nchains] [expr {[dict exists $plan nchains] ? [dict get $plan nchains] : {}}]"
-    puts $f "pmos_chains [expr {[dict exists $plan pchains] ? [dict get $plan pchains] : {}}]"
-    dict for {net spot} [dict get $plan pins] { puts $f "pin $net column [lindex $spot 0] row [lindex $spot 1]" }
+    puts $f "cell $cell"
+    puts $f "sites $K"
+    puts $f "width_um [::ixthal::geom::snap $W]"
+    if {[dict exists $plan lower_bound]} {
+        lassign [dict get $plan lower_bound] lbs lbum lbslots
+        puts $f "lower_bound_sites $lbs"
+        puts $f "lower_bound_um $lbum"
+        puts $f "lower_bound_slots $lbslots"
+        puts $f "attempts [dict get $plan attempts]"
+        puts $f "widened [dict get $plan widened]"
+        puts $f "nmos_chains [dict get $plan nchains]"
+        puts $f "pmos_chains [dict get $plan pchains]"
+    }
+    dict for {net spot} [dict get $plan pins] { puts $f "pin $net $spot" }
     close $f
 }

@@ -1,8 +1,13 @@
-# Cell planning: columns, terminals, routing and the list of shapes to paint. Pure Tcl: the
-# device geometry measured in Magic comes in as a dict, so the plan runs in tclsh too.
+# Cell planning: placement candidates, the routing grid, routing, and the shapes to paint. Pure
+# Tcl: the device geometry measured in Magic comes in as a dict, so the plan runs in tclsh too.
 #
-# Shapes are {magic_type x1 y1 x2 y2}; labels are {name x1 y1 x2 y2 class use index}.
-namespace eval ::ixthal::plan {}
+# A plan is tried on the best placements at the narrowest width; when none routes, each placement
+# is widened by one empty device slot where its routing was contested, and tried again. Both are
+# counts of the template (place_tries, widen_steps); when they run out the planner stops with an
+# error naming the cell and what the attempts ran into.
+namespace eval ::ixthal::plan {
+    variable tmpl {}
+}
 
 proc ::ixthal::plan::T {key} {
     upvar #0 ::ixthal::plan::tmpl t
@@ -10,184 +15,386 @@ proc ::ixthal::plan::T {key} {
     return [dict get $t $key]
 }
 
-# devgeom: device name -> dict with (relative to the gate-contact centre, in um)
-#   act_x0 act_x1 act_y0 act_y1 (source/drain Activ), sdc_x1 (outer x of the right contact), sdc_y0 sdc_y1
-proc ::ixthal::plan::cell {g tmpl_ devgeom} {
-    variable tmpl $tmpl_
-    set site [T site]; set track [T track]; set H [T height]
-    set devs [dict get $g devices]
-    set devmap [dict create]
-    foreach d $devs { dict set devmap [dict get $d name] $d }
-    set supplies [dict get $g supplies]
-    lassign $supplies vdd vss
-    # check sizes against the rows
-    foreach d $devs {
-        set w [dict get $d w]
-        set max [expr {[dict get $d type] eq "nmos" ? [T wn_max] : [T wp_max]}]
-        if {$w > $max + [::ixthal::geom::eps]} {
-            error "plan: device [dict get $d name] W $w exceeds the template's row ($max um)"
-        }
-    }
-    set nchains [::ixthal::order::chains [lmap d $devs {expr {[dict get $d type] eq "nmos" ? $d : [continue]}}]]
-    set pchains [::ixthal::order::chains [lmap d $devs {expr {[dict get $d type] eq "pmos" ? $d : [continue]}}]]
-    set tried {}
-    set nv [::ixthal::order::variants $nchains]
-    set pv [::ixthal::order::variants $pchains]
-    foreach nc $nv {
-        foreach pc $pv {
-            for {set netorder_rot 0} {$netorder_rot < [T route_orders]} {incr netorder_rot} {
-                set r [Attempt $g $devmap $nc $pc $netorder_rot $devgeom]
-                if {[dict get $r ok]} { return $r }
-                lappend tried [dict get $r why]
-            }
-        }
-    }
-    error "plan: no placement of [dict get $g cell] routed ([llength $tried] tried; first: [lindex $tried 0])"
-}
-
-proc ::ixthal::plan::Attempt {g devmap nchains pchains rot devgeom} {
-    set site [T site]; set track [T track]; set H [T height]; set J [T tracks]
-    lassign [dict get $g supplies] vdd vss
-    set ncols [::ixthal::order::columns $nchains $devmap [list $vdd $vss]]
-    set pcols [::ixthal::order::columns $pchains $devmap [list $vdd $vss]]
-    set last 0
-    foreach c [concat $ncols $pcols] { set last [expr {max($last, [lindex $c 0])}] }
-    set K [expr {$last + 1}]
-    set p [::ixthal::route::new $K $J [T route_via_cost] [T route_passes] \
-               [T route_pres_first] [T route_pres_growth]]
-    foreach r [T rows_m1] { dict set p rowm1 $r 1 }
-    # terminals and fixed Metal1 nodes
-    set rowsn [T rows_nsd]; set rowsp [T rows_psd]
-    set topm1 [lindex [lsort -integer [T rows_m1]] end]
-    foreach {cols kind} [list $ncols n $pcols p] {
-        foreach c $cols {
-            lassign $c k what net dev
-            if {$what eq "gate"} {
-                set j [T [expr {$kind eq "n" ? "row_ngate" : "row_pgate"}]]
-                ::ixthal::route::m1node p $k $j $net 1
-                ::ixthal::route::terminal p $net [list [list $k $j]]
-            } else {
-                set rows [expr {$kind eq "n" ? $rowsn : $rowsp}]
-                set nodes {}
-                foreach j $rows {
-                    ::ixthal::route::m1node p $k $j $net 1
-                    lappend nodes [list $k $j]
-                }
-                if {$net in [list $vdd $vss]} {
-                    # supply columns run to their rail in Metal1: block the Metal1 row they cross
-                    if {$net eq $vdd && $kind eq "p"} {
-                        for {set j [expr {[lindex $rows end] + 1}]} {$j < $J} {incr j} {
-                            ::ixthal::route::m1node p $k $j $net 0
-                        }
-                    }
-                    continue
-                }
-                ::ixthal::route::terminal p $net $nodes
-                # a P stub may continue in Metal1 to the free row just above it
-                if {$kind eq "p" && $topm1 == [lindex $rows end] + 1} {
-                    ::ixthal::route::m1join p $k [lindex $rows end] $topm1
-                }
-            }
-        }
-    }
-    # a one-node terminal (gate pad, NMOS source/drain) of a net to be routed is reached only
-    # through the Via1 above it: keep that Metal2 node for its net
-    dict for {net ts} [dict get $p terms] {
-        if {[llength $ts] < 2} continue
-        foreach t $ts {
-            if {[llength $t] == 1} { ::ixthal::route::reserve p 2 {*}[lindex $t 0] $net }
-        }
-    }
-    # free Metal1 routing rows; Via1 only where the template's pad fits (ViaRowOk)
-    foreach j [T rows_m1] {
-        set vok [ViaRowOk $j]
-        for {set k 1} {$k < $K} {incr k} {
-            if {![dict exists $p m1 [::ixthal::route::key 1 $k $j]]} {
-                ::ixthal::route::m1node p $k $j "" $vok
-            }
-        }
-    }
-    # nets to route: those with two or more terminals, longest span first, rotated by rot
-    set nets {}
-    dict for {net ts} [dict get $p terms] {
-        if {[llength $ts] >= 2} {
-            set ks [lmap t $ts {lindex $t 0 0}]
-            lappend nets [list $net [expr {[tcl::mathfunc::max {*}$ks] - [tcl::mathfunc::min {*}$ks]}]]
-        }
-    }
-    set nets [lmap x [lsort -index 1 -integer -decreasing [lsort -index 0 $nets]] {lindex $x 0}]
-    if {[llength $nets]} {
-        set rot [expr {$rot % [llength $nets]}]
-        set nets [concat [lrange $nets $rot end] [lrange $nets 0 $rot-1]]
-    }
-    if {[catch {::ixthal::route::run p $nets} err]} {
-        return [dict create ok 0 why $err]
-    }
-    # pins: one access point per signal port, chosen among the routed net's Metal1 nodes
-    set ports [concat [dict get $g inputs] [list [dict get $g output]]]
-    set pins [dict create]
-    foreach net $ports {
-        set spot [PinSpot $p $net]
-        if {$spot eq {}} {
-            return [dict create ok 0 why "no pin spot for $net"]
-        }
-        dict set pins $net $spot
-    }
-    return [dict create ok 1 K $K ncols $ncols pcols $pcols routes [dict get $p routes] pins $pins \
-                problem $p nchains $nchains pchains $pchains]
-}
-
-# A Via1 pad on routing row j must keep M1.b to the fixed Metal1 of the rows around it: the ring
-# segments, the rails and the stub tops.
-proc ::ixthal::plan::ViaRowOk {j} {
-    set track [T track]; set H [T height]
-    set y [expr {$j * $track}]
-    set lo [expr {$y - [T m1_pad_y] / 2.0}]
-    set hi [expr {$y + [T m1_pad_y] / 2.0}]
-    set b [::ixthal::rules::get M1_b]
-    foreach edge [FixedM1Edges] {
-        lassign $edge e0 e1
-        set e [::ixthal::geom::eps]
-        if {$hi + $b > $e0 + $e && $lo - $b < $e1 - $e} { return 0 }
-    }
-    return 1
-}
-
-# y-extents of the fixed Metal1 strips that run across the cell: rails and ring segments.
-proc ::ixthal::plan::FixedM1Edges {} {
-    set track [T track]; set H [T height]
-    set rw [expr {[T rail_w] / 2.0}]
-    set mw [expr {[T ring_m1_w] / 2.0}]
-    set out [list [list [expr {-$rw}] $rw] [list [expr {$H - $rw}] [expr {$H + $rw}]]]
-    foreach j [list [T row_nring_top] [T row_pring_bot]] {
-        lappend out [list [expr {$j * $track - $mw}] [expr {$j * $track + $mw}]]
+# Routing rows (track numbers) of a device row's source/drain terminals: the rows inside its band
+# whose Via1 pad keeps M1.b from the gate contacts' Metal1 (the strap of a source/drain stands half
+# a device pitch from a gate's, so their Metal1 faces across that gap).
+proc ::ixthal::plan::sd_rows {row} {
+    set lo [T [expr {$row eq "n" ? "nact_lo" : "pact_lo"}]]
+    set hi [T [expr {$row eq "n" ? "nact_hi" : "pact_hi"}]]
+    set half [expr {[::ixthal::rules::get Cnt_a] / 2.0}]
+    set sp [::ixthal::rules::get M1_b]
+    set pad [expr {[T m1_pad_y] / 2.0}]
+    set out {}
+    for {set j 1} {$j < [T tracks]} {incr j} {
+        set y [expr {$j * [T track]}]
+        if {$y < $lo - [::ixthal::geom::tiny] || $y > $hi + [::ixthal::geom::tiny]} continue
+        if {$row eq "n" && $y + $pad > [T ngate_y] - $half - $sp + [::ixthal::geom::tiny]} continue
+        if {$row eq "p" && $y - $pad < [T pgate_y] + $half + $sp - [::ixthal::geom::tiny]} continue
+        lappend out $j
     }
     return $out
 }
 
-# Choose a pin access point for a port among the net's Metal1 nodes where a Via1 may land and no
-# other net has a Via1 on a neighbouring column: first where the Metal2 above is free, then where
-# it is the net's own; nearest the cell's middle row, then leftmost.
-proc ::ixthal::plan::PinSpot {p net} {
-    set mid [expr {[T tracks] / 2}]
-    set cands {}
-    dict for {key owner} [dict get $p owner] {
-        if {$owner ne $net} continue
-        lassign [split $key ,] l k j
-        if {$l != 1} continue
-        if {![dict exists $p via_ok $key] || ![dict get $p via_ok $key]} continue
-        set busy 0
-        foreach dk {-1 1} {
-            set nk "[expr {$k + $dk}],$j"
-            if {[dict exists $p vias $nk] && [dict get $p vias $nk] ne $net} { set busy 1 }
-        }
-        if {$busy} continue
-        set o2 [::ixthal::route::OwnerOf $p [::ixthal::route::key 2 $k $j]]
-        if {$o2 eq ""} { set rank 0 } elseif {$o2 eq $net} { set rank 1 } else continue
-        lappend cands [list $k $j $rank [expr {abs($j - $mid)}]]
+# Routing row of a device row's gate terminals: the first row at or beyond the gate contact,
+# towards the middle of the cell.
+proc ::ixthal::plan::gate_row {row} {
+    set half [expr {[::ixthal::rules::get Cnt_a] / 2.0}]
+    if {$row eq "n"} {
+        return [expr {int(ceil(([T ngate_y] - $half) / [T track] - [::ixthal::geom::tiny]))}]
     }
-    if {![llength $cands]} { return {} }
-    set best [lindex [lsort -index 2 -integer [lsort -index end -integer [lsort -index 1 -integer [lsort -index 0 -integer $cands]]]] 0]
-    # the pin is drawn on Metal1 where the Metal2 above is free, else on the net's own Metal2 pad
-    return [list [lindex $best 0] [lindex $best 1] [expr {[lindex $best 2] ? "metal2" : "metal1"}]]
+    return [T pgate_row]
+}
+
+# The device variants (generator parameter sets) a gate netlist may need: every run length of each
+# device's fingers. Returns a list of {type w l nf}.
+proc ::ixthal::plan::variants {g} {
+    set fing [::ixthal::place::fingers $g]
+    set out {}
+    foreach f [concat [dict get $fing n] [dict get $fing p]] {
+        for {set r 1} {$r <= [dict get $f nf]} {incr r} {
+            lappend out [list [dict get $f type] [dict get $f w] [dict get $f l] $r]
+        }
+    }
+    return [lsort -unique $out]
+}
+
+proc ::ixthal::plan::cell {g tmpl_ devgeom} {
+    variable tmpl $tmpl_
+    set fing [::ixthal::place::fingers $g]
+    lassign [dict get $g supplies] vdd vss
+    set lb [::ixthal::place::lower_bound $fing]
+    set cands [::ixthal::place::candidates $fing [list $vdd $vss] [dict get $g inputs] [T place_tries]]
+    set attempts 0
+    set first {}
+    for {set step 0} {$step <= [T widen_steps]} {incr step} {
+        set next {}
+        foreach pl $cands {
+            incr attempts
+            set r [Attempt $g $fing $pl $devgeom]
+            if {[dict get $r ok]} {
+                dict set r lower_bound $lb
+                dict set r attempts $attempts
+                dict set r widened $step
+                return $r
+            }
+            if {$first eq {}} { set first [dict get $r why] }
+            set miss [expr {[dict exists $r contested] ? [llength [dict get $r contested]] : 0}]
+            lappend next [list $miss [::ixthal::place::widen $pl [dict get $r widen_at] [list $vdd $vss]]]
+        }
+        # the placements that came nearest (fewest contested nodes) are widened and tried again
+        set cands [lmap x [lrange [lsort -integer -index 0 $next] 0 [T place_keep_widen]-1] {lindex $x 1}]
+    }
+    error "plan: no placement of [dict get $g cell] routed in $attempts attempts ([T place_tries] placements, widened up to [T widen_steps] times); first: $first"
+}
+
+proc ::ixthal::plan::NetOrder {a b} {
+    lassign [lindex $a 0] ta sa na
+    lassign [lindex $b 0] tb sb nb
+    if {$ta != $tb} { return [expr {$ta > $tb ? -1 : 1}] }
+    if {$sa != $sb} { return [expr {$sa > $sb ? -1 : 1}] }
+    return [string compare $na $nb]
+}
+
+# Column x of column index c.
+proc ::ixthal::plan::X {c h} { return [::ixthal::geom::snap [expr {[::ixthal::place::x0] + $c * $h}]] }
+
+# Instances (generator cells) of a row: runs of consecutive fingers of one device.
+proc ::ixthal::plan::Instances {row items fmap h devgeom} {
+    set out {}
+    foreach it $items {
+        lassign $it c ch
+        set n [expr {([llength $ch] - 1) / 2}]
+        set i 0
+        while {$i < $n} {
+            set f [dict get $fmap [lindex $ch [expr {2 * $i + 1}]]]
+            set run 1
+            while {$i + $run < $n} {
+                set f2 [dict get $fmap [lindex $ch [expr {2 * ($i + $run) + 1}]]]
+                if {[dict get $f2 dev] ne [dict get $f dev]} break
+                incr run
+            }
+            set key [list [dict get $f type] [dict get $f w] [dict get $f l] $run]
+            if {![dict exists $devgeom $key]} { error "plan: no measured geometry for device variant $key" }
+            set geom [dict get $devgeom $key]
+            set sdx [dict get $geom sdx]
+            for {set k 1} {$k < [llength $sdx]} {incr k} {
+                if {abs([lindex $sdx $k] - [lindex $sdx 0] - 2 * $h * $k) > [::ixthal::geom::eps]} {
+                    error "plan: device variant $key has its contacts at [join $sdx {, }], not at the pitch [expr {2 * $h}]"
+                }
+            }
+            set cs [expr {$c + 2 * $i}]
+            set ox [expr {[X $cs $h] - [lindex $sdx 0]}]
+            lassign [dict get $geom act] ax0 ay0 ax1 ay1
+            set oy [expr {$row eq "n" ? [T nact_hi] - $ay1 : [T pact_lo] - $ay0}]
+            set sdnets {}
+            set gnets {}
+            for {set k 0} {$k <= $run} {incr k} { lappend sdnets [lindex $ch [expr {2 * ($i + $k)}]] }
+            for {set k 0} {$k < $run} {incr k} { lappend gnets [dict get [dict get $fmap [lindex $ch [expr {2 * ($i + $k) + 1}]]] g] }
+            lappend out [list $row $sdnets $gnets [::ixthal::geom::snap $ox] [::ixthal::geom::snap $oy] $geom $key [dict get $f dev]]
+            incr i $run
+        }
+    }
+    return $out
+}
+
+proc ::ixthal::plan::Attempt {g fing pl devgeom} {
+    set site [T site]; set track [T track]; set H [T height]
+    lassign [dict get $g supplies] vdd vss
+    set h [::ixthal::place::half_pitch [dict get $fing l]]
+    set x0 [::ixthal::place::x0]
+    set fmap [dict create]
+    foreach f [concat [dict get $fing n] [dict get $fing p]] { dict set fmap [dict get $f id] $f }
+    set C [dict get $pl width_cols]
+    set K [expr {int(ceil((2 * $x0 + $C * $h) / $site - [::ixthal::geom::tiny]))}]
+    set W [::ixthal::geom::snap [expr {$K * $site}]]
+    set insts [concat [Instances n [dict get $pl n] $fmap $h $devgeom] [Instances p [dict get $pl p] $fmap $h $devgeom]]
+    # fixed Metal1: devices and their straps, then the rings (their inner contacts clear of the gate straps)
+    set devw [::ixthal::shapes::devices $insts $vdd $vss]
+    set sep [expr {[::ixthal::rules::get M1_b] + ([::ixthal::rules::get Cnt_a] + 2 * [::ixthal::rules::get M1_c1]) / 2.0}]
+    set avoid(n) {}; set avoid(p) {}
+    foreach in $insts {
+        lassign $in row sdnets gnets ox oy geom
+        foreach r [dict get $geom gate_m1] {
+            set xc [expr {$ox + ([lindex $r 0] + [lindex $r 2]) / 2.0}]
+            set hw [expr {max([T gate_strap_w], [lindex $r 2] - [lindex $r 0]) / 2.0}]
+            lappend avoid($row) [list [expr {$xc - $hw - $sep}] [expr {$xc + $hw + $sep}]]
+        }
+    }
+    if {[catch {
+        set ncnt [::ixthal::shapes::ring_contacts $W $avoid(n)]
+        set pcnt [::ixthal::shapes::ring_contacts $W $avoid(p)]
+    } err]} {
+        return [dict create ok 0 why $err widen_at [expr {$C / 2}]]
+    }
+    lassign [::ixthal::shapes::frame $K $vdd $vss $ncnt $pcnt] frame framew
+    set fixed [concat $framew $devw]
+    # the routing grid
+    set cols {}
+    for {set c [expr {-int(ceil($x0 / $h))}]} {$c <= $C + int(ceil($x0 / $h)) + 2} {incr c} {
+        set x [X $c $h]
+        if {$x > 0 && $x < $W} { lappend cols $x }
+    }
+    for {set k 1} {$k < $K} {incr k} { lappend cols [::ixthal::geom::snap [expr {$k * $site}]] }
+    set xs {}
+    foreach x [lsort -real -unique $cols] {
+        if {[llength $xs] && $x - [lindex $xs end] < [::ixthal::geom::eps]} continue
+        lappend xs $x
+    }
+    set ys {}
+    for {set j 1} {$j < [T tracks]} {incr j} { lappend ys [::ixthal::geom::snap [expr {$j * $track}]] }
+    set prm [dict create W $W H $H \
+        m1_w [T m1_w] m2_w [T m2_w] m1_pad_x [T m1_pad_x] m1_pad_y [T m1_pad_y] \
+        m2_pad_x [T m2_pad_x] m2_pad_y [T m2_pad_y] m1_sep [T m1_sep] m2_sep [T m2_sep] \
+        sp1 [::ixthal::rules::get M1_b] sp2 [::ixthal::rules::get Mn_b] \
+        m1_edge [expr {[::ixthal::rules::get M1_b] / 2.0}] m2_edge [T m2_edge] \
+        cost_m1_h [T route_cost_m1_h] cost_m1_v [T route_cost_m1_v] \
+        cost_m2_h [T route_cost_m2_h] cost_m2_v [T route_cost_m2_v] cost_via [T route_cost_via]]
+    ::ixthal::route::build $xs $ys $fixed $prm
+    # terminals: the grid nodes inside each signal shape of the devices; shapes sharing a node join
+    set terms [dict create]
+    foreach comp [::ixthal::shapes::components $devw] {
+        lassign $comp l net rs
+        if {$net in [list $vdd $vss]} continue
+        set ns {}
+        foreach id [::ixthal::route::terminal_nodes $net] {
+            lassign [::ixthal::route::where $id] nl nx ny
+            if {$nl != $l} continue
+            foreach w $rs {
+                if {[::ixthal::geom::inside $nx $ny $w]} { lappend ns $id; break }
+            }
+        }
+        if {![llength $ns]} {
+            return [dict create ok 0 why "a shape of net $net reaches no grid node" widen_at [expr {$C / 2}]]
+        }
+        set merged $ns
+        set keep {}
+        foreach t [expr {[dict exists $terms $net] ? [dict get $terms $net] : {}}] {
+            set common 0
+            foreach n $t { if {$n in $merged} { set common 1; break } }
+            if {$common} { set merged [lsort -unique [concat $merged $t]] } else { lappend keep $t }
+        }
+        lappend keep $merged
+        dict set terms $net $keep
+    }
+    # a terminal whose Metal1 is below the minimum area takes no via and no pin: its net leaves it
+    # on Metal1, which adds the area
+    foreach comp [::ixthal::shapes::components $devw] {
+        lassign $comp l net rs
+        if {$net in [list $vdd $vss]} continue
+        if {[::ixthal::geom::union_area $rs] >= [::ixthal::rules::get M1_d]} continue
+        foreach t [dict get $terms $net] {
+            foreach id $t {
+                lassign [::ixthal::route::where $id] nl nx ny
+                foreach q $rs {
+                    if {[::ixthal::geom::inside $nx $ny $q]} {
+                        ::ixthal::route::nopad $id
+                        break
+                    }
+                }
+            }
+        }
+    }
+    # pins: Metal1 nodes on a pin track (x = k * site) where a Via1 pad fits and the Metal2 above is free
+    set ports [concat [dict get $g inputs] [list [dict get $g output]]]
+    set nets {}
+    foreach net [lsort [dict keys $terms]] {
+        set ts [dict get $terms $net]
+        set pins {}
+        if {$net in $ports} {
+            foreach id [::ixthal::route::pin_candidates $net $site] { lappend pins $id }
+            if {![llength $pins]} {
+                return [dict create ok 0 why "no pin spot for $net" widen_at [expr {$C / 2}]]
+            }
+        }
+        if {[llength $ts] < 2 && ![llength $pins]} continue
+        set xsn {}
+        foreach t $ts { foreach id $t { lappend xsn [lindex [::ixthal::route::where $id] 1] } }
+        set span [expr {[tcl::mathfunc::max {*}$xsn] - [tcl::mathfunc::min {*}$xsn]}]
+        # terminals left to right, so the tree grows from the leftmost
+        set ts [lsort -real -command {apply {{a b} {
+            set xa [lindex [::ixthal::route::where [lindex $a 0]] 1]
+            set xb [lindex [::ixthal::route::where [lindex $b 0]] 1]
+            expr {$xa < $xb ? -1 : ($xa > $xb ? 1 : 0)}
+        }}} $ts]
+        lappend nets [list [list [llength $ts] $span $net] [list $net $ts $pins]]
+    }
+    foreach net $ports {
+        if {![dict exists $terms $net]} { return [dict create ok 0 why "port $net has no terminal" widen_at 0] }
+    }
+    # most terminals first, then the widest, then by name
+    set order [lmap n [lsort -command ::ixthal::plan::NetOrder $nets] {lindex $n 1}]
+    set r [::ixthal::route::run $order [T route_passes] [T route_pres_first] [T route_pres_growth] [T route_stall]]
+    if {![dict get $r ok]} {
+        set xsc [lmap id [dict get $r contested] {lindex [::ixthal::route::where $id] 1}]
+        set at [expr {$C / 2}]
+        if {[llength $xsc]} {
+            set xm [lindex [lsort -real $xsc] [expr {[llength $xsc] / 2}]]
+            set at [expr {int(round(($xm - $x0) / $h))}]
+        }
+        return [dict create ok 0 why [dict get $r why] widen_at $at contested [dict get $r contested]]
+    }
+    set routes [dict get $r routes]
+    # the Metal2 kept free above each pin, as a pad of its net (for the checks of the growth below)
+    set reserved {}
+    dict for {net rr} $routes {
+        if {[dict get $rr pin] eq {}} continue
+        lassign [::ixthal::route::where [dict get $rr pin]] pinl px py
+        lappend reserved [list 2 $net {*}[::ixthal::geom::centred $px $py [T m2_pad_x] [T m2_pad_y]]]
+    }
+    # shapes; minimum area by extending a small group along the grid; same-net gaps bridged
+    set fixes 0
+    while 1 {
+        lassign [::ixthal::shapes::routes $routes ::ixthal::route::where] routed vias
+        set wires [concat $fixed $routed]
+        set br [::ixthal::shapes::bridges $wires]
+        set wires [concat $wires $br]
+        set probs [::ixthal::shapes::check $wires]
+        set area [lsearch -all -inline -index 0 $probs area]
+        set spacing [lsearch -all -inline -index 0 $probs spacing]
+        if {[llength $spacing]} {
+            return [dict create ok 0 why "own check: spacing [lindex $spacing 0]" widen_at [expr {$C / 2}]]
+        }
+        if {![llength $area]} break
+        if {[incr fixes] > [llength [dict keys $routes]] * [T tracks]} {
+            return [dict create ok 0 why "own check: area [lindex $area 0]" widen_at [expr {$C / 2}]]
+        }
+        set grown 0
+        foreach p $area {
+            lassign $p kind l net a rs
+            if {![dict exists $routes $net]} {
+                return [dict create ok 0 why "own check: net $net Metal$l area $a below the minimum and not routed" widen_at [expr {$C / 2}]]
+            }
+            set ext [Extend $l $net $a $rs $wires $W $reserved]
+            if {$ext ne {}} {
+                lappend fixed $ext
+                lappend devw $ext
+                set grown 1
+                break
+            }
+            set routes [Grow $routes $net $l $rs]
+            if {$routes eq {}} {
+                return [dict create ok 0 why "own check: net $net Metal$l area $a below the minimum, no room to grow" widen_at [expr {$C / 2}]]
+            }
+            set grown 1
+            break
+        }
+    }
+    set pins [dict create]
+    foreach net $ports {
+        set pid [dict get $routes $net pin]
+        lassign [::ixthal::route::where $pid] l x y
+        dict set pins $net [list $x $y]
+    }
+    set shapes $frame
+    foreach w [concat $devw $routed $br] {
+        lassign $w l net x0_ y0_ x1_ y1_
+        lappend shapes [list [expr {$l == 1 ? "metal1" : "metal2"}] $x0_ $y0_ $x1_ $y1_]
+    }
+    lappend shapes {*}$vias
+    return [dict create ok 1 K $K W $W insts $insts shapes $shapes wires $wires pins $pins \
+        nchains [lmap it [dict get $pl n] {lindex $it 1}] pchains [lmap it [dict get $pl p] {lindex $it 1}] \
+        routes $routes]
+}
+
+# Extend a net's group on layer l (rectangles rs, area a) to the layer's minimum area: one of its
+# rectangles made longer in one direction, as far as needed, where that keeps the layer's spacing
+# to every other net's shape (and to the Metal2 kept above other nets' pins) and stays inside the
+# cell's side edges. Returns the added wiring shape or {}.
+proc ::ixthal::plan::Extend {l net a rs wires W reserved} {
+    set need [expr {[::ixthal::rules::get [expr {$l == 1 ? "M1_d" : "Mn_d"}]] - $a}]
+    set sp [::ixthal::rules::get [expr {$l == 1 ? "M1_b" : "Mn_b"}]]
+    set edge [expr {$sp / 2.0}]
+    set grid [::ixthal::rules::get grid]
+    set others {}
+    foreach w [concat $wires $reserved] {
+        if {[lindex $w 0] == $l && [lindex $w 1] ne $net} { lappend others [lrange $w 2 end] }
+    }
+    set cands {}
+    foreach r $rs {
+        lassign $r x0 y0 x1 y1
+        set wx [expr {$x1 - $x0}]; set wy [expr {$y1 - $y0}]
+        set dy [expr {ceil($need / $wx / $grid) * $grid}]
+        set dx [expr {ceil($need / $wy / $grid) * $grid}]
+        lappend cands [list $x0 $y1 $x1 [expr {$y1 + $dy}]] [list $x0 [expr {$y0 - $dy}] $x1 $y0] \
+                      [list $x1 $y0 [expr {$x1 + $dx}] $y1] [list [expr {$x0 - $dx}] $y0 $x0 $y1]
+    }
+    foreach c $cands {
+        set c [lmap v $c {::ixthal::geom::snap $v}]
+        lassign $c cx0 cy0 cx1 cy1
+        if {$cx0 < $edge || $cx1 > $W - $edge} continue
+        set ok 1
+        foreach o $others {
+            if {[::ixthal::route::Dist $c $o] < $sp - [::ixthal::geom::tiny]} { set ok 0; break }
+        }
+        if {$ok} { return [list $l $net {*}$c] }
+    }
+    return {}
+}
+
+# Grow a net's group on layer l (rectangles rs) by one grid step from one of its nodes to a free
+# neighbour (along the row first, then the column). Returns the new routes, or {} if no node of
+# the group has a free neighbour.
+proc ::ixthal::plan::Grow {routes net l rs} {
+    set r [dict get $routes $net]
+    foreach id [dict get $r nodes] {
+        lassign [::ixthal::route::where $id] nl x y
+        if {$nl != $l} continue
+        set inside 0
+        foreach q $rs {
+            lassign $q qx0 qy0 qx1 qy1
+            if {$x >= $qx0 && $x <= $qx1 && $y >= $qy0 && $y <= $qy1} { set inside 1; break }
+        }
+        if {!$inside} continue
+        foreach nb [list [::ixthal::route::row_neighbour $id 1] [::ixthal::route::row_neighbour $id -1] \
+                         [::ixthal::route::col_neighbour $id 1] [::ixthal::route::col_neighbour $id -1]] {
+            if {$nb eq {} || $nb in [dict get $r nodes]} continue
+            if {![::ixthal::route::free_for $nb $net] || ![::ixthal::route::edge_ok $id $nb $net]} continue
+            ::ixthal::route::claim $nb $net
+            dict lappend r nodes $nb
+            dict lappend r edges [list $id $nb]
+            dict set routes $net $r
+            return $routes
+        }
+    }
+    return {}
 }

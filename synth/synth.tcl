@@ -13,8 +13,9 @@ proc ixthal_main {} {
     set env(PDK) ihp-sg13g2
     set root $env(IXTHAL_ROOT)
     set cell $env(IXTHAL_CELL)
-    foreach f {rules/rules.tcl synth/template.tcl synth/gnet.tcl synth/order.tcl synth/route.tcl
-               synth/geom.tcl synth/plan.tcl synth/shapes.tcl synth/stamps.tcl synth/lef.tcl synth/magic_draw.tcl} {
+    foreach f {rules/rules.tcl synth/template.tcl synth/gnet.tcl synth/order.tcl synth/place.tcl synth/route.tcl
+               synth/geom.tcl synth/devgeom.tcl synth/plan.tcl synth/shapes.tcl synth/stamps.tcl synth/lef.tcl
+               synth/magic_draw.tcl} {
         uplevel #0 [list source [file join $root $f]]
     }
     set rulefile {}
@@ -29,14 +30,15 @@ proc ixthal_main {} {
         if {[dict get $g cell] ne $cell} {
             error "synth: $gpath describes [dict get $g cell], not $cell"
         }
-        set devgeom [::ixthal::draw::measure $g]
+        set devgeom [::ixthal::draw::measure [::ixthal::plan::variants $g] $env(IXTHAL_BUILD)]
         set plan [::ixthal::plan::cell $g $tmpl $devgeom]
     } else {
         set g [dict create cell $cell inputs {} output {} supplies {VDD VSS} devices {}]
-        set devgeom {}
-        set plan [dict create K $env(IXTHAL_SITES) ncols {} pcols {} routes {} pins {}]
+        set K $env(IXTHAL_SITES)
+        lassign [::ixthal::shapes::frame $K VDD VSS] frame framew
+        set plan [dict create K $K insts {} shapes $frame pins {}]
     }
-    ::ixthal::draw::cell $g $plan $devgeom $env(IXTHAL_MAG) $env(IXTHAL_BUILD)
+    ::ixthal::draw::cell $g $plan $env(IXTHAL_MAG) $env(IXTHAL_BUILD)
 }
 
 if {[catch {ixthal_main} err]} {

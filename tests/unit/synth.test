@@ -1,9 +1,12 @@
 # Tests of the synthesiser's pure-Tcl parts: the dimension-literal scan of its sources, the
-# diffusion ordering, the router, geometry helpers, the gate-netlist reader and the template loader.
+# diffusion ordering, the placement, the router, the shapes and the planner's own checks, the
+# device-geometry reader, the gate-netlist reader and the template loader. Device geometry comes
+# from generator cells kept in tests/fixtures/synth (see its README), so no Magic run is needed.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-foreach f {rules/rules.tcl synth/template.tcl synth/gnet.tcl synth/order.tcl synth/route.tcl synth/geom.tcl synth/plan.tcl synth/shapes.tcl} {
+foreach f {rules/rules.tcl synth/template.tcl synth/gnet.tcl synth/order.tcl synth/place.tcl synth/route.tcl
+           synth/geom.tcl synth/devgeom.tcl synth/plan.tcl synth/shapes.tcl} {
     source [file join $root $f]
 }
 ::ixthal::rules::load
@@ -12,11 +15,20 @@ set tmpl [::ixthal::template::load [file join $root template ixthal12t.tcl]]
 set ::ixthal::plan::tmpl $tmpl
 set tmpdir [file join $root build tests synth_unit]
 file mkdir $tmpdir
+set fixdir [file join $root tests fixtures synth]
+
+proc readf {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+# geometry of the fixture devices, as the synthesiser measures it
+set unit 0.005
+set devgeom [dict create \
+    {nmos 0.740 0.13 1} [::ixthal::devgeom::parse [readf [file join $fixdir nmos_w0.74_topc.mag]] $unit 1] \
+    {pmos 1.120 0.13 1} [::ixthal::devgeom::parse [readf [file join $fixdir pmos_w1.12_botc.mag]] $unit 1]]
 
 # ---- dimension-literal scan -------------------------------------------------------------------
 # The files that make geometry may hold no numeric literal but 0, 1 and 2 (indices, halves, signs):
 # every dimension comes from the rule table or the template. Not scanned, with the reason:
-#   synth/gnet.tcl (a text parser: list positions), synth/stamps.tcl (GDSII record offsets).
+#   synth/gnet.tcl (a text parser: list positions), synth/stamps.tcl (GDSII record offsets),
+#   synth/repro.tcl and synth/cellinfo.tcl (checks and a lookup; they draw nothing).
 proc scan_literals {path} {
     set f [open $path]; set lines [split [read $f] \n]; close $f
     set hits {}
@@ -34,8 +46,7 @@ proc scan_literals {path} {
     }
     return [join $hits \n]
 }
-# also not scanned: synth/repro.tcl and synth/cellinfo.tcl (checks and a lookup; they draw nothing).
-set geometry_files [lmap f {plan.tcl shapes.tcl magic_draw.tcl route.tcl order.tcl geom.tcl synth.tcl template.tcl} {file join $root synth $f}]
+set geometry_files [lmap f {plan.tcl place.tcl shapes.tcl magic_draw.tcl route.tcl order.tcl geom.tcl devgeom.tcl synth.tcl template.tcl} {file join $root synth $f}]
 
 test literals-1 {no dimension literal in the synthesiser's geometry sources} -body {
     set all {}
@@ -62,106 +73,322 @@ test literals-4 {names with digits are not literals} -body {
 } -result {}
 
 # ---- ordering ---------------------------------------------------------------------------------
-proc dev {n d s g} { dict create name $n d $d s $s g $g type nmos w 0.5 l 0.13 }
-test order-1 {a series stack is one chain sharing its middle node} -body {
-    ::ixthal::order::chains [list [dev M1 X n1 A] [dev M2 n1 VSS B]]
-} -result {{VSS M2 n1 M1 X}}
-
-test order-2 {TH22 NMOS splits into two chains covering all six devices once} -body {
-    set g [::ixthal::gnet::read [file join $root build netlist TH22.gnet]]
-    set nd [lmap d [dict get $g devices] {expr {[dict get $d type] eq "nmos" ? $d : [continue]}}]
-    set ch [::ixthal::order::chains $nd]
+proc fg {id a b {g G} {dev {}}} { dict create id $id a $a b $b g $g dev [expr {$dev eq {} ? $id : $dev}] }
+proc chain_ok {chain fingers} {
+    # every finger joins the two nodes beside it
+    set fm [dict create]
+    foreach f $fingers { dict set fm [dict get $f id] $f }
+    for {set i 1} {$i < [llength $chain]} {incr i 2} {
+        set f [dict get $fm [lindex $chain $i]]
+        set ends [list [dict get $f a] [dict get $f b]]
+        if {[lsort $ends] ne [lsort [list [lindex $chain $i-1] [lindex $chain $i+1]]]} { return 0 }
+    }
+    return 1
+}
+proc cover_ok {cover fingers} {
     set used {}
-    foreach c $ch { foreach {n d} [lrange $c 1 end] { lappend used $n } }
-    list [llength $ch] [lsort $used]
-} -result {2 {MN0 MN1 MN2 MN3 MN4 MN5}}
+    foreach c $cover {
+        if {![chain_ok $c $fingers]} { return 0 }
+        foreach {n f} [lrange $c 1 end] { lappend used $n }
+    }
+    return [expr {[lsort $used] eq [lsort [lmap f $fingers {dict get $f id}]]}]
+}
+# the NMOS row of TH22: go_data A-B in series, hold_data A, B in parallel with Mn, the output NMOS
+set th22n [list [fg MN0 X n1 A] [fg MN1 n1 VSS B] [fg MN2 X k A] [fg MN3 X k B] [fg MN4 k VSS Z] [fg MN5 Z VSS X]]
 
-test order-3 {neighbours in a chain share the node between them} -body {
-    set g [::ixthal::gnet::read [file join $root build netlist TH22.gnet]]
-    set devmap [dict create]
-    foreach d [dict get $g devices] { dict set devmap [dict get $d name] $d }
-    set bad {}
-    foreach c [::ixthal::order::chains [dict get $g devices]] {
-        for {set i 1} {$i < [llength $c]} {incr i 2} {
-            set d [dict get $devmap [lindex $c $i]]
-            set ends [list [dict get $d d] [dict get $d s]]
-            if {[lindex $c $i-1] ni $ends || [lindex $c $i+1] ni $ends} { lappend bad [lindex $c $i] }
+test order-1 {a series stack is one chain sharing its middle node} -body {
+    set fs [list [fg M1 X n1 A] [fg M2 n1 VSS B]]
+    set c [lindex [::ixthal::order::covers $fs 4] 0]
+    list [llength $c] [cover_ok $c $fs]
+} -result {1 1}
+
+test order-2 {TH22's NMOS row: two odd pairs, so two chains in every cover, each a valid trail} -body {
+    set res {}
+    foreach c [::ixthal::order::covers $th22n 6] { lappend res [llength $c] [cover_ok $c $th22n] }
+    list [::ixthal::order::min_chains $th22n] [lsort -unique $res]
+} -result {2 {1 2}}
+
+test order-3 {several distinct covers are offered, at most the limit} -body {
+    set cs [::ixthal::order::covers $th22n 3]
+    list [llength $cs] [llength [lsort -unique [lmap c $cs {lsort $c}]]]
+} -result {3 3}
+
+test order-4 {a row with an Euler circuit is one chain} -body {
+    set fs [list [fg a X VSS A] [fg b X VSS B]]
+    list [::ixthal::order::min_chains $fs] [llength [lindex [::ixthal::order::covers $fs 2] 0]]
+} -result {1 1}
+
+test order-5 {two unconnected parts give two chains} -body {
+    set fs [list [fg a X VSS A] [fg b Z Y B]]
+    ::ixthal::order::min_chains $fs
+} -result 2
+
+test order-6 {fingers of one device stay neighbours where the graph allows} -body {
+    set fs [list [fg M1/1 Z VSS X M1] [fg M1/2 Z VSS X M1] [fg M2 X VSS A]]
+    set ok 1
+    foreach c [::ixthal::order::covers $fs 6] {
+        foreach ch $c {
+            set ids [lmap {n f} [lrange $ch 1 end] {set f}]
+            set i [lsearch $ids M1/1]; set j [lsearch $ids M1/2]
+            if {$i >= 0 && $j >= 0 && abs($i - $j) != 1} { set ok 0 }
         }
     }
-    set bad
-} -result {}
-
-test order-4 {a chain break between two signal nets leaves an empty column} -body {
-    set devmap [dict create M1 [dev M1 X VSS A] M2 [dev M2 Z VSS B]]
-    lmap c [::ixthal::order::columns {{X M1 VSS} {Z M2 VSS}} $devmap {VDD VSS}] {lindex $c 0}
-} -result {1 2 3 4 5 6}
-
-test order-5 {a chain break next to a supply net needs no empty column} -body {
-    set devmap [dict create M1 [dev M1 X VSS A] M2 [dev M2 VSS Z B]]
-    lmap c [::ixthal::order::columns {{X M1 VSS} {VSS M2 Z}} $devmap {VDD VSS}] {lindex $c 0}
-} -result {1 2 3 4 5 6}
-
-# ---- router -----------------------------------------------------------------------------------
-test route-1 {two one-node terminals are joined} -body {
-    set p [::ixthal::route::new 6 6 3 10]
-    ::ixthal::route::m1node p 1 2 a 1
-    ::ixthal::route::m1node p 4 2 a 1
-    ::ixthal::route::terminal p a {{1 2}}
-    ::ixthal::route::terminal p a {{4 2}}
-    ::ixthal::route::run p {a}
-    expr {[llength [dict get $p routes a]] > 0}
+    set ok
 } -result 1
 
-test route-2 {two Via1 of different nets never sit on neighbouring columns of one row} -body {
-    set p [::ixthal::route::new 8 6 3 20]
-    # two-node stubs: each terminal may take its Via1 on row 2 or row 3
-    foreach {k net} {2 a 3 b 5 a 6 b} {
-        ::ixthal::route::m1node p $k 2 $net 1
-        ::ixthal::route::m1node p $k 3 $net 1
-        ::ixthal::route::terminal p $net [list [list $k 2] [list $k 3]]
+# ---- placement --------------------------------------------------------------------------------
+proc gdev {name type d g s w {l 0.13}} {
+    dict create name $name type $type d $d g $g s $s b [expr {$type eq "nmos" ? "VSS" : "VDD"}] w $w l $l network x
+}
+test place-1 {a device no wider than its row is one finger} -body {
+    set f [::ixthal::place::fingers [dict create devices [list [gdev M1 nmos Z A VSS [dict get $tmpl wn_max]]]]]
+    lmap x [dict get $f n] {list [dict get $x nf] [dict get $x w]}
+} -result {{1 0.740}}
+
+test place-2 {a device just wider than its row takes two fingers of half its width} -body {
+    set f [::ixthal::place::fingers [dict create devices [list [gdev M1 nmos Z A VSS 0.75]]]]
+    lmap x [dict get $f n] {list [dict get $x id] [dict get $x nf] [dict get $x w]}
+} -result {{M1/1 2 0.375} {M1/2 2 0.375}}
+
+test place-3 {a PMOS just wider than its row takes two fingers on the grid} -body {
+    # 1.49 um (298 grid steps) is wider than the PMOS row: two fingers of 0.745 um
+    set f [::ixthal::place::fingers [dict create devices [list [gdev M1 pmos Z A VDD 1.49]]]]
+    lsort -unique [lmap x [dict get $f p] {list [dict get $x nf] [dict get $x w]}]
+} -result {{2 0.745}}
+
+test place-3b {the finger count grows until the finger width lies on the grid} -body {
+    # 1.545 um = 309 steps: 2 fingers do not divide it, 3 do (0.515 um)
+    set f [::ixthal::place::fingers [dict create devices [list [gdev M1 pmos Z A VDD 1.545]]]]
+    lsort -unique [lmap x [dict get $f p] {list [dict get $x nf] [dict get $x w]}]
+} -result {{3 0.515}}
+
+test place-4 {a width that only very thin fingers divide is refused} -body {
+    # 1.495 um = 299 steps = 13 x 23: fingers of 0.115 um, below Act.a
+    ::ixthal::place::fingers [dict create devices [list [gdev M1 pmos Z A VDD 1.495]]]
+} -returnCodes error -match glob -result {*M1*Act_a*}
+
+test place-5 {devices of two gate lengths in one cell are refused} -body {
+    ::ixthal::place::fingers [dict create devices [list [gdev M1 nmos Z A VSS 0.74] [gdev M2 nmos Z B VSS 0.74 0.15]]]
+} -returnCodes error -match glob -result {*gate lengths 0.13, 0.15*}
+
+test place-6 {neighbours in a chain are equally wide: a row of two widths splits into chains per width} -body {
+    set fs [list [dict create id a a X b VSS w 0.5 dev a] [dict create id b a VSS b Z w 0.74 dev b]]
+    set cs [::ixthal::place::RowCovers $fs 4]
+    llength [lindex $cs 0]
+} -result 2
+
+test place-7 {lower bound of TH22 (all NMOS one width): seven device slots, ten sites} -body {
+    set devs {}
+    foreach {n d s g} {MN0 X n1 A MN1 n1 VSS B MN2 X k A MN3 X k B MN4 k VSS Z MN5 Z VSS X} { lappend devs [gdev $n nmos $d $g $s 0.74] }
+    foreach {n d s g} {MP0 X p1 A MP1 p1 VDD B MP2 X h A MP3 X h B MP4 h VDD Z MP5 Z VDD X} { lappend devs [gdev $n pmos $d $g $s 1.12] }
+    ::ixthal::place::lower_bound [::ixthal::place::fingers [dict create devices $devs]]
+} -result {10 4.590 7}
+
+test place-8 {widening splits a chain at a supply node next to the asked column and moves the rest} -body {
+    set pl [dict create n [list [list 0 {X a VSS b X c Z}]] p [list [list 0 {X d VDD}]] width_cols 6]
+    set w [::ixthal::place::widen $pl 2 {VDD VSS}]
+    list [dict get $w n] [dict get $w width_cols]
+} -result {{{0 {X a VSS}} {4 {VSS b X c Z}}} 8}
+
+test place-9 {widening next to a signal node prefers a supply two columns away} -body {
+    set pl [dict create n [list [list 0 {X a n1 b VSS c Z}]] p [list [list 0 {X d VDD}]] width_cols 6]
+    dict get [::ixthal::place::widen $pl 2 {VDD VSS}] n
+} -result {{0 {X a n1 b VSS}} {6 {VSS c Z}}}
+
+test place-10 {measure: the most nets over one column and the sum of spans, both orders of input} -body {
+    set a [::ixthal::place::measure {{0 sd X {}} {1 gate A f} {2 sd Y {}} {3 gate A g} {4 sd X {}}} {} {VDD VSS} {}]
+    set b [::ixthal::place::measure {{0 sd X {}} {1 gate A f} {2 sd Y {}} {3 gate A g} {4 sd X {}}} {} {VDD VSS} {}]
+    set c [::ixthal::place::measure {{4 sd X {}} {3 gate A g} {2 sd Y {}} {1 gate A f} {0 sd X {}}} {} {VDD VSS} {}]
+    list $a [expr {$a eq $c}]
+} -result {{2 6 0} 1}
+
+# ---- router -----------------------------------------------------------------------------------
+# A small grid: 8 columns 0.51 apart (with pin columns at 0.48 steps mixed in), 4 rows.
+proc small_grid {fixed} {
+    set xs {}
+    for {set i 1} {$i <= 8} {incr i} { lappend xs [::ixthal::geom::snap [expr {$i * 0.51}]] }
+    set ys {0.420 0.840 1.260 1.680}
+    set prm [dict create W 5.0 H 5.04 m1_w 0.16 m2_w 0.2 m1_pad_x 0.29 m1_pad_y 0.21 m2_pad_x 0.29 m2_pad_y 0.2 \
+        m1_sep 0.47 m2_sep 0.5 sp1 0.18 sp2 0.21 m1_edge 0.09 m2_edge 0.105 \
+        cost_m1_h 1.0 cost_m1_v 1.5 cost_m2_h 2.0 cost_m2_v 1.0 cost_via 0.8]
+    ::ixthal::route::build $xs $ys $fixed $prm
+    return $xs
+}
+test route-1 {two terminals of one net are joined} -body {
+    small_grid {}
+    set a [::ixthal::route::node 1 0 1]; set b [::ixthal::route::node 1 5 1]
+    set r [::ixthal::route::run [list [list a [list [list $a] [list $b]] {}]] 10 0.5 1.6]
+    list [dict get $r ok] [expr {$a in [dict get $r routes a nodes] && $b in [dict get $r routes a nodes]}]
+} -result {1 1}
+
+test route-2 {two crossing nets end with no node of one net in conflict with a node of the other} -body {
+    small_grid {}
+    set nets [list \
+        [list a [list [list [::ixthal::route::node 1 0 1]] [list [::ixthal::route::node 1 7 1]]] {}] \
+        [list b [list [list [::ixthal::route::node 1 3 0]] [list [::ixthal::route::node 1 3 3]]] {}]]
+    set r [::ixthal::route::run $nets 30 0.5 1.6]
+    set bad 0
+    foreach na [dict get $r routes a nodes] {
+        foreach nb [dict get $r routes b nodes] {
+            if {$na == $nb || $nb in $::ixthal::route::conf($na)} { incr bad }
+        }
     }
-    ::ixthal::route::run p {a b}
-    set bad {}
-    dict for {v net} [dict get $p vias] {
-        lassign [split $v ,] k j
-        set nb "[expr {$k + 1}],$j"
-        if {[dict exists $p vias $nb] && [dict get $p vias $nb] ne $net} { lappend bad $v }
+    list [dict get $r ok] $bad
+} -result {1 0}
+
+test route-3 {a net walled in by another net's fixed Metal1 and the cell edge cannot be routed} -body {
+    # terminal of a at column 0 row 0; everything around it is near fixed Metal1 of net o
+    set xs [small_grid [list {1 o 0.70 0.0 0.80 2.0} {1 o 0.0 0.60 0.80 0.70}]]
+    set r [::ixthal::route::run [list [list a [list [list [::ixthal::route::node 1 0 0]] [list [::ixthal::route::node 1 5 0]]] {}]] 5 0.5 1.6]
+    list [dict get $r ok] [string match {*net a cannot be routed*} [dict get $r why]]
+} -result {0 1}
+
+test route-4 {a node whose wire comes one grid step closer than M1.b to another net's Metal1 is kept for that net; one at M1.b is free} -body {
+    # column 1 (x 1.02), row 0 (y 0.42): its wire spans x 0.94 .. 1.10, y 0.34 .. 0.50
+    small_grid [list {1 o 1.28 0.3 1.5 0.5}]
+    set at [set ::ixthal::route::allowW([::ixthal::route::node 1 1 0])]
+    small_grid [list {1 o 1.275 0.3 1.5 0.5}]
+    set past [set ::ixthal::route::allowW([::ixthal::route::node 1 1 0])]
+    list $at $past
+} -result {{} o}
+
+test route-5 {conflict: nodes of one row closer than a pad plus the spacing, and only those} -body {
+    small_grid {}
+    set n0 [::ixthal::route::node 1 0 1]
+    # columns are 0.51 apart, above the 0.47 separation: no conflict
+    llength $::ixthal::route::conf($n0)
+} -result 0
+
+test route-6 {a pin spot sits on a pin track (x a multiple of the site) and keeps its Metal2} -body {
+    set xs {0.480 0.510 0.960 1.020}
+    set prm [dict create W 2.0 H 5.04 m1_w 0.16 m2_w 0.2 m1_pad_x 0.29 m1_pad_y 0.21 m2_pad_x 0.29 m2_pad_y 0.2 \
+        m1_sep 0.47 m2_sep 0.5 sp1 0.18 sp2 0.21 m1_edge 0.09 m2_edge 0.105 \
+        cost_m1_h 1.0 cost_m1_v 1.5 cost_m2_h 2.0 cost_m2_v 1.0 cost_via 0.8]
+    ::ixthal::route::build $xs {0.420 0.840} {} $prm
+    set pins [::ixthal::route::pin_candidates a 0.48]
+    set r [::ixthal::route::run [list [list a [list [list [::ixthal::route::node 1 1 0]] [list [::ixthal::route::node 1 3 0]]] $pins]] 10 0.5 1.6]
+    set pin [dict get $r routes a pin]
+    lassign [::ixthal::route::where $pin] l x y
+    list [lsort -unique [lmap p $pins {lindex [::ixthal::route::where $p] 1}]] [expr {$::ixthal::route::above($pin) in [dict get $r routes a nodes]}]
+} -result {{0.480 0.960} 1}
+
+test route-7 {nopad takes the Via1 away from a node} -body {
+    small_grid {}
+    set n [::ixthal::route::node 1 2 1]
+    set up $::ixthal::route::above($n)
+    set before [expr {$up in [dict keys $::ixthal::route::adj($n)]}]
+    ::ixthal::route::nopad $n
+    list $before [expr {$up in [dict keys $::ixthal::route::adj($n)]}]
+} -result {1 0}
+
+# ---- shapes and the planner's own checks ------------------------------------------------------
+test check-1 {Metal1 of two nets at the spacing passes, one grid step closer fails} -body {
+    set ok [::ixthal::shapes::check {{1 a 0 0 0.4 0.4} {1 b 0.58 0 1.0 0.4}}]
+    set bad [::ixthal::shapes::check {{1 a 0 0 0.4 0.4} {1 b 0.575 0 1.0 0.4}}]
+    list [llength $ok] [lindex $bad 0 0]
+} -result {0 spacing}
+
+test check-2 {Metal2 spacing: 0.21 passes, 0.205 fails; either order of the shapes} -body {
+    set r {}
+    foreach pair [list {{2 a 0 0 0.4 0.4} {2 b 0.61 0 1.0 0.4}} {{2 b 0.61 0 1.0 0.4} {2 a 0 0 0.4 0.4}} \
+                       {{2 a 0 0 0.4 0.4} {2 b 0.605 0 1.0 0.4}} {{2 b 0.605 0 1.0 0.4} {2 a 0 0 0.4 0.4}}] {
+        lappend r [llength $pair] [llength [::ixthal::shapes::check $pair]]
     }
-    set bad
+    set r
+} -result {2 0 2 0 2 1 2 1}
+
+test check-3 {minimum area: a Metal1 group at M1.d passes, one just below fails} -body {
+    # 0.3 x 0.3 = 0.09 (M1.d); 0.3 x 0.295 = 0.0885
+    list [llength [::ixthal::shapes::check {{1 a 0 0 0.3 0.3}}]] [lindex [::ixthal::shapes::check {{1 a 0 0 0.3 0.295}}] 0 0]
+} -result {0 area}
+
+test check-4 {minimum area is per connected group, not per net} -body {
+    set p [::ixthal::shapes::check {{1 a 0 0 0.3 0.3} {1 a 2 0 2.2 0.2}}]
+    list [llength $p] [lindex $p 0 0]
+} -result {1 area}
+
+test bridge-1 {a same-net gap below the spacing is bridged; a gap at the spacing is left} -body {
+    set b [::ixthal::shapes::bridges {{1 a 0 0 0.3 0.3} {1 a 0.4 0 0.7 0.3}}]
+    set n [::ixthal::shapes::bridges {{1 a 0 0 0.3 0.3} {1 a 0.48 0 0.78 0.3}}]
+    list $b $n
+} -result {{{1 a 0.300 0.000 0.400 0.300}} {}}
+
+test bridge-2 {a gap already covered by a third shape of the net is no gap} -body {
+    ::ixthal::shapes::bridges {{1 a 0 0 0.3 0.3} {1 a 0.4 0 0.7 0.3} {1 a 0.2 0.05 0.5 0.25} {1 a 0.2 0 0.5 0.3}}
 } -result {}
 
-test route-2b {one-node terminals of two nets on neighbouring columns cannot both take a Via1} -body {
-    set p [::ixthal::route::new 8 5 3 5]
-    foreach {k net} {2 a 3 b 5 a 6 b} {
-        ::ixthal::route::m1node p $k 2 $net 1
-        ::ixthal::route::terminal p $net [list [list $k 2]]
+test bridge-3 {shapes of different nets are never bridged} -body {
+    ::ixthal::shapes::bridges {{1 a 0 0 0.3 0.3} {1 b 0.4 0 0.7 0.3}}
+} -result {}
+
+test ring-1 {a cell no wider than twice LU.d has Cont at its corners only} -body {
+    ::ixthal::shapes::ring_contacts [dict get $tmpl ring_cnt_gap_max] {}
+} -result {0.000 12.000}
+
+test ring-2 {a cell just wider gets one more Cont, on the site grid, keeping every gap within the limit} -body {
+    set xs [::ixthal::shapes::ring_contacts 12.48 {}]
+    set gaps {}
+    for {set i 1} {$i < [llength $xs]} {incr i} { lappend gaps [expr {[lindex $xs $i] - [lindex $xs $i-1] <= 12.0}] }
+    list [llength $xs] [lsort -unique $gaps]
+} -result {3 1}
+
+test ring-3 {a Cont that finds no place outside the avoided ranges stops with an error} -body {
+    ::ixthal::shapes::ring_contacts 12.48 {{0 12.48}}
+} -returnCodes error -match glob -result {*no place for a ring contact*}
+
+# ---- device geometry --------------------------------------------------------------------------
+test devgeom-1 {the NMOS fixture: contacts and gate on the device pitch, gate Metal1 above the Activ} -body {
+    set g [dict get $devgeom {nmos 0.740 0.13 1}]
+    set act [dict get $g act]
+    list [lmap x [dict get $g sdx] {::ixthal::geom::snap $x}] [lmap x [dict get $g gx] {::ixthal::geom::snap $x}] \
+         [::ixthal::geom::snap [expr {[lindex $act 3] - [lindex $act 1]}]] \
+         [expr {[lindex [dict get $g gate_m1] 0 1] > [lindex $act 3]}]
+} -result {{-0.255 0.255} 0.000 0.740 1}
+
+test devgeom-2 {two fingers: three source/drain contacts and two gates} -body {
+    set g [::ixthal::devgeom::parse [readf [file join $fixdir nmos_w0.5_nf2_topc.mag]] $unit 2]
+    list [llength [dict get $g sdx]] [llength [dict get $g gx]] [llength [dict get $g gate_m1]]
+} -result {3 2 2}
+
+test devgeom-3 {a cell with fewer contacts than its finger count says is refused} -body {
+    ::ixthal::devgeom::parse [readf [file join $fixdir nmos_w0.74_topc.mag]] $unit 2
+} -returnCodes error -match glob -result {*expected 3 source/drain contacts*}
+
+# ---- planner ----------------------------------------------------------------------------------
+test plan-1 {terminal rows: NMOS source/drain on row 2, gates on row 4; PMOS source/drain rows 9 and 10, gates row 7} -body {
+    list [::ixthal::plan::sd_rows n] [::ixthal::plan::gate_row n] [::ixthal::plan::sd_rows p] [::ixthal::plan::gate_row p]
+} -result {2 4 {9 10} 7}
+
+test plan-2 {a PMOS gate's Metal1 (strap to its row) reaches M1.d by itself} -body {
+    set top [expr {[dict get $tmpl pgate_y] + [::ixthal::rules::get Cnt_a] / 2.0}]
+    set bot [expr {[dict get $tmpl pgate_row] * [dict get $tmpl track] - [dict get $tmpl m1_pad_y] / 2.0}]
+    expr {($top - $bot) * [dict get $tmpl gate_strap_w] >= [::ixthal::rules::get M1_d] - [::ixthal::geom::tiny]}
+} -result 1
+
+# An inverter: one NMOS, one PMOS (the output stage alone) with its ports.
+set inv [dict create cell INVT inputs A output Z supplies {VDD VSS} devices [list \
+    [gdev MP0 pmos Z A VDD 1.12] [gdev MN0 nmos Z A VSS 0.74]]]
+
+test plan-3 {an inverter is planned, at its lower bound, with each pin on a track crossing} -body {
+    set p [::ixthal::plan::cell $inv $tmpl $devgeom]
+    set ontrack 1
+    dict for {net xy} [dict get $p pins] {
+        lassign $xy x y
+        foreach {v step} [list $x [dict get $tmpl site] $y [dict get $tmpl track]] {
+            if {abs($v / $step - round($v / $step)) > 1e-6} { set ontrack 0 }
+        }
     }
-    ::ixthal::route::run p {a b}
-} -returnCodes error -match glob -result {*cannot be routed*}
+    list [dict get $p K] [lindex [dict get $p lower_bound] 0] [lsort [dict keys [dict get $p pins]]] $ontrack
+} -result {4 4 {A Z} 1}
 
-test route-3 {a net walled in by another net's fixed nodes fails with its name} -body {
-    set p [::ixthal::route::new 4 4 3 5]
-    ::ixthal::route::m1node p 1 1 a 1
-    ::ixthal::route::m1node p 3 1 a 1
-    ::ixthal::route::terminal p a {{1 1}}
-    ::ixthal::route::terminal p a {{3 1}}
-    foreach {k j} {1 2 2 1 2 2 2 3 3 2 1 3 3 3} { ::ixthal::route::reserve p 2 $k $j other }
-    ::ixthal::route::reserve p 2 1 1 other
-    ::ixthal::route::run p {a}
-} -returnCodes error -match glob -result {*net a*}
+test plan-4 {the inverter's planned Metal1 and Metal2 pass the planner's own checks} -body {
+    set p [::ixthal::plan::cell $inv $tmpl $devgeom]
+    list [dict get $p ok] [::ixthal::shapes::check [dict get $p wires]]
+} -result {1 {}}
 
-# ---- geometry ---------------------------------------------------------------------------------
-test geom-1 {union area counts an overlap once} -body {
-    ::ixthal::geom::union_area {{0 0 1 1} {0.5 0 1.5 1}}
-} -result 1.5
-
-test geom-2 {snap rounds to the rule table's grid} -body {
-    list [::ixthal::geom::snap 0.30000000000000004] [::ixthal::geom::snap 0.4826]
-} -result {0.300 0.485}
-
-test geom-3 {groups joins touching rectangles only} -body {
-    llength [::ixthal::geom::groups {{0 0 1 1} {1 0 2 1} {5 5 6 6}}]
-} -result 2
+test plan-5 {a variant the planner has no geometry for stops it with the variant named} -body {
+    ::ixthal::plan::cell $inv $tmpl [dict create {nmos 0.740 0.13 1} [dict get $devgeom {nmos 0.740 0.13 1}]]
+} -returnCodes error -match glob -result {*no measured geometry for device variant pmos*}
 
 # ---- inputs -----------------------------------------------------------------------------------
 test gnet-1 {an unknown record stops the reader with the line number} -body {
@@ -196,10 +423,8 @@ test template-3 {the template's rows and rails: cell height 12 tracks, site and 
     list [dict get $tmpl tracks] [::ixthal::geom::snap [dict get $tmpl height]] [dict get $tmpl site] [dict get $tmpl track]
 } -result {12 5.040 0.48 0.42}
 
-test plan-1 {a device wider than its row is refused} -body {
-    set g [dict create cell X inputs A output Z supplies {VDD VSS} devices [list \
-        [dict create name M1 type nmos d Z g A s VSS w 0.9 l 0.13 b VSS network out_n]]]
-    ::ixthal::plan::cell $g $tmpl {}
-} -returnCodes error -match glob -result {*exceeds the template's row*}
+test template-4 {the widest NMOS and PMOS of one finger take the kit's sg13g2_inv_1 devices (0.74, 1.12)} -body {
+    list [expr {[dict get $tmpl wn_max] >= 0.74}] [expr {[dict get $tmpl wp_max] >= 1.12}]
+} -result {1 1}
 
 cleanupTests
