@@ -46,31 +46,31 @@ library (ixthal_ff_1p32V_m40C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (TH22) {
-    area : 38.7072;
+    area : 24.192;
     cell_footprint : "TH22";
-    cell_leakage_power : 392.585;
+    cell_leakage_power : 526.236;
     leakage_power () {
-      value : 448.718;
+      value : 504.031;
       when : "!A&!B&!Z";
     }
     leakage_power () {
-      value : 388.128;
+      value : 498.135;
       when : "!A&B&!Z";
     }
     leakage_power () {
-      value : 339.844;
+      value : 498.266;
       when : "!A&B&Z";
     }
     leakage_power () {
-      value : 316.649;
+      value : 374.135;
       when : "A&!B&!Z";
     }
     leakage_power () {
-      value : 414.553;
+      value : 572.975;
       when : "A&!B&Z";
     }
     leakage_power () {
-      value : 447.617;
+      value : 709.871;
       when : "A&B&Z";
     }
     /* hysteresis: IQ' = (A&B) | (IQ & (A|B)); Z = IQ */
@@ -87,20 +87,20 @@ library (ixthal_ff_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00889984;
-      rise_capacitance : 0.00891294;
-      rise_capacitance_range (0.00613682, 0.0110257);
-      fall_capacitance : 0.00888674;
-      fall_capacitance_range (0.00575072, 0.011154);
+      capacitance : 0.00998944;
+      rise_capacitance : 0.0101705;
+      rise_capacitance_range (0.00643326, 0.0124564);
+      fall_capacitance : 0.00980839;
+      fall_capacitance_range (0.00622902, 0.0122565);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00935927;
-      rise_capacitance : 0.00925094;
-      rise_capacitance_range (0.00723348, 0.0107681);
-      fall_capacitance : 0.0094676;
-      fall_capacitance_range (0.0068933, 0.0112315);
+      capacitance : 0.00981178;
+      rise_capacitance : 0.00989508;
+      rise_capacitance_range (0.00732612, 0.0113596);
+      fall_capacitance : 0.00972847;
+      fall_capacitance_range (0.00707845, 0.0114893);
     }
     pin (Z) {
       direction : "output";
@@ -115,52 +115,52 @@ library (ixthal_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.126234, 0.183114, 0.213498, 0.260507, 0.336844, 0.462876, 0.672451", \
-            "0.157536, 0.215797, 0.246368, 0.293488, 0.369858, 0.495925, 0.705497", \
-            "0.182188, 0.243423, 0.274634, 0.322114, 0.398792, 0.524825, 0.73446", \
-            "0.220778, 0.287342, 0.319392, 0.367729, 0.444734, 0.571658, 0.781725", \
-            "0.279674, 0.354269, 0.387974, 0.437258, 0.514934, 0.641951, 0.852773", \
-            "0.36884, 0.455738, 0.492855, 0.544375, 0.622974, 0.749986, 0.960505", \
-            "0.503365, 0.608207, 0.652062, 0.709726, 0.792077, 0.920751, 1.13183" \
+            "0.10055, 0.148495, 0.176939, 0.222608, 0.298285, 0.424057, 0.633502", \
+            "0.130111, 0.17899, 0.207633, 0.253475, 0.329284, 0.455108, 0.664595", \
+            "0.151712, 0.202093, 0.231041, 0.277427, 0.353559, 0.479502, 0.68899", \
+            "0.183899, 0.237083, 0.266477, 0.313031, 0.389275, 0.515966, 0.726106", \
+            "0.229877, 0.28813, 0.31823, 0.364953, 0.441343, 0.568291, 0.779272", \
+            "0.293313, 0.360596, 0.392887, 0.440686, 0.517473, 0.64414, 0.855035", \
+            "0.377636, 0.458416, 0.495957, 0.54797, 0.627031, 0.755242, 0.967159" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0436107, 0.0934844, 0.129939, 0.192484, 0.300282, 0.483094, 0.789924", \
-            "0.0464435, 0.0953505, 0.131214, 0.193089, 0.30065, 0.483148, 0.78986", \
-            "0.0503935, 0.0982224, 0.13327, 0.194639, 0.301851, 0.483822, 0.790045", \
-            "0.0569338, 0.103892, 0.137769, 0.197939, 0.303729, 0.485134, 0.791459", \
-            "0.0681136, 0.114308, 0.145691, 0.203178, 0.306847, 0.487128, 0.792222", \
-            "0.0863271, 0.132602, 0.16089, 0.213663, 0.312912, 0.48954, 0.793808", \
-            "0.112775, 0.162521, 0.189064, 0.237386, 0.329992, 0.500308, 0.799204" \
+            "0.0337323, 0.0855188, 0.123647, 0.188208, 0.297941, 0.482024, 0.789322", \
+            "0.0365185, 0.0871684, 0.124771, 0.189, 0.298221, 0.48216, 0.789334", \
+            "0.0399757, 0.088873, 0.126272, 0.190065, 0.299065, 0.48251, 0.789625", \
+            "0.0458361, 0.0923308, 0.128483, 0.191717, 0.30042, 0.483855, 0.790941", \
+            "0.0551966, 0.099112, 0.133218, 0.194543, 0.301858, 0.484645, 0.791857", \
+            "0.0693028, 0.112532, 0.144207, 0.201531, 0.305691, 0.486921, 0.793351", \
+            "0.0881654, 0.135277, 0.165379, 0.218814, 0.317875, 0.494768, 0.798248" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.126776, 0.192762, 0.229984, 0.288574, 0.384617, 0.543613, 0.808156", \
-            "0.155274, 0.222068, 0.259484, 0.31816, 0.414308, 0.573399, 0.838021", \
-            "0.176415, 0.245108, 0.28299, 0.342262, 0.438492, 0.597679, 0.86239", \
-            "0.206853, 0.278938, 0.317623, 0.377567, 0.474626, 0.634726, 0.899526", \
-            "0.247798, 0.324924, 0.364532, 0.425036, 0.522762, 0.683343, 0.949555", \
-            "0.298319, 0.383679, 0.425319, 0.486934, 0.584733, 0.745278, 1.0118", \
-            "0.350559, 0.449118, 0.495592, 0.561127, 0.661219, 0.822606, 1.08909" \
+            "0.118201, 0.166498, 0.192561, 0.232543, 0.296853, 0.402481, 0.577874", \
+            "0.145422, 0.19468, 0.220986, 0.261112, 0.32556, 0.431266, 0.606698", \
+            "0.166617, 0.217801, 0.244668, 0.285503, 0.350229, 0.45606, 0.631564", \
+            "0.197992, 0.252413, 0.280141, 0.321751, 0.387314, 0.494248, 0.670343", \
+            "0.24251, 0.30162, 0.330517, 0.372941, 0.439336, 0.546778, 0.724077", \
+            "0.303476, 0.3702, 0.40149, 0.445826, 0.51309, 0.620648, 0.798018", \
+            "0.382599, 0.46101, 0.497198, 0.546389, 0.617381, 0.727237, 0.905894" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0449184, 0.107428, 0.152451, 0.228939, 0.35975, 0.580418, 0.949821", \
-            "0.0474552, 0.108825, 0.153476, 0.229424, 0.360032, 0.580419, 0.949707", \
-            "0.0515787, 0.111113, 0.155308, 0.230932, 0.360985, 0.580862, 0.949997", \
-            "0.0581568, 0.115351, 0.158768, 0.233694, 0.362988, 0.58258, 0.951135", \
-            "0.06792, 0.122661, 0.164133, 0.237449, 0.365766, 0.584702, 0.953316", \
-            "0.0833277, 0.136076, 0.174896, 0.244769, 0.369879, 0.586868, 0.955252", \
-            "0.103826, 0.159249, 0.196206, 0.261765, 0.3815, 0.593917, 0.958777" \
+            "0.0366433, 0.07833, 0.107512, 0.156997, 0.242059, 0.386599, 0.629851", \
+            "0.0392322, 0.0799211, 0.1089, 0.157803, 0.242463, 0.386841, 0.629871", \
+            "0.042767, 0.0824602, 0.11112, 0.159822, 0.244184, 0.387758, 0.630279", \
+            "0.0484517, 0.0871533, 0.11455, 0.162685, 0.246444, 0.390081, 0.631708", \
+            "0.057107, 0.0943759, 0.120805, 0.167262, 0.24989, 0.392187, 0.634098", \
+            "0.0707931, 0.107456, 0.132266, 0.175964, 0.25553, 0.39581, 0.636385", \
+            "0.0892663, 0.128696, 0.153014, 0.194416, 0.270034, 0.406025, 0.642705" \
           );
         }
       }
@@ -172,52 +172,52 @@ library (ixthal_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.123145, 0.18018, 0.210544, 0.257542, 0.333865, 0.459873, 0.669423", \
-            "0.148326, 0.206934, 0.237532, 0.284706, 0.361117, 0.487155, 0.696729", \
-            "0.168284, 0.229654, 0.260893, 0.308441, 0.385201, 0.511347, 0.720889", \
-            "0.201547, 0.267138, 0.2992, 0.347567, 0.424644, 0.551407, 0.761615", \
-            "0.254652, 0.326569, 0.360094, 0.409413, 0.487277, 0.614468, 0.825341", \
-            "0.335863, 0.418739, 0.455237, 0.506794, 0.585728, 0.71319, 0.924047", \
-            "0.456682, 0.556543, 0.598876, 0.655876, 0.738853, 0.868738, 1.08072" \
+            "0.0970067, 0.144836, 0.173243, 0.218893, 0.29457, 0.42035, 0.629795", \
+            "0.120981, 0.169854, 0.198457, 0.244382, 0.32011, 0.445969, 0.655451", \
+            "0.139137, 0.189407, 0.218343, 0.264696, 0.340723, 0.466697, 0.676271", \
+            "0.167448, 0.220061, 0.249515, 0.296076, 0.372359, 0.498984, 0.708911", \
+            "0.208987, 0.265997, 0.296197, 0.343105, 0.419604, 0.546415, 0.756907", \
+            "0.265872, 0.331127, 0.363434, 0.411736, 0.488966, 0.615679, 0.826302", \
+            "0.338994, 0.416949, 0.453838, 0.506015, 0.586031, 0.715197, 0.927604" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0441704, 0.0936399, 0.130017, 0.192505, 0.300261, 0.483046, 0.789856", \
-            "0.046701, 0.0954084, 0.131409, 0.193452, 0.300609, 0.483217, 0.7899", \
-            "0.0492311, 0.0977357, 0.133179, 0.1947, 0.301514, 0.483667, 0.790188", \
-            "0.0537307, 0.102607, 0.136793, 0.197524, 0.303288, 0.485154, 0.790826", \
-            "0.0629347, 0.110988, 0.143596, 0.201828, 0.306324, 0.486451, 0.792789", \
-            "0.0795089, 0.126755, 0.156707, 0.211589, 0.312588, 0.489678, 0.794299", \
-            "0.103854, 0.153613, 0.181405, 0.232368, 0.328252, 0.500224, 0.800252" \
+            "0.0336801, 0.0854844, 0.123603, 0.188168, 0.297904, 0.481987, 0.789273", \
+            "0.0361369, 0.0869989, 0.124768, 0.18874, 0.298272, 0.482077, 0.78927", \
+            "0.0385949, 0.0885781, 0.125997, 0.189807, 0.299101, 0.482708, 0.789459", \
+            "0.0429726, 0.0913953, 0.127959, 0.191327, 0.29979, 0.483775, 0.790299", \
+            "0.0511968, 0.0972336, 0.132288, 0.194064, 0.30159, 0.484696, 0.791917", \
+            "0.064334, 0.109307, 0.142272, 0.201157, 0.305747, 0.486693, 0.792404", \
+            "0.0821496, 0.129611, 0.160903, 0.216591, 0.3173, 0.495452, 0.798376" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.128485, 0.194435, 0.231641, 0.290211, 0.386238, 0.545219, 0.809746", \
-            "0.151112, 0.217973, 0.255381, 0.314044, 0.410174, 0.569266, 0.833861", \
-            "0.167306, 0.236138, 0.274048, 0.333261, 0.429594, 0.588769, 0.853409", \
-            "0.191507, 0.263543, 0.302294, 0.36226, 0.459301, 0.619329, 0.884274", \
-            "0.225134, 0.301647, 0.341459, 0.402151, 0.499946, 0.660528, 0.926539", \
-            "0.26557, 0.349805, 0.391759, 0.454034, 0.552366, 0.713142, 0.97957", \
-            "0.30147, 0.39826, 0.444782, 0.511218, 0.612715, 0.775288, 1.0425" \
+            "0.11633, 0.164544, 0.19059, 0.230564, 0.294882, 0.400509, 0.575897", \
+            "0.13756, 0.186856, 0.213195, 0.25335, 0.317783, 0.423478, 0.598918", \
+            "0.153522, 0.204662, 0.231544, 0.272353, 0.337189, 0.443062, 0.618533", \
+            "0.178405, 0.232323, 0.260059, 0.30165, 0.367254, 0.474263, 0.650058", \
+            "0.21544, 0.273307, 0.302217, 0.344771, 0.411257, 0.518447, 0.695634", \
+            "0.265664, 0.330567, 0.361815, 0.406505, 0.474328, 0.582339, 0.759595", \
+            "0.325981, 0.4019, 0.437662, 0.48691, 0.559034, 0.670406, 0.850137" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0450002, 0.107427, 0.152449, 0.228926, 0.359725, 0.58039, 0.949785", \
-            "0.0473016, 0.108592, 0.153402, 0.229513, 0.359993, 0.580424, 0.949697", \
-            "0.0507074, 0.110817, 0.155093, 0.230694, 0.360836, 0.580869, 0.949874", \
-            "0.0555453, 0.11472, 0.158286, 0.233377, 0.362655, 0.582026, 0.950648", \
-            "0.0634262, 0.120946, 0.163294, 0.236772, 0.365439, 0.58445, 0.952453", \
-            "0.0772403, 0.13302, 0.173303, 0.244155, 0.369895, 0.586759, 0.954721", \
-            "0.0968918, 0.154031, 0.192715, 0.260489, 0.381974, 0.594803, 0.959283" \
+            "0.0366626, 0.0783008, 0.107482, 0.156962, 0.242031, 0.386575, 0.62982", \
+            "0.0389353, 0.0798435, 0.108717, 0.158042, 0.242593, 0.386732, 0.629889", \
+            "0.0416913, 0.0821395, 0.110817, 0.159735, 0.24389, 0.387401, 0.630259", \
+            "0.0454864, 0.0859666, 0.11417, 0.162331, 0.246104, 0.389592, 0.632066", \
+            "0.0526629, 0.0920709, 0.119274, 0.166618, 0.249295, 0.391997, 0.634282", \
+            "0.0648693, 0.103561, 0.129583, 0.174911, 0.255123, 0.395692, 0.636342", \
+            "0.0820173, 0.12272, 0.148348, 0.191907, 0.269851, 0.406169, 0.643396" \
           );
         }
       }

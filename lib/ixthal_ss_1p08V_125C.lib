@@ -46,31 +46,31 @@ library (ixthal_ss_1p08V_125C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (TH22) {
-    area : 38.7072;
+    area : 24.192;
     cell_footprint : "TH22";
-    cell_leakage_power : 916.598;
+    cell_leakage_power : 983.923;
     leakage_power () {
-      value : 547.051;
+      value : 574.924;
       when : "!A&!B&!Z";
     }
     leakage_power () {
-      value : 636.888;
+      value : 740.274;
       when : "!A&B&!Z";
     }
     leakage_power () {
-      value : 1551.86;
+      value : 1609.61;
       when : "!A&B&Z";
     }
     leakage_power () {
-      value : 627.512;
+      value : 723.542;
       when : "A&!B&!Z";
     }
     leakage_power () {
-      value : 1406.73;
+      value : 1464.49;
       when : "A&!B&Z";
     }
     leakage_power () {
-      value : 729.546;
+      value : 790.7;
       when : "A&B&Z";
     }
     /* hysteresis: IQ' = (A&B) | (IQ & (A|B)); Z = IQ */
@@ -87,20 +87,20 @@ library (ixthal_ss_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00713098;
-      rise_capacitance : 0.00718568;
-      rise_capacitance_range (0.0055241, 0.00993071);
-      fall_capacitance : 0.00707629;
-      fall_capacitance_range (0.00521889, 0.0100715);
+      capacitance : 0.00798967;
+      rise_capacitance : 0.00822614;
+      rise_capacitance_range (0.00566824, 0.0111465);
+      fall_capacitance : 0.00775321;
+      fall_capacitance_range (0.00553022, 0.0111535);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0077231;
-      rise_capacitance : 0.00768543;
-      rise_capacitance_range (0.00642752, 0.00973361);
-      fall_capacitance : 0.00776076;
-      fall_capacitance_range (0.00612392, 0.0101633);
+      capacitance : 0.00804052;
+      rise_capacitance : 0.00816689;
+      rise_capacitance_range (0.00633309, 0.0102012);
+      fall_capacitance : 0.00791416;
+      fall_capacitance_range (0.00614185, 0.0103704);
     }
     pin (Z) {
       direction : "output";
@@ -115,52 +115,52 @@ library (ixthal_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.301315, 0.436854, 0.510005, 0.624529, 0.812126, 1.12301, 1.64059", \
-            "0.338983, 0.474748, 0.547757, 0.662393, 0.850057, 1.16092, 1.6784", \
-            "0.376944, 0.513992, 0.587233, 0.70181, 0.889196, 1.20042, 1.71792", \
-            "0.444231, 0.586547, 0.660671, 0.775917, 0.963582, 1.27461, 1.79169", \
-            "0.552124, 0.707774, 0.783636, 0.900032, 1.08884, 1.40001, 1.9177", \
-            "0.714942, 0.895325, 0.97493, 1.09337, 1.28305, 1.59546, 2.11354", \
-            "0.949709, 1.17194, 1.26017, 1.3836, 1.57476, 1.88703, 2.40609" \
+            "0.229712, 0.343618, 0.412793, 0.524918, 0.711473, 1.02184, 1.53895", \
+            "0.266906, 0.380774, 0.449878, 0.562217, 0.748902, 1.05936, 1.5765", \
+            "0.302215, 0.416967, 0.48632, 0.598665, 0.785201, 1.09607, 1.61328", \
+            "0.361836, 0.479455, 0.549421, 0.662373, 0.84928, 1.16018, 1.67721", \
+            "0.453678, 0.577785, 0.648502, 0.762012, 0.949873, 1.26104, 1.77882", \
+            "0.584194, 0.722402, 0.794492, 0.908391, 1.09648, 1.40871, 1.92719", \
+            "0.759807, 0.925636, 1.00208, 1.11739, 1.30517, 1.617, 2.13618" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0994285, 0.219318, 0.307675, 0.459499, 0.720918, 1.1631, 1.90366", \
-            "0.100439, 0.219768, 0.307891, 0.45959, 0.720848, 1.16294, 1.90341", \
-            "0.103302, 0.220866, 0.308578, 0.45994, 0.721091, 1.163, 1.90335", \
-            "0.111646, 0.225548, 0.311735, 0.461739, 0.721835, 1.1634, 1.90364", \
-            "0.127853, 0.237496, 0.320111, 0.467262, 0.725159, 1.16507, 1.90444", \
-            "0.156355, 0.262944, 0.33833, 0.478742, 0.731782, 1.16913, 1.90717", \
-            "0.203801, 0.311516, 0.37622, 0.503731, 0.745115, 1.17555, 1.91164" \
+            "0.0743905, 0.200468, 0.293345, 0.450195, 0.715804, 1.16019, 1.90133", \
+            "0.0752347, 0.200761, 0.293542, 0.450269, 0.715759, 1.16005, 1.90115", \
+            "0.0778579, 0.201889, 0.294111, 0.450591, 0.715962, 1.16003, 1.90107", \
+            "0.0849896, 0.205043, 0.296401, 0.452046, 0.716711, 1.16062, 1.90143", \
+            "0.0996381, 0.211977, 0.301214, 0.455277, 0.719022, 1.16221, 1.9024", \
+            "0.12559, 0.226837, 0.310958, 0.460915, 0.722425, 1.16508, 1.90479", \
+            "0.166688, 0.258922, 0.334193, 0.474486, 0.728853, 1.16852, 1.90826" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.305618, 0.469982, 0.563361, 0.711362, 0.955077, 1.35951, 2.03313", \
-            "0.339173, 0.503488, 0.597046, 0.745052, 0.988935, 1.39343, 2.06694", \
-            "0.373328, 0.538083, 0.631645, 0.78004, 1.02407, 1.42868, 2.10224", \
-            "0.434167, 0.601723, 0.696001, 0.844863, 1.08906, 1.49423, 2.16802", \
-            "0.528498, 0.704003, 0.799833, 0.949965, 1.19538, 1.601, 2.27478", \
-            "0.66016, 0.850767, 0.948909, 1.10084, 1.34794, 1.75513, 2.43055", \
-            "0.827929, 1.04551, 1.14795, 1.3019, 1.54947, 1.95759, 2.63497" \
+            "0.282371, 0.400561, 0.464496, 0.563332, 0.723503, 0.987774, 1.42744", \
+            "0.311213, 0.4293, 0.493373, 0.592163, 0.752454, 1.01677, 1.45635", \
+            "0.344147, 0.462846, 0.526943, 0.626129, 0.786508, 1.05089, 1.4905", \
+            "0.403681, 0.525631, 0.590642, 0.690475, 0.85113, 1.11603, 1.55582", \
+            "0.496264, 0.626447, 0.693275, 0.794749, 0.95709, 1.22284, 1.66269", \
+            "0.626816, 0.771879, 0.841583, 0.945257, 1.10937, 1.37693, 1.81915", \
+            "0.799277, 0.969738, 1.04518, 1.15266, 1.31825, 1.58622, 2.02967" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.106205, 0.260708, 0.372044, 0.561187, 0.884335, 1.4286, 2.33866", \
-            "0.106728, 0.260923, 0.372161, 0.561188, 0.884282, 1.42848, 2.3385", \
-            "0.108512, 0.261571, 0.372506, 0.561392, 0.884396, 1.42823, 2.33833", \
-            "0.115648, 0.264644, 0.374608, 0.562567, 0.88486, 1.4284, 2.33818", \
-            "0.132475, 0.273488, 0.381367, 0.567286, 0.887733, 1.43006, 2.33862", \
-            "0.161306, 0.290492, 0.394145, 0.576781, 0.894778, 1.43502, 2.34167", \
-            "0.208648, 0.323084, 0.418189, 0.59207, 0.904, 1.44215, 2.34888" \
+            "0.0858391, 0.186375, 0.257087, 0.377264, 0.583973, 0.934808, 1.52425", \
+            "0.0863226, 0.186653, 0.257309, 0.377352, 0.583926, 0.934681, 1.52404", \
+            "0.0882066, 0.187475, 0.257827, 0.377697, 0.584204, 0.934769, 1.52393", \
+            "0.0951679, 0.191273, 0.260651, 0.379575, 0.585136, 0.935269, 1.52433", \
+            "0.11001, 0.201112, 0.268762, 0.385829, 0.5897, 0.937992, 1.52573", \
+            "0.135511, 0.219761, 0.283466, 0.396868, 0.597946, 0.944492, 1.53071", \
+            "0.176556, 0.254137, 0.311394, 0.416604, 0.610031, 0.951968, 1.53709" \
           );
         }
       }
@@ -172,52 +172,52 @@ library (ixthal_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.296973, 0.432799, 0.505893, 0.620349, 0.807883, 1.11871, 1.63624", \
-            "0.334747, 0.470979, 0.543986, 0.658614, 0.846209, 1.15704, 1.67448", \
-            "0.369557, 0.507117, 0.58034, 0.694921, 0.882255, 1.19347, 1.71093", \
-            "0.430999, 0.573529, 0.647628, 0.762827, 0.950485, 1.2614, 1.77856", \
-            "0.532764, 0.686631, 0.762484, 0.878864, 1.06765, 1.37876, 1.89642", \
-            "0.693059, 0.866365, 0.945676, 1.06429, 1.25413, 1.5665, 2.08448", \
-            "0.931746, 1.13954, 1.22597, 1.34926, 1.54103, 1.85372, 2.37274" \
+            "0.223948, 0.337531, 0.406607, 0.518682, 0.70523, 1.01561, 1.53272", \
+            "0.260163, 0.373872, 0.442914, 0.555233, 0.741884, 1.05235, 1.56949", \
+            "0.292552, 0.407165, 0.476453, 0.588749, 0.775246, 1.08609, 1.60332", \
+            "0.348216, 0.465495, 0.535394, 0.648241, 0.835041, 1.1459, 1.66297", \
+            "0.437282, 0.560174, 0.630902, 0.744342, 0.932073, 1.243, 1.76078", \
+            "0.569074, 0.703437, 0.775684, 0.889767, 1.07783, 1.38977, 1.90784", \
+            "0.751912, 0.909552, 0.98571, 1.10156, 1.28976, 1.6016, 2.1205" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.100754, 0.219656, 0.307829, 0.459521, 0.720846, 1.16297, 1.9035", \
-            "0.101768, 0.220058, 0.308077, 0.459651, 0.720846, 1.16287, 1.90332", \
-            "0.10424, 0.22114, 0.30877, 0.459968, 0.720996, 1.16298, 1.90334", \
-            "0.110636, 0.225221, 0.311549, 0.461693, 0.721876, 1.16318, 1.90362", \
-            "0.121923, 0.23535, 0.318944, 0.466563, 0.724724, 1.1648, 1.90442", \
-            "0.143491, 0.255753, 0.334132, 0.476642, 0.73074, 1.16841, 1.90674", \
-            "0.18462, 0.295266, 0.36508, 0.497807, 0.742895, 1.17458, 1.91038" \
+            "0.0741952, 0.200373, 0.293257, 0.450102, 0.715705, 1.16008, 1.90121", \
+            "0.0749881, 0.200727, 0.29344, 0.450103, 0.715645, 1.15998, 1.90106", \
+            "0.0771747, 0.201655, 0.294029, 0.450465, 0.715816, 1.16011, 1.90104", \
+            "0.0827169, 0.204439, 0.295976, 0.451671, 0.716514, 1.16039, 1.90136", \
+            "0.0934795, 0.210324, 0.300126, 0.454519, 0.718425, 1.16161, 1.90217", \
+            "0.114271, 0.222626, 0.308751, 0.459673, 0.72149, 1.16406, 1.90415", \
+            "0.150792, 0.24944, 0.328396, 0.471883, 0.727597, 1.16714, 1.90655" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.310242, 0.474462, 0.567778, 0.715717, 0.959373, 1.36376, 2.03731", \
-            "0.344846, 0.509204, 0.60271, 0.750704, 0.994529, 1.39898, 2.07246", \
-            "0.375094, 0.539901, 0.63341, 0.781724, 1.02571, 1.43029, 2.10381", \
-            "0.42805, 0.595624, 0.689808, 0.838551, 1.08264, 1.4877, 2.16148", \
-            "0.511986, 0.687212, 0.783002, 0.933013, 1.17825, 1.58375, 2.25743", \
-            "0.633719, 0.822369, 0.920794, 1.07288, 1.31985, 1.72678, 2.40198", \
-            "0.793042, 1.0052, 1.10827, 1.26323, 1.51141, 1.91944, 2.59629" \
+            "0.277904, 0.395799, 0.459675, 0.558476, 0.718621, 0.982856, 1.42247", \
+            "0.308374, 0.426398, 0.490442, 0.58926, 0.749539, 1.01383, 1.4534", \
+            "0.337174, 0.455832, 0.5199, 0.619026, 0.779442, 1.04382, 1.48342", \
+            "0.388052, 0.509849, 0.574784, 0.674528, 0.835139, 1.10002, 1.53978", \
+            "0.469098, 0.59827, 0.665032, 0.766394, 0.928592, 1.19418, 1.63403", \
+            "0.58839, 0.729801, 0.7995, 0.903319, 1.06736, 1.3346, 1.7765", \
+            "0.751136, 0.914084, 0.98916, 1.09715, 1.26347, 1.53156, 1.9745" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.106441, 0.260732, 0.372027, 0.561136, 0.884248, 1.42847, 2.33851", \
-            "0.106906, 0.260963, 0.372153, 0.561225, 0.884131, 1.42835, 2.33838", \
-            "0.108413, 0.261466, 0.372411, 0.561342, 0.884363, 1.42819, 2.33831", \
-            "0.114499, 0.264181, 0.374245, 0.562344, 0.884712, 1.42864, 2.3384", \
-            "0.127699, 0.272073, 0.380441, 0.566627, 0.887257, 1.42972, 2.33895", \
-            "0.149249, 0.286855, 0.392064, 0.575273, 0.893593, 1.43416, 2.34125", \
-            "0.189211, 0.315008, 0.41388, 0.590159, 0.902786, 1.44056, 2.34727" \
+            "0.0857677, 0.186324, 0.257007, 0.377147, 0.583838, 0.934647, 1.52406", \
+            "0.0862372, 0.18664, 0.257273, 0.377264, 0.583817, 0.934514, 1.52392", \
+            "0.0878822, 0.187321, 0.25759, 0.377452, 0.584103, 0.934732, 1.52394", \
+            "0.0936299, 0.190703, 0.260171, 0.379313, 0.585068, 0.935158, 1.5242", \
+            "0.104388, 0.199128, 0.267399, 0.384857, 0.58902, 0.937307, 1.52529", \
+            "0.123348, 0.214499, 0.280246, 0.394768, 0.596475, 0.943057, 1.52922", \
+            "0.158595, 0.243465, 0.304527, 0.413056, 0.608326, 0.950502, 1.53512" \
           );
         }
       }

@@ -46,31 +46,31 @@ library (ixthal_tt_1p20V_27C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (TH22) {
-    area : 38.7072;
+    area : 24.192;
     cell_footprint : "TH22";
-    cell_leakage_power : 178.715;
+    cell_leakage_power : 214.205;
     leakage_power () {
-      value : 190.25;
+      value : 204.578;
       when : "!A&!B&!Z";
     }
     leakage_power () {
-      value : 179.581;
+      value : 216.214;
       when : "!A&B&!Z";
     }
     leakage_power () {
-      value : 181.706;
+      value : 220.471;
       when : "!A&B&Z";
     }
     leakage_power () {
-      value : 163.572;
+      value : 189.09;
       when : "A&!B&!Z";
     }
     leakage_power () {
-      value : 213.179;
+      value : 251.943;
       when : "A&!B&Z";
     }
     leakage_power () {
-      value : 143.999;
+      value : 202.935;
       when : "A&B&Z";
     }
     /* hysteresis: IQ' = (A&B) | (IQ & (A|B)); Z = IQ */
@@ -87,20 +87,20 @@ library (ixthal_tt_1p20V_27C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00798444;
-      rise_capacitance : 0.00805612;
-      rise_capacitance_range (0.00580001, 0.0104382);
-      fall_capacitance : 0.00791277;
-      fall_capacitance_range (0.0054465, 0.0105714);
+      capacitance : 0.00895724;
+      rise_capacitance : 0.00921206;
+      rise_capacitance_range (0.00600672, 0.0117666);
+      fall_capacitance : 0.00870242;
+      fall_capacitance_range (0.005831, 0.0116492);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0085053;
-      rise_capacitance : 0.00846005;
-      rise_capacitance_range (0.00679528, 0.0102039);
-      fall_capacitance : 0.00855055;
-      fall_capacitance_range (0.00645075, 0.0106408);
+      capacitance : 0.00888714;
+      rise_capacitance : 0.00902079;
+      rise_capacitance_range (0.00678965, 0.0107772);
+      fall_capacitance : 0.00875348;
+      fall_capacitance_range (0.00654739, 0.0108126);
     }
     pin (Z) {
       direction : "output";
@@ -115,52 +115,52 @@ library (ixthal_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.185828, 0.271198, 0.317789, 0.390905, 0.510776, 0.709411, 1.04005", \
-            "0.221989, 0.308047, 0.354654, 0.427648, 0.547615, 0.746274, 1.0769", \
-            "0.254064, 0.342487, 0.389377, 0.462896, 0.582577, 0.78112, 1.11178", \
-            "0.306118, 0.400557, 0.448496, 0.522577, 0.643004, 0.841802, 1.1722", \
-            "0.385353, 0.491241, 0.540797, 0.615807, 0.736895, 0.936741, 1.26777", \
-            "0.50082, 0.625455, 0.678575, 0.755518, 0.877081, 1.07687, 1.40906", \
-            "0.667464, 0.820999, 0.881825, 0.963905, 1.08722, 1.28658, 1.61809" \
+            "0.145009, 0.217766, 0.262024, 0.333708, 0.452946, 0.65131, 0.981744", \
+            "0.17998, 0.253149, 0.297484, 0.369204, 0.488557, 0.686998, 1.0175", \
+            "0.20875, 0.283268, 0.327814, 0.399991, 0.519214, 0.71764, 1.04824", \
+            "0.253736, 0.331127, 0.376259, 0.448764, 0.568758, 0.767594, 1.09835", \
+            "0.318718, 0.402217, 0.44787, 0.520608, 0.640949, 0.840717, 1.17198", \
+            "0.407528, 0.502985, 0.550176, 0.623192, 0.743296, 0.942831, 1.27519", \
+            "0.525092, 0.641018, 0.693117, 0.768525, 0.888812, 1.08778, 1.41942" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0630173, 0.140641, 0.198165, 0.296859, 0.46647, 0.753067, 1.2329", \
-            "0.0649089, 0.141601, 0.198762, 0.297215, 0.466531, 0.753034, 1.23276", \
-            "0.0690099, 0.143676, 0.200258, 0.298131, 0.467144, 0.75313, 1.23274", \
-            "0.0769989, 0.1493, 0.204233, 0.300685, 0.468621, 0.754129, 1.23356", \
-            "0.0908992, 0.160906, 0.212359, 0.305935, 0.471641, 0.756217, 1.23503", \
-            "0.114106, 0.182817, 0.228937, 0.316414, 0.477306, 0.758946, 1.23729", \
-            "0.149082, 0.221064, 0.261183, 0.339268, 0.490456, 0.764894, 1.23941" \
+            "0.0483109, 0.129983, 0.190199, 0.29182, 0.463889, 0.751798, 1.23199", \
+            "0.0501718, 0.13085, 0.190791, 0.292137, 0.46396, 0.751767, 1.2319", \
+            "0.0536234, 0.13235, 0.191883, 0.292745, 0.464351, 0.752008, 1.23197", \
+            "0.0605885, 0.135578, 0.194164, 0.294369, 0.465684, 0.752657, 1.23229", \
+            "0.0728636, 0.142291, 0.198499, 0.297015, 0.467442, 0.754298, 1.23392", \
+            "0.0925852, 0.156273, 0.208167, 0.302542, 0.469832, 0.756111, 1.23598", \
+            "0.121154, 0.18402, 0.230499, 0.317046, 0.477484, 0.759222, 1.23727" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.19471, 0.295425, 0.3518, 0.440432, 0.585627, 0.826053, 1.22624", \
-            "0.226593, 0.327385, 0.383775, 0.472648, 0.617996, 0.858539, 1.25875", \
-            "0.255546, 0.357781, 0.414635, 0.503518, 0.649001, 0.889939, 1.29022", \
-            "0.301313, 0.407574, 0.465312, 0.554922, 0.70114, 0.942033, 1.34288", \
-            "0.366253, 0.4799, 0.538985, 0.630011, 0.777281, 1.01911, 1.4208", \
-            "0.451157, 0.576934, 0.638065, 0.730215, 0.878062, 1.12106, 1.52386", \
-            "0.552642, 0.69853, 0.764432, 0.859362, 1.00773, 1.25014, 1.65292" \
+            "0.181114, 0.254518, 0.293711, 0.353742, 0.450249, 0.608746, 0.872046", \
+            "0.210406, 0.283904, 0.323127, 0.383405, 0.480024, 0.6386, 0.901904", \
+            "0.238898, 0.314024, 0.353797, 0.414183, 0.510981, 0.669916, 0.933266", \
+            "0.284316, 0.363534, 0.404317, 0.465831, 0.56343, 0.722505, 0.98653", \
+            "0.349821, 0.43611, 0.478439, 0.541303, 0.640293, 0.800659, 1.06598", \
+            "0.438887, 0.536396, 0.581325, 0.646021, 0.745916, 0.907118, 1.17332", \
+            "0.556329, 0.67179, 0.722227, 0.791223, 0.893375, 1.05478, 1.32044" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0672278, 0.159678, 0.225967, 0.338599, 0.531368, 0.856743, 1.40152", \
-            "0.0683706, 0.160236, 0.226326, 0.338862, 0.531424, 0.856635, 1.40138", \
-            "0.071784, 0.161772, 0.227458, 0.339491, 0.531788, 0.856936, 1.40134", \
-            "0.0801456, 0.166442, 0.231044, 0.342009, 0.533337, 0.857647, 1.4018", \
-            "0.0938397, 0.175085, 0.237887, 0.347339, 0.537383, 0.860578, 1.40366", \
-            "0.115667, 0.190597, 0.249421, 0.355066, 0.5426, 0.864825, 1.40765", \
-            "0.148713, 0.219258, 0.272614, 0.370927, 0.55126, 0.868972, 1.41105" \
+            "0.0547746, 0.115925, 0.158483, 0.230648, 0.354823, 0.566008, 0.921572", \
+            "0.0559714, 0.116621, 0.159012, 0.231024, 0.355023, 0.566052, 0.921504", \
+            "0.0592448, 0.118505, 0.160472, 0.231845, 0.355726, 0.566447, 0.921672", \
+            "0.0665507, 0.123455, 0.164544, 0.235175, 0.358112, 0.568133, 0.922545", \
+            "0.078396, 0.13266, 0.172233, 0.241358, 0.362944, 0.571727, 0.9254", \
+            "0.0976174, 0.148748, 0.185298, 0.250898, 0.368918, 0.576215, 0.929637", \
+            "0.125997, 0.176468, 0.209926, 0.270194, 0.381599, 0.58288, 0.932908" \
           );
         }
       }
@@ -172,52 +172,52 @@ library (ixthal_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.182652, 0.268189, 0.314748, 0.387829, 0.507664, 0.706261, 1.03686", \
-            "0.215246, 0.301585, 0.348205, 0.421252, 0.541124, 0.739798, 1.0704", \
-            "0.24301, 0.331703, 0.37862, 0.452103, 0.571753, 0.770362, 1.10102", \
-            "0.289595, 0.383592, 0.431545, 0.50562, 0.626037, 0.824781, 1.15534", \
-            "0.364055, 0.467103, 0.516632, 0.591771, 0.7129, 0.912679, 1.24372", \
-            "0.476365, 0.594661, 0.647262, 0.724332, 0.846238, 1.04608, 1.37815", \
-            "0.641143, 0.785347, 0.844306, 0.925915, 1.04986, 1.24984, 1.58152" \
+            "0.140988, 0.213556, 0.25775, 0.329404, 0.448641, 0.647011, 0.977443", \
+            "0.172126, 0.245236, 0.289566, 0.361218, 0.480574, 0.67902, 1.00952", \
+            "0.197634, 0.27204, 0.316576, 0.388642, 0.507975, 0.706401, 1.0369", \
+            "0.239139, 0.316102, 0.361236, 0.433656, 0.553522, 0.752308, 1.08296", \
+            "0.30158, 0.383664, 0.429439, 0.502235, 0.622467, 0.821964, 1.15315", \
+            "0.389327, 0.48155, 0.528859, 0.60222, 0.722462, 0.921962, 1.25399", \
+            "0.506947, 0.617753, 0.669328, 0.745158, 0.866155, 1.0655, 1.39707" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.063837, 0.140831, 0.198254, 0.296868, 0.466424, 0.752985, 1.23279", \
-            "0.0655615, 0.141723, 0.19888, 0.29719, 0.466594, 0.752987, 1.23279", \
-            "0.0687882, 0.14359, 0.200182, 0.298016, 0.466977, 0.753283, 1.2329", \
-            "0.0743249, 0.148438, 0.203732, 0.300451, 0.468475, 0.754188, 1.23317", \
-            "0.084532, 0.157885, 0.210683, 0.304882, 0.471306, 0.755889, 1.2347", \
-            "0.10426, 0.175593, 0.224334, 0.314148, 0.476558, 0.758594, 1.23624", \
-            "0.136551, 0.208666, 0.251631, 0.333873, 0.488322, 0.7642, 1.23935" \
+            "0.0481761, 0.129937, 0.19014, 0.291765, 0.463833, 0.751728, 1.2319", \
+            "0.0499003, 0.130708, 0.190566, 0.292011, 0.463967, 0.751752, 1.23189", \
+            "0.0525829, 0.132096, 0.191642, 0.292699, 0.464473, 0.752037, 1.23196", \
+            "0.0576892, 0.134942, 0.193724, 0.294088, 0.465264, 0.75283, 1.23255", \
+            "0.06738, 0.140496, 0.197551, 0.296429, 0.466847, 0.754087, 1.23356", \
+            "0.0847842, 0.152372, 0.205991, 0.301537, 0.469195, 0.755326, 1.2349", \
+            "0.111435, 0.176774, 0.225392, 0.314715, 0.476798, 0.758778, 1.23703" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.19787, 0.298523, 0.35487, 0.443472, 0.588637, 0.829033, 1.22919", \
-            "0.226634, 0.327475, 0.383858, 0.472706, 0.618013, 0.858529, 1.25872", \
-            "0.250464, 0.352749, 0.409547, 0.498378, 0.643837, 0.884694, 1.28494", \
-            "0.28862, 0.394899, 0.452602, 0.542163, 0.688246, 0.929093, 1.3299", \
-            "0.345023, 0.457951, 0.51715, 0.608208, 0.755382, 0.997162, 1.39876", \
-            "0.421238, 0.544569, 0.606036, 0.698647, 0.846716, 1.08958, 1.49212", \
-            "0.512431, 0.654195, 0.720281, 0.816186, 0.965664, 1.20856, 1.61118" \
+            "0.178623, 0.251864, 0.291037, 0.351055, 0.447554, 0.60604, 0.869316", \
+            "0.205046, 0.278539, 0.317769, 0.378051, 0.474657, 0.633224, 0.896532", \
+            "0.22803, 0.303132, 0.34287, 0.403247, 0.500073, 0.658972, 0.922301", \
+            "0.265235, 0.344112, 0.384859, 0.446146, 0.543892, 0.703013, 0.966945", \
+            "0.321597, 0.406282, 0.448585, 0.511469, 0.610387, 0.770558, 1.0356", \
+            "0.401494, 0.495462, 0.540277, 0.6052, 0.705346, 0.866518, 1.13221", \
+            "0.50767, 0.617947, 0.667672, 0.736912, 0.839997, 1.00221, 1.26796" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0673903, 0.159707, 0.225971, 0.338581, 0.53133, 0.856685, 1.40144", \
-            "0.0683864, 0.160198, 0.226302, 0.338848, 0.531414, 0.856697, 1.40143", \
-            "0.0713968, 0.161612, 0.227199, 0.339259, 0.531598, 0.856917, 1.40128", \
-            "0.07807, 0.165773, 0.230571, 0.341737, 0.533127, 0.857676, 1.40181", \
-            "0.0879637, 0.17332, 0.236724, 0.34659, 0.536822, 0.859936, 1.40344", \
-            "0.105667, 0.186479, 0.247132, 0.3539, 0.541765, 0.863911, 1.40666", \
-            "0.135927, 0.211685, 0.267991, 0.369153, 0.550929, 0.868503, 1.40959" \
+            "0.0547407, 0.115888, 0.158439, 0.230596, 0.354762, 0.565939, 0.921488", \
+            "0.0558477, 0.116547, 0.159024, 0.230961, 0.354934, 0.566025, 0.921462", \
+            "0.05862, 0.118272, 0.160267, 0.232015, 0.355543, 0.566263, 0.921612", \
+            "0.0639301, 0.122555, 0.164094, 0.23484, 0.357822, 0.567584, 0.922638", \
+            "0.0723349, 0.130121, 0.170504, 0.240334, 0.362166, 0.571238, 0.924987", \
+            "0.088117, 0.143343, 0.181692, 0.249058, 0.368185, 0.575206, 0.928467", \
+            "0.113809, 0.167527, 0.203332, 0.266547, 0.380346, 0.582486, 0.932184" \
           );
         }
       }

@@ -2,13 +2,13 @@ magic
 tech ihp-sg13g2
 timestamp 0
 << nwell >>
-rect -39 210 87 543
+rect -39 220 87 543
 << psubdiff >>
-rect -15 176 63 183
-rect -15 160 -8 176
-rect 8 160 40 176
-rect 56 160 63 176
-rect -15 134 63 160
+rect -15 189 63 196
+rect -15 173 -8 189
+rect 8 173 40 189
+rect 56 173 63 189
+rect -15 134 63 173
 rect -15 118 -8 134
 rect 8 118 40 134
 rect 56 118 63 134
@@ -50,14 +50,14 @@ rect -15 302 63 328
 rect -15 286 -8 302
 rect 8 286 40 302
 rect 56 286 63 302
-rect -15 260 63 286
-rect -15 244 -8 260
-rect 8 244 40 260
-rect 56 244 63 260
-rect -15 237 63 244
+rect -15 267 63 286
+rect -15 251 -8 267
+rect 8 251 40 267
+rect 56 251 63 267
+rect -15 244 63 251
 << psubdiffcont >>
-rect -8 160 8 176
-rect 40 160 56 176
+rect -8 173 8 189
+rect 40 173 56 189
 rect -8 118 8 134
 rect 40 118 56 134
 rect -8 76 8 92
@@ -79,8 +79,8 @@ rect -8 328 8 344
 rect 40 328 56 344
 rect -8 286 8 302
 rect 40 286 56 302
-rect -8 244 8 260
-rect 40 244 56 260
+rect -8 251 8 267
+rect 40 251 56 267
 << metal1 >>
 rect -15 512 63 519
 rect -15 496 -8 512
@@ -92,24 +92,22 @@ rect -8 428 8 454
 rect -8 386 8 412
 rect -8 344 8 370
 rect -8 302 8 328
-rect -8 260 8 286
+rect -8 267 8 286
+rect -8 246 8 251
 rect 40 470 56 489
 rect 40 428 56 454
 rect 40 386 56 412
 rect 40 344 56 370
 rect 40 302 56 328
-rect 40 260 56 286
-rect -15 244 -8 260
-rect 8 244 40 260
-rect 56 244 63 260
-rect -15 160 -8 176
-rect 8 160 40 176
-rect 56 160 63 176
-rect -8 134 8 160
+rect 40 267 56 286
+rect 40 246 56 251
+rect -8 189 8 194
+rect -8 134 8 173
 rect -8 92 8 118
 rect -8 50 8 76
 rect -8 15 8 34
-rect 40 134 56 160
+rect 40 189 56 194
+rect 40 134 56 173
 rect 40 92 56 118
 rect 40 50 56 76
 rect 40 15 56 34

@@ -17,13 +17,13 @@ MP3 X B n2 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * network fb_p
 MP4 n2 Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * network go_data
-MN0 X A n3 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN1 n3 B VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN0 X A n3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 n3 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * network hold_data
-MN2 X A n4 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN3 X B n4 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN2 X A n4 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3 X B n4 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * network fb_n
-MN4 n4 Z VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN4 n4 Z VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * network out_p
 MP5 Z X VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * network out_n

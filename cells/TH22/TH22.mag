@@ -3,163 +3,132 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -78 420 1614 1086
+rect -78 440 1038 1086
 << nmos >>
-rect 179 108 205 208
-rect 371 108 397 208
-rect 563 108 589 208
-rect 755 108 781 208
-rect 1139 108 1165 208
-rect 1331 108 1357 208
+rect 140 96 166 244
+rect 344 96 370 244
+rect 446 96 472 244
+rect 548 96 574 244
+rect 650 96 676 244
+rect 752 96 778 244
 << pmos >>
-rect 179 632 205 856
-rect 371 632 397 856
-rect 563 632 589 856
-rect 755 632 781 856
-rect 1139 632 1165 856
-rect 1331 632 1357 856
+rect 140 655 166 879
+rect 344 655 370 879
+rect 446 655 472 879
+rect 548 655 574 879
+rect 650 655 676 879
+rect 752 655 778 879
 << ndiff >>
-rect 111 194 179 208
-rect 111 122 125 194
-rect 157 122 179 194
-rect 111 108 179 122
-rect 205 194 371 208
-rect 205 122 227 194
-rect 259 122 317 194
-rect 349 122 371 194
-rect 205 108 371 122
-rect 397 194 563 208
-rect 397 122 419 194
-rect 451 122 509 194
-rect 541 122 563 194
-rect 397 108 563 122
-rect 589 194 755 208
-rect 589 122 611 194
-rect 643 122 701 194
-rect 733 122 755 194
-rect 589 108 755 122
-rect 781 194 849 208
-rect 781 122 803 194
-rect 835 122 849 194
-rect 781 108 849 122
-rect 1071 194 1139 208
-rect 1071 122 1085 194
-rect 1117 122 1139 194
-rect 1071 108 1139 122
-rect 1165 194 1331 208
-rect 1165 122 1187 194
-rect 1219 122 1277 194
-rect 1309 122 1331 194
-rect 1165 108 1331 122
-rect 1357 194 1425 208
-rect 1357 122 1379 194
-rect 1411 122 1425 194
-rect 1357 108 1425 122
+rect 72 230 140 244
+rect 72 110 86 230
+rect 118 110 140 230
+rect 72 96 140 110
+rect 166 230 234 244
+rect 166 110 188 230
+rect 220 110 234 230
+rect 166 96 234 110
+rect 276 230 344 244
+rect 276 110 290 230
+rect 322 110 344 230
+rect 276 96 344 110
+rect 370 230 446 244
+rect 370 110 392 230
+rect 424 110 446 230
+rect 370 96 446 110
+rect 472 230 548 244
+rect 472 110 494 230
+rect 526 110 548 230
+rect 472 96 548 110
+rect 574 230 650 244
+rect 574 110 596 230
+rect 628 110 650 230
+rect 574 96 650 110
+rect 676 230 752 244
+rect 676 110 698 230
+rect 730 110 752 230
+rect 676 96 752 110
+rect 778 230 846 244
+rect 778 110 800 230
+rect 832 110 846 230
+rect 778 96 846 110
 << pdiff >>
-rect 111 842 179 856
-rect 111 646 125 842
-rect 157 646 179 842
-rect 111 632 179 646
-rect 205 842 371 856
-rect 205 646 227 842
-rect 259 646 317 842
-rect 349 646 371 842
-rect 205 632 371 646
-rect 397 842 563 856
-rect 397 646 419 842
-rect 451 646 509 842
-rect 541 646 563 842
-rect 397 632 563 646
-rect 589 842 755 856
-rect 589 646 611 842
-rect 643 646 701 842
-rect 733 646 755 842
-rect 589 632 755 646
-rect 781 842 849 856
-rect 781 646 803 842
-rect 835 646 849 842
-rect 781 632 849 646
-rect 1071 842 1139 856
-rect 1071 646 1085 842
-rect 1117 646 1139 842
-rect 1071 632 1139 646
-rect 1165 842 1331 856
-rect 1165 646 1187 842
-rect 1219 646 1277 842
-rect 1309 646 1331 842
-rect 1165 632 1331 646
-rect 1357 842 1425 856
-rect 1357 646 1379 842
-rect 1411 646 1425 842
-rect 1357 632 1425 646
+rect 72 865 140 879
+rect 72 669 86 865
+rect 118 669 140 865
+rect 72 655 140 669
+rect 166 865 234 879
+rect 166 669 188 865
+rect 220 669 234 865
+rect 166 655 234 669
+rect 276 865 344 879
+rect 276 669 290 865
+rect 322 669 344 865
+rect 276 655 344 669
+rect 370 865 446 879
+rect 370 669 392 865
+rect 424 669 446 865
+rect 370 655 446 669
+rect 472 865 548 879
+rect 472 669 494 865
+rect 526 669 548 865
+rect 472 655 548 669
+rect 574 865 650 879
+rect 574 669 596 865
+rect 628 669 650 865
+rect 574 655 650 669
+rect 676 865 752 879
+rect 676 669 698 865
+rect 730 669 752 865
+rect 676 655 752 669
+rect 778 865 846 879
+rect 778 669 800 865
+rect 832 669 846 865
+rect 778 655 846 669
 << ndiffc >>
-rect 125 122 157 194
-rect 227 122 259 194
-rect 317 122 349 194
-rect 419 122 451 194
-rect 509 122 541 194
-rect 611 122 643 194
-rect 701 122 733 194
-rect 803 122 835 194
-rect 1085 122 1117 194
-rect 1187 122 1219 194
-rect 1277 122 1309 194
-rect 1379 122 1411 194
+rect 86 110 118 230
+rect 188 110 220 230
+rect 290 110 322 230
+rect 392 110 424 230
+rect 494 110 526 230
+rect 596 110 628 230
+rect 698 110 730 230
+rect 800 110 832 230
 << pdiffc >>
-rect 125 646 157 842
-rect 227 646 259 842
-rect 317 646 349 842
-rect 419 646 451 842
-rect 509 646 541 842
-rect 611 646 643 842
-rect 701 646 733 842
-rect 803 646 835 842
-rect 1085 646 1117 842
-rect 1187 646 1219 842
-rect 1277 646 1309 842
-rect 1379 646 1411 842
+rect 86 669 118 865
+rect 188 669 220 865
+rect 290 669 322 865
+rect 392 669 424 865
+rect 494 669 526 865
+rect 596 669 628 865
+rect 698 669 730 865
+rect 800 669 832 865
 << psubdiff >>
-rect -30 352 1566 366
-rect -30 320 -16 352
-rect 16 320 80 352
-rect 112 320 176 352
-rect 208 320 272 352
-rect 304 320 368 352
-rect 400 320 464 352
-rect 496 320 560 352
-rect 592 320 656 352
-rect 688 320 752 352
-rect 784 320 848 352
-rect 880 320 944 352
-rect 976 320 1040 352
-rect 1072 320 1136 352
-rect 1168 320 1232 352
-rect 1264 320 1328 352
-rect 1360 320 1424 352
-rect 1456 320 1520 352
-rect 1552 320 1566 352
-rect -30 306 1566 320
-rect -30 268 30 306
+rect -30 378 990 392
+rect -30 346 -16 378
+rect 16 346 944 378
+rect 976 346 990 378
+rect -30 332 990 346
+rect -30 268 30 332
 rect -30 236 -16 268
 rect 16 236 30 268
+rect 930 268 990 332
 rect -30 184 30 236
-rect 1506 268 1566 306
-rect 1506 236 1520 268
-rect 1552 236 1566 268
 rect -30 152 -16 184
 rect 16 152 30 184
 rect -30 100 30 152
-rect 1506 184 1566 236
-rect 1506 152 1520 184
-rect 1552 152 1566 184
 rect -30 68 -16 100
 rect 16 68 30 100
-rect 1506 100 1566 152
+rect 930 236 944 268
+rect 976 236 990 268
+rect 930 184 990 236
+rect 930 152 944 184
+rect 976 152 990 184
+rect 930 100 990 152
 rect -30 30 30 68
-rect 1506 68 1520 100
-rect 1552 68 1566 100
-rect 1506 30 1566 68
-rect -30 16 1566 30
+rect 930 68 944 100
+rect 976 68 990 100
+rect 930 30 990 68
+rect -30 16 990 30
 rect -30 -16 -16 16
 rect 16 -16 80 16
 rect 112 -16 176 16
@@ -171,16 +140,10 @@ rect 592 -16 656 16
 rect 688 -16 752 16
 rect 784 -16 848 16
 rect 880 -16 944 16
-rect 976 -16 1040 16
-rect 1072 -16 1136 16
-rect 1168 -16 1232 16
-rect 1264 -16 1328 16
-rect 1360 -16 1424 16
-rect 1456 -16 1520 16
-rect 1552 -16 1566 16
-rect -30 -30 1566 -16
+rect 976 -16 990 16
+rect -30 -30 990 -16
 << nsubdiff >>
-rect -30 1024 1566 1038
+rect -30 1024 990 1038
 rect -30 992 -16 1024
 rect 16 992 80 1024
 rect 112 992 176 1024
@@ -192,22 +155,15 @@ rect 592 992 656 1024
 rect 688 992 752 1024
 rect 784 992 848 1024
 rect 880 992 944 1024
-rect 976 992 1040 1024
-rect 1072 992 1136 1024
-rect 1168 992 1232 1024
-rect 1264 992 1328 1024
-rect 1360 992 1424 1024
-rect 1456 992 1520 1024
-rect 1552 992 1566 1024
-rect -30 978 1566 992
+rect 976 992 990 1024
+rect -30 978 990 992
 rect -30 940 30 978
 rect -30 908 -16 940
 rect 16 908 30 940
+rect 930 940 990 978
 rect -30 856 30 908
-rect 1506 940 1566 978
-rect 1506 908 1520 940
-rect 1552 908 1566 940
-rect 1506 856 1566 908
+rect 930 908 944 940
+rect 976 908 990 940
 rect -30 824 -16 856
 rect 16 824 30 856
 rect -30 772 30 824
@@ -217,65 +173,36 @@ rect -30 688 30 740
 rect -30 656 -16 688
 rect 16 656 30 688
 rect -30 604 30 656
-rect 1506 824 1520 856
-rect 1552 824 1566 856
-rect 1506 772 1566 824
-rect 1506 740 1520 772
-rect 1552 740 1566 772
-rect 1506 688 1566 740
-rect 1506 656 1520 688
-rect 1552 656 1566 688
+rect 930 856 990 908
+rect 930 824 944 856
+rect 976 824 990 856
+rect 930 772 990 824
+rect 930 740 944 772
+rect 976 740 990 772
+rect 930 688 990 740
+rect 930 656 944 688
+rect 976 656 990 688
 rect -30 572 -16 604
 rect 16 572 30 604
-rect -30 534 30 572
-rect 1506 604 1566 656
-rect 1506 572 1520 604
-rect 1552 572 1566 604
-rect 1506 534 1566 572
-rect -30 520 1566 534
-rect -30 488 -16 520
-rect 16 488 80 520
-rect 112 488 176 520
-rect 208 488 272 520
-rect 304 488 368 520
-rect 400 488 464 520
-rect 496 488 560 520
-rect 592 488 656 520
-rect 688 488 752 520
-rect 784 488 848 520
-rect 880 488 944 520
-rect 976 488 1040 520
-rect 1072 488 1136 520
-rect 1168 488 1232 520
-rect 1264 488 1328 520
-rect 1360 488 1424 520
-rect 1456 488 1520 520
-rect 1552 488 1566 520
-rect -30 474 1566 488
+rect 930 604 990 656
+rect -30 548 30 572
+rect 930 572 944 604
+rect 976 572 990 604
+rect 930 548 990 572
+rect -30 534 990 548
+rect -30 502 -16 534
+rect 16 502 944 534
+rect 976 502 990 534
+rect -30 488 990 502
 << psubdiffcont >>
-rect -16 320 16 352
-rect 80 320 112 352
-rect 176 320 208 352
-rect 272 320 304 352
-rect 368 320 400 352
-rect 464 320 496 352
-rect 560 320 592 352
-rect 656 320 688 352
-rect 752 320 784 352
-rect 848 320 880 352
-rect 944 320 976 352
-rect 1040 320 1072 352
-rect 1136 320 1168 352
-rect 1232 320 1264 352
-rect 1328 320 1360 352
-rect 1424 320 1456 352
-rect 1520 320 1552 352
+rect -16 346 16 378
+rect 944 346 976 378
 rect -16 236 16 268
-rect 1520 236 1552 268
 rect -16 152 16 184
-rect 1520 152 1552 184
 rect -16 68 16 100
-rect 1520 68 1552 100
+rect 944 236 976 268
+rect 944 152 976 184
+rect 944 68 976 100
 rect -16 -16 16 16
 rect 80 -16 112 16
 rect 176 -16 208 16
@@ -287,12 +214,6 @@ rect 656 -16 688 16
 rect 752 -16 784 16
 rect 848 -16 880 16
 rect 944 -16 976 16
-rect 1040 -16 1072 16
-rect 1136 -16 1168 16
-rect 1232 -16 1264 16
-rect 1328 -16 1360 16
-rect 1424 -16 1456 16
-rect 1520 -16 1552 16
 << nsubdiffcont >>
 rect -16 992 16 1024
 rect 80 992 112 1024
@@ -305,127 +226,106 @@ rect 656 992 688 1024
 rect 752 992 784 1024
 rect 848 992 880 1024
 rect 944 992 976 1024
-rect 1040 992 1072 1024
-rect 1136 992 1168 1024
-rect 1232 992 1264 1024
-rect 1328 992 1360 1024
-rect 1424 992 1456 1024
-rect 1520 992 1552 1024
 rect -16 908 16 940
-rect 1520 908 1552 940
+rect 944 908 976 940
 rect -16 824 16 856
 rect -16 740 16 772
 rect -16 656 16 688
-rect 1520 824 1552 856
-rect 1520 740 1552 772
-rect 1520 656 1552 688
+rect 944 824 976 856
+rect 944 740 976 772
+rect 944 656 976 688
 rect -16 572 16 604
-rect 1520 572 1552 604
-rect -16 488 16 520
-rect 80 488 112 520
-rect 176 488 208 520
-rect 272 488 304 520
-rect 368 488 400 520
-rect 464 488 496 520
-rect 560 488 592 520
-rect 656 488 688 520
-rect 752 488 784 520
-rect 848 488 880 520
-rect 944 488 976 520
-rect 1040 488 1072 520
-rect 1136 488 1168 520
-rect 1232 488 1264 520
-rect 1328 488 1360 520
-rect 1424 488 1456 520
-rect 1520 488 1552 520
+rect 944 572 976 604
+rect -16 502 16 534
+rect 944 502 976 534
 << poly >>
-rect 179 856 205 892
-rect 371 856 397 892
-rect 563 856 589 892
-rect 755 856 781 892
-rect 1139 856 1165 892
-rect 1331 856 1357 892
-rect 179 618 205 632
-rect 371 618 397 632
-rect 563 618 589 632
-rect 755 618 781 632
-rect 1139 618 1165 632
-rect 1331 618 1357 632
-rect 162 604 222 618
-rect 162 572 176 604
-rect 208 572 222 604
-rect 162 558 222 572
-rect 354 604 414 618
-rect 354 572 368 604
-rect 400 572 414 604
-rect 354 558 414 572
-rect 546 604 606 618
-rect 546 572 560 604
-rect 592 572 606 604
-rect 546 558 606 572
-rect 738 604 798 618
-rect 738 572 752 604
-rect 784 572 798 604
-rect 738 558 798 572
-rect 1122 604 1182 618
-rect 1122 572 1136 604
-rect 1168 572 1182 604
-rect 1122 558 1182 572
-rect 1314 604 1374 618
-rect 1314 572 1328 604
-rect 1360 572 1374 604
-rect 1314 558 1374 572
-rect 162 268 222 282
-rect 162 236 176 268
-rect 208 236 222 268
-rect 162 222 222 236
-rect 354 268 414 282
-rect 354 236 368 268
-rect 400 236 414 268
-rect 354 222 414 236
-rect 546 268 606 282
-rect 546 236 560 268
-rect 592 236 606 268
-rect 546 222 606 236
-rect 738 268 798 282
-rect 738 236 752 268
-rect 784 236 798 268
-rect 738 222 798 236
-rect 1122 268 1182 282
-rect 1122 236 1136 268
-rect 1168 236 1182 268
-rect 1122 222 1182 236
-rect 1314 268 1374 282
-rect 1314 236 1328 268
-rect 1360 236 1374 268
-rect 1314 222 1374 236
-rect 179 208 205 222
-rect 371 208 397 222
-rect 563 208 589 222
-rect 755 208 781 222
-rect 1139 208 1165 222
-rect 1331 208 1357 222
-rect 179 72 205 108
-rect 371 72 397 108
-rect 563 72 589 108
-rect 755 72 781 108
-rect 1139 72 1165 108
-rect 1331 72 1357 108
+rect 140 879 166 915
+rect 344 879 370 915
+rect 446 879 472 915
+rect 548 879 574 915
+rect 650 879 676 915
+rect 752 879 778 915
+rect 140 641 166 655
+rect 344 641 370 655
+rect 446 641 472 655
+rect 548 641 574 655
+rect 650 641 676 655
+rect 752 641 778 655
+rect 123 627 183 641
+rect 123 595 137 627
+rect 169 595 183 627
+rect 123 581 183 595
+rect 327 627 387 641
+rect 327 595 341 627
+rect 373 595 387 627
+rect 327 581 387 595
+rect 429 627 489 641
+rect 429 595 443 627
+rect 475 595 489 627
+rect 429 581 489 595
+rect 531 627 591 641
+rect 531 595 545 627
+rect 577 595 591 627
+rect 531 581 591 595
+rect 633 627 693 641
+rect 633 595 647 627
+rect 679 595 693 627
+rect 633 581 693 595
+rect 735 627 795 641
+rect 735 595 749 627
+rect 781 595 795 627
+rect 735 581 795 595
+rect 123 304 183 318
+rect 123 272 137 304
+rect 169 272 183 304
+rect 123 258 183 272
+rect 327 304 387 318
+rect 327 272 341 304
+rect 373 272 387 304
+rect 327 258 387 272
+rect 429 304 489 318
+rect 429 272 443 304
+rect 475 272 489 304
+rect 429 258 489 272
+rect 531 304 591 318
+rect 531 272 545 304
+rect 577 272 591 304
+rect 531 258 591 272
+rect 633 304 693 318
+rect 633 272 647 304
+rect 679 272 693 304
+rect 633 258 693 272
+rect 735 304 795 318
+rect 735 272 749 304
+rect 781 272 795 304
+rect 735 258 795 272
+rect 140 244 166 258
+rect 344 244 370 258
+rect 446 244 472 258
+rect 548 244 574 258
+rect 650 244 676 258
+rect 752 244 778 258
+rect 140 60 166 96
+rect 344 60 370 96
+rect 446 60 472 96
+rect 548 60 574 96
+rect 650 60 676 96
+rect 752 60 778 96
 << polycont >>
-rect 176 572 208 604
-rect 368 572 400 604
-rect 560 572 592 604
-rect 752 572 784 604
-rect 1136 572 1168 604
-rect 1328 572 1360 604
-rect 176 236 208 268
-rect 368 236 400 268
-rect 560 236 592 268
-rect 752 236 784 268
-rect 1136 236 1168 268
-rect 1328 236 1360 268
+rect 137 595 169 627
+rect 341 595 373 627
+rect 443 595 475 627
+rect 545 595 577 627
+rect 647 595 679 627
+rect 749 595 781 627
+rect 137 272 169 304
+rect 341 272 373 304
+rect 443 272 475 304
+rect 545 272 577 304
+rect 647 272 679 304
+rect 749 272 781 304
 << metal1 >>
-rect -30 1024 1566 1038
+rect -30 1024 990 1038
 rect -30 992 -16 1024
 rect 16 992 80 1024
 rect 112 992 176 1024
@@ -437,211 +337,202 @@ rect 592 992 656 1024
 rect 688 992 752 1024
 rect 784 992 848 1024
 rect 880 992 944 1024
-rect 976 992 1040 1024
-rect 1072 992 1136 1024
-rect 1168 992 1232 1024
-rect 1264 992 1328 1024
-rect 1360 992 1424 1024
-rect 1456 992 1520 1024
-rect 1552 992 1566 1024
-rect -30 978 1566 992
+rect 976 992 990 1024
+rect -30 978 990 992
 rect -16 940 16 978
 rect -16 856 16 908
 rect -16 772 16 824
 rect -16 688 16 740
+rect 76 865 128 978
+rect 290 908 526 940
+rect 290 865 322 908
+rect 494 865 526 908
+rect 688 865 740 978
+rect 944 940 976 978
+rect 76 669 86 865
+rect 118 669 128 865
+rect 178 861 188 865
+rect 175 860 188 861
+rect 220 861 230 865
+rect 220 860 233 861
+rect 175 820 184 860
+rect 224 820 233 860
+rect 175 819 188 820
+rect 178 669 188 819
+rect 220 819 233 820
+rect 220 669 230 819
+rect 280 777 290 865
+rect 277 776 290 777
+rect 322 777 332 865
+rect 382 861 392 865
+rect 379 860 392 861
+rect 424 861 434 865
+rect 424 860 437 861
+rect 379 820 388 860
+rect 428 820 437 860
+rect 379 819 392 820
+rect 322 776 335 777
+rect 277 736 286 776
+rect 326 736 335 776
+rect 277 735 290 736
+rect 280 669 290 735
+rect 322 735 335 736
+rect 322 669 332 735
+rect 382 669 392 819
+rect 424 819 437 820
+rect 424 669 434 819
+rect 484 669 494 865
+rect 526 669 536 865
+rect 586 669 596 865
+rect 628 669 638 865
+rect 688 669 698 865
+rect 730 669 740 865
+rect 790 777 800 865
+rect 787 776 800 777
+rect 832 777 842 865
+rect 944 856 976 908
+rect 832 776 845 777
+rect 787 736 796 776
+rect 836 736 845 776
+rect 787 735 800 736
+rect 790 669 800 735
+rect 832 735 845 736
+rect 944 772 976 824
+rect 832 669 842 735
+rect 944 688 976 740
 rect -16 604 16 656
-rect 67 842 167 978
-rect 464 908 880 940
-rect 464 861 496 908
-rect 848 861 880 908
-rect 67 646 125 842
-rect 157 646 167 842
-rect 217 842 359 861
-rect 217 646 227 842
-rect 259 646 317 842
-rect 349 646 359 842
-rect 409 842 551 861
-rect 409 646 419 842
-rect 451 646 509 842
-rect 541 646 551 842
-rect 601 860 743 861
-rect 601 842 652 860
-rect 601 646 611 842
-rect 643 820 652 842
-rect 692 842 743 860
-rect 692 820 701 842
-rect 643 646 701 820
-rect 733 646 743 842
-rect 793 842 893 861
-rect 793 646 803 842
-rect 835 692 893 842
-rect 835 652 844 692
-rect 884 652 893 692
-rect 835 646 893 652
-rect 1027 842 1127 861
-rect 1027 776 1085 842
-rect 1027 736 1036 776
-rect 1076 736 1085 776
-rect 1027 646 1085 736
-rect 1117 646 1127 842
-rect 1177 842 1319 978
-rect 1520 940 1552 978
-rect 1177 646 1187 842
-rect 1219 646 1277 842
-rect 1309 646 1319 842
-rect 1369 860 1469 861
-rect 1369 842 1420 860
-rect 1369 646 1379 842
-rect 1411 820 1420 842
-rect 1460 820 1469 860
-rect 1411 646 1469 820
-rect 1520 856 1552 908
-rect 1520 772 1552 824
-rect 1520 688 1552 740
-rect -16 520 16 572
-rect 149 608 235 609
-rect 149 568 172 608
-rect 212 568 235 608
-rect 149 567 235 568
-rect 341 608 427 609
-rect 341 568 364 608
-rect 404 568 427 608
-rect 341 567 427 568
-rect 533 608 619 609
-rect 533 568 556 608
-rect 596 568 619 608
-rect 533 567 619 568
-rect 725 608 811 609
-rect 725 568 748 608
-rect 788 568 811 608
-rect 725 567 811 568
-rect 1109 608 1195 609
-rect 1109 568 1132 608
-rect 1172 568 1195 608
-rect 1109 567 1195 568
-rect 1301 608 1387 609
-rect 1301 568 1324 608
-rect 1364 568 1387 608
-rect 1301 567 1387 568
-rect 1520 604 1552 656
-rect 1520 520 1552 572
-rect -30 488 -16 520
-rect 16 488 80 520
-rect 112 488 176 520
-rect 208 488 272 520
-rect 304 488 368 520
-rect 400 488 464 520
-rect 496 488 560 520
-rect 592 488 656 520
-rect 688 488 752 520
-rect 784 488 848 520
-rect 880 488 944 520
-rect 976 488 1040 520
-rect 1072 488 1136 520
-rect 1168 488 1232 520
-rect 1264 488 1328 520
-rect 1360 488 1424 520
-rect 1456 488 1520 520
-rect 1552 488 1566 520
-rect 643 440 701 441
-rect 643 400 652 440
-rect 692 436 701 440
-rect 1411 440 1469 441
-rect 1411 436 1420 440
-rect 692 404 1420 436
-rect 692 400 701 404
-rect 643 399 701 400
-rect 1411 400 1420 404
-rect 1460 400 1469 440
-rect 1411 399 1469 400
-rect -30 320 -16 352
-rect 16 320 80 352
-rect 112 320 176 352
-rect 208 320 272 352
-rect 304 320 368 352
-rect 400 320 464 352
-rect 496 320 560 352
-rect 592 320 656 352
-rect 688 320 752 352
-rect 784 320 848 352
-rect 880 320 944 352
-rect 976 320 1040 352
-rect 1072 320 1136 352
-rect 1168 320 1232 352
-rect 1264 320 1328 352
-rect 1360 320 1424 352
-rect 1456 320 1520 352
-rect 1552 320 1566 352
-rect -16 268 16 320
+rect -16 534 16 572
+rect 123 595 137 627
+rect 169 616 183 627
+rect 169 604 188 616
+rect 226 608 284 609
+rect 226 604 235 608
+rect 169 595 235 604
+rect 123 572 235 595
+rect 123 567 183 572
+rect 226 568 235 572
+rect 275 568 284 608
+rect 226 567 284 568
+rect 327 595 341 627
+rect 373 595 387 627
+rect 327 567 387 595
+rect 429 595 443 627
+rect 475 608 545 627
+rect 577 608 591 627
+rect 475 595 541 608
+rect 429 572 541 595
+rect 429 567 489 572
+rect 531 568 541 572
+rect 581 568 591 608
+rect 531 567 591 568
+rect 633 595 647 627
+rect 679 595 693 627
+rect 633 567 693 595
+rect 735 595 749 627
+rect 781 595 795 627
+rect 735 567 795 595
+rect 944 604 976 656
+rect -16 492 16 502
+rect -16 378 16 388
+rect 137 357 169 567
+rect 341 520 373 567
+rect 647 520 679 567
+rect 341 488 679 520
+rect 341 357 373 488
+rect 647 441 679 488
+rect 643 399 701 441
+rect 647 357 679 399
+rect 752 357 784 567
+rect 944 534 976 572
+rect 944 492 976 502
+rect 944 378 976 388
+rect -16 268 16 346
+rect 123 304 183 357
+rect 123 272 137 304
+rect 169 272 183 304
+rect 327 304 387 357
+rect 327 272 341 304
+rect 373 272 387 304
+rect 429 356 591 357
+rect 429 316 460 356
+rect 500 316 541 356
+rect 581 316 591 356
+rect 429 304 591 316
+rect 429 272 443 304
+rect 475 272 545 304
+rect 577 272 591 304
+rect 633 304 693 357
+rect 633 272 647 304
+rect 679 272 693 304
+rect 735 356 795 357
+rect 735 316 745 356
+rect 785 316 795 356
+rect 735 304 795 316
+rect 735 272 749 304
+rect 781 272 795 304
 rect -16 184 16 236
-rect 149 272 235 273
-rect 149 232 172 272
-rect 212 232 235 272
-rect 149 231 235 232
-rect 341 272 427 273
-rect 341 232 364 272
-rect 404 232 427 272
-rect 341 231 427 232
-rect 533 272 619 273
-rect 533 232 556 272
-rect 596 232 619 272
-rect 533 231 619 232
-rect 725 272 811 273
-rect 725 232 748 272
-rect 788 232 811 272
-rect 725 231 811 232
-rect 1109 272 1195 273
-rect 1109 232 1132 272
-rect 1172 232 1195 272
-rect 1109 231 1195 232
-rect 1301 272 1387 273
-rect 1301 232 1324 272
-rect 1364 232 1387 272
-rect 1301 231 1387 232
-rect 1520 268 1552 320
+rect 944 268 976 346
 rect -16 100 16 152
 rect -16 30 16 68
-rect 67 122 125 194
-rect 157 122 167 194
-rect 217 122 227 194
-rect 259 122 317 194
-rect 349 122 359 194
-rect 409 122 419 194
-rect 451 188 509 194
-rect 451 148 460 188
-rect 500 148 509 188
-rect 451 122 509 148
-rect 541 122 551 194
-rect 601 122 611 194
-rect 643 188 701 194
-rect 643 148 652 188
-rect 692 148 701 188
-rect 643 122 701 148
-rect 733 122 743 194
-rect 793 122 803 194
-rect 835 188 893 194
-rect 835 148 844 188
-rect 884 148 893 188
-rect 835 122 893 148
-rect 1027 188 1085 194
-rect 1027 148 1036 188
-rect 1076 148 1085 188
-rect 1027 122 1085 148
-rect 1117 122 1127 194
-rect 1177 122 1187 194
-rect 1219 122 1277 194
-rect 1309 122 1319 194
-rect 1369 122 1379 194
-rect 1411 188 1469 194
-rect 1411 148 1420 188
-rect 1460 148 1469 188
-rect 1411 122 1469 148
-rect 1520 184 1552 236
-rect 67 30 167 122
-rect 1177 30 1319 122
-rect 1520 100 1552 152
-rect 1520 30 1552 68
-rect -30 16 1566 30
+rect 76 110 86 230
+rect 118 110 128 230
+rect 178 189 188 230
+rect 175 188 188 189
+rect 220 189 230 230
+rect 280 189 290 230
+rect 220 188 233 189
+rect 175 148 184 188
+rect 224 148 233 188
+rect 175 147 188 148
+rect 178 110 188 147
+rect 220 147 233 148
+rect 277 188 290 189
+rect 322 189 332 230
+rect 382 189 392 230
+rect 322 188 335 189
+rect 277 148 286 188
+rect 326 148 335 188
+rect 277 147 290 148
+rect 220 110 230 147
+rect 280 110 290 147
+rect 322 147 335 148
+rect 379 188 392 189
+rect 424 189 434 230
+rect 484 189 494 230
+rect 424 188 437 189
+rect 379 148 388 188
+rect 428 148 437 188
+rect 379 147 392 148
+rect 322 110 332 147
+rect 382 110 392 147
+rect 424 147 437 148
+rect 481 188 494 189
+rect 526 189 536 230
+rect 526 188 539 189
+rect 481 148 490 188
+rect 530 148 539 188
+rect 481 147 494 148
+rect 424 110 434 147
+rect 484 110 494 147
+rect 526 147 539 148
+rect 526 110 536 147
+rect 586 110 596 230
+rect 628 110 638 230
+rect 688 110 698 230
+rect 730 110 740 230
+rect 790 110 800 230
+rect 832 189 842 230
+rect 832 188 896 189
+rect 832 148 847 188
+rect 887 148 896 188
+rect 832 147 896 148
+rect 944 184 976 236
+rect 832 110 842 147
+rect 76 30 128 110
+rect 688 30 740 110
+rect 944 100 976 152
+rect 944 30 976 68
+rect -30 16 990 30
 rect -30 -16 -16 16
 rect 16 -16 80 16
 rect 112 -16 176 16
@@ -653,160 +544,103 @@ rect 592 -16 656 16
 rect 688 -16 752 16
 rect 784 -16 848 16
 rect 880 -16 944 16
-rect 976 -16 1040 16
-rect 1072 -16 1136 16
-rect 1168 -16 1232 16
-rect 1264 -16 1328 16
-rect 1360 -16 1424 16
-rect 1456 -16 1520 16
-rect 1552 -16 1566 16
-rect -30 -30 1566 -16
+rect 976 -16 990 16
+rect -30 -30 990 -16
 << via1 >>
-rect 652 820 692 860
-rect 844 652 884 692
-rect 1036 736 1076 776
-rect 1420 820 1460 860
-rect 172 604 212 608
-rect 172 572 176 604
-rect 176 572 208 604
-rect 208 572 212 604
-rect 172 568 212 572
-rect 364 604 404 608
-rect 364 572 368 604
-rect 368 572 400 604
-rect 400 572 404 604
-rect 364 568 404 572
-rect 556 604 596 608
-rect 556 572 560 604
-rect 560 572 592 604
-rect 592 572 596 604
-rect 556 568 596 572
-rect 748 604 788 608
-rect 748 572 752 604
-rect 752 572 784 604
-rect 784 572 788 604
-rect 748 568 788 572
-rect 1132 604 1172 608
-rect 1132 572 1136 604
-rect 1136 572 1168 604
-rect 1168 572 1172 604
-rect 1132 568 1172 572
-rect 1324 604 1364 608
-rect 1324 572 1328 604
-rect 1328 572 1360 604
-rect 1360 572 1364 604
-rect 1324 568 1364 572
-rect 652 400 692 440
-rect 1420 400 1460 440
-rect 172 268 212 272
-rect 172 236 176 268
-rect 176 236 208 268
-rect 208 236 212 268
-rect 172 232 212 236
-rect 364 268 404 272
-rect 364 236 368 268
-rect 368 236 400 268
-rect 400 236 404 268
-rect 364 232 404 236
-rect 556 268 596 272
-rect 556 236 560 268
-rect 560 236 592 268
-rect 592 236 596 268
-rect 556 232 596 236
-rect 748 268 788 272
-rect 748 236 752 268
-rect 752 236 784 268
-rect 784 236 788 268
-rect 748 232 788 236
-rect 1132 268 1172 272
-rect 1132 236 1136 268
-rect 1136 236 1168 268
-rect 1168 236 1172 268
-rect 1132 232 1172 236
-rect 1324 268 1364 272
-rect 1324 236 1328 268
-rect 1328 236 1360 268
-rect 1360 236 1364 268
-rect 1324 232 1364 236
-rect 460 148 500 188
-rect 652 148 692 188
-rect 844 148 884 188
-rect 1036 148 1076 188
-rect 1420 148 1460 188
+rect 184 820 188 860
+rect 188 820 220 860
+rect 220 820 224 860
+rect 388 820 392 860
+rect 392 820 424 860
+rect 424 820 428 860
+rect 286 736 290 776
+rect 290 736 322 776
+rect 322 736 326 776
+rect 796 736 800 776
+rect 800 736 832 776
+rect 832 736 836 776
+rect 235 568 275 608
+rect 541 595 545 608
+rect 545 595 577 608
+rect 577 595 581 608
+rect 541 568 581 595
+rect 460 316 500 356
+rect 541 316 581 356
+rect 745 316 785 356
+rect 184 148 188 188
+rect 188 148 220 188
+rect 220 148 224 188
+rect 286 148 290 188
+rect 290 148 322 188
+rect 322 148 326 188
+rect 388 148 392 188
+rect 392 148 424 188
+rect 424 148 428 188
+rect 490 148 494 188
+rect 494 148 526 188
+rect 526 148 530 188
+rect 847 148 887 188
 << metal2 >>
-rect 643 820 652 860
-rect 692 820 1420 860
-rect 1460 820 1469 860
-rect 1027 736 1036 776
-rect 1076 736 1268 776
-rect 268 652 788 692
-rect 835 652 844 692
-rect 884 652 893 692
-rect 268 608 308 652
-rect 748 608 788 652
-rect 844 608 884 652
-rect 1228 608 1268 736
-rect 163 568 172 608
-rect 212 568 308 608
-rect 355 568 364 608
-rect 404 568 556 608
-rect 596 568 605 608
-rect 739 568 748 608
-rect 788 568 797 608
-rect 844 568 1132 608
-rect 1172 568 1181 608
-rect 1228 568 1324 608
-rect 1364 568 1373 608
-rect 172 272 212 568
-rect 364 272 404 568
-rect 643 400 652 440
-rect 692 400 701 440
-rect 163 232 172 272
-rect 212 232 221 272
-rect 355 232 364 272
-rect 404 232 556 272
-rect 596 232 605 272
-rect 652 188 692 400
-rect 748 272 788 568
-rect 1132 272 1172 568
-rect 1324 272 1364 568
-rect 1411 400 1420 440
-rect 1460 400 1469 440
-rect 739 232 748 272
-rect 788 232 797 272
-rect 940 232 1132 272
-rect 1172 232 1181 272
-rect 1315 232 1324 272
-rect 1364 232 1373 272
-rect 940 188 980 232
-rect 1324 188 1364 232
-rect 1420 188 1460 400
-rect 451 148 460 188
-rect 500 148 596 188
-rect 643 148 652 188
-rect 692 148 701 188
-rect 835 148 844 188
-rect 884 148 980 188
-rect 1027 148 1036 188
-rect 1076 148 1364 188
-rect 1411 148 1420 188
-rect 1460 148 1469 188
-rect 556 104 596 148
-rect 844 104 884 148
-rect 556 64 884 104
+rect 175 820 184 860
+rect 224 820 388 860
+rect 428 820 437 860
+rect 277 736 286 776
+rect 326 736 335 776
+rect 745 736 796 776
+rect 836 736 845 776
+rect 286 692 326 736
+rect 745 692 836 736
+rect 133 652 326 692
+rect 388 652 836 692
+rect 133 524 173 652
+rect 388 608 428 652
+rect 796 608 836 652
+rect 226 568 235 608
+rect 275 568 428 608
+rect 532 568 541 608
+rect 581 568 590 608
+rect 796 568 884 608
+rect 133 484 308 524
+rect 268 272 308 484
+rect 541 356 581 568
+rect 844 440 884 568
+rect 844 400 887 440
+rect 451 316 460 356
+rect 500 316 541 356
+rect 581 316 590 356
+rect 643 316 745 356
+rect 785 316 794 356
+rect 643 272 683 316
+rect 268 232 683 272
+rect 286 188 326 232
+rect 490 188 530 232
+rect 847 188 887 400
+rect 175 148 184 188
+rect 224 148 233 188
+rect 277 148 286 188
+rect 326 148 335 188
+rect 379 148 388 188
+rect 428 148 437 188
+rect 481 148 490 188
+rect 530 148 539 188
+rect 838 148 847 188
+rect 887 148 896 188
+rect 184 104 224 148
+rect 388 104 428 148
+rect 184 64 428 104
 << labels >>
-rlabel metal2 355 568 413 608 0 A
+rlabel metal1 451 315 509 357 0 A
 port 1 nsew signal input
-rlabel metal2 163 568 221 608 0 B
+rlabel metal1 643 399 701 441 0 B
 port 2 nsew signal input
-rlabel metal1 1027 651 1085 693 0 Z
+rlabel metal1 835 147 893 189 0 Z
 port 3 nsew signal output
-rlabel metal1 -30 978 1566 1038 0 VDD
+rlabel metal1 -30 978 990 1038 0 VDD
 port 4 nsew power bidirectional
-rlabel metal1 -30 -30 1566 30 0 VSS
+rlabel metal1 -30 -30 990 30 0 VSS
 port 5 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1536 1008
+string FIXED_BBOX 0 0 960 1008
 string LEFclass CORE
 string LEFsite IxthalSite12T
 string LEFsymmetry X Y
