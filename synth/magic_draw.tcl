@@ -70,13 +70,32 @@ proc ::ixthal::draw::paint_shapes {shapes} {
     }
 }
 
-proc ::ixthal::draw::cell {g plan magdir builddir} {
+# Draw a plan into a scratch cell and run Magic's own DRC on it (the kit's Magic rule deck: metal
+# and via widths, spacings, areas, wide-metal spacing and more). Returns the errors as a list of
+# {message count}; empty when Magic finds none. The planner asks this of every plan that routed and
+# passed its own checks, and tries the next placement when Magic finds an error.
+proc ::ixthal::draw::verify {g plan} {
     variable cells
-    set cell [dict get $g cell]
-    set site [::ixthal::plan::T site]; set H [::ixthal::plan::T height]
-    set K [dict get $plan K]
-    set W [expr {$K * $site}]
-    set hier ${cell}_placed
+    variable tries
+    if {![info exists tries]} { set tries 0 }
+    set name "[dict get $g cell]_check[incr tries]"
+    Place ${name}_h $plan
+    select top cell
+    flatten $name
+    load $name
+    units microns
+    cellname delete ${name}_h
+    select top cell
+    drc check
+    set out {}
+    foreach {why boxes} [drc listall why] { lappend out [list $why [llength $boxes]] }
+    cellname delete $name
+    return $out
+}
+
+# A hierarchical cell with the plan's generated devices and painted shapes.
+proc ::ixthal::draw::Place {hier plan} {
+    variable cells
     cellname create $hier
     load $hier
     units microns
@@ -86,6 +105,16 @@ proc ::ixthal::draw::cell {g plan magdir builddir} {
         getcell [dict get $cells $variant] child 0 0 parent $ox $oy
     }
     paint_shapes [dict get $plan shapes]
+}
+
+proc ::ixthal::draw::cell {g plan magdir builddir} {
+    variable cells
+    set cell [dict get $g cell]
+    set site [::ixthal::plan::T site]; set H [::ixthal::plan::T height]
+    set K [dict get $plan K]
+    set W [expr {$K * $site}]
+    set hier ${cell}_placed
+    Place $hier $plan
     # flatten into the final cell
     select top cell
     flatten $cell

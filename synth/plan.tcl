@@ -58,7 +58,10 @@ proc ::ixthal::plan::variants {g} {
     return [lsort -unique $out]
 }
 
-proc ::ixthal::plan::cell {g tmpl_ devgeom} {
+# verify: a command prefix called as {*}$verify g plan on a plan that routed and passed the
+# planner's own checks; it returns a list of problems (Magic's DRC in the synthesiser), and a plan
+# with any is counted as a failed attempt. Empty: no such check (tclsh tests).
+proc ::ixthal::plan::cell {g tmpl_ devgeom {verify {}}} {
     variable tmpl $tmpl_
     set fing [::ixthal::place::fingers $g]
     lassign [dict get $g supplies] vdd vss
@@ -71,6 +74,13 @@ proc ::ixthal::plan::cell {g tmpl_ devgeom} {
         foreach pl $cands {
             incr attempts
             set r [Attempt $g $fing $pl $devgeom]
+            if {[dict get $r ok] && [llength $verify]} {
+                set probs [{*}$verify $g $r]
+                if {[llength $probs]} {
+                    set r [dict create ok 0 why "Magic DRC of the routed plan: [join $probs {; }]" \
+                        widen_at [expr {[dict get $pl width_cols] / 2}]]
+                }
+            }
             if {[dict get $r ok]} {
                 dict set r lower_bound $lb
                 dict set r attempts $attempts
@@ -184,7 +194,7 @@ proc ::ixthal::plan::Attempt {g fing pl devgeom} {
     for {set j 1} {$j < [T tracks]} {incr j} { lappend ys [::ixthal::geom::snap [expr {$j * $track}]] }
     set prm [dict create W $W H $H \
         m1_w [T m1_w] m2_w [T m2_w] m1_pad_x [T m1_pad_x] m1_pad_y [T m1_pad_y] \
-        m2_pad_x [T m2_pad_x] m2_pad_y [T m2_pad_y] m1_sep [T m1_sep] m2_sep [T m2_sep] \
+        m2_pad_x [T m2_pad_x] m2_pad_y [T m2_pad_y] m1_sep [T m1_sep] m2_sep [T m2_sep] v1_sep [expr {[T v1] + [::ixthal::rules::get V1_b]}] \
         sp1 [::ixthal::rules::get M1_b] sp2 [::ixthal::rules::get Mn_b] \
         m1_edge [expr {[::ixthal::rules::get M1_b] / 2.0}] m2_edge [T m2_edge] \
         cost_m1_h [T route_cost_m1_h] cost_m1_v [T route_cost_m1_v] \

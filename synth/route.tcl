@@ -24,7 +24,7 @@ proc ::ixthal::route::build {xs ys fixed prm} {
     variable X; variable Y; variable L; variable allowW; variable allowP; variable conf
     variable adj; variable eallow; variable above; variable occ; variable hist; variable ids
     variable NC; variable NR; variable P
-    foreach v {X Y L allowW allowP conf adj eallow above occ hist term total} {
+    foreach v {X Y L allowW allowP conf adj eallow above occ hist term total vconf vocc vtotal} {
         variable $v
         array unset $v
         array set $v {}
@@ -52,17 +52,28 @@ proc ::ixthal::route::build {xs ys fixed prm} {
                 set X($id) $x; set Y($id) $y; set L($id) $l
                 set occ($id) {}
                 set total($id) 0
+                set vocc($id) {}
+                set vtotal($id) 0
                 set hist($id) 0
                 set wr [list [expr {$x - $w / 2.0}] [expr {$y - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $w / 2.0}]]
                 set pr [list [expr {$x - $px / 2.0}] [expr {$y - $py / 2.0}] [expr {$x + $px / 2.0}] [expr {$y + $py / 2.0}]]
+                # inside: nets with a shape that holds the node's whole wire square. A wire square
+                # or Via1 pad that overlaps a shape askew (neither spans the other along x or y) is
+                # left alone: the union would get a neck or a notch that no bridge closes.
                 set inside {}
+                lassign $wr wx0 wy0 wx1 wy1
+                set diag 0; set diagP 0
                 foreach s $fx($l) {
                     lassign $s net x0 y0 x1 y1
-                    if {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1} { lappend inside $net }
+                    set r [list $x0 $y0 $x1 $y1]
+                    if {$wx0 >= $x0 - $e && $wx1 <= $x1 + $e && $wy0 >= $y0 - $e && $wy1 <= $y1 + $e} {
+                        lappend inside $net
+                    }
+                    if {[Askew $wr $r]} { set diag 1 }
+                    if {[Askew $pr $r]} { set diagP 1 }
                 }
                 set inside [lsort -unique $inside]
                 set nearW {}; set nearP {}
-                set diag 0
                 foreach s $fx($l) {
                     lassign $s net x0 y0 x1 y1
                     set r [list $x0 $y0 $x1 $y1]
@@ -76,7 +87,7 @@ proc ::ixthal::route::build {xs ys fixed prm} {
                 }
                 set nearW [lsort -unique $nearW]; set nearP [lsort -unique $nearP]
                 set allowW($id) [expr {$diag ? "#" : [Allow $nearW]}]
-                set allowP($id) [Allow $nearP]
+                set allowP($id) [expr {$diagP ? "#" : [Allow $nearP]}]
                 # keep clear of the cell's side edges (abutment)
                 if {[lindex $wr 0] < $edge - $e || [lindex $wr 2] > $Wc - $edge + $e} { set allowW($id) # }
                 if {[lindex $pr 0] < $edge - $e || [lindex $pr 2] > $Wc - $edge + $e} { set allowP($id) # }
@@ -100,6 +111,22 @@ proc ::ixthal::route::build {xs ys fixed prm} {
                 }
                 set conf($id) $c
             }
+        }
+    }
+    # Via1 cuts keep V1.b between them whatever their nets: Metal1 nodes of one row closer than a
+    # cut plus that spacing
+    set vsep [dict get $prm v1_sep]
+    for {set j 0} {$j < $NR} {incr j} {
+        for {set i 0} {$i < $NC} {incr i} {
+            set id [Id 1 $i $j]
+            set c {}
+            foreach di {-1 1} {
+                for {set k [expr {$i + $di}]} {$k >= 0 && $k < $NC} {incr k $di} {
+                    if {abs([lindex $xs $k] - [lindex $xs $i]) >= $vsep - $e} break
+                    lappend c [Id 1 $k $j]
+                }
+            }
+            set vconf($id) $c
         }
     }
     # edges: along rows and columns on each layer, and Via1 between the layers
@@ -128,6 +155,7 @@ proc ::ixthal::route::build {xs ys fixed prm} {
                             lappend near $net
                             if {[Diagonal $er $sr] && !($term($a) eq $net || $term($b) eq $net)} { set diag 1 }
                         }
+                        if {[Askew $er $sr]} { set diag 1 }
                     }
                     set ea [expr {$diag ? "#" : [Allow [lsort -unique $near]]}]
                     if {$ea eq "#"} continue
@@ -181,6 +209,17 @@ proc ::ixthal::route::Common {args} {
         if {$o eq ""} { set o $a } elseif {$o ne $a} { return # }
     }
     return $o
+}
+
+# Do two rectangles overlap askew: they share area, and neither spans the other along x, nor
+# along y (a corner of one lies inside the other)?
+proc ::ixthal::route::Askew {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    if {!($ax0 < $bx1 && $ax1 > $bx0 && $ay0 < $by1 && $ay1 > $by0)} { return 0 }
+    set spanx [expr {($ax0 <= $bx0 && $ax1 >= $bx1) || ($bx0 <= $ax0 && $bx1 >= $ax1)}]
+    set spany [expr {($ay0 <= $by0 && $ay1 >= $by1) || ($by0 <= $ay0 && $by1 >= $ay1)}]
+    return [expr {!$spanx && !$spany}]
 }
 
 # Do two rectangles with a gap face each other only across a corner (their x and y extents both
@@ -237,7 +276,7 @@ proc ::ixthal::route::Cong {id net pres} {
 proc ::ixthal::route::Dijkstra {sources goals net pres pins {drawn {}}} {
     variable adj; variable allowW; variable allowP; variable eallow; variable L; variable above
     variable X; variable Y; variable P
-    variable occ; variable conf; variable hist; variable total
+    variable occ; variable conf; variable hist; variable total; variable vtotal
     set cmin [expr {min([dict get $P cost_m1_h], [dict get $P cost_m1_v], [dict get $P cost_m2_h], [dict get $P cost_m2_v])}]
     # goal groups' bounding boxes
     set boxes [dict create]
@@ -283,6 +322,11 @@ proc ::ixthal::route::Dijkstra {sources goals net pres pins {drawn {}}} {
             # congestion of v (inline Cong)
             # the net being routed is ripped up, so total() counts other nets only
             set nd [expr {$d + $c * (1.0 + $hist($v)) * (1.0 + $pres * $total($v))}]
+            # a Via1 also pays for the cuts of other nets within V1.b
+            if {$L($u) != $L($v)} {
+                set m [expr {$L($u) == 1 ? $u : $v}]
+                set nd [expr {$nd + $c * $pres * $vtotal($m)}]
+            }
             if {[dict exists $pins $v]} {
                 set nd [expr {$nd + [dict get $P cost_via] * [Cong $above($v) $net $pres]}]
             }
@@ -364,13 +408,21 @@ proc ::ixthal::route::run {nets passes pres_first pres_growth {stall 0}} {
             # rip up
             if {[dict exists $routes $net]} {
                 foreach id [dict get $routes $net nodes] { Release $id $net }
+                foreach id [dict get $routes $net vias] { ViaRelease $id $net }
             }
             set r [RouteNet $net $terms $pins $pres]
             if {$r eq {}} {
                 return [dict create ok 0 why "net $net cannot be routed (pass $pass)" contested {} pass $pass]
             }
+            set vias {}
+            foreach e [dict get $r edges] {
+                lassign $e a b
+                if {$L($a) != $L($b)} { lappend vias [expr {$L($a) == 1 ? $a : $b}] }
+            }
+            dict set r vias [lsort -unique $vias]
             dict set routes $net $r
             foreach id [dict get $r nodes] { Occupy $id $net }
+            foreach id [dict get $r vias] { ViaOccupy $id $net }
         }
         set over [Overused]
         if {![llength $over]} {
@@ -403,6 +455,19 @@ proc ::ixthal::route::Release {id net} {
     foreach c $conf($id) { incr total($c) -1 }
 }
 
+proc ::ixthal::route::ViaOccupy {id net} {
+    variable vocc; variable vtotal; variable vconf
+    lappend vocc($id) $net
+    foreach c $vconf($id) { incr vtotal($c) }
+}
+proc ::ixthal::route::ViaRelease {id net} {
+    variable vocc; variable vtotal; variable vconf
+    set i [lsearch -exact $vocc($id) $net]
+    if {$i < 0} return
+    set vocc($id) [lreplace $vocc($id) $i $i]
+    foreach c $vconf($id) { incr vtotal($c) -1 }
+}
+
 # Nodes used by two nets, or standing in conflict with a node of another net.
 proc ::ixthal::route::Overused {} {
     variable occ; variable conf; variable ids
@@ -419,7 +484,15 @@ proc ::ixthal::route::Overused {} {
         }
         if {$bad} { lappend out $id }
     }
-    return $out
+    # Via1 cuts closer than V1.b, of any nets (the same net's too)
+    variable vocc; variable vconf
+    foreach id $ids {
+        if {![info exists vconf($id)] || ![llength $vocc($id)]} continue
+        foreach c $vconf($id) {
+            if {[llength $vocc($c)]} { lappend out $id $c }
+        }
+    }
+    return [lsort -unique -integer $out]
 }
 
 # One net: a Steiner tree grown from its first terminal; the pin spot is reached last. Returns

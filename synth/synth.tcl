@@ -31,7 +31,7 @@ proc ixthal_main {} {
             error "synth: $gpath describes [dict get $g cell], not $cell"
         }
         set devgeom [::ixthal::draw::measure [::ixthal::plan::variants $g] $env(IXTHAL_BUILD)]
-        set plan [::ixthal::plan::cell $g $tmpl $devgeom]
+        set plan [::ixthal::plan::cell $g $tmpl $devgeom ::ixthal::draw::verify]
     } else {
         set g [dict create cell $cell inputs {} output {} supplies {VDD VSS} devices {}]
         set K $env(IXTHAL_SITES)
