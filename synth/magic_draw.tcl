@@ -164,6 +164,12 @@ proc ::ixthal::draw::cell {g plan magdir builddir} {
     puts $f "cell $cell"
     puts $f "sites $K"
     puts $f "width_um [::ixthal::geom::snap $W]"
+    if {![llength [dict get $g devices]]} {
+        # a cell without devices is as wide as it is asked to be: that is its lower bound too
+        puts $f "lower_bound_sites $K"
+        puts $f "lower_bound_um [::ixthal::geom::snap $W]"
+        puts $f "lower_bound_slots 0"
+    }
     if {[dict exists $plan lower_bound]} {
         lassign [dict get $plan lower_bound] lbs lbum lbslots
         puts $f "lower_bound_sites $lbs"

@@ -89,7 +89,12 @@ proc ::ixthal::plan::cell {g tmpl_ devgeom {verify {}}} {
             }
             if {$first eq {}} { set first [dict get $r why] }
             set miss [expr {[dict exists $r contested] ? [llength [dict get $r contested]] : 0}]
-            lappend next [list $miss [::ixthal::place::widen $pl [dict get $r widen_at] [list $vdd $vss]]]
+            # widen right to left, so that each column asked for is still where it was
+            set wp $pl
+            foreach at [lsort -integer -decreasing [dict get $r widen_at]] {
+                set wp [::ixthal::place::widen $wp $at [list $vdd $vss]]
+            }
+            lappend next [list $miss $wp]
         }
         # the placements that came nearest (fewest contested nodes) are widened and tried again
         set cands [lmap x [lrange [lsort -integer -index 0 $next] 0 [T place_keep_widen]-1] {lindex $x 1}]
@@ -275,11 +280,17 @@ proc ::ixthal::plan::Attempt {g fing pl devgeom} {
     set order [lmap n [lsort -command ::ixthal::plan::NetOrder $nets] {lindex $n 1}]
     set r [::ixthal::route::run $order [T route_passes] [T route_pres_first] [T route_pres_growth] [T route_stall]]
     if {![dict get $r ok]} {
-        set xsc [lmap id [dict get $r contested] {lindex [::ixthal::route::where $id] 1}]
+        # where to widen: one slot per place_contested_per_slot contested nodes (at most
+        # place_widen_max), each at the middle of its share of the contested columns, left to right
+        set xsc [lsort -real [lmap id [dict get $r contested] {lindex [::ixthal::route::where $id] 1}]]
         set at [expr {$C / 2}]
         if {[llength $xsc]} {
-            set xm [lindex [lsort -real $xsc] [expr {[llength $xsc] / 2}]]
-            set at [expr {int(round(($xm - $x0) / $h))}]
+            set n [expr {min([T place_widen_max], max(1, int(ceil([llength $xsc] / double([T place_contested_per_slot])))))}]
+            set at {}
+            for {set i 0} {$i < $n} {incr i} {
+                set xm [lindex $xsc [expr {int(([llength $xsc] * (2 * $i + 1)) / (2 * $n))}]]
+                lappend at [expr {int(round(($xm - $x0) / $h))}]
+            }
         }
         return [dict create ok 0 why [dict get $r why] widen_at $at contested [dict get $r contested]]
     }

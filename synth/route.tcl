@@ -402,9 +402,15 @@ proc ::ixthal::route::run {nets passes pres_first pres_growth {stall 0}} {
     set routes [dict create]
     set over {}
     set best {}; set since 0
+    set redo {}
     for {set pass 0} {$pass < $passes} {incr pass} {
-        foreach item $nets {
+        # the nets go in their order, turned by one place each pass (a fixed rotation, no
+        # randomness), so that no net always routes first
+        set k [expr {[llength $nets] ? $pass % [llength $nets] : 0}]
+        foreach item [concat [lrange $nets $k end] [lrange $nets 0 $k-1]] {
             lassign $item net terms pins
+            # after the first pass, only the nets on contested nodes are ripped up and routed again
+            if {$pass > 0 && ![dict exists $redo $net]} continue
             # rip up
             if {[dict exists $routes $net]} {
                 foreach id [dict get $routes $net nodes] { Release $id $net }
@@ -431,8 +437,19 @@ proc ::ixthal::route::run {nets passes pres_first pres_growth {stall 0}} {
         # stop early when the number of contested nodes has not gone down for `stall` passes
         if {$best eq {} || [llength $over] < $best} { set best [llength $over]; set since 0 } else { incr since }
         if {$stall > 0 && $since >= $stall} break
-        foreach id $over { incr hist($id) }
+        # history grows faster on nodes that stay contested
+        foreach id $over { incr hist($id) [expr {1 + $since}] }
         set pres [expr {$pres * $pres_growth}]
+        variable vocc; variable vconf
+        set redo [dict create]
+        foreach id $over {
+            foreach n $occ($id) { dict set redo $n 1 }
+            foreach c $conf($id) { foreach n $occ($c) { dict set redo $n 1 } }
+            if {[info exists vconf($id)]} {
+                foreach n $vocc($id) { dict set redo $n 1 }
+                foreach c $vconf($id) { foreach n $vocc($c) { dict set redo $n 1 } }
+            }
+        }
     }
     set where [lmap id [lrange $over 0 1] {format "(%s %.3f %.3f)" $L($id) $X($id) $Y($id)}]
     return [dict create ok 0 why "[llength $over] nodes contested after [expr {$pass + 1}] passes, first at [join $where]" contested $over pass $pass]
@@ -513,7 +530,13 @@ proc ::ixthal::route::RouteNet {net terms pins pres} {
             set ti 0
             foreach t $todo { foreach n $t { dict set goals $n $ti }; incr ti }
         } else {
-            foreach n $pins { dict set goals $n -1; dict set pinset $n 1 }
+            # a pin spot keeps its Metal2 free of every net, its own too: the net's Metal2 must
+            # stand clear of the node above the spot
+            foreach n $pins {
+                if {[PinClash $n $nodes]} continue
+                dict set goals $n -1; dict set pinset $n 1
+            }
+            if {![dict size $goals]} { return {} }
         }
         # a terminal already in the tree is reached at no cost (a pin spot pays for its Metal2)
         set hit {}
@@ -529,6 +552,13 @@ proc ::ixthal::route::RouteNet {net terms pins pres} {
             if {$path eq {}} { return {} }
         }
         set reached [lindex $path end]
+        if {[dict get $goals $reached] < 0} {
+            # the path to a pin spot may not bring Metal2 near it (nor come down a Via1 onto it)
+            if {[PinClash $reached $path]} {
+                set pins [lsearch -all -inline -not -exact $pins $reached]
+                continue
+            }
+        }
         set prev {}
         foreach n $path {
             if {$n ni $nodes} { lappend nodes $n }
@@ -546,6 +576,15 @@ proc ::ixthal::route::RouteNet {net terms pins pres} {
         }
     }
     return [dict create nodes $nodes edges $edges pin $pin]
+}
+
+# Would the nodes `ns` of a net put Metal2 on the node above pin spot p, or in conflict with it?
+proc ::ixthal::route::PinClash {p ns} {
+    variable above; variable conf
+    set a $above($p)
+    if {$a in $ns} { return 1 }
+    foreach c $conf($a) { if {$c in $ns} { return 1 } }
+    return 0
 }
 
 # Coordinates and layer of a node.

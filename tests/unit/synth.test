@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 foreach f {rules/rules.tcl synth/template.tcl synth/gnet.tcl synth/order.tcl synth/place.tcl synth/route.tcl
-           synth/geom.tcl synth/devgeom.tcl synth/plan.tcl synth/shapes.tcl} {
+           synth/geom.tcl synth/devgeom.tcl synth/plan.tcl synth/shapes.tcl synth/lef.tcl} {
     source [file join $root $f]
 }
 ::ixthal::rules::load
@@ -209,7 +209,7 @@ proc small_grid {fixed} {
     for {set i 1} {$i <= 8} {incr i} { lappend xs [::ixthal::geom::snap [expr {$i * 0.51}]] }
     set ys {0.420 0.840 1.260 1.680}
     set prm [dict create W 5.0 H 5.04 m1_w 0.16 m2_w 0.2 m1_pad_x 0.29 m1_pad_y 0.21 m2_pad_x 0.29 m2_pad_y 0.2 \
-        m1_sep 0.47 m2_sep 0.5 sp1 0.18 sp2 0.21 m1_edge 0.09 m2_edge 0.105 \
+        m1_sep 0.47 m2_sep 0.5 v1_sep 0.41 sp1 0.18 sp2 0.21 m1_edge 0.09 m2_edge 0.105 \
         cost_m1_h 1.0 cost_m1_v 1.5 cost_m2_h 2.0 cost_m2_v 1.0 cost_via 0.8]
     ::ixthal::route::build $xs $ys $fixed $prm
     return $xs
@@ -262,7 +262,7 @@ test route-5 {conflict: nodes of one row closer than a pad plus the spacing, and
 test route-6 {a pin spot sits on a pin track (x a multiple of the site) and keeps its Metal2} -body {
     set xs {0.480 0.510 0.960 1.020}
     set prm [dict create W 2.0 H 5.04 m1_w 0.16 m2_w 0.2 m1_pad_x 0.29 m1_pad_y 0.21 m2_pad_x 0.29 m2_pad_y 0.2 \
-        m1_sep 0.47 m2_sep 0.5 sp1 0.18 sp2 0.21 m1_edge 0.09 m2_edge 0.105 \
+        m1_sep 0.47 m2_sep 0.5 v1_sep 0.41 sp1 0.18 sp2 0.21 m1_edge 0.09 m2_edge 0.105 \
         cost_m1_h 1.0 cost_m1_v 1.5 cost_m2_h 2.0 cost_m2_v 1.0 cost_via 0.8]
     ::ixthal::route::build $xs {0.420 0.840} {} $prm
     set pins [::ixthal::route::pin_candidates a 0.48]
@@ -280,6 +280,55 @@ test route-7 {nopad takes the Via1 away from a node} -body {
     ::ixthal::route::nopad $n
     list $before [expr {$up in [dict keys $::ixthal::route::adj($n)]}]
 } -result {1 0}
+
+test route-8 {two Via1 of one net closer than V1.b plus a cut are contested; at that distance they are not} -body {
+    set xs {0.510 0.765 0.920}
+    set prm [dict create W 2.0 H 5.04 m1_w 0.16 m2_w 0.2 m1_pad_x 0.29 m1_pad_y 0.21 m2_pad_x 0.29 m2_pad_y 0.2 \
+        m1_sep 0.47 m2_sep 0.5 v1_sep 0.41 sp1 0.18 sp2 0.21 m1_edge 0.09 m2_edge 0.105 \
+        cost_m1_h 1.0 cost_m1_v 1.5 cost_m2_h 2.0 cost_m2_v 1.0 cost_via 0.8]
+    ::ixthal::route::build $xs {0.420 0.840} {} $prm
+    # vias of net a at columns 0 and 1 (0.255 apart), then at 0 and 2 (0.41 apart)
+    ::ixthal::route::ViaOccupy [::ixthal::route::node 1 0 0] a
+    ::ixthal::route::ViaOccupy [::ixthal::route::node 1 1 0] a
+    set near [llength [::ixthal::route::Overused]]
+    ::ixthal::route::ViaRelease [::ixthal::route::node 1 1 0] a
+    ::ixthal::route::ViaOccupy [::ixthal::route::node 1 2 0] a
+    list $near [llength [::ixthal::route::Overused]]
+} -result {2 0}
+
+test route-9 {askew: rectangles that share area with a corner of one inside the other; not when one spans the other} -body {
+    list [::ixthal::route::Askew {0 0 1 1} {0.9 0.9 2 2}] [::ixthal::route::Askew {0 0 1 1} {0.2 0.9 0.8 2}] \
+         [::ixthal::route::Askew {0 0 1 1} {1 1 2 2}] [::ixthal::route::Askew {0.9 0.9 2 2} {0 0 1 1}]
+} -result {1 0 0 1}
+
+test route-10 {a pin spot clashes with its own net's Metal2 on or beside the node above it} -body {
+    small_grid {}
+    set p [::ixthal::route::node 1 2 1]
+    set up $::ixthal::route::above($p)
+    list [::ixthal::route::PinClash $p [list $up]] [::ixthal::route::PinClash $p [list [::ixthal::route::node 2 4 1]]] \
+         [::ixthal::route::PinClash $p {}]
+} -result {1 0 0}
+
+# ---- LEF --------------------------------------------------------------------------------------
+test lef-1 {a signal pin keeps its Metal1; its Metal2 moves to OBS; the rails and every END stay} -body {
+    set p [file join $tmpdir cell.lef]
+    set f [open $p w]
+    puts $f "MACRO X\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n      LAYER Metal2 ;\n        RECT 0 0 2 1 ;\n      LAYER GatPoly ;\n        RECT 0 0 1 1 ;\n    END\n  END A\n  PIN VDD\n    USE POWER ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0 4 2 5 ;\n    END\n  END VDD\n  OBS\n      LAYER Metal1 ;\n        RECT 1.5 0 2 1 ;\n  END\nEND X\nEND LIBRARY"
+    close $f
+    ::ixthal::lef::metal_only $p {Metal1 Metal2}
+    set t [readf $p]
+    list [regexp {PIN A.*LAYER Metal2.*END A} $t] [regexp {OBS\s+LAYER Metal2 ;\s+RECT 0 0 2 1 ;} $t] \
+         [regexp {GatPoly} $t] [regexp -all {\n\s*END\s*\n} $t] [regexp {PIN VDD.*RECT 0 4 2 5 ;.*END VDD} $t]
+} -result {0 1 0 3 1}
+
+test lef-2 {a cell without an OBS section gets one for its pins' Metal2} -body {
+    set p [file join $tmpdir cell2.lef]
+    set f [open $p w]
+    puts $f "MACRO Y\n  PIN A\n    USE SIGNAL ;\n    PORT\n      LAYER Metal2 ;\n        RECT 0 0 2 1 ;\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n    END\n  END A\nEND Y\nEND LIBRARY"
+    close $f
+    ::ixthal::lef::metal_only $p {Metal1 Metal2}
+    regexp {END A\s+OBS\s+LAYER Metal2 ;\s+RECT 0 0 2 1 ;\s+END\s+END Y} [readf $p]
+} -result 1
 
 # ---- shapes and the planner's own checks ------------------------------------------------------
 test check-1 {Metal1 of two nets at the spacing passes, one grid step closer fails} -body {
