@@ -144,9 +144,15 @@ proc ::ixthal::draw::cell {g plan magdir builddir} {
     cd $magdir
     save $cell
     ::ixthal::stamps::mag [file join $magdir $cell.mag]
-    # LEF: each pin is its net's routing metal; the other nets' metal is obstruction
+    # LEF: each signal pin is its net's Metal1 and its Metal2 pad on the pin's spot; the rest of the
+    # net's Metal2, and every other net's metal, is obstruction
     lef write $cell
-    ::ixthal::lef::metal_only [file join $magdir $cell.lef] {Metal1 Metal2}
+    set zones [dict create]
+    dict for {net spot} [dict get $plan pins] {
+        lassign $spot x y
+        dict lappend zones $net [::ixthal::geom::centred $x $y [::ixthal::plan::T pin_w] [::ixthal::plan::T pin_h]]
+    }
+    ::ixthal::lef::metal_only [file join $magdir $cell.lef] {Metal1 Metal2} $zones
     cd $builddir
     gds datestamp no
     gds write $cell

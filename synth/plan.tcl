@@ -249,7 +249,7 @@ proc ::ixthal::plan::Attempt {g fing pl devgeom} {
             }
         }
     }
-    # pins: Metal1 nodes on a pin track (x = k * site) where a Via1 pad fits and the Metal2 above is free
+    # pins: Metal2 nodes on a pin track (x = k * site) where the net may have a pad
     set ports [concat [dict get $g inputs] [list [dict get $g output]]]
     set nets {}
     foreach net [lsort [dict keys $terms]] {
@@ -295,13 +295,7 @@ proc ::ixthal::plan::Attempt {g fing pl devgeom} {
         return [dict create ok 0 why [dict get $r why] widen_at $at contested [dict get $r contested]]
     }
     set routes [dict get $r routes]
-    # the Metal2 kept free above each pin, as a pad of its net (for the checks of the growth below)
     set reserved {}
-    dict for {net rr} $routes {
-        if {[dict get $rr pin] eq {}} continue
-        lassign [::ixthal::route::where [dict get $rr pin]] pinl px py
-        lappend reserved [list 2 $net {*}[::ixthal::geom::centred $px $py [T m2_pad_x] [T m2_pad_y]]]
-    }
     # shapes; minimum area by extending a small group along the grid; same-net gaps bridged
     set fixes 0
     while 1 {
@@ -359,7 +353,7 @@ proc ::ixthal::plan::Attempt {g fing pl devgeom} {
 
 # Extend a net's group on layer l (rectangles rs, area a) to the layer's minimum area: one of its
 # rectangles made longer in one direction, as far as needed, where that keeps the layer's spacing
-# to every other net's shape (and to the Metal2 kept above other nets' pins) and stays inside the
+# to every other net's shape and stays inside the
 # cell's side edges. Returns the added wiring shape or {}.
 proc ::ixthal::plan::Extend {l net a rs wires W reserved} {
     set need [expr {[::ixthal::rules::get [expr {$l == 1 ? "M1_d" : "Mn_d"}]] - $a}]

@@ -270,7 +270,7 @@ proc ::ixthal::route::Cong {id net pres} {
 
 # Shortest path (A*: Dijkstra ordered by cost so far plus a lower bound of the cost to go) from
 # the source nodes to the first node of goals (dict id -> terminal index); pins: dict of goal ids
-# that are pin spots (their Metal2 above is counted too); drawn: dict of the net's nodes that carry
+# that are pin spots; drawn: dict of the net's nodes that carry
 # metal already. The lower bound is the distance to the nearest goal group's bounding box times the
 # cheapest cost per um of the template, which no path can beat. Returns the node path or {}.
 proc ::ixthal::route::Dijkstra {sources goals net pres pins {drawn {}}} {
@@ -293,10 +293,9 @@ proc ::ixthal::route::Dijkstra {sources goals net pres pins {drawn {}}} {
     array set done {}
     foreach s $sources {
         # a path that starts on a terminal node draws metal there: it pays for that node's
-        # congestion, as a path that ends on one does; a pin spot also pays for the Metal2 it keeps
+        # congestion, as a path that ends on one does
         set d0 0.0
         if {![dict exists $drawn $s]} { set d0 [expr {[dict get $P cost_via] * ([Cong $s $net $pres] - 1.0)}] }
-        if {[dict exists $pins $s]} { set d0 [expr {$d0 + [dict get $P cost_via] * [Cong $above($s) $net $pres]}] }
         if {[info exists dist($s)] && $dist($s) <= $d0} continue
         set dist($s) $d0
         set h($s) [expr {$cmin * [Lower $X($s) $Y($s) $bl]}]
@@ -326,9 +325,6 @@ proc ::ixthal::route::Dijkstra {sources goals net pres pins {drawn {}}} {
             if {$L($u) != $L($v)} {
                 set m [expr {$L($u) == 1 ? $u : $v}]
                 set nd [expr {$nd + $c * $pres * $vtotal($m)}]
-            }
-            if {[dict exists $pins $v]} {
-                set nd [expr {$nd + [dict get $P cost_via] * [Cong $above($v) $net $pres]}]
             }
             if {![info exists dist($v)] || $nd < $dist($v)} {
                 set dist($v) $nd
@@ -394,7 +390,7 @@ proc ::ixthal::route::Less {a b} {
 }
 
 # Route nets. nets: ordered list of {net terminals pins} where terminals is a list of node lists
-# (each already connected inside) and pins a list of candidate pin nodes (Metal1, empty for a net
+# (each already connected inside) and pins a list of candidate pin nodes (Metal2, empty for a net
 # without a pin). Returns a dict: ok 1 routes {net {nodes edges pin}} or ok 0 why ... contested {ids}.
 proc ::ixthal::route::run {nets passes pres_first pres_growth {stall 0}} {
     variable occ; variable hist; variable conf; variable above; variable X; variable Y; variable L
@@ -530,13 +526,9 @@ proc ::ixthal::route::RouteNet {net terms pins pres} {
             set ti 0
             foreach t $todo { foreach n $t { dict set goals $n $ti }; incr ti }
         } else {
-            # a pin spot keeps its Metal2 free of every net, its own too: the net's Metal2 must
-            # stand clear of the node above the spot
-            foreach n $pins {
-                if {[PinClash $n $nodes]} continue
-                dict set goals $n -1; dict set pinset $n 1
-            }
-            if {![dict size $goals]} { return {} }
+            # a pin spot keeps the Metal2 above it free of other nets; the net's own Metal2 near it
+            # becomes part of the pin in the LEF (synth/lef.tcl)
+            foreach n $pins { dict set goals $n -1; dict set pinset $n 1 }
         }
         # a terminal already in the tree is reached at no cost (a pin spot pays for its Metal2)
         set hit {}
@@ -552,13 +544,6 @@ proc ::ixthal::route::RouteNet {net terms pins pres} {
             if {$path eq {}} { return {} }
         }
         set reached [lindex $path end]
-        if {[dict get $goals $reached] < 0} {
-            # the path to a pin spot may not bring Metal2 near it (nor come down a Via1 onto it)
-            if {[PinClash $reached $path]} {
-                set pins [lsearch -all -inline -not -exact $pins $reached]
-                continue
-            }
-        }
         set prev {}
         foreach n $path {
             if {$n ni $nodes} { lappend nodes $n }
@@ -569,22 +554,13 @@ proc ::ixthal::route::RouteNet {net terms pins pres} {
         set ti [dict get $goals $reached]
         if {$ti < 0} {
             set pin $reached
-            if {$above($reached) ni $nodes} { lappend nodes $above($reached) }
+
         } else {
             foreach n [lindex $todo $ti] { lappend tree $n }
             set todo [lreplace $todo $ti $ti]
         }
     }
     return [dict create nodes $nodes edges $edges pin $pin]
-}
-
-# Would the nodes `ns` of a net put Metal2 on the node above pin spot p, or in conflict with it?
-proc ::ixthal::route::PinClash {p ns} {
-    variable above; variable conf
-    set a $above($p)
-    if {$a in $ns} { return 1 }
-    foreach c $conf($a) { if {$c in $ns} { return 1 } }
-    return 0
 }
 
 # Coordinates and layer of a node.
@@ -638,16 +614,17 @@ proc ::ixthal::route::claim {id net} {
     if {$net ni $occ($id)} { Occupy $id $net }
 }
 
-# Pin spots of a net: Metal1 nodes on a pin track (x = k * site) where the net may have a Via1 pad,
-# and the Metal2 node above may be kept for it.
+# Pin spots of a net: Metal2 nodes on a pin track (x = k * site) where the net may have a Metal2
+# pad. The pin is that pad: a block router lands a Via2 on it from Metal3 (the cell has no Metal3)
+# and needs no Metal2 of its own around it.
 proc ::ixthal::route::pin_candidates {net site} {
-    variable ids; variable X; variable L; variable above
+    variable ids; variable X; variable L
     set out {}
     foreach id $ids {
-        if {$L($id) != 1} continue
+        if {$L($id) != 2} continue
         set k [expr {round($X($id) / $site)}]
         if {abs($X($id) - $k * $site) > [::ixthal::geom::tiny]} continue
-        if {![usable $id $net p] || ![usable $above($id) $net p]} continue
+        if {![usable $id $net p]} continue
         lappend out $id
     }
     return $out

@@ -186,7 +186,7 @@ proc ::ixthal::shapes::routes {routes wherecmd} {
         }
         if {[dict get $r pin] ne {}} {
             lassign [{*}$wherecmd [dict get $r pin]] l x y
-            lappend out [list 1 $net {*}[::ixthal::geom::centred $x $y [T pin_w] [T pin_h]]]
+            lappend out [list $l $net {*}[::ixthal::geom::centred $x $y [T pin_w] [T pin_h]]]
         }
     }
     return [list $out $vias]
@@ -313,8 +313,8 @@ proc ::ixthal::shapes::components {wires} {
     return $out
 }
 
-# Pin label rectangles {name x1 y1 x2 y2 class use layer}: each signal pin the size of a Via1
-# landing pad on its track crossing; VDD and VSS on the rails.
+# Pin label rectangles {name x1 y1 x2 y2 class use layer}: each signal pin a Metal2 pad (the size of
+# a Via landing pad) on its track crossing; VDD and VSS on the rails.
 proc ::ixthal::shapes::pins {g pins K} {
     set out {}
     set site [T site]; set H [T height]
@@ -326,7 +326,7 @@ proc ::ixthal::shapes::pins {g pins K} {
     foreach {net class} $sig {
         lassign [dict get $pins $net] x y
         set r [::ixthal::geom::centred $x $y [T pin_w] [T pin_h]]
-        lappend out [concat [list $net] $r [list $class signal metal1]]
+        lappend out [concat [list $net] $r [list $class signal metal2]]
     }
     lassign [dict get $g supplies] vdd vss
     lappend out [concat [list $vdd] [::ixthal::geom::segment 0 $H $W $H $rw] [list inout power metal1]]

@@ -153,8 +153,10 @@ set place_keep_row     6
 set place_split_signal 3
 
 # ---- pins --------------------------------------------------------------------------------------
-# Signal pins: a Metal1 rectangle of the net, centred on a track crossing (column k, row j), the size
-# of a Via1 landing pad, so a router's Via1 on the Metal2 track above lands on it; the Metal2 around
-# that spot is kept free of other nets.
-set pin_w        $m1_pad_x
-set pin_h        $m1_pad_y
+# Signal pins: a Metal2 pad of the net centred on a track crossing (column k, row j), as large as the
+# Metal2 of the kit tech LEF's Via2_XX (Vn.a with Vn.c1 on two sides and 0.01 um on the other two, as
+# that LEF draws it: 0.29 x 0.21), so a router's Via2 from the Metal3 track above lands inside it; the
+# cell keeps other nets' Metal2 a pad plus Mn.b away along the row, and a track above and below. The
+# pin is the net's Metal1 and this pad.
+set pin_w        [expr {[rule Vn_a] + 2 * [rule Vn_c1]}]      ;# 0.29
+set pin_h        $m1_pad_y                                     ;# 0.21

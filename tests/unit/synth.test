@@ -259,7 +259,7 @@ test route-5 {conflict: nodes of one row closer than a pad plus the spacing, and
     llength $::ixthal::route::conf($n0)
 } -result 0
 
-test route-6 {a pin spot sits on a pin track (x a multiple of the site) and keeps its Metal2} -body {
+test route-6 {a pin spot is a Metal2 node on a pin track (x a multiple of the site) that the net reaches} -body {
     set xs {0.480 0.510 0.960 1.020}
     set prm [dict create W 2.0 H 5.04 m1_w 0.16 m2_w 0.2 m1_pad_x 0.29 m1_pad_y 0.21 m2_pad_x 0.29 m2_pad_y 0.2 \
         m1_sep 0.47 m2_sep 0.5 v1_sep 0.41 sp1 0.18 sp2 0.21 m1_edge 0.09 m2_edge 0.105 \
@@ -269,8 +269,8 @@ test route-6 {a pin spot sits on a pin track (x a multiple of the site) and keep
     set r [::ixthal::route::run [list [list a [list [list [::ixthal::route::node 1 1 0]] [list [::ixthal::route::node 1 3 0]]] $pins]] 10 0.5 1.6]
     set pin [dict get $r routes a pin]
     lassign [::ixthal::route::where $pin] l x y
-    list [lsort -unique [lmap p $pins {lindex [::ixthal::route::where $p] 1}]] [expr {$::ixthal::route::above($pin) in [dict get $r routes a nodes]}]
-} -result {{0.480 0.960} 1}
+    list [lsort -unique [lmap p $pins {lrange [::ixthal::route::where $p] 0 1}]] $l [expr {$pin in [dict get $r routes a nodes]}]
+} -result {{{2 0.480} {2 0.960}} 2 1}
 
 test route-7 {nopad takes the Via1 away from a node} -body {
     small_grid {}
@@ -301,21 +301,13 @@ test route-9 {askew: rectangles that share area with a corner of one inside the 
          [::ixthal::route::Askew {0 0 1 1} {1 1 2 2}] [::ixthal::route::Askew {0.9 0.9 2 2} {0 0 1 1}]
 } -result {1 0 0 1}
 
-test route-10 {a pin spot clashes with its own net's Metal2 on or beside the node above it} -body {
-    small_grid {}
-    set p [::ixthal::route::node 1 2 1]
-    set up $::ixthal::route::above($p)
-    list [::ixthal::route::PinClash $p [list $up]] [::ixthal::route::PinClash $p [list [::ixthal::route::node 2 4 1]]] \
-         [::ixthal::route::PinClash $p {}]
-} -result {1 0 0}
-
 # ---- LEF --------------------------------------------------------------------------------------
 test lef-1 {a signal pin keeps its Metal1; its Metal2 moves to OBS; the rails and every END stay} -body {
     set p [file join $tmpdir cell.lef]
     set f [open $p w]
     puts $f "MACRO X\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n      LAYER Metal2 ;\n        RECT 0 0 2 1 ;\n      LAYER GatPoly ;\n        RECT 0 0 1 1 ;\n    END\n  END A\n  PIN VDD\n    USE POWER ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0 4 2 5 ;\n    END\n  END VDD\n  OBS\n      LAYER Metal1 ;\n        RECT 1.5 0 2 1 ;\n  END\nEND X\nEND LIBRARY"
     close $f
-    ::ixthal::lef::metal_only $p {Metal1 Metal2}
+    ::ixthal::lef::metal_only $p {Metal1 Metal2} {}
     set t [readf $p]
     list [regexp {PIN A.*LAYER Metal2.*END A} $t] [regexp {OBS\s+LAYER Metal2 ;\s+RECT 0 0 2 1 ;} $t] \
          [regexp {GatPoly} $t] [regexp -all {\n\s*END\s*\n} $t] [regexp {PIN VDD.*RECT 0 4 2 5 ;.*END VDD} $t]
@@ -326,9 +318,19 @@ test lef-2 {a cell without an OBS section gets one for its pins' Metal2} -body {
     set f [open $p w]
     puts $f "MACRO Y\n  PIN A\n    USE SIGNAL ;\n    PORT\n      LAYER Metal2 ;\n        RECT 0 0 2 1 ;\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n    END\n  END A\nEND Y\nEND LIBRARY"
     close $f
-    ::ixthal::lef::metal_only $p {Metal1 Metal2}
+    ::ixthal::lef::metal_only $p {Metal1 Metal2} {}
     regexp {END A\s+OBS\s+LAYER Metal2 ;\s+RECT 0 0 2 1 ;\s+END\s+END Y} [readf $p]
 } -result 1
+
+test lef-3 {a pin's Metal2 inside its zone (around its labelled spot) stays in the pin; the rest goes to OBS} -body {
+    set p [file join $tmpdir cell3.lef]
+    set f [open $p w]
+    puts $f "MACRO Y\n  PIN A\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n      LAYER Metal2 ;\n        RECT 0.2 0.4 0.6 0.6 ;\n        RECT 3 0.4 4 0.6 ;\n    END\n  END A\nEND Y\nEND LIBRARY"
+    close $f
+    ::ixthal::lef::metal_only $p {Metal1 Metal2} {A {{0 0.3 1 0.7}}}
+    set t [readf $p]
+    list [regexp {PIN A.*LAYER Metal2 ;\s+RECT 0.2 0.4 0.6 0.6 ;.*END A} $t] [regexp {OBS\s+LAYER Metal2 ;\s+RECT 3 0.4 4 0.6 ;} $t] [regexp {PIN A[^O]*RECT 3 0.4} $t]
+} -result {1 1 0}
 
 # ---- shapes and the planner's own checks ------------------------------------------------------
 test check-1 {Metal1 of two nets at the spacing passes, one grid step closer fails} -body {
