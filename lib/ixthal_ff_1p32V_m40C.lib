@@ -87,20 +87,20 @@ library (ixthal_ff_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00998944;
-      rise_capacitance : 0.0101705;
-      rise_capacitance_range (0.00643326, 0.0124564);
-      fall_capacitance : 0.00980839;
-      fall_capacitance_range (0.00622902, 0.0122565);
+      capacitance : 0.00957439;
+      rise_capacitance : 0.00974266;
+      rise_capacitance_range (0.00637447, 0.0118138);
+      fall_capacitance : 0.00940613;
+      fall_capacitance_range (0.00615758, 0.0116498);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00981178;
-      rise_capacitance : 0.00989508;
-      rise_capacitance_range (0.00732612, 0.0113596);
-      fall_capacitance : 0.00972847;
-      fall_capacitance_range (0.00707845, 0.0114893);
+      capacitance : 0.0104312;
+      rise_capacitance : 0.0105247;
+      rise_capacitance_range (0.00769609, 0.0121695);
+      fall_capacitance : 0.0103377;
+      fall_capacitance_range (0.00745133, 0.0122844);
     }
     pin (Z) {
       direction : "output";
@@ -115,52 +115,52 @@ library (ixthal_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10055, 0.148495, 0.176939, 0.222608, 0.298285, 0.424057, 0.633502", \
-            "0.130111, 0.17899, 0.207633, 0.253475, 0.329284, 0.455108, 0.664595", \
-            "0.151712, 0.202093, 0.231041, 0.277427, 0.353559, 0.479502, 0.68899", \
-            "0.183899, 0.237083, 0.266477, 0.313031, 0.389275, 0.515966, 0.726106", \
-            "0.229877, 0.28813, 0.31823, 0.364953, 0.441343, 0.568291, 0.779272", \
-            "0.293313, 0.360596, 0.392887, 0.440686, 0.517473, 0.64414, 0.855035", \
-            "0.377636, 0.458416, 0.495957, 0.54797, 0.627031, 0.755242, 0.967159" \
+            "0.0992541, 0.147069, 0.175496, 0.221158, 0.296843, 0.422619, 0.632045", \
+            "0.128987, 0.177747, 0.206371, 0.252196, 0.327987, 0.45381, 0.663289", \
+            "0.150624, 0.200875, 0.229798, 0.276133, 0.352244, 0.478185, 0.687672", \
+            "0.182808, 0.235859, 0.265224, 0.311726, 0.38792, 0.514571, 0.724672", \
+            "0.228728, 0.286873, 0.316948, 0.363634, 0.440001, 0.566854, 0.777824", \
+            "0.292009, 0.359213, 0.391478, 0.43926, 0.51604, 0.642684, 0.853474", \
+            "0.376065, 0.4568, 0.494316, 0.54633, 0.625423, 0.753646, 0.965558" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0337323, 0.0855188, 0.123647, 0.188208, 0.297941, 0.482024, 0.789322", \
-            "0.0365185, 0.0871684, 0.124771, 0.189, 0.298221, 0.48216, 0.789334", \
-            "0.0399757, 0.088873, 0.126272, 0.190065, 0.299065, 0.48251, 0.789625", \
-            "0.0458361, 0.0923308, 0.128483, 0.191717, 0.30042, 0.483855, 0.790941", \
-            "0.0551966, 0.099112, 0.133218, 0.194543, 0.301858, 0.484645, 0.791857", \
-            "0.0693028, 0.112532, 0.144207, 0.201531, 0.305691, 0.486921, 0.793351", \
-            "0.0881654, 0.135277, 0.165379, 0.218814, 0.317875, 0.494768, 0.798248" \
+            "0.0338125, 0.0855741, 0.12368, 0.188252, 0.297991, 0.482081, 0.789376", \
+            "0.0366767, 0.0871883, 0.124713, 0.189029, 0.298219, 0.482208, 0.789377", \
+            "0.039982, 0.0889474, 0.126258, 0.190056, 0.299122, 0.482489, 0.789666", \
+            "0.0458055, 0.0923155, 0.128339, 0.191687, 0.300388, 0.483878, 0.790945", \
+            "0.0550558, 0.098999, 0.13314, 0.194503, 0.301759, 0.484636, 0.79184", \
+            "0.0690191, 0.112362, 0.144121, 0.201427, 0.30567, 0.486828, 0.793235", \
+            "0.0877933, 0.134871, 0.165097, 0.218721, 0.317695, 0.494668, 0.798201" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.118201, 0.166498, 0.192561, 0.232543, 0.296853, 0.402481, 0.577874", \
-            "0.145422, 0.19468, 0.220986, 0.261112, 0.32556, 0.431266, 0.606698", \
-            "0.166617, 0.217801, 0.244668, 0.285503, 0.350229, 0.45606, 0.631564", \
-            "0.197992, 0.252413, 0.280141, 0.321751, 0.387314, 0.494248, 0.670343", \
-            "0.24251, 0.30162, 0.330517, 0.372941, 0.439336, 0.546778, 0.724077", \
-            "0.303476, 0.3702, 0.40149, 0.445826, 0.51309, 0.620648, 0.798018", \
-            "0.382599, 0.46101, 0.497198, 0.546389, 0.617381, 0.727237, 0.905894" \
+            "0.116242, 0.164308, 0.190328, 0.230278, 0.294572, 0.400175, 0.575528", \
+            "0.143614, 0.192672, 0.218932, 0.259037, 0.323465, 0.429138, 0.604538", \
+            "0.164814, 0.215731, 0.242548, 0.283337, 0.34804, 0.453826, 0.629319", \
+            "0.196117, 0.250266, 0.27791, 0.319426, 0.38496, 0.491809, 0.667896", \
+            "0.240494, 0.299336, 0.328119, 0.370475, 0.436789, 0.544168, 0.721404", \
+            "0.30105, 0.36755, 0.398847, 0.443084, 0.510302, 0.617748, 0.795109", \
+            "0.379584, 0.457816, 0.493999, 0.543117, 0.614127, 0.723943, 0.902595" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0366433, 0.07833, 0.107512, 0.156997, 0.242059, 0.386599, 0.629851", \
-            "0.0392322, 0.0799211, 0.1089, 0.157803, 0.242463, 0.386841, 0.629871", \
-            "0.042767, 0.0824602, 0.11112, 0.159822, 0.244184, 0.387758, 0.630279", \
-            "0.0484517, 0.0871533, 0.11455, 0.162685, 0.246444, 0.390081, 0.631708", \
-            "0.057107, 0.0943759, 0.120805, 0.167262, 0.24989, 0.392187, 0.634098", \
-            "0.0707931, 0.107456, 0.132266, 0.175964, 0.25553, 0.39581, 0.636385", \
-            "0.0892663, 0.128696, 0.153014, 0.194416, 0.270034, 0.406025, 0.642705" \
+            "0.0365267, 0.0781759, 0.107374, 0.156877, 0.241966, 0.386539, 0.629806", \
+            "0.0389961, 0.0798132, 0.108736, 0.157741, 0.24246, 0.386778, 0.629818", \
+            "0.042532, 0.0823507, 0.110919, 0.159502, 0.24412, 0.387663, 0.630185", \
+            "0.0479841, 0.0868855, 0.114485, 0.162641, 0.246377, 0.389839, 0.631706", \
+            "0.0566188, 0.0941557, 0.120516, 0.166885, 0.249538, 0.392036, 0.633688", \
+            "0.0700655, 0.107153, 0.131924, 0.175716, 0.255331, 0.395518, 0.63594", \
+            "0.0884163, 0.128137, 0.152671, 0.194112, 0.269895, 0.405648, 0.642626" \
           );
         }
       }
@@ -172,52 +172,52 @@ library (ixthal_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0970067, 0.144836, 0.173243, 0.218893, 0.29457, 0.42035, 0.629795", \
-            "0.120981, 0.169854, 0.198457, 0.244382, 0.32011, 0.445969, 0.655451", \
-            "0.139137, 0.189407, 0.218343, 0.264696, 0.340723, 0.466697, 0.676271", \
-            "0.167448, 0.220061, 0.249515, 0.296076, 0.372359, 0.498984, 0.708911", \
-            "0.208987, 0.265997, 0.296197, 0.343105, 0.419604, 0.546415, 0.756907", \
-            "0.265872, 0.331127, 0.363434, 0.411736, 0.488966, 0.615679, 0.826302", \
-            "0.338994, 0.416949, 0.453838, 0.506015, 0.586031, 0.715197, 0.927604" \
+            "0.0979725, 0.145659, 0.174008, 0.21959, 0.2952, 0.420924, 0.630336", \
+            "0.121658, 0.170413, 0.198996, 0.244877, 0.320543, 0.446355, 0.655799", \
+            "0.139707, 0.189877, 0.218801, 0.26512, 0.341114, 0.467062, 0.676594", \
+            "0.167918, 0.220447, 0.249893, 0.296446, 0.372711, 0.499207, 0.709206", \
+            "0.20935, 0.266271, 0.296464, 0.343377, 0.419884, 0.546698, 0.757188", \
+            "0.266072, 0.331242, 0.363546, 0.411856, 0.489103, 0.615836, 0.826484", \
+            "0.338922, 0.416823, 0.453706, 0.505896, 0.585943, 0.715153, 0.9276" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0336801, 0.0854844, 0.123603, 0.188168, 0.297904, 0.481987, 0.789273", \
-            "0.0361369, 0.0869989, 0.124768, 0.18874, 0.298272, 0.482077, 0.78927", \
-            "0.0385949, 0.0885781, 0.125997, 0.189807, 0.299101, 0.482708, 0.789459", \
-            "0.0429726, 0.0913953, 0.127959, 0.191327, 0.29979, 0.483775, 0.790299", \
-            "0.0511968, 0.0972336, 0.132288, 0.194064, 0.30159, 0.484696, 0.791917", \
-            "0.064334, 0.109307, 0.142272, 0.201157, 0.305747, 0.486693, 0.792404", \
-            "0.0821496, 0.129611, 0.160903, 0.216591, 0.3173, 0.495452, 0.798376" \
+            "0.0336863, 0.0855397, 0.123678, 0.188234, 0.297961, 0.482038, 0.789327", \
+            "0.0362601, 0.0870654, 0.124844, 0.188793, 0.298332, 0.482124, 0.789323", \
+            "0.0386625, 0.0886583, 0.126084, 0.189888, 0.299188, 0.482775, 0.789513", \
+            "0.0430079, 0.0914607, 0.128009, 0.191406, 0.299866, 0.483863, 0.790392", \
+            "0.0511204, 0.0972615, 0.13234, 0.194134, 0.301669, 0.484796, 0.792021", \
+            "0.0641173, 0.109216, 0.142233, 0.201163, 0.305785, 0.48676, 0.79249", \
+            "0.0817697, 0.129385, 0.160716, 0.216493, 0.317277, 0.495475, 0.798439" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11633, 0.164544, 0.19059, 0.230564, 0.294882, 0.400509, 0.575897", \
-            "0.13756, 0.186856, 0.213195, 0.25335, 0.317783, 0.423478, 0.598918", \
-            "0.153522, 0.204662, 0.231544, 0.272353, 0.337189, 0.443062, 0.618533", \
-            "0.178405, 0.232323, 0.260059, 0.30165, 0.367254, 0.474263, 0.650058", \
-            "0.21544, 0.273307, 0.302217, 0.344771, 0.411257, 0.518447, 0.695634", \
-            "0.265664, 0.330567, 0.361815, 0.406505, 0.474328, 0.582339, 0.759595", \
-            "0.325981, 0.4019, 0.437662, 0.48691, 0.559034, 0.670406, 0.850137" \
+            "0.117102, 0.165074, 0.191037, 0.230928, 0.295177, 0.400758, 0.576122", \
+            "0.137981, 0.187053, 0.213334, 0.253424, 0.317794, 0.423443, 0.598853", \
+            "0.153809, 0.204742, 0.231584, 0.272353, 0.337147, 0.442981, 0.618425", \
+            "0.178513, 0.232234, 0.259935, 0.301506, 0.367097, 0.474103, 0.649895", \
+            "0.215303, 0.272975, 0.30185, 0.344386, 0.41087, 0.518087, 0.695299", \
+            "0.265146, 0.329863, 0.3611, 0.405759, 0.473587, 0.581611, 0.758917", \
+            "0.324858, 0.400656, 0.436385, 0.48564, 0.557771, 0.669179, 0.848965" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0366626, 0.0783008, 0.107482, 0.156962, 0.242031, 0.386575, 0.62982", \
-            "0.0389353, 0.0798435, 0.108717, 0.158042, 0.242593, 0.386732, 0.629889", \
-            "0.0416913, 0.0821395, 0.110817, 0.159735, 0.24389, 0.387401, 0.630259", \
-            "0.0454864, 0.0859666, 0.11417, 0.162331, 0.246104, 0.389592, 0.632066", \
-            "0.0526629, 0.0920709, 0.119274, 0.166618, 0.249295, 0.391997, 0.634282", \
-            "0.0648693, 0.103561, 0.129583, 0.174911, 0.255123, 0.395692, 0.636342", \
-            "0.0820173, 0.12272, 0.148348, 0.191907, 0.269851, 0.406169, 0.643396" \
+            "0.0364752, 0.0781913, 0.107379, 0.156877, 0.241964, 0.386523, 0.62978", \
+            "0.0387626, 0.0797636, 0.108642, 0.157971, 0.242534, 0.386683, 0.629817", \
+            "0.0414788, 0.0820649, 0.110762, 0.1597, 0.243861, 0.387372, 0.630234", \
+            "0.0452151, 0.0858715, 0.114108, 0.162327, 0.246122, 0.389635, 0.632093", \
+            "0.0522865, 0.0919147, 0.119157, 0.166554, 0.249283, 0.392042, 0.634381", \
+            "0.0643388, 0.10331, 0.129446, 0.174844, 0.254994, 0.395715, 0.636436", \
+            "0.0813387, 0.122304, 0.147938, 0.19176, 0.269738, 0.40615, 0.643522" \
           );
         }
       }

@@ -87,20 +87,20 @@ library (ixthal_ss_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00798967;
-      rise_capacitance : 0.00822614;
-      rise_capacitance_range (0.00566824, 0.0111465);
-      fall_capacitance : 0.00775321;
-      fall_capacitance_range (0.00553022, 0.0111535);
+      capacitance : 0.00768164;
+      rise_capacitance : 0.00790064;
+      rise_capacitance_range (0.00563466, 0.0105153);
+      fall_capacitance : 0.00746263;
+      fall_capacitance_range (0.00548489, 0.0105301);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00804052;
-      rise_capacitance : 0.00816689;
-      rise_capacitance_range (0.00633309, 0.0102012);
-      fall_capacitance : 0.00791416;
-      fall_capacitance_range (0.00614185, 0.0103704);
+      capacitance : 0.00859464;
+      rise_capacitance : 0.00873105;
+      rise_capacitance_range (0.00669301, 0.0109967);
+      fall_capacitance : 0.00845823;
+      fall_capacitance_range (0.00651085, 0.0111485);
     }
     pin (Z) {
       direction : "output";
@@ -115,52 +115,52 @@ library (ixthal_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.229712, 0.343618, 0.412793, 0.524918, 0.711473, 1.02184, 1.53895", \
-            "0.266906, 0.380774, 0.449878, 0.562217, 0.748902, 1.05936, 1.5765", \
-            "0.302215, 0.416967, 0.48632, 0.598665, 0.785201, 1.09607, 1.61328", \
-            "0.361836, 0.479455, 0.549421, 0.662373, 0.84928, 1.16018, 1.67721", \
-            "0.453678, 0.577785, 0.648502, 0.762012, 0.949873, 1.26104, 1.77882", \
-            "0.584194, 0.722402, 0.794492, 0.908391, 1.09648, 1.40871, 1.92719", \
-            "0.759807, 0.925636, 1.00208, 1.11739, 1.30517, 1.617, 2.13618" \
+            "0.226084, 0.339656, 0.408786, 0.520903, 0.707461, 1.01778, 1.5348", \
+            "0.263887, 0.377475, 0.446524, 0.558856, 0.745531, 1.05599, 1.57305", \
+            "0.29934, 0.413837, 0.483103, 0.595418, 0.781962, 1.09283, 1.60997", \
+            "0.35903, 0.476362, 0.546268, 0.65916, 0.846046, 1.15694, 1.67395", \
+            "0.450833, 0.574667, 0.645293, 0.758715, 0.946505, 1.25762, 1.77538", \
+            "0.581183, 0.719104, 0.791122, 0.904935, 1.09293, 1.40505, 1.92345", \
+            "0.756425, 0.921939, 0.998365, 1.11362, 1.30133, 1.61304, 2.1321" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0743905, 0.200468, 0.293345, 0.450195, 0.715804, 1.16019, 1.90133", \
-            "0.0752347, 0.200761, 0.293542, 0.450269, 0.715759, 1.16005, 1.90115", \
-            "0.0778579, 0.201889, 0.294111, 0.450591, 0.715962, 1.16003, 1.90107", \
-            "0.0849896, 0.205043, 0.296401, 0.452046, 0.716711, 1.16062, 1.90143", \
-            "0.0996381, 0.211977, 0.301214, 0.455277, 0.719022, 1.16221, 1.9024", \
-            "0.12559, 0.226837, 0.310958, 0.460915, 0.722425, 1.16508, 1.90479", \
-            "0.166688, 0.258922, 0.334193, 0.474486, 0.728853, 1.16852, 1.90826" \
+            "0.0745122, 0.200582, 0.293443, 0.450293, 0.71591, 1.16031, 1.90145", \
+            "0.075379, 0.200908, 0.293556, 0.450337, 0.715822, 1.16013, 1.90123", \
+            "0.0780631, 0.201887, 0.294225, 0.450631, 0.716049, 1.16017, 1.90117", \
+            "0.0851191, 0.205135, 0.296486, 0.452092, 0.716802, 1.16071, 1.90154", \
+            "0.0995769, 0.211856, 0.301126, 0.455212, 0.718917, 1.16216, 1.90247", \
+            "0.125422, 0.226698, 0.310871, 0.460782, 0.722185, 1.16494, 1.90474", \
+            "0.1661, 0.258584, 0.333845, 0.47429, 0.728651, 1.16823, 1.9079" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.282371, 0.400561, 0.464496, 0.563332, 0.723503, 0.987774, 1.42744", \
-            "0.311213, 0.4293, 0.493373, 0.592163, 0.752454, 1.01677, 1.45635", \
-            "0.344147, 0.462846, 0.526943, 0.626129, 0.786508, 1.05089, 1.4905", \
-            "0.403681, 0.525631, 0.590642, 0.690475, 0.85113, 1.11603, 1.55582", \
-            "0.496264, 0.626447, 0.693275, 0.794749, 0.95709, 1.22284, 1.66269", \
-            "0.626816, 0.771879, 0.841583, 0.945257, 1.10937, 1.37693, 1.81915", \
-            "0.799277, 0.969738, 1.04518, 1.15266, 1.31825, 1.58622, 2.02967" \
+            "0.276778, 0.39435, 0.458175, 0.55692, 0.716996, 0.981154, 1.4207", \
+            "0.306433, 0.423955, 0.487919, 0.586645, 0.746863, 1.01107, 1.45054", \
+            "0.339515, 0.457683, 0.521671, 0.620774, 0.781116, 1.0454, 1.48491", \
+            "0.398994, 0.520399, 0.585293, 0.685022, 0.84563, 1.11051, 1.55018", \
+            "0.491368, 0.620849, 0.687522, 0.788848, 0.951085, 1.21675, 1.65657", \
+            "0.621427, 0.765638, 0.83516, 0.93865, 1.10255, 1.36996, 1.81209", \
+            "0.793026, 0.962511, 1.03781, 1.14509, 1.31051, 1.57825, 2.02145" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0858391, 0.186375, 0.257087, 0.377264, 0.583973, 0.934808, 1.52425", \
-            "0.0863226, 0.186653, 0.257309, 0.377352, 0.583926, 0.934681, 1.52404", \
-            "0.0882066, 0.187475, 0.257827, 0.377697, 0.584204, 0.934769, 1.52393", \
-            "0.0951679, 0.191273, 0.260651, 0.379575, 0.585136, 0.935269, 1.52433", \
-            "0.11001, 0.201112, 0.268762, 0.385829, 0.5897, 0.937992, 1.52573", \
-            "0.135511, 0.219761, 0.283466, 0.396868, 0.597946, 0.944492, 1.53071", \
-            "0.176556, 0.254137, 0.311394, 0.416604, 0.610031, 0.951968, 1.53709" \
+            "0.0853911, 0.186004, 0.256725, 0.376938, 0.583706, 0.934595, 1.52407", \
+            "0.0858693, 0.186302, 0.256934, 0.376991, 0.583621, 0.93447, 1.52388", \
+            "0.0877513, 0.187091, 0.257405, 0.377282, 0.583919, 0.934567, 1.52377", \
+            "0.0945618, 0.190895, 0.260277, 0.379105, 0.584755, 0.934947, 1.52408", \
+            "0.109036, 0.20058, 0.26811, 0.385301, 0.589256, 0.93773, 1.52554", \
+            "0.134088, 0.218905, 0.282642, 0.396028, 0.597152, 0.943705, 1.53027", \
+            "0.174433, 0.252933, 0.310318, 0.415796, 0.609317, 0.951216, 1.53608" \
           );
         }
       }
@@ -172,52 +172,52 @@ library (ixthal_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.223948, 0.337531, 0.406607, 0.518682, 0.70523, 1.01561, 1.53272", \
-            "0.260163, 0.373872, 0.442914, 0.555233, 0.741884, 1.05235, 1.56949", \
-            "0.292552, 0.407165, 0.476453, 0.588749, 0.775246, 1.08609, 1.60332", \
-            "0.348216, 0.465495, 0.535394, 0.648241, 0.835041, 1.1459, 1.66297", \
-            "0.437282, 0.560174, 0.630902, 0.744342, 0.932073, 1.243, 1.76078", \
-            "0.569074, 0.703437, 0.775684, 0.889767, 1.07783, 1.38977, 1.90784", \
-            "0.751912, 0.909552, 0.98571, 1.10156, 1.28976, 1.6016, 2.1205" \
+            "0.226705, 0.339954, 0.408894, 0.520794, 0.707169, 1.01741, 1.53446", \
+            "0.262298, 0.37572, 0.444656, 0.556825, 0.743309, 1.05365, 1.5707", \
+            "0.294441, 0.408786, 0.477982, 0.590154, 0.776515, 1.08723, 1.60436", \
+            "0.349852, 0.466903, 0.536749, 0.649507, 0.836222, 1.14696, 1.66393", \
+            "0.438731, 0.561406, 0.632106, 0.745517, 0.933208, 1.24406, 1.76177", \
+            "0.570423, 0.704555, 0.776785, 0.890871, 1.07895, 1.3909, 1.90892", \
+            "0.753099, 0.910443, 0.9866, 1.10248, 1.29073, 1.60263, 2.12159" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0741952, 0.200373, 0.293257, 0.450102, 0.715705, 1.16008, 1.90121", \
-            "0.0749881, 0.200727, 0.29344, 0.450103, 0.715645, 1.15998, 1.90106", \
-            "0.0771747, 0.201655, 0.294029, 0.450465, 0.715816, 1.16011, 1.90104", \
-            "0.0827169, 0.204439, 0.295976, 0.451671, 0.716514, 1.16039, 1.90136", \
-            "0.0934795, 0.210324, 0.300126, 0.454519, 0.718425, 1.16161, 1.90217", \
-            "0.114271, 0.222626, 0.308751, 0.459673, 0.72149, 1.16406, 1.90415", \
-            "0.150792, 0.24944, 0.328396, 0.471883, 0.727597, 1.16714, 1.90655" \
+            "0.074378, 0.200516, 0.293382, 0.450216, 0.715811, 1.16019, 1.90133", \
+            "0.0751901, 0.20088, 0.293525, 0.450263, 0.715768, 1.16007, 1.90118", \
+            "0.0774517, 0.201827, 0.294192, 0.450564, 0.715955, 1.16019, 1.90114", \
+            "0.0828536, 0.204621, 0.296115, 0.451798, 0.716669, 1.16054, 1.90152", \
+            "0.0935815, 0.210462, 0.300299, 0.454691, 0.718605, 1.16176, 1.90233", \
+            "0.114093, 0.222647, 0.308844, 0.459818, 0.721684, 1.16429, 1.90436", \
+            "0.150312, 0.249283, 0.328368, 0.471934, 0.727725, 1.16735, 1.90677" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.277904, 0.395799, 0.459675, 0.558476, 0.718621, 0.982856, 1.42247", \
-            "0.308374, 0.426398, 0.490442, 0.58926, 0.749539, 1.01383, 1.4534", \
-            "0.337174, 0.455832, 0.5199, 0.619026, 0.779442, 1.04382, 1.48342", \
-            "0.388052, 0.509849, 0.574784, 0.674528, 0.835139, 1.10002, 1.53978", \
-            "0.469098, 0.59827, 0.665032, 0.766394, 0.928592, 1.19418, 1.63403", \
-            "0.58839, 0.729801, 0.7995, 0.903319, 1.06736, 1.3346, 1.7765", \
-            "0.751136, 0.914084, 0.98916, 1.09715, 1.26347, 1.53156, 1.9745" \
+            "0.280423, 0.397695, 0.461365, 0.559963, 0.719946, 0.984081, 1.42364", \
+            "0.309984, 0.427394, 0.491249, 0.589874, 0.749991, 1.01418, 1.45369", \
+            "0.338513, 0.45656, 0.520456, 0.619406, 0.779664, 1.04393, 1.48348", \
+            "0.389094, 0.510334, 0.575133, 0.674738, 0.835215, 1.09998, 1.53967", \
+            "0.469777, 0.598389, 0.665065, 0.766359, 0.928499, 1.19403, 1.63382", \
+            "0.588628, 0.72938, 0.799001, 0.902785, 1.06685, 1.33414, 1.77607", \
+            "0.750657, 0.912811, 0.987791, 1.09573, 1.26206, 1.53024, 1.97333" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0857677, 0.186324, 0.257007, 0.377147, 0.583838, 0.934647, 1.52406", \
-            "0.0862372, 0.18664, 0.257273, 0.377264, 0.583817, 0.934514, 1.52392", \
-            "0.0878822, 0.187321, 0.25759, 0.377452, 0.584103, 0.934732, 1.52394", \
-            "0.0936299, 0.190703, 0.260171, 0.379313, 0.585068, 0.935158, 1.5242", \
-            "0.104388, 0.199128, 0.267399, 0.384857, 0.58902, 0.937307, 1.52529", \
-            "0.123348, 0.214499, 0.280246, 0.394768, 0.596475, 0.943057, 1.52922", \
-            "0.158595, 0.243465, 0.304527, 0.413056, 0.608326, 0.950502, 1.53512" \
+            "0.0853051, 0.185975, 0.256703, 0.376886, 0.583606, 0.93445, 1.52389", \
+            "0.0857912, 0.18631, 0.256979, 0.377011, 0.583595, 0.934325, 1.52375", \
+            "0.0874331, 0.187, 0.257296, 0.377207, 0.583883, 0.934544, 1.52379", \
+            "0.0930605, 0.190422, 0.259923, 0.379098, 0.584875, 0.934986, 1.52405", \
+            "0.103654, 0.198868, 0.267213, 0.38474, 0.588953, 0.937247, 1.52518", \
+            "0.122279, 0.214058, 0.279963, 0.394663, 0.596487, 0.943153, 1.52933", \
+            "0.156922, 0.242743, 0.303988, 0.412645, 0.608227, 0.950565, 1.53533" \
           );
         }
       }

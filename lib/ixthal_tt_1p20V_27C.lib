@@ -87,20 +87,20 @@ library (ixthal_tt_1p20V_27C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00895724;
-      rise_capacitance : 0.00921206;
-      rise_capacitance_range (0.00600672, 0.0117666);
-      fall_capacitance : 0.00870242;
-      fall_capacitance_range (0.005831, 0.0116492);
+      capacitance : 0.00859268;
+      rise_capacitance : 0.00882878;
+      rise_capacitance_range (0.00596592, 0.0111276);
+      fall_capacitance : 0.00835659;
+      fall_capacitance_range (0.00577621, 0.0110431);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00888714;
-      rise_capacitance : 0.00902079;
-      rise_capacitance_range (0.00678965, 0.0107772);
-      fall_capacitance : 0.00875348;
-      fall_capacitance_range (0.00654739, 0.0108126);
+      capacitance : 0.00947736;
+      rise_capacitance : 0.00962405;
+      rise_capacitance_range (0.00715132, 0.0115856);
+      fall_capacitance : 0.00933068;
+      fall_capacitance_range (0.00691779, 0.0115962);
     }
     pin (Z) {
       direction : "output";
@@ -115,52 +115,52 @@ library (ixthal_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.145009, 0.217766, 0.262024, 0.333708, 0.452946, 0.65131, 0.981744", \
-            "0.17998, 0.253149, 0.297484, 0.369204, 0.488557, 0.686998, 1.0175", \
-            "0.20875, 0.283268, 0.327814, 0.399991, 0.519214, 0.71764, 1.04824", \
-            "0.253736, 0.331127, 0.376259, 0.448764, 0.568758, 0.767594, 1.09835", \
-            "0.318718, 0.402217, 0.44787, 0.520608, 0.640949, 0.840717, 1.17198", \
-            "0.407528, 0.502985, 0.550176, 0.623192, 0.743296, 0.942831, 1.27519", \
-            "0.525092, 0.641018, 0.693117, 0.768525, 0.888812, 1.08778, 1.41942" \
+            "0.142939, 0.215492, 0.259722, 0.331404, 0.450653, 0.649016, 0.979409", \
+            "0.178231, 0.251247, 0.295511, 0.367221, 0.486593, 0.685027, 1.01551", \
+            "0.207052, 0.281381, 0.325883, 0.398054, 0.517278, 0.715697, 1.04628", \
+            "0.252058, 0.32927, 0.37434, 0.446815, 0.566748, 0.765582, 1.0963", \
+            "0.316972, 0.400304, 0.445913, 0.518585, 0.638853, 0.838568, 1.1698", \
+            "0.405654, 0.500919, 0.548074, 0.621062, 0.74112, 0.940545, 1.27286", \
+            "0.522887, 0.638656, 0.690736, 0.766146, 0.886421, 1.08534, 1.41692" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0483109, 0.129983, 0.190199, 0.29182, 0.463889, 0.751798, 1.23199", \
-            "0.0501718, 0.13085, 0.190791, 0.292137, 0.46396, 0.751767, 1.2319", \
-            "0.0536234, 0.13235, 0.191883, 0.292745, 0.464351, 0.752008, 1.23197", \
-            "0.0605885, 0.135578, 0.194164, 0.294369, 0.465684, 0.752657, 1.23229", \
-            "0.0728636, 0.142291, 0.198499, 0.297015, 0.467442, 0.754298, 1.23392", \
-            "0.0925852, 0.156273, 0.208167, 0.302542, 0.469832, 0.756111, 1.23598", \
-            "0.121154, 0.18402, 0.230499, 0.317046, 0.477484, 0.759222, 1.23727" \
+            "0.0483854, 0.130077, 0.190277, 0.291899, 0.463978, 0.751891, 1.23208", \
+            "0.0502814, 0.13089, 0.190857, 0.292224, 0.464011, 0.751843, 1.23196", \
+            "0.0537075, 0.132463, 0.191936, 0.292857, 0.464473, 0.752114, 1.23209", \
+            "0.0605667, 0.135539, 0.194204, 0.294343, 0.465678, 0.752759, 1.23239", \
+            "0.0727898, 0.142286, 0.198402, 0.297002, 0.467364, 0.754307, 1.23387", \
+            "0.0923331, 0.156137, 0.208139, 0.302416, 0.469762, 0.75602, 1.23586", \
+            "0.120604, 0.183763, 0.230239, 0.316906, 0.477325, 0.759117, 1.23714" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.181114, 0.254518, 0.293711, 0.353742, 0.450249, 0.608746, 0.872046", \
-            "0.210406, 0.283904, 0.323127, 0.383405, 0.480024, 0.6386, 0.901904", \
-            "0.238898, 0.314024, 0.353797, 0.414183, 0.510981, 0.669916, 0.933266", \
-            "0.284316, 0.363534, 0.404317, 0.465831, 0.56343, 0.722505, 0.98653", \
-            "0.349821, 0.43611, 0.478439, 0.541303, 0.640293, 0.800659, 1.06598", \
-            "0.438887, 0.536396, 0.581325, 0.646021, 0.745916, 0.907118, 1.17332", \
-            "0.556329, 0.67179, 0.722227, 0.791223, 0.893375, 1.05478, 1.32044" \
+            "0.177801, 0.250826, 0.289952, 0.349928, 0.446385, 0.604822, 0.868048", \
+            "0.207536, 0.280689, 0.319844, 0.38008, 0.476658, 0.635186, 0.898434", \
+            "0.236003, 0.310796, 0.350499, 0.410813, 0.507566, 0.666511, 0.929805", \
+            "0.281364, 0.360153, 0.400837, 0.46206, 0.559792, 0.718829, 0.982848", \
+            "0.346684, 0.432463, 0.474655, 0.537404, 0.636255, 0.796557, 1.0618", \
+            "0.435344, 0.53231, 0.577161, 0.641712, 0.74148, 0.902549, 1.1686", \
+            "0.552084, 0.667056, 0.717368, 0.786293, 0.88835, 1.04962, 1.3152" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0547746, 0.115925, 0.158483, 0.230648, 0.354823, 0.566008, 0.921572", \
-            "0.0559714, 0.116621, 0.159012, 0.231024, 0.355023, 0.566052, 0.921504", \
-            "0.0592448, 0.118505, 0.160472, 0.231845, 0.355726, 0.566447, 0.921672", \
-            "0.0665507, 0.123455, 0.164544, 0.235175, 0.358112, 0.568133, 0.922545", \
-            "0.078396, 0.13266, 0.172233, 0.241358, 0.362944, 0.571727, 0.9254", \
-            "0.0976174, 0.148748, 0.185298, 0.250898, 0.368918, 0.576215, 0.929637", \
-            "0.125997, 0.176468, 0.209926, 0.270194, 0.381599, 0.58288, 0.932908" \
+            "0.0544861, 0.115679, 0.158249, 0.230423, 0.354642, 0.565866, 0.921457", \
+            "0.0556294, 0.116448, 0.158819, 0.230728, 0.354825, 0.565918, 0.921396", \
+            "0.0589082, 0.118278, 0.160228, 0.231759, 0.355515, 0.566298, 0.921522", \
+            "0.0659386, 0.123211, 0.164275, 0.235069, 0.357869, 0.567959, 0.922489", \
+            "0.0776543, 0.132198, 0.171724, 0.240925, 0.362571, 0.571208, 0.925012", \
+            "0.0965037, 0.148011, 0.184695, 0.250427, 0.368624, 0.575519, 0.929067", \
+            "0.124419, 0.175594, 0.209141, 0.269592, 0.380973, 0.582387, 0.932306" \
           );
         }
       }
@@ -172,52 +172,52 @@ library (ixthal_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.140988, 0.213556, 0.25775, 0.329404, 0.448641, 0.647011, 0.977443", \
-            "0.172126, 0.245236, 0.289566, 0.361218, 0.480574, 0.67902, 1.00952", \
-            "0.197634, 0.27204, 0.316576, 0.388642, 0.507975, 0.706401, 1.0369", \
-            "0.239139, 0.316102, 0.361236, 0.433656, 0.553522, 0.752308, 1.08296", \
-            "0.30158, 0.383664, 0.429439, 0.502235, 0.622467, 0.821964, 1.15315", \
-            "0.389327, 0.48155, 0.528859, 0.60222, 0.722462, 0.921962, 1.25399", \
-            "0.506947, 0.617753, 0.669328, 0.745158, 0.866155, 1.0655, 1.39707" \
+            "0.142546, 0.214914, 0.259024, 0.330571, 0.449697, 0.64798, 0.978361", \
+            "0.173277, 0.246214, 0.290474, 0.362043, 0.481319, 0.679686, 1.01011", \
+            "0.198628, 0.272883, 0.317372, 0.389392, 0.508648, 0.706988, 1.03744", \
+            "0.239987, 0.316823, 0.361933, 0.434328, 0.554148, 0.752882, 1.08348", \
+            "0.302352, 0.3843, 0.43006, 0.502845, 0.623071, 0.822564, 1.1537", \
+            "0.389962, 0.482037, 0.529342, 0.602708, 0.722975, 0.92249, 1.25454", \
+            "0.507345, 0.617963, 0.66955, 0.7454, 0.866436, 1.06583, 1.39745" \
           );
         }
         rise_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0481761, 0.129937, 0.19014, 0.291765, 0.463833, 0.751728, 1.2319", \
-            "0.0499003, 0.130708, 0.190566, 0.292011, 0.463967, 0.751752, 1.23189", \
-            "0.0525829, 0.132096, 0.191642, 0.292699, 0.464473, 0.752037, 1.23196", \
-            "0.0576892, 0.134942, 0.193724, 0.294088, 0.465264, 0.75283, 1.23255", \
-            "0.06738, 0.140496, 0.197551, 0.296429, 0.466847, 0.754087, 1.23356", \
-            "0.0847842, 0.152372, 0.205991, 0.301537, 0.469195, 0.755326, 1.2349", \
-            "0.111435, 0.176774, 0.225392, 0.314715, 0.476798, 0.758778, 1.23703" \
+            "0.0483062, 0.130029, 0.190247, 0.291862, 0.46392, 0.751816, 1.232", \
+            "0.0499945, 0.13084, 0.190649, 0.292137, 0.464053, 0.751854, 1.23198", \
+            "0.0526568, 0.132199, 0.191742, 0.292829, 0.464576, 0.75213, 1.23202", \
+            "0.0577891, 0.135048, 0.193844, 0.294229, 0.465378, 0.752943, 1.23264", \
+            "0.0673262, 0.14058, 0.197644, 0.296533, 0.466973, 0.754232, 1.23369", \
+            "0.0845672, 0.152349, 0.206049, 0.30163, 0.469325, 0.755478, 1.23507", \
+            "0.110975, 0.176543, 0.225278, 0.31469, 0.476836, 0.75888, 1.23716" \
           );
         }
         cell_fall (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.178623, 0.251864, 0.291037, 0.351055, 0.447554, 0.60604, 0.869316", \
-            "0.205046, 0.278539, 0.317769, 0.378051, 0.474657, 0.633224, 0.896532", \
-            "0.22803, 0.303132, 0.34287, 0.403247, 0.500073, 0.658972, 0.922301", \
-            "0.265235, 0.344112, 0.384859, 0.446146, 0.543892, 0.703013, 0.966945", \
-            "0.321597, 0.406282, 0.448585, 0.511469, 0.610387, 0.770558, 1.0356", \
-            "0.401494, 0.495462, 0.540277, 0.6052, 0.705346, 0.866518, 1.13221", \
-            "0.50767, 0.617947, 0.667672, 0.736912, 0.839997, 1.00221, 1.26796" \
+            "0.180037, 0.252894, 0.291933, 0.35182, 0.448212, 0.606632, 0.869875", \
+            "0.205889, 0.278993, 0.318108, 0.378272, 0.474774, 0.633271, 0.896541", \
+            "0.228696, 0.303442, 0.343085, 0.403365, 0.500098, 0.658928, 0.922215", \
+            "0.265681, 0.344216, 0.384903, 0.446287, 0.543818, 0.702902, 0.966788", \
+            "0.32176, 0.40608, 0.448333, 0.511192, 0.610101, 0.770292, 1.03535", \
+            "0.401247, 0.494801, 0.539565, 0.60445, 0.704596, 0.865824, 1.13162", \
+            "0.506739, 0.616613, 0.666245, 0.735458, 0.838537, 1.00079, 1.26663" \
           );
         }
         fall_transition (ixthal_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0547407, 0.115888, 0.158439, 0.230596, 0.354762, 0.565939, 0.921488", \
-            "0.0558477, 0.116547, 0.159024, 0.230961, 0.354934, 0.566025, 0.921462", \
-            "0.05862, 0.118272, 0.160267, 0.232015, 0.355543, 0.566263, 0.921612", \
-            "0.0639301, 0.122555, 0.164094, 0.23484, 0.357822, 0.567584, 0.922638", \
-            "0.0723349, 0.130121, 0.170504, 0.240334, 0.362166, 0.571238, 0.924987", \
-            "0.088117, 0.143343, 0.181692, 0.249058, 0.368185, 0.575206, 0.928467", \
-            "0.113809, 0.167527, 0.203332, 0.266547, 0.380346, 0.582486, 0.932184" \
+            "0.0544528, 0.115673, 0.158253, 0.230426, 0.35461, 0.565813, 0.921382", \
+            "0.0555243, 0.116363, 0.158837, 0.230785, 0.354788, 0.565901, 0.921332", \
+            "0.058326, 0.118088, 0.160101, 0.231866, 0.355411, 0.566143, 0.921511", \
+            "0.0635341, 0.122403, 0.163976, 0.234737, 0.35776, 0.567512, 0.92256", \
+            "0.0717816, 0.129911, 0.170357, 0.240274, 0.362174, 0.571286, 0.925031", \
+            "0.08729, 0.142964, 0.181466, 0.248885, 0.368114, 0.57524, 0.928614", \
+            "0.112596, 0.166937, 0.202871, 0.26628, 0.38013, 0.582396, 0.932268" \
           );
         }
       }

@@ -238,15 +238,11 @@ rect 560 940 592 978
 rect -16 772 16 824
 rect 76 777 86 865
 rect -16 688 16 740
-rect 73 776 86 777
-rect 118 777 128 865
-rect 118 776 131 777
-rect 73 736 82 776
-rect 122 736 131 776
-rect 73 735 86 736
+rect 67 776 86 777
+rect 67 736 76 776
+rect 67 735 86 736
 rect 76 669 86 735
-rect 118 735 131 736
-rect 118 669 128 735
+rect 118 669 128 865
 rect 178 669 188 865
 rect 220 669 230 865
 rect 280 669 290 865
@@ -254,10 +250,10 @@ rect 322 669 332 865
 rect 382 669 392 865
 rect 424 777 434 865
 rect 560 856 592 908
-rect 424 776 509 777
-rect 424 736 460 776
-rect 500 736 509 776
-rect 424 735 509 736
+rect 424 776 488 777
+rect 424 736 439 776
+rect 479 736 488 776
+rect 424 735 488 736
 rect 560 772 592 824
 rect 424 669 434 735
 rect 560 688 592 740
@@ -270,39 +266,36 @@ rect 225 595 239 627
 rect 271 595 285 627
 rect 225 567 285 595
 rect 327 595 341 627
-rect 373 609 387 627
-rect 373 608 437 609
-rect 373 595 388 608
-rect 327 568 388 595
-rect 428 568 437 608
-rect 327 567 437 568
+rect 373 595 387 627
+rect 327 567 387 595
 rect 560 604 592 656
 rect -16 492 16 502
-rect 137 441 169 567
-rect 67 399 169 441
 rect -16 378 16 388
-rect 137 357 169 399
+rect 137 357 169 567
 rect 239 525 271 567
-rect 239 483 317 525
+rect 226 524 284 525
+rect 226 484 235 524
+rect 275 484 284 524
+rect 226 483 284 484
 rect 239 357 271 483
-rect 368 441 400 567
+rect 341 357 373 567
 rect 560 534 592 572
 rect 560 492 592 502
-rect 328 440 400 441
-rect 328 400 337 440
-rect 377 400 400 440
-rect 328 399 400 400
-rect 368 357 400 399
+rect 560 378 592 388
 rect -16 268 16 346
-rect 123 304 183 357
+rect 123 356 183 357
+rect 123 316 133 356
+rect 173 316 183 356
+rect 123 304 183 316
 rect 123 272 137 304
 rect 169 272 183 304
 rect 225 304 285 357
 rect 225 272 239 304
 rect 271 272 285 304
-rect 327 320 400 357
-rect 560 378 592 388
-rect 327 304 392 320
+rect 327 356 387 357
+rect 327 316 337 356
+rect 377 316 387 356
+rect 327 304 387 316
 rect 327 272 341 304
 rect 373 272 387 304
 rect -16 184 16 236
@@ -325,10 +318,10 @@ rect 280 110 290 230
 rect 322 110 332 230
 rect 382 110 392 230
 rect 424 189 434 230
-rect 424 188 509 189
-rect 424 148 460 188
-rect 500 148 509 188
-rect 424 147 509 148
+rect 424 188 488 189
+rect 424 148 439 188
+rect 479 148 488 188
+rect 424 147 488 148
 rect 560 184 592 236
 rect 424 110 434 147
 rect 76 30 128 110
@@ -346,42 +339,52 @@ rect 496 -16 560 16
 rect 592 -16 606 16
 rect -30 -30 606 -16
 << via1 >>
-rect 82 736 86 776
-rect 86 736 118 776
-rect 118 736 122 776
-rect 460 736 500 776
-rect 388 568 428 608
-rect 337 400 377 440
+rect 76 736 86 776
+rect 86 736 116 776
+rect 439 736 479 776
+rect 235 484 275 524
+rect 133 316 173 356
+rect 337 316 377 356
 rect 184 148 188 188
 rect 188 148 220 188
 rect 220 148 224 188
-rect 460 148 500 188
+rect 439 148 479 188
 << metal2 >>
-rect 73 736 82 776
-rect 122 736 131 776
-rect 451 736 460 776
-rect 500 736 530 776
-rect 82 692 122 736
-rect 82 652 173 692
-rect 133 608 173 652
-rect 133 568 388 608
-rect 428 568 437 608
-rect 490 524 530 736
-rect 460 484 530 524
-rect 286 400 337 440
-rect 377 400 386 440
-rect 286 188 326 400
-rect 460 188 500 484
-rect 175 148 184 188
-rect 224 148 326 188
-rect 451 148 460 188
-rect 500 148 509 188
+rect 67 736 76 776
+rect 116 736 125 776
+rect 430 736 439 776
+rect 479 736 488 776
+rect 76 608 116 736
+rect 31 568 116 608
+rect 31 188 71 568
+rect 226 525 284 559
+rect 226 524 317 525
+rect 226 484 235 524
+rect 275 484 317 524
+rect 259 483 317 484
+rect 124 357 182 387
+rect 124 356 221 357
+rect 124 316 133 356
+rect 173 316 221 356
+rect 163 315 221 316
+rect 286 316 337 356
+rect 377 316 386 356
+rect 286 272 326 316
+rect 184 232 326 272
+rect 184 188 224 232
+rect 439 189 479 736
+rect 439 188 509 189
+rect 31 148 184 188
+rect 224 148 233 188
+rect 430 148 439 188
+rect 479 148 509 188
+rect 451 147 509 148
 << labels >>
-rlabel metal1 67 399 125 441 0 A
+rlabel metal2 163 315 221 357 0 A
 port 1 nsew signal input
-rlabel metal1 259 483 317 525 0 B
+rlabel metal2 259 483 317 525 0 B
 port 2 nsew signal input
-rlabel metal1 451 147 509 189 0 Z
+rlabel metal2 451 147 509 189 0 Z
 port 3 nsew signal output
 rlabel metal1 -30 978 606 1038 0 VDD
 port 4 nsew power bidirectional

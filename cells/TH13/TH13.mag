@@ -269,15 +269,11 @@ rect 656 940 688 978
 rect -16 772 16 824
 rect 76 777 86 865
 rect -16 688 16 740
-rect 73 776 86 777
-rect 118 777 128 865
-rect 118 776 131 777
-rect 73 736 82 776
-rect 122 736 131 776
-rect 73 735 86 736
+rect 67 776 86 777
+rect 67 736 76 776
+rect 67 735 86 736
 rect 76 669 86 735
-rect 118 735 131 736
-rect 118 669 128 735
+rect 118 669 128 865
 rect 178 669 188 865
 rect 220 669 230 865
 rect 280 669 290 865
@@ -287,21 +283,18 @@ rect 424 669 434 865
 rect 484 669 494 865
 rect 526 777 536 865
 rect 656 856 688 908
-rect 526 776 605 777
-rect 526 736 556 776
-rect 596 736 605 776
-rect 526 735 605 736
+rect 526 776 590 777
+rect 526 736 541 776
+rect 581 736 590 776
+rect 526 735 590 736
 rect 656 772 688 824
 rect 526 669 536 735
 rect 656 688 688 740
 rect -16 604 16 656
-rect 123 616 137 627
-rect 112 604 137 616
 rect -16 534 16 572
-rect -16 492 16 502
-rect 80 595 137 604
+rect 123 595 137 627
 rect 169 595 183 627
-rect 80 567 183 595
+rect 123 567 183 595
 rect 225 595 239 627
 rect 271 595 285 627
 rect 225 567 285 595
@@ -309,52 +302,45 @@ rect 327 595 341 627
 rect 373 595 387 627
 rect 327 567 387 595
 rect 429 595 443 627
-rect 475 604 489 627
+rect 475 595 489 627
+rect 429 567 489 595
 rect 656 604 688 656
-rect 475 595 496 604
-rect 429 567 496 595
-rect 80 441 112 567
-rect 239 525 271 567
-rect 163 488 271 525
-rect 163 483 221 488
-rect 67 440 131 441
-rect 67 400 82 440
-rect 122 400 131 440
-rect 188 436 220 483
+rect -16 492 16 502
+rect 137 441 169 567
+rect 124 440 182 441
+rect 124 400 133 440
+rect 173 400 182 440
+rect 124 399 182 400
+rect -16 378 16 388
+rect 137 357 169 399
+rect 239 357 271 567
 rect 341 441 373 567
-rect 464 525 496 567
-rect 430 524 496 525
-rect 430 484 439 524
-rect 479 484 496 524
+rect 328 440 386 441
+rect 328 400 337 440
+rect 377 400 386 440
+rect 328 399 386 400
+rect 341 357 373 399
+rect 443 357 475 567
 rect 656 534 688 572
 rect 656 492 688 502
-rect 430 483 496 484
-rect 188 404 271 436
-rect 67 399 131 400
-rect -16 378 16 388
-rect 239 357 271 404
-rect 341 399 413 441
-rect 341 357 373 399
-rect 464 357 496 483
+rect 656 378 688 388
 rect -16 268 16 346
-rect 123 356 183 357
-rect 123 316 133 356
-rect 173 316 183 356
-rect 123 304 183 316
+rect 123 304 183 357
 rect 123 272 137 304
 rect 169 272 183 304
-rect 225 304 285 357
+rect 225 356 285 357
+rect 225 316 235 356
+rect 275 316 285 356
+rect 225 304 285 316
 rect 225 272 239 304
 rect 271 272 285 304
 rect 327 304 387 357
 rect 327 272 341 304
 rect 373 272 387 304
-rect 429 356 496 357
+rect 429 356 489 357
 rect 429 316 439 356
-rect 479 320 496 356
-rect 656 378 688 388
-rect 479 316 490 320
-rect 429 304 490 316
+rect 479 316 489 356
+rect 429 304 489 316
 rect 429 272 443 304
 rect 475 272 489 304
 rect -16 184 16 236
@@ -386,10 +372,10 @@ rect 382 110 392 230
 rect 424 110 434 230
 rect 484 110 494 230
 rect 526 189 536 230
-rect 526 188 605 189
-rect 526 148 556 188
-rect 596 148 605 188
-rect 526 147 605 148
+rect 526 188 590 189
+rect 526 148 541 188
+rect 581 148 590 188
+rect 526 147 590 148
 rect 656 184 688 236
 rect 526 110 536 147
 rect -16 30 16 68
@@ -409,13 +395,12 @@ rect 592 -16 656 16
 rect 688 -16 702 16
 rect -30 -30 702 -16
 << via1 >>
-rect 82 736 86 776
-rect 86 736 118 776
-rect 118 736 122 776
-rect 556 736 596 776
-rect 82 400 122 440
-rect 439 484 479 524
-rect 133 316 173 356
+rect 76 736 86 776
+rect 86 736 116 776
+rect 541 736 581 776
+rect 133 400 173 440
+rect 337 400 377 440
+rect 235 316 275 356
 rect 439 316 479 356
 rect 82 148 86 188
 rect 86 148 118 188
@@ -423,41 +408,51 @@ rect 118 148 122 188
 rect 286 148 290 188
 rect 290 148 322 188
 rect 322 148 326 188
-rect 556 148 596 188
+rect 541 148 581 188
 << metal2 >>
-rect 73 736 82 776
-rect 122 736 212 776
-rect 547 736 556 776
-rect 596 736 605 776
-rect 172 608 212 736
-rect 172 568 377 608
-rect 337 524 377 568
-rect 337 484 439 524
-rect 479 484 488 524
-rect 73 400 82 440
-rect 122 400 173 440
-rect 133 356 173 400
-rect 124 316 133 356
-rect 173 316 182 356
+rect 31 736 76 776
+rect 116 736 125 776
+rect 532 736 541 776
+rect 581 736 590 776
+rect 31 356 71 736
+rect 328 479 386 480
+rect 124 441 182 471
+rect 328 441 391 479
+rect 124 440 221 441
+rect 124 400 133 440
+rect 173 400 221 440
+rect 328 440 413 441
+rect 328 400 337 440
+rect 377 400 413 440
+rect 163 399 221 400
+rect 355 399 413 400
+rect 259 356 317 357
+rect 31 316 122 356
+rect 226 316 235 356
+rect 275 316 368 356
 rect 430 316 439 356
 rect 479 316 488 356
+rect 82 188 122 316
+rect 259 315 317 316
 rect 439 272 479 316
 rect 286 232 479 272
 rect 286 188 326 232
-rect 556 188 596 736
+rect 541 189 581 736
+rect 541 188 605 189
 rect 73 148 82 188
 rect 122 148 286 188
 rect 326 148 335 188
-rect 547 148 556 188
-rect 596 148 605 188
+rect 532 148 541 188
+rect 581 148 605 188
+rect 547 147 605 148
 << labels >>
-rlabel metal1 67 399 125 441 0 A
+rlabel metal2 163 399 221 441 0 A
 port 1 nsew signal input
-rlabel metal1 163 483 221 525 0 B
+rlabel metal2 259 315 317 357 0 B
 port 2 nsew signal input
-rlabel metal1 355 399 413 441 0 C
+rlabel metal2 355 399 413 441 0 C
 port 3 nsew signal input
-rlabel metal1 547 147 605 189 0 Z
+rlabel metal2 547 147 605 189 0 Z
 port 4 nsew signal output
 rlabel metal1 -30 978 702 1038 0 VDD
 port 5 nsew power bidirectional

@@ -403,26 +403,21 @@ rect 944 688 976 740
 rect -16 604 16 656
 rect -16 534 16 572
 rect 123 595 137 627
-rect 169 616 183 627
-rect 169 604 188 616
+rect 169 595 183 627
+rect 123 567 183 595
 rect 226 608 284 609
-rect 226 604 235 608
-rect 169 595 235 604
-rect 123 572 235 595
-rect 123 567 183 572
-rect 226 568 235 572
+rect 226 568 235 608
 rect 275 568 284 608
 rect 226 567 284 568
 rect 327 595 341 627
 rect 373 595 387 627
 rect 327 567 387 595
 rect 429 595 443 627
-rect 475 608 545 627
+rect 475 595 489 627
+rect 429 567 489 595
+rect 531 608 545 627
 rect 577 608 591 627
-rect 475 595 541 608
-rect 429 572 541 595
-rect 429 567 489 572
-rect 531 568 541 572
+rect 531 568 541 608
 rect 581 568 591 608
 rect 531 567 591 568
 rect 633 595 647 627
@@ -433,16 +428,26 @@ rect 781 595 795 627
 rect 735 567 795 595
 rect 944 604 976 656
 rect -16 492 16 502
+rect 137 520 169 567
+rect 239 520 271 567
+rect 341 525 373 567
+rect 137 488 271 520
+rect 328 524 386 525
 rect -16 378 16 388
-rect 137 357 169 567
-rect 341 520 373 567
-rect 647 520 679 567
-rect 341 488 679 520
-rect 341 357 373 488
-rect 647 441 679 488
-rect 643 399 701 441
-rect 647 357 679 399
-rect 752 357 784 567
+rect 137 357 169 488
+rect 328 484 337 524
+rect 377 484 386 524
+rect 443 520 475 567
+rect 545 520 577 567
+rect 443 488 577 520
+rect 328 483 386 484
+rect 341 357 373 483
+rect 545 436 577 488
+rect 443 404 577 436
+rect 443 357 475 404
+rect 545 357 577 404
+rect 647 357 679 567
+rect 749 357 781 567
 rect 944 534 976 572
 rect 944 492 976 502
 rect 944 378 976 388
@@ -453,15 +458,16 @@ rect 169 272 183 304
 rect 327 304 387 357
 rect 327 272 341 304
 rect 373 272 387 304
-rect 429 356 591 357
-rect 429 316 460 356
-rect 500 316 541 356
-rect 581 316 591 356
-rect 429 304 591 316
+rect 429 304 489 357
 rect 429 272 443 304
-rect 475 272 545 304
+rect 475 272 489 304
+rect 531 304 591 357
+rect 531 272 545 304
 rect 577 272 591 304
-rect 633 304 693 357
+rect 633 356 693 357
+rect 633 316 643 356
+rect 683 316 693 356
+rect 633 304 693 316
 rect 633 272 647 304
 rect 679 272 693 304
 rect 735 356 795 357
@@ -564,8 +570,8 @@ rect 541 595 545 608
 rect 545 595 577 608
 rect 577 595 581 608
 rect 541 568 581 595
-rect 460 316 500 356
-rect 541 316 581 356
+rect 337 484 377 524
+rect 643 316 683 356
 rect 745 316 785 356
 rect 184 148 188 188
 rect 188 148 220 188
@@ -584,37 +590,46 @@ rect 847 148 887 188
 rect 175 820 184 860
 rect 224 820 388 860
 rect 428 820 437 860
-rect 277 736 286 776
+rect 133 736 286 776
 rect 326 736 335 776
-rect 745 736 796 776
+rect 541 736 796 776
 rect 836 736 845 776
-rect 286 692 326 736
-rect 745 692 836 736
-rect 133 652 326 692
-rect 388 652 836 692
-rect 133 524 173 652
-rect 388 608 428 652
-rect 796 608 836 652
+rect 133 524 173 736
+rect 259 692 317 693
+rect 541 692 581 736
+rect 235 652 581 692
+rect 796 692 836 736
+rect 796 652 884 692
+rect 235 651 317 652
+rect 235 608 275 651
+rect 547 608 605 609
 rect 226 568 235 608
-rect 275 568 428 608
+rect 275 568 284 608
 rect 532 568 541 608
-rect 581 568 590 608
-rect 796 568 884 608
-rect 133 484 308 524
-rect 268 272 308 484
-rect 541 356 581 568
-rect 844 440 884 568
-rect 844 400 887 440
-rect 451 316 460 356
-rect 500 316 541 356
-rect 581 316 590 356
-rect 643 316 745 356
+rect 581 568 674 608
+rect 547 567 605 568
+rect 355 524 413 525
+rect 133 484 212 524
+rect 328 484 337 524
+rect 377 484 596 524
+rect 172 440 212 484
+rect 355 483 413 484
+rect 172 400 275 440
+rect 235 356 275 400
+rect 556 356 596 484
+rect 844 440 884 652
+rect 844 400 938 440
+rect 235 316 308 356
+rect 556 316 643 356
+rect 683 316 692 356
+rect 736 316 745 356
 rect 785 316 794 356
-rect 643 272 683 316
-rect 268 232 683 272
+rect 268 272 308 316
+rect 745 272 785 316
+rect 268 232 785 272
 rect 286 188 326 232
 rect 490 188 530 232
-rect 847 188 887 400
+rect 898 188 938 400
 rect 175 148 184 188
 rect 224 148 233 188
 rect 277 148 286 188
@@ -624,16 +639,16 @@ rect 428 148 437 188
 rect 481 148 490 188
 rect 530 148 539 188
 rect 838 148 847 188
-rect 887 148 896 188
+rect 887 148 938 188
 rect 184 104 224 148
 rect 388 104 428 148
 rect 184 64 428 104
 << labels >>
-rlabel metal1 451 315 509 357 0 A
+rlabel metal2 547 567 605 609 0 A
 port 1 nsew signal input
-rlabel metal1 643 399 701 441 0 B
+rlabel metal2 355 483 413 525 0 B
 port 2 nsew signal input
-rlabel metal1 835 147 893 189 0 Z
+rlabel metal2 259 651 317 693 0 Z
 port 3 nsew signal output
 rlabel metal1 -30 978 990 1038 0 VDD
 port 4 nsew power bidirectional

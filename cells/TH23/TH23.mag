@@ -470,18 +470,14 @@ rect 494 908 1036 940
 rect 494 865 526 908
 rect 1004 865 1036 908
 rect 1198 865 1250 978
+rect 76 861 86 865
 rect -16 772 16 824
-rect 76 777 86 865
+rect 67 860 86 861
+rect 67 820 76 860
+rect 67 819 86 820
 rect -16 688 16 740
-rect 73 776 86 777
-rect 118 777 128 865
-rect 118 776 131 777
-rect 73 736 82 776
-rect 122 736 131 776
-rect 73 735 86 736
-rect 76 669 86 735
-rect 118 735 131 736
-rect 118 669 128 735
+rect 76 669 86 819
+rect 118 669 128 865
 rect 178 669 188 865
 rect 220 669 230 865
 rect 280 669 290 865
@@ -515,33 +511,33 @@ rect 832 669 842 819
 rect 892 777 902 865
 rect 889 776 902 777
 rect 934 777 944 865
-rect 994 861 1004 865
-rect 991 860 1004 861
-rect 1036 861 1046 865
-rect 1036 860 1049 861
-rect 991 820 1000 860
-rect 1040 820 1049 860
-rect 991 819 1004 820
+rect 994 777 1004 865
 rect 934 776 947 777
 rect 889 736 898 776
 rect 938 736 947 776
 rect 889 735 902 736
 rect 892 669 902 735
 rect 934 735 947 736
+rect 991 776 1004 777
+rect 1036 777 1046 865
+rect 1096 861 1106 865
+rect 1093 860 1106 861
+rect 1138 861 1148 865
+rect 1138 860 1151 861
+rect 1093 820 1102 860
+rect 1142 820 1151 860
+rect 1093 819 1106 820
+rect 1036 776 1049 777
+rect 991 736 1000 776
+rect 1040 736 1049 776
+rect 991 735 1004 736
 rect 934 669 944 735
-rect 994 669 1004 819
-rect 1036 819 1049 820
-rect 1036 669 1046 819
-rect 1096 777 1106 865
-rect 1093 776 1106 777
-rect 1138 777 1148 865
-rect 1138 776 1151 777
-rect 1093 736 1102 776
-rect 1142 736 1151 776
-rect 1093 735 1106 736
-rect 1096 669 1106 735
-rect 1138 735 1151 736
-rect 1138 669 1148 735
+rect 994 669 1004 735
+rect 1036 735 1049 736
+rect 1036 669 1046 735
+rect 1096 669 1106 819
+rect 1138 819 1151 820
+rect 1138 669 1148 819
 rect 1198 669 1208 865
 rect 1240 669 1250 865
 rect 1328 940 1360 978
@@ -549,14 +545,10 @@ rect 1328 856 1360 908
 rect 1328 772 1360 824
 rect 1328 688 1360 740
 rect -16 604 16 656
-rect 123 609 137 627
 rect -16 534 16 572
-rect 73 608 137 609
-rect 73 568 82 608
-rect 122 595 137 608
+rect 123 595 137 627
 rect 169 595 183 627
-rect 122 568 183 595
-rect 73 567 183 568
+rect 123 567 183 595
 rect 225 595 239 627
 rect 271 595 285 627
 rect 225 567 285 595
@@ -566,81 +558,85 @@ rect 327 567 387 595
 rect 429 595 443 627
 rect 475 595 489 627
 rect 429 567 489 595
-rect 531 608 545 627
-rect 577 608 591 627
-rect 531 568 541 608
-rect 581 568 591 608
-rect 531 567 591 568
+rect 531 595 545 627
+rect 577 595 591 627
+rect 531 567 591 595
 rect 633 595 647 627
-rect 679 608 749 627
-rect 679 595 694 608
-rect 633 568 694 595
-rect 734 595 749 608
-rect 781 595 795 627
-rect 837 609 851 627
-rect 734 568 795 595
-rect 633 567 795 568
-rect 835 608 851 609
-rect 883 608 897 627
-rect 835 568 844 608
-rect 884 568 897 608
-rect 835 567 897 568
+rect 679 595 693 627
+rect 633 567 693 595
+rect 735 608 749 627
+rect 781 608 795 627
+rect 735 568 745 608
+rect 785 568 795 608
+rect 735 567 795 568
+rect 837 595 851 627
+rect 883 595 897 627
+rect 837 567 897 595
 rect 939 595 953 627
 rect 985 595 999 627
-rect 1143 604 1157 627
 rect 939 567 999 595
-rect 1136 595 1157 604
-rect 1189 609 1203 627
-rect 1189 608 1253 609
-rect 1189 595 1204 608
-rect 1136 568 1204 595
-rect 1244 568 1253 608
-rect 1136 567 1253 568
+rect 1143 595 1157 627
+rect 1189 595 1203 627
+rect 1143 567 1203 595
 rect 1328 604 1360 656
+rect 137 525 169 567
 rect -16 492 16 502
-rect 239 441 271 567
+rect 124 524 182 525
+rect 124 484 133 524
+rect 173 484 182 524
+rect 124 483 182 484
+rect 239 436 271 567
 rect 341 525 373 567
 rect 328 524 386 525
 rect 328 484 337 524
 rect 377 484 386 524
 rect 328 483 386 484
-rect 443 520 475 567
-rect 944 525 976 567
-rect 931 520 989 525
-rect 443 488 989 520
-rect 163 436 271 441
-rect 137 399 271 436
+rect 137 404 271 436
 rect -16 378 16 388
-rect 137 357 169 399
-rect 239 357 271 399
+rect 137 357 169 404
+rect 239 357 271 404
 rect 341 357 373 483
-rect 443 357 475 488
-rect 931 483 989 488
-rect 532 440 605 441
-rect 532 400 541 440
-rect 581 436 605 440
-rect 787 440 845 441
-rect 787 436 796 440
-rect 581 404 796 436
-rect 581 400 605 404
-rect 532 399 605 400
-rect 787 400 796 404
-rect 836 436 845 440
-rect 836 400 880 436
-rect 787 399 880 400
-rect 545 357 577 399
-rect 848 357 880 399
-rect 944 357 976 483
-rect 1027 440 1085 441
-rect 1027 400 1036 440
-rect 1076 436 1085 440
-rect 1136 436 1168 567
+rect 443 441 475 567
+rect 545 525 577 567
+rect 532 524 590 525
+rect 532 484 541 524
+rect 581 520 590 524
+rect 656 520 688 567
+rect 749 520 781 567
+rect 581 484 592 520
+rect 656 488 781 520
+rect 532 483 592 484
+rect 430 440 488 441
+rect 430 400 439 440
+rect 479 400 488 440
+rect 560 436 592 483
+rect 848 436 880 567
+rect 944 525 976 567
+rect 931 524 989 525
+rect 931 484 940 524
+rect 980 484 989 524
+rect 931 483 989 484
+rect 1042 524 1100 525
+rect 1042 484 1051 524
+rect 1091 520 1100 524
+rect 1157 520 1189 567
+rect 1091 488 1189 520
 rect 1328 534 1360 572
 rect 1328 492 1360 502
-rect 1076 404 1189 436
-rect 1076 400 1085 404
-rect 1027 399 1085 400
-rect 1157 357 1189 404
+rect 1091 484 1100 488
+rect 1042 483 1100 484
+rect 430 399 488 400
+rect 545 404 880 436
+rect 443 357 475 399
+rect 545 357 577 404
+rect 848 357 880 404
+rect 944 357 976 483
+rect 1042 440 1100 441
+rect 1042 400 1051 440
+rect 1091 400 1100 440
+rect 1042 399 1100 400
+rect 1055 357 1087 399
+rect 1157 357 1189 488
 rect 1328 378 1360 388
 rect -16 268 16 346
 rect 123 304 183 357
@@ -673,13 +669,13 @@ rect 883 272 897 304
 rect 939 304 999 357
 rect 939 272 953 304
 rect 985 272 999 304
-rect 1041 356 1101 357
-rect 1041 316 1051 356
-rect 1091 316 1101 356
-rect 1041 304 1101 316
+rect 1041 304 1101 357
 rect 1041 272 1055 304
 rect 1087 272 1101 304
-rect 1143 304 1203 357
+rect 1143 356 1203 357
+rect 1143 316 1153 356
+rect 1193 316 1203 356
+rect 1143 304 1203 316
 rect 1143 272 1157 304
 rect 1189 272 1203 304
 rect -16 184 16 236
@@ -763,14 +759,10 @@ rect 1036 147 1049 148
 rect 1036 110 1046 147
 rect 1096 110 1106 230
 rect 1138 110 1148 230
-rect 1198 189 1208 230
-rect 1195 188 1208 189
+rect 1198 110 1208 230
 rect 1240 189 1250 230
 rect 1240 188 1277 189
-rect 1195 148 1204 188
-rect 1244 148 1277 188
-rect 1195 147 1208 148
-rect 1198 110 1208 147
+rect 1268 148 1277 188
 rect 1240 147 1277 148
 rect 1328 184 1360 236
 rect 1240 110 1250 147
@@ -799,42 +791,37 @@ rect 1264 -16 1328 16
 rect 1360 -16 1374 16
 rect -30 -30 1374 -16
 << via1 >>
-rect 82 736 86 776
-rect 86 736 118 776
-rect 118 736 122 776
+rect 76 820 86 860
+rect 86 820 116 860
 rect 796 820 800 860
 rect 800 820 832 860
 rect 832 820 836 860
 rect 694 736 698 776
 rect 698 736 730 776
 rect 730 736 734 776
-rect 1000 820 1004 860
-rect 1004 820 1036 860
-rect 1036 820 1040 860
 rect 898 736 902 776
 rect 902 736 934 776
 rect 934 736 938 776
-rect 1102 736 1106 776
-rect 1106 736 1138 776
-rect 1138 736 1142 776
-rect 82 568 122 608
-rect 541 595 545 608
-rect 545 595 577 608
-rect 577 595 581 608
-rect 541 568 581 595
-rect 694 568 734 608
-rect 844 595 851 608
-rect 851 595 883 608
-rect 883 595 884 608
-rect 844 568 884 595
-rect 1204 568 1244 608
+rect 1102 820 1106 860
+rect 1106 820 1138 860
+rect 1138 820 1142 860
+rect 1000 736 1004 776
+rect 1004 736 1036 776
+rect 1036 736 1040 776
+rect 745 595 749 608
+rect 749 595 781 608
+rect 781 595 785 608
+rect 745 568 785 595
+rect 133 484 173 524
 rect 337 484 377 524
-rect 541 400 581 440
-rect 796 400 836 440
-rect 1036 400 1076 440
+rect 541 484 581 524
+rect 439 400 479 440
+rect 940 484 980 524
+rect 1051 484 1091 524
+rect 1051 400 1091 440
 rect 235 316 275 356
 rect 745 316 785 356
-rect 1051 316 1091 356
+rect 1153 316 1193 356
 rect 82 148 86 188
 rect 86 148 118 188
 rect 118 148 122 188
@@ -856,66 +843,82 @@ rect 934 148 938 188
 rect 1000 148 1004 188
 rect 1004 148 1036 188
 rect 1036 148 1040 188
-rect 1204 148 1208 188
-rect 1208 148 1240 188
-rect 1240 148 1244 188
+rect 1228 148 1240 188
+rect 1240 148 1268 188
 << metal2 >>
+rect 235 904 938 944
+rect 31 820 76 860
+rect 116 820 125 860
+rect 31 440 71 820
+rect 235 777 275 904
+rect 898 860 938 904
+rect 163 776 275 777
 rect 592 820 796 860
 rect 836 820 845 860
-rect 991 820 1000 860
-rect 1040 820 1244 860
+rect 898 820 1102 860
+rect 1142 820 1151 860
 rect 592 776 632 820
-rect 73 736 82 776
-rect 122 736 632 776
+rect 133 736 275 776
+rect 460 736 632 776
 rect 685 736 694 776
 rect 734 736 898 776
 rect 938 736 947 776
-rect 1000 736 1102 776
-rect 1142 736 1151 776
-rect 1000 692 1040 736
-rect 82 652 1040 692
-rect 82 608 122 652
-rect 73 568 82 608
-rect 122 568 131 608
-rect 337 568 541 608
-rect 581 568 590 608
-rect 685 568 694 608
-rect 734 568 743 608
-rect 796 568 844 608
-rect 884 568 893 608
-rect 337 524 377 568
+rect 991 736 1000 776
+rect 1040 736 1049 776
+rect 133 735 221 736
+rect 133 524 173 735
+rect 460 692 500 736
+rect 235 652 500 692
+rect 643 652 887 692
+rect 124 484 133 524
+rect 173 484 182 524
+rect 235 440 275 652
+rect 355 524 413 525
 rect 328 484 337 524
-rect 377 484 386 524
-rect 541 440 581 568
-rect 532 400 541 440
-rect 581 400 590 440
-rect 694 356 734 568
-rect 796 440 836 568
-rect 1102 524 1142 736
-rect 1204 608 1244 820
-rect 1195 568 1204 608
-rect 1244 568 1253 608
-rect 1102 484 1193 524
-rect 787 400 796 440
-rect 836 400 845 440
-rect 949 400 1036 440
-rect 1076 400 1085 440
-rect 949 356 989 400
-rect 1153 356 1193 484
+rect 377 484 541 524
+rect 581 484 590 524
+rect 355 483 413 484
+rect 451 440 509 441
+rect 643 440 683 652
+rect 847 608 887 652
+rect 1000 608 1040 736
+rect 1102 692 1142 820
+rect 1102 652 1193 692
+rect 736 568 745 608
+rect 785 568 794 608
+rect 847 568 938 608
+rect 1000 568 1091 608
+rect 745 524 785 568
+rect 898 524 938 568
+rect 1051 524 1091 568
+rect 745 484 836 524
+rect 898 484 940 524
+rect 980 484 989 524
+rect 1042 484 1051 524
+rect 1091 484 1100 524
+rect 31 400 275 440
+rect 430 400 439 440
+rect 479 400 683 440
+rect 451 399 509 400
+rect 259 356 317 357
+rect 796 356 836 484
+rect 1153 440 1193 652
+rect 1042 400 1051 440
+rect 1091 400 1295 440
 rect 226 316 235 356
 rect 275 316 745 356
-rect 785 316 794 356
-rect 898 316 989 356
-rect 1042 316 1051 356
-rect 1091 316 1193 356
-rect 898 272 938 316
+rect 785 316 836 356
+rect 1000 316 1153 356
+rect 1193 316 1202 356
+rect 259 315 317 316
+rect 1000 272 1040 316
 rect 388 232 632 272
 rect 388 188 428 232
 rect 592 188 632 232
-rect 694 232 938 272
+rect 694 232 1040 272
 rect 694 188 734 232
 rect 898 188 938 232
-rect 1153 188 1193 316
+rect 1255 188 1295 400
 rect 73 148 82 188
 rect 122 148 326 188
 rect 379 148 388 188
@@ -930,8 +933,8 @@ rect 889 148 898 188
 rect 938 148 947 188
 rect 991 148 1000 188
 rect 1040 148 1049 188
-rect 1153 148 1204 188
-rect 1244 148 1253 188
+rect 1219 148 1228 188
+rect 1268 148 1295 188
 rect 286 104 326 148
 rect 490 104 530 148
 rect 286 64 530 104
@@ -939,13 +942,13 @@ rect 796 104 836 148
 rect 1000 104 1040 148
 rect 796 64 1040 104
 << labels >>
-rlabel metal1 931 483 989 525 0 A
+rlabel metal2 451 399 509 441 0 A
 port 1 nsew signal input
-rlabel metal1 547 399 605 441 0 B
+rlabel metal2 355 483 413 525 0 B
 port 2 nsew signal input
-rlabel metal1 163 399 221 441 0 C
+rlabel metal2 259 315 317 357 0 C
 port 3 nsew signal input
-rlabel metal1 1240 147 1277 189 0 Z
+rlabel metal2 163 735 221 777 0 Z
 port 4 nsew signal output
 rlabel metal1 -30 978 1374 1038 0 VDD
 port 5 nsew power bidirectional

@@ -448,19 +448,12 @@ rect 790 669 800 865
 rect 832 669 842 865
 rect 892 669 902 865
 rect 934 669 944 865
-rect 994 777 1004 865
-rect 991 776 1004 777
-rect 1036 777 1046 865
+rect 994 669 1004 865
+rect 1036 772 1046 865
 rect 1136 856 1168 908
-rect 1036 776 1049 777
-rect 991 736 1000 776
-rect 1040 736 1049 776
-rect 991 735 1004 736
-rect 994 669 1004 735
-rect 1036 735 1049 736
 rect 1136 772 1168 824
-rect 1036 669 1046 735
-rect 1136 688 1168 740
+rect 1036 669 1087 772
+rect 1046 663 1087 669
 rect -16 604 16 656
 rect -16 534 16 572
 rect 123 595 137 627
@@ -470,27 +463,31 @@ rect 225 595 239 627
 rect 271 595 285 627
 rect 225 567 285 595
 rect 327 595 341 627
-rect 373 608 443 627
-rect 373 595 388 608
-rect 327 568 388 595
-rect 428 595 443 608
+rect 373 595 387 627
+rect 327 567 387 595
+rect 429 595 443 627
 rect 475 595 489 627
-rect 428 568 489 595
-rect 327 567 489 568
-rect 531 595 545 627
-rect 577 595 591 627
-rect 531 567 591 595
+rect 429 567 489 595
+rect 531 608 545 627
+rect 577 608 591 627
+rect 531 568 541 608
+rect 581 568 591 608
+rect 531 567 591 568
 rect 633 595 647 627
 rect 679 595 693 627
 rect 633 567 693 595
-rect 837 608 851 627
-rect 883 608 897 627
-rect 837 568 847 608
-rect 887 568 897 608
-rect 837 567 897 568
+rect 837 595 851 627
+rect 883 595 897 627
+rect 837 567 897 595
 rect 939 595 953 627
 rect 985 595 999 627
+rect 1055 609 1087 663
+rect 1136 688 1168 740
 rect 939 567 999 595
+rect 1042 608 1100 609
+rect 1042 568 1051 608
+rect 1091 568 1100 608
+rect 1042 567 1100 568
 rect 1136 604 1168 656
 rect 137 525 169 567
 rect -16 492 16 502
@@ -498,49 +495,56 @@ rect 124 524 182 525
 rect 124 484 133 524
 rect 173 484 182 524
 rect 124 483 182 484
-rect 239 436 271 567
-rect 545 525 577 567
-rect 647 525 679 567
-rect 848 525 880 567
-rect 328 524 386 525
-rect 328 484 337 524
-rect 377 520 386 524
-rect 532 524 590 525
-rect 532 520 541 524
-rect 377 488 541 520
-rect 377 484 386 488
-rect 328 483 386 484
-rect 532 484 541 488
-rect 581 484 590 524
-rect 532 483 590 484
-rect 643 483 701 525
-rect 835 483 893 525
-rect 647 436 679 483
-rect 239 404 679 436
+rect 239 441 271 567
+rect 341 525 373 567
+rect 443 525 475 567
+rect 341 524 475 525
+rect 341 484 364 524
+rect 404 488 475 524
+rect 404 484 413 488
+rect 341 483 413 484
+rect 226 440 284 441
+rect 226 400 235 440
+rect 275 400 284 440
+rect 226 399 284 400
+rect 341 436 373 483
+rect 532 440 590 441
+rect 341 404 475 436
 rect -16 378 16 388
-rect 239 357 271 404
-rect 647 357 679 404
-rect 736 440 797 441
-rect 736 400 745 440
-rect 785 400 797 440
-rect 736 399 797 400
-rect 749 357 781 399
-rect 848 357 880 483
-rect 953 357 985 567
+rect 239 357 271 399
+rect 341 357 373 404
+rect 443 357 475 404
+rect 532 400 541 440
+rect 581 436 590 440
+rect 647 436 679 567
+rect 848 441 880 567
+rect 944 525 976 567
 rect 1136 534 1168 572
+rect 931 524 989 525
+rect 931 484 940 524
+rect 980 484 989 524
 rect 1136 492 1168 502
+rect 931 483 989 484
+rect 581 404 679 436
+rect 581 400 590 404
+rect 532 399 590 400
+rect 647 357 679 404
+rect 835 440 893 441
+rect 835 400 844 440
+rect 884 400 893 440
+rect 835 399 893 400
+rect 848 357 880 399
+rect 944 357 976 483
 rect 1136 378 1168 388
 rect -16 268 16 346
 rect 225 304 285 357
 rect 225 272 239 304
 rect 271 272 285 304
-rect 327 356 489 357
-rect 327 316 364 356
-rect 404 316 439 356
-rect 479 316 489 356
-rect 327 304 489 316
+rect 327 304 387 357
 rect 327 272 341 304
-rect 373 272 443 304
+rect 373 272 387 304
+rect 429 304 489 357
+rect 429 272 443 304
 rect 475 272 489 304
 rect 531 356 591 357
 rect 531 316 541 356
@@ -551,16 +555,16 @@ rect 577 272 591 304
 rect 633 304 693 357
 rect 633 272 647 304
 rect 679 272 693 304
-rect 735 304 795 357
+rect 735 356 795 357
+rect 735 316 745 356
+rect 785 316 795 356
+rect 735 304 795 316
 rect 735 272 749 304
 rect 781 272 795 304
 rect 837 304 897 357
 rect 837 272 851 304
 rect 883 272 897 304
-rect 939 356 999 357
-rect 939 316 949 356
-rect 989 316 999 356
-rect 939 304 999 316
+rect 939 304 999 357
 rect 939 272 953 304
 rect 985 272 999 304
 rect -16 184 16 236
@@ -622,12 +626,15 @@ rect 832 147 845 148
 rect 832 110 842 147
 rect 892 110 902 230
 rect 934 110 944 230
-rect 994 110 1004 230
+rect 994 189 1004 230
+rect 991 188 1004 189
 rect 1036 189 1046 230
-rect 1036 188 1100 189
-rect 1036 148 1051 188
-rect 1091 148 1100 188
-rect 1036 147 1100 148
+rect 1036 188 1049 189
+rect 991 148 1000 188
+rect 1040 148 1049 188
+rect 991 147 1004 148
+rect 994 110 1004 147
+rect 1036 147 1049 148
 rect 1136 184 1168 236
 rect 1036 110 1046 147
 rect -16 30 16 68
@@ -661,22 +668,19 @@ rect 526 736 530 776
 rect 694 736 698 776
 rect 698 736 730 776
 rect 730 736 734 776
-rect 1000 736 1004 776
-rect 1004 736 1036 776
-rect 1036 736 1040 776
-rect 388 568 428 608
-rect 847 595 851 608
-rect 851 595 883 608
-rect 883 595 887 608
-rect 847 568 887 595
+rect 541 595 545 608
+rect 545 595 577 608
+rect 577 595 581 608
+rect 541 568 581 595
+rect 1051 568 1091 608
 rect 133 484 173 524
-rect 337 484 377 524
-rect 541 484 581 524
-rect 745 400 785 440
-rect 364 316 404 356
-rect 439 316 479 356
+rect 364 484 404 524
+rect 235 400 275 440
+rect 541 400 581 440
+rect 940 484 980 524
+rect 844 400 884 440
 rect 541 316 581 356
-rect 949 316 989 356
+rect 745 316 785 356
 rect 184 148 188 188
 rect 188 148 220 188
 rect 220 148 224 188
@@ -692,49 +696,62 @@ rect 730 148 734 188
 rect 796 148 800 188
 rect 800 148 832 188
 rect 832 148 836 188
-rect 1051 148 1091 188
+rect 1000 148 1004 188
+rect 1004 148 1036 188
+rect 1036 148 1040 188
 << metal2 >>
 rect 31 736 388 776
 rect 428 736 437 776
 rect 481 736 490 776
 rect 530 736 694 776
 rect 734 736 743 776
-rect 847 736 1000 776
-rect 1040 736 1049 776
 rect 31 440 71 736
-rect 847 608 887 736
-rect 379 568 388 608
-rect 428 568 479 608
-rect 838 568 847 608
-rect 887 568 896 608
+rect 388 692 428 736
+rect 388 652 938 692
+rect 163 608 221 609
+rect 898 608 938 652
+rect 133 568 541 608
+rect 581 568 683 608
+rect 898 568 980 608
+rect 1042 568 1051 608
+rect 1091 568 1100 608
+rect 133 567 221 568
+rect 133 524 173 567
+rect 355 524 413 525
 rect 124 484 133 524
-rect 173 484 337 524
-rect 377 484 386 524
-rect 31 400 224 440
-rect 184 272 224 400
-rect 439 356 479 568
-rect 532 484 541 524
-rect 581 484 590 524
-rect 541 440 581 484
-rect 1000 440 1040 736
-rect 541 400 745 440
-rect 785 400 794 440
-rect 1000 400 1091 440
-rect 541 356 581 400
-rect 355 316 364 356
-rect 404 316 439 356
-rect 479 316 488 356
+rect 173 484 182 524
+rect 355 484 364 524
+rect 404 484 497 524
+rect 355 483 413 484
+rect 259 440 317 441
+rect 31 400 173 440
+rect 226 400 235 440
+rect 275 400 541 440
+rect 581 400 590 440
+rect 133 356 173 400
+rect 259 399 317 400
+rect 643 356 683 568
+rect 940 524 980 568
+rect 931 484 940 524
+rect 980 484 989 524
+rect 835 440 893 441
+rect 1051 440 1091 568
+rect 835 400 844 440
+rect 884 400 1091 440
+rect 835 399 938 400
+rect 133 316 224 356
 rect 532 316 541 356
-rect 581 316 590 356
-rect 748 316 949 356
-rect 989 316 998 356
-rect 748 272 788 316
+rect 581 316 683 356
+rect 736 316 745 356
+rect 785 316 794 356
+rect 184 272 224 316
+rect 643 272 683 316
+rect 745 272 785 316
 rect 184 232 428 272
+rect 643 232 785 272
 rect 184 188 224 232
 rect 388 188 428 232
-rect 694 232 788 272
-rect 694 188 734 232
-rect 1051 188 1091 400
+rect 898 188 938 399
 rect 175 148 184 188
 rect 224 148 233 188
 rect 277 148 286 188
@@ -744,19 +761,19 @@ rect 428 148 694 188
 rect 734 148 743 188
 rect 787 148 796 188
 rect 836 148 845 188
-rect 1042 148 1051 188
-rect 1091 148 1100 188
+rect 898 148 1000 188
+rect 1040 148 1049 188
 rect 286 104 326 148
 rect 796 104 836 148
 rect 286 64 836 104
 << labels >>
-rlabel metal1 355 315 413 357 0 A
+rlabel metal2 355 483 413 525 0 A
 port 1 nsew signal input
-rlabel metal1 643 483 701 525 0 B
+rlabel metal2 259 399 317 441 0 B
 port 2 nsew signal input
-rlabel metal1 739 399 797 441 0 C
+rlabel metal2 163 567 221 609 0 C
 port 3 nsew signal input
-rlabel metal1 835 483 893 525 0 Z
+rlabel metal2 835 399 893 441 0 Z
 port 4 nsew signal output
 rlabel metal1 -30 978 1182 1038 0 VDD
 port 5 nsew power bidirectional

@@ -450,27 +450,24 @@ rect 1040 772 1072 824
 rect 934 669 944 735
 rect 1040 688 1072 740
 rect -16 604 16 656
-rect 123 616 137 627
-rect 112 604 137 616
 rect -16 534 16 572
-rect -16 492 16 502
-rect 80 595 137 604
+rect 123 595 137 627
 rect 169 595 183 627
-rect 80 567 183 595
+rect 123 567 183 595
 rect 225 595 239 627
 rect 271 595 285 627
 rect 225 567 285 595
 rect 327 595 341 627
-rect 373 608 443 627
-rect 373 595 388 608
-rect 327 568 388 595
-rect 428 595 443 608
+rect 373 595 387 627
+rect 327 567 387 595
+rect 429 595 443 627
 rect 475 595 489 627
-rect 428 568 489 595
-rect 327 567 489 568
-rect 531 595 545 627
-rect 577 595 591 627
-rect 531 567 591 595
+rect 429 567 489 595
+rect 531 608 545 627
+rect 577 608 591 627
+rect 531 568 541 608
+rect 581 568 591 608
+rect 531 567 591 568
 rect 633 595 647 627
 rect 679 595 693 627
 rect 633 567 693 595
@@ -484,21 +481,24 @@ rect 837 595 851 627
 rect 883 595 897 627
 rect 837 567 897 595
 rect 1040 604 1072 656
-rect 80 441 112 567
+rect -16 492 16 502
+rect 137 441 169 567
 rect 239 525 271 567
-rect 545 525 577 567
+rect 341 525 373 567
 rect 226 524 284 525
 rect 226 484 235 524
-rect 275 520 284 524
-rect 451 524 590 525
-rect 451 520 541 524
-rect 275 488 541 520
-rect 275 484 284 488
+rect 275 484 284 524
 rect 226 483 284 484
-rect 451 484 541 488
-rect 581 484 590 524
-rect 451 483 590 484
-rect 67 436 125 441
+rect 328 524 386 525
+rect 328 484 337 524
+rect 377 520 386 524
+rect 443 520 475 567
+rect 377 488 475 520
+rect 377 484 386 488
+rect 328 483 386 484
+rect 67 440 169 441
+rect 67 400 76 440
+rect 116 436 169 440
 rect 647 436 679 567
 rect 736 524 794 525
 rect 736 484 745 524
@@ -509,8 +509,9 @@ rect 1040 534 1072 572
 rect 1040 492 1072 502
 rect 785 484 794 488
 rect 736 483 794 484
-rect 67 404 679 436
-rect 67 399 169 404
+rect 116 404 679 436
+rect 116 400 169 404
+rect 67 399 169 400
 rect -16 378 16 388
 rect 137 357 169 399
 rect 647 357 679 404
@@ -526,13 +527,17 @@ rect 275 316 285 356
 rect 225 304 285 316
 rect 225 272 239 304
 rect 271 272 285 304
-rect 327 356 489 357
+rect 327 356 387 357
 rect 327 316 337 356
-rect 377 316 439 356
-rect 479 316 489 356
-rect 327 304 489 316
+rect 377 316 387 356
+rect 327 304 387 316
 rect 327 272 341 304
-rect 373 272 443 304
+rect 373 272 387 304
+rect 429 356 489 357
+rect 429 316 439 356
+rect 479 316 489 356
+rect 429 304 489 316
+rect 429 272 443 304
 rect 475 272 489 304
 rect 531 356 591 357
 rect 531 316 541 356
@@ -648,13 +653,17 @@ rect 628 736 632 776
 rect 898 736 902 776
 rect 902 736 934 776
 rect 934 736 938 776
-rect 388 568 428 608
+rect 541 595 545 608
+rect 545 595 577 608
+rect 577 595 581 608
+rect 541 568 581 595
 rect 748 595 749 608
 rect 749 595 781 608
 rect 781 595 788 608
 rect 748 568 788 595
 rect 235 484 275 524
-rect 541 484 581 524
+rect 337 484 377 524
+rect 76 400 116 440
 rect 745 484 785 524
 rect 235 316 275 356
 rect 337 316 377 356
@@ -682,23 +691,31 @@ rect 530 820 694 860
 rect 734 820 743 860
 rect 583 736 592 776
 rect 632 736 683 776
-rect 337 568 388 608
-rect 428 568 437 608
+rect 259 608 317 609
+rect 235 568 541 608
+rect 581 568 590 608
+rect 235 567 317 568
+rect 235 524 275 567
+rect 67 440 125 499
 rect 226 484 235 524
 rect 275 484 284 524
+rect 328 484 337 524
+rect 377 484 386 524
+rect 67 400 76 440
+rect 116 400 125 440
+rect 67 399 125 400
 rect 235 356 275 484
-rect 337 356 377 568
+rect 337 357 377 484
+rect 337 356 413 357
+rect 541 356 581 568
 rect 643 524 683 736
 rect 847 736 898 776
 rect 938 736 947 776
 rect 847 608 887 736
 rect 739 568 748 608
 rect 788 568 887 608
-rect 532 484 541 524
-rect 581 484 590 524
 rect 643 484 745 524
 rect 785 484 794 524
-rect 541 356 581 484
 rect 226 316 235 356
 rect 275 316 284 356
 rect 328 316 337 356
@@ -706,17 +723,20 @@ rect 377 316 439 356
 rect 479 316 488 356
 rect 532 316 541 356
 rect 581 316 590 356
+rect 355 315 413 316
 rect 643 272 683 484
 rect 847 440 887 568
 rect 844 400 887 440
 rect 739 316 748 356
 rect 788 316 797 356
+rect 748 273 788 316
 rect 388 232 683 272
-rect 748 272 788 316
+rect 739 272 797 273
 rect 844 272 884 400
-rect 748 232 884 272
+rect 739 232 884 272
 rect 388 188 428 232
 rect 592 188 632 232
+rect 739 231 797 232
 rect 844 188 884 232
 rect 379 148 388 188
 rect 428 148 437 188
@@ -732,13 +752,13 @@ rect 490 104 530 148
 rect 694 104 734 148
 rect 490 64 734 104
 << labels >>
-rlabel metal1 355 315 413 357 0 A
+rlabel metal2 355 315 413 357 0 A
 port 1 nsew signal input
-rlabel metal1 451 483 509 525 0 B
+rlabel metal2 259 567 317 609 0 B
 port 2 nsew signal input
-rlabel metal1 67 399 125 441 0 C
+rlabel metal2 67 399 125 441 0 C
 port 3 nsew signal input
-rlabel metal1 739 315 797 357 0 Z
+rlabel metal2 739 231 797 273 0 Z
 port 4 nsew signal output
 rlabel metal1 -30 978 1086 1038 0 VDD
 port 5 nsew power bidirectional

@@ -476,19 +476,18 @@ rect 1096 865 1148 978
 rect 1328 940 1360 978
 rect 76 669 86 865
 rect 118 669 128 865
-rect 178 861 188 865
-rect 175 860 188 861
-rect 220 861 230 865
-rect 220 860 233 861
-rect 175 820 184 860
-rect 224 820 233 860
-rect 175 819 188 820
-rect 178 669 188 819
-rect 220 819 233 820
-rect 220 669 230 819
-rect 280 777 290 865
-rect 277 776 290 777
-rect 322 777 332 865
+rect 178 777 188 865
+rect 175 776 188 777
+rect 220 777 230 865
+rect 220 776 233 777
+rect 175 736 184 776
+rect 224 736 233 776
+rect 175 735 188 736
+rect 178 669 188 735
+rect 220 735 233 736
+rect 220 669 230 735
+rect 280 669 290 865
+rect 322 669 332 865
 rect 382 861 392 865
 rect 379 860 392 861
 rect 424 861 434 865
@@ -496,18 +495,12 @@ rect 424 860 437 861
 rect 379 820 388 860
 rect 428 820 437 860
 rect 379 819 392 820
-rect 322 776 335 777
-rect 277 736 286 776
-rect 326 736 335 776
-rect 277 735 290 736
-rect 280 669 290 735
-rect 322 735 335 736
-rect 322 669 332 735
 rect 382 669 392 819
 rect 424 819 437 820
 rect 424 669 434 819
-rect 484 669 494 865
-rect 526 669 536 865
+rect 484 777 494 865
+rect 481 776 494 777
+rect 526 777 536 865
 rect 586 861 596 865
 rect 583 860 596 861
 rect 628 861 638 865
@@ -515,11 +508,26 @@ rect 628 860 641 861
 rect 583 820 592 860
 rect 632 820 641 860
 rect 583 819 596 820
+rect 526 776 539 777
+rect 481 736 490 776
+rect 530 736 539 776
+rect 481 735 494 736
+rect 484 669 494 735
+rect 526 735 539 736
+rect 526 669 536 735
 rect 586 669 596 819
 rect 628 819 641 820
 rect 628 669 638 819
-rect 688 669 698 865
-rect 730 669 740 865
+rect 688 777 698 865
+rect 685 776 698 777
+rect 730 777 740 865
+rect 730 776 743 777
+rect 685 736 694 776
+rect 734 736 743 776
+rect 685 735 698 736
+rect 688 669 698 735
+rect 730 735 743 736
+rect 730 669 740 735
 rect 790 669 800 865
 rect 832 669 842 865
 rect 892 669 902 865
@@ -542,41 +550,30 @@ rect 1240 669 1250 819
 rect 1328 772 1360 824
 rect 1328 688 1360 740
 rect -16 604 16 656
-rect 123 609 137 627
 rect -16 534 16 572
-rect 73 608 137 609
-rect 73 568 82 608
-rect 122 595 137 608
+rect 123 595 137 627
 rect 169 595 183 627
-rect 327 616 341 627
-rect 304 604 341 616
-rect 122 568 183 595
-rect 73 567 183 568
-rect 272 595 341 604
+rect 123 567 183 595
+rect 327 595 341 627
 rect 373 595 387 627
-rect 272 567 387 595
+rect 327 567 387 595
 rect 429 595 443 627
 rect 475 595 489 627
 rect 429 567 489 595
-rect 531 608 545 627
-rect 577 608 591 627
-rect 531 568 541 608
-rect 581 568 591 608
-rect 531 567 591 568
+rect 531 595 545 627
+rect 577 595 591 627
+rect 531 567 591 595
 rect 633 595 647 627
-rect 679 608 749 627
-rect 679 595 694 608
-rect 633 568 694 595
-rect 734 595 749 608
+rect 679 595 693 627
+rect 633 567 693 595
+rect 735 595 749 627
 rect 781 595 795 627
-rect 837 609 851 627
-rect 734 568 795 595
-rect 633 567 795 568
-rect 835 608 851 609
+rect 735 567 795 595
+rect 837 608 851 627
 rect 883 608 897 627
-rect 835 568 844 608
-rect 884 568 897 608
-rect 835 567 897 568
+rect 837 568 847 608
+rect 887 568 897 608
+rect 837 567 897 568
 rect 939 595 953 627
 rect 985 595 999 627
 rect 939 567 999 595
@@ -587,44 +584,60 @@ rect 1143 595 1157 627
 rect 1189 595 1203 627
 rect 1143 567 1203 595
 rect 1328 604 1360 656
+rect 137 525 169 567
 rect -16 492 16 502
+rect 73 524 169 525
+rect 73 484 82 524
+rect 122 484 169 524
+rect 73 483 169 484
 rect -16 378 16 388
-rect 137 357 169 567
-rect 272 441 304 567
-rect 443 525 475 567
-rect 944 525 976 567
-rect 355 524 488 525
-rect 355 484 439 524
-rect 479 520 488 524
-rect 940 524 998 525
-rect 940 520 949 524
-rect 479 488 949 520
-rect 479 484 488 488
-rect 355 483 488 484
-rect 940 484 949 488
-rect 989 484 998 524
-rect 940 483 998 484
-rect 259 436 317 441
-rect 1055 436 1087 567
-rect 259 404 1087 436
-rect 259 399 373 404
-rect 341 357 373 399
-rect 1055 357 1087 404
-rect 1157 357 1189 567
+rect 137 357 169 483
+rect 341 357 373 567
+rect 443 436 475 567
+rect 545 525 577 567
+rect 532 524 590 525
+rect 532 484 541 524
+rect 581 484 590 524
+rect 656 520 688 567
+rect 749 520 781 567
+rect 656 488 781 520
+rect 532 483 590 484
+rect 634 440 692 441
+rect 634 436 643 440
+rect 443 404 643 436
+rect 443 357 475 404
+rect 634 400 643 404
+rect 683 400 692 440
+rect 634 399 692 400
+rect 749 357 781 488
+rect 848 357 880 567
+rect 953 357 985 567
+rect 1055 525 1087 567
+rect 1042 524 1100 525
+rect 1042 484 1051 524
+rect 1091 484 1100 524
+rect 1042 483 1100 484
+rect 1055 357 1087 483
+rect 1157 441 1189 567
 rect 1328 534 1360 572
 rect 1328 492 1360 502
+rect 1144 440 1202 441
+rect 1144 400 1153 440
+rect 1193 400 1202 440
+rect 1144 399 1202 400
+rect 1157 357 1189 399
 rect 1328 378 1360 388
 rect -16 268 16 346
 rect 123 304 183 357
 rect 123 272 137 304
 rect 169 272 183 304
-rect 327 304 387 357
+rect 327 356 387 357
+rect 327 316 337 356
+rect 377 316 387 356
+rect 327 304 387 316
 rect 327 272 341 304
 rect 373 272 387 304
-rect 429 356 489 357
-rect 429 316 439 356
-rect 479 316 489 356
-rect 429 304 489 316
+rect 429 304 489 357
 rect 429 272 443 304
 rect 475 272 489 304
 rect 531 356 591 357
@@ -633,18 +646,19 @@ rect 581 316 591 356
 rect 531 304 591 316
 rect 531 272 545 304
 rect 577 272 591 304
-rect 633 356 795 357
+rect 633 356 693 357
 rect 633 316 643 356
-rect 683 316 745 356
-rect 785 316 795 356
-rect 633 304 795 316
+rect 683 316 693 356
+rect 633 304 693 316
 rect 633 272 647 304
-rect 679 272 749 304
+rect 679 272 693 304
+rect 735 356 795 357
+rect 735 316 745 356
+rect 785 316 795 356
+rect 735 304 795 316
+rect 735 272 749 304
 rect 781 272 795 304
-rect 837 356 897 357
-rect 837 316 847 356
-rect 887 316 897 356
-rect 837 304 897 316
+rect 837 304 897 357
 rect 837 272 851 304
 rect 883 272 897 304
 rect 939 356 999 357
@@ -656,10 +670,7 @@ rect 985 272 999 304
 rect 1041 304 1101 357
 rect 1041 272 1055 304
 rect 1087 272 1101 304
-rect 1143 356 1203 357
-rect 1143 316 1153 356
-rect 1193 316 1203 356
-rect 1143 304 1203 316
+rect 1143 304 1203 357
 rect 1143 272 1157 304
 rect 1189 272 1203 304
 rect -16 184 16 236
@@ -766,40 +777,38 @@ rect 1264 -16 1328 16
 rect 1360 -16 1374 16
 rect -30 -30 1374 -16
 << via1 >>
-rect 184 820 188 860
-rect 188 820 220 860
-rect 220 820 224 860
+rect 184 736 188 776
+rect 188 736 220 776
+rect 220 736 224 776
 rect 388 820 392 860
 rect 392 820 424 860
 rect 424 820 428 860
-rect 286 736 290 776
-rect 290 736 322 776
-rect 322 736 326 776
 rect 592 820 596 860
 rect 596 820 628 860
 rect 628 820 632 860
+rect 490 736 494 776
+rect 494 736 526 776
+rect 526 736 530 776
+rect 694 736 698 776
+rect 698 736 730 776
+rect 730 736 734 776
 rect 1204 820 1208 860
 rect 1208 820 1240 860
 rect 1240 820 1244 860
-rect 82 568 122 608
-rect 541 595 545 608
-rect 545 595 577 608
-rect 577 595 581 608
-rect 541 568 581 595
-rect 694 568 734 608
-rect 844 595 851 608
+rect 847 595 851 608
 rect 851 595 883 608
-rect 883 595 884 608
-rect 844 568 884 595
-rect 439 484 479 524
-rect 949 484 989 524
-rect 439 316 479 356
+rect 883 595 887 608
+rect 847 568 887 595
+rect 82 484 122 524
+rect 541 484 581 524
+rect 643 400 683 440
+rect 1051 484 1091 524
+rect 1153 400 1193 440
+rect 337 316 377 356
 rect 541 316 581 356
 rect 643 316 683 356
 rect 745 316 785 356
-rect 847 316 887 356
 rect 949 316 989 356
-rect 1153 316 1193 356
 rect 184 148 188 188
 rect 188 148 220 188
 rect 220 148 224 188
@@ -821,69 +830,83 @@ rect 730 148 734 188
 rect 1228 148 1240 188
 rect 1240 148 1268 188
 << metal2 >>
-rect 82 904 785 944
-rect 82 608 122 904
-rect 745 860 785 904
-rect 175 820 184 860
-rect 224 820 388 860
+rect 163 944 221 945
+rect 82 904 734 944
+rect 82 903 221 904
+rect 82 524 122 903
+rect 694 860 734 904
+rect 235 820 388 860
 rect 428 820 592 860
 rect 632 820 641 860
-rect 745 820 1204 860
+rect 694 820 1204 860
 rect 1244 820 1253 860
-rect 277 736 286 776
-rect 326 736 335 776
-rect 286 692 326 736
+rect 235 776 275 820
+rect 175 736 184 776
+rect 224 736 275 776
+rect 388 736 490 776
+rect 530 736 539 776
+rect 685 736 694 776
+rect 734 736 1091 776
+rect 388 692 428 736
+rect 1051 692 1091 736
 rect 1204 692 1244 820
-rect 184 652 326 692
-rect 592 652 836 692
-rect 1204 652 1268 692
-rect 73 568 82 608
-rect 122 568 131 608
-rect 184 524 224 652
-rect 592 608 632 652
-rect 796 608 836 652
-rect 532 568 541 608
-rect 581 568 632 608
-rect 685 568 694 608
-rect 734 568 743 608
-rect 796 568 844 608
-rect 884 568 893 608
-rect 133 484 224 524
-rect 430 484 439 524
-rect 479 484 488 524
-rect 133 356 173 484
-rect 439 356 479 484
-rect 541 356 581 568
-rect 694 356 734 568
-rect 844 524 884 568
-rect 844 484 887 524
-rect 940 484 949 524
-rect 989 484 998 524
-rect 847 356 887 484
-rect 949 356 989 484
-rect 1228 440 1268 652
-rect 1228 400 1295 440
-rect 133 316 326 356
-rect 430 316 439 356
-rect 479 316 488 356
+rect 184 652 428 692
+rect 490 652 989 692
+rect 1051 652 1142 692
+rect 1204 652 1295 692
+rect 73 484 82 524
+rect 122 484 131 524
+rect 184 440 224 652
+rect 490 608 530 652
+rect 439 568 530 608
+rect 838 568 847 608
+rect 887 568 896 608
+rect 439 524 479 568
+rect 547 524 605 525
+rect 847 524 887 568
+rect 133 400 224 440
+rect 388 484 479 524
+rect 532 484 541 524
+rect 581 484 887 524
+rect 949 524 989 652
+rect 1102 608 1142 652
+rect 1102 568 1193 608
+rect 949 484 1051 524
+rect 1091 484 1100 524
+rect 133 272 173 400
+rect 388 357 428 484
+rect 355 356 428 357
+rect 541 483 605 484
+rect 541 356 581 483
+rect 643 440 701 441
+rect 1153 440 1193 568
+rect 634 400 643 440
+rect 683 400 980 440
+rect 643 399 701 400
+rect 643 356 701 357
+rect 940 356 980 400
+rect 1132 400 1153 440
+rect 1193 400 1202 440
+rect 328 316 337 356
+rect 377 316 428 356
 rect 532 316 541 356
 rect 581 316 590 356
 rect 634 316 643 356
 rect 683 316 745 356
 rect 785 316 794 356
-rect 838 316 847 356
-rect 887 316 896 356
 rect 940 316 949 356
 rect 989 316 998 356
-rect 1051 316 1153 356
-rect 1193 316 1202 356
-rect 286 272 326 316
-rect 1051 272 1091 316
-rect 286 232 1091 272
+rect 355 315 413 316
+rect 643 315 701 316
+rect 1132 272 1172 400
+rect 133 232 326 272
 rect 286 188 326 232
-rect 490 188 530 232
-rect 694 188 734 232
-rect 1255 188 1295 400
+rect 388 232 632 272
+rect 388 188 428 232
+rect 592 188 632 232
+rect 1000 232 1172 272
+rect 1000 188 1040 232
+rect 1255 188 1295 652
 rect 175 148 184 188
 rect 224 148 233 188
 rect 277 148 286 188
@@ -895,23 +918,25 @@ rect 530 148 539 188
 rect 583 148 592 188
 rect 632 148 641 188
 rect 685 148 694 188
-rect 734 148 743 188
+rect 734 148 1040 188
 rect 1219 148 1228 188
 rect 1268 148 1295 188
 rect 184 104 224 148
 rect 388 104 428 148
-rect 592 104 632 148
-rect 184 64 632 104
+rect 184 64 428 104
+rect 490 104 530 148
+rect 694 104 734 148
+rect 490 64 734 104
 << labels >>
-rlabel metal1 643 315 701 357 0 A
+rlabel metal2 643 315 701 357 0 A
 port 1 nsew signal input
-rlabel metal1 835 567 844 609 0 B
+rlabel metal2 547 483 605 525 0 B
 port 2 nsew signal input
-rlabel metal1 355 483 413 525 0 C
+rlabel metal2 643 399 701 441 0 C
 port 3 nsew signal input
-rlabel metal1 259 399 317 441 0 D
+rlabel metal2 355 315 413 357 0 D
 port 4 nsew signal input
-rlabel metal1 1240 147 1277 189 0 Z
+rlabel metal2 163 903 221 945 0 Z
 port 5 nsew signal output
 rlabel metal1 -30 978 1374 1038 0 VDD
 port 6 nsew power bidirectional
