@@ -162,17 +162,38 @@ proc ::ixthal::place::columns {items fmap} {
 }
 
 # Wiring measure of a placement: per net (supplies left out) the columns of its terminals on both
-# rows; returns {maxdensity span misalign}: the most nets whose span covers one column boundary,
-# the sum of the spans, and how far each input's NMOS gates stand from its nearest PMOS gate.
+# rows; returns {maxdensity span misalign rowdensity}: the most nets whose span covers one column
+# boundary, the sum of the spans, how far each input's NMOS gates stand from its nearest PMOS gate,
+# and the most nets of one row's source/drain columns alone over one column boundary of that row.
+# Placements are ranked by width, then by maxdensity plus rowdensity, then by span plus misalign.
 proc ::ixthal::place::measure {ncols pcols supplies inputs} {
     set pos [dict create]
     set gates [dict create]
+    set rows [dict create]
     foreach {cols row} [list $ncols n $pcols p] {
         foreach c $cols {
             lassign $c k kind net f
             if {$net in $supplies} continue
             dict lappend pos $net $k
+            dict set rows $net $row$kind 1
             if {$kind eq "gate"} { dict lappend gates $net,$row $k }
+        }
+    }
+    # nets that join source/drain columns of one row only (a device row's inner nodes): they are
+    # wired inside that row's half, where the cell has fewer tracks than between the halves
+    set rowd 0
+    foreach row {n p} {
+        set ev {}
+        dict for {net ks} $pos {
+            if {[dict keys [dict get $rows $net]] ne [list ${row}sd]} continue
+            set ks [lsort -integer -unique $ks]
+            if {[llength $ks] < 2} continue
+            lappend ev [list [lindex $ks 0] 1] [list [lindex $ks end] -1]
+        }
+        set d 0
+        foreach e [lsort -index 0 -integer [lsort -index 1 -integer $ev]] {
+            incr d [lindex $e 1]
+            set rowd [expr {max($rowd, $d)}]
         }
     }
     set span 0
@@ -202,7 +223,7 @@ proc ::ixthal::place::measure {ncols pcols supplies inputs} {
             incr mis $best
         }
     }
-    return [list $maxd $span $mis]
+    return [list $maxd $span $mis $rowd]
 }
 
 # Ranked candidate placements. fing: the fingers dict; returns a list of dicts
@@ -220,8 +241,8 @@ proc ::ixthal::place::candidates {fing supplies inputs keep} {
             foreach arr [arrangements $cv [T place_arrangements]] {
                 set items [pack $arr 0]
                 set cols [columns $items $fmap]
-                lassign [measure $cols {} $supplies {}] md sp mi
-                lappend ranked [list $md $sp $arr]
+                lassign [measure $cols {} $supplies {}] md sp mi rd
+                lappend ranked [list [expr {$md + $rd}] $sp $arr]
             }
             set ranked [lsort -index 1 -integer [lsort -index 0 -integer $ranked]]
             foreach r [lrange $ranked 0 [T place_keep_row]-1] { lappend opts [lindex $r 2] }
@@ -245,9 +266,9 @@ proc ::ixthal::place::candidates {fing supplies inputs keep} {
                 dict set seen $key 1
                 set ncols [columns $nitems $fmap]
                 set pcols [columns $pitems $fmap]
-                lassign [measure $ncols $pcols $supplies $inputs] md sp mi
+                lassign [measure $ncols $pcols $supplies $inputs] md sp mi rd
                 set width [expr {max([row_end $nitems], [row_end $pitems])}]
-                lappend cands [list $width $md [expr {$sp + $mi}] $nitems $pitems]
+                lappend cands [list $width [expr {$md + $rd}] [expr {$sp + $mi}] $nitems $pitems]
             }
         }
     }

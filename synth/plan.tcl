@@ -356,7 +356,7 @@ proc ::ixthal::plan::Attempt {g fing pl devgeom} {
 # to every other net's shape and stays inside the
 # cell's side edges. Returns the added wiring shape or {}.
 proc ::ixthal::plan::Extend {l net a rs wires W reserved} {
-    set need [expr {[::ixthal::rules::get [expr {$l == 1 ? "M1_d" : "Mn_d"}]] - $a}]
+    set min [::ixthal::rules::get [expr {$l == 1 ? "M1_d" : "Mn_d"}]]
     set sp [::ixthal::rules::get [expr {$l == 1 ? "M1_b" : "Mn_b"}]]
     set edge [expr {$sp / 2.0}]
     set grid [::ixthal::rules::get grid]
@@ -364,24 +364,37 @@ proc ::ixthal::plan::Extend {l net a rs wires W reserved} {
     foreach w [concat $wires $reserved] {
         if {[lindex $w 0] == $l && [lindex $w 1] ne $net} { lappend others [lrange $w 2 end] }
     }
-    set cands {}
+    # each rectangle of the group, made longer in one direction: first by what the group lacks over
+    # that rectangle's width, then one grid step more at a time (part of an extension may lie on the
+    # group already), up to a track; the first that reaches the minimum area and keeps the spacing
+    set steps [expr {int(round([T track] / $grid))}]
     foreach r $rs {
         lassign $r x0 y0 x1 y1
         set wx [expr {$x1 - $x0}]; set wy [expr {$y1 - $y0}]
-        set dy [expr {ceil($need / $wx / $grid) * $grid}]
-        set dx [expr {ceil($need / $wy / $grid) * $grid}]
-        lappend cands [list $x0 $y1 $x1 [expr {$y1 + $dy}]] [list $x0 [expr {$y0 - $dy}] $x1 $y0] \
-                      [list $x1 $y0 [expr {$x1 + $dx}] $y1] [list [expr {$x0 - $dx}] $y0 $x0 $y1]
-    }
-    foreach c $cands {
-        set c [lmap v $c {::ixthal::geom::snap $v}]
-        lassign $c cx0 cy0 cx1 cy1
-        if {$cx0 < $edge || $cx1 > $W - $edge} continue
-        set ok 1
-        foreach o $others {
-            if {[::ixthal::route::Dist $c $o] < $sp - [::ixthal::geom::tiny]} { set ok 0; break }
+        foreach dir {up down right left} {
+            set side [expr {$dir in {up down} ? $wx : $wy}]
+            set first [expr {int(ceil(($min - $a) / $side / $grid))}]
+            for {set k $first} {$k <= $first + $steps} {incr k} {
+                set d [expr {$k * $grid}]
+                switch -- $dir {
+                    up    { set c [list $x0 $y1 $x1 [expr {$y1 + $d}]] }
+                    down  { set c [list $x0 [expr {$y0 - $d}] $x1 $y0] }
+                    right { set c [list $x1 $y0 [expr {$x1 + $d}] $y1] }
+                    left  { set c [list [expr {$x0 - $d}] $y0 $x0 $y1] }
+                }
+                set c [lmap v $c {::ixthal::geom::snap $v}]
+                lassign $c cx0 cy0 cx1 cy1
+                if {$cx0 < $edge || $cx1 > $W - $edge} break
+                set ok 1
+                foreach o $others {
+                    if {[::ixthal::route::Dist $c $o] < $sp - [::ixthal::geom::tiny]} { set ok 0; break }
+                }
+                if {!$ok} break
+                if {[::ixthal::geom::union_area [concat $rs [list $c]]] >= $min - [::ixthal::geom::tiny]} {
+                    return [list $l $net {*}$c]
+                }
+            }
         }
-        if {$ok} { return [list $l $net {*}$c] }
     }
     return {}
 }

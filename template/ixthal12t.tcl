@@ -142,7 +142,7 @@ set place_keep_widen  3
 # A placement that failed is widened by one empty slot for every place_contested_per_slot nodes its
 # routing left contested, at most place_widen_max slots at a time.
 set place_contested_per_slot 15
-set place_widen_max   4
+set place_widen_max   2
 # How many chain sets per device row, orders of one chain set, and orders kept per row before the
 # two rows are paired (counts).
 set place_covers       6

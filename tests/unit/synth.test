@@ -200,7 +200,16 @@ test place-10 {measure: the most nets over one column and the sum of spans, both
     set b [::ixthal::place::measure {{0 sd X {}} {1 gate A f} {2 sd Y {}} {3 gate A g} {4 sd X {}}} {} {VDD VSS} {}]
     set c [::ixthal::place::measure {{4 sd X {}} {3 gate A g} {2 sd Y {}} {1 gate A f} {0 sd X {}}} {} {VDD VSS} {}]
     list $a [expr {$a eq $c}]
-} -result {{2 6 0} 1}
+} -result {{2 6 0 1} 1}
+
+test place-11 {row density: nets of one row's source/drain columns only, both orders} -body {
+    # n1 spans 0..4, n2 spans 2..6 in the NMOS row: two over column 3; A is a gate net (not counted)
+    set cols {{0 sd n1 {}} {1 gate A f} {2 sd n2 {}} {3 gate A g} {4 sd n1 {}} {5 gate B h} {6 sd n2 {}}}
+    set a [lindex [::ixthal::place::measure $cols {} {VDD VSS} {}] 3]
+    set b [lindex [::ixthal::place::measure [lreverse $cols] {} {VDD VSS} {}] 3]
+    set c [lindex [::ixthal::place::measure {} $cols {VDD VSS} {}] 3]
+    list $a $b $c
+} -result {2 2 2}
 
 # ---- router -----------------------------------------------------------------------------------
 # A small grid: 8 columns 0.51 apart (with pin columns at 0.48 steps mixed in), 4 rows.

@@ -9,8 +9,10 @@ views a library needs: .mag, GDS, LEF, CDL, Verilog and Liberty. Every dimension
 DRC rule values or from the template file. Each view is checked with the kit's own decks and tools.
 
 The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element)
-and FILL_1. Everything else of the specification is in the unmet list (`spec/unmet.tsv`, printed by
-CI).
+and FILL_1. The specification's other threshold cells (TH12, TH13, TH23, TH33, TH23W2, TH34W2, TH44)
+are built with their CDL, layout and LEF and pass the DRC, LVS, LEF and abutment-array gates; their
+Liberty, Verilog with delays, behaviour after extraction and datasheet are not built yet. Everything
+not built is in the unmet list (`spec/unmet.tsv`, printed by CI).
 
 ## The two commands
 
@@ -130,16 +132,27 @@ run on this project's 8-core machine; the commit is named in each report. The ru
 
 ## Design notes
 
+The choices behind the template are in `docs/template.md`; each template value names its rule.
+
 - Template (template/ixthal12t.tcl): 12 Metal1 tracks of 0.42 um, one site 0.48 um (SITE
   IxthalSite12T); Metal1 rails 0.30 um wide on the cell edges; ring side segments straddle the cell
-  edges so that abutted cells share them; the NMOS row sits between the VSS rail and the ptap1 ring's
-  top segment (row 4), the PMOS row between the ntap1 ring's bottom segment (row 6) and the VDD rail.
-  With gate contacts on routing rows 3 and 7 the rows take NMOS up to 0.56 um and PMOS up to 1.40 um
-  wide; the default sizing is 0.50 um NMOS and 1.12 um PMOS. Each value's rule is named in the file.
-- Placement: one row of NMOS and one of PMOS, each ordered into chains of shared source/drain (Euler
-  trails); gates and source/drain columns alternate on the 0.48 um Metal2 tracks, so a device takes
-  two sites. TH22 comes out 16 sites (7.68 um) wide (cells/TH22/report.txt names the run).
-- Routing: a grid router on the track grid (Metal2 everywhere, Metal1 on terminal stubs and on rows 5
-  and 11) by negotiated congestion; two Via1 of different nets never sit on neighbouring columns of a
-  row (their Metal2 endcaps run along x).
-- Closed rings carry Metal1, so every signal between the NMOS and PMOS halves crosses them in Metal2.
+  edges so that abutted cells share them. The inner ring segments carry Cont and Metal1 only at their
+  corners (and every 2 x LU.d in a cell wider than that), so wires cross the rings freely. NMOS
+  aligned at the top of their band (up to 0.74 um in one finger), PMOS at the bottom of theirs (up to
+  1.285 um); wider devices are drawn in fingers through the generator.
+- Sizing (netlist/sizing.json): every NMOS 0.74 um and every PMOS 1.12 um, so the output stage is the
+  kit's sg13g2_inv_1 and every diffusion chain has one width (the note in that file says why).
+- Placement (synth/order.tcl, synth/place.tcl): each device row splits into the fewest chains of
+  shared source/drain (Euler trails per width class); devices stand at the contacted pitch (0.51 um
+  for L 0.13), and chains one empty gate slot apart. The candidate placements are ranked by width,
+  then by the most nets over one column, then by wire length and input alignment.
+- Routing (synth/route.tcl): Metal1 and Metal2 on rows y = j * 0.42 and on columns at every device
+  position and pin track, spacing kept by construction, negotiated congestion with a fixed order.
+  When routing fails, the best placements are widened where it was contested and tried again (counts
+  in the template). Each routed plan passes the planner's own checks and Magic's DRC before it is
+  drawn.
+- Pins: each signal pin is a Metal2 pad on a track crossing (x = k * 0.48, y = j * 0.42) with the
+  net's Metal1; a block router lands a Via2 on it from Metal3.
+- Each cell's report gives its width in sites and a lower bound computed from the rule table: the row
+  needing more device slots (fingers plus one diffusion break between its fewest chains, per width
+  class) at the contacted pitch, plus the clearance to the rings on both sides.

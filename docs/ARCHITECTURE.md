@@ -11,14 +11,14 @@ Data flows one way. Each folder is one stage; a stage reads only what the stages
 | rules/ | rules.tcl: reads the kit's KLayout DRC rule values (tcllib json) | Tcl |
 | template/ | the cell template (track, site, rails, rings, implant edges), read by synth | Tcl |
 | netlist/ | cells.json (each cell's threshold function and sizing); thgen.tcl: threshold function to gate netlist (.gnet) and CDL | Tcl |
-| synth/ | the Magic synthesiser: order, place (kit device generators), route, pins; writes .mag, GDS, LEF | Magic Tcl |
+| synth/ | the Magic synthesiser: order.tcl (diffusion chains), place.tcl (fingers, chain placement, widening), route.tcl (grid router), shapes.tcl (rings, straps, wires, own checks), plan.tcl (attempts), devgeom.tcl (generator geometry), magic_draw.tcl (kit device generators, Magic DRC of each plan, .mag, GDS), lef.tcl (LEF for a router) | Magic Tcl |
 | char/ | ngspice benches and the characteriser; the inv_1 anchor | Tcl, SPICE |
 | views/ | Liberty, Verilog and datasheet writers | Tcl |
 | signoff/ | DRC, LVS, extraction, drive check, LEF check, XOR: wrappers and verdict parsers | Tcl, KLayout Python |
 | block/ | the completion-tree block: Verilog netlist, OpenROAD script, KLayout merge, block checks | Tcl, Python |
 | cells/<CELL>/ | committed per-cell views: .mag, .lef, .cdl, .v, report.txt | |
 | lib/ | committed Liberty files, one per corner, all cells | Liberty |
-| tests/ | run.tcl (the runner CI calls), unit/ (tcltest files), cases/ (inputs the project writes), fixtures/ (files taken from elsewhere), faults/ (planted-bug patches) | Tcl |
+| tests/ | run.tcl (the runner CI calls), gates.tcl, case.tcl and cases.mk (the generated cases), unit/ (tcltest files), cases/ (inputs the project writes), fixtures/ (files taken from elsewhere), faults/ (planted-bug patches) | Tcl |
 
 ## Conventions every stage keeps
 - Build output goes under `build/` only (git-ignored). One run folder per worker: `build/<CELL>/<stage>/` or, for a
