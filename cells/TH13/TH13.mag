@@ -415,9 +415,8 @@ rect 116 736 125 776
 rect 532 736 541 776
 rect 581 736 590 776
 rect 31 356 71 736
-rect 328 479 386 480
 rect 124 441 182 471
-rect 328 441 391 479
+rect 328 441 386 480
 rect 124 440 221 441
 rect 124 400 133 440
 rect 173 400 221 440
