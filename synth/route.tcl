@@ -578,26 +578,17 @@ proc ::ixthal::route::free_for {id net} {
     return 1
 }
 
-# The grid neighbour of node id along a row (di = -1 or 1), or {} at the end of the row.
-proc ::ixthal::route::row_neighbour {id di} {
+# The grid neighbour of node id one column (di) or one row (dj) away, or {} past the grid's edge.
+proc ::ixthal::route::Neighbour {id di dj} {
     variable NC; variable NR; variable L
     set l $L($id)
     set rest [expr {$id - ($l - 1) * $NC * $NR}]
-    set i [expr {$rest / $NR}]; set j [expr {$rest % $NR}]
-    set i2 [expr {$i + $di}]
-    if {$i2 < 0 || $i2 >= $NC} { return {} }
-    return [Id $l $i2 $j]
+    set i [expr {$rest / $NR + $di}]; set j [expr {$rest % $NR + $dj}]
+    if {$i < 0 || $i >= $NC || $j < 0 || $j >= $NR} { return {} }
+    return [Id $l $i $j]
 }
-
-proc ::ixthal::route::col_neighbour {id dj} {
-    variable NC; variable NR; variable L
-    set l $L($id)
-    set rest [expr {$id - ($l - 1) * $NC * $NR}]
-    set i [expr {$rest / $NR}]; set j [expr {$rest % $NR}]
-    set j2 [expr {$j + $dj}]
-    if {$j2 < 0 || $j2 >= $NR} { return {} }
-    return [Id $l $i $j2]
-}
+proc ::ixthal::route::row_neighbour {id di} { return [Neighbour $id $di 0] }
+proc ::ixthal::route::col_neighbour {id dj} { return [Neighbour $id 0 $dj] }
 
 # Is there a usable edge a-b for net?
 proc ::ixthal::route::edge_ok {a b net} {

@@ -18,9 +18,7 @@ proc ixthal_main {} {
                synth/magic_draw.tcl} {
         uplevel #0 [list source [file join $root $f]]
     }
-    set rulefile {}
-    if {[info exists env(IXTHAL_RULES)] && $env(IXTHAL_RULES) ne ""} { set rulefile $env(IXTHAL_RULES) }
-    ::ixthal::rules::load $rulefile
+    ::ixthal::rules::load
     ::ixthal::geom::init
     set tmpl [::ixthal::template::load [file join $root template ixthal12t.tcl]]
     set ::ixthal::plan::tmpl $tmpl

@@ -367,12 +367,20 @@ proc ::ixthal::verilog::threshold_text {cell m weights inputs output delays poin
     lappend L "  endtable"
     lappend L "endprimitive"
     lappend L ""
+    lappend L {*}[Module $cell $inputs $output "$udp u_hyst" $delays $point_comment]
+    return "[join $L \n]\n"
+}
+
+# The module lines of a cell model: ports, the one instance that computes the output, and the
+# specify block with the Liberty's delays.
+proc ::ixthal::verilog::Module {cell inputs output instance delays point_comment} {
+    set L {}
     lappend L "`celldefine"
     lappend L "module $cell ([join $inputs {, }], $output);"
     lappend L "  input [join $inputs {, }];"
     lappend L "  output $output;"
     lappend L ""
-    lappend L "  $udp u_hyst ($output, [join $inputs {, }]);"
+    lappend L "  $instance ($output, [join $inputs {, }]);"
     lappend L ""
     lappend L "  specify"
     foreach c $point_comment { lappend L "    // $c" }
@@ -383,7 +391,7 @@ proc ::ixthal::verilog::threshold_text {cell m weights inputs output delays poin
     lappend L "  endspecify"
     lappend L "endmodule"
     lappend L "`endcelldefine"
-    return "[join $L \n]\n"
+    return $L
 }
 
 # Text of the combinational model of a static cell (every weight equals m): Z = OR of the inputs.
@@ -398,22 +406,7 @@ proc ::ixthal::verilog::static_text {cell m weights inputs output delays point_c
     lappend L "// the OR of the inputs, combinational, nothing held (netlist/thgen.tcl's static form)."
     lappend L "`timescale 1ns/1ps"
     lappend L ""
-    lappend L "`celldefine"
-    lappend L "module $cell ([join $inputs {, }], $output);"
-    lappend L "  input [join $inputs {, }];"
-    lappend L "  output $output;"
-    lappend L ""
-    lappend L "  or u_or ($output, [join $inputs {, }]);"
-    lappend L ""
-    lappend L "  specify"
-    foreach c $point_comment { lappend L "    // $c" }
-    foreach in $inputs {
-        lassign [dict get $delays $in] r f
-        lappend L "    ($in => $output) = ($r, $f);"
-    }
-    lappend L "  endspecify"
-    lappend L "endmodule"
-    lappend L "`endcelldefine"
+    lappend L {*}[Module $cell $inputs $output "or u_or" $delays $point_comment]
     return "[join $L \n]\n"
 }
 
