@@ -125,10 +125,25 @@ made them. A report gives the cell's LEF size, its width in sites and the lower 
 (from the synthesiser's plan file), its synthesis time (the make rule times the Magic run) and the
 time of the whole `make` (timed by the runner), then that run's verdicts on the cell. The generated
 cases leave their run folders in `build/cases/<ID>/` (layout, CDL, `drc/`, `lvs/`, `synth.log`); gate
-outputs are in `build/tests/<gate>.out`. Figures quoted on this page
-(cell sizes, gate results) come from `env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone,
-run on this project's 8-core machine; the commit is named in each report. The run at commit 820e747 took 3.9 minutes
-(the specification's limit is 60) and printed 0 failed, with 47 rows on the unmet list.
+outputs are in `build/tests/<gate>.out`. Figures quoted on this page come from
+`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 6adb127 on this project's
+8-core machine (the committed reports are that run's): it took 12.3 minutes (the specification's
+limit is 60), printed `1265 passed, 0 failed`, every planted fault CAUGHT, the generated cases 40/40
+clean, and 43 rows on the unmet list; its `make snapshot && make all` took 94 s.
+
+Cell widths from that run (sites of 0.48 um; lower bound from the rule table as described under
+Design notes; synthesis time of the Magic run in that run's parallel `make`):
+
+| cell | width | lower bound | synthesis |
+|---|---|---|---|
+| TH12 | 6 | 6 | 1.5 s |
+| TH13 | 7 | 7 | 1.7 s |
+| TH22 | 10 | 10 | 2.9 s |
+| TH23 | 14 | 14 | 7.1 s |
+| TH23W2 | 12 | 12 | 3.3 s |
+| TH33 | 11 | 11 | 2.7 s |
+| TH34W2 | 22 | 17 | 93.9 s |
+| TH44 | 14 | 14 | 3.9 s |
 
 ## Design notes
 
