@@ -129,7 +129,9 @@ outputs are in `build/tests/<gate>.out`. Figures quoted on this page come from
 `env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 6adb127 on this project's
 8-core machine (the committed reports are that run's): it took 12.3 minutes (the specification's
 limit is 60), printed `1265 passed, 0 failed`, every planted fault CAUGHT, the generated cases 40/40
-clean, and 43 rows on the unmet list; its `make snapshot && make all` took 94 s.
+clean, and 43 rows on the unmet list; its `make snapshot && make all` took 94 s. The same command
+held to two cores (`taskset -c 0,1`, so `nproc` gives 2) on a clean clone of commit ace30f2 took
+31.5 minutes and printed `1265 passed, 0 failed` (other work ran on the machine's other cores then).
 
 Cell widths from that run (sites of 0.48 um; lower bound from the rule table as described under
 Design notes; synthesis time of the Magic run in that run's parallel `make`):
