@@ -16,7 +16,7 @@ include signoff/signoff.mk
 include signoff/behav.mk
 include block/block.mk
 include char/char.mk
-include views/xcheck.mk
+include signoff/liberty.mk
 include tests/cases.mk
 
 # One make run on $(NPROC) jobs, going on past a cell that fails (-k) so that every other cell is still
@@ -42,10 +42,10 @@ test:
 .PHONY: liberty-gates
 liberty-gates: char-cells-json
 	@st=0; \
-	$(TCLSH) $(ROOT)/views/liberty_check.tcl regen -committed $(BUILD)/committed/lib -regen $(ROOT)/lib \
+	$(TCLSH) $(ROOT)/signoff/liberty_check.tcl regen -committed $(BUILD)/committed/lib -regen $(ROOT)/lib \
 	    -out $(CHAR_BUILD)/check || st=1; \
 	$(call char_resim,$(BUILD)/committed/lib) \
-	$(TCLSH) $(ROOT)/views/liberty_check.tcl sta -lib $(BUILD)/committed/lib -out $(CHAR_BUILD)/check || st=1; \
+	$(TCLSH) $(ROOT)/signoff/liberty_check.tcl sta -lib $(BUILD)/committed/lib -out $(CHAR_BUILD)/check || st=1; \
 	exit $$st
 
 # The per-cell reports of the last `make test`, copied beside the cells (committed as short text).

@@ -7,7 +7,7 @@
 # non-zero on any FAIL or on any missing or unparsed value.
 set here [file dirname [file normalize [info script]]]
 source [file join $here char.tcl]
-source [file join [file dirname $here] views liberty_read.tcl]
+source [file join [file dirname $here] signoff liberty_read.tcl]
 
 namespace eval ::ixthal::anchor {}
 

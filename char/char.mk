@@ -53,7 +53,7 @@ anchor:
 	$(TCLSH) $(ROOT)/char/anchor.tcl -out $(CHAR_BUILD)/anchor
 
 # Each characterised cell characterised again into $(CHAR_BUILD)/regen/<CELL>, the libraries written
-# into $(CHAR_BUILD)/regen/lib, then the three checks (views/liberty_check.tcl regen, resim, sta).
+# into $(CHAR_BUILD)/regen/lib, then the three checks (signoff/liberty_check.tcl regen, resim, sta).
 liberty-check: char-cells-json $(foreach c,$(CHAR_CELLS),$(call char_netlist,$(c)))
 	@st=0; ok=1; \
 	for c in $(CHAR_CELLS); do rm -rf $(CHAR_BUILD)/regen/$$c; \
@@ -62,20 +62,20 @@ liberty-check: char-cells-json $(foreach c,$(CHAR_CELLS),$(call char_netlist,$(c
 	if [ $$ok = 1 ]; then $(TCLSH) $(ROOT)/views/liberty.tcl -results $(CHAR_BUILD)/regen \
 	    -out $(CHAR_BUILD)/regen/lib -cells $(CHAR_CELLS_JSON) || ok=0; fi; \
 	if [ $$ok = 1 ]; then \
-	    $(TCLSH) $(ROOT)/views/liberty_check.tcl regen -committed $(LIB_COMMITTED) -regen $(CHAR_BUILD)/regen/lib \
+	    $(TCLSH) $(ROOT)/signoff/liberty_check.tcl regen -committed $(LIB_COMMITTED) -regen $(CHAR_BUILD)/regen/lib \
 	        -out $(CHAR_BUILD)/check || st=1; \
 	else echo "GATE liberty-regen all FAIL regeneration failed (characterisation or Liberty writer, output above)"; st=1; fi; \
 	$(call char_resim,$(LIB_COMMITTED)) \
-	$(TCLSH) $(ROOT)/views/liberty_check.tcl sta -lib $(LIB_COMMITTED) -out $(CHAR_BUILD)/check || st=1; \
+	$(TCLSH) $(ROOT)/signoff/liberty_check.tcl sta -lib $(LIB_COMMITTED) -out $(CHAR_BUILD)/check || st=1; \
 	exit $$st
 
 # Shell text: re-simulate one arc of each characterised cell on the libraries in $(1); sets st=1 on a failure.
 char_resim = for c in $(CHAR_CELLS); do \
-	    $(TCLSH) $(ROOT)/views/liberty_check.tcl resim -lib $(1) -cells $(CHAR_CELLS_JSON) -cell $$c \
+	    $(TCLSH) $(ROOT)/signoff/liberty_check.tcl resim -lib $(1) -cells $(CHAR_CELLS_JSON) -cell $$c \
 	        -netlist $(BUILD)/$$c/ext/$$c.pex.spice -out $(CHAR_BUILD)/check || st=1; done;
 
 liberty-resim: char-cells-json
 	@st=0; $(call char_resim,$(LIB_DIR)) exit $$st
 
 liberty-sta:
-	$(TCLSH) $(ROOT)/views/liberty_check.tcl sta -lib $(LIB_DIR) -out $(CHAR_BUILD)/check
+	$(TCLSH) $(ROOT)/signoff/liberty_check.tcl sta -lib $(LIB_DIR) -out $(CHAR_BUILD)/check

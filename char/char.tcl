@@ -408,7 +408,7 @@ proc ::ixthal::char::leakage_deck {cell corner dutfile} {
     set vdd [dict get $corner vdd]
     set t [deck_header "Ixthal leakage bench: [dict get $cell name]" $corner $dutfile]
     # abstol 1e-15: with 1e-16 the ff corner found no DC operating point and ngspice fell back to a
-    # transient op whose currents did not balance (measured by views/liberty_xcheck.tcl)
+    # transient op whose currents did not balance (measured by signoff/liberty_xcheck.tcl)
     append t ".option abstol=1e-15 reltol=1e-6\n"
     set k 0
     set out [dict get $cell output]

@@ -292,7 +292,7 @@ test cells-10 {make runs on every core, going on past a failing cell} -body {
 test cells-11 {no make file and no runner file names a cell (the block names the one cell of its netlist)} -body {
     set hits {}
     foreach p {Makefile netlist/netlist.mk synth/synth.mk signoff/signoff.mk signoff/behav.mk block/block.mk
-               char/char.mk views/xcheck.mk tests/cases.mk tests/gates.tcl tests/run.tcl} {
+               char/char.mk signoff/liberty.mk tests/cases.mk tests/gates.tcl tests/run.tcl} {
         set f [open [file join $root $p]]; set lines [split [read $f] \n]; close $f
         set n 0
         foreach l $lines {

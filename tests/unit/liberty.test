@@ -1,5 +1,5 @@
-# Tests of the Liberty reader (views/liberty_read.tcl), writer (views/liberty.tcl) and checks
-# (views/liberty_check.tcl: regeneration, re-simulation, OpenSTA read). Run: tclsh tests/unit/liberty.test
+# Tests of the Liberty reader (signoff/liberty_read.tcl), writer (views/liberty.tcl) and checks
+# (signoff/liberty_check.tcl: regeneration, re-simulation, OpenSTA read). Run: tclsh tests/unit/liberty.test
 # Most cases use synthetic characterisation results and the libraries written from them. Tool runs:
 # OpenSTA a few times (well under a second each); ngspice for the re-simulation cases on the
 # committed lib/ixthal_tt_1p20V_27C.lib with the netlist its header names (about 5 s a run).
@@ -13,7 +13,7 @@ file mkdir $TMP
 set TCLSH [info nameofexecutable]
 set ::env(PDK) ihp-sg13g2
 
-source [file join $ROOT views liberty_check.tcl]
+source [file join $ROOT signoff liberty_check.tcl]
 source [file join $ROOT views liberty.tcl]
 
 proc wfile {path text} {
@@ -214,14 +214,14 @@ test lib-3.5 {a figure missing on either side, a changed index and an empty comp
 test lib-4.1 {regeneration gate: identical libraries pass at every corner} -body {
     set a [synth_libs [file join $TMP l41a]]
     set b [synth_libs [file join $TMP l41b]]
-    lassign [run {views liberty_check.tcl} regen -committed $a -regen $b] rc out
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc out
     list $rc [gates $out]
 } -result {0 {{liberty-regen tt PASS} {liberty-regen ss PASS} {liberty-regen ff PASS}}}
 
 test lib-4.2 {regeneration gate: one corner 1.5 % off fails while the others pass} -body {
     set a [synth_libs [file join $TMP l42a] [dict create ss [expr {1 + 1.5 * $REL}]]]
     set b [synth_libs [file join $TMP l42b]]
-    lassign [run {views liberty_check.tcl} regen -committed $a -regen $b] rc out
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc out
     list $rc [gates $out]
 } -result {1 {{liberty-regen tt PASS} {liberty-regen ss FAIL} {liberty-regen ff PASS}}}
 
@@ -233,7 +233,7 @@ test lib-4.3 {regeneration gate: a missing, a truncated and a garbled committed 
     wfile $p [string range [rfile $p] 0 3000]
     set p [file join $a ixthal_ff_1p32V_m40C.lib]
     wfile $p [string map {"nom_process : 1;" "nom_process = 1;"} [rfile $p]]
-    lassign [run {views liberty_check.tcl} regen -committed $a -regen $b] rc out
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc out
     list $rc [gates $out]
 } -result {1 {{liberty-regen tt FAIL} {liberty-regen ss FAIL} {liberty-regen ff FAIL}}}
 
@@ -306,17 +306,17 @@ proc halve_cell_rise {src dst rel} {
 test lib-6.1 {re-simulation of the committed tt library passes; a copy with one cell_rise table halved fails} -body {
     set lib [file join $ROOT lib ixthal_tt_1p20V_27C.lib]
     set net [lib_netlist $lib]
-    lassign [run {views liberty_check.tcl} resim -lib [file join $ROOT lib] -netlist $net -corners tt -out [file join $TMP r61a]] rc1 out1
+    lassign [run {signoff liberty_check.tcl} resim -lib [file join $ROOT lib] -netlist $net -corners tt -out [file join $TMP r61a]] rc1 out1
     set d [file join $TMP r61lib]
     file mkdir $d
     halve_cell_rise $lib [file join $d ixthal_tt_1p20V_27C.lib] A
-    lassign [run {views liberty_check.tcl} resim -lib $d -netlist $net -corners tt -out [file join $TMP r61b]] rc2 out2
+    lassign [run {signoff liberty_check.tcl} resim -lib $d -netlist $net -corners tt -out [file join $TMP r61b]] rc2 out2
     list $rc1 [gates $out1] $rc2 [gates $out2] [string match "*cell_rise * PAST LIMIT*" $out2]
 } -result {0 {{liberty-resim TH22/tt PASS}} 1 {{liberty-resim TH22/tt FAIL}} 1}
 
 test lib-6.2 {re-simulation with a missing netlist or a missing library fails} -body {
-    lassign [run {views liberty_check.tcl} resim -lib [file join $ROOT lib] -netlist [file join $TMP none.spice] -corners tt -out [file join $TMP r62a]] rc1 out1
-    lassign [run {views liberty_check.tcl} resim -lib [file join $TMP nolib] -netlist [file join $ROOT cells TH22 TH22.cdl] -corners tt -out [file join $TMP r62b]] rc2 out2
+    lassign [run {signoff liberty_check.tcl} resim -lib [file join $ROOT lib] -netlist [file join $TMP none.spice] -corners tt -out [file join $TMP r62a]] rc1 out1
+    lassign [run {signoff liberty_check.tcl} resim -lib [file join $TMP nolib] -netlist [file join $ROOT cells TH22 TH22.cdl] -corners tt -out [file join $TMP r62b]] rc2 out2
     list $rc1 [gates $out1] $rc2 [gates $out2]
 } -result {1 {{liberty-resim TH22/tt FAIL}} 1 {{liberty-resim TH22/tt FAIL}}}
 
@@ -324,7 +324,7 @@ test lib-6.2 {re-simulation with a missing netlist or a missing library fails} -
 # OpenSTA
 test lib-7.1 {OpenSTA reads the written libraries and times the arcs to the table values} -body {
     set d [synth_libs [file join $TMP l71]]
-    lassign [run {views liberty_check.tcl} sta -lib $d -out [file join $TMP s71]] rc out
+    lassign [run {signoff liberty_check.tcl} sta -lib $d -out [file join $TMP s71]] rc out
     list $rc [gates $out]
 } -result {0 {{liberty-sta tt PASS} {liberty-sta ss PASS} {liberty-sta ff PASS}}}
 
@@ -333,8 +333,8 @@ test lib-7.2 {OpenSTA: a library with a syntax error, a missing library and a mi
     set p [file join $d ixthal_ss_1p08V_125C.lib]
     wfile $p [string map {"area : 38.7072;" "area : 38.7072"} [rfile $p]]
     file delete [file join $d ixthal_ff_1p32V_m40C.lib]
-    lassign [run {views liberty_check.tcl} sta -lib $d -out [file join $TMP s72]] rc1 out1
-    lassign [run {views liberty_check.tcl} -env [list IXTHAL_STA [file join $TMP no-sta]] sta -lib [synth_libs [file join $TMP l72b]] -out [file join $TMP s72b]] rc2 out2
+    lassign [run {signoff liberty_check.tcl} sta -lib $d -out [file join $TMP s72]] rc1 out1
+    lassign [run {signoff liberty_check.tcl} -env [list IXTHAL_STA [file join $TMP no-sta]] sta -lib [synth_libs [file join $TMP l72b]] -out [file join $TMP s72b]] rc2 out2
     list $rc1 [gates $out1] $rc2 [gates $out2]
 } -result {1 {{liberty-sta tt PASS} {liberty-sta ss FAIL} {liberty-sta ff FAIL}} 1 {{liberty-sta tt FAIL} {liberty-sta ss FAIL} {liberty-sta ff FAIL}}}
 

@@ -1,5 +1,5 @@
-# Tests of the Liberty cross-check of pin capacitance and leakage (views/liberty_xcheck.tcl, reached
-# as `views/liberty_check.tcl xcheck`). Run: tclsh tests/unit/liberty_xcheck.test
+# Tests of the Liberty cross-check of pin capacitance and leakage (signoff/liberty_xcheck.tcl, reached
+# as `signoff/liberty_check.tcl xcheck`). Run: tclsh tests/unit/liberty_xcheck.test
 # Most cases judge synthetic Liberty text against synthetic bench results (no tool run). The gate
 # runs on a missing Liberty, a missing netlist, ngspice missing from PATH and a stand-in ngspice that
 # prints an unparsable line end before or at the first ngspice call. One case runs the real benches
@@ -15,7 +15,7 @@ file mkdir $TMP
 set TCLSH [info nameofexecutable]
 set ::env(PDK) ihp-sg13g2
 
-source [file join $ROOT views liberty_check.tcl]
+source [file join $ROOT signoff liberty_check.tcl]
 
 proc wfile {path text} {
     file mkdir [file dirname $path]
@@ -460,7 +460,7 @@ test xc-5.2 {a corner whose bench or Liberty failed, or has no result, is a FAIL
 } -result {0 {{{FAIL xcheck: ngspice stopped}} {{FAIL liberty: gone}} {{FAIL xcheck: no sim result for corner ff}}}}
 
 # ---------------------------------------------------------------------------------------------
-# The gate as make runs it (views/liberty_check.tcl xcheck): inputs removed or garbled
+# The gate as make runs it (signoff/liberty_check.tcl xcheck): inputs removed or garbled
 set NET [file join $ROOT build TH22 ext TH22.pex.spice]
 set LIB [file join $ROOT lib]
 # PATH without any folder that holds an ngspice (sh, the shell the bench starts ngspice with, stays)
@@ -468,18 +468,18 @@ set NOSPICE [join [lmap d [split $::env(PATH) :] {expr {[file exists [file join 
 
 test xc-6.1 {a missing Liberty fails every corner (nothing is simulated)} -body {
     file mkdir [file join $TMP nolib]
-    lassign [run {views liberty_check.tcl} xcheck -lib [file join $TMP nolib] -netlist $NET -out [file join $TMP g61]] rc out
+    lassign [run {signoff liberty_check.tcl} xcheck -lib [file join $TMP nolib] -netlist $NET -out [file join $TMP g61]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {does not exist} $out]]
 } -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
 
 test xc-6.2 {a missing netlist fails every corner} -body {
-    lassign [run {views liberty_check.tcl} xcheck -lib $LIB -netlist [file join $TMP none.spice] -out [file join $TMP g62]] rc out
+    lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist [file join $TMP none.spice] -out [file join $TMP g62]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {netlist \S+ does not exist} $out]]
 } -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
 
 test xc-6.3 {ngspice missing from PATH fails} -body {
     set p [wfile [file join $TMP n63.spice] ".subckt TH22 A B Z VDD VSS\nC1 A VSS 1f\n.ends\n"]
-    lassign [run {views liberty_check.tcl} -env [list PATH $NOSPICE] xcheck -lib $LIB -netlist $p \
+    lassign [run {signoff liberty_check.tcl} -env [list PATH $NOSPICE] xcheck -lib $LIB -netlist $p \
         -corners tt -out [file join $TMP g63]] rc out
     list $rc [gates $out] [string match "*ngspice is not on PATH*" $out]
 } -result {1 {{liberty-xcheck tt FAIL}} 1}
@@ -489,15 +489,15 @@ test xc-6.4 {an ngspice that prints an unparsable result line fails} -body {
     wfile [file join $bin ngspice] "#!/bin/sh\necho 'XR 0 0 4.1e-15 zero 1.2'\necho 'XL 0 -1e-10 l 0 0'\necho 'XO 0 0 1e-11 o'\necho 'XA 0 0 6e-15 7'\necho XEND\n"
     file attributes [file join $bin ngspice] -permissions 0755
     set p [wfile [file join $TMP n64.spice] ".subckt TH22 A B Z VDD VSS\nC1 A VSS 1f\n.ends\n"]
-    lassign [run {views liberty_check.tcl} -env [list PATH $bin:$NOSPICE] xcheck -lib $LIB -netlist $p -corners tt \
+    lassign [run {signoff liberty_check.tcl} -env [list PATH $bin:$NOSPICE] xcheck -lib $LIB -netlist $p -corners tt \
         -out [file join $TMP g64]] rc out
     list $rc [gates $out] [string match "*unparsed line*" $out]
 } -result {1 {{liberty-xcheck tt FAIL}} 1}
 
 test xc-6.5 {an unknown corner or a netlist with another port set is refused} -body {
-    lassign [run {views liberty_check.tcl} xcheck -lib $LIB -netlist $NET -corners zz -out [file join $TMP g65]] rc1 out1
+    lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $NET -corners zz -out [file join $TMP g65]] rc1 out1
     set p [wfile [file join $TMP n65.spice] ".subckt TH22 A Z VDD VSS\n.ends\n"]
-    lassign [run {views liberty_check.tcl} xcheck -lib $LIB -netlist $p -corners tt -out [file join $TMP g65]] rc2 out2
+    lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $p -corners tt -out [file join $TMP g65]] rc2 out2
     list $rc1 [string match "*FAIL*no corner zz*" $out1] $rc2 [gates $out2] [string match "*no port B*" $out2]
 } -result {1 1 1 {{liberty-xcheck tt FAIL}} 1}
 

@@ -1,7 +1,7 @@
 # Ixthal Liberty cross-check of pin capacitance and leakage (gate liberty-xcheck).
 #
-#   tclsh views/liberty_xcheck.tcl -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
-#   (also reached as: tclsh views/liberty_check.tcl xcheck ...)
+#   tclsh signoff/liberty_xcheck.tcl -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
+#   (also reached as: tclsh signoff/liberty_check.tcl xcheck ...)
 #
 # What the Liberty holds (char/char.tcl, views/liberty.tcl): an input's rise_/fall_capacitance is
 # the mean, over the 7x7 table points of the arc where that edge switches the output, of the charge

@@ -1,23 +1,23 @@
 # Ixthal Liberty checks (gate 6e).
 #
-#   tclsh views/liberty_check.tcl regen -committed DIR -regen DIR
+#   tclsh signoff/liberty_check.tcl regen -committed DIR -regen DIR
 #       every figure of each committed library (table values, capacitances, leakage, area) within
 #       regen_rel_max or regen_abs_ps_max (time figures) of the regenerated library;
 #       prints GATE liberty-regen <corner> PASS|FAIL worst ...
-#   tclsh views/liberty_check.tcl resim -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
-#       one arc (the cell's first input, both edges) re-simulated by views/liberty_resim.tcl at a
+#   tclsh signoff/liberty_check.tcl resim -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
+#       one arc (the cell's first input, both edges) re-simulated by signoff/liberty_resim.tcl at a
 #       point between grid slews and loads, within resim_rel_max or resim_abs_ps_max of the table's
 #       bilinear interpolation; prints GATE liberty-resim <cell>/<corner> PASS|FAIL ...
-#   tclsh views/liberty_check.tcl sta -lib DIR ?-out DIR?
+#   tclsh signoff/liberty_check.tcl sta -lib DIR ?-out DIR?
 #       OpenSTA reads each library without a warning or error and times each cell's arcs at the
 #       numbers.json table point to the table's value; prints GATE liberty-sta <corner> PASS|FAIL ...
-#   tclsh views/liberty_check.tcl all -committed DIR -regen DIR -netlist FILE ?-out DIR?
+#   tclsh signoff/liberty_check.tcl all -committed DIR -regen DIR -netlist FILE ?-out DIR?
 #       the three above, on libraries already regenerated into -regen
-#   tclsh views/liberty_check.tcl full -committed DIR -netlist FILE ?-work DIR? ?-regen DIR? ?-out DIR?
+#   tclsh signoff/liberty_check.tcl full -committed DIR -netlist FILE ?-work DIR? ?-regen DIR? ?-out DIR?
 #       characterises the cell into -work, writes the libraries into -regen, then all three checks
-#   tclsh views/liberty_check.tcl xcheck -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
+#   tclsh signoff/liberty_check.tcl xcheck -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
 #       pin capacitance (rise/fall, their ranges, capacitance) and leakage (every `when` state and
-#       cell_leakage_power) against independent ngspice benches (views/liberty_xcheck.tcl), run in
+#       cell_leakage_power) against independent ngspice benches (signoff/liberty_xcheck.tcl), run in
 #       -out/xcheck; prints GATE liberty-xcheck <corner> PASS|FAIL worst ... (not part of all/full)
 #
 # Limits come from spec/numbers.json (liberty). Exit status 0 only when every GATE line is PASS.
@@ -420,7 +420,7 @@ proc ::ixthal::libcheck::do_sta {opts numbers} {
     return [list $ok $lines]
 }
 
-# Pin capacitance and leakage against independent benches (views/liberty_xcheck.tcl).
+# Pin capacitance and leakage against independent benches (signoff/liberty_xcheck.tcl).
 proc ::ixthal::libcheck::do_xcheck {opts numbers} {
     set xo [dict create -lib [dict get $opts -lib] -netlist [dict get $opts -netlist] -cell [dict get $opts -cell] \
         -cells [dict get $opts -cells] -corners [dict get $opts -corners] -out [file join [dict get $opts -out] xcheck]]

@@ -4,7 +4,7 @@
 #   liberty-xcheck  for each characterised cell ("characterise": true in netlist/cells.json): every
 #                   input's rise/fall capacitance, their ranges and `capacitance`, every leakage_power
 #                   `when` state and cell_leakage_power in $(LIB_DIR) against independent ngspice
-#                   benches on the cell's extracted netlist (views/liberty_check.tcl xcheck); run folders
+#                   benches on the cell's extracted netlist (signoff/liberty_check.tcl xcheck); run folders
 #                   build/char/<CELL>/xcheck/w0..w2, every figure in build/char/<CELL>/xcheck/report.txt.
 #                   Each cell is checked even when an earlier one failed.
 ROOT  ?= .
@@ -15,6 +15,6 @@ TCLSH ?= tclsh
 
 liberty-xcheck: char-cells-json
 	@st=0; for c in $(CHAR_CELLS); do \
-	    $(TCLSH) $(ROOT)/views/liberty_check.tcl xcheck -lib $(LIB_DIR) -cells $(CHAR_CELLS_JSON) -cell $$c \
+	    $(TCLSH) $(ROOT)/signoff/liberty_check.tcl xcheck -lib $(LIB_DIR) -cells $(CHAR_CELLS_JSON) -cell $$c \
 	        -netlist $(BUILD)/$$c/ext/$$c.pex.spice -out $(CHAR_BUILD)/$$c || st=1; done; \
 	exit $$st

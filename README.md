@@ -58,7 +58,8 @@ gates, Liberty, Verilog with delays) are made for the entries that also hold `"c
     synth/     the Magic synthesiser: ordering, grid router, shapes, drawing, LEF/GDS writing
     char/      ngspice benches, the characteriser and its anchor on the kit's sg13g2_inv_1
     views/     Liberty and Verilog writers
-    signoff/   DRC, abutment array, LVS, XOR, LEF check, extraction, behaviour, drive check
+    signoff/   the checks: DRC, abutment array, LVS, XOR, LEF check, extraction, behaviour, drive check,
+               and the Liberty checks (liberty_check, liberty_xcheck, liberty_resim, liberty_read)
     block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
     cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v
     lib/       committed Liberty files, one per corner
