@@ -4,16 +4,24 @@
 #   tclsh block/block.tcl <step> ?-option value ...?
 #   steps: pnr | merge | cdl | drc | lvs | sta | sim | all (pnr, merge, then every gate)
 #
-# Options (defaults in brackets; ROOT is the folder above this script):
-#   -root     ROOT                 -build  ROOT/build          -out   BUILD/block
+# Options name inputs and outputs only (defaults in brackets; ROOT is the folder above this script):
+#   -build    ROOT/build           -out   BUILD/block
 #   -cells    ROOT/cells           (<dir>/<CELL>/<CELL>.lef, .cdl, .v)
 #   -gds      BUILD                (<dir>/<CELL>/<CELL>.gds)
 #   -lib      ROOT/lib             (<dir>/<corner lib>.lib, names from numbers.json corners)
-#   -numbers  $IXTHAL_NUMBERS or ROOT/spec/numbers.json
 #   -netlist  ROOT/block/ctree4.v  -fill FILL_1
+# The numbers are always ROOT/spec/numbers.json and the tools are found on PATH: a test that needs other
+# limits or tools runs a copy of the repository (tests/unit/block.test).
+#
+# Stages: pnr and merge each delete their old outputs (and the stamps below) before they run. A stage that
+# succeeds writes OUT/<stage>.done; one that fails deletes whatever it wrote and records its error in
+# OUT/<stage>.failed. Each gate first reads the stamps of the stages it depends on (drc, lvs: pnr and merge;
+# sta, sim: pnr) and prints FAIL "cannot run: place-and-route failed: <error>" (or merge) when one failed or
+# did not finish; no file of an earlier run is judged.
 #
 # Gate lines: GATE block-drc <top> PASS|FAIL <n> violations; GATE block-lvs <top> PASS|FAIL <verdict>;
-# GATE block-sta <corner> PASS|FAIL worst <arc> <ns> ns; GATE block-sim <top> PASS|FAIL <figure>.
+# GATE block-sta <corner> PASS|FAIL worst <arc> <ns> ns (one line per corner of numbers.json, also when the
+# run cannot start); GATE block-sim <top> PASS|FAIL <figure>.
 # Exit 0 only when every gate line printed is PASS. A missing input, tool or report is a FAIL.
 package require json
 
@@ -70,23 +78,18 @@ proc ::blk::config {argv} {
     if {[llength $argv] % 2} { error "options come in -name value pairs: $argv" }
     foreach {k v} $argv {
         set n [string range $k 1 end]
-        if {[string index $k 0] ne "-" || $n ni {root build out cells gds lib numbers netlist fill}} {
+        if {[string index $k 0] ne "-" || $n ni {build out cells gds lib netlist fill}} {
             error "unknown option $k"
         }
         dict set opts $n $v
     }
-    set root  [opt $opts root $root]
     set build [opt $opts build [file join $root build]]
-    if {[info exists ::env(IXTHAL_NUMBERS)] && $::env(IXTHAL_NUMBERS) ne ""} {
-        set ndef [file normalize $::env(IXTHAL_NUMBERS)]
-    } else { set ndef [file join $root spec numbers.json] }
-    dict set C root $root
     dict set C build $build
     dict set C out     [opt $opts out [file join $build block]]
     dict set C cells   [opt $opts cells [file join $root cells]]
     dict set C gds     [opt $opts gds $build]
     dict set C lib     [opt $opts lib [file join $root lib]]
-    dict set C numbers [opt $opts numbers $ndef]
+    dict set C numbers [file join $root spec numbers.json]
     dict set C netlist [opt $opts netlist [file join $root block ctree4.v]]
     dict set C fill    [expr {[dict exists $opts fill] ? [dict get $opts fill] : "FILL_1"}]
     set ::env(PDK) ihp-sg13g2
@@ -122,41 +125,63 @@ proc ::blk::cellgds {cell} { return [file join [c gds] $cell $cell.gds] }
 proc ::blk::outf {suffix}  { return [file join [c out] [c top]$suffix] }
 
 # ---- steps ------------------------------------------------------------------------------------------------------------
+# Each stage deletes its old outputs (and everything made from them) first; see ::ixthal::block::stage_end.
 proc ::blk::pnr {} {
+    ::ixthal::block::stage_start [c out] [c top] pnr
+    set err [catch {pnr_run} e]
+    ::ixthal::block::stage_end [c out] [c top] pnr [expr {$err ? $e : ""}]
+    if {$err} { error $e }
+}
+
+proc ::blk::pnr_run {} {
     set lefs {}
     foreach cell [c cellnames] { lappend lefs [celllef $cell] }
     set ttlib [file join [c lib] [::ixthal::block::num [c N] corners tt lib].lib]
     foreach f [concat $lefs [list $ttlib]] { if {![file readable $f]} { error "missing input $f" } }
-    file mkdir [c out]
-    foreach f [list [outf .def] [outf .odb] [outf _routed.v] [outf _routed_pg.v]] { file delete -force $f }
     set log [file join [c out] pnr.log]
     set t0 [clock milliseconds]
     set rc [run $log [list [tool openroad] -no_init -exit [file join $::here pnr.tcl]] \
-                [list BLOCK_NUMBERS [c numbers] BLOCK_NETLIST [c netlist] BLOCK_CELL_LEFS $lefs \
-                     BLOCK_LIB $ttlib BLOCK_FILL [c fill] BLOCK_OUT [c out]]]
+                [list BLOCK_NETLIST [c netlist] BLOCK_CELL_LEFS $lefs BLOCK_LIB $ttlib BLOCK_FILL [c fill] \
+                     BLOCK_OUT [c out]]]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set done [regexp -line {^PNR done .*$} [readf $log] line]
     if {$rc != 0 || !$done} {
         set why [lindex [regexp -all -inline -line {^(?:PNR ERROR|\[ERROR|Error).*$} [readf $log]] 0]
-        error "openroad failed (exit $rc, $why), see $log"
+        error "openroad exit $rc, [expr {$why eq "" ? "no PNR done line" : $why}], see $log"
     }
     note "pnr $line ($dt s)"
 }
 
 proc ::blk::merge {} {
+    ::ixthal::block::stage_start [c out] [c top] merge
+    set err [catch {
+        set why [::ixthal::block::stage_error [c out] pnr]
+        if {$why ne ""} { error $why }
+        merge_run
+    } e]
+    ::ixthal::block::stage_end [c out] [c top] merge [expr {$err ? $e : ""}]
+    if {$err} { error $e }
+}
+
+proc ::blk::merge_run {} {
     set lefs [list [file join [c out] tech_site.lef]]
     set gds {}
     foreach cell [c cellnames] { lappend lefs [celllef $cell]; lappend gds [cellgds $cell] }
     foreach f [concat $lefs $gds [list [outf .def]]] { if {![file readable $f]} { error "missing input $f" } }
-    file delete -force [outf .gds]
     set log [file join [c out] merge.log]
     set rc [run $log [list [tool klayout] -b -r [file join $::here merge.py] -rd def=[outf .def] -rd top=[c top] \
                           -rd lefs=[join $lefs { }] -rd gds=[join $gds { }] -rd out=[outf .gds]]]
     set t [readf $log]
     if {$rc != 0 || ![regexp -line {^MERGE done .*$} $t line] || ![file exists [outf .gds]]} {
-        error "merge failed (exit $rc): [lindex [regexp -all -inline -line {^MERGE ERROR.*$} $t] 0], see $log"
+        error "klayout exit $rc, [lindex [regexp -all -inline -line {^MERGE ERROR.*$} $t] 0], see $log"
     }
     note $line
+}
+
+# The stages a gate reads: error (its message a gate prints) when one of them failed or did not finish.
+proc ::blk::built {stages} {
+    set why [::ixthal::block::stage_error [c out] $stages]
+    if {$why ne ""} { error $why }
 }
 
 proc ::blk::cdl {} {
@@ -178,6 +203,7 @@ proc ::blk::drc_gate {} {
     set top [c top]
     set N [c N]
     if {[catch {
+        built {pnr merge}
         set gds [outf .gds]
         if {![file readable $gds]} { error "missing merged GDS $gds" }
         set args [::ixthal::drc::run_args $N]
@@ -204,6 +230,7 @@ proc ::blk::drc_gate {} {
 proc ::blk::lvs_gate {} {
     set top [c top]
     if {[catch {
+        built {pnr merge}
         set mode [::ixthal::block::num [c N] lvs run_mode]
         set gds [outf .gds]
         if {![file readable $gds]} { error "missing merged GDS $gds" }
@@ -241,8 +268,11 @@ proc ::blk::lvs_gate {} {
 proc ::blk::sta_gate {} {
     set top [c top]
     set N [c N]
+    set corners {}
     if {[catch {
         set runs [::ixthal::block::sta_runs $N]
+        set corners [lmap r $runs {lindex $r 0}]
+        built pnr
         set sdc [writef [outf .sdc] [::ixthal::block::sdc_text $N]]
         set diffs [::ixthal::block::sdc_diff [readf $sdc] $N]
         if {[llength $diffs]} { error "SDC differs from numbers: [join $diffs {; }]" }
@@ -250,7 +280,10 @@ proc ::blk::sta_gate {} {
         if {![file readable $net]} { error "missing routed netlist $net" }
         set sta [tool sta]
     } e]} {
-        return [gate block-sta all 0 "cannot run: $e"]
+        # one line per corner, so that no corner's line goes missing; "all" only when the corners are unknown
+        if {[llength $corners] == 0} { set corners all }
+        foreach corner $corners { gate block-sta $corner 0 "cannot run: $e" }
+        return 0
     }
     set ok 1
     foreach r $runs {
@@ -283,6 +316,7 @@ proc ::blk::sta_gate {} {
 proc ::blk::sim_gate {} {
     set top [c top]
     if {[catch {
+        built pnr
         set N [c N]
         set seed [::ixthal::block::num $N block seed]
         set cycles [::ixthal::block::num $N block cycles]
@@ -338,8 +372,9 @@ proc ::blk::main {argv} {
         sta   { sta_gate }
         sim   { sim_gate }
         all {
-            set built [expr {![catch {pnr; merge} e]}]
-            if {!$built} { note "build failed: $e" }
+            # a failed stage is recorded in its stamp; merge and each gate then fail naming it
+            if {[catch {pnr} e]} { note "place-and-route failed: $e" }
+            if {[catch {merge} e]} { note "merge failed: $e" }
             drc_gate; lvs_gate; sta_gate; sim_gate
         }
     }

@@ -15,6 +15,13 @@
 #   cdl_write V cellcdl physical   -> CDL text: the cells' CDL text, then the top subcircuit of V (X-lines, ports
 #                                     in each cell's CDL order); instances of masters in physical are left out
 #   sim_check text cycles          -> dict ok 0|1 reason .. rises n falls n: checks a testbench trace
+#   largest values                 -> the largest of a list of finite numbers (error when empty); block/sta.tcl
+#                                     and block/xcheck_sta.tcl take the worst path delay with it
+#   stage_outputs out top stage    -> the files and folders in out that stage pnr or merge (and every step after
+#                                     it) writes, stamps included
+#   stage_start out top stage      -> deletes them; stage_end out stage err: writes out/<stage>.done, or
+#                                     out/<stage>.failed holding err
+#   stage_error out stages         -> "" when every stage named finished, else why not (its recorded error)
 
 namespace eval ::ixthal::block {}
 
@@ -129,6 +136,17 @@ proc ::ixthal::block::worst {arcs} {
         lassign $a arc ns
         if {![finite $ns]} { error "arc $arc has no finite delay ($ns)" }
         if {$best eq "" || $ns > [lindex $best 1]} { set best [list $arc $ns] }
+    }
+    return $best
+}
+
+# Largest of a list of numbers (the worst of several path delays); error when empty or not finite.
+proc ::ixthal::block::largest {values} {
+    if {[llength $values] == 0} { error "no values" }
+    set best ""
+    foreach v $values {
+        if {![finite $v]} { error "value '$v' is not a finite number" }
+        if {$best eq "" || $v > $best} { set best $v }
     }
     return $best
 }
@@ -387,6 +405,64 @@ proc ::ixthal::block::sim_check {text cycles} {
     }
     dict set res ok 1
     return $res
+}
+
+# ---- build stages ----------------------------------------------------------------------------------------------
+# The block's build stages, in order, and the words a gate uses for each.
+proc ::ixthal::block::stages {} { return {pnr place-and-route merge merge} }
+
+# What stage pnr or merge writes into the output folder, with what every later step writes (their inputs are
+# gone once the stage runs again). Named one by one: the output folder also holds other runs' folders.
+proc ::ixthal::block::stage_outputs {out top stage} {
+    set merge [list $top.gds $top.cdl merge.log merge.done merge.failed drc lvs]
+    set after [list $top.sdc sim xcheck]
+    switch -- $stage {
+        pnr {
+            set names [list tech_site.lef $top.def $top.odb ${top}_routed.v ${top}_routed_pg.v drt.rpt pnr.log \
+                           pnr.done pnr.failed {*}$merge {*}$after]
+            foreach f [glob -nocomplain -directory $out -tails ${top}_*.spef sta_*.log] { lappend names $f }
+        }
+        merge { set names $merge }
+        default { error "no block stage $stage" }
+    }
+    return [lmap n [lsort -unique $names] {file join $out $n}]
+}
+
+proc ::ixthal::block::stage_start {out top stage} {
+    file mkdir $out
+    foreach f [stage_outputs $out $top $stage] { file delete -force $f }
+}
+
+# After a stage: its stamp on success (err ""); on failure what it wrote is deleted (its log is kept) and the
+# error recorded.
+proc ::ixthal::block::stage_end {out top stage err} {
+    if {$err eq ""} {
+        writef [file join $out $stage.done] "$stage finished [clock format [clock seconds] -gmt 1]\n"
+        return
+    }
+    foreach f [stage_outputs $out $top $stage] {
+        if {[file tail $f] ne "$stage.log"} { file delete -force $f }
+    }
+    writef [file join $out $stage.failed] "[string map {"\n" " | "} $err]\n"
+}
+
+# "" when every stage of stages finished, else the first one's failure: "<stage words> failed: <its error>",
+# or "<stage words> has not finished (no <stamp>)" when neither stamp is there.
+proc ::ixthal::block::stage_error {out stages} {
+    set words [stages]
+    foreach st $stages {
+        if {![dict exists $words $st]} { error "no block stage $st" }
+        set w [dict get $words $st]
+        set failed [file join $out $st.failed]
+        if {[file exists $failed]} {
+            set e [string trim [readf $failed]]
+            return "$w failed: [expr {$e eq "" ? "no error recorded" : $e}]"
+        }
+        if {![file exists [file join $out $st.done]]} {
+            return "$w has not finished (no [file join $out $st.done])"
+        }
+    }
+    return ""
 }
 
 # Runs a tool with its output in logfile and the given environment variables set for the run only.

@@ -1,14 +1,17 @@
 # pnr.tcl - place and route the completion-tree block with OpenROAD (a standalone script, not the flow).
 #
-#   openroad -no_init -exit block/pnr.tcl        (inputs and outputs from the environment, see below)
+#   openroad -no_init -exit block/pnr.tcl        (run by block/block.tcl pnr, which sets every variable below)
 #
-# Environment (defaults in brackets; ROOT is the folder above this script):
-#   BLOCK_NUMBERS    spec/numbers.json                     block.name (top module), block.seed, block.corner_rc
-#   BLOCK_NETLIST    block/ctree4.v                        structural Verilog
-#   BLOCK_CELL_LEFS  cells/TH22/TH22.lef cells/FILL_1/FILL_1.lef
-#   BLOCK_LIB        lib/<tt corner lib>.lib               Liberty read for linking and parasitics
-#   BLOCK_FILL       FILL_1                                the one-site fill cell
-#   BLOCK_OUT        build/block                           output folder
+# Environment: how block/block.tcl hands this script its inputs (OpenROAD passes a script no arguments). Each one
+# names an input or the output folder, none a limit; block/block.tcl sets every one of them on each run, so a value
+# inherited from outside is never used. A missing one stops the script.
+#   BLOCK_NETLIST    structural Verilog (block/ctree4.v)
+#   BLOCK_CELL_LEFS  the cells' LEFs (TH22, FILL_1)
+#   BLOCK_LIB        the tt corner's Liberty, read for linking and parasitics
+#   BLOCK_FILL       the one-site fill cell (FILL_1)
+#   BLOCK_OUT        output folder
+# The numbers (block.name: top module, block.seed, block.corner_rc) are ROOT/spec/numbers.json, ROOT the folder
+# above this script.
 # Writes in BLOCK_OUT: tech_site.lef (the kit's tech LEF plus the template's SITE), <top>.def, <top>.odb,
 # <top>_routed.v (cells with logic), <top>_routed_pg.v (with VDD/VSS and fill), <top>_<rc>.spef (OpenROAD's
 # global-route estimate from the tech LEF's per-layer R and C), drt.rpt, and prints PNR lines; exits non-zero on
@@ -25,8 +28,11 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lefinfo.tcl]
 
-proc envor {name default} { if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) } ; return $default }
 proc die {msg} { puts "PNR ERROR $msg"; exit 1 }
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { die "$name is not set (block/block.tcl sets it)" }
+    return $::env($name)
+}
 
 # block floorplan choices (not template values): rows, target utilisation, core margins in sites and in rows
 # (OpenROAD puts the core's lower edge on a whole number of site heights from the die edge),
@@ -34,19 +40,18 @@ proc die {msg} { puts "PNR ERROR $msg"; exit 1 }
 set P [dict create rows 2 utilisation 0.5 margin_sites 8 margin_rows 1 \
            route_bottom Metal2 route_top Metal5 strap_layer TopMetal1 pin_hor Metal3 pin_ver Metal2]
 
-set numbers [envor BLOCK_NUMBERS [file join $root spec numbers.json]]
+set numbers [file join $root spec numbers.json]
 if {[catch {set fh [open $numbers]; set N [json::json2dict [read $fh]]; close $fh} e]} { die "cannot read $numbers: $e" }
 foreach k {name seed corner_rc} { if {![dict exists $N block $k]} { die "$numbers has no block.$k" } }
 set top  [dict get $N block name]
 set seed [dict get $N block seed]
-set ttlib [dict get $N corners tt lib]
 set rc    [dict get $N block corner_rc tt]
 
-set netlist  [envor BLOCK_NETLIST [file join $root block ctree4.v]]
-set celllefs [envor BLOCK_CELL_LEFS [list [file join $root cells TH22 TH22.lef] [file join $root cells FILL_1 FILL_1.lef]]]
-set lib      [envor BLOCK_LIB [file join $root lib $ttlib.lib]]
-set fill     [envor BLOCK_FILL FILL_1]
-set out      [envor BLOCK_OUT [file join $root build block]]
+set netlist  [need BLOCK_NETLIST]
+set celllefs [need BLOCK_CELL_LEFS]
+set lib      [need BLOCK_LIB]
+set fill     [need BLOCK_FILL]
+set out      [need BLOCK_OUT]
 if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
 set kitlef [file join $::env(PDK_ROOT) $::env(PDK) libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 foreach f [list $netlist $lib $kitlef {*}$celllefs] { if {![file readable $f]} { die "missing input $f" } }

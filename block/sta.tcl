@@ -12,6 +12,9 @@
 #   STA end <corner>
 # Any failure prints "STA ERROR <what>" and exits 1.
 
+# the worst of several path delays: ::ixthal::block::largest (tests/unit/block.test, both orders)
+source [file join [file dirname [file normalize [info script]]] blocklib.tcl]
+
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { puts "STA ERROR $name is not set"; exit 1 }
     return $::env($name)
@@ -49,7 +52,7 @@ foreach p [concat $ins $outs] {
 }
 foreach i $ins {
     foreach o $outs {
-        set worst ""
+        set delays {}
         step "paths $i -> $o" {
             set ends [find_timing_paths -from [get_ports $i] -to [get_ports $o] -path_delay max \
                           -group_path_count 8 -endpoint_path_count 8]
@@ -57,10 +60,10 @@ foreach i $ins {
         foreach pe $ends {
             set pts [get_property $pe points]
             if {[llength $pts] < 2} continue
-            set d [expr {[get_property [lindex $pts end] arrival] - [get_property [lindex $pts 0] arrival]}]
-            if {$worst eq "" || $d > $worst} { set worst $d }
+            lappend delays [expr {[get_property [lindex $pts end] arrival] - [get_property [lindex $pts 0] arrival]}]
         }
-        if {$worst eq ""} { puts "STA ERROR no timed path from $i to $o"; exit 1 }
+        if {[llength $delays] == 0} { puts "STA ERROR no timed path from $i to $o"; exit 1 }
+        step "worst path $i -> $o" { set worst [::ixthal::block::largest $delays] }
         puts [format "ARC %s %s %.4f" $i $o $worst]
     }
 }

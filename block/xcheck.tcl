@@ -3,10 +3,14 @@
 #
 #   tclsh block/xcheck.tcl ?-option value ...?
 #
-# Options (defaults in brackets; ROOT is the folder above this script):
-#   -root ROOT   -build ROOT/build   -out BUILD/block (the block's pnr outputs: <top>_routed.v, <top>_<rc>.spef)
+# Options name inputs and outputs only (defaults in brackets; ROOT is the folder above this script):
+#   -build ROOT/build   -out BUILD/block (the block's pnr outputs: <top>_routed.v, <top>_<rc>.spef, pnr.done)
 #   -pex  BUILD  (<dir>/<CELL>/ext/<CELL>.pex.spice, the extracted cells)   -lib ROOT/lib   -cells ROOT/netlist/cells.json
-#   -numbers $IXTHAL_NUMBERS or ROOT/spec/numbers.json   -run OUT/xcheck (this check's own run folder)
+#   -run OUT/xcheck (this check's own run folder)
+# The numbers are always ROOT/spec/numbers.json and the tools (sta, ngspice) are found on PATH: a test that needs
+# other limits or tools runs a copy of the repository (tests/unit/block_xcheck.test).
+# The check reads the block's place-and-route: when that stage failed or did not finish (no OUT/pnr.done,
+# block/block.tcl) every corner prints FAIL "cannot run: place-and-route failed: <its error>".
 #
 # For each corner of numbers.json (models, vdd, temp; Liberty and RC corner as block/block.tcl's STA gate uses them):
 #   1. OpenSTA: block/sta.tcl, the STA gate's own script, gives the worst input-to-output arc as the gate reports it;
@@ -139,10 +143,9 @@ proc ::xck::config {argv} {
     if {[llength $argv] % 2} { error "options come in -name value pairs: $argv" }
     foreach {k v} $argv {
         set n [string range $k 1 end]
-        if {[string index $k 0] ne "-" || $n ni {root build out pex lib cells numbers run}} { error "unknown option $k" }
+        if {[string index $k 0] ne "-" || $n ni {build out pex lib cells run}} { error "unknown option $k" }
         dict set o $n [file normalize $v]
     }
-    if {[dict exists $o root]} { set root [dict get $o root] }
     set C [dict create root $root]
     set build [expr {[dict exists $o build] ? [dict get $o build] : [file join $root build]}]
     dict set C build $build
@@ -150,11 +153,7 @@ proc ::xck::config {argv} {
     dict set C pex [expr {[dict exists $o pex] ? [dict get $o pex] : $build}]
     dict set C lib [expr {[dict exists $o lib] ? [dict get $o lib] : [file join $root lib]}]
     dict set C cells [expr {[dict exists $o cells] ? [dict get $o cells] : [file join $root netlist cells.json]}]
-    if {[dict exists $o numbers]} {
-        dict set C numbers [dict get $o numbers]
-    } elseif {[info exists ::env(IXTHAL_NUMBERS)] && $::env(IXTHAL_NUMBERS) ne ""} {
-        dict set C numbers [file normalize $::env(IXTHAL_NUMBERS)]
-    } else { dict set C numbers [file join $root spec numbers.json] }
+    dict set C numbers [file join $root spec numbers.json]
     dict set C run [expr {[dict exists $o run] ? [dict get $o run] : [file join [dict get $C out] xcheck]}]
     return $C
 }
@@ -168,6 +167,9 @@ proc ::xck::inputs {C} {
         if {![::ixthal::block::finite $v] || $v <= 0} { error "numbers block.xcheck.$k '$v' is not a positive number" }
     }
     foreach k {input_transition_ns output_load_pf} { ::ixthal::block::num $N block sdc $k }
+    # the place-and-route this check reads finished (no output of a failed or earlier run is read)
+    set why [::ixthal::block::stage_error [dict get $C out] pnr]
+    if {$why ne ""} { error $why }
     set net [file join [dict get $C out] ${top}_routed.v]
     set V [::ixthal::block::verilog_read [readf $net]]
     if {[dict get $V module] ne $top} { error "$net holds module [dict get $V module], numbers.json block.name is $top" }

@@ -13,6 +13,9 @@
 #   XSTA end <corner>
 # Any failure prints "XSTA ERROR <what>" and exits 1.
 
+# the worst of several path delays: ::ixthal::block::largest (tests/unit/block.test, both orders)
+source [file join [file dirname [file normalize [info script]]] blocklib.tcl]
+
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { puts "XSTA ERROR $name is not set"; exit 1 }
     return $::env($name)
@@ -43,7 +46,7 @@ foreach i $ins {
     foreach o $outs {
         foreach ie {rise fall} {
             foreach oe {rise fall} {
-                set worst ""
+                set delays {}
                 step "paths $ie $i -> $oe $o" {
                     set ends [find_timing_paths -${ie}_from [get_ports $i] -${oe}_to [get_ports $o] \
                                   -path_delay max -group_path_count 8 -endpoint_path_count 8]
@@ -51,10 +54,12 @@ foreach i $ins {
                 foreach pe $ends {
                     set pts [get_property $pe points]
                     if {[llength $pts] < 2} continue
-                    set d [expr {[get_property [lindex $pts end] arrival] - [get_property [lindex $pts 0] arrival]}]
-                    if {$worst eq "" || $d > $worst} { set worst $d }
+                    lappend delays [expr {[get_property [lindex $pts end] arrival] - [get_property [lindex $pts 0] arrival]}]
                 }
-                if {$worst ne ""} { puts [format "XARC %s %s %s %s %.6f" $i $o $ie $oe $worst] }
+                if {[llength $delays]} {
+                    step "worst path $ie $i -> $oe $o" { set worst [::ixthal::block::largest $delays] }
+                    puts [format "XARC %s %s %s %s %.6f" $i $o $ie $oe $worst]
+                }
             }
         }
     }

@@ -1,8 +1,12 @@
-# Unit tests of the block stage (block/): SDC writer and checker, corner/RC pairs, STA log reader and worst arc,
-# simulation trace checker, Verilog reader and CDL writer, LEF readers, and the gates on missing or garbled inputs.
+# Unit tests of the block stage (block/): SDC writer and checker, the SDC values and corner/RC pairs of spec/SPEC.md
+# G.BLOCK_SDC (read from the row's words) against numbers.json and against the SDC file OpenSTA is given, STA log
+# reader and worst arc (both orders), simulation trace checker, Verilog reader and CDL writer, LEF readers, the
+# stages' stamps (a failed place-and-route or merge makes every gate that reads it FAIL with its error, with a
+# stand-in openroad on PATH; no earlier run's file is judged), options and environment variables that must not
+# change a verdict, and the gates on missing or garbled inputs.
 # Small synthetic inputs from tests/cases/block/; the tools run are sta and iverilog/vvp on a three-cell netlist
 # (well under a second each), the kit's DRC on a truncated GDS (about 3 s), and the gates on inputs that are
-# missing (they stop before any tool). The whole file took about 6 s.
+# missing (they stop before any tool).
 # Run: tclsh tests/unit/block.test   (exit status 1 when any test fails)
 package require tcltest
 package require json
@@ -11,6 +15,7 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root block blocklib.tcl]
 source [file join $root block lefinfo.tcl]
+source [file join $root tests unit block_spec.tcl]
 set ::env(PDK) ihp-sg13g2
 set cases [file join $root tests cases block]
 set driver [file join $root block block.tcl]
@@ -83,6 +88,15 @@ test block-sdc-4 {the same value written differently (10 and 10.0) is equal} -bo
     ::ixthal::block::sdc_diff $sdc $N
 } -result {}
 
+test block-sdc-spec-1 {the SDC values and corner/RC pairs of spec/SPEC.md G.BLOCK_SDC, as written there, are numbers.json's} -body {
+    set S [spec_block_sdc $root]
+    set want [dict remove $S corner_rc]
+    set num [dict merge [dict get $N block sdc] [dict create derate_early [dict get $N block derates early] \
+                                                      derate_late [dict get $N block derates late]]]
+    list [values_diff $want $num] [values_diff $num $want] \
+         [expr {[dict get $S corner_rc] eq [dict get $N block corner_rc]}] [dict size [dict get $S corner_rc]]
+} -result {{} {} 1 3}
+
 # ---- corner / RC pairs --------------------------------------------------------------------------------------------
 test block-rc-1 {STA runs one corner per numbers corner, with its Liberty and its RC corner} -body {
     set want {}
@@ -124,6 +138,20 @@ test block-worst-3 {no arcs, or an arc without a finite delay, is an error} -bod
     list [catch {::ixthal::block::worst {}}] [catch {::ixthal::block::worst {{a->z Inf}}}] \
         [catch {::ixthal::block::worst {{a->z NaN}}}]
 } -result {1 1 1}
+
+test block-worst-4 {the worst path delay of block/sta.tcl and block/xcheck_sta.tcl is the largest, in both orders} -body {
+    list [::ixthal::block::largest {0.2 0.5}] [::ixthal::block::largest {0.5 0.2}] \
+         [::ixthal::block::largest {0.3 0.7 0.1}] [::ixthal::block::largest {0.1 0.7 0.3}] \
+         [catch {::ixthal::block::largest {}}] [catch {::ixthal::block::largest {0.2 NaN}}]
+} -result {0.5 0.5 0.7 0.7 1 1}
+
+test block-worst-5 {block/sta.tcl and block/xcheck_sta.tcl take the worst path delay with ::ixthal::block::largest} -body {
+    lmap f {sta.tcl xcheck_sta.tcl} {
+        set t [slurp [file join $root block $f]]
+        list [regexp {source \[file join [^\n]*blocklib.tcl\]} $t] [regexp {::ixthal::block::largest \$delays} $t] \
+             [regexp {\$d > \$worst} $t]
+    }
+} -result {{1 1 0} {1 1 0}}
 
 # ---- STA log ---------------------------------------------------------------------------------------------------------
 proc sta_reason {log {ins {a b c d}}} {
@@ -270,6 +298,9 @@ proc workarea {name model {garble {}}} {
     set out [file join $w out]
     file mkdir $out
     file copy [file join $::root block ctree4.v] [file join $out ${::top}_routed.v]
+    # the stamps of a place-and-route and a merge that finished (block/block.tcl)
+    spit [file join $out pnr.done] "pnr finished\n"
+    spit [file join $out merge.done] "merge finished\n"
     foreach rc [lsort -unique [dict values [dict get $::N block corner_rc]]] {
         spit [file join $out ${::top}_$rc.spef] "*SPEF \"ieee 1481-1999\"\n*DESIGN \"$::top\"\n*DATE \"\"\n*VENDOR \"test\"\n*PROGRAM \"test\"\n*VERSION \"1\"\n*DESIGN_FLOW \"NAME_SCOPE LOCAL\" \"PIN_CAP NONE\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER \[\]\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n*PORTS\na I\nb I\nc I\nd I\nz O\n\n*D_NET ab 0.001\n*CONN\n*I u_ab:Z O\n*I u_z:A I\n*END\n"
     }
@@ -293,6 +324,24 @@ test block-gate-sta-1 {STA at every corner: each passes with its worst arc} -bod
     dict for {c cd} [dict get $N corners] { lappend v [verdict_of $out block-sta $c] }
     list $rc $v [regexp -line {^GATE block-sta tt PASS worst [abcd]->z [0-9.]+ ns$} $out]
 } -result {0 {PASS PASS PASS} 1}
+
+test block-sdc-spec-2 {the SDC file OpenSTA reads in the block-sta gate, and the RC corner of each corner's run, hold the values of G.BLOCK_SDC} -body {
+    set w [workarea sta_spec th22_hyst.v]
+    lassign [run_block sta {*}[opts $w]] rc out
+    set S [spec_block_sdc $root]
+    set r [list $rc]
+    dict for {c cd} [dict get $N corners] {
+        set log [slurp [file join $w out sta_$c.log]]
+        # the file the STA run says it read
+        if {![regexp -line {^STA read sdc (\S+)$} $log -> sdcf]} { error "no sdc read in the $c log" }
+        set got [sdc_file_values [slurp $sdcf]]
+        regexp -line {^STA begin (\S+) lib \S+ rc (\S+)$} $log -> lc lrc
+        lappend r [values_diff [dict remove $S corner_rc] $got] \
+            [expr {[dict get $got input_delay_clock] eq [dict get $S virtual_clock] && [dict get $got output_delay_clock] eq [dict get $S virtual_clock]}] \
+            [expr {$lc eq $c && $lrc eq [dict get $S corner_rc $c]}]
+    }
+    set r
+} -result {0 {} 1 1 {} 1 1 {} 1 1}
 
 test block-gate-sta-2 {one garbled corner Liberty: that corner fails, the others pass, the gate fails} -body {
     set w [workarea sta_ss th22_hyst.v ss]
@@ -350,6 +399,132 @@ test block-gate-missing-4 {pnr with a missing cell LEF stops before OpenROAD wit
     lassign [run_block pnr {*}[opts $w]] rc out
     list $rc [string match "*missing input*TH22.lef*" $out]
 } -result {1 1}
+
+# ---- a failed build is a FAIL of every gate that reads it -------------------------------------------------------------
+test block-stage-1 {a stage deletes its old outputs and the later steps' before it runs; a failed one leaves its error and its log only} -body {
+    set o [file join $tmp stage1]
+    file delete -force $o
+    foreach f [list $top.def ${top}_routed.v ${top}_typ.spef $top.gds pnr.done merge.done pnr.log sta_tt.log keep.txt] { spit [file join $o $f] old }
+    file mkdir [file join $o drc] [file join $o xcheck] [file join $o unit.1]
+    ::ixthal::block::stage_start $o $top pnr
+    set left [lsort [glob -nocomplain -directory $o -tails *]]
+    # the stage writes some outputs, then fails
+    foreach f [list $top.def ${top}_routed.v pnr.log] { spit [file join $o $f] new }
+    ::ixthal::block::stage_end $o $top pnr "openroad exit 1, PNR ERROR made to fail"
+    set after [lsort [glob -nocomplain -directory $o -tails *]]
+    list $left $after [::ixthal::block::stage_error $o pnr] [::ixthal::block::stage_error $o {pnr merge}]
+} -result [list {keep.txt unit.1} {keep.txt pnr.failed pnr.log unit.1} \
+               {place-and-route failed: openroad exit 1, PNR ERROR made to fail} \
+               {place-and-route failed: openroad exit 1, PNR ERROR made to fail}]
+
+test block-stage-2 {a stage that finished passes; one that never finished, or a later stage that failed, is named} -body {
+    set o [file join $tmp stage2]
+    file delete -force $o
+    ::ixthal::block::stage_start $o $top pnr
+    set a [::ixthal::block::stage_error $o pnr]
+    ::ixthal::block::stage_end $o $top pnr ""
+    set b [::ixthal::block::stage_error $o pnr]
+    set c [::ixthal::block::stage_error $o {pnr merge}]
+    ::ixthal::block::stage_start $o $top merge
+    ::ixthal::block::stage_end $o $top merge "missing input x.gds"
+    list [string match "place-and-route has not finished*" $a] $b [string match "merge has not finished*" $c] \
+        [::ixthal::block::stage_error $o {pnr merge}] [file exists [file join $o pnr.done]]
+} -result {1 {} 1 {merge failed: missing input x.gds} 1}
+
+# A stand-in openroad on PATH: copies the files of FAKE_PNR_SRC into BLOCK_OUT (what pnr.tcl writes before its
+# last checks), then ends as FAKE_PNR says: "fail" prints a PNR ERROR line and exits 1, "ok" prints PNR done.
+set tclsh [info nameofexecutable]
+proc fake_openroad {dir} {
+    file mkdir $dir
+    spit $dir/openroad "#!$::tclsh
+foreach f \[glob -nocomplain -directory \$::env(FAKE_PNR_SRC) *\] { file copy -force \$f \$::env(BLOCK_OUT) }
+if {\$::env(FAKE_PNR) eq {fail}} { puts {PNR ERROR 3 routing violations (made to fail by the test)}; exit 1 }
+puts {PNR done $::top 33 instances (stand-in)}
+"
+    file attributes $dir/openroad -permissions 0755
+    return $dir
+}
+# Runs block.tcl with the stand-in openroad first on PATH and FAKE_PNR set; returns {exit-status output}.
+proc run_fake_pnr {mode src args} {
+    set save $::env(PATH)
+    set ::env(PATH) "[fake_openroad [file join $::tmp fakebin]]:$save"
+    set ::env(FAKE_PNR) $mode
+    set ::env(FAKE_PNR_SRC) $src
+    set r [run_block {*}$args]
+    set ::env(PATH) $save
+    unset ::env(FAKE_PNR) ::env(FAKE_PNR_SRC)
+    return $r
+}
+# a work area as an earlier finished run left it (stamps, merged GDS, routed netlist, SPEF) with the cells' LEFs,
+# and the files the stand-in place-and-route writes
+proc stale_area {name} {
+    set w [workarea $name th22_hyst.v]
+    foreach c {TH22 FILL_1} { file mkdir [file join $w cells $c]; file copy [file join $::root cells $c $c.lef] [file join $w cells $c] }
+    spit [file join $w out $::top.gds] "an earlier run's merged GDS\n"
+    set src [file join $w pnrsrc]
+    file mkdir $src
+    foreach f [glob -directory [file join $w out] ${::top}_*] { file copy $f $src }
+    spit [file join $src $::top.def] "DESIGN $::top ;\n"
+    return [list $w $src]
+}
+
+test block-build-fail-1 {place-and-route fails after writing outputs: every block gate prints FAIL with its error, no earlier file is judged} -body {
+    lassign [stale_area pnrfail] w src
+    lassign [run_fake_pnr fail $src all {*}[opts $w]] rc out
+    set lines [gates $out]
+    set why [lsort -unique [lmap l $lines {lindex [regexp -inline {cannot run: place-and-route failed: openroad exit 1, PNR ERROR 3 routing violations} $l] 0}]]
+    # the cross-check on the same output folder
+    catch {exec [info nameofexecutable] [file join $root block xcheck.tcl] -out [file join $w out] -lib [file join $w lib] \
+               -pex [file join $w pex] -run [file join $w xrun] 2>@1} x
+    set left [lsort [glob -nocomplain -directory [file join $w out] -tails *]]
+    list $rc [lmap l $lines {lrange $l 1 3}] [llength $why] $why \
+        [lmap l [gates $x] {lrange $l 1 3}] [string match "*place-and-route failed: openroad exit 1*" [lindex [gates $x] 0]] $left
+} -result [list 1 [list [list block-drc $top FAIL] [list block-lvs $top FAIL] {block-sta tt FAIL} {block-sta ss FAIL} \
+                        {block-sta ff FAIL} [list block-sim $top FAIL]] \
+               1 {{cannot run: place-and-route failed: openroad exit 1, PNR ERROR 3 routing violations}} \
+               {{block-xcheck tt FAIL} {block-xcheck ss FAIL} {block-xcheck ff FAIL}} 1 {merge.failed pnr.failed pnr.log}]
+
+test block-build-fail-2 {place-and-route finishes, merge fails: drc and lvs print FAIL with the merge's error, sta and sim run} -body {
+    lassign [stale_area mergefail] w src
+    lassign [run_fake_pnr ok $src all {*}[opts $w]] rc out
+    list $rc [lmap l [gates $out] {lrange $l 1 3}] \
+        [regexp -line "^GATE block-drc $top FAIL cannot run: merge failed: missing input" $out] \
+        [regexp -line "^GATE block-lvs $top FAIL cannot run: merge failed: missing input" $out] \
+        [file exists [file join $w out $top.gds]] [file exists [file join $w out merge.failed]]
+} -result [list 1 [list [list block-drc $top FAIL] [list block-lvs $top FAIL] {block-sta tt PASS} {block-sta ss PASS} \
+                        {block-sta ff PASS} [list block-sim $top PASS]] 1 1 0 1]
+
+test block-build-fail-3 {a gate run on outputs without the stamp of a finished place-and-route fails, naming it} -body {
+    set w [workarea nostamp th22_hyst.v]
+    file delete [file join $w out pnr.done] [file join $w out merge.done]
+    set r {}
+    foreach step {sta sim drc} {
+        lassign [run_block $step {*}[opts $w]] rc out
+        lappend r $rc [lsort -unique [lmap l [gates $out] {lindex $l 3}]] [regexp {place-and-route has not finished} $out]
+    }
+    set r
+} -result {1 FAIL 1 1 FAIL 1 1 FAIL 1}
+
+test block-options-1 {-numbers and -root are no options of the block driver: every gate fails naming the option} -body {
+    set w [workarea opts th22_hyst.v]
+    lassign [run_block sta {*}[opts $w] -numbers [file join $root spec numbers.json]] rc1 out1
+    lassign [run_block sta {*}[opts $w] -root $root] rc2 out2
+    list $rc1 [regexp {FAIL cannot run: unknown option -numbers} $out1] $rc2 [regexp {FAIL cannot run: unknown option -root} $out2]
+} -result {1 1 1 1}
+
+test block-env-1 {a loosened limits file named by IXTHAL_NUMBERS, or BLOCK_* variables, change no verdict: a damaged input still fails} -body {
+    # the ss Liberty garbled; a numbers file without the ss corner would, if it were read, leave ss unchecked
+    set w [workarea envsw th22_hyst.v ss]
+    set loose [file join $w loose.json]
+    exec python3 -c {import json, sys; d = json.load(open(sys.argv[1])); del d["corners"]["ss"]; del d["block"]["corner_rc"]["ss"]; json.dump(d, open(sys.argv[2], "w"), indent=1)} \
+        [file join $root spec numbers.json] $loose
+    if {[dict exists [::json::json2dict [slurp $loose]] corners ss]} { error "loosened file not written" }
+    foreach k {IXTHAL_NUMBERS BLOCK_NUMBERS} { set ::env($k) $loose }
+    set ::env(BLOCK_LIB) [file join $root lib]
+    lassign [run_block sta {*}[opts $w]] rc out
+    unset ::env(IXTHAL_NUMBERS) ::env(BLOCK_NUMBERS) ::env(BLOCK_LIB)
+    list $rc [verdict_of $out block-sta tt] [verdict_of $out block-sta ss] [verdict_of $out block-sta ff]
+} -result {1 PASS FAIL PASS}
 
 set failed $::tcltest::numTests(Failed)
 file delete -force $tmp

@@ -1,8 +1,11 @@
 # Unit tests of the block cross-check (block/xcheck.tcl, block/xchecklib.tcl): the STA-against-SPICE verdict at and
-# past its limit, the worst/best pickers in both orders, one corner failing among passing ones, the SPEF reader,
-# the tree's logic levels, the bench reader, and the gate end to end on synthetic inputs with stand-in `sta` and
+# past its limit, the bench's limits (block.xcheck slew_rel_tol and level_frac) just within and just past on each
+# side, one bench of one corner past a limit while the rest pass, the worst/best pickers in both orders, one corner
+# failing among passing ones, the SPEF reader, the tree's logic levels, the bench reader, the SDC each STA run is
+# given against spec/SPEC.md G.BLOCK_SDC, and the gate end to end on synthetic inputs with stand-in `sta` and
 # `ngspice` scripts (they print canned logs; no simulator runs), including a missing SPEF, a missing extracted
-# netlist, ngspice missing from PATH and an unparsed .meas result. The whole file took about 1.5 s.
+# netlist, ngspice missing from PATH, an unparsed .meas result, a missing numbers file in a copy of the tree, and a
+# loosened limits file named by IXTHAL_NUMBERS (no verdict changes).
 # Run: tclsh tests/unit/block_xcheck.test   (exit status 1 when any test fails)
 package require tcltest
 package require json
@@ -13,6 +16,7 @@ source [file join $root block blocklib.tcl]
 source [file join $root block xchecklib.tcl]
 # the gate's own procedures (its main runs only when it is the script)
 source [file join $root block xcheck.tcl]
+source [file join $root tests unit block_spec.tcl]
 set ::env(PDK) ihp-sg13g2
 set driver [file join $root block xcheck.tcl]
 set tmp [file join $root build block xcheck_unit.[pid]]
@@ -238,9 +242,9 @@ proc bench_out {{res "RES 1 3 1.7e-13 9.66e-11 5.6e-10"} {lvl {}}} {
     }
     return "m_d = 5.6e-10\n$res\n${lvl}END\n"
 }
-proc bench_P {} {
+proc bench_P {{name {a->z rise}}} {
     set arcs [::ixthal::xcheck::arcs $::V]
-    set arc [lindex $arcs [lsearch -exact -index 1 $arcs {a->z rise}]]
+    set arc [lindex $arcs [lsearch -exact -index 1 $arcs $name]]
     lassign [::ixthal::xcheck::arc_levels $::V $::CELLS $arc] pre end
     return [list $arc [dict create vdd 1.2 slew_ns 0.0966 slew_tol [dict get $::N block xcheck slew_rel_tol] \
                            level_frac [dict get $::N block xcheck level_frac] pre $pre end $end]]
@@ -271,6 +275,67 @@ test xcheck-bench-3 {untuned driver, a slew off the SDC, an unmeasured delay or 
     set R [::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 5.6e-10" $lvl] $PROBES]
     lappend out [::ixthal::xcheck::bench_check $R $arc $P]
 } -result {1 1 1 {net z is 1.1 V at the edge, expected low}}
+
+# ---- the bench's limits, each just inside and just past, on each side (spec/numbers.json block.xcheck) -------------
+# slew_rel_tol: the simulated 20-80 % slew at the input port must lie within slew_rel_tol of the SDC's input
+# transition, above or below; level_frac: a net expected high must be at least (1 - level_frac) VDD, one expected
+# low at most level_frac VDD, at the edge (pre) and at the end. "Just" is 1 % of the limit.
+proc bench_levels {P {when {}} {net {}} {v {}}} {
+    set t ""
+    foreach n [lsort [dict keys [dict get $P pre]]] {
+        set p [expr {[dict get $P pre $n] * [dict get $P vdd]}]
+        set e [expr {[dict get $P end $n] * [dict get $P vdd]}]
+        if {$n eq $net && $when eq "pre"} { set p $v }
+        if {$n eq $net && $when eq "end"} { set e $v }
+        append t "LVL $n $p $e\n"
+    }
+    return $t
+}
+proc bench_verdict {P arc res lvl} {
+    set R [::ixthal::xcheck::bench_read [bench_out $res $lvl] [dict create {*}[concat {*}[lmap n [dict keys [dict get $P pre]] {list $n p_$n}]]]]
+    set why [::ixthal::xcheck::bench_check $R $arc $P]
+    return [expr {$why eq "" ? "ok" : $why}]
+}
+
+test xcheck-slew-edge-1 {input slew just within slew_rel_tol passes and just past fails, above and below the SDC's} -body {
+    lassign [bench_P] arc P
+    set tol [dict get $P slew_tol]
+    set tgt [expr {[dict get $P slew_ns] * 1e-9}]
+    set out {}
+    foreach k {0.99 1.01 -0.99 -1.01} {
+        set sl [expr {$tgt * (1 + $k * $tol)}]
+        lappend out [string range [bench_verdict $P $arc "RES 1 3 1.7e-13 $sl 5.6e-10" [bench_levels $P]] 0 9]
+    }
+    set out
+} -result {ok {input slew} ok {input slew}}
+
+test xcheck-level-edge-1 {one net just within level_frac of its rail passes, just past fails: high and low, at the edge and at the end, the other nets at their rails} -body {
+    set out {}
+    # a's rising arc has high and low nets at the edge and only high ones at the end; its falling arc the reverse
+    foreach name {{a->z rise} {a->z fall}} {
+        lassign [bench_P $name] arc P
+        set lf [dict get $P level_frac]
+        set vdd [dict get $P vdd]
+        foreach when {pre end} {
+            set hi [lindex [lsort [lmap {n w} [dict get $P $when] {expr {$w ? $n : [continue]}}]] 0]
+            set lo [lindex [lsort [lmap {n w} [dict get $P $when] {expr {$w ? [continue] : $n}}]] 0]
+            set cases {}
+            if {$hi ne ""} { lappend cases high $hi [expr {(1 - 0.99 * $lf) * $vdd}] [expr {(1 - 1.01 * $lf) * $vdd}] }
+            if {$lo ne ""} { lappend cases low $lo [expr {0.99 * $lf * $vdd}] [expr {1.01 * $lf * $vdd}] }
+            foreach {side net vin vout} $cases {
+                set r1 [bench_verdict $P $arc "RES 1 3 1.7e-13 9.66e-11 5.6e-10" [bench_levels $P $when $net $vin]]
+                set r2 [bench_verdict $P $arc "RES 1 3 1.7e-13 9.66e-11 5.6e-10" [bench_levels $P $when $net $vout]]
+                lappend out "$when $side $r1 [string match "net $net is *" $r2]"
+            }
+        }
+    }
+    lsort -unique $out
+} -result {{end high ok 1} {end low ok 1} {pre high ok 1} {pre low ok 1}}
+
+test xcheck-limits-1 {the bench limits read from numbers.json are the ones these cases place the edges around} -body {
+    list [expr {[dict get $N block xcheck slew_rel_tol] > 0 && [dict get $N block xcheck slew_rel_tol] < 0.05}] \
+         [expr {[dict get $N block xcheck level_frac] > 0 && [dict get $N block xcheck level_frac] < 0.5}]
+} -result {1 1}
 
 test xcheck-deck-1 {the deck loads the output with the SDC load, ramps the driver for the SDC slew, sets the side inputs} -body {
     lassign [bench_P] arc P
@@ -311,6 +376,8 @@ proc fake_tools {dir {with_ngspice 1}} {
 set s \[lindex \$argv end\]
 set f \[file join \$::env(XCK_FAKE) \[expr {\[string match *xcheck_sta.tcl \$s\] ? {xsta} : {sta}}\]_\$::env(STA_CORNER).log\]
 set h \[open \$f\]; puts -nonewline \[read \$h\]; close \$h
+# the SDC and RC corner this run was given
+set h \[open \[file join \$::env(XCK_FAKE) given_\$::env(STA_CORNER).txt\] a\]; puts \$h \"\$::env(STA_SDC) \$::env(STA_RC)\"; close \$h
 "
     file attributes $dir/bin/sta -permissions 0755
     if {$with_ngspice} {
@@ -358,23 +425,39 @@ proc fake_setup {dir {simtab {}} {statab {}}} {
     if {$simtab eq {}} { foreach c [dict keys [dict get $::N corners]] { dict set simtab $c $::SIM } }
     if {$statab eq {}} { foreach c [dict keys [dict get $::N corners]] { dict set statab $c $::STA } }
     spit $dir/out/${::top}_routed.v $::VTEXT
+    # the stamp of a place-and-route that finished (block/block.tcl)
+    spit $dir/out/pnr.done "pnr finished\n"
     dict for {c rc} [dict get $::N block corner_rc] { spit $dir/out/${::top}_$rc.spef [spef_text] }
     spit $dir/pex/TH22/ext/TH22.pex.spice $::PEXTEXT
     fake_logs $dir/fake $simtab $statab
     return [list -out $dir/out -pex $dir/pex -lib [file join $::root lib] -run $dir/run]
 }
-# Run the gate with PATH holding only the stand-ins; returns {exit-status gate-lines}.
-proc run_xcheck {dir opts} {
-    set save $::env(PATH)
+# Run the gate (driver: block/xcheck.tcl of this tree or of a copy) with PATH holding only the stand-ins and the
+# environment variables envs set; returns {exit-status gate-lines}.
+proc run_xcheck {dir opts {driver {}} {envs {}}} {
+    if {$driver eq {}} { set driver $::driver }
+    set save [array get ::env]
     set ::env(PATH) [file join $dir bin]
     set ::env(XCK_FAKE) [file join $dir fake]
+    foreach {k v} $envs { set ::env($k) $v }
     set rc 0
-    if {[catch {exec $::tclsh $::driver {*}$opts 2>@1} out opts2]} {
+    if {[catch {exec $::tclsh $driver {*}$opts 2>@1} out opts2]} {
         set ec [dict get $opts2 -errorcode]
         set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
     }
-    set ::env(PATH) $save
+    foreach k [array names ::env] { if {![dict exists $save $k]} { unset ::env($k) } }
+    foreach {k v} $save { if {![info exists ::env($k)] || $::env($k) ne $v} { set ::env($k) $v } }
     return [list $rc [regexp -all -inline -line {^GATE .*$} $out]]
+}
+# A copy of the folders of this tree that block/xcheck.tcl reads (tracked files, as they are in the working tree),
+# for a test that needs other numbers: the copy's script reads the copy's spec/numbers.json.
+proc tree_copy {dst} {
+    file delete -force $dst
+    foreach f [split [string trim [exec git -C $::root ls-files block spec netlist]] \n] {
+        file mkdir [file join $dst [file dirname $f]]
+        file copy [file join $::root $f] [file join $dst $f]
+    }
+    return $dst
 }
 proc verdicts {lines} { lmap l $lines {list [lindex $l 2] [lindex $l 3]} }
 
@@ -384,6 +467,25 @@ test xcheck-gate-1 {synthetic inputs and canned tool logs: every corner passes, 
     lassign [run_xcheck $d $o] rc lines
     list $rc [verdicts $lines] [lindex $lines 0]
 } -result {0 {{tt PASS} {ss PASS} {ff PASS}} {GATE block-xcheck tt PASS sta 0.6192 (c->z fall) vs spice 0.6079 (d->z fall) err +1.86%}}
+
+test xcheck-sdc-spec-1 {the SDC file and RC corner each corner's STA runs are given hold the values of spec/SPEC.md G.BLOCK_SDC} -body {
+    set d $tmp/gsdc
+    set o [fake_setup $d]; fake_tools $d
+    lassign [run_xcheck $d $o] rc lines
+    set S [spec_block_sdc $root]
+    set r [list $rc]
+    dict for {c cd} [dict get $N corners] {
+        set given [lsort -unique [split [string trim [slurp $d/fake/given_$c.txt]] \n]]
+        set diffs {}
+        foreach g $given {
+            lassign $g sdcf rcg
+            lappend diffs {*}[values_diff [dict remove $S corner_rc] [sdc_file_values [slurp $sdcf]]]
+            if {$rcg ne [dict get $S corner_rc $c]} { lappend diffs "rc $rcg" }
+        }
+        lappend r [llength $given] $diffs
+    }
+    set r
+} -result {0 1 {} 1 {} 1 {}}
 
 test xcheck-gate-2 {one corner's STA doubled: that corner fails, the others pass, exit 1} -body {
     set d $tmp/g2
@@ -445,12 +547,74 @@ test xcheck-gate-8 {per-edge STA disagreeing with the STA gate's own figure fail
     list $rc [verdicts $lines] [string match "*per-edge STA gives c->z*" [lindex $lines 0]]
 } -result {1 {{tt FAIL} {ss PASS} {ff PASS}} 1}
 
-test xcheck-gate-9 {a missing numbers file fails with one verdict} -body {
+test xcheck-gate-9 {a missing numbers file (in a copy of the tree) fails with one verdict; -numbers is no option} -body {
     set d $tmp/g9
     set o [fake_setup $d]; fake_tools $d
-    lassign [run_xcheck $d [concat $o [list -numbers $d/none.json]]] rc lines
-    list $rc [verdicts $lines]
-} -result {1 {{all FAIL}}}
+    set c [tree_copy $tmp/g9copy]
+    file delete [file join $c spec numbers.json]
+    lassign [run_xcheck $d $o [file join $c block xcheck.tcl]] rc1 l1
+    lassign [run_xcheck $d [concat $o [list -numbers [file join $root spec numbers.json]]]] rc2 l2
+    list $rc1 [verdicts $l1] [string match "*numbers.json*" [lindex $l1 0]] \
+         $rc2 [verdicts $l2] [string match "*unknown option -numbers*" [lindex $l2 0]]
+} -result {1 {{all FAIL}} 1 1 {{all FAIL}} 1}
+
+# bench outputs with the slew or one net's level moved to a fraction of the limit (see xcheck-slew-edge-1)
+proc bench_edit {dir models in edge what k} {
+    set f $dir/fake/spice_${models}_${in}_$edge.out
+    set t [slurp $f]
+    set tgt [expr {[dict get $::N block sdc input_transition_ns] * 1e-9}]
+    set vdd [dict get $::N corners [dict get {mos_tt tt mos_ss ss mos_ff ff} $models] vdd]
+    if {$what eq "slew"} {
+        set sl [expr {$tgt * (1 + $k * [dict get $::N block xcheck slew_rel_tol])}]
+        regsub {RES 1 3 (\S+) \S+ } $t "RES 1 3 \\1 $sl " t
+    } else {
+        # what: {net pre|end}; k > 0: a high net k x level_frac below VDD; k < 0: a low net -k x level_frac above 0
+        lassign $what net when
+        set lf [dict get $::N block xcheck level_frac]
+        set v [expr {$k > 0 ? (1 - $k * $lf) * $vdd : -$k * $lf * $vdd}]
+        regexp -line "^LVL $net (\\S+) (\\S+)$" $t -> p e
+        if {$when eq "pre"} { set p $v } else { set e $v }
+        regsub -line "^LVL $net .*$" $t "LVL $net $p $e" t
+    }
+    spit $f $t
+}
+
+test xcheck-gate-10 {one bench at one corner just past a bench limit fails that corner; just within passes: slew above and below, a level high and low} -body {
+    set d $tmp/g10
+    set o [fake_setup $d]; fake_tools $d
+    # tt: c's falling bench, slew 1.01 x the tolerance above; ss: a low net (ab, before a rises) 1.01 x above
+    # level_frac at the edge; ff: d's rising bench slew 0.99 x the tolerance below, z 0.99 x level_frac below VDD
+    bench_edit $d mos_tt c fall slew 1.01
+    bench_edit $d mos_ss a rise {ab pre} -1.01
+    bench_edit $d mos_ff d rise slew -0.99
+    bench_edit $d mos_ff a rise {z end} 0.99
+    lassign [run_xcheck $d $o] rc1 l1
+    set o [fake_setup $d]
+    # the other sides: tt slew 1.01 x below; ss z 1.01 x level_frac below VDD at the end; ff 0.99 x above, a low
+    # net 0.99 x level_frac above 0
+    bench_edit $d mos_tt b rise slew -1.01
+    bench_edit $d mos_ss b rise {z end} 1.01
+    bench_edit $d mos_ff c fall slew 0.99
+    bench_edit $d mos_ff a rise {ab pre} -0.99
+    lassign [run_xcheck $d $o] rc2 l2
+    list $rc1 [verdicts $l1] [string match "*x_tt_*input slew*" [lindex $l1 0]] [string match "*net ab is*at the edge, expected low*" [lindex $l1 1]] \
+         $rc2 [verdicts $l2] [string match "*input slew*" [lindex $l2 0]] [string match "*net z is*at the end, expected high*" [lindex $l2 1]]
+} -result {1 {{tt FAIL} {ss FAIL} {ff PASS}} 1 1 1 {{tt FAIL} {ss FAIL} {ff PASS}} 1 1}
+
+test xcheck-gate-11 {a loosened limits file named by IXTHAL_NUMBERS changes no verdict: the doubled STA still fails} -body {
+    set d $tmp/g11
+    set sta2 [lmap s $STA {list [lindex $s 0] [expr {2 * [lindex $s 1]}]}]
+    set o [fake_setup $d {} [dict create tt $STA ss $sta2 ff $STA]]; fake_tools $d
+    # spec/numbers.json with the block's cross-check limits loosened far past every figure
+    set t [slurp [file join $root spec numbers.json]]
+    foreach {k v} {rel_max 10.0 slew_rel_tol 1.0 level_frac 0.5} {
+        if {![regsub "(\"$k\":\\s*)\[0-9.eE+-\]+" $t "\\1$v" t]} { error "no $k in numbers.json" }
+    }
+    set loose [spit $d/loose.json $t]
+    if {[dict get [::json::json2dict $t] block xcheck rel_max] != 10.0} { error "loosened file not written" }
+    lassign [run_xcheck $d $o {} [list IXTHAL_NUMBERS $loose]] rc lines
+    list $rc [verdicts $lines] [string match "*beyond 3.00%*" [lindex $lines 1]]
+} -result {1 {{tt PASS} {ss FAIL} {ff PASS}} 1}
 
 file delete -force $tmp
 cleanupTests

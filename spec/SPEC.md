@@ -253,6 +253,7 @@ result is a FAIL.
 | G.BLOCK_DRC | (6h) The merged GDS has zero violations in the kit's DRC. |
 | G.BLOCK_LVS | (6h) The merged GDS matches in the kit's LVS against a CDL built from the routed netlist and the cells' CDL. |
 | G.BLOCK_STA | (6h) OpenSTA reads the Liberty at each corner and reports the tree's worst input-to-output arc. |
+| G.BLOCK_SDC | (6h) The block's STA (the block-sta gate and the block cross-check) reads one SDC with these values: a virtual clock named vclk with a period of 10.0 ns; an input delay of 0.0 ns and an output delay of 0.0 ns, both on that clock; an input transition of 0.0966 ns on every input (the kit's second table slew); an output load of 0.0234 pF on every output (the kit's second table load); timing derates of 1.0 early and 1.0 late (no derating). Each corner is timed with its RC corner: tt with typ, ss with typ, ff with typ (the one RC corner, the per-layer R and C of the kit's tech LEF). OpenROAD's placement and routing are not timing-driven and read no SDC. |
 | G.BLOCK_SIM | (6h) Icarus simulates the routed netlist with the cell models over 50 DATA/NULL cycles in a fixed-seed random input order: the output rises only after all four inputs rose and falls only after all four fell. |
 | G.KIT_XOR | (6i) A KLayout XOR of Activ, GatPoly and Metal1 finds no generated cell equal to any kit cell. |
 
@@ -271,6 +272,7 @@ it to a copy of the project and the named gate must fail on that copy.
 | P.PORT_SWAP | Two ports swapped in the CDL subcircuit line: caught by LVS alone. |
 | P.LEF_PIN_MOVED | A LEF pin moved off its shape: caught by the LEF check. |
 | P.LIB_DELAY_HALVED | A Liberty delay halved: caught by the Liberty re-simulation check. |
+| P.BLOCK_PNR_FAILS | The block's place-and-route made to fail after it has written its DEF and routed netlists (a test patch to block/pnr.tcl): block-drc, block-lvs, block-sta at each corner, block-sim and block-xcheck at each corner print FAIL naming the place-and-route error; no output of an earlier run is judged. |
 | P.INPUT_DAMAGE | For each gate, a test removes or garbles its input (missing GDS, empty or truncated report, an unparsable line, a missing tool) and must see FAIL. |
 | P.LIMIT_EDGES | For each limit, one case just inside passes and one just past fails (for example a Liberty value 1 % plus one step off fails, one within passes; an arc 5 % plus one step off fails), including a multi-corner verdict where one corner fails while the others pass. |
 | P.MINMAX_ORDER | Each worst, least or greatest value judged or reported (the tree's worst arc, the largest Liberty error) has a test on unequal inputs in both orders. |
