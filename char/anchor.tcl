@@ -1,7 +1,11 @@
 # Ixthal characteriser anchor (gate 6f): the characteriser run on the kit's own sg13g2_inv_1 netlist
 # at the kit's typ, slow and fast corners, compared with the kit's Liberty tables.
 #
-#   tclsh char/anchor.tcl ?-out DIR? ?-corners typ,slow,fast? ?-netlist FILE? ?-compare-only?
+#   tclsh char/anchor.tcl ?-out DIR? ?-workers N?
+#
+# Always the kit's sg13g2_inv_1 netlist, every anchor corner of spec/numbers.json and the characterisation
+# itself: no option skips work or picks other limits (tests/unit/char.test calls ::ixthal::anchor::judge on
+# result files it writes).
 #
 # Prints one GATE line per corner and table plus a summary line, writes DIR/report.txt, and exits
 # non-zero on any FAIL or on any missing or unparsed value.
@@ -107,43 +111,61 @@ proc ::ixthal::anchor::kit_netlist {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 }
 
+# The gate: the characteriser on the kit's netlist at every anchor corner of numbers.json, then the comparison.
 proc ::ixthal::anchor::main {argv} {
     set ::env(PDK) ihp-sg13g2
     set root $::ixthal::char::root
-    set opts [dict create -out [file join $root build char anchor] -corners {} -netlist {} -compare-only 0 -workers {}]
+    set opts [dict create -out [file join $root build char anchor] -workers {}]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "anchor: unknown option $k" }
         dict set opts $k $v
     }
     set numbers [::ixthal::char::load_numbers]
     set an [dict get $numbers anchor]
-    set lim [dict create median_rel_max [dict get $an median_rel_max] point_rel_max [dict get $an point_rel_max] \
-        point_abs_ps_max [dict get $an point_abs_ps_max]]
     set cname [dict get $an cell]
     set corners [dict get $an corners]
-    if {[dict get $opts -corners] ne {}} {
-        set sel {}
-        foreach c [split [dict get $opts -corners] ,] {
-            if {![dict exists $corners $c]} { error "anchor: no anchor corner $c in numbers.json" }
-            dict set sel $c [dict get $corners $c]
-        }
-        set corners $sel
-    }
     set out [dict get $opts -out]
     file mkdir $out
-    set netlist [dict get $opts -netlist]
-    if {$netlist eq {}} { set netlist [kit_netlist] }
+    # no result of an earlier run is judged
+    foreach cn [dict keys $corners] { file delete -force [file join $out $cn.json] }
+    file delete -force [file join $out report.txt]
+    set netlist [kit_netlist]
     lassign [::ixthal::char::normalise_netlist $netlist $cname] _ ports
     # the kit's inverter: ports Y A VDD VSS (read from its subcircuit line)
     set cell [::ixthal::char::describe_inverter $cname A Y $ports VDD VSS]
     set t0 [clock milliseconds]
-    if {![dict get $opts -compare-only]} {
+    if {[catch {
         set res [::ixthal::char::characterise $cell $netlist $corners $out $numbers [dict get $opts -workers]]
         dict for {cn r} $res {
             ::ixthal::char::write_result [file join $out $cn.json] $cell $r $numbers $netlist
         }
+    } cerr]} {
+        # a failed characterisation fails every table of every corner, naming the error
+        set why "cannot run: characterisation failed: [string map {\n { }} $cerr]"
+        set lines {}
+        dict for {cn corner} $corners {
+            foreach tab [dict get $an tables] { lappend lines "GATE anchor $cn/$tab FAIL $why" }
+        }
+        lappend lines "GATE anchor summary FAIL 0 of [llength $lines] tables pass ($why)"
+        foreach l $lines { puts $l }
+        return 1
     }
     set tchar [expr {([clock milliseconds] - $t0) / 1000.0}]
+    lassign [judge $out $numbers $netlist "Characterisation wall time: $tchar s"] rc lines
+    foreach l $lines { puts $l }
+    return $rc
+}
+
+# Compares the result files OUT/<corner>.json of every anchor corner with the kit's Liberty tables and writes
+# OUT/report.txt (note: a line for its header). Returns {exit-code gate-lines}: one line per corner and table and
+# the summary; exit code 0 only when every table of every corner passes. tests/unit/char.test runs it on result
+# files it writes.
+proc ::ixthal::anchor::judge {out numbers netlist {note {}}} {
+    set an [dict get $numbers anchor]
+    set lim [dict create median_rel_max [dict get $an median_rel_max] point_rel_max [dict get $an point_rel_max] \
+        point_abs_ps_max [dict get $an point_abs_ps_max]]
+    set cname [dict get $an cell]
+    set corners [dict get $an corners]
     set lines {}
     set nfail 0
     set npass 0
@@ -182,8 +204,8 @@ proc ::ixthal::anchor::main {argv} {
             lappend lines $line
             if {[dict get $res verdict] eq "PASS"} { incr npass } else { incr nfail }
         }
-        # pin capacitance and leakage: reported beside the kit's, not judged
-        catch {
+        # pin capacitance and leakage: reported beside the kit's, not judged; a value that cannot be read is said
+        if {[catch {
             set pb {}
             foreach p [::ixthal::liberty::find_all [lindex $cg 3] group pin] {
                 if {[lindex $p 2 0] eq "A"} { set pb [lindex $p 3] }
@@ -201,20 +223,20 @@ proc ::ixthal::anchor::main {argv} {
                 lappend extra [format "%s leakage %s %.4g pW (kit %s pW)" $cn [dict get $l when] \
                     [expr {[dict get $l power_w] * 1e12}] $kv]
             }
+        } err]} {
+            lappend extra "$cn pin capacitance and leakage not reported: [string map {\n { }} $err]"
         }
     }
     set ntot [expr {$npass + $nfail}]
     set expected [expr {[dict size $corners] * [llength [dict get $an tables]]}]
-    foreach l $lines { puts $l }
     set summary "GATE anchor summary [expr {$nfail == 0 && $ntot == $expected ? "PASS" : "FAIL"}] $npass of $expected tables pass"
-    puts $summary
     set f [open [file join $out report.txt] w]
     puts $f "Ixthal characteriser anchor: $cname from [file tail $netlist] (the kit's netlist), characterised by char/char.tcl"
     puts $f "and compared with the kit's Liberty tables (cell_rise, cell_fall, rise_transition, fall_transition, 7x7 each)."
     puts $f "Limits (spec/numbers.json anchor): median <= [expr {100 * [dict get $lim median_rel_max]}] %, every point within [expr {100 * [dict get $lim point_rel_max]}] % or [dict get $lim point_abs_ps_max] ps."
     puts $f "Driver: inverter (m=[dict get $::ixthal::char::method driver_m]) from a linear ramp, its load tuned per point to the table slew (20-80 %)."
     puts $f "Corners: [join [lmap {k v} $corners {format "%s (%s, %s V, %s C)" $k [dict get $v models] [dict get $v vdd] [dict get $v temp]}] {, }]"
-    if {![dict get $opts -compare-only]} { puts $f "Characterisation wall time: $tchar s" }
+    if {$note ne {}} { puts $f $note }
     puts $f ""
     foreach l $lines { puts $f $l }
     puts $f $summary
@@ -222,7 +244,7 @@ proc ::ixthal::anchor::main {argv} {
     puts $f "Reported, not judged:"
     foreach l $extra { puts $f "  $l" }
     close $f
-    return [expr {$nfail == 0 && $ntot == $expected ? 0 : 1}]
+    return [list [expr {$nfail == 0 && $ntot == $expected ? 0 : 1}] [concat $lines [list $summary]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -47,9 +47,9 @@ namespace eval ::ixthal::char {
 
 # ---------------------------------------------------------------------------------------------
 # spec/numbers.json
+# Always this tree's file: a test that needs other numbers runs a copy of the tree.
 proc ::ixthal::char::numbers_path {} {
     variable root
-    if {[info exists ::env(IXTHAL_NUMBERS)]} { return $::env(IXTHAL_NUMBERS) }
     return [file join $root spec numbers.json]
 }
 
@@ -486,8 +486,8 @@ proc ::ixthal::char::prepare_run_dir {dir} {
     close $f
 }
 
+# ngspice from PATH (a test shows a missing one with a PATH that lacks it).
 proc ::ixthal::char::ngspice_exe {} {
-    if {[info exists ::env(IXTHAL_NGSPICE)]} { return $::env(IXTHAL_NGSPICE) }
     set exe [auto_execok ngspice]
     if {$exe eq {}} { error "char: ngspice is not on PATH" }
     return [lindex $exe 0]

@@ -1,9 +1,9 @@
 # Ixthal characteriser command line.
 #
-#   tclsh char/characterise.tcl -cell TH22 -netlist FILE ?-out DIR? ?-corners tt,ss,ff? ?-workers N?
+#   tclsh char/characterise.tcl -cell TH22 -netlist FILE ?-out DIR? ?-workers N?
 #
-# Reads the cell's threshold function from netlist/cells.json and the corners, table indices and
-# thresholds from spec/numbers.json; characterises the cell's SPICE subcircuit (ports: inputs,
+# Reads the cell's threshold function from netlist/cells.json and the corners (every one), table
+# indices and thresholds from spec/numbers.json; characterises the cell's SPICE subcircuit (ports: inputs,
 # output, VDD, VSS) and writes one result file per corner, DIR/<corner>.json (default
 # build/char/<CELL>). Exits non-zero, naming every failed bench, if any value could not be measured.
 set here [file dirname [file normalize [info script]]]
@@ -29,7 +29,7 @@ proc ::ixthal::char::cell_from_json {cellname {path {}}} {
 proc ::ixthal::char::main {argv} {
     variable root
     set ::env(PDK) ihp-sg13g2
-    set opts [dict create -cell {} -netlist {} -out {} -corners {} -workers {} -cells {}]
+    set opts [dict create -cell {} -netlist {} -out {} -workers {}]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "char: unknown option $k" }
         dict set opts $k $v
@@ -41,15 +41,7 @@ proc ::ixthal::char::main {argv} {
     if {$out eq {}} { set out [file join $root build char $cname] }
     set numbers [load_numbers]
     set corners [dict get $numbers corners]
-    if {[dict get $opts -corners] ne {}} {
-        set sel {}
-        foreach c [split [dict get $opts -corners] ,] {
-            if {![dict exists $corners $c]} { error "char: no corner $c in numbers.json" }
-            dict set sel $c [dict get $corners $c]
-        }
-        set corners $sel
-    }
-    set cell [cell_from_json $cname [dict get $opts -cells]]
+    set cell [cell_from_json $cname]
     set netlist [file normalize [dict get $opts -netlist]]
     set t0 [clock milliseconds]
     set res [characterise $cell $netlist $corners $out $numbers [dict get $opts -workers]]

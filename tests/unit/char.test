@@ -1,5 +1,6 @@
 # Tests of the characteriser (char/char.tcl, char/characterise.tcl) and the characteriser anchor
-# gate (char/anchor.tcl). Run: tclsh tests/unit/char.test
+# gate (char/anchor.tcl: its comparison through ::ixthal::anchor::judge, its command line with a missing
+# kit, a missing ngspice and removed options). Run: tclsh tests/unit/char.test
 # Most cases use small synthetic inputs (bench output text, result files, tables). Tool runs: two
 # short ngspice benches of the kit's sg13g2_inv_1 (about 2 s together); the anchor cases read the
 # kit's Liberty and netlist where they lie under PDK_ROOT.
@@ -159,16 +160,21 @@ test char-4.1 {ngspice bench of sg13g2_inv_1: the tuned input slew equals the ta
         [string match "*num_threads=1*" [rfile [file join $TMP run41 w0 .spiceinit]]]
 } -result {ok {1 1} ok 2 1 1}
 
-test char-4.2 {a missing ngspice makes every bench fail, and the characterisation stops naming them} -body {
-    set ::env(IXTHAL_NGSPICE) [file join $TMP no-such-ngspice]
+test char-4.2 {ngspice missing from PATH stops the characterisation, naming it} -body {
     set net [::ixthal::anchor::kit_netlist]
     lassign [::ixthal::char::normalise_netlist $net sg13g2_inv_1] text ports
     set cell [::ixthal::char::describe_inverter sg13g2_inv_1 A Y $ports]
+    set save $::env(PATH)
+    set ::env(PATH) [file join $TMP emptybin]
+    file mkdir $::env(PATH)
+    # auto_execok keeps what it found before
+    array unset ::auto_execs
     set c [catch {::ixthal::char::characterise $cell $net [dict create typ [dict get $NUM anchor corners typ]] \
         [file join $TMP run42] $NUM} e]
-    unset ::env(IXTHAL_NGSPICE)
-    list $c [string match "*bench(es) failed*" $e] [string match "*l_typ*" $e]
-} -result {1 1 1}
+    set ::env(PATH) $save
+    array unset ::auto_execs
+    list $c [string match "*ngspice is not on PATH*" $e] [file exists [file join $TMP run42 typ.json]]
+} -result {1 1 0}
 
 test char-4.3 {a subcircuit whose port order differs from the cell description is refused} -body {
     set p [wfile [file join $TMP n43.cdl] ".SUBCKT TH22 B A Z VDD VSS\n.ENDS\n"]
@@ -259,12 +265,20 @@ proc kit_result {corner path {factor 1.0}} {
     ::ixthal::char::write_result $path $cell $r $::NUM [::ixthal::anchor::kit_netlist]
 }
 
+# The anchor's comparison (::ixthal::anchor::judge, what the gate runs after characterising) on result files in d;
+# returns {exit-code output} as the gate would print them.
+proc judge_run {d {numbers {}}} {
+    if {$numbers eq {}} { set numbers $::NUM }
+    lassign [::ixthal::anchor::judge $d $numbers [::ixthal::anchor::kit_netlist]] rc lines
+    return [list $rc [join $lines \n]]
+}
+
 test char-6.1 {anchor: every corner matching the kit passes; one corner off fails while the others pass} -body {
     set d [file join $TMP a61]
     kit_result typ [file join $d typ.json]
     kit_result slow [file join $d slow.json] 1.05
     kit_result fast [file join $d fast.json]
-    lassign [run {char anchor.tcl} -compare-only 1 -out $d] rc out
+    lassign [judge_run $d] rc out
     set g [gates $out]
     list $rc [lmap x $g {lindex $x 2}] [lsearch -all -inline -index 1 $g slow/*] [file exists [file join $d report.txt]]
 } -result {1 {PASS PASS PASS PASS FAIL FAIL FAIL FAIL PASS PASS PASS PASS FAIL} {{anchor slow/cell_rise FAIL} {anchor slow/cell_fall FAIL} {anchor slow/rise_transition FAIL} {anchor slow/fall_transition FAIL}} 1}
@@ -272,7 +286,7 @@ test char-6.1 {anchor: every corner matching the kit passes; one corner off fail
 test char-6.2 {anchor: all corners matching pass with exit 0} -body {
     set d [file join $TMP a62]
     foreach c {typ slow fast} { kit_result $c [file join $d $c.json] }
-    lassign [run {char anchor.tcl} -compare-only 1 -out $d] rc out
+    lassign [judge_run $d] rc out
     list $rc [lsort -unique [lmap x [gates $out] {lindex $x 2}]] [llength [gates $out]]
 } -result {0 PASS 13}
 
@@ -281,17 +295,55 @@ test char-6.3 {anchor: a missing, a garbled and a truncated result file each fai
     kit_result typ [file join $d typ.json]
     kit_result fast [file join $d fast.json]
     wfile [file join $d fast.json] [string range [rfile [file join $d fast.json]] 0 499]
-    lassign [run {char anchor.tcl} -compare-only 1 -out $d] rc1 out1
+    lassign [judge_run $d] rc1 out1
     wfile [file join $d slow.json] "not json \{"
-    lassign [run {char anchor.tcl} -compare-only 1 -out $d] rc2 out2
+    lassign [judge_run $d] rc2 out2
     list $rc1 [lmap x [gates $out1] {lindex $x 2}] $rc2 [lmap x [gates $out2] {lindex $x 2}]
 } -result {1 {PASS PASS PASS PASS FAIL FAIL FAIL FAIL FAIL FAIL FAIL FAIL FAIL} 1 {PASS PASS PASS PASS FAIL FAIL FAIL FAIL FAIL FAIL FAIL FAIL FAIL}}
 
 test char-6.4 {anchor: a kit that is not where PDK_ROOT says fails} -body {
     set d [file join $TMP a64]
     foreach c {typ slow fast} { kit_result $c [file join $d $c.json] }
-    lassign [run {char anchor.tcl} -env [list PDK_ROOT [file join $TMP nokit]] -compare-only 1 -out $d] rc out
+    lassign [run {char anchor.tcl} -env [list PDK_ROOT [file join $TMP nokit]] -out $d] rc out
     list $rc [lmap x [gates $out] {lindex $x 2}]
 } -result {1 FAIL}
+
+test char-6.5 {anchor: -compare-only, -corners and -netlist are no options (no work is skipped or swapped)} -body {
+    set d [file join $TMP a65]
+    set r {}
+    foreach o {{-compare-only 1} {-corners typ} {-netlist x.spice}} {
+        lassign [run {char anchor.tcl} {*}$o -out $d] rc out
+        lappend r $rc [regexp "GATE anchor summary FAIL anchor: unknown option [lindex $o 0]" $out]
+    }
+    set r
+} -result {1 1 1 1 1 1}
+
+test char-6.6 {anchor: ngspice missing from PATH fails every table of every corner, naming the characterisation's error} -body {
+    set d [file join $TMP a66]
+    # result files of an earlier run that would pass: they must not be judged
+    foreach c {typ slow fast} { kit_result $c [file join $d $c.json] }
+    file mkdir [file join $TMP emptybin]
+    lassign [run {char anchor.tcl} -env [list PATH [file join $TMP emptybin]] -out $d] rc out
+    set g [gates $out]
+    list $rc [llength $g] [lsort -unique [lmap x $g {lindex $x 2}]] \
+        [llength [regexp -all -inline -line {FAIL cannot run: characterisation failed: .*ngspice is not on PATH} $out]] \
+        [file exists [file join $d typ.json]]
+} -result {1 13 FAIL 12 0}
+
+test char-6.7 {a loosened limits file named by IXTHAL_NUMBERS changes no verdict: the corner 5 % off still fails} -body {
+    set d [file join $TMP a67]
+    kit_result typ [file join $d typ.json]
+    kit_result slow [file join $d slow.json] 1.05
+    kit_result fast [file join $d fast.json]
+    set t [rfile [file join $ROOT spec numbers.json]]
+    foreach k {median_rel_max point_rel_max} {
+        if {![regsub "(\"$k\":\\s*)\[0-9.eE+-\]+" $t {\11.0} t]} { error "no $k in numbers.json" }
+    }
+    set ::env(IXTHAL_NUMBERS) [wfile [file join $d loose.json] $t]
+    set path [::ixthal::char::numbers_path]
+    lassign [judge_run $d [::ixthal::char::load_numbers]] rc out
+    unset ::env(IXTHAL_NUMBERS)
+    list [expr {$path eq [file join $ROOT spec numbers.json]}] $rc [lmap x [lsearch -all -inline -index 1 [gates $out] slow/*] {lindex $x 2}]
+} -result {1 1 {FAIL FAIL FAIL FAIL}}
 
 cleanupTests
