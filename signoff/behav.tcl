@@ -3,11 +3,12 @@
 # with the kit's models at each corner of spec/numbers.json behaviour.corners, and the same stimulus
 # through the cell's Verilog model in Icarus.
 #
-#   tclsh signoff/behav.tcl CELL ?-pex FILE? ?-verilog FILE? ?-numbers FILE? ?-cells FILE?
-#                                ?-run DIR? ?-corners {tt ss}? ?-only spice|verilog?
+#   tclsh signoff/behav.tcl CELL ?-pex FILE? ?-verilog FILE? ?-run DIR?
 #
-# Defaults: -pex build/CELL/ext/CELL.pex.spice, -verilog cells/CELL/CELL.v, -numbers spec/numbers.json,
-# -cells netlist/cells.json, -run build/CELL/behav.
+# Defaults: -pex build/CELL/ext/CELL.pex.spice, -verilog cells/CELL/CELL.v, -run build/CELL/behav. The
+# numbers are always spec/numbers.json and the cell's function netlist/cells.json; every corner of
+# behaviour.corners and both sides (ngspice, Icarus) run: no option skips work or picks other limits.
+# tests/unit/behaviour.test calls ::ixthal::behav::check with one corner or one side to keep its runs short.
 # Prints   GATE behaviour CELL/<corner> PASS|FAIL <figure>    (one per corner)
 #          GATE behaviour-verilog CELL PASS|FAIL <figure>
 # and exits 0 only when every line is PASS.
@@ -425,51 +426,58 @@ proc ::ixthal::behav::verilog_gate {cell p func vfile rundir vectors expected} {
     return [::ixthal::bv::gate_line behaviour-verilog $cell {*}$res]
 }
 
+# The gate lines of cell: its extracted netlist pex in ngspice at each corner of corners ("spice" in sides),
+# then its Verilog model in Icarus ("verilog" in sides), with the same stimulus; run folder rundir.
+proc ::ixthal::behav::check {cell numbers pex verilog rundir corners sides} {
+    if {[catch {
+        if {[llength $corners] == 0} { error "no corners to run" }
+        set p [params $numbers]
+        set func [::ixthal::bv::cellfunc $cell]
+        set vectors [::ixthal::bv::stimulus [dict get $func inputs]]
+        set expected [::ixthal::bv::expected [dict get $func m] [dict get $func weights] $vectors]
+    } err]} {
+        return [list [::ixthal::bv::gate_line behaviour $cell 0 $err]]
+    }
+    file mkdir $rundir
+    set lines {}
+    if {"spice" in $sides} {
+        lappend lines {*}[spice_gate $cell $p $numbers $corners $func $pex $rundir $vectors $expected]
+    }
+    if {"verilog" in $sides} {
+        lappend lines [verilog_gate $cell $p $func $verilog $rundir $vectors $expected]
+    }
+    if {[llength $lines] == 0} { lappend lines [::ixthal::bv::gate_line behaviour $cell 0 "nothing checked"] }
+    return $lines
+}
+
 proc ::ixthal::behav::main {argv} {
     set ::env(PDK) ihp-sg13g2
     if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} {
-        puts stderr "usage: behav.tcl CELL ?-pex FILE? ?-verilog FILE? ?-numbers FILE? ?-cells FILE? ?-run DIR? ?-corners LIST? ?-only spice|verilog?"
+        puts stderr "usage: behav.tcl CELL ?-pex FILE? ?-verilog FILE? ?-run DIR?"
         return 2
     }
     set cell [lindex $argv 0]
     set root [::ixthal::bv::root]
     set o [dict create -pex [file join $root build $cell ext $cell.pex.spice] \
-        -verilog [file join $root cells $cell $cell.v] -numbers {} -cells {} \
-        -run [file join $root build $cell behav] -corners {} -only {}]
+        -verilog [file join $root cells $cell $cell.v] -run [file join $root build $cell behav]]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $o $k]} { puts stderr "behav.tcl: unknown option $k"; return 2 }
         dict set o $k $v
     }
-    set lines {}
     if {[catch {
-        set numbers [::ixthal::bv::numbers [dict get $o -numbers]]
-        set corners [dict get $o -corners]
-        if {$corners eq {}} {
-            if {![dict exists $numbers behaviour corners]} { error "numbers file has no key behaviour.corners" }
-            set corners [dict get $numbers behaviour corners]
-        }
-        if {[llength $corners] == 0} { error "no corners to run" }
-        set p [params $numbers]
-        set func [::ixthal::bv::cellfunc $cell [dict get $o -cells]]
-        set vectors [::ixthal::bv::stimulus [dict get $func inputs]]
-        set expected [::ixthal::bv::expected [dict get $func m] [dict get $func weights] $vectors]
+        set numbers [::ixthal::bv::numbers]
+        if {![dict exists $numbers behaviour corners]} { error "numbers file has no key behaviour.corners" }
+        set corners [dict get $numbers behaviour corners]
     } err]} {
         puts [::ixthal::bv::gate_line behaviour $cell 0 $err]
         return 1
     }
-    file mkdir [dict get $o -run]
-    if {[dict get $o -only] ne "verilog"} {
-        lappend lines {*}[spice_gate $cell $p $numbers $corners $func [dict get $o -pex] [dict get $o -run] $vectors $expected]
-    }
-    if {[dict get $o -only] ne "spice"} {
-        lappend lines [verilog_gate $cell $p $func [dict get $o -verilog] [dict get $o -run] $vectors $expected]
-    }
+    set lines [check $cell $numbers [dict get $o -pex] [dict get $o -verilog] [dict get $o -run] $corners {spice verilog}]
     set rc 0
     foreach l $lines {
         puts $l
         if {[lindex [split $l " "] 3] ne "PASS"} { set rc 1 }
     }
-    if {[llength $lines] == 0} { puts [::ixthal::bv::gate_line behaviour $cell 0 "nothing checked"]; set rc 1 }
     return $rc
 }
 

@@ -2,10 +2,11 @@
 # Ixthal Verilog gate (issue item 6g): the cell's Verilog model in Icarus against the threshold function
 # with hysteresis, and its specify delays against the Liberty file.
 #
-#   tclsh signoff/behav_verilog.tcl CELL ?-verilog FILE? ?-lib FILE? ?-numbers FILE? ?-cells FILE? ?-run DIR?
+#   tclsh signoff/behav_verilog.tcl CELL ?-verilog FILE? ?-lib FILE? ?-cells FILE? ?-run DIR?
 #
-# Defaults: -verilog cells/CELL/CELL.v, -lib lib/<corners.<verilog.corner>.lib>.lib, -numbers
-# spec/numbers.json, -cells netlist/cells.json, -run build/CELL/verilog.
+# Defaults: -verilog cells/CELL/CELL.v, -lib lib/<corners.<verilog.corner>.lib>.lib, -cells
+# netlist/cells.json, -run build/CELL/verilog. The numbers are always spec/numbers.json (no option picks
+# other limits; tests/unit/verilog.test runs a copy of the tree for other numbers).
 #
 # Threshold cells print two lines:
 #   GATE verilog CELL PASS|FAIL <figure>
@@ -292,12 +293,12 @@ proc ::ixthal::vcheck::fill_gate {cell vfile dir} {
 
 proc ::ixthal::vcheck::main {argv} {
     if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} {
-        puts stderr "usage: behav_verilog.tcl CELL ?-verilog FILE? ?-lib FILE? ?-numbers FILE? ?-cells FILE? ?-run DIR?"
+        puts stderr "usage: behav_verilog.tcl CELL ?-verilog FILE? ?-lib FILE? ?-cells FILE? ?-run DIR?"
         return 2
     }
     set cell [lindex $argv 0]
     set root [::ixthal::bv::root]
-    set o [dict create -verilog [file join $root cells $cell $cell.v] -lib {} -numbers {} -cells {} \
+    set o [dict create -verilog [file join $root cells $cell $cell.v] -lib {} -cells {} \
         -run [file join $root build $cell verilog]]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $o $k]} { puts stderr "behav_verilog.tcl: unknown option $k"; return 2 }
@@ -321,7 +322,7 @@ proc ::ixthal::vcheck::main {argv} {
         lappend lines [::ixthal::bv::gate_line verilog $cell {*}$res]
     } else {
         if {[catch {
-            set numbers [::ixthal::bv::numbers [dict get $o -numbers]]
+            set numbers [::ixthal::bv::numbers]
             set p [dict create]
             foreach k {step_ns sample_after_ns} { dict set p $k [::ixthal::bv::num $numbers behaviour $k] }
             set func [::ixthal::bv::cellfunc $cell $cpath]

@@ -271,16 +271,13 @@ proc ::ixthal::libw::cell_text {cell r area tmpl numbers corner} {
 proc ::ixthal::libw::main {argv} {
     variable root
     set opts [dict create -results [file join $root build char] -out [file join $root lib] -area {} \
-        -cells [file join $root netlist cells.json] -numbers {}]
+        -cells [file join $root netlist cells.json]]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "liberty: unknown option $k" }
         dict set opts $k $v
     }
-    set npath [dict get $opts -numbers]
-    if {$npath eq {}} {
-        set npath [expr {[info exists ::env(IXTHAL_NUMBERS)] ? $::env(IXTHAL_NUMBERS) : [file join $root spec numbers.json]}]
-    }
-    set numbers [read_json $npath]
+    # always this tree's numbers (no option or variable picks others)
+    set numbers [read_json [file join $root spec numbers.json]]
     set cells [dict get [read_json [dict get $opts -cells]] cells]
     set given {}
     foreach item [split [dict get $opts -area] ,] {

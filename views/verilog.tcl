@@ -3,9 +3,10 @@
 # (or of a .gnet), with hysteresis (or, for a static cell, combinational: see below) and a specify
 # block whose delays are read from the Liberty file.
 #
-#   tclsh views/verilog.tcl CELL ?-lib FILE? ?-numbers FILE? ?-cells FILE? ?-gnet FILE? ?-out FILE?
+#   tclsh views/verilog.tcl CELL ?-lib FILE? ?-cells FILE? ?-gnet FILE? ?-out FILE?
 #
-# Defaults: -cells netlist/cells.json, -numbers spec/numbers.json, -lib lib/<corners.<verilog.corner>.lib>.lib
+# The numbers (table point, corner) are always spec/numbers.json.
+# Defaults: -cells netlist/cells.json, -lib lib/<corners.<verilog.corner>.lib>.lib
 # (verilog.corner is read only when -lib is not given),
 # -out cells/CELL/CELL.v. With -gnet, the function, inputs and output come from that gate netlist.
 #
@@ -430,7 +431,7 @@ proc ::ixthal::verilog::json_file {path what} {
     return $d
 }
 
-# Build the model text for CELL. opts: -lib -numbers -cells -gnet (paths, empty for defaults).
+# Build the model text for CELL. opts: -lib -cells -gnet (paths, empty for defaults).
 proc ::ixthal::verilog::model {cell opts} {
     set root [root]
     set cpath [dict get $opts -cells]
@@ -459,8 +460,7 @@ proc ::ixthal::verilog::model {cell opts} {
     if {[catch {::ixthal::thfunc::clamp $m $weights} weights]} { error "cell $cell: $weights" }
     scan [string trim $m] %d m
     set static [::ixthal::thfunc::is_static $m $weights]
-    set npath [dict get $opts -numbers]
-    if {$npath eq {}} { set npath [file join $root spec numbers.json] }
+    set npath [file join $root spec numbers.json]
     set numbers [json_file $npath "numbers file"]
     foreach k {{verilog table_point slew_index} {verilog table_point load_index}
                {liberty slews_ns} {liberty loads_pf}} {
@@ -503,11 +503,11 @@ proc ::ixthal::verilog::model {cell opts} {
 
 proc ::ixthal::verilog::main {argv} {
     if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} {
-        puts stderr "usage: verilog.tcl CELL ?-lib FILE? ?-numbers FILE? ?-cells FILE? ?-gnet FILE? ?-out FILE?"
+        puts stderr "usage: verilog.tcl CELL ?-lib FILE? ?-cells FILE? ?-gnet FILE? ?-out FILE?"
         return 2
     }
     set cell [lindex $argv 0]
-    set opts [dict create -lib {} -numbers {} -cells {} -gnet {} -out [file join [root] cells $cell $cell.v]]
+    set opts [dict create -lib {} -cells {} -gnet {} -out [file join [root] cells $cell $cell.v]]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $opts $k]} { puts stderr "verilog.tcl: unknown option $k"; return 2 }
         dict set opts $k $v

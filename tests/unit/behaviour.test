@@ -51,14 +51,52 @@ proc run {script args} {
     return [list $rc $out]
 }
 
+# The behaviour gate's own procedure (::ixthal::behav::check, what signoff/behav.tcl runs for every corner of
+# numbers.json and both sides), in this process, with test choices the product has no option for: a numbers file
+# (-numbers), one or some corners (-corners) and one side (-only spice|verilog). -env: variables set for the run
+# only (PATH for a missing or stand-in tool). Returns {rc output} as the gate would print them.
+proc gate_run {args} {
+    set envmods {}
+    if {[lindex $args 0] eq "-env"} { set envmods [lindex $args 1]; set args [lrange $args 2 end] }
+    set cell [lindex $args 0]
+    set o [dict create -pex [file join $::ROOT build $cell ext $cell.pex.spice] -verilog [file join $::ROOT cells $cell $cell.v] \
+        -numbers [file join $::ROOT spec numbers.json] -run [file join $::TMP run] -corners {} -only {}]
+    foreach {k v} [lrange $args 1 end] {
+        if {![dict exists $o $k]} { error "gate_run: unknown option $k" }
+        dict set o $k $v
+    }
+    set saved {}
+    foreach {k v} $envmods {
+        lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 {}]}]
+        set ::env($k) $v
+    }
+    # auto_execok keeps what it found on the PATH before
+    array unset ::auto_execs
+    set err [catch {
+        set numbers [::ixthal::bv::numbers [dict get $o -numbers]]
+        set corners [dict get $o -corners]
+        if {$corners eq {}} { set corners [dict get $numbers behaviour corners] }
+        set sides [expr {[dict get $o -only] eq {} ? {spice verilog} : [dict get $o -only]}]
+        ::ixthal::behav::check $cell $numbers [dict get $o -pex] [dict get $o -verilog] [dict get $o -run] $corners $sides
+    } lines]
+    foreach {k was} $saved {
+        if {[lindex $was 0]} { set ::env($k) [lindex $was 1] } else { unset ::env($k) }
+    }
+    array unset ::auto_execs
+    if {$err} { return [list 99 $lines] }
+    set rc 0
+    foreach l $lines { if {[lindex [split $l " "] 3] ne "PASS"} { set rc 1 } }
+    return [list $rc [join $lines \n]]
+}
+
 proc gates {out} {
     set g {}
     foreach l [split $out \n] { if {[string match "GATE *" $l]} { lappend g [join [lrange [split $l " "] 0 3] " "] } }
     return $g
 }
 
-# numbers for the tests: the project's numbers with test values for the behaviour keys (the gates
-# read them from the file given by -numbers, as from spec/numbers.json)
+# numbers for the tests: the project's numbers with the behaviour keys written out here (gate_run passes
+# this file's dict to ::ixthal::behav::check; the gate's command line reads spec/numbers.json only)
 set NUM [file join $TMP numbers.json]
 set nd [::ixthal::bv::numbers]
 set ntext [rfile [file join $ROOT spec numbers.json]]
@@ -167,46 +205,46 @@ test behav-meas-2 {a non-numeric measurement is an error} -body {
 
 # ---------------------------------------------------------------- behaviour gate, inputs removed or garbled
 test behav-gate-1 {missing extracted netlist fails every corner} -body {
-    lassign [run behav.tcl TH22 -pex [file join $TMP none.spice] -numbers $NUM -run [file join $TMP b1] -only spice] rc out
+    lassign [gate_run TH22 -pex [file join $TMP none.spice] -numbers $NUM -run [file join $TMP b1] -only spice] rc out
     list $rc [gates $out]
 } -result {1 {{GATE behaviour TH22/tt FAIL} {GATE behaviour TH22/ss FAIL} {GATE behaviour TH22/ff FAIL}}}
 
 test behav-gate-2 {a netlist with an unparsable line fails} -body {
     set t [rfile $HAND]
     set p [wfile [file join $TMP garbled.spice] [string map {"X6 n3 B VSS VSS sg13_lv_nmos" "X6 n3 B VSS"} $t]]
-    lassign [run behav.tcl TH22 -pex $p -numbers $NUM -run [file join $TMP b2] -only spice -corners tt] rc out
+    lassign [gate_run TH22 -pex $p -numbers $NUM -run [file join $TMP b2] -only spice -corners tt] rc out
     list $rc [gates $out] [string match "*line*device line is not NAME*" $out]
 } -result {1 {{GATE behaviour TH22/tt FAIL}} 1}
 
 test behav-gate-3 {a netlist with an unknown element line fails} -body {
     set t [rfile $HAND]
     set p [wfile [file join $TMP garbled2.spice] [string map {"C6 n4 VSS 0.10f" "Q1 n4 VSS A npn13g2"} $t]]
-    lassign [run behav.tcl TH22 -pex $p -numbers $NUM -run [file join $TMP b3] -only spice -corners tt] rc out
+    lassign [gate_run TH22 -pex $p -numbers $NUM -run [file join $TMP b3] -only spice -corners tt] rc out
     list $rc [string match "*unparsed line: Q1*" $out]
 } -result {1 1}
 
 test behav-gate-4 {ngspice missing from PATH fails} -body {
-    lassign [run behav.tcl -env [list PATH $EMPTYDIR] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b4] -only spice -corners tt] rc out
+    lassign [gate_run -env [list PATH $EMPTYDIR] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b4] -only spice -corners tt] rc out
     list $rc [gates $out] [string match "*ngspice not found on PATH*" $out]
 } -result {1 {{GATE behaviour TH22/tt FAIL}} 1}
 
 test behav-gate-5 {a failed .meas fails the corner} -body {
-    lassign [run behav.tcl -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE drop] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b5] -only spice -corners tt] rc out
+    lassign [gate_run -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE drop] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b5] -only spice -corners tt] rc out
     list $rc [gates $out] [string match "*.meas s3 failed*" $out]
 } -result {1 {{GATE behaviour TH22/tt FAIL}} 1}
 
 test behav-gate-6 {ngspice exiting non-zero fails} -body {
-    lassign [run behav.tcl -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE exit] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b6] -only spice -corners tt] rc out
+    lassign [gate_run -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE exit] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b6] -only spice -corners tt] rc out
     list $rc [string match "*ngspice exit 1*" $out]
 } -result {1 1}
 
 test behav-gate-7 {all corners as the equation pass (stand-in ngspice)} -body {
-    lassign [run behav.tcl -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE ok] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b7] -only spice] rc out
+    lassign [gate_run -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE ok] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b7] -only spice] rc out
     list $rc [gates $out]
 } -result {0 {{GATE behaviour TH22/tt PASS} {GATE behaviour TH22/ss PASS} {GATE behaviour TH22/ff PASS}}}
 
 test behav-gate-8 {one corner failing while the others pass fails the verdict} -body {
-    lassign [run behav.tcl -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE corner:ss] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b8] -only spice] rc out
+    lassign [gate_run -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE corner:ss] TH22 -pex $HAND -numbers $NUM -run [file join $TMP b8] -only spice] rc out
     list $rc [gates $out]
 } -result {1 {{GATE behaviour TH22/tt PASS} {GATE behaviour TH22/ss FAIL} {GATE behaviour TH22/ff PASS}}}
 
@@ -214,25 +252,53 @@ test behav-gate-9 {a numbers file without the behaviour keys fails} -body {
     set p [wfile [file join $TMP nonum.json] [rfile [file join $ROOT spec numbers.json]]]
     regsub {"behaviour"\s*:\s*\{[^\}]*\}} [rfile $p] {"behaviour": {"corners": ["tt"]}} t
     wfile $p $t
-    lassign [run behav.tcl TH22 -pex $HAND -numbers $p -run [file join $TMP b9] -only spice] rc out
+    lassign [gate_run TH22 -pex $HAND -numbers $p -run [file join $TMP b9] -only spice] rc out
     list $rc [gates $out] [string match "*has no key behaviour.*" $out]
+} -result {1 {{GATE behaviour TH22 FAIL}} 1}
+
+test behav-cli-1 {the gate's command line runs every corner of numbers.json and both sides (stand-in ngspice)} -body {
+    lassign [run behav.tcl -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE ok] TH22 -pex $HAND -run [file join $TMP c1]] rc out
+    list $rc [gates $out]
+} -result {0 {{GATE behaviour TH22/tt PASS} {GATE behaviour TH22/ss PASS} {GATE behaviour TH22/ff PASS} {GATE behaviour-verilog TH22 PASS}}}
+
+test behav-cli-2 {-numbers, -only, -corners and -cells are no options of the gate} -body {
+    set r {}
+    foreach o [list [list -numbers $NUM] {-only spice} {-corners tt} [list -cells [file join $ROOT netlist cells.json]]] {
+        lassign [run behav.tcl TH22 -pex $HAND {*}$o -run [file join $TMP c2]] rc out
+        lappend r $rc [string match "*unknown option [lindex $o 0]*" $out]
+    }
+    set r
+} -result {2 1 2 1 2 1 2 1}
+
+test behav-cli-3 {a copy of the tree whose numbers lack behaviour.corners fails the gate with one line} -body {
+    set c [file join $TMP copy3]
+    file delete -force $c
+    foreach f [split [string trim [exec git -C $ROOT ls-files signoff netlist spec]] \n] {
+        file mkdir [file join $c [file dirname $f]]
+        file copy [file join $ROOT $f] [file join $c $f]
+    }
+    set t [rfile [file join $c spec numbers.json]]
+    if {![regsub {"corners":\s*\[\s*"tt",\s*"ss",\s*"ff"\s*\],\s*"step_ns"} $t {"step_ns"} t]} { error "no behaviour.corners" }
+    wfile [file join $c spec numbers.json] $t
+    set rc [catch {exec $TCLSH [file join $c signoff behav.tcl] TH22 -pex $HAND -run [file join $TMP c3] 2>@1} out]
+    list $rc [gates $out] [string match "*no key behaviour.corners*" $out]
 } -result {1 {{GATE behaviour TH22 FAIL}} 1}
 
 test behav-gate-10 {an M-line netlist is refused (the kit's models are subcircuits)} -body {
     set t [string map {"X0 " "M0 "} [rfile $HAND]]
     set p [wfile [file join $TMP mline.spice] $t]
-    lassign [run behav.tcl TH22 -pex $p -numbers $NUM -run [file join $TMP b10] -only spice -corners tt] rc out
+    lassign [gate_run TH22 -pex $p -numbers $NUM -run [file join $TMP b10] -only spice -corners tt] rc out
     list $rc [string match "*M-line*" $out]
 } -result {1 1}
 
 # ---------------------------------------------------------------- behaviour gate with ngspice (tt only)
 test behav-sim-1 {hand TH22 in ngspice at tt passes} -body {
-    lassign [run behav.tcl TH22 -pex $HAND -numbers $NUM -run [file join $TMP s1] -only spice -corners tt] rc out
+    lassign [gate_run TH22 -pex $HAND -numbers $NUM -run [file join $TMP s1] -only spice -corners tt] rc out
     list $rc [gates $out]
 } -result {0 {{GATE behaviour TH22/tt PASS}}}
 
 test behav-sim-2 {hand TH22 with one Hold-NULL transistor dropped fails in ngspice at tt} -body {
-    lassign [run behav.tcl TH22 -pex $DROP -numbers $NUM -run [file join $TMP s2] -only spice -corners tt] rc out
+    lassign [gate_run TH22 -pex $DROP -numbers $NUM -run [file join $TMP s2] -only spice -corners tt] rc out
     list $rc [gates $out]
 } -result {1 {{GATE behaviour TH22/tt FAIL}}}
 
@@ -245,13 +311,13 @@ endmodule
     set bad [string map {"Z = 0" "Z = Z"} $good]
     set g [wfile [file join $TMP good.v] $good]
     set b [wfile [file join $TMP bad.v] $bad]
-    lassign [run behav.tcl TH22 -verilog $g -numbers $NUM -run [file join $TMP s3a] -only verilog] rc1 out1
-    lassign [run behav.tcl TH22 -verilog $b -numbers $NUM -run [file join $TMP s3b] -only verilog] rc2 out2
+    lassign [gate_run TH22 -verilog $g -numbers $NUM -run [file join $TMP s3a] -only verilog] rc1 out1
+    lassign [gate_run TH22 -verilog $b -numbers $NUM -run [file join $TMP s3b] -only verilog] rc2 out2
     list $rc1 [gates $out1] $rc2 [gates $out2]
 } -result {0 {{GATE behaviour-verilog TH22 PASS}} 1 {{GATE behaviour-verilog TH22 FAIL}}}
 
 test behav-sim-4 {missing Verilog model fails the Verilog side} -body {
-    lassign [run behav.tcl TH22 -verilog [file join $TMP none.v] -numbers $NUM -run [file join $TMP s4] -only verilog] rc out
+    lassign [gate_run TH22 -verilog [file join $TMP none.v] -numbers $NUM -run [file join $TMP s4] -only verilog] rc out
     list $rc [gates $out]
 } -result {1 {{GATE behaviour-verilog TH22 FAIL}}}
 

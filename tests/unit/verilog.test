@@ -51,19 +51,24 @@ proc gates {out} {
     return $g
 }
 
-# numbers for the tests: the project's numbers plus the keys this area reads (test values)
-set ntext [rfile [file join $ROOT spec numbers.json]]
-regsub {"behaviour"\s*:\s*\{[^\}]*\}} $ntext {"behaviour": {"corners": ["tt"], "step_ns": 2.0, "sample_after_ns": 1.8}} ntext
-regsub {"verilog"\s*:\s*\{\s*"table_point"\s*:\s*\{[^\}]*\}\s*\}} $ntext {"verilog": {"corner": "tt", "table_point": {"slew_index": 1, "load_index": 1}}} ntext
-set NUM [wfile [file join $TMP numbers.json] $ntext]
+# A copy of the folders of this tree that the writer and the gate read (tracked files, as they are in the
+# working tree), for a test that needs other numbers: the copy's scripts read the copy's spec/numbers.json.
+proc tree_copy {dst} {
+    file delete -force $dst
+    foreach f [split [string trim [exec git -C $::ROOT ls-files views signoff netlist spec]] \n] {
+        file mkdir [file join $dst [file dirname $f]]
+        file copy [file join $::ROOT $f] [file join $dst $f]
+    }
+    return $dst
+}
 
 set EMPTYDIR [file join $TMP emptybin]
 file mkdir $EMPTYDIR
 
 proc write_th22 {name args} {
-    global TMP LIB NUM
+    global TMP LIB
     set out [file join $TMP $name]
-    set o [dict create -lib $LIB -numbers $NUM]
+    set o [dict create -lib $LIB]
     foreach {k v} $args { dict set o $k $v }
     lassign [run views/verilog.tcl TH22 {*}$o -out $out] rc msg
     if {$rc} { error $msg }
@@ -122,11 +127,15 @@ test vwrite-8 {two cell_rise tables for one arc are refused} -body {
     write_th22 e8.v -lib $p
 } -returnCodes error -match glob -result {*2 cell_rise tables for related pin A*}
 
-test vwrite-9 {numbers without verilog.table_point are refused} -body {
-    set t [rfile $NUM]
-    regsub {"table_point"\s*:\s*\{[^\}]*\}} $t {"tp": 0} t
-    write_th22 e9.v -numbers [wfile [file join $TMP nonum.json] $t]
-} -returnCodes error -match glob -result {*no key verilog.table_point*}
+test vwrite-9 {numbers without verilog.table_point are refused (a copy of the tree); -numbers is no option} -body {
+    set c [tree_copy [file join $TMP copy9]]
+    set t [rfile [file join $c spec numbers.json]]
+    if {![regsub {"table_point"\s*:\s*\{[^\}]*\}} $t {"tp": 0} t]} { error "no table_point in numbers.json" }
+    wfile [file join $c spec numbers.json] $t
+    set rc1 [catch {exec $TCLSH [file join $c views verilog.tcl] TH22 -lib $LIB -out [file join $TMP e9.v] 2>@1} m1]
+    lassign [run views/verilog.tcl TH22 -lib $LIB -numbers [file join $ROOT spec numbers.json] -out [file join $TMP e9b.v]] rc2 m2
+    list $rc1 [string match "*no key verilog.table_point*" $m1] $rc2 [string match "*unknown option -numbers*" $m2]
+} -result {1 1 2 1}
 
 test vwrite-10 {a template with the load as variable_1 is read the other way round} -body {
     set g [::ixthal::verilog::lib_parse {library (l) { time_unit : "1ns"; capacitive_load_unit (1,pf);
@@ -154,66 +163,66 @@ test vwrite-12 {FILL_1: a module without ports} -body {
 # ---------------------------------------------------------------- gate
 test vgate-1 {the written TH22 model passes both lines} -body {
     set v [write_th22 g1.v]
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -numbers $NUM -run [file join $TMP r1]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -run [file join $TMP r1]] rc out
     list $rc [gates $out] [string match "*12 single-input steps over 0/1 and 36 steps to x from 6 held states, 132/132*" $out]
 } -result {0 {{GATE verilog TH22 PASS} {GATE verilog-delay TH22 PASS}} 1}
 
 test vgate-2 {rise and fall swapped in one path fails the delay line} -body {
     set v [write_th22 g2.v]
     wfile $v [string map {"(A => Z) = (0.1234, 0.1567)" "(A => Z) = (0.1567, 0.1234)"} [rfile $v]]
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -numbers $NUM -run [file join $TMP r2]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -run [file join $TMP r2]] rc out
     list $rc [gates $out] [string match "*A rise 0.1567, Liberty cell_rise 0.1234*" $out]
 } -result {1 {{GATE verilog TH22 PASS} {GATE verilog-delay TH22 FAIL}} 1}
 
 test vgate-3 {a delay one step off the Liberty value fails, the exact value passes} -body {
     set v [write_th22 g3.v]
     wfile $v [string map {"(B => Z) = (0.1345, 0.1678)" "(B => Z) = (0.1345, 0.1679)"} [rfile $v]]
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -numbers $NUM -run [file join $TMP r3]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -run [file join $TMP r3]] rc out
     list $rc [gates $out]
 } -result {1 {{GATE verilog TH22 PASS} {GATE verilog-delay TH22 FAIL}}}
 
 test vgate-4 {a missing specify path fails the delay line} -body {
     set v [write_th22 g4.v]
     wfile $v [string map {"    (B => Z) = (0.1345, 0.1678);\n" ""} [rfile $v]]
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -numbers $NUM -run [file join $TMP r4]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -run [file join $TMP r4]] rc out
     list $rc [gates $out] [string match "*no specify path from B*" $out]
 } -result {1 {{GATE verilog TH22 PASS} {GATE verilog-delay TH22 FAIL}} 1}
 
 test vgate-5 {a UDP row that forgets the hold fails the function line} -body {
     set v [write_th22 g5.v]
     wfile $v [string map {"1 0 : 1 : 1;" "1 0 : 1 : 0;"} [rfile $v]]
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -numbers $NUM -run [file join $TMP r5]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -run [file join $TMP r5]] rc out
     list $rc [lindex [gates $out] 0]
 } -result {1 {GATE verilog TH22 FAIL}}
 
 test vgate-6 {a UDP row that turns an undecided x into 0 fails the function line} -body {
     set v [write_th22 g6.v]
     wfile $v [string map {"1 x : 0 : x;" "1 x : 0 : 0;"} [rfile $v]]
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -numbers $NUM -run [file join $TMP r6]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -run [file join $TMP r6]] rc out
     list $rc [lindex [gates $out] 0]
 } -result {1 {GATE verilog TH22 FAIL}}
 
 test vgate-7 {missing model fails both lines} -body {
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog [file join $TMP none.v] -lib $LIB -numbers $NUM -run [file join $TMP r7]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog [file join $TMP none.v] -lib $LIB -run [file join $TMP r7]] rc out
     list $rc [gates $out]
 } -result {1 {{GATE verilog TH22 FAIL} {GATE verilog-delay TH22 FAIL}}}
 
 test vgate-8 {missing Liberty fails the delay line} -body {
     set v [write_th22 g8.v]
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib [file join $TMP none.lib] -numbers $NUM -run [file join $TMP r8]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib [file join $TMP none.lib] -run [file join $TMP r8]] rc out
     list $rc [gates $out]
 } -result {1 {{GATE verilog TH22 PASS} {GATE verilog-delay TH22 FAIL}}}
 
 test vgate-9 {iverilog missing from PATH fails} -body {
     set v [write_th22 g9.v]
-    lassign [run signoff/behav_verilog.tcl -env [list PATH $EMPTYDIR] TH22 -verilog $v -lib $LIB -numbers $NUM -run [file join $TMP r9]] rc out
+    lassign [run signoff/behav_verilog.tcl -env [list PATH $EMPTYDIR] TH22 -verilog $v -lib $LIB -run [file join $TMP r9]] rc out
     list $rc [gates $out] [string match "*iverilog not found on PATH*" $out]
 } -result {1 {{GATE verilog TH22 FAIL} {GATE verilog-delay TH22 FAIL}} 1}
 
 test vgate-10 {a model that does not compile fails} -body {
     set v [write_th22 g10.v]
     wfile $v [string map {"endprimitive" "endprimitiv"} [rfile $v]]
-    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -numbers $NUM -run [file join $TMP r10]] rc out
+    lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -run [file join $TMP r10]] rc out
     list $rc [gates $out] [string match "*iverilog failed*" $out]
 } -result {1 {{GATE verilog TH22 FAIL} {GATE verilog-delay TH22 FAIL}} 1}
 
@@ -257,9 +266,9 @@ proc cells_for {cell m weights} {
     return [wfile [file join $TMP cells_$cell.json] "{\"cells\": {\"$cell\": {\"kind\": \"threshold\", \"m\": $m, \"weights\": \[[join $weights {, }]\], \"inputs\": \[\"A\", \"B\"\], \"output\": \"Z\", \"sizing\": \"default\"}}}"]
 }
 proc write_cell {cell args} {
-    global TMP NUM
+    global TMP
     set out [file join $TMP $cell.v]
-    set o [dict create -lib [lib_for $cell] -numbers $NUM]
+    set o [dict create -lib [lib_for $cell]]
     foreach {k v} $args { dict set o $k $v }
     lassign [run views/verilog.tcl $cell {*}$o -out $out] rc msg
     if {$rc} { error $msg }
@@ -309,7 +318,7 @@ test vstatic-2 {in Icarus the static model holds nothing (Z the same after eithe
 
 test vstatic-3 {the static model passes the Verilog gate: the hysteresis equation and the Liberty delays} -body {
     set v [write_cell TH12]
-    lassign [run signoff/behav_verilog.tcl TH12 -verilog $v -lib [lib_for TH12] -numbers $NUM -run [file join $TMP rs3]] rc out
+    lassign [run signoff/behav_verilog.tcl TH12 -verilog $v -lib [lib_for TH12] -run [file join $TMP rs3]] rc out
     list $rc [gates $out]
 } -result {0 {{GATE verilog TH12 PASS} {GATE verilog-delay TH12 PASS}}}
 
