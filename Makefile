@@ -3,6 +3,8 @@
 ROOT  := $(abspath .)
 BUILD ?= $(ROOT)/build
 export PDK := ihp-sg13g2
+# the Tcl interpreter every step runs (fixed: not taken from the environment)
+override TCLSH := tclsh
 # `make` runs its steps side by side on every core of the machine
 NPROC := $(shell nproc)
 

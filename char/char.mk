@@ -25,9 +25,10 @@ override CHAR_CELLS := $(NETLIST_CHAR_CELLS)
 char_netlist = $(BUILD)/$(1)/ext/$(1).pex.spice
 CHAR_BUILD        := $(BUILD)/char
 CHAR_CELLS_JSON   := $(CHAR_BUILD)/cells.json
-LIB_DIR           ?= $(ROOT)/lib
-# Where the committed libraries are read by liberty-check (a pristine copy when lib/ was rebuilt).
-LIB_COMMITTED     ?= $(LIB_DIR)
+# Fixed, not taken from the environment or the command line: no variable points a gate at other libraries.
+override LIB_DIR       := $(ROOT)/lib
+# Where liberty-check reads the committed libraries.
+override LIB_COMMITTED := $(LIB_DIR)
 
 .PHONY: liberty anchor liberty-check liberty-resim liberty-sta char-cells-json $(foreach c,$(CHAR_CELLS),char-$(c))
 
