@@ -22,7 +22,8 @@
 #   behav-test     tests/unit/behaviour.test and tests/unit/verilog.test
 #   behav-clean    removes the build folders of these steps
 # Every gate exits non-zero unless all its GATE lines are PASS; each cell is checked even when an
-# earlier one failed.
+# earlier one failed. The extraction deletes its old output before it runs (signoff/pex.tcl); when it or the
+# synthesis fails, behaviour and drive print FAIL naming that stage's error.
 
 BUILD ?= $(ROOT)/build
 TCLSH ?= tclsh
@@ -44,10 +45,14 @@ pex-$(1): $(call behav_pex,$(1))
 $(call behav_pex,$(1)): $(BUILD)/$(1)/$(1).gds $(ROOT)/cells/$(1)/$(1).cdl
 	$(TCLSH) $(BEHAV_SIGNOFF)/pex.tcl $(1) -mag $(BUILD)/$(1)/$(1).mag -out $(BUILD)/$(1)/ext
 
-behaviour-$(1): pex-$(1) $(ROOT)/cells/$(1)/$(1).v
+# The gates run after the extraction whether or not it (or the synthesis before it) succeeded: a missing
+# extracted netlist is a FAIL naming the stage's recorded error (signoff/stage.tcl).
+behaviour-$(1): $(ROOT)/cells/$(1)/$(1).v
+	@$(MAKE) --no-print-directory pex-$(1) || echo "extraction of $(1) failed; the gate reads its record"
 	$(TCLSH) $(BEHAV_SIGNOFF)/behav.tcl $(1) -pex $(call behav_pex,$(1)) -run $(BUILD)/$(1)/behav
 
-drive-$(1): pex-$(1)
+drive-$(1):
+	@$(MAKE) --no-print-directory pex-$(1) || echo "extraction of $(1) failed; the gate reads its record"
 	$(TCLSH) $(BEHAV_SIGNOFF)/drive.tcl $(1) -pex $(call behav_pex,$(1))
 
 $(ROOT)/cells/$(1)/$(1).v: $(ROOT)/views/verilog.tcl $(ROOT)/netlist/cells.json \

@@ -18,6 +18,7 @@
 #   gate_line gate subject ok figure       -> the "GATE ..." text
 
 package require json
+source [file join [file dirname [file normalize [info script]]] stage.tcl]
 
 namespace eval ::ixthal::bv {
     variable here [file dirname [file normalize [info script]]]
@@ -31,7 +32,7 @@ proc ::ixthal::bv::root {} {
 }
 
 proc ::ixthal::bv::readfile {path what} {
-    if {![file exists $path]} { error "$what $path is missing" }
+    if {![file exists $path]} { error "$what $path is missing[::ixthal::stage::note $path]" }
     if {![file readable $path]} { error "$what $path is not readable" }
     set f [open $path r]
     set t [read $f]

@@ -4,6 +4,7 @@
 # when every verdict it printed is PASS. Anything that cannot run (missing tool, file, report section,
 # unparsed line, crash) is a FAIL with the reason as the figure.
 package require json
+source [file join [file dirname [file normalize [info script]]] stage.tcl]
 
 namespace eval ::ixthal::signoff {
     variable verdicts {}

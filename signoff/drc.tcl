@@ -205,7 +205,7 @@ proc ::ixthal::drc::run_one {subject gds top dir} {
         ::ixthal::signoff::need_tool klayout
         set deck [::ixthal::signoff::kit_path libs.tech klayout tech drc run_drc.py]
         if {![file readable $deck]} { error "kit DRC runner $deck missing" }
-        if {![file exists $gds]} { error "GDS $gds missing" }
+        if {![file exists $gds]} { error "GDS $gds missing[::ixthal::stage::note $gds]" }
         if {[file size $gds] == 0} { error "GDS $gds is empty" }
         set dir [::ixthal::signoff::fresh_dir $dir]
         set made 1

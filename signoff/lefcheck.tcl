@@ -348,7 +348,7 @@ proc ::ixthal::lef::check_gds {macros cell gds dir} {
 
 # ---- committed LEF against the regenerated one ---------------------------------------------------
 proc ::ixthal::lef::compare_regen {committed regen} {
-    if {![file readable $regen]} { return [list "regenerated LEF $regen missing"] }
+    if {![file readable $regen]} { return [list "regenerated LEF $regen missing[::ixthal::stage::note $regen]"] }
     set a [split [::ixthal::signoff::read_file $committed] "\n"]
     set b [split [::ixthal::signoff::read_file $regen] "\n"]
     # The one stated header line: the first line, when it is a comment in both files.
@@ -393,7 +393,7 @@ proc ::ixthal::lef::check {o} {
     set dir [expr {[dict exists $o rundir] ? [dict get $o rundir] : [file join [file dirname $gds] lefcheck]}]
     ::ixthal::signoff::setup_env
     if {![file readable $lef]} { return [list FAIL "LEF $lef missing"] }
-    if {![file exists $gds] || [file size $gds] == 0} { return [list FAIL "GDS $gds missing or empty"] }
+    if {![file exists $gds] || [file size $gds] == 0} { return [list FAIL "GDS $gds missing or empty[::ixthal::stage::note $gds]"] }
     if {[catch {parse [::ixthal::signoff::read_file $lef]} macros]} {
         return [list FAIL "LEF $lef: $macros"]
     }

@@ -97,7 +97,7 @@ proc ::ixthal::lvs::xref_parse {out top} {
 # Ports of a Magic .mag file, ordered by their port index. Each `port` line belongs to the label line
 # just before it in the labels section. Raises an error on an unparsed line or inconsistent indices.
 proc ::ixthal::lvs::mag_ports {path} {
-    if {![file readable $path]} { error "mag file $path missing" }
+    if {![file readable $path]} { error "mag file $path missing[::ixthal::stage::note $path]" }
     set lines [split [::ixthal::signoff::read_file $path] "\n"]
     if {[string trim [lindex $lines 0]] ne "magic"} { error "mag file $path does not start with 'magic'" }
     set section {}
@@ -249,7 +249,7 @@ proc ::ixthal::lvs::run_one {subject gds cdl mag top dir} {
         set runner [::ixthal::signoff::kit_path libs.tech klayout tech lvs run_lvs.py]
         if {![file readable $runner]} { error "kit LVS runner $runner missing" }
         foreach {what f} [list GDS $gds CDL $cdl mag $mag] {
-            if {![file exists $f]} { error "$what $f missing" }
+            if {![file exists $f]} { error "$what $f missing[::ixthal::stage::note $f]" }
             if {[file size $f] == 0} { error "$what $f is empty" }
         }
         set mode [::ixthal::signoff::number [::ixthal::signoff::numbers] lvs run_mode]

@@ -117,6 +117,10 @@ proc ::ixthal::pex::finish {text cell cdlports source {vdd VDD} {vss VSS}} {
 
 proc ::ixthal::pex::run {cell mag cdl dir} {
     set ::env(PDK) ihp-sg13g2
+    # the old outputs go first, before any check can stop the run: no earlier extraction is read after a failure
+    set dir [file normalize $dir]
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory $dir *.ext $cell.magic.spice $cell.pex.spice pex.failed] { file delete $f }
     if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     if {![file readable $rc]} { error "kit magicrc $rc is missing" }
@@ -124,9 +128,6 @@ proc ::ixthal::pex::run {cell mag cdl dir} {
     set cdlports [cdl_ports $cdl $cell]
     set magic [auto_execok magic]
     if {$magic eq {}} { error "magic not found on PATH" }
-    set dir [file normalize $dir]
-    file mkdir $dir
-    foreach f [glob -nocomplain -directory $dir *.ext $cell.magic.spice $cell.pex.spice] { file delete $f }
     set ::env(IXTHAL_PEX_INSIDE) 1
     set ::env(IXTHAL_PEX_CELL) $cell
     set ::env(IXTHAL_PEX_MAG) [file normalize $mag]
@@ -167,6 +168,11 @@ proc ::ixthal::pex::main {argv} {
         dict set o $k $v
     }
     if {[catch {run $cell [dict get $o -mag] [dict get $o -cdl] [dict get $o -out]} r]} {
+        # recorded beside the missing netlist: the gates that read it name this error (signoff/stage.tcl)
+        catch {
+            file delete -force [file join [dict get $o -out] $cell.pex.spice]
+            ::ixthal::stage::failed [dict get $o -out] pex $r
+        }
         puts [::ixthal::bv::gate_line pex $cell 0 $r]
         return 1
     }

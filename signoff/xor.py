@@ -21,6 +21,16 @@ LAYER_NAMES = ("Activ.drawing", "GatPoly.drawing", "Metal1.drawing")
 verdicts = []
 
 
+
+def stage_note(path):
+    """'; synthesis failed: <error>' when synth/synth.mk recorded a failure beside the missing GDS (signoff/stage.tcl)."""
+    f = os.path.join(os.path.dirname(os.path.abspath(path)), "synth.failed")
+    if os.path.isfile(f):
+        with open(f) as h:
+            e = h.read().strip()
+        return "; synthesis failed: %s" % (e or "no error recorded")
+    return ""
+
 def gate(subject, verdict, figure):
     figure = " ".join(str(figure).split())
     print("GATE xor %s %s %s" % (subject, verdict, figure))
@@ -101,7 +111,7 @@ def main(argv):
     for name, path in subjects:
         try:
             if not os.path.isfile(path) or os.path.getsize(path) == 0:
-                raise RuntimeError("GDS %s missing or empty" % path)
+                raise RuntimeError("GDS %s missing or empty%s" % (path, stage_note(path)))
             ly = db.Layout()
             ly.read(path)
             cell = ly.cell(name)

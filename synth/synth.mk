@@ -2,9 +2,10 @@
 # Needs ROOT and BUILD, and the cell lists of netlist/netlist.mk (from netlist/cells.json). For each
 # cell the synthesiser writes
 #   build/<CELL>/<CELL>.mag, <CELL>.lef, <CELL>.gds and <CELL>.plan (build output);
-# the make rule removes the cell's old outputs first, times the Magic run and writes its wall time in
-# seconds to build/<CELL>/synth.seconds (also when the run fails), and the Magic log to
-# build/<CELL>/synth.log.
+# the make rule removes the cell's old outputs first (and the cell's extraction, made from them), times the
+# Magic run and writes its wall time in seconds to build/<CELL>/synth.seconds (also when the run fails), and
+# the Magic log to build/<CELL>/synth.log. A failed run leaves its first error line in build/<CELL>/synth.failed:
+# the gates that read the missing GDS, .mag or .lef name it (signoff/stage.tcl).
 # `synth-install` copies the .mag and .lef over the committed views in cells/<CELL>/ (part of
 # `make all`, so that `make` leaves the views to commit). Checks compare the regenerated views in
 # build/ with the committed ones as they were before the run (build/committed/, `make snapshot`).
@@ -23,7 +24,8 @@ override SYNTH_CELLS := $(NETLIST_CELLS)
 # tail of $(3)/synth.log when Magic fails.
 define SYNTH_RECIPE
 	mkdir -p $(3)
-	cd $(3) && rm -f $(1).gds $(1).mag $(1).lef $(1).plan synth.seconds synth.log && \
+	cd $(3) && rm -f $(1).gds $(1).mag $(1).lef $(1).plan synth.seconds synth.log synth.failed \
+	  ext/$(1).pex.spice ext/pex.failed && \
 	  t0=$$$$(date +%s%N) && \
 	  { env PDK=ihp-sg13g2 IXTHAL_ROOT=$(ROOT) IXTHAL_CELL=$(1) IXTHAL_GNET=$(2) \
 	    IXTHAL_SITES=$(4) \
@@ -31,7 +33,9 @@ define SYNTH_RECIPE
 	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/synth/synth.tcl > $(3)/synth.log 2>&1; rc=$$$$?; } ; \
 	  ms=$$$$(( ($$$$(date +%s%N) - t0) / 1000000 )); \
 	  printf '%d.%03d\n' $$$$((ms / 1000)) $$$$((ms % 1000)) > $(3)/synth.seconds; \
-	  if [ $$$$rc -ne 0 ]; then tail -n 20 $(3)/synth.log; exit 1; fi
+	  if [ $$$$rc -ne 0 ]; then tail -n 20 $(3)/synth.log; \
+	    { grep -m1 -i 'error' $(3)/synth.log || tail -n 1 $(3)/synth.log || echo "magic exit $$$$rc"; } \
+	      | tr -d '\r' > $(3)/synth.failed; exit 1; fi
 endef
 
 .PHONY: synth synth-install snapshot $(foreach c,$(SYNTH_CELLS),synth-$(c) install-$(c) synth-repro-$(c))

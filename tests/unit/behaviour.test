@@ -321,6 +321,30 @@ test behav-sim-4 {missing Verilog model fails the Verilog side} -body {
     list $rc [gates $out]
 } -result {1 {{GATE behaviour-verilog TH22 FAIL}}}
 
+# ---------------------------------------------------------------- a failed stage is named by the gates after it
+test stage-1 {a failed extraction deletes the earlier netlist, records its error; drive and behaviour name it} -body {
+    set d [file join $TMP stage1]
+    file delete -force $d
+    # an earlier run's extracted netlist that would pass
+    wfile [file join $d ext TH22.pex.spice] [rfile $HAND]
+    lassign [run pex.tcl TH22 -mag [file join $d none.mag] -out [file join $d ext]] rc1 out1
+    lassign [run drive.tcl TH22 -pex [file join $d ext TH22.pex.spice]] rc2 out2
+    lassign [gate_run -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE ok] TH22 -pex [file join $d ext TH22.pex.spice] \
+                 -numbers $NUM -run [file join $d behav] -only spice] rc3 out3
+    list $rc1 [gates $out1] [file exists [file join $d ext TH22.pex.spice]] [file exists [file join $d ext pex.failed]] \
+        $rc2 [regexp {GATE drive TH22 FAIL .*missing; extraction failed: layout .*none.mag is missing} $out2] \
+        $rc3 [llength [regexp -all -inline -line {^GATE behaviour TH22/\S+ FAIL .*extraction failed: layout} $out3]]
+} -result {1 {{GATE pex TH22 FAIL}} 0 1 1 1 1 3}
+
+test stage-2 {a synthesis failure recorded beside the missing GDS is named by the DRC gate} -body {
+    set d [file join $TMP stage2 TH22]
+    file delete -force [file dirname $d]
+    wfile [file join $d synth.failed] "Error: made to fail by the test\n"
+    set rc [catch {exec $TCLSH [file join $ROOT signoff drc.tcl] run -subject TH22 -gds [file join $d TH22.gds] -top TH22 \
+                       -rundir [file join $d drc] 2>@1} out]
+    list $rc [regexp {GATE drc TH22 FAIL .*missing; synthesis failed: Error: made to fail by the test} $out]
+} -result {1 1}
+
 # ---------------------------------------------------------------- drive check
 test drive-1 {hand TH22: every state driven to exactly one, the right, rail} -body {
     lassign [run drive.tcl TH22 -pex $HAND] rc out
