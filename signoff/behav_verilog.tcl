@@ -238,6 +238,11 @@ proc ::ixthal::vcheck::delay_tb {cell func step} {
     return "[join $L \n]\n"
 }
 
+# Is a delay v more than lim from the Liberty's want? (a rounding guard of 1e-12 ns on the difference)
+proc ::ixthal::vcheck::off {v want lim} {
+    return [expr {abs($v - $want) > $lim + 1e-12}]
+}
+
 proc ::ixthal::vcheck::delay_gate {cell func vfile lpath numbers dir p} {
     set text [::ixthal::bv::readfile $vfile "Verilog model"]
     set output [dict get $func output]
@@ -248,6 +253,8 @@ proc ::ixthal::vcheck::delay_gate {cell func vfile lpath numbers dir p} {
     set l [lindex [dict get $numbers liberty loads_pf] $li]
     if {$s eq {} || $l eq {}} { error "verilog.table_point ($si, $li) is outside liberty.slews_ns / loads_pf" }
     set lib [::ixthal::verilog::lib_parse [::ixthal::bv::readfile $lpath "Liberty file"] $lpath]
+    set slim [dict get $numbers verilog specify_abs_ns_max]
+    set ilim [dict get $numbers verilog icarus_abs_ns_max]
     set bad {}
     set lv [dict create]
     foreach in [dict get $func inputs] {
@@ -256,14 +263,14 @@ proc ::ixthal::vcheck::delay_gate {cell func vfile lpath numbers dir p} {
         set lr [dict get [::ixthal::verilog::lib_point $lib $lpath $cell $output $in cell_rise $si $li $s $l] value]
         set lf [dict get [::ixthal::verilog::lib_point $lib $lpath $cell $output $in cell_fall $si $li $s $l] value]
         dict set lv $in [list $lr $lf]
-        # the writer prints ns with 6 decimals
-        if {abs($r - $lr) > 0.6e-6} { lappend bad "$in rise $r, Liberty cell_rise $lr" }
-        if {abs($f - $lf) > 0.6e-6} { lappend bad "$in fall $f, Liberty cell_fall $lf" }
+        # the writer prints ns with 6 decimals: verilog.specify_abs_ns_max
+        if {[off $r $lr $slim]} { lappend bad "$in rise $r, Liberty cell_rise $lr" }
+        if {[off $f $lf $slim]} { lappend bad "$in fall $f, Liberty cell_fall $lf" }
     }
     foreach in [dict keys $paths] {
         if {$in ni [dict get $func inputs]} { lappend bad "specify path from $in, not an input" }
     }
-    # simulated delays: within half the 1 ps time precision plus rounding of the printout
+    # simulated delays: within verilog.icarus_abs_ns_max (half the 1 ps time precision)
     set log [icarus $dir [delay_tb $cell $func [dict get $p step_ns]] $vfile]
     set seen 0
     foreach line [split $log \n] {
@@ -272,7 +279,7 @@ proc ::ixthal::vcheck::delay_gate {cell func vfile lpath numbers dir p} {
         if {![dict exists $lv $in]} { continue }
         set want [lindex [dict get $lv $in] [expr {$dir eq "rise" ? 0 : 1}]]
         if {![string is double -strict $v]} { lappend bad "$in $dir: Z did not change in Icarus"; continue }
-        if {abs($v - $want) > 0.0005 + 1e-9} { lappend bad "$in $dir in Icarus [format %.4f $v] ns, Liberty [format %.4f $want] ns" }
+        if {[off $v $want $ilim]} { lappend bad "$in $dir in Icarus [format %.4f $v] ns, Liberty [format %.4f $want] ns" }
     }
     if {$seen != 2 * [llength [dict get $func inputs]]} { lappend bad "Icarus printed $seen of [expr {2 * [llength [dict get $func inputs]]}] delays" }
     set fig "[dict size $paths] specify paths against cell_rise/cell_fall at $s ns, $l pF (table point $si,$li) of [file tail $lpath], simulated in Icarus"

@@ -181,6 +181,27 @@ test vgate-3 {a delay one step off the Liberty value fails, the exact value pass
     list $rc [gates $out]
 } -result {1 {{GATE verilog TH22 PASS} {GATE verilog-delay TH22 FAIL}}}
 
+# verilog.specify_abs_ns_max (6e-7 ns): just inside passes and just past fails, above and below
+foreach {id val want} {
+    3a 0.1678005 PASS
+    3b 0.1678007 FAIL
+    3c 0.1677995 PASS
+    3d 0.1677993 FAIL
+} {
+    test vgate-$id "B fall written as $val against the Liberty's 0.1678: $want" -body {
+        set v [write_th22 g$id.v]
+        wfile $v [string map [list "(B => Z) = (0.1345, 0.1678)" "(B => Z) = (0.1345, $val)"] [rfile $v]]
+        lassign [run signoff/behav_verilog.tcl TH22 -verilog $v -lib $LIB -run [file join $TMP r$id]] rc out
+        lindex [gates $out] 1
+    } -result "GATE verilog-delay TH22 $want"
+}
+
+test vgate-3e {the Icarus delay limit (verilog.icarus_abs_ns_max) on each side, both orders} -body {
+    set lim [dict get [::json::json2dict [rfile [file join $ROOT spec numbers.json]]] verilog icarus_abs_ns_max]
+    list [::ixthal::vcheck::off 0.2005 0.2 $lim] [::ixthal::vcheck::off 0.2 0.2005 $lim] \
+         [::ixthal::vcheck::off 0.2006 0.2 $lim] [::ixthal::vcheck::off 0.2 0.2006 $lim] $lim
+} -result {0 0 1 1 0.0005}
+
 test vgate-4 {a missing specify path fails the delay line} -body {
     set v [write_th22 g4.v]
     wfile $v [string map {"    (B => Z) = (0.1345, 0.1678);\n" ""} [rfile $v]]
