@@ -7,14 +7,25 @@
 #                   benches on the cell's extracted netlist (signoff/liberty_check.tcl xcheck); run folders
 #                   build/char/<CELL>/xcheck/w0..w2, every figure in build/char/<CELL>/xcheck/report.txt.
 #                   Each cell is checked even when an earlier one failed.
+#   liberty-entries for each characterised cell: the statetable and state_function of $(LIB_DIR) at each
+#                   corner against the threshold equation and against a behaviour run of the extracted
+#                   netlist (signoff/behav.tcl, run into build/char/check/entries/<CELL>/behav), and
+#                   max_capacitance, min_capacitance, max_transition against the table indices
+#                   (signoff/liberty_check.tcl entries); GATE liberty-entries <CELL>/<corner>.
 ROOT  ?= .
 BUILD ?= $(ROOT)/build
 TCLSH ?= tclsh
 
-.PHONY: liberty-xcheck
+.PHONY: liberty-xcheck liberty-entries
 
 liberty-xcheck: char-cells-json
 	@st=0; for c in $(CHAR_CELLS); do \
 	    $(TCLSH) $(ROOT)/signoff/liberty_check.tcl xcheck -lib $(LIB_DIR) -cells $(CHAR_CELLS_JSON) -cell $$c \
 	        -netlist $(BUILD)/$$c/ext/$$c.pex.spice -out $(CHAR_BUILD)/$$c || st=1; done; \
+	exit $$st
+
+liberty-entries: char-cells-json $(foreach c,$(CHAR_CELLS),$(BUILD)/$(c)/ext/$(c).pex.spice)
+	@st=0; for c in $(CHAR_CELLS); do \
+	    $(TCLSH) $(ROOT)/signoff/liberty_check.tcl entries -lib $(LIB_DIR) -cells $(CHAR_CELLS_JSON) -cell $$c \
+	        -netlist $(BUILD)/$$c/ext/$$c.pex.spice -out $(CHAR_BUILD)/check || st=1; done; \
 	exit $$st

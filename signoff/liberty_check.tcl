@@ -25,6 +25,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_read.tcl]
 source [file join $here liberty_resim.tcl]
 source [file join $here liberty_xcheck.tcl]
+source [file join $here liberty_entries.tcl]
 package require json
 
 namespace eval ::ixthal::libcheck {
@@ -33,7 +34,7 @@ namespace eval ::ixthal::libcheck {
 
 proc ::ixthal::libcheck::numbers {} {
     variable root
-    set p [expr {[info exists ::env(IXTHAL_NUMBERS)] ? $::env(IXTHAL_NUMBERS) : [file join $root spec numbers.json]}]
+    set p [file join $root spec numbers.json]
     if {![file readable $p]} { error "cannot read numbers file $p" }
     set f [open $p r]; set t [read $f]; close $f
     return [::json::json2dict $t]
@@ -178,113 +179,213 @@ proc ::ixthal::libcheck::do_regen {opts numbers} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Re-simulation: compare the independent bench's figures with the table interpolation.
-# sim: dict with slew_rise slew_fall delay_rise delay_fall trans_rise trans_fall (ns); load (pF).
-# The input slews must lie strictly between the grid slews slo and shi (off the grid).
-proc ::ixthal::libcheck::resim_compare {cellgrp out rel_pin sim load slo shi rel abs_ps} {
+# Re-simulation: compare the independent bench's figures with the Liberty at one point of one arc.
+# sim: dict slew_rise slew_fall delay_rise delay_fall trans_rise trans_fall (ns), load (pF), sense.
+# pt: dict slew_lo slew_hi (the measured input slews must lie strictly between them: off the grid).
+# lim: dict rel abs_ps (each table value: the larger of rel and abs_ps) diff_abs_ps (rise minus fall
+# of the delays and of the transitions, measured against the tables' rise minus fall).
+# Returns {ok items}; items: list of {what text pass ratio}, ratio = error / allowed.
+proc ::ixthal::libcheck::resim_compare {cellgrp out rel_pin sim pt lim} {
     set items {}
-    set ok 1
+    set rel [dict get $lim rel]
+    set abs_ps [dict get $lim abs_ps]
+    set dabs [expr {[dict get $lim diff_abs_ps] / 1000.0}]
+    set arc "$rel_pin->$out"
+    set want {}
     foreach edge {rise fall} {
         set s [dict get $sim slew_$edge]
-        if {!($s > $slo && $s < $shi)} {
-            lappend items "input $edge slew $s ns is not between the grid slews $slo and $shi"
-            set ok 0
-        }
+        set in [expr {$s > [dict get $pt slew_lo] && $s < [dict get $pt slew_hi]}]
+        lappend items [list "$arc input $edge slew" [format "input %s slew %.4g ns%s" $edge $s \
+            [expr {$in ? "" : " NOT BETWEEN the grid slews [dict get $pt slew_lo] and [dict get $pt slew_hi]"}]] $in [expr {$in ? 0.0 : Inf}]]
         foreach {kind key} [list cell_$edge delay_$edge ${edge}_transition trans_$edge] {
             set tab [::ixthal::liberty::arc_table $cellgrp $out $rel_pin $kind]
-            set want [::ixthal::liberty::interp $tab $s $load]
+            set w [::ixthal::liberty::interp $tab $s [dict get $sim load]]
+            dict set want $kind $w
             set got [dict get $sim $key]
-            set d [expr {abs($got - $want)}]
-            set lim [expr {max($rel * abs($want), $abs_ps / 1000.0)}]
-            set pass [expr {$d <= $lim}]
-            if {!$pass} { set ok 0 }
-            lappend items [format "%s %.4g ns vs table %.4g (%+.2f%%)%s" $kind $got $want \
-                [expr {$want != 0 ? 100.0 * ($got - $want) / $want : Inf}] [expr {$pass ? "" : " PAST LIMIT"}]]
+            set d [expr {abs($got - $w)}]
+            set l [expr {max($rel * abs($w), $abs_ps / 1000.0)}]
+            set pass [expr {$d <= $l}]
+            lappend items [list "$arc $kind" [format "%s %s %.4g ns vs table %.4g (%+.2f%%)%s" $arc $kind $got $w \
+                [expr {$w != 0 ? 100.0 * ($got - $w) / $w : Inf}] [expr {$pass ? "" : " PAST LIMIT"}]] $pass [expr {$d / $l}]]
         }
     }
+    # rise minus fall: a swapped edge moves it by twice the difference, even where rise and fall are close
+    foreach {name a b ka kb} {cell_rise-cell_fall delay_rise delay_fall cell_rise cell_fall
+                              rise_transition-fall_transition trans_rise trans_fall rise_transition fall_transition} {
+        set got [expr {[dict get $sim $a] - [dict get $sim $b]}]
+        set w [expr {[dict get $want $ka] - [dict get $want $kb]}]
+        set d [expr {abs($got - $w)}]
+        set pass [expr {$d <= $dabs}]
+        lappend items [list "$arc $name" [format "%s %s %+.2f ps vs tables %+.2f ps (limit %.3g ps)%s" $arc $name \
+            [expr {1000 * $got}] [expr {1000 * $w}] [expr {1000 * $dabs}] [expr {$pass ? "" : " PAST LIMIT"}]] $pass \
+            [expr {$dabs > 0 ? $d / $dabs : ($d > 0 ? Inf : 0.0)}]]
+    }
+    # timing_sense against the measured sense
+    set tg [::ixthal::liberty::timing_group $cellgrp $out $rel_pin]
+    set ts [::ixthal::liberty::find_all [lindex $tg 3] attr timing_sense]
+    set lsense [expr {[llength $ts] == 1 ? [string trim [lindex $ts 0 2] "\" "] : "([llength $ts] timing_sense attributes)"}]
+    set pass [expr {$lsense eq [dict get $sim sense]}]
+    lappend items [list "$arc timing_sense" [format "%s timing_sense %s, measured %s%s" $arc $lsense [dict get $sim sense] \
+        [expr {$pass ? "" : " MISMATCH"}]] $pass [expr {$pass ? 0.0 : Inf}]]
+    set ok 1
+    foreach it $items { if {![lindex $it 2]} { set ok 0 } }
     return [list $ok $items]
 }
 
-proc ::ixthal::libcheck::do_resim {opts numbers} {
+proc ::ixthal::libcheck::resim_limits {numbers} {
     set li [dict get $numbers liberty]
+    foreach k {resim_rel_max resim_abs_ps_max resim_diff_abs_ps_max} {
+        if {![dict exists $li $k]} { error "numbers.json has no liberty.$k" }
+    }
+    return [dict create rel [dict get $li resim_rel_max] abs_ps [dict get $li resim_abs_ps_max] \
+        diff_abs_ps [dict get $li resim_diff_abs_ps_max]]
+}
+
+# One GATE line from the judged items of every arc and point of a cell at a corner:
+# items: list of {point what text pass ratio}.
+proc ::ixthal::libcheck::resim_line {subject items narcs npts} {
+    set worst {}
+    set wr -1.0
+    set bad {}
+    foreach it $items {
+        lassign $it p what text pass ratio
+        if {$ratio > $wr} { set wr $ratio; set worst "$p $text" }
+        if {!$pass} { lappend bad "$p $text" }
+    }
+    if {![llength $items]} {
+        return "GATE liberty-resim $subject FAIL nothing compared"
+    }
+    set head "$narcs arcs x $npts points, [llength $items] figures"
+    if {[llength $bad]} {
+        return "GATE liberty-resim $subject FAIL $head, [llength $bad] past the limit: [join $bad {; }]"
+    }
+    return "GATE liberty-resim $subject PASS $head; worst (ratio to its limit [format %.3g $wr]) $worst"
+}
+
+proc ::ixthal::libcheck::lib_cellgrp {path cellname} {
+    set tree [::ixthal::liberty::read_file $path]
+    set lib [::ixthal::liberty::find_one $tree group library $path]
+    ::ixthal::liberty::check_units [lindex $lib 3] $path
+    set cg {}
+    foreach c [::ixthal::liberty::find_all [lindex $lib 3] group cell] {
+        if {[lindex $c 2 0] eq $cellname} { lappend cg $c }
+    }
+    if {[llength $cg] != 1} { error "$path has [llength $cg] cells $cellname" }
+    return [lindex $cg 0]
+}
+
+proc ::ixthal::libcheck::do_resim {opts numbers} {
     set cellname [dict get $opts -cell]
     set corners [dict get $numbers corners]
-    if {[dict get $opts -corners] ne {}} {
-        set sel {}
-        foreach c [split [dict get $opts -corners] ,] {
-            if {![dict exists $corners $c]} { error "no corner $c in numbers.json" }
-            dict set sel $c [dict get $corners $c]
-        }
-        set corners $sel
-    }
-    lassign [::ixthal::resim::point $numbers] load target slo shi
     set lines {}
     set ok 1
-    # corners side by side (one ngspice each), in two rounds: the first sets the driver loads
+    if {[catch {
+        set lim [resim_limits $numbers]
+        set pts [::ixthal::resim::points $numbers]
+        ::ixthal::resim::levels $numbers
+        set fn [::ixthal::resim::cell_fn $cellname [dict get $opts -cells]]
+        set pins [dict get $fn inputs]
+        if {[dict get $opts -netlist] eq {}} { error "resim needs -netlist" }
+    } err]} {
+        foreach cn [dict keys $corners] { lappend lines "GATE liberty-resim $cellname/$cn FAIL [string map {\n { }} $err]" }
+        return [list 0 $lines]
+    }
+    # every corner, arc and point side by side (one ngspice each), in two rounds: the first sets the
+    # driver loads
     set st {}
+    set cerr {}
     dict for {cn corner} $corners {
         if {[catch {
-            set path [file join [dict get $opts -lib] [dict get $corner lib].lib]
-            set tree [::ixthal::liberty::read_file $path]
-            set lib [::ixthal::liberty::find_one $tree group library $path]
-            ::ixthal::liberty::check_units [lindex $lib 3] $path
-            set cg {}
-            foreach c [::ixthal::liberty::find_all [lindex $lib 3] group cell] {
-                if {[lindex $c 2 0] eq $cellname} { set cg $c }
+            set cg [lib_cellgrp [file join [dict get $opts -lib] [dict get $corner lib].lib] $cellname]
+            dict set st $cn cg $cg
+            foreach pin $pins {
+                set spec [::ixthal::resim::cell_spec $cellname [dict get $opts -cells] $pin]
+                foreach pt $pts {
+                    dict set st $cn runs [list $pin [dict get $pt name]] [dict create spec $spec pt $pt corner $corner]
+                }
             }
-            if {$cg eq {}} { error "$path has no cell $cellname" }
-            set spec [::ixthal::resim::cell_spec $cellname [dict get $opts -cells]]
-            dict set st $cn [dict create cg $cg spec $spec corner $corner]
         } err]} {
-            dict set st $cn [dict create error $err]
+            dict set cerr $cn $err
+            dict unset st $cn
         }
     }
     foreach round {1 2} {
+        set chans {}
         dict for {cn s} $st {
-            if {[dict exists $s error]} continue
-            if {[catch {
-                if {$round == 1} {
-                    set cr $load
-                    set cf $load
-                } else {
-                    set r1 [dict get $s sim]
-                    set cr [expr {$load * $target / [dict get $r1 slew_rise]}]
-                    set cf [expr {$load * $target / [dict get $r1 slew_fall]}]
+            dict for {key r} [dict get $s runs] {
+                if {[dict exists $r error]} continue
+                if {[catch {
+                    set pt [dict get $r pt]
+                    set load [dict get $pt load]
+                    if {$round == 1} {
+                        set cr $load
+                        set cf $load
+                    } else {
+                        set r1 [dict get $r sim]
+                        set cr [expr {$load * [dict get $pt slew_target] / [dict get $r1 slew_rise]}]
+                        set cf [expr {$load * [dict get $pt slew_target] / [dict get $r1 slew_fall]}]
+                    }
+                    set prep [::ixthal::resim::prepare [dict get $r spec] [dict get $opts -netlist] [dict get $r corner] $numbers \
+                        [file join [dict get $opts -out] resim $cellname $cn [join $key _] $round] $load $cr $cf]
+                    dict set st $cn runs $key prep $prep
+                    dict set st $cn runs $key ch [::ixthal::resim::start $prep]
+                } err]} {
+                    dict set st $cn runs $key error $err
                 }
-                set prep [::ixthal::resim::prepare [dict get $s spec] [dict get $opts -netlist] [dict get $s corner] $numbers \
-                    [file join [dict get $opts -out] resim $cn $round] $cr $cf]
-                dict set st $cn prep $prep
-                dict set st $cn ch [::ixthal::resim::start $prep]
-            } err]} {
-                dict set st $cn error $err
             }
         }
         dict for {cn s} $st {
-            if {[dict exists $s error]} continue
-            if {[catch {::ixthal::resim::finish [dict get $s prep] [dict get $s ch]} r]} {
-                dict set st $cn error $r
-            } else {
-                dict set st $cn sim $r
+            dict for {key r} [dict get $s runs] {
+                if {[dict exists $r error]} continue
+                if {[catch {::ixthal::resim::finish [dict get $r prep] [dict get $r ch] $numbers} res]} {
+                    dict set st $cn runs $key error $res
+                } else {
+                    dict set st $cn runs $key sim $res
+                }
             }
         }
     }
-    dict for {cn s} $st {
+    set rep {}
+    dict for {cn corner} $corners {
         set subject "$cellname/$cn"
-        if {[catch {
-            if {[dict exists $s error]} { error [dict get $s error] }
-            set spec [dict get $s spec]
-            set sim [dict get $s sim]
-            lassign [resim_compare [dict get $s cg] [dict get $spec output] [dict get $spec pin] $sim [dict get $sim load] \
-                $slo $shi [dict get $li resim_rel_max] [dict get $li resim_abs_ps_max]] good items
-        } err]} {
-            lappend lines "GATE liberty-resim $subject FAIL [string map {\n { }} $err]"
+        if {[dict exists $cerr $cn]} {
+            lappend lines "GATE liberty-resim $subject FAIL [string map {\n { }} [dict get $cerr $cn]]"
             set ok 0
             continue
         }
-        set head [format "arc %s->%s at load %.4g pF, input slew %.4g ns rise / %.4g ns fall" [dict get $spec pin] \
-            [dict get $spec output] [dict get $sim load] [dict get $sim slew_rise] [dict get $sim slew_fall]]
-        lappend lines "GATE liberty-resim $subject [expr {$good ? "PASS" : "FAIL"}] $head: [join $items {; }]"
-        if {!$good} { set ok 0 }
+        set items {}
+        set errs {}
+        dict for {key r} [dict get $st $cn runs] {
+            lassign $key pin pname
+            set spec [dict get $r spec]
+            if {[catch {
+                if {[dict exists $r error]} { error [dict get $r error] }
+                set sim [dict get $r sim]
+                lassign [resim_compare [dict get $st $cn cg] [dict get $spec output] $pin $sim [dict get $r pt] $lim] good its
+                foreach it $its { lappend items [list $pname {*}$it] }
+                lappend rep [format "%s %s %s->%s at %s: load %.4g pF, input slew %.4g ns rise / %.4g ns fall" $cn $pname $pin \
+                    [dict get $spec output] $pname [dict get $sim load] [dict get $sim slew_rise] [dict get $sim slew_fall]]
+                foreach it $its { lappend rep "$cn $pname [lindex $it 1]" }
+            } err]} {
+                lappend errs "$pin->[dict get $spec output] $pname: [string map {\n { }} $err]"
+            }
+        }
+        if {[llength $errs]} {
+            set line "GATE liberty-resim $subject FAIL [join $errs {; }]"
+        } else {
+            set line [resim_line $subject $items [llength $pins] [llength $pts]]
+        }
+        lappend lines $line
+        lappend rep $line
+        if {![string match "GATE liberty-resim $subject PASS *" $line]} { set ok 0 }
+    }
+    if {[catch {
+        set d [file join [dict get $opts -out] resim $cellname]
+        file mkdir $d
+        set f [open [file join $d report.txt] w]; puts $f [join $rep \n]; close $f
+    } err]} {
+        lappend lines "GATE liberty-resim $cellname/report FAIL cannot write the report: $err"
+        set ok 0
     }
     return [list $ok $lines]
 }
@@ -292,7 +393,6 @@ proc ::ixthal::libcheck::do_resim {opts numbers} {
 # ---------------------------------------------------------------------------------------------
 # OpenSTA: read each library, time each threshold cell's arcs at the numbers.json table point.
 proc ::ixthal::libcheck::sta_exe {} {
-    if {[info exists ::env(IXTHAL_STA)]} { return $::env(IXTHAL_STA) }
     set e [auto_execok sta]
     if {$e eq {}} { error "OpenSTA (sta) is not on PATH" }
     return [lindex $e 0]
@@ -316,6 +416,22 @@ proc ::ixthal::libcheck::sta_problems {text} {
     return $bad
 }
 
+# The arcs OpenSTA timed against the table values: timed is a list of {what sta_ns table_ns}; each
+# relative difference must be at most tol. Returns {ok worst worst_what problems}.
+proc ::ixthal::libcheck::sta_judge {timed tol} {
+    set worst -1.0
+    set wkey {}
+    set bad {}
+    foreach t $timed {
+        lassign $t what d want
+        set rel [expr {$want != 0 ? abs($d - $want) / abs($want) : ($d == $want ? 0.0 : Inf)}]
+        if {$rel > $worst} { set worst $rel; set wkey $what }
+        if {$rel > $tol} { lappend bad "$what: sta $d ns, table $want ns" }
+    }
+    if {![llength $timed]} { lappend bad "no arc timed" }
+    return [list [expr {![llength $bad]}] $worst $wkey $bad]
+}
+
 proc ::ixthal::libcheck::do_sta {opts numbers} {
     set li [dict get $numbers liberty]
     set tp [dict get $numbers verilog table_point]
@@ -326,6 +442,14 @@ proc ::ixthal::libcheck::do_sta {opts numbers} {
     set lines {}
     set ok 1
     set exe {}
+    foreach k {sta_rel_max sta_sdc} {
+        if {![dict exists $li $k]} {
+            foreach cn [dict keys [dict get $numbers corners]] { lappend lines "GATE liberty-sta $cn FAIL numbers.json has no liberty.$k" }
+            return [list 0 $lines]
+        }
+    }
+    set tol [dict get $li sta_rel_max]
+    set sdc [dict get $li sta_sdc]
     if {[catch {sta_exe} exe]} {
         foreach cn [dict keys [dict get $numbers corners]] { lappend lines "GATE liberty-sta $cn FAIL $exe" }
         return [list 0 $lines]
@@ -366,8 +490,8 @@ proc ::ixthal::libcheck::do_sta {opts numbers} {
                 puts $f "endmodule"
                 close $f
                 append script "read_verilog {$v}\nlink_design top_$cname\n"
-                append script "create_clock -name vclk -period 10\n"
-                append script "set_input_delay 0 -clock vclk \[all_inputs\]\nset_output_delay 0 -clock vclk \[get_ports z\]\n"
+                append script "create_clock -name vclk -period [dict get $sdc clock_period_ns]\n"
+                append script "set_input_delay [dict get $sdc input_delay_ns] -clock vclk \[all_inputs\]\nset_output_delay [dict get $sdc output_delay_ns] -clock vclk \[get_ports z\]\n"
                 append script "set_input_transition $slew \[all_inputs\]\nset_load $load \[get_ports z\]\n"
                 foreach p $ins {
                     foreach kind {cell_rise cell_fall} edge {rise fall} {
@@ -389,7 +513,7 @@ proc ::ixthal::libcheck::do_sta {opts numbers} {
             if {[string first IXTHAL_READ_OK $text] < 0 || [string first IXTHAL_END $text] < 0} {
                 error "sta did not run the whole check script"
             }
-            set worst 0.0
+            set timed {}
             foreach e $expect {
                 lassign $e cname p outp kind want
                 # the report of this arc and output edge: ^ rise, v fall
@@ -404,18 +528,17 @@ proc ::ixthal::libcheck::do_sta {opts numbers} {
                     if {[lindex $de 1] eq $sym} { lappend found [lindex $de 0] }
                 }
                 if {[llength $found] != 1} { error "sta timed [llength $found] $kind edges for $cname $p->$outp" }
-                set d [lindex $found 0]
-                set rel [expr {abs($d - $want) / $want}]
-                if {$rel > $worst} { set worst $rel }
-                if {$rel > 1e-4} { error "sta times $cname $p->$outp $kind as $d ns, the table holds $want ns" }
+                lappend timed [list "$cname $p->$outp $kind" [lindex $found 0] $want]
             }
+            lassign [sta_judge $timed $tol] good worst wkey bad
+            if {!$good} { error "sta timing differs from the tables by more than [format %.3g $tol] (relative): [join $bad {; }]" }
         } err]} {
             lappend lines "GATE liberty-sta $cn FAIL [string map {\n { }} $err]"
             set ok 0
             continue
         }
-        lappend lines [format "GATE liberty-sta %s PASS read without warnings; %d arc delays at (%s ns, %s pF) equal the tables" \
-            $cn [llength $expect] $slew $load]
+        lappend lines [format "GATE liberty-sta %s PASS read without warnings; %d arc delays at (%s ns, %s pF) equal the tables, worst %.3g relative at %s (limit %.3g)" \
+            $cn [llength $expect] $slew $load $worst $wkey $tol]
     }
     return [list $ok $lines]
 }
@@ -423,8 +546,13 @@ proc ::ixthal::libcheck::do_sta {opts numbers} {
 # Pin capacitance and leakage against independent benches (signoff/liberty_xcheck.tcl).
 proc ::ixthal::libcheck::do_xcheck {opts numbers} {
     set xo [dict create -lib [dict get $opts -lib] -netlist [dict get $opts -netlist] -cell [dict get $opts -cell] \
-        -cells [dict get $opts -cells] -corners [dict get $opts -corners] -out [file join [dict get $opts -out] xcheck]]
+        -cells [dict get $opts -cells] -out [file join [dict get $opts -out] xcheck]]
     return [::ixthal::xcheck::run $xo $numbers]
+}
+
+# Statetable, state_function and limits (signoff/liberty_entries.tcl).
+proc ::ixthal::libcheck::do_entries {opts numbers} {
+    return [::ixthal::entries::run $opts $numbers]
 }
 
 # Characterise the cell again (char/characterise.tcl) and write the libraries (views/liberty.tcl).
@@ -446,7 +574,7 @@ proc ::ixthal::libcheck::main {argv} {
     set ::env(PDK) ihp-sg13g2
     set mode [lindex $argv 0]
     set opts [dict create -committed [file join $root lib] -regen [file join $root build char regen lib] \
-        -lib [file join $root lib] -netlist {} -cell TH22 -corners {} -out [file join $root build char check] \
+        -lib [file join $root lib] -netlist {} -cell TH22 -out [file join $root build char check] \
         -cells [file join $root netlist cells.json] -work [file join $root build char regen] -area {}]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $opts $k]} { error "unknown option $k" }
@@ -462,7 +590,8 @@ proc ::ixthal::libcheck::main {argv} {
         all { list regen resim sta }
         full { list regen resim sta }
         xcheck { list xcheck }
-        default { error "usage: liberty_check.tcl regen|resim|sta|all|full|xcheck ?options?" }
+        entries { list entries }
+        default { error "usage: liberty_check.tcl regen|resim|sta|all|full|xcheck|entries ?options?" }
     }]
     if {$mode in {all full}} { dict set opts -lib [dict get $opts -committed] }
     if {$mode eq "full"} {
@@ -476,7 +605,6 @@ proc ::ixthal::libcheck::main {argv} {
         }
     }
     foreach part $parts {
-        if {$part eq "resim" && [dict get $opts -netlist] eq {}} { error "resim needs -netlist" }
         lassign [do_$part $opts $numbers] good l
         foreach x $l { puts $x }
         if {!$good} { set ok 0 }

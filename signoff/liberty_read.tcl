@@ -284,6 +284,16 @@ proc ::ixthal::liberty::cell_figures {cellgrp} {
                 dict set fig "$cname $pn $a" [list cap [number [attr $pb $a] "$cname $pn $a"]]
             }
         }
+        # capacitance ranges: each end in its written place (first the least, then the greatest)
+        foreach e {rise fall} {
+            foreach r [find_all $pb complex ${e}_capacitance_range] {
+                set v [lindex $r 2]
+                if {[llength $v] != 2} { error "liberty: $cname/$pn ${e}_capacitance_range has [llength $v] values" }
+                foreach x $v end {first second} {
+                    dict set fig "$cname $pn ${e}_capacitance_range $end" [list cap [number [string trim $x] "$cname $pn ${e}_capacitance_range"]]
+                }
+            }
+        }
         foreach tg [find_all $pb group timing] {
             set rel [string trim [attr [lindex $tg 3] related_pin "$cname/$pn timing"]]
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {

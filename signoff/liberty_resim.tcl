@@ -1,28 +1,45 @@
-# Ixthal Liberty re-simulation bench: an independent check of one arc, written apart from the
-# characteriser (char/): its own netlist reading, its own driver (an ideal ramp into a two-inverter
-# chain; its load set once from a first run, no search) and its own measurement (.meas cards in a
-# plain batch deck). One transient drives the arc's input up (the output rises) and, after the
-# other inputs have gone low, down again (the output falls); the measured input slews are what the
-# table is interpolated at.
+# Ixthal Liberty re-simulation bench: an independent check of every input arc, written apart from
+# the characteriser (char/): its own netlist reading, its own driver (an ideal ramp into a
+# two-inverter chain; its load set once from a first run, no search) and its own measurement (.meas
+# cards in a plain batch deck). One transient drives the arc's input up and, after the other inputs
+# have gone low, down again; the output's level before and after each input edge gives the arc's
+# measured sense (the output edge the input's rising edge causes), and the measured input slews
+# are what the tables are interpolated at.
+#
+# Numbers (spec/numbers.json liberty): slews_ns, loads_pf, delay_threshold, slew_lower, slew_upper;
+# resim_points (the table intervals the bench aims into); resim_level_high_frac and
+# resim_level_low_frac (an output level reads high at or above the first times VDD, low at or below
+# the second, anything between is undecided).
 package require json
 
 namespace eval ::ixthal::resim {}
 
-# The cell's function from netlist/cells.json; the arc is its first input.
-proc ::ixthal::resim::cell_spec {cellname cellsjson} {
+# The cell's function from netlist/cells.json: dict name inputs output m weights.
+proc ::ixthal::resim::cell_fn {cellname cellsjson} {
     if {![file readable $cellsjson]} { error "resim: cannot read $cellsjson" }
     set f [open $cellsjson r]; set t [read $f]; close $f
     set d [::json::json2dict $t]
     if {![dict exists $d cells $cellname]} { error "resim: $cellsjson has no cell $cellname" }
     set c [dict get $d cells $cellname]
-    set inputs [dict get $c inputs]
-    set w [dict get $c weights]
-    set m [dict get $c m]
-    set pin [lindex $inputs 0]
-    set wp [lindex $w 0]
-    # other inputs high for the rising edge: heaviest first while the sum stays below m
+    foreach k {inputs output m weights} {
+        if {![dict exists $c $k]} { error "resim: $cellsjson cell $cellname has no '$k'" }
+    }
+    return [dict create name $cellname inputs [dict get $c inputs] output [dict get $c output] \
+        m [dict get $c m] weights [dict get $c weights]]
+}
+
+# The arc of input pin: the other inputs held high during the rising edge (heaviest first while the
+# sum stays below m), so that this input's edge alone moves the output.
+proc ::ixthal::resim::cell_spec {cellname cellsjson pin} {
+    set fn [cell_fn $cellname $cellsjson]
+    set inputs [dict get $fn inputs]
+    set w [dict get $fn weights]
+    set m [dict get $fn m]
+    set i [lsearch -exact $inputs $pin]
+    if {$i < 0} { error "resim: $cellname has no input $pin" }
+    set wp [lindex $w $i]
     set others {}
-    foreach p [lrange $inputs 1 end] q [lrange $w 1 end] { lappend others [list $p $q] }
+    foreach p $inputs q $w { if {$p ne $pin} { lappend others [list $p $q] } }
     set sum 0
     set high {}
     foreach pq [lsort -integer -decreasing -index 1 $others] {
@@ -30,7 +47,7 @@ proc ::ixthal::resim::cell_spec {cellname cellsjson} {
         if {$sum + $q < $m} { incr sum $q; lappend high $p }
     }
     if {$sum + $wp < $m} { error "resim: input $pin of $cellname cannot switch the output" }
-    return [dict create name $cellname inputs $inputs output [dict get $c output] pin $pin high_for_rise $high]
+    return [dict create name $cellname inputs $inputs output [dict get $fn output] pin $pin high_for_rise $high]
 }
 
 # Own netlist reading: continuation lines joined, CDL M-lines of the kit's MOS subcircuits called
@@ -55,33 +72,59 @@ proc ::ixthal::resim::dut_text {path subckt} {
     return [list "[join $out \n]\n" $ports]
 }
 
-# The point of the re-simulation, from the table indices: the load half-way between the two middle
-# grid loads, the input slew aimed at half-way between the two middle grid slews. Returns
-# {load slew_target slew_lo slew_hi}: the measured slews must fall strictly between slew_lo and
-# slew_hi (the neighbouring grid slews), which keeps the point off the grid.
-proc ::ixthal::resim::point {numbers} {
+# The points of the re-simulation, from liberty.resim_points: each names a slew interval j (between
+# slews_ns j and j+1) and a load interval k (between loads_pf k and k+1). The load is the middle of
+# its interval; the input slew is aimed at the middle of its interval and must be measured strictly
+# inside it, which keeps every point off the grid. Returns a list of dicts
+# {name p<n> load slew_target slew_lo slew_hi}.
+proc ::ixthal::resim::points {numbers} {
     set li [dict get $numbers liberty]
+    foreach k {slews_ns loads_pf resim_points} {
+        if {![dict exists $li $k]} { error "resim: numbers.json has no liberty.$k" }
+    }
     set loads [dict get $li loads_pf]
     set slews [dict get $li slews_ns]
-    set k [expr {[llength $loads] / 2 - 1}]
-    set load [expr {([lindex $loads $k] + [lindex $loads [expr {$k + 1}]]) / 2.0}]
-    set j [expr {[llength $slews] / 2 - 1}]
-    set lo [lindex $slews $j]
-    set hi [lindex $slews [expr {$j + 1}]]
-    return [list $load [expr {($lo + $hi) / 2.0}] $lo $hi]
+    set res {}
+    set n 1
+    foreach pt [dict get $li resim_points] {
+        set j [dict get $pt slew_interval]
+        set k [dict get $pt load_interval]
+        if {![string is integer -strict $j] || $j < 0 || $j + 1 >= [llength $slews]} { error "resim: resim_points slew_interval '$j' is not an interval of slews_ns" }
+        if {![string is integer -strict $k] || $k < 0 || $k + 1 >= [llength $loads]} { error "resim: resim_points load_interval '$k' is not an interval of loads_pf" }
+        set lo [lindex $slews $j]
+        set hi [lindex $slews [expr {$j + 1}]]
+        set load [expr {([lindex $loads $k] + [lindex $loads [expr {$k + 1}]]) / 2.0}]
+        lappend res [dict create name p$n load $load slew_target [expr {($lo + $hi) / 2.0}] slew_lo $lo slew_hi $hi]
+        incr n
+    }
+    if {![llength $res]} { error "resim: liberty.resim_points is empty" }
+    return $res
 }
 
-# Write the bench into dir. Two copies of the cell: R for the rising arc, F for the falling arc,
-# each behind its own driver chain (an ideal ramp into two inverters) loaded by cr / cf (pF).
-proc ::ixthal::resim::prepare {spec netlist corner numbers dir cr cf} {
+# The output levels (fractions of VDD) that read high and low.
+proc ::ixthal::resim::levels {numbers} {
+    set li [dict get $numbers liberty]
+    foreach k {resim_level_high_frac resim_level_low_frac} {
+        if {![dict exists $li $k]} { error "resim: numbers.json has no liberty.$k" }
+    }
+    set h [dict get $li resim_level_high_frac]
+    set l [dict get $li resim_level_low_frac]
+    if {!($l < $h)} { error "resim: liberty.resim_level_low_frac $l is not below resim_level_high_frac $h" }
+    return [list $h $l]
+}
+
+# Write the bench into dir. Two copies of the cell: R for the rising input edge, F for the falling
+# one, each behind its own driver chain (an ideal ramp into two inverters) loaded by cr / cf (pF),
+# each driving load (pF).
+proc ::ixthal::resim::prepare {spec netlist corner numbers dir load cr cf} {
     if {![info exists ::env(PDK_ROOT)]} { error "resim: PDK_ROOT is not set" }
     set ::env(PDK) ihp-sg13g2
     set li [dict get $numbers liberty]
-    lassign [point $numbers] load
     set vdd [dict get $corner vdd]
     set lo [expr {[dict get $li slew_lower] * $vdd}]
     set hi [expr {[dict get $li slew_upper] * $vdd}]
     set mid [expr {[dict get $li delay_threshold] * $vdd}]
+    file delete -force $dir
     file mkdir $dir
     set src [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $src]} { error "resim: the kit's .spiceinit is missing" }
@@ -124,7 +167,7 @@ proc ::ixthal::resim::prepare {spec netlist corner numbers dir cr cf} {
             }
         }
         append t "xdut$x [join $conn] $name\n"
-        append t "cz$x z$x 0 ${load}p\n"
+        append t "cz$x z$x 0 [format %.6g $load]p\n"
     }
     append t ".tran 1p 10n\n"
     append t ".meas tran slew_rise trig v(drr) val=$lo rise=1 targ v(drr) val=$hi rise=1\n"
@@ -133,8 +176,11 @@ proc ::ixthal::resim::prepare {spec netlist corner numbers dir cr cf} {
     append t ".meas tran slew_fall trig v(drf) val=$hi fall=1 targ v(drf) val=$lo fall=1\n"
     append t ".meas tran delay_fall trig v(drf) val=$mid fall=1 targ v(zf) val=$mid fall=1\n"
     append t ".meas tran trans_fall trig v(zf) val=$hi fall=1 targ v(zf) val=$lo fall=1\n"
+    # output levels: before and after the input's rising edge (1 ns), held through the other
+    # inputs' pulse (4.95 ns), after the input's falling edge (9.95 ns)
     foreach x {r f} {
         append t ".meas tran z${x}_before_rise find v(z$x) at=0.95n\n"
+        append t ".meas tran z${x}_after_rise find v(z$x) at=3.95n\n"
         append t ".meas tran z${x}_held find v(z$x) at=4.95n\n"
         append t ".meas tran z${x}_end find v(z$x) at=9.95n\n"
     }
@@ -150,42 +196,59 @@ proc ::ixthal::resim::start {prep} {
     return [open [list | sh -c {cd "$1" && exec "$2" -b resim.cir 2>&1} sh [dict get $prep dir] [lindex $exe 0]] r]
 }
 
-proc ::ixthal::resim::finish {prep ch} {
+# A level (V) read as 1, 0, or undecided (error).
+proc ::ixthal::resim::level {v vdd high low what} {
+    if {$v >= $high * $vdd} { return 1 }
+    if {$v <= $low * $vdd} { return 0 }
+    error "resim: output at $what is $v V, neither high (>= [expr {$high * $vdd}] V) nor low (<= [expr {$low * $vdd}] V)"
+}
+
+# The sense measured from the output levels (dict of the four levels of copy r and copy f, each 0/1):
+# the output edge the input's rising edge causes (copy r, 0.95 -> 3.95 ns) and the one its falling
+# edge causes (copy f, 4.95 -> 9.95 ns). positive_unate: rise with rise and fall with fall;
+# negative_unate: the reverse; anything else is an error.
+proc ::ixthal::resim::sense_of {lv} {
+    set up [expr {[dict get $lv zr_before_rise] == 0 && [dict get $lv zr_after_rise] == 1 ? "rise" :
+                  ([dict get $lv zr_before_rise] == 1 && [dict get $lv zr_after_rise] == 0 ? "fall" : "none")}]
+    set dn [expr {[dict get $lv zf_held] == 1 && [dict get $lv zf_end] == 0 ? "fall" :
+                  ([dict get $lv zf_held] == 0 && [dict get $lv zf_end] == 1 ? "rise" : "none")}]
+    if {$up eq "rise" && $dn eq "fall"} { return positive_unate }
+    if {$up eq "fall" && $dn eq "rise"} { return negative_unate }
+    error "resim: the input's rising edge gave output edge '$up', its falling edge '$dn': no unate sense"
+}
+
+# Read the finished run. Returns dict load slew_rise delay_rise trans_rise slew_fall delay_fall
+# trans_fall (ns) sense levels.
+proc ::ixthal::resim::finish {prep ch numbers} {
     set dir [dict get $prep dir]
     set vdd [dict get $prep vdd]
     set load [dict get $prep load]
+    lassign [levels $numbers] high low
     set log [read $ch]
     set rc [catch {close $ch} err]
     set f [open [file join $dir resim.log] w]; puts $f $log; close $f
     if {$rc} { error "resim: ngspice stopped: [string range $log end-300 end]" }
+    return [parse_log $log $vdd $load $high $low $dir]
+}
+
+proc ::ixthal::resim::parse_log {log vdd load high low {dir {}}} {
     set got {}
     foreach l [split $log \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $l -> k v] && [string is double -strict $v]} { dict set got $k $v }
     }
     set res [dict create load $load]
+    set lv {}
+    foreach x {r f} {
+        foreach k {before_rise after_rise held end} {
+            if {![dict exists $got z${x}_$k]} { error "resim: ngspice measured no z${x}_$k" }
+            dict set lv z${x}_$k [level [dict get $got z${x}_$k] $vdd $high $low z${x}_$k]
+        }
+    }
+    dict set res levels $lv
+    dict set res sense [sense_of $lv]
     foreach k {slew_rise delay_rise trans_rise slew_fall delay_fall trans_fall} {
         if {![dict exists $got $k]} { error "resim: ngspice measured no $k (see [file join $dir resim.log])" }
         dict set res $k [expr {[dict get $got $k] * 1e9}]
     }
-    foreach {k want} [list zr_before_rise 0 zr_held 1 zr_end 0 zf_before_rise 0 zf_held 1 zf_end 0] {
-        if {![dict exists $got $k]} { error "resim: ngspice measured no $k" }
-        set v [dict get $got $k]
-        if {($want && $v < 0.9 * $vdd) || (!$want && $v > 0.1 * $vdd)} {
-            error "resim: output at $k is $v V, expected [expr {$want ? "high" : "low"}]"
-        }
-    }
     return $res
-}
-
-# Two runs: the first with both driver loads at the point's load, the second with each driver load
-# scaled by (aimed slew / measured slew), which brings the input slews near the middle of their
-# grid interval. Returns the second run's figures.
-proc ::ixthal::resim::run {spec netlist corner numbers dir} {
-    lassign [point $numbers] load target
-    set p1 [prepare $spec $netlist $corner $numbers [file join $dir 1] $load $load]
-    set r1 [finish $p1 [start $p1]]
-    set cr [expr {$load * $target / [dict get $r1 slew_rise]}]
-    set cf [expr {$load * $target / [dict get $r1 slew_fall]}]
-    set p2 [prepare $spec $netlist $corner $numbers [file join $dir 2] $cr $cf]
-    return [finish $p2 [start $p2]]
 }

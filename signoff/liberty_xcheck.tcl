@@ -1,6 +1,6 @@
 # Ixthal Liberty cross-check of pin capacitance and leakage (gate liberty-xcheck).
 #
-#   tclsh signoff/liberty_xcheck.tcl -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
+#   tclsh signoff/liberty_xcheck.tcl -lib DIR -netlist FILE ?-cell TH22? ?-cells FILE? ?-out DIR?
 #   (also reached as: tclsh signoff/liberty_check.tcl xcheck ...)
 #
 # What the Liberty holds (char/char.tcl, views/liberty.tcl): an input's rise_/fall_capacitance is
@@ -59,12 +59,12 @@ namespace eval ::ixthal::xcheck {
 # Inputs: numbers, the cell's function, the netlist.
 proc ::ixthal::xcheck::numbers {} {
     variable root
-    set p [expr {[info exists ::env(IXTHAL_NUMBERS)] ? $::env(IXTHAL_NUMBERS) : [file join $root spec numbers.json]}]
+    set p [file join $root spec numbers.json]
     if {![file readable $p]} { error "xcheck: cannot read numbers file $p" }
     set f [open $p r]; set t [read $f]; close $f
     if {[catch {::json::json2dict $t} d]} { error "xcheck: $p is not valid JSON" }
     foreach k {slews_ns loads_pf slew_lower slew_upper xcheck_cap_rel_max xcheck_cap_state_rel_max
-               xcheck_leak_rel_max xcheck_leak_abs_pw xcheck_level_frac xcheck_hold_frac} {
+               xcheck_leak_rel_max xcheck_leak_abs_pw xcheck_level_frac xcheck_hold_frac xcheck_cap_diff_abs_pf} {
         if {![dict exists $d liberty $k]} { error "xcheck: $p has no liberty.$k" }
     }
     if {![dict exists $d corners]} { error "xcheck: $p has no corners" }
@@ -75,7 +75,8 @@ proc ::ixthal::xcheck::limits {numbers} {
     set li [dict get $numbers liberty]
     return [dict create cap_rel [dict get $li xcheck_cap_rel_max] cap_state_rel [dict get $li xcheck_cap_state_rel_max] \
         leak_rel [dict get $li xcheck_leak_rel_max] leak_abs_pw [dict get $li xcheck_leak_abs_pw] \
-        level_frac [dict get $li xcheck_level_frac] hold_frac [dict get $li xcheck_hold_frac]]
+        level_frac [dict get $li xcheck_level_frac] hold_frac [dict get $li xcheck_hold_frac] \
+        cap_diff_abs_pf [dict get $li xcheck_cap_diff_abs_pf]]
 }
 
 # The cell's threshold function from netlist/cells.json: dict inputs output m weights.
@@ -604,14 +605,18 @@ proc ::ixthal::xcheck::judge {lib sim fn limits} {
     set srel [dict get $limits cap_state_rel]
     set lrel [dict get $limits leak_rel]
     set labs [dict get $limits leak_abs_pw]
+    set dabs [dict get $limits cap_diff_abs_pf]
     set out [dict get $fn output]
     set means {}
     foreach pin [dict get $fn inputs] {
         if {![dict exists $lib pins $pin]} { lappend problems "$pin: no input pin in the Liberty"; continue }
         set lp [dict get $lib pins $pin]
+        # the bench's figures of each edge over its switching states: mean of the means, least, greatest
+        set bench {}
         foreach edge {rise fall} {
             set want [dict get $lp $edge]
             lassign [dict get $lp ${edge}_range] rlo rhi
+            if {$rlo > $rhi} { lappend problems "$pin ${edge}_capacitance_range ($rlo, $rhi): its first value (least) is greater than its second (greatest)" }
             set nsw 0
             foreach c [dict get $sim caps] {
                 if {[dict get $c pin] ne $pin || [dict get $c edge] ne $edge} continue
@@ -624,6 +629,7 @@ proc ::ixthal::xcheck::judge {lib sim fn limits} {
                     dict lappend means $pin $mean
                     set mn [tcl::mathfunc::min {*}$v]
                     set mx [tcl::mathfunc::max {*}$v]
+                    dict lappend bench $edge [list $mean $mn $mx]
                     lappend items [list "$pin/${edge}_capacitance\[$sn\]" [_rel $want $mean] $crel]
                     lappend items [list "$pin/${edge}_capacitance_range.min\[$sn\]" [_rel $rlo $mn] $crel]
                     lappend items [list "$pin/${edge}_capacitance_range.max\[$sn\]" [_rel $rhi $mx] $crel]
@@ -632,9 +638,27 @@ proc ::ixthal::xcheck::judge {lib sim fn limits} {
                         [_outside [dict get $c cap] $rlo $rhi] $srel]
                 }
             }
-            if {$nsw == 0} { lappend problems "$pin $edge: no switching state simulated" }
+            if {$nsw == 0} { lappend problems "$pin $edge: no switching state simulated"; continue }
             # the Liberty's own value inside its own range
             lappend items [list "$pin/${edge}_capacitance-vs-its-range" [_outside $want $rlo $rhi] $crel]
+        }
+        # rise minus fall (value and least range end) against the bench's rise minus fall, in pF: a swap of
+        # rise and fall moves it by twice the difference, even where the two are within cap_rel
+        if {[dict exists $bench rise] && [dict exists $bench fall]} {
+            set b {}
+            foreach edge {rise fall} {
+                set l [dict get $bench $edge]
+                dict set b $edge [list [expr {[tcl::mathop::+ {*}[lmap x $l {lindex $x 0}]] / double([llength $l])}] \
+                    [tcl::mathfunc::min {*}[lmap x $l {lindex $x 1}]] [tcl::mathfunc::max {*}[lmap x $l {lindex $x 2}]]]
+            }
+            # (the greatest ends are not compared this way: there the bench's ideal ramp and the
+            # characteriser's driver differ by up to 0.23 fF in rise minus fall, as much as a swap moves it)
+            foreach k {0 1} name {capacitance capacitance_range.min} {
+                set lr [expr {$k == 0 ? [dict get $lp rise] : [lindex [dict get $lp rise_range] [expr {$k - 1}]]}]
+                set lf [expr {$k == 0 ? [dict get $lp fall] : [lindex [dict get $lp fall_range] [expr {$k - 1}]]}]
+                set err [expr {($lr - $lf) - ([lindex [dict get $b rise] $k] - [lindex [dict get $b fall] $k])}]
+                lappend items [list "$pin/rise-fall_$name" $err $dabs pF]
+            }
         }
         # capacitance: the mean of rise and fall (views/liberty.tcl)
         if {[dict exists $means $pin] && [llength [dict get $means $pin]] >= 2} {
@@ -684,21 +708,26 @@ proc ::ixthal::xcheck::judge {lib sim fn limits} {
     set nfail 0
     set judged {}
     foreach it $items {
-        lassign $it what err allowed
+        lassign $it what err allowed unit
         set ratio [expr {$allowed > 0 ? abs($err) / $allowed : (abs($err) > 0 ? Inf : 0.0)}]
         set pass [expr {abs($err) <= $allowed}]
         if {!$pass} { incr nfail }
-        if {$ratio > $wr} { set wr $ratio; set worst [list $what $err $allowed] }
-        lappend judged [list $what $err $allowed $pass]
+        if {$ratio > $wr} { set wr $ratio; set worst [list $what $err $allowed $unit] }
+        lappend judged [list $what $err $allowed $pass $unit]
     }
     if {![llength $items]} { lappend problems "nothing compared" }
     set verdict [expr {$nfail == 0 && ![llength $problems] ? "PASS" : "FAIL"}]
     return [dict create verdict $verdict nitems [llength $items] nfail $nfail items $judged problems $problems worst $worst]
 }
 
-proc ::ixthal::xcheck::pct {x} {
+proc ::ixthal::xcheck::pct {x {unit {}}} {
     if {$x == Inf || $x == -Inf} { return "inf" }
+    if {$unit eq "pF"} { return [format "%+.3g fF" [expr {1000.0 * $x}]] }
     return [format %+.3g%% [expr {100.0 * $x}]]
+}
+proc ::ixthal::xcheck::lim_text {x {unit {}}} {
+    if {$unit eq "pF"} { return [format "%.3g fF" [expr {1000.0 * $x}]] }
+    return [format %.3g%% [expr {100.0 * $x}]]
 }
 
 proc ::ixthal::xcheck::gate_line {corner res} {
@@ -706,8 +735,8 @@ proc ::ixthal::xcheck::gate_line {corner res} {
     if {[dict get $res worst] eq {}} {
         set w "worst none (nothing compared)"
     } else {
-        lassign [dict get $res worst] what err allowed
-        set w "worst $what [pct $err] (limit [format %.3g%% [expr {100.0 * $allowed}]])"
+        lassign [dict get $res worst] what err allowed unit
+        set w "worst $what [pct $err $unit] (limit [lim_text $allowed $unit])"
     }
     set line "GATE liberty-xcheck $corner $v $w, [dict get $res nitems] figures"
     if {[dict get $res nfail]} { append line ", [dict get $res nfail] past the limit" }
@@ -852,8 +881,8 @@ proc ::ixthal::xcheck::simulate {fn netlist corners numbers base} {
 proc ::ixthal::xcheck::report_lines {corner res sim fn} {
     set l {}
     foreach it [dict get $res items] {
-        lassign $it what err allowed pass
-        lappend l [format "%s %-62s %10s  limit %6.3g%%  %s" $corner $what [pct $err] [expr {100.0 * $allowed}] [expr {$pass ? "ok" : "PAST LIMIT"}]]
+        lassign $it what err allowed pass unit
+        lappend l [format "%s %-62s %10s  limit %8s  %s" $corner $what [pct $err $unit] [lim_text $allowed $unit] [expr {$pass ? "ok" : "PAST LIMIT"}]]
     }
     foreach c [dict get $sim caps] {
         if {[dict get $c switch]} {
@@ -896,18 +925,10 @@ proc ::ixthal::xcheck::verdicts {corners fn libs sims limits} {
     return [list $ok $lines $rep]
 }
 
-# The whole gate: returns {ok lines}. opts: -lib DIR -netlist FILE -cell -cells -corners -out DIR
+# The whole gate, at every corner of numbers.json: returns {ok lines}. opts: -lib DIR -netlist FILE -cell -cells -out DIR
 # (the run folder: workers in DIR/w0.., the report in DIR/report.txt).
 proc ::ixthal::xcheck::run {opts numbers} {
     set corners [dict get $numbers corners]
-    if {[dict exists $opts -corners] && [dict get $opts -corners] ne {}} {
-        set sel {}
-        foreach c [split [dict get $opts -corners] ,] {
-            if {![dict exists $corners $c]} { error "xcheck: no corner $c in numbers.json" }
-            dict set sel $c [dict get $corners $c]
-        }
-        set corners $sel
-    }
     set limits [limits $numbers]
     set out [dict get $opts -out]
     set fn {}
@@ -953,7 +974,7 @@ proc ::ixthal::xcheck::run {opts numbers} {
 proc ::ixthal::xcheck::main {argv} {
     variable root
     set ::env(PDK) ihp-sg13g2
-    set opts [dict create -lib [file join $root lib] -netlist {} -cell TH22 -corners {} \
+    set opts [dict create -lib [file join $root lib] -netlist {} -cell TH22 \
         -out [file join $root build char xcheck] -cells [file join $root netlist cells.json]]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "unknown option $k" }

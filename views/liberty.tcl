@@ -140,8 +140,8 @@ proc ::ixthal::libw::write_lib {path cname corner numbers results areas fills} {
     append t "  default_inout_pin_cap : 0;\n"
     append t "  default_input_pin_cap : 0;\n"
     append t "  default_leakage_power_density : 0;\n"
-    append t "  default_max_capacitance : [g6 [lindex $loads end]];\n"
-    append t "  default_max_transition : [g6 [lindex $slews end]];\n"
+    append t "  default_max_capacitance : [g6 [tcl::mathfunc::max {*}$loads]];\n"
+    append t "  default_max_transition : [g6 [tcl::mathfunc::max {*}$slews]];\n"
     append t "  default_output_pin_cap : 0;\n"
     append t "  in_place_swap_mode : match_footprint;\n"
     foreach k {input_threshold_pct_fall input_threshold_pct_rise} { append t "  $k : $dth;\n" }
@@ -221,7 +221,7 @@ proc ::ixthal::libw::cell_text {cell r area tmpl numbers corner} {
         if {![dict exists $r pins $p]} { error "liberty: cell $cell has no capacitance for pin $p" }
         set c [dict get $r pins $p]
         append t "    pin ($p) \{\n      direction : \"input\";\n"
-        append t "      max_transition : [g6 [lindex $slews end]];\n"
+        append t "      max_transition : [g6 [tcl::mathfunc::max {*}$slews]];\n"
         append t "      capacitance : [g6 [expr {([dict get $c rise] + [dict get $c fall]) / 2.0}]];\n"
         append t "      rise_capacitance : [g6 [dict get $c rise]];\n"
         append t "      rise_capacitance_range ([join [lmap x [dict get $c rise_range] {g6 $x}] {, }]);\n"
@@ -231,8 +231,8 @@ proc ::ixthal::libw::cell_text {cell r area tmpl numbers corner} {
     }
     append t "    pin ($out) \{\n      direction : \"output\";\n"
     append t "      state_function : \"IQ\";\n"
-    append t "      min_capacitance : [g6 [lindex $loads 0]];\n"
-    append t "      max_capacitance : [g6 [lindex $loads end]];\n"
+    append t "      min_capacitance : [g6 [tcl::mathfunc::min {*}$loads]];\n"
+    append t "      max_capacitance : [g6 [tcl::mathfunc::max {*}$loads]];\n"
     foreach p $inputs {
         set tabs {}
         set sense {}
