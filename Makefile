@@ -37,7 +37,7 @@ test:
 	tclsh tests/run.tcl
 
 # Liberty gates on the libraries `make` just wrote, against the committed ones (make snapshot): every
-# figure regenerated (regen), one arc of each characterised cell re-simulated (resim) and OpenSTA (sta),
+# figure regenerated (regen), every input arc of each characterised cell re-simulated (resim) and OpenSTA (sta),
 # on the committed libraries as they were before the run.
 .PHONY: liberty-gates
 liberty-gates: char-cells-json

@@ -6,11 +6,11 @@
 #                  corners of spec/numbers.json (char-<CELL>) and write lib/*.lib: those cells and the
 #                  fill cells (area only)
 #   anchor         gate 6f: the characteriser on the kit's sg13g2_inv_1 against the kit's Liberty
-#   liberty-check  gate 6e: regenerate and compare with the committed lib/*.lib, re-simulate one arc
-#                  of each characterised cell with an independent bench, and read every library with
-#                  OpenSTA
+#   liberty-check  gate 6e: regenerate and compare with the committed lib/*.lib, re-simulate every
+#                  input arc of each characterised cell with an independent bench, and read every
+#                  library with OpenSTA
 #   liberty-resim  the re-simulation part alone, on $(LIB_DIR), each characterised cell (the 'Liberty
-#                  delay halved' fault)
+#                  delay halved', 'timing_sense flipped' and 'edge swap' faults)
 #   liberty-sta    the OpenSTA part alone, on $(LIB_DIR)
 #
 # Each cell is characterised from its extracted netlist with parasitic capacitance,
@@ -69,7 +69,7 @@ liberty-check: char-cells-json $(foreach c,$(CHAR_CELLS),$(call char_netlist,$(c
 	$(TCLSH) $(ROOT)/signoff/liberty_check.tcl sta -lib $(LIB_COMMITTED) -out $(CHAR_BUILD)/check || st=1; \
 	exit $$st
 
-# Shell text: re-simulate one arc of each characterised cell on the libraries in $(1); sets st=1 on a failure.
+# Shell text: re-simulate every input arc of each characterised cell on the libraries in $(1); sets st=1 on a failure.
 char_resim = for c in $(CHAR_CELLS); do \
 	    $(TCLSH) $(ROOT)/signoff/liberty_check.tcl resim -lib $(1) -cells $(CHAR_CELLS_JSON) -cell $$c \
 	        -netlist $(BUILD)/$$c/ext/$$c.pex.spice -out $(CHAR_BUILD)/check || st=1; done;

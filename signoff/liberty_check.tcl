@@ -4,23 +4,34 @@
 #       every figure of each committed library (table values, capacitances, leakage, area) within
 #       regen_rel_max or regen_abs_ps_max (time figures) of the regenerated library;
 #       prints GATE liberty-regen <corner> PASS|FAIL worst ...
-#   tclsh signoff/liberty_check.tcl resim -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
-#       one arc (the cell's first input, both edges) re-simulated by signoff/liberty_resim.tcl at a
-#       point between grid slews and loads, within resim_rel_max or resim_abs_ps_max of the table's
-#       bilinear interpolation; prints GATE liberty-resim <cell>/<corner> PASS|FAIL ...
+#   tclsh signoff/liberty_check.tcl resim -lib DIR -netlist FILE ?-cell TH22? ?-cells FILE? ?-out DIR?
+#       every input arc (both edges) re-simulated by signoff/liberty_resim.tcl at each point of
+#       resim_points (between grid slews and loads): each table within resim_rel_max or
+#       resim_abs_ps_max of its bilinear interpolation, rise minus fall (delays, transitions) within
+#       resim_diff_abs_ps_max of the tables' rise minus fall, timing_sense equal to the measured
+#       sense; prints GATE liberty-resim <cell>/<corner> PASS|FAIL ..., every figure in
+#       -out/resim/<cell>/report.txt
 #   tclsh signoff/liberty_check.tcl sta -lib DIR ?-out DIR?
-#       OpenSTA reads each library without a warning or error and times each cell's arcs at the
-#       numbers.json table point to the table's value; prints GATE liberty-sta <corner> PASS|FAIL ...
+#       OpenSTA (sta, found on PATH) reads each library without a warning or error and times each
+#       cell's arcs at the numbers.json table point (verilog.table_point) under the SDC of
+#       liberty.sta_sdc to the table's value within liberty.sta_rel_max; prints
+#       GATE liberty-sta <corner> PASS|FAIL ...
 #   tclsh signoff/liberty_check.tcl all -committed DIR -regen DIR -netlist FILE ?-out DIR?
 #       the three above, on libraries already regenerated into -regen
 #   tclsh signoff/liberty_check.tcl full -committed DIR -netlist FILE ?-work DIR? ?-regen DIR? ?-out DIR?
 #       characterises the cell into -work, writes the libraries into -regen, then all three checks
-#   tclsh signoff/liberty_check.tcl xcheck -lib DIR -netlist FILE ?-cell TH22? ?-corners tt,ss,ff? ?-out DIR?
+#   tclsh signoff/liberty_check.tcl xcheck -lib DIR -netlist FILE ?-cell TH22? ?-cells FILE? ?-out DIR?
 #       pin capacitance (rise/fall, their ranges, capacitance) and leakage (every `when` state and
 #       cell_leakage_power) against independent ngspice benches (signoff/liberty_xcheck.tcl), run in
 #       -out/xcheck; prints GATE liberty-xcheck <corner> PASS|FAIL worst ... (not part of all/full)
+#   tclsh signoff/liberty_check.tcl entries -lib DIR -netlist FILE ?-cell TH22? ?-cells FILE? ?-out DIR?
+#       statetable and state_function against the threshold equation and a behaviour run, the max_*
+#       and min_capacitance limits against the table indices (signoff/liberty_entries.tcl); prints
+#       GATE liberty-entries <cell>/<corner> PASS|FAIL ... (not part of all/full)
 #
-# Limits come from spec/numbers.json (liberty). Exit status 0 only when every GATE line is PASS.
+# Every corner of spec/numbers.json is checked; limits come from its liberty section, and no option
+# or environment variable changes a limit, a tool or the corners. Exit status 0 only when every
+# GATE line is PASS.
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_read.tcl]
 source [file join $here liberty_resim.tcl]

@@ -18,7 +18,12 @@
 #    through a 0 V source between the ramp's own threshold times (known, not measured), at one table
 #    load; C = |Q| / ((upper - lower) VDD). The output starts held by a switch that opens before the
 #    ramp. The mean over the slews, the least and the greatest are compared with the Liberty's value
-#    and range ends (limit xcheck_cap_rel_max), the mean of rise and fall with `capacitance`.
+#    and range ends (limit xcheck_cap_rel_max), the mean of rise and fall with `capacitance`. Rise
+#    minus fall of the capacitance and of the least range end are compared with the bench's rise
+#    minus fall (limit xcheck_cap_diff_abs_pf, in pF): on TH22 rise and fall differ by 2-4 %, less
+#    than xcheck_cap_rel_max, so a swap of rise and fall shows only there. The greatest range ends
+#    are not compared this way (the bench and the characteriser differ there by up to 0.23 fF in
+#    rise minus fall). A range written greatest first is a FAIL of its own.
 #  - every other relevant state of the other inputs and of the output (the edge leaves the output
 #    where it is): small-signal AC at DC operating points spread over the slew window, the
 #    capacitance averaged over the window (the quasi-static charge); it must lie within the

@@ -239,19 +239,39 @@ test lib-4.3 {regeneration gate: a missing, a truncated and a garbled committed 
 
 # ---------------------------------------------------------------------------------------------
 # Re-simulation comparison (synthetic bench figures)
-proc resim_case {f {small 0} {slew 0.25} {abs_off 0}} {
+set RLIM [::ixthal::libcheck::resim_limits $NUM]
+set PT [dict create slew_lo [lindex $SLEWS 2] slew_hi [lindex $SLEWS 3]]
+proc tt_cell {} {
     set d [synth_libs [file join $::TMP rc]]
-    set lib [::ixthal::liberty::find_one [::ixthal::liberty::read_file [file join $d ixthal_tt_1p20V_27C.lib]] group library]
-    set cg [lindex [::ixthal::liberty::find_all [lindex $lib 3] group cell] 0]
-    set load 0.0519
-    set sim [dict create slew_rise $slew slew_fall $slew]
+    return [::ixthal::libcheck::lib_cellgrp [file join $d ixthal_tt_1p20V_27C.lib] TH22]
+}
+# The bench figures equal to the tables' interpolation (times f, plus abs_off ns), sense positive_unate.
+proc table_sim {cg pin f {slew 0.25} {abs_off 0} {load 0.0519}} {
+    set sim [dict create slew_rise $slew slew_fall $slew load $load sense positive_unate]
     foreach {k kind} {delay_rise cell_rise trans_rise rise_transition delay_fall cell_fall trans_fall fall_transition} {
-        set v [::ixthal::liberty::interp [::ixthal::liberty::arc_table $cg Z A $kind] $slew $load]
+        set v [::ixthal::liberty::interp [::ixthal::liberty::arc_table $cg Z $pin $kind] $slew $load]
         dict set sim $k [expr {$v * $f + $abs_off}]
     }
-    set rel [dict get $::LI resim_rel_max]
-    set ab [dict get $::LI resim_abs_ps_max]
-    lindex [::ixthal::libcheck::resim_compare $cg Z A $sim $load [lindex $::SLEWS 2] [lindex $::SLEWS 3] $rel $ab] 0
+    return $sim
+}
+proc resim_case {f {small 0} {slew 0.25} {abs_off 0}} {
+    set cg [tt_cell]
+    lindex [::ixthal::libcheck::resim_compare $cg Z A [table_sim $cg A $f $slew $abs_off] $::PT $::RLIM] 0
+}
+# A cell whose four tables of arc A are constants: cell_rise r, cell_fall f, transitions tr and tf.
+proc const_cell {r f {tr 0.05} {tf 0.05} {sense positive_unate}} {
+    set cellt "cell (S) \{ pin (Z) \{ timing () \{ related_pin : \"A\"; timing_sense : $sense;"
+    foreach k {cell_rise rise_transition cell_fall fall_transition} v [list $r $tr $f $tf] {
+        append cellt [::ixthal::libw::matrix 0 $k T $::SLEWS $::LOADS [lmap s $::SLEWS {lmap l $::LOADS {expr {$v}}}]]
+    }
+    append cellt "\} \} \}"
+    return [lindex [::ixthal::liberty::parse_text $cellt] 0]
+}
+proc const_sim {dr df {tr 0.05} {tf 0.05} {sense positive_unate}} {
+    dict create slew_rise 0.25 slew_fall 0.25 load 0.0519 sense $sense delay_rise $dr delay_fall $df trans_rise $tr trans_fall $tf
+}
+proc bad_items {res} {
+    lmap it [lindex $res 1] {expr {[lindex $it 2] ? [continue] : [lindex $it 0]}}
 }
 
 test lib-5.1 {re-simulation: 5 % plus one step off fails, within passes, too high and too low} -body {
@@ -267,26 +287,80 @@ test lib-5.2 {re-simulation: an input slew on a grid slew or outside its grid in
 } -result {1 0 0 0 0}
 
 test lib-5.3 {re-simulation: a value 2 ps off passes where 5 % is smaller, 2 ps plus a step fails} -body {
-    # make the tables small: scale every value so that 5 % is below 2 ps
+    # tables of 10 ps, so that 5 % is below 2 ps
     set ab [expr {[dict get $LI resim_abs_ps_max] / 1000.0}]
-    set tab [dict create index_1 $SLEWS index_2 $LOADS values [lmap s $SLEWS {lmap l $LOADS {expr {0.01}}}]]
-    set cellt "cell (S) \{ pin (Z) \{ timing () \{ related_pin : \"A\";"
-    foreach k {cell_rise rise_transition cell_fall fall_transition} {
-        append cellt [::ixthal::libw::matrix 0 $k T $SLEWS $LOADS [dict get $tab values]]
-    }
-    append cellt "\} \} \}"
-    set cg [lindex [::ixthal::liberty::parse_text $cellt] 0]
+    set cg [const_cell 0.01 0.01 0.01 0.01]
     set r {}
     foreach off [list [expr {$ab - 1e-7}] [expr {$ab + 1e-7}] [expr {-$ab + 1e-7}] [expr {-$ab - 1e-7}]] {
-        set sim [dict create slew_rise 0.25 slew_fall 0.25]
-        foreach k {delay_rise trans_rise delay_fall trans_fall} { dict set sim $k [expr {0.01 + $off}] }
-        lappend r [lindex [::ixthal::libcheck::resim_compare $cg Z A $sim 0.0519 [lindex $SLEWS 2] [lindex $SLEWS 3] [dict get $LI resim_rel_max] [dict get $LI resim_abs_ps_max]] 0]
+        set sim [const_sim [expr {0.01 + $off}] [expr {0.01 + $off}] [expr {0.01 + $off}] [expr {0.01 + $off}]]
+        lappend r [lindex [::ixthal::libcheck::resim_compare $cg Z A $sim $PT $RLIM] 0]
     }
     set r
 } -result {1 0 1 0}
 
+test lib-5.4 {re-simulation: cell_rise and cell_fall swapped where they are 3.5 % apart passes the 5 % term and fails rise minus fall} -body {
+    set cg [const_cell 0.2 0.207]
+    set ok [::ixthal::libcheck::resim_compare $cg Z A [const_sim 0.2 0.207] $PT $RLIM]
+    set sw [::ixthal::libcheck::resim_compare $cg Z A [const_sim 0.207 0.2] $PT $RLIM]
+    set cgt [const_cell 0.2 0.2 0.2 0.207]
+    set swt [::ixthal::libcheck::resim_compare $cgt Z A [const_sim 0.2 0.2 0.207 0.2] $PT $RLIM]
+    list [lindex $ok 0] [bad_items $ok] [lindex $sw 0] [bad_items $sw] [lindex $swt 0] [bad_items $swt]
+} -result {1 {} 0 {{A->Z cell_rise-cell_fall}} 0 {{A->Z rise_transition-fall_transition}}}
+
+test lib-5.5 {re-simulation: rise minus fall just within its limit passes, just past fails, both sides, delay and transition} -body {
+    set d [expr {[dict get $RLIM diff_abs_ps] / 1000.0}]
+    set cg [const_cell 0.2 0.2 0.2 0.2]
+    set r {}
+    foreach off [list [expr {$d - 1e-9}] [expr {$d + 1e-9}] [expr {-$d + 1e-9}] [expr {-$d - 1e-9}]] {
+        lappend r [bad_items [::ixthal::libcheck::resim_compare $cg Z A [const_sim [expr {0.2 + $off}] 0.2 0.2 0.2] $PT $RLIM]]
+        lappend r [bad_items [::ixthal::libcheck::resim_compare $cg Z A [const_sim 0.2 0.2 0.2 [expr {0.2 + $off}]] $PT $RLIM]]
+    }
+    set r
+} -result {{} {} {{A->Z cell_rise-cell_fall}} {{A->Z rise_transition-fall_transition}} {} {} {{A->Z cell_rise-cell_fall}} {{A->Z rise_transition-fall_transition}}}
+
+test lib-5.6 {re-simulation: timing_sense against the measured sense, both ways; sense from the output levels} -body {
+    set r {}
+    foreach {ls ms} {positive_unate positive_unate negative_unate positive_unate positive_unate negative_unate} {
+        lappend r [bad_items [::ixthal::libcheck::resim_compare [const_cell 0.2 0.2 0.05 0.05 $ls] Z A [const_sim 0.2 0.2 0.05 0.05 $ms] $PT $RLIM]]
+    }
+    lappend r [::ixthal::resim::sense_of {zr_before_rise 0 zr_after_rise 1 zr_held 1 zr_end 0 zf_before_rise 0 zf_after_rise 1 zf_held 1 zf_end 0}]
+    lappend r [::ixthal::resim::sense_of {zr_before_rise 1 zr_after_rise 0 zr_held 0 zr_end 1 zf_before_rise 1 zf_after_rise 0 zf_held 0 zf_end 1}]
+    lappend r [catch {::ixthal::resim::sense_of {zr_before_rise 0 zr_after_rise 1 zr_held 1 zr_end 1 zf_before_rise 0 zf_after_rise 1 zf_held 1 zf_end 1}} e] [string match "*no unate sense*" $e]
+} -result {{} {{A->Z timing_sense}} {{A->Z timing_sense}} positive_unate negative_unate 1 1}
+
+test lib-5.7 {re-simulation levels: just inside reads high or low, just past is undecided; the limits come from numbers.json} -body {
+    lassign [::ixthal::resim::levels $NUM] hi lo
+    set v 1.2
+    set r [list [expr {$hi == [dict get $LI resim_level_high_frac]}] [expr {$lo == [dict get $LI resim_level_low_frac]}]]
+    foreach x [list [expr {$hi * $v}] [expr {$hi * $v - 1e-9}] [expr {$lo * $v}] [expr {$lo * $v + 1e-9}]] {
+        lappend r [expr {[catch {::ixthal::resim::level $x $v $hi $lo t} l] ? "undecided" : $l}]
+    }
+    set r
+} -result {1 1 1 undecided 0 undecided}
+
+test lib-5.8 {re-simulation: one arc and point failing while the others pass fails the line; the worst is the largest ratio in either order} -body {
+    set it1 {p1 {A->Z cell_rise} {A cell_rise +1%} 1 0.2}
+    set it2 {p2 {B->Z cell_fall} {B cell_fall +4%} 1 0.8}
+    set it3 {p2 {B->Z cell_rise} {B cell_rise +6% PAST LIMIT} 0 1.2}
+    set r {}
+    foreach items [list [list $it1 $it2] [list $it2 $it1]] {
+        lappend r [regexp -inline {PASS.*worst.*$} [::ixthal::libcheck::resim_line TH22/ff $items 2 2]]
+    }
+    lappend r [::ixthal::libcheck::resim_line TH22/ff [list $it1 $it3 $it2] 2 2]
+    lappend r [::ixthal::libcheck::resim_line TH22/ff {} 2 2]
+} -result {{{PASS 2 arcs x 2 points, 2 figures; worst (ratio to its limit 0.8) p2 B cell_fall +4%}} {{PASS 2 arcs x 2 points, 2 figures; worst (ratio to its limit 0.8) p2 B cell_fall +4%}} {GATE liberty-resim TH22/ff FAIL 2 arcs x 2 points, 3 figures, 1 past the limit: p2 B cell_rise +6% PAST LIMIT} {GATE liberty-resim TH22/ff FAIL nothing compared}}
+
+test lib-5.9 {re-simulation points from numbers.json: off-grid loads and slew intervals; an interval past the grid is refused} -body {
+    set pts [::ixthal::resim::points $NUM]
+    set r [llength $pts]
+    foreach p $pts { lappend r [expr {[dict get $p load] ni $LOADS && [dict get $p slew_lo] < [dict get $p slew_target] && [dict get $p slew_target] < [dict get $p slew_hi]}] }
+    set bad [dict replace $NUM liberty [dict replace $LI resim_points [list [dict create slew_interval 6 load_interval 0]]]]
+    lappend r [catch {::ixthal::resim::points $bad} e] [string match "*not an interval of slews_ns*" $e]
+} -result {2 1 1 1 1}
+
 # ---------------------------------------------------------------------------------------------
-# Re-simulation with ngspice on the committed library, and the 'Liberty delay halved' fault
+# Re-simulation with ngspice on the committed library, and the 'Liberty delay halved' fault. The
+# cases run the gate's proc on the tt corner alone (a numbers dict with one corner, built here).
 proc lib_netlist {libpath} {
     if {![regexp {TH22 characterised from (\S+)\.} [rfile $libpath] -> n]} { error "no netlist line in $libpath" }
     return [file join $::ROOT $n]
@@ -302,45 +376,202 @@ proc halve_cell_rise {src dst rel} {
     set nb [regsub -all {[0-9]+\.[0-9]+(?:e-?[0-9]+)?} $blk {[expr {\0 / 2.0}]}]
     wfile $dst "[string range $t 0 [expr {$v - 1}]][subst -nobackslashes -novariables $nb][string range $t [expr {$e + 1}] end]"
 }
+set NUMTT [dict replace $NUM corners [dict create tt [dict get $NUM corners tt]]]
+proc resim_tt {lib out} {
+    set opts [dict create -lib $lib -netlist [lib_netlist [file join $::ROOT lib ixthal_tt_1p20V_27C.lib]] -cell TH22 \
+        -cells [file join $::ROOT netlist cells.json] -out $out]
+    return [::ixthal::libcheck::do_resim $opts $::NUMTT]
+}
 
 test lib-6.1 {re-simulation of the committed tt library passes; a copy with one cell_rise table halved fails} -body {
-    set lib [file join $ROOT lib ixthal_tt_1p20V_27C.lib]
-    set net [lib_netlist $lib]
-    lassign [run {signoff liberty_check.tcl} resim -lib [file join $ROOT lib] -netlist $net -corners tt -out [file join $TMP r61a]] rc1 out1
+    lassign [resim_tt [file join $ROOT lib] [file join $TMP r61a]] ok1 out1
     set d [file join $TMP r61lib]
     file mkdir $d
-    halve_cell_rise $lib [file join $d ixthal_tt_1p20V_27C.lib] A
-    lassign [run {signoff liberty_check.tcl} resim -lib $d -netlist $net -corners tt -out [file join $TMP r61b]] rc2 out2
-    list $rc1 [gates $out1] $rc2 [gates $out2] [string match "*cell_rise * PAST LIMIT*" $out2]
-} -result {0 {{liberty-resim TH22/tt PASS}} 1 {{liberty-resim TH22/tt FAIL}} 1}
+    halve_cell_rise [file join $ROOT lib ixthal_tt_1p20V_27C.lib] [file join $d ixthal_tt_1p20V_27C.lib] A
+    lassign [resim_tt $d [file join $TMP r61b]] ok2 out2
+    list $ok1 [gates [join $out1 \n]] $ok2 [gates [join $out2 \n]] [string match "*A->Z cell_rise * PAST LIMIT*" $out2]
+} -result {1 {{liberty-resim TH22/tt PASS}} 0 {{liberty-resim TH22/tt FAIL}} 1}
 
-test lib-6.2 {re-simulation with a missing netlist or a missing library fails} -body {
-    lassign [run {signoff liberty_check.tcl} resim -lib [file join $ROOT lib] -netlist [file join $TMP none.spice] -corners tt -out [file join $TMP r62a]] rc1 out1
-    lassign [run {signoff liberty_check.tcl} resim -lib [file join $TMP nolib] -netlist [file join $ROOT cells TH22 TH22.cdl] -corners tt -out [file join $TMP r62b]] rc2 out2
-    list $rc1 [gates $out1] $rc2 [gates $out2]
-} -result {1 {{liberty-resim TH22/tt FAIL}} 1 {{liberty-resim TH22/tt FAIL}}}
+test lib-6.2 {re-simulation with a missing netlist or a missing library fails at every corner; -corners is refused} -body {
+    lassign [run {signoff liberty_check.tcl} resim -lib [file join $ROOT lib] -netlist [file join $TMP none.spice] -out [file join $TMP r62a]] rc1 out1
+    lassign [run {signoff liberty_check.tcl} resim -lib [file join $TMP nolib] -netlist [file join $ROOT cells TH22 TH22.cdl] -out [file join $TMP r62b]] rc2 out2
+    lassign [run {signoff liberty_check.tcl} resim -lib [file join $ROOT lib] -netlist [file join $ROOT cells TH22 TH22.cdl] -corners tt -out [file join $TMP r62c]] rc3 out3
+    list $rc1 [gates $out1] $rc2 [gates $out2] $rc3 [string match "*unknown option -corners*" $out3]
+} -result {1 {{liberty-resim TH22/tt FAIL} {liberty-resim TH22/ss FAIL} {liberty-resim TH22/ff FAIL}} 1 {{liberty-resim TH22/tt FAIL} {liberty-resim TH22/ss FAIL} {liberty-resim TH22/ff FAIL}} 1 1}
 
 # ---------------------------------------------------------------------------------------------
 # OpenSTA
+# PATH without any folder that holds an sta
+set NOSTA [join [lmap d [split $::env(PATH) :] {expr {[file exists [file join $d sta]] ? [continue] : $d}}] :]
+
 test lib-7.1 {OpenSTA reads the written libraries and times the arcs to the table values} -body {
     set d [synth_libs [file join $TMP l71]]
     lassign [run {signoff liberty_check.tcl} sta -lib $d -out [file join $TMP s71]] rc out
     list $rc [gates $out]
 } -result {0 {{liberty-sta tt PASS} {liberty-sta ss PASS} {liberty-sta ff PASS}}}
 
-test lib-7.2 {OpenSTA: a library with a syntax error, a missing library and a missing sta each fail} -body {
+test lib-7.2 {OpenSTA: a library with a syntax error, a missing library and sta missing from PATH each fail} -body {
     set d [synth_libs [file join $TMP l72]]
     set p [file join $d ixthal_ss_1p08V_125C.lib]
     wfile $p [string map {"area : 38.7072;" "area : 38.7072"} [rfile $p]]
     file delete [file join $d ixthal_ff_1p32V_m40C.lib]
     lassign [run {signoff liberty_check.tcl} sta -lib $d -out [file join $TMP s72]] rc1 out1
-    lassign [run {signoff liberty_check.tcl} -env [list IXTHAL_STA [file join $TMP no-sta]] sta -lib [synth_libs [file join $TMP l72b]] -out [file join $TMP s72b]] rc2 out2
-    list $rc1 [gates $out1] $rc2 [gates $out2]
-} -result {1 {{liberty-sta tt PASS} {liberty-sta ss FAIL} {liberty-sta ff FAIL}} 1 {{liberty-sta tt FAIL} {liberty-sta ss FAIL} {liberty-sta ff FAIL}}}
+    lassign [run {signoff liberty_check.tcl} -env [list PATH $NOSTA] sta -lib [synth_libs [file join $TMP l72b]] -out [file join $TMP s72b]] rc2 out2
+    list $rc1 [gates $out1] $rc2 [gates $out2] [llength [regexp -all -inline {not on PATH} $out2]]
+} -result {1 {{liberty-sta tt PASS} {liberty-sta ss FAIL} {liberty-sta ff FAIL}} 1 {{liberty-sta tt FAIL} {liberty-sta ss FAIL} {liberty-sta ff FAIL}} 3}
+
+test lib-7.4 {OpenSTA timing against the tables: just within sta_rel_max passes, just past fails, both sides; one arc of several failing; the worst in either order} -body {
+    set tol [dict get $LI sta_rel_max]
+    set r {}
+    foreach f [list [expr {1 + $tol * 0.999}] [expr {1 + $tol * 1.001}] [expr {1 - $tol * 0.999}] [expr {1 - $tol * 1.001}]] {
+        set timed [list [list a1 0.2 0.2] [list a2 [expr {0.3 * $f}] 0.3] [list a3 0.1 0.1]]
+        lappend r [lindex [::ixthal::libcheck::sta_judge $timed $tol] 0]
+    }
+    set t1 [list x 0.2 [expr {0.2 * (1 + 0.2 * $tol)}]]
+    set t2 [list y 0.2 [expr {0.2 * (1 + 0.7 * $tol)}]]
+    foreach timed [list [list $t1 $t2] [list $t2 $t1]] { lappend r [lindex [::ixthal::libcheck::sta_judge $timed $tol] 2] }
+    lappend r [lindex [::ixthal::libcheck::sta_judge {} $tol] 0]
+} -result {1 0 1 0 y y 0}
+
+test lib-7.5 {the liberty-sta tolerance and SDC come from numbers.json} -body {
+    list [dict get $LI sta_rel_max] [dict get $LI sta_sdc] [string match "*-period 10*" [rfile [file join $TMP s71 sta tt check.tcl]]]
+} -result {0.0001 {clock_period_ns 10 input_delay_ns 0 output_delay_ns 0} 1}
 
 test lib-7.3 {sta output lines starting with Warning or Error are problems; the arc delay line parses} -body {
     set t "Warning: x.lib line 3, unknown attribute\n   0.241542    0.241542 ^ u1/Z (TH22)\nError: bad\nfine\n"
     list [llength [::ixthal::libcheck::sta_problems $t]] [::ixthal::libcheck::sta_arc_delay $t u1 Z TH22]
 } -result {2 {{0.241542 ^}}}
+
+# ---------------------------------------------------------------------------------------------
+# Entries: statetable, state_function and limits (signoff/liberty_entries.tcl)
+set FN22 [dict create name TH22 inputs {A B} output Z m 2 weights {1 1}]
+proc st_of {rows {ins {A B}}} {
+    set t "cell (X) \{ statetable (\"[join $ins { }]\", \"IQ\") \{ table : \"[join $rows {, }]\"; \} \}"
+    return [::ixthal::entries::statetable [lindex [::ixthal::liberty::parse_text $t] 0]]
+}
+set GOOD {{L L : - : L} {L H : - : N} {H L : - : N} {H H : - : H}}
+
+test lib-8.1 {statetable against the threshold equation: the writer's table passes; inverted, H H to L, a hold row to H, a missing row and two matching rows fail} -body {
+    set r {}
+    lappend r [lindex [::ixthal::entries::judge_equation $FN22 [st_of [::ixthal::libw::statetable_rows {A B} {1 1} 2]] 0] 1]
+    foreach rows [list {{L L : - : H} {L H : - : N} {H L : - : N} {H H : - : L}} {{L L : - : L} {L H : - : N} {H L : - : N} {H H : - : L}} \
+                       {{L L : - : L} {L H : - : H} {H L : - : N} {H H : - : H}} {{L L : - : L} {L H : - : N} {H H : - : H}} \
+                       {{L L : - : L} {L H : - : N} {H L : - : N} {H H : - : H} {H - : - : H}}] {
+        lappend r [llength [lindex [::ixthal::entries::judge_equation $FN22 [st_of $rows] 0] 1]]
+    }
+    # the same function through state_function !IQ with the table inverted passes
+    lappend r [lindex [::ixthal::entries::judge_equation $FN22 [st_of {{L L : - : H} {L H : - : N} {H L : - : N} {H H : - : L}}] 1] 1]
+    # a three-input weighted gate (TH23W2): the writer's rows pass
+    lappend r [lindex [::ixthal::entries::judge_equation [dict create name T inputs {A B C} output Z m 2 weights {2 1 1}] \
+        [st_of [::ixthal::libw::statetable_rows {A B C} {2 1 1} 2] {A B C}] 0] 1]
+} -result {{} 4 2 1 2 4 {} {}}
+
+test lib-8.2 {statetable rows that cannot be read and state_functions other than IQ or its inverse are refused} -body {
+    set r {}
+    lappend r [catch {st_of {{L L : - : L} {L X : - : N}}} e] [string match "*unread value 'X'*" $e]
+    lappend r [catch {st_of {{L L : L}}} e] [string match "*three fields*" $e]
+    set c [lindex [::ixthal::liberty::parse_text "cell (X) \{ pin (Z) \{ direction : output; state_function : \"IQ&A\"; \} \}"] 0]
+    lappend r [catch {::ixthal::entries::state_function $c Z IQ} e] [string match "*neither IQ nor its inverse*" $e]
+    set c [lindex [::ixthal::liberty::parse_text "cell (X) \{ pin (Z) \{ direction : output; state_function : \"!IQ\"; \} \}"] 0]
+    lappend r [::ixthal::entries::state_function $c Z IQ]
+} -result {1 1 1 1 1 1 1}
+
+# A behaviour deck and samples of TH22 in the behaviour bench's form: A up, B up, A down, B down.
+proc bdeck {} {
+    return "Vvdd vdd 0 1.2\nVin_A in_A 0 PWL(0 0.0 4.0n 0.0 4.1n 1.2 12.0n 1.2 12.1n 0.0)\nVin_B in_B 0 PWL(0 0.0 8.0n 0.0 8.1n 1.2 16.0n 1.2 16.1n 0.0)\n.meas tran s0 FIND v(out) AT=3.8n\n.meas tran s1 FIND v(out) AT=7.8n\n.meas tran s2 FIND v(out) AT=11.8n\n.meas tran s3 FIND v(out) AT=15.8n\n.meas tran s4 FIND v(out) AT=19.8n\n"
+}
+test lib-8.3 {behaviour samples against the statetable: matching samples pass; one sample wrong (the next hold sample then disagrees too), a Z level just past either logic limit, an inverted table fail} -body {
+    set lo [dict get $NUM behaviour logic_low_max_frac]
+    set hi [dict get $NUM behaviour logic_high_min_frac]
+    set deck [::ixthal::entries::read_deck [bdeck] {A B}]
+    set st [st_of $GOOD]
+    set zs {0.01 0.01 1.19 1.19 0.01}
+    set r [list [lindex [::ixthal::entries::judge_behaviour $FN22 $st 0 $deck $zs $lo $hi] 1]]
+    lappend r [llength [lindex [::ixthal::entries::judge_behaviour $FN22 $st 0 $deck {0.01 0.01 0.01 1.19 0.01} $lo $hi] 1]]
+    foreach z [list [expr {$hi * 1.2}] [expr {$hi * 1.2 - 1e-6}]] {
+        lappend r [llength [lindex [::ixthal::entries::judge_behaviour $FN22 $st 0 $deck [list 0.01 0.01 $z 1.19 0.01] $lo $hi] 1]]
+    }
+    foreach z [list [expr {$lo * 1.2}] [expr {$lo * 1.2 + 1e-6}]] {
+        lappend r [llength [lindex [::ixthal::entries::judge_behaviour $FN22 $st 0 $deck [list 0.01 $z 1.19 1.19 0.01] $lo $hi] 1]]
+    }
+    lappend r [llength [lindex [::ixthal::entries::judge_behaviour $FN22 [st_of {{L L : - : H} {L H : - : N} {H L : - : N} {H H : - : L}}] 0 $deck $zs $lo $hi] 1]]
+    lappend r [lindex [::ixthal::entries::judge_behaviour $FN22 $st 0 $deck {0.01 0.01} $lo $hi] 1]
+    lappend r [catch {::ixthal::entries::read_deck [string map {Vin_B Vx_B} [bdeck]] {A B}} e] [string match "*no PWL source for input B*" $e]
+} -result {{} 2 0 2 0 1 3 {{behaviour run: 2 samples of Z for 5 sample times}} 1 1}
+
+# A library of one cell with the given indices (in the order given) and limits.
+proc limlib {slews loads maxcap mincap maxtr dmaxcap dmaxtr} {
+    set t "library (x) \{ default_max_capacitance : $dmaxcap; default_max_transition : $dmaxtr;\n cell (T) \{\n"
+    append t " pin (A) \{ direction : input; max_transition : $maxtr; \}\n"
+    append t " pin (Z) \{ direction : output; max_capacitance : $maxcap; min_capacitance : $mincap;\n timing () \{ related_pin : \"A\";\n"
+    append t [::ixthal::libw::matrix 0 cell_rise T $slews $loads [lmap s $slews {lmap l $loads {expr {0.1}}}]]
+    append t "\} \} \} \}\n"
+    set lib [lindex [::ixthal::liberty::parse_text $t] 0]
+    return [list [lindex $lib 3] [lindex [lindex $lib 3] end]]
+}
+test lib-8.4 {limits against the table indices: greatest and least in either order of the indices; min for max and an end by position fail} -body {
+    set r {}
+    foreach o {up down} {
+        set sl [expr {$o eq "up" ? {0.1 0.5 2.0} : {2.0 0.5 0.1}}]
+        set lo [expr {$o eq "up" ? {0.001 0.01 0.3} : {0.3 0.01 0.001}}]
+        lassign [limlib $sl $lo 0.3 0.001 2.0 0.3 2.0] lb cg
+        lappend r [lindex [::ixthal::entries::judge_limits $lb $cg Z] 1]
+        # the last entry of each index where the order is reversed, the least for the greatest
+        lassign [limlib $sl $lo [lindex $lo end] [lindex $lo 0] [lindex $sl end] 0.3 2.0] lb cg
+        lappend r [llength [lindex [::ixthal::entries::judge_limits $lb $cg Z] 1]]
+    }
+    lassign [limlib {0.1 0.5 2.0} {0.001 0.01 0.3} 0.001 0.3 0.1 0.001 0.1] lb cg
+    lappend r [llength [lindex [::ixthal::entries::judge_limits $lb $cg Z] 1]]
+} -result {{} 0 {} 3 5}
+
+test lib-8.5 {the writer's max_capacitance, min_capacitance and max_transition are the greatest and least index, in either order} -body {
+    set r {}
+    foreach o {up down} {
+        set n $NUM
+        if {$o eq "down"} { dict set n liberty [dict replace $LI slews_ns [lreverse $SLEWS] loads_pf [lreverse $LOADS]] }
+        set res [dict replace [synth_result tt] slews_ns [dict get $n liberty slews_ns] loads_pf [dict get $n liberty loads_pf]]
+        set t [::ixthal::libw::cell_text TH22 $res 1.0 T $n [dict get $NUM corners tt]]
+        regexp {max_capacitance : ([0-9.]+);} $t -> mc
+        regexp {min_capacitance : ([0-9.]+);} $t -> mn
+        regexp {max_transition : ([0-9.]+);} $t -> mt
+        lappend r $mc $mn $mt
+    }
+    set r
+} -result {0.3 0.001 2.5074 0.3 0.001 2.5074}
+
+test lib-8.6 {entries gate: the committed libraries pass; a missing netlist fails every corner} -body {
+    set opts [dict create -lib [file join $ROOT lib] -netlist [lib_netlist [file join $ROOT lib ixthal_tt_1p20V_27C.lib]] -cell TH22 \
+        -cells [file join $ROOT netlist cells.json] -out [file join $TMP e86]]
+    lassign [::ixthal::entries::run $opts $NUM] ok1 l1
+    lassign [::ixthal::entries::run [dict replace $opts -netlist [file join $TMP none.spice]] $NUM] ok2 l2
+    list $ok1 [gates [join $l1 \n]] $ok2 [gates [join $l2 \n]]
+} -result {1 {{liberty-entries TH22/tt PASS} {liberty-entries TH22/ss PASS} {liberty-entries TH22/ff PASS}} 0 {{liberty-entries TH22/tt FAIL} {liberty-entries TH22/ss FAIL} {liberty-entries TH22/ff FAIL}}}
+
+# ---------------------------------------------------------------------------------------------
+# The review's edit: in all three committed libraries the statetable's H H row made L, every
+# timing_sense negative_unate, every capacitance range reversed. liberty-entries fails at every
+# corner; liberty-resim and liberty-xcheck are run at tt (their procs on a one-corner numbers dict).
+test lib-9.1 {a copy of the libraries edited as the review did fails liberty-entries, liberty-resim and liberty-xcheck} -body {
+    set d [file join $TMP review]
+    file mkdir $d
+    foreach f [glob [file join $ROOT lib *.lib]] {
+        set t [rfile $f]
+        set t [string map {"H H : - : H" "H H : - : L" "timing_sense : positive_unate" "timing_sense : negative_unate"} $t]
+        set t [regsub -all {(\w+_capacitance_range) \(([^,]+), ([^)]+)\)} $t {\1 (\3, \2)}]
+        wfile [file join $d [file tail $f]] $t
+    }
+    set net [lib_netlist [file join $ROOT lib ixthal_tt_1p20V_27C.lib]]
+    set opts [dict create -lib $d -netlist $net -cell TH22 -cells [file join $ROOT netlist cells.json] -out [file join $TMP review_out]]
+    lassign [::ixthal::entries::run $opts $NUM] ok1 l1
+    lassign [::ixthal::libcheck::do_resim $opts $NUMTT] ok2 l2
+    set fn [::ixthal::xcheck::cell_function TH22 [file join $ROOT netlist cells.json]]
+    set ctt [dict create tt [dict get $NUM corners tt]]
+    set sims [::ixthal::xcheck::simulate $fn $net $ctt $NUM [file join $TMP review_xc]]
+    set libs [dict create tt [dict create lib [::ixthal::xcheck::lib_cell [file join $d ixthal_tt_1p20V_27C.lib] TH22]]]
+    lassign [::ixthal::xcheck::verdicts $ctt $fn $libs $sims [::ixthal::xcheck::limits $NUM]] ok3 l3
+    list $ok1 [gates [join $l1 \n]] [llength [regexp -all -inline {statetable gives Z'=0 for A=1,B=1} [join $l1 \n]]] \
+        $ok2 [gates [join $l2 \n]] [llength [regexp -all -inline {timing_sense negative_unate, measured positive_unate MISMATCH} [join $l2 \n]]] \
+        $ok3 [gates [join $l3 \n]] [llength [regexp -all -inline {capacitance_range \([^)]*\): its first value \(least\) is greater} [join $l3 \n]]]
+} -result {0 {{liberty-entries TH22/tt FAIL} {liberty-entries TH22/ss FAIL} {liberty-entries TH22/ff FAIL}} 6 0 {{liberty-resim TH22/tt FAIL}} 4 0 {{liberty-xcheck tt FAIL}} 4}
 
 cleanupTests

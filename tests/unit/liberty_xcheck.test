@@ -53,6 +53,10 @@ set LREL [dict get $LIM leak_rel]
 set LABS [dict get $LIM leak_abs_pw]
 set FN [dict create name TH22 inputs {A B} output Z m 2 weights {1 1}]
 set STEP 1e-6
+set DABS [dict get $LIM cap_diff_abs_pf]
+# The cases below that move one of rise or fall alone judge with the rise-minus-fall term widened
+# (LIMW), so that they show the term they are about; xc-1.14 to xc-1.17 judge that term itself with LIM.
+set LIMW [dict replace $LIM cap_diff_abs_pf 1.0]
 
 # ---------------------------------------------------------------------------------------------
 # Synthetic data. Pin figures: dict pin -> {rise fall rise_range fall_range capacitance} (pF);
@@ -118,9 +122,10 @@ proc base_sim {} {
     }
     return [dict create caps $caps leak $leak]
 }
-proc judge {pins leak {cell_leak {}} {sim {}}} {
+proc judge {pins leak {cell_leak {}} {sim {}} {lim {}}} {
     if {$sim eq {}} { set sim [base_sim] }
-    return [::ixthal::xcheck::judge [lib_of $pins $leak $cell_leak] $sim $::FN $::LIM]
+    if {$lim eq {}} { set lim $::LIMW }
+    return [::ixthal::xcheck::judge [lib_of $pins $leak $cell_leak] $sim $::FN $lim]
 }
 proc verdict {args} { dict get [judge {*}$args] verdict }
 proc setpin {pins pin key val} { dict set pins $pin $key $val; return $pins }
@@ -153,7 +158,7 @@ proc set_ac {sim pin edge st val} {
 test xc-1.1 {matching Liberty and bench figures pass with a zero worst error} -body {
     set r [judge [base_pins] [base_leak]]
     list [dict get $r verdict] [dict get $r nfail] [dict get $r problems] [lindex [dict get $r worst] 1] [dict get $r nitems]
-} -result {PASS 0 {} 0.0 33}
+} -result {PASS 0 {} 0.0 37}
 
 test xc-1.2 {a capacitance doubled or halved fails: rise, fall, capacitance, a range end} -body {
     set r {}
@@ -459,6 +464,75 @@ test xc-5.2 {a corner whose bench or Liberty failed, or has no result, is a FAIL
     list $ok [lmap l $lines {regexp -inline {FAIL .*$} $l}]
 } -result {0 {{{FAIL xcheck: ngspice stopped}} {{FAIL liberty: gone}} {{FAIL xcheck: no sim result for corner ff}}}}
 
+test xc-1.14 {a capacitance range written greatest first fails (rise, fall; pin A, pin B); equal ends pass the order} -body {
+    set r {}
+    foreach {pin e} {A rise A fall B rise B fall} {
+        set p [base_pins]
+        set d [judge [setpin $p $pin ${e}_range [lreverse [dict get $p $pin ${e}_range]]] [base_leak] {} {} $LIM]
+        lappend r [dict get $d verdict] [llength [lsearch -all -glob [dict get $d problems] "$pin ${e}_capacitance_range *greater than its second*"]]
+    }
+    set d [judge [base_pins] [base_leak] {} {} $LIM]
+    lappend r [dict get $d verdict] [dict get $d problems]
+} -result {FAIL 1 FAIL 1 FAIL 1 FAIL 1 PASS {}}
+
+test xc-1.15 {rise minus fall (capacitance, least range end) just within the limit passes, just past fails, both sides, one pin failing alone} -body {
+    set r {}
+    foreach {key idx} {rise {} rise_range 0} {
+        foreach d [list [expr {$DABS - $STEP * 0.001}] [expr {$DABS + $STEP * 0.001}] [expr {-$DABS + $STEP * 0.001}] [expr {-$DABS - $STEP * 0.001}]] {
+            set p [base_pins]
+            if {$idx eq {}} {
+                set p [setpin $p B $key [expr {[dict get $p B $key] + $d}]]
+            } else {
+                set p [setpin $p B $key [lreplace [dict get $p B $key] 0 0 [expr {[lindex [dict get $p B $key] 0] + $d}]]]
+            }
+            set res [judge $p [base_leak] {} {} $LIM]
+            set bad [lmap it [dict get $res items] {expr {[lindex $it 3] ? [continue] : [lindex $it 0]}}]
+            lappend r [dict get $res verdict] $bad
+        }
+    }
+    set r
+} -result {PASS {} FAIL B/rise-fall_capacitance PASS {} FAIL B/rise-fall_capacitance PASS {} FAIL B/rise-fall_capacitance_range.min PASS {} FAIL B/rise-fall_capacitance_range.min}
+
+test xc-1.16 {rise and fall ranges swapped where they are 3 % apart (within xcheck_cap_rel_max) fail on rise minus fall} -body {
+    # the committed tt figures of TH22 pin A
+    set p [dict create A [dict create rise 0.00882878 fall 0.00835659 rise_range {0.00596592 0.0111276} fall_range {0.00577621 0.0110431} capacitance 0.00859268] \
+        B [dict get [base_pins] B]]
+    set caps {}
+    foreach c [dict get [base_sim] caps] {
+        if {[dict get $c pin] eq "A" && [dict get $c switch]} {
+            set e [dict get $c edge]
+            lassign [dict get $p A ${e}_range] lo hi
+            dict set c caps [list $lo [expr {(4 * [dict get $p A $e] - $lo - $hi) / 2.0}] [expr {(4 * [dict get $p A $e] - $lo - $hi) / 2.0}] $hi]
+        }
+        if {[dict get $c pin] eq "A" && ![dict get $c switch]} { dict set c cap 0.008 }
+        lappend caps $c
+    }
+    set sim [dict replace [base_sim] caps $caps]
+    set ok [dict get [judge $p [base_leak] {} $sim $LIM] verdict]
+    set sw [setpin [setpin $p A rise_range [dict get $p A fall_range]] A fall_range [dict get $p A rise_range]]
+    set res [judge $sw [base_leak] {} $sim $LIM]
+    set relbad [lmap it [dict get $res items] {expr {[lindex $it 3] || [string match *rise-fall* [lindex $it 0]] ? [continue] : [lindex $it 0]}}]
+    set dbad [lmap it [dict get $res items] {expr {[lindex $it 3] ? [continue] : [lindex $it 0]}}]
+    list $ok [dict get $res verdict] $relbad $dbad
+} -result {PASS FAIL {} A/rise-fall_capacitance_range.min}
+
+test xc-1.17 {the bench's least and greatest of a switching state are the same whichever order the slews come in} -body {
+    set r {}
+    foreach order {keep reverse} {
+        set caps {}
+        foreach c [dict get [base_sim] caps] {
+            if {[dict get $c switch] && $order eq "reverse"} { dict set c caps [lreverse [dict get $c caps]] }
+            lappend caps $c
+        }
+        set res [judge [base_pins] [base_leak] {} [dict replace [base_sim] caps $caps] $LIM]
+        lappend r [dict get $res verdict] [expr {abs([lindex [dict get $res worst] 1]) < 1e-12}]
+        # a Liberty least end above the measured least by 1.2 limits fails in either order
+        set p [setpin [base_pins] A rise_range [list [expr {0.006 * (1 + 1.2 * $CREL)}] 0.010]]
+        lappend r [dict get [judge $p [base_leak] {} [dict replace [base_sim] caps $caps]] verdict]
+    }
+    set r
+} -result {PASS 1 FAIL PASS 1 FAIL}
+
 # ---------------------------------------------------------------------------------------------
 # The gate as make runs it (signoff/liberty_check.tcl xcheck): inputs removed or garbled
 set NET [file join $ROOT build TH22 ext TH22.pex.spice]
@@ -480,26 +554,28 @@ test xc-6.2 {a missing netlist fails every corner} -body {
 test xc-6.3 {ngspice missing from PATH fails} -body {
     set p [wfile [file join $TMP n63.spice] ".subckt TH22 A B Z VDD VSS\nC1 A VSS 1f\n.ends\n"]
     lassign [run {signoff liberty_check.tcl} -env [list PATH $NOSPICE] xcheck -lib $LIB -netlist $p \
-        -corners tt -out [file join $TMP g63]] rc out
-    list $rc [gates $out] [string match "*ngspice is not on PATH*" $out]
-} -result {1 {{liberty-xcheck tt FAIL}} 1}
+        -out [file join $TMP g63]] rc out
+    list $rc [gates $out] [llength [regexp -all -inline {ngspice is not on PATH} $out]]
+} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
 
 test xc-6.4 {an ngspice that prints an unparsable result line fails} -body {
     set bin [file join $TMP fakebin]
     wfile [file join $bin ngspice] "#!/bin/sh\necho 'XR 0 0 4.1e-15 zero 1.2'\necho 'XL 0 -1e-10 l 0 0'\necho 'XO 0 0 1e-11 o'\necho 'XA 0 0 6e-15 7'\necho XEND\n"
     file attributes [file join $bin ngspice] -permissions 0755
     set p [wfile [file join $TMP n64.spice] ".subckt TH22 A B Z VDD VSS\nC1 A VSS 1f\n.ends\n"]
-    lassign [run {signoff liberty_check.tcl} -env [list PATH $bin:$NOSPICE] xcheck -lib $LIB -netlist $p -corners tt \
+    lassign [run {signoff liberty_check.tcl} -env [list PATH $bin:$NOSPICE] xcheck -lib $LIB -netlist $p \
         -out [file join $TMP g64]] rc out
-    list $rc [gates $out] [string match "*unparsed line*" $out]
-} -result {1 {{liberty-xcheck tt FAIL}} 1}
+    list $rc [gates $out] [llength [regexp -all -inline {unparsed line} $out]]
+} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
 
-test xc-6.5 {an unknown corner or a netlist with another port set is refused} -body {
-    lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $NET -corners zz -out [file join $TMP g65]] rc1 out1
+test xc-6.5 {the removed -corners option is refused; a netlist with another port set fails every corner} -body {
+    lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $NET -corners tt -out [file join $TMP g65]] rc1 out1
+    lassign [run {signoff liberty_xcheck.tcl} -lib $LIB -netlist $NET -corners tt -out [file join $TMP g65]] rc1b out1b
     set p [wfile [file join $TMP n65.spice] ".subckt TH22 A Z VDD VSS\n.ends\n"]
-    lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $p -corners tt -out [file join $TMP g65]] rc2 out2
-    list $rc1 [string match "*FAIL*no corner zz*" $out1] $rc2 [gates $out2] [string match "*no port B*" $out2]
-} -result {1 1 1 {{liberty-xcheck tt FAIL}} 1}
+    lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $p -out [file join $TMP g65]] rc2 out2
+    list $rc1 [string match "*FAIL*unknown option -corners*" $out1] $rc1b [string match "*FAIL*unknown option -corners*" $out1b] \
+        $rc2 [gates $out2] [llength [regexp -all -inline {no port B} $out2]]
+} -result {1 1 1 1 1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
 
 # ---------------------------------------------------------------------------------------------
 # The real benches at tt on the extracted TH22 (about 4 s)

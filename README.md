@@ -59,7 +59,7 @@ gates, Liberty, Verilog with delays) are made for the entries that also hold `"c
     char/      ngspice benches, the characteriser and its anchor on the kit's sg13g2_inv_1
     views/     Liberty and Verilog writers
     signoff/   the checks: DRC, abutment array, LVS, XOR, LEF check, extraction, behaviour, drive check,
-               and the Liberty checks (liberty_check, liberty_xcheck, liberty_resim, liberty_read)
+               and the Liberty checks (liberty_check, liberty_xcheck, liberty_resim, liberty_entries, liberty_read)
     block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
     cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v
     lib/       committed Liberty files, one per corner
@@ -90,8 +90,9 @@ A gate that cannot run (missing tool, file or report section, an unparsed line, 
 | pex, drive | characterised cells: Magic extraction with parasitic capacitance; in every input and held output state the internal node reaches exactly one rail |
 | behaviour | each characterised cell extracted, in ngspice at tt/ss/ff: rises only on a full DATA set, holds through partial release, falls only once every input is low; the same stimulus through the Verilog model in Icarus |
 | verilog | the Verilog models against the hysteresis equation; specify delays equal the Liberty's |
-| liberty, anchor | see char/: the committed Liberty against a regeneration, one arc re-simulated off-grid, OpenSTA reads each file, the characteriser against the kit's sg13g2_inv_1 tables |
-| liberty-xcheck | TH22's pin capacitances and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |
+| liberty, anchor | see char/: the committed Liberty against a regeneration; every input arc re-simulated off-grid at two points (tables, rise minus fall, timing_sense against the measured sense); OpenSTA reads each file; the characteriser against the kit's sg13g2_inv_1 tables |
+| liberty-xcheck | TH22's pin capacitances (rise, fall, their ranges and their order, rise minus fall) and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |
+| liberty-entries | per characterised cell and corner: statetable and state_function against the threshold equation and against a behaviour run of the extracted netlist; max_capacitance, min_capacitance and max_transition against the table indices |
 | block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
 | block-xcheck | the tree's worst arc from STA against an ngspice run of the three extracted TH22 with the routed wires' R and C, per corner |
 | cases | the 40 generated functions of `tests/cases/functions/functions.json`, see below |

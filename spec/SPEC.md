@@ -245,8 +245,13 @@ result is a FAIL.
 | G.LIBERTY | (6e) Liberty from the project's own ngspice runs at the three corners: NLDM 7x7 tables on the kit's indices (slews and loads in numbers.json; delays at 50 %, slews 20-80 %) of cell_rise, cell_fall, rise_transition and fall_transition for each arc; input pin capacitance; leakage per state; a statetable with an internal node and a state_function for the hysteresis. |
 | G.LIBERTY_DRIVER | (6e) The characterisation input is driven through a realistic driver, not a bare linear ramp. |
 | G.LIBERTY_REGEN | (6e) Committed Liberty figures lie within 1 % or 0.5 ps (whichever is larger) of the regenerated ones. |
-| G.LIBERTY_RESIM | (6e) One arc, re-simulated by an independent bench at a point off the table grid, lies within 5 % or 2 ps (whichever is larger) of the table's interpolation. |
+| G.LIBERTY_RESIM | (6e) Each input arc, re-simulated by an independent bench at points off the table grid, lies within 5 % or 2 ps (whichever is larger) of the table's interpolation. |
 | G.LIBERTY_STA | (6e) OpenSTA reads all three Liberty files. |
+| G.LIBERTY_ARCS | (6e) Every input arc of each characterised cell is re-simulated by the independent bench at each corner at the points of numbers.json liberty.resim_points (off the grid; one where rise and fall delays differ by about 10 %); cell_rise, cell_fall, rise_transition and fall_transition each lie within resim_rel_max or resim_abs_ps_max of the tables, and rise minus fall (delays and transitions) within resim_diff_abs_ps_max of the tables' rise minus fall (gate liberty-resim). |
+| G.LIBERTY_SENSE | (6e) Each arc's timing_sense equals the sense the bench measures: the output edge the input's rising edge causes and the one its falling edge causes, read at liberty.resim_level_high_frac / resim_level_low_frac of VDD (gate liberty-resim). |
+| G.LIBERTY_FUNCTION | (6e) The statetable and state_function of each corner's library give the threshold equation of netlist/cells.json (Z rises when the weighted sum of the high inputs reaches m, falls when every input is low, holds otherwise) for every input vector and output state, and every sample of the behaviour run (signoff/behav.tcl on the extracted netlist, its deck's inputs and its samples of Z) is what the statetable gives for the inputs and the Z sampled one step before (gate liberty-entries). |
+| G.LIBERTY_LIMITS | (6e) max_capacitance and min_capacitance of the output pin, max_transition of each input pin and the library's default_max_capacitance and default_max_transition are the greatest and least table indices (gate liberty-entries); the writer computes them as maxima and minima. |
+| G.LIBERTY_CAP | (6e) Each input's rise and fall capacitance, their ranges (least end first; each end against the bench's least and greatest), capacitance, every leakage state and cell_leakage_power against independent ngspice benches (limits liberty.xcheck_*); rise minus fall of the capacitance and of the least range end within xcheck_cap_diff_abs_pf of the bench's rise minus fall (gate liberty-xcheck). |
 | G.ANCHOR | (6f) The same characteriser run on the kit's sg13g2_inv_1 netlist at the kit's typ, slow and fast corners (1.20 V 25 C, 1.08 V 125 C, 1.32 V -40 C) reproduces the kit's cell_rise, cell_fall, rise_transition and fall_transition tables: median error at most 2 %, and each of the 49 points within 8 % or 3 ps (whichever is larger), per table and corner. |
 | G.VERILOG | (6g) A TH22 Verilog model with hysteresis and a specify block whose delays are read from the Liberty file (the table point used stated in a comment); Icarus runs its test. |
 | G.BLOCK_ROUTE | (6h) A 4-input completion tree of three TH22 (Z = C(C(a,b), C(c,d))) as a structural Verilog netlist, placed and routed by OpenROAD on the template's SITE, gaps filled with FILL_1, merged into GDS by KLayout from the cells' GDS. |
@@ -271,6 +276,10 @@ it to a copy of the project and the named gate must fail on that copy.
 | P.PORT_SWAP | Two ports swapped in the CDL subcircuit line: caught by LVS alone. |
 | P.LEF_PIN_MOVED | A LEF pin moved off its shape: caught by the LEF check. |
 | P.LIB_DELAY_HALVED | A Liberty delay halved: caught by the Liberty re-simulation check. |
+| P.LIB_STATETABLE | The Liberty writer inverts the statetable's output (H and L next states exchanged) at one corner (ss): caught by liberty-entries at that corner for the statetable disagreeing with the threshold equation; the other corners pass. |
+| P.LIB_SENSE | The Liberty writer flips timing_sense at one corner (tt): caught by liberty-resim at that corner for timing_sense disagreeing with the measured sense; the other corners pass. |
+| P.LIB_EDGE_SWAP | The Liberty writer swaps cell_rise and cell_fall of arc B at ff: caught by liberty-resim at ff for B->Z cell_rise, cell_fall or rise minus fall past its limit; tt and ss pass. |
+| P.LIB_CAP_RANGE | The Liberty writer writes the rise capacitance range greatest first at one corner (tt): caught by liberty-xcheck at that corner for the range's order; the other corners pass. |
 | P.INPUT_DAMAGE | For each gate, a test removes or garbles its input (missing GDS, empty or truncated report, an unparsable line, a missing tool) and must see FAIL. |
 | P.LIMIT_EDGES | For each limit, one case just inside passes and one just past fails (for example a Liberty value 1 % plus one step off fails, one within passes; an arc 5 % plus one step off fails), including a multi-corner verdict where one corner fails while the others pass. |
 | P.MINMAX_ORDER | Each worst, least or greatest value judged or reported (the tree's worst arc, the largest Liberty error) has a test on unequal inputs in both orders. |
