@@ -426,6 +426,47 @@ test xc-3.4 {leakage output: power is -sum V*I of every source; held where the o
     lappend r [catch {::ixthal::xcheck::parse_leak [string map {"XL 5 -1e-10" "XL 5 -1e-10 7"} $t] $FN $combos $CORNER $NUM} e] [string match "*unparsed*" $e]
 } -result {0.0001 1 120.00 0 -119999880.00 1 132.00 1 120.00 1 132.00 1 120.00 0 144.00 1 132.00 1 1}
 
+test xc-3.5 {xcheck_level_frac: an output level just within it of its rail passes, just past fails, at the ramp and at the end, both rails} -body {
+    set lf [dict get $NUM liberty xcheck_level_frac]
+    set vdd [dict get $CORNER vdd]
+    set r {}
+    # state 0 is A rise from Z=0: at the ramp Z near 0, at the end near VDD; state 1 (A fall) the reverse
+    foreach {key field val} [list {2 0} 1 [expr {$lf * $vdd * 0.999}] {2 0} 1 [expr {$lf * $vdd * 1.001}] \
+                                  {2 0} 2 [expr {$vdd - $lf * $vdd * 0.999}] {2 0} 2 [expr {$vdd - $lf * $vdd * 1.001}] \
+                                  {4 1} 1 [expr {$vdd - $lf * $vdd * 0.999}] {4 1} 1 [expr {$vdd - $lf * $vdd * 1.001}] \
+                                  {4 1} 2 [expr {$lf * $vdd * 0.999}] {4 1} 2 [expr {$lf * $vdd * 1.001}]] {
+        lappend r [catch {::ixthal::xcheck::parse_ramp [ramp_text $key $field $val] $SW $CORNER $NUM}]
+    }
+    set r
+} -result {0 1 0 1 0 1 0 1}
+
+test xc-3.6 {xcheck_hold_frac: an output-source current just within it of the largest passes (held), just past fails (not held), both signs, AC and leakage} -body {
+    set hf [dict get $NUM liberty xcheck_hold_frac]
+    set fight 1e-4
+    set st [list [lindex [::ixthal::xcheck::pin_states $FN] 0]]
+    set np [dict get $::ixthal::xcheck::method ac_points]
+    set r {}
+    foreach i [list [expr {$hf * $fight * 0.999}] [expr {$hf * $fight * 1.001}] [expr {-$hf * $fight * 0.999}] [expr {-$hf * $fight * 1.001}]] {
+        set t ""
+        for {set j 0} {$j < $np} {incr j} { append t "XO $j 0 [expr {$j == 3 ? $i : 1e-12}]\nXA $j 0 6e-15\n" }
+        lappend r [catch {::ixthal::xcheck::parse_ac "${t}XEND\n" $st $CORNER $NUM $fight}]
+    }
+    # leakage: combination 0 (all low, Z=0) with its output current just within or past hold_frac of the largest (1e-4)
+    set combos [::ixthal::xcheck::leak_combos $FN]
+    foreach i [list [expr {$hf * 1e-4 * 0.999}] [expr {$hf * 1e-4 * 1.001}]] {
+        set t ""
+        set k 0
+        foreach c $combos {
+            set held [expr {[dict get $c z] in [::ixthal::xcheck::held $FN [dict get $c vec]]}]
+            append t "XL $k -1e-10 [expr {$k == 0 ? $i : ($held ? 1e-11 : 1e-4)}] -1e-11 -1e-11\n"
+            incr k
+        }
+        lassign [::ixthal::xcheck::parse_leak "${t}XEND\n" $FN $combos $CORNER $NUM] fight res
+        lappend r [dict get [lindex $res 0] held]
+    }
+    set r
+} -result {0 1 0 1 1 0}
+
 # ---------------------------------------------------------------------------------------------
 # Netlist reading
 test xc-4.1 {netlist: continuation lines, $ comments, CDL M-lines, ports; missing file or subcircuit fails} -body {
