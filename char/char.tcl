@@ -120,6 +120,8 @@ proc ::ixthal::char::normalise_netlist {path subckt} {
 #                    start {pin level ...} side {pin level ...}}
 #           start = levels at t=0 (fixes the held output), side = levels applied before the edge.
 #   states: list of {vec {pin level ...} pre {pin level ...} out level when STRING}
+#   passive: list of {pin P start {pin level ...} out level when STRING}: an input that switches
+#            (rise, then fall) from the start levels while the output holds (input-pin power).
 #   kind: threshold|inverter, m/weights for threshold cells.
 
 # Threshold gate with hysteresis: Z rises when the weighted sum of high inputs reaches m, falls only
@@ -163,6 +165,21 @@ proc ::ixthal::char::describe_threshold {name inputs output m weights {ports {}}
         lappend arcs [dict create pin $pin out $output in_edge fall out_edge fall sense positive_unate \
             start $start side $side]
     }
+    # input-pin power: each input whose weight alone stays below m switches, rising and falling,
+    # while every other input is low and the output holds low
+    set passive {}
+    for {set i 0} {$i < $n} {incr i} {
+        set pin [lindex $inputs $i]
+        if {[lindex $weights $i] >= $m} continue
+        set start {}
+        set terms {}
+        foreach p $inputs {
+            dict set start $p 0
+            if {$p ne $pin} { lappend terms "!$p" }
+        }
+        lappend terms "!$output"
+        lappend passive [dict create pin $pin start $start out 0 when [join $terms &]]
+    }
     set states {}
     for {set code 0} {$code < (1 << $n)} {incr code} {
         set vec {}
@@ -187,7 +204,7 @@ proc ::ixthal::char::describe_threshold {name inputs output m weights {ports {}}
         }
     }
     return [dict create name $name subckt $name ports $ports inputs $inputs output $output \
-        vdd $vdd vss $vss arcs $arcs states $states kind threshold m $m weights $weights]
+        vdd $vdd vss $vss arcs $arcs states $states passive $passive kind threshold m $m weights $weights]
 }
 
 # Inverter (the anchor cell): negative unate, no side inputs.
@@ -204,7 +221,7 @@ proc ::ixthal::char::describe_inverter {name input output ports {vdd VDD} {vss V
             when [when_string [dict create $input $a] $output $o]]
     }
     return [dict create name $name subckt $name ports $ports inputs [list $input] output $output \
-        vdd $vdd vss $vss arcs $arcs states $states kind inverter]
+        vdd $vdd vss $vss arcs $arcs states $states passive {} kind inverter]
 }
 
 proc ::ixthal::char::when_string {vec output out} {
@@ -247,9 +264,72 @@ proc ::ixthal::char::node_map {cell {suffix {}}} {
     return $m
 }
 
+# The start of a bench deck: models, options, the inverter driver subcircuit (x1 device sizes times
+# driver_m), the cell's supplies (vdut_vdd, vdut_vss), the driver's own supply, its input source
+# (pwl points din) and the driver loaded by cdrv into pin through the current sense vsense.
+proc ::ixthal::char::driver_header {title corner dutfile din pin} {
+    variable method
+    set m [dict get $method driver_m]
+    set vdd [dict get $corner vdd]
+    set t [deck_header $title $corner $dutfile]
+    if {[dict get $method options] ne {}} { append t ".option [dict get $method options]\n" }
+    append t ".subckt ixthal_char_drv y a vdd vss\n"
+    append t "xn y a vss vss sg13_lv_nmos w=[dict get $method driver_wn]u l=[dict get $method driver_l]u ng=1 m=$m\n"
+    append t "xp y a vdd vdd sg13_lv_pmos w=[dict get $method driver_wp]u l=[dict get $method driver_l]u ng=1 m=$m\n"
+    append t ".ends\n"
+    append t "vdut_vdd n_vdd 0 [fmt $vdd]\nvdut_vss n_vss 0 0\nvdrv_vdd n_dvdd 0 [fmt $vdd]\n"
+    append t "vdrv_in n_din 0 pwl($din)\n"
+    append t "xdrv n_drv n_din n_dvdd 0 ixthal_char_drv\n"
+    append t "cdrv n_drv 0 1f\n"
+    append t "vsense n_drv n_$pin 0\n"
+    return $t
+}
+
+# The driver-load search, in ngspice's control language: run body (a transient and its .meas,
+# which must set r_sl, the measured input slew) with driver load cb, then move cb by a secant step
+# towards the target slew tgt until within tol (ok = 1) or tune_maxit runs. vars: the result
+# vectors, reset to -999 (not measured) before each run.
+proc ::ixthal::char::tune_loop {vars body} {
+    variable method
+    set t "let ca = -1\nlet sa = 0\nlet it = 0\nlet ok = 0\n"
+    append t "while it < [dict get $method tune_maxit]\n"
+    append t "  alter cdrv \$&cb\n"
+    # -999 marks a measurement that ngspice could not make
+    foreach v $vars { append t "  let $v = -999\n" }
+    append t $body
+    append t "  destroy all\n"
+    append t "  let it = it + 1\n"
+    # no input slew measured: the input edge ran past the window (driver load far too big)
+    append t "  if r_sl <= 0\n    let ca = -1\n    let cn = cb / 4\n  else\n"
+    append t "    if abs(r_sl - tgt) <= tol * tgt\n      let ok = 1\n      break\n    end\n"
+    append t "    if ca < 0\n      let cn = cb * tgt / r_sl\n    else\n"
+    append t "      if r_sl = sa\n        break\n      end\n"
+    append t "      let cn = cb + (tgt - r_sl) * (cb - ca) / (r_sl - sa)\n    end\n"
+    append t "    if cn < 1e-18\n      let cn = cb / 4\n    end\n"
+    append t "    let ca = cb\n    let sa = r_sl\n  end\n"
+    append t "  let cb = cn\n"
+    append t "end\n"
+    return $t
+}
+
+# .meas lines that set r_e, the edge's energy (J) as the kit's Liberty counts it: the mean of the
+# energy drawn from the cell's VDD (vdut_vdd) and the energy it returns into VSS (vdut_vss), each
+# VDD times that supply's charge from ta to tb. Leakage is not taken off: the supply current just
+# before an edge still carries the side inputs' and the driver's coupling currents (microamperes,
+# measured), while the window's leakage energy is about 0.03 fJ at most (1 nW for 25 ns).
+proc ::ixthal::char::energy_meas {vdd ta tb} {
+    set t "  meas tran m_qs integ i(vdut_vdd) from=[fmt $ta] to=[fmt $tb]\n"
+    append t "  meas tran m_qg integ i(vdut_vss) from=[fmt $ta] to=[fmt $tb]\n"
+    append t "  let r_e = [fmt [expr {$vdd / 2.0}]] * (m_qg - m_qs)\n"
+    return $t
+}
+
 # One timing bench: one arc, one table slew, every table load. The driver load cdrv is tuned per
 # point by a secant search inside ngspice's control loop until the 20-80 % input slew matches.
-# Each point prints: RES j ok iterations cdrv slew_in delay transition charge out_before out_end
+# Each point prints: RES j ok iterations cdrv slew_in delay transition charge out_before out_end,
+# then NRG j energy: the edge's energy (J) from the start of the driver's ramp to the end of the
+# window, the mean of the cell's VDD and VSS energies (energy_meas; views/liberty.tcl turns it
+# into internal_power).
 proc ::ixthal::char::timing_deck {cell corner arc slew_ns loads_pf numbers dutfile {guess_f {}}} {
     variable method
     set vdd [dict get $corner vdd]
@@ -275,18 +355,9 @@ proc ::ixthal::char::timing_deck {cell corner arc slew_ns loads_pf numbers dutfi
     set din0 [expr {$ie eq "rise" ? $vdd : 0.0}]
     set din1 [expr {$ie eq "rise" ? 0.0 : $vdd}]
     set m [dict get $method driver_m]
-    set t "[deck_header "Ixthal timing bench: [dict get $cell name] arc $pin $ie -> $out $oe, slew [fmt $slew_ns] ns" $corner $dutfile]"
-    if {[dict get $method options] ne {}} { append t ".option [dict get $method options]\n" }
-    append t ".subckt ixthal_char_drv y a vdd vss\n"
-    append t "xn y a vss vss sg13_lv_nmos w=[dict get $method driver_wn]u l=[dict get $method driver_l]u ng=1 m=$m\n"
-    append t "xp y a vdd vdd sg13_lv_pmos w=[dict get $method driver_wp]u l=[dict get $method driver_l]u ng=1 m=$m\n"
-    append t ".ends\n"
+    set t [driver_header "Ixthal timing bench: [dict get $cell name] arc $pin $ie -> $out $oe, slew [fmt $slew_ns] ns" $corner $dutfile \
+        "0 [fmt $din0] [fmt $t0] [fmt $din0] [fmt [expr {$t0 + $tin}]] [fmt $din1]" $pin]
     set nm [node_map $cell]
-    append t "vdut_vdd n_vdd 0 [fmt $vdd]\nvdut_vss n_vss 0 0\nvdrv_vdd n_dvdd 0 [fmt $vdd]\n"
-    append t "vdrv_in n_din 0 pwl(0 [fmt $din0] [fmt $t0] [fmt $din0] [fmt [expr {$t0 + $tin}]] [fmt $din1])\n"
-    append t "xdrv n_drv n_din n_dvdd 0 ixthal_char_drv\n"
-    append t "cdrv n_drv 0 1f\n"
-    append t "vsense n_drv n_$pin 0\n"
     foreach p [dict get $cell inputs] {
         if {$p eq $pin} continue
         set a [expr {[dict get $start $p] ? $vdd : 0.0}]
@@ -304,7 +375,7 @@ proc ::ixthal::char::timing_deck {cell corner arc slew_ns loads_pf numbers dutfi
     set o_hi [expr {$oe eq "rise" ? $vhi : $vlo}]
     append t ".control\n"
     append t "set noaskquit\n"
-    foreach v {ca cb cn sa it ok r_sl r_d r_tr r_q r_zp r_ze tgt tol} { append t "let $v = 0\n" }
+    foreach v {ca cb cn sa it ok r_sl r_d r_tr r_q r_zp r_ze r_e tgt tol} { append t "let $v = 0\n" }
     append t "let tgt = [fmt $slew]\nlet tol = [fmt [dict get $method tune_tol]]\n"
     # first guess of the driver load: from the caller (a previous run) or a strength estimate
     if {$guess_f eq {}} { set guess_f [expr {max(1e-16, $m * 2.5e-4 * $slew)}] }
@@ -317,44 +388,128 @@ proc ::ixthal::char::timing_deck {cell corner arc slew_ns loads_pf numbers dutfi
         set tmax [expr {max([dict get $method tmax_min_ps] * 1e-12, min([dict get $method tmax_tin] * $tin, [dict get $method tout_ps] * 1e-12 + [dict get $method tout_ohm] * $lf) / [dict get $method tmax_div])}]
         append t "* point $j: load [fmt $load] pF\n"
         append t "alter cload [fmt $lf]\n"
-        append t "let ca = -1\nlet sa = 0\nlet it = 0\nlet ok = 0\n"
-        append t "while it < [dict get $method tune_maxit]\n"
-        append t "  alter cdrv \$&cb\n"
-        # -999 marks a measurement that ngspice could not make
-        foreach v {r_sl r_d r_tr r_q r_zp r_ze} { append t "  let $v = -999\n" }
-        append t "  tran [fmt [expr {$tmax}]] [fmt $tstop] 0 [fmt $tmax]\n"
-        append t "  meas tran m_sl trig v(n_$pin) val=[fmt $i_lo] $ied=1 targ v(n_$pin) val=[fmt $i_hi] $ied=1\n"
-        append t "  meas tran m_d trig v(n_$pin) val=[fmt $vth] $ied=1 targ v(n_$out) val=[fmt $vth] $oed=1\n"
-        append t "  meas tran m_tr trig v(n_$out) val=[fmt $o_lo] $oed=1 targ v(n_$out) val=[fmt $o_hi] $oed=1\n"
-        append t "  meas tran m_ta when v(n_$pin)=[fmt $i_lo] $ied=1\n"
-        append t "  meas tran m_tb when v(n_$pin)=[fmt $i_hi] $ied=1\n"
-        append t "  meas tran m_q integ i(vsense) from=m_ta to=m_tb\n"
-        append t "  meas tran m_zp find v(n_$out) at=[fmt $t0]\n"
-        append t "  meas tran m_ze find v(n_$out) at=[fmt [expr {$tstop - 2 * $tmax}]]\n"
-        append t "  let r_sl = m_sl\n  let r_d = m_d\n  let r_tr = m_tr\n  let r_q = m_q\n  let r_zp = m_zp\n  let r_ze = m_ze\n"
-        append t "  destroy all\n"
-        append t "  let it = it + 1\n"
-        # no input slew measured: the input edge ran past the window (driver load far too big)
-        append t "  if r_sl <= 0\n    let ca = -1\n    let cn = cb / 4\n  else\n"
-        append t "    if abs(r_sl - tgt) <= tol * tgt\n      let ok = 1\n      break\n    end\n"
-        append t "    if ca < 0\n      let cn = cb * tgt / r_sl\n    else\n"
-        append t "      if r_sl = sa\n        break\n      end\n"
-        append t "      let cn = cb + (tgt - r_sl) * (cb - ca) / (r_sl - sa)\n    end\n"
-        append t "    if cn < 1e-18\n      let cn = cb / 4\n    end\n"
-        append t "    let ca = cb\n    let sa = r_sl\n  end\n"
-        append t "  let cb = cn\n"
-        append t "end\n"
+        set body "  tran [fmt [expr {$tmax}]] [fmt $tstop] 0 [fmt $tmax]\n"
+        append body "  meas tran m_sl trig v(n_$pin) val=[fmt $i_lo] $ied=1 targ v(n_$pin) val=[fmt $i_hi] $ied=1\n"
+        append body "  meas tran m_d trig v(n_$pin) val=[fmt $vth] $ied=1 targ v(n_$out) val=[fmt $vth] $oed=1\n"
+        append body "  meas tran m_tr trig v(n_$out) val=[fmt $o_lo] $oed=1 targ v(n_$out) val=[fmt $o_hi] $oed=1\n"
+        append body "  meas tran m_ta when v(n_$pin)=[fmt $i_lo] $ied=1\n"
+        append body "  meas tran m_tb when v(n_$pin)=[fmt $i_hi] $ied=1\n"
+        append body "  meas tran m_q integ i(vsense) from=m_ta to=m_tb\n"
+        append body "  meas tran m_zp find v(n_$out) at=[fmt $t0]\n"
+        append body "  meas tran m_ze find v(n_$out) at=[fmt [expr {$tstop - 2 * $tmax}]]\n"
+        # the edge's energy over the window t0..tend: the raw figure for internal_power
+        append body [energy_meas $vdd $t0 [expr {$tstop - 2 * $tmax}]]
+        append body "  let r_sl = m_sl\n  let r_d = m_d\n  let r_tr = m_tr\n  let r_q = m_q\n  let r_zp = m_zp\n  let r_ze = m_ze\n"
+        append t [tune_loop {r_sl r_d r_tr r_q r_zp r_ze r_e} $body]
         append t "echo RES $j \$&ok \$&it \$&cb \$&r_sl \$&r_d \$&r_tr \$&r_q \$&r_zp \$&r_ze\n"
+        append t "echo NRG $j \$&r_e\n"
         incr j
     }
     append t "echo END\n.endc\n.end\n"
     return $t
 }
 
+# One input-pin power bench (an input that switches while the output holds): the pin rises at t0
+# and falls again at tb, the other inputs and the output stay at the levels of item (a dict: pin,
+# start {pin level ...}, out level). The driver load is tuned to the table slew on the edge `edge`
+# (rise or fall); the energy is measured over that edge's window. Output load: load_pf.
+# Prints: PAS ok iterations cdrv slew_in energy out_min out_max, then END.
+proc ::ixthal::char::passive_deck {cell corner item edge slew_ns load_pf numbers dutfile {guess_f {}}} {
+    variable method
+    set vdd [dict get $corner vdd]
+    set lib [dict get $numbers liberty]
+    set vlo [expr {$vdd * [dict get $lib slew_lower]}]
+    set vhi [expr {$vdd * [dict get $lib slew_upper]}]
+    set frac [expr {[dict get $lib slew_upper] - [dict get $lib slew_lower]}]
+    set slew [expr {$slew_ns * 1e-9}]
+    set tin [expr {[dict get $method ramp_factor] * $slew / $frac}]
+    set lf [expr {$load_pf * 1e-12}]
+    set pin [dict get $item pin]
+    set out [dict get $cell output]
+    set start [dict get $item start]
+    if {[dict get $start $pin] != 0} { error "char: input-pin bench of $pin starts $pin at [dict get $start $pin]" }
+    if {$edge ni {rise fall}} { error "char: input-pin bench edge '$edge'" }
+    # each edge gets the ramp and the window of a timing point at this load
+    set win [expr {$tin + 3.0 * $slew / $frac + [dict get $method win_ps] * 1e-12 + [dict get $method win_ohm] * $lf}]
+    set t0 [expr {[dict get $method edge_at_ns] * 1e-9}]
+    set tb [expr {$t0 + $win}]
+    set tstop [expr {$tb + $win}]
+    set tmax [expr {max([dict get $method tmax_min_ps] * 1e-12, min([dict get $method tmax_tin] * $tin, [dict get $method tout_ps] * 1e-12 + [dict get $method tout_ohm] * $lf) / [dict get $method tmax_div])}]
+    set m [dict get $method driver_m]
+    # the driver inverts: its input falls (the pin rises) at t0 and rises (the pin falls) at tb
+    set t [driver_header "Ixthal input-pin power bench: [dict get $cell name] pin $pin $edge, output held at [dict get $item out], slew [fmt $slew_ns] ns" $corner $dutfile \
+        "0 [fmt $vdd] [fmt $t0] [fmt $vdd] [fmt [expr {$t0 + $tin}]] 0 [fmt $tb] 0 [fmt [expr {$tb + $tin}]] [fmt $vdd]" $pin]
+    set nm [node_map $cell]
+    foreach p [dict get $cell inputs] {
+        if {$p eq $pin} continue
+        append t "vin_$p n_$p 0 [fmt [expr {[dict get $start $p] ? $vdd : 0.0}]]\n"
+    }
+    append t [dut_line $cell xdut $nm]
+    append t "cload n_$out 0 [fmt $lf]\n"
+    append t ".control\nset noaskquit\n"
+    foreach v {ca cb cn sa it ok r_sl r_e r_zl r_zh tgt tol} { append t "let $v = 0\n" }
+    append t "let tgt = [fmt $slew]\nlet tol = [fmt [dict get $method tune_tol]]\n"
+    if {$guess_f eq {}} { set guess_f [expr {max(1e-16, $m * 2.5e-4 * $slew)}] }
+    append t "let cb = [fmt $guess_f]\n"
+    set tend [expr {$tstop - 2 * $tmax}]
+    if {$edge eq "rise"} {
+        set ta $t0
+        set tz $tb
+        set sl "trig v(n_$pin) val=[fmt $vlo] rise=1 targ v(n_$pin) val=[fmt $vhi] rise=1"
+    } else {
+        set ta $tb
+        set tz $tend
+        set sl "trig v(n_$pin) val=[fmt $vhi] fall=1 targ v(n_$pin) val=[fmt $vlo] fall=1"
+    }
+    set body "  tran [fmt $tmax] [fmt $tstop] 0 [fmt $tmax]\n"
+    append body "  meas tran m_sl $sl\n"
+    append body "  meas tran m_zl min v(n_$out) from=[fmt $t0] to=[fmt $tend]\n"
+    append body "  meas tran m_zh max v(n_$out) from=[fmt $t0] to=[fmt $tend]\n"
+    append body [energy_meas $vdd $ta $tz]
+    append body "  let r_sl = m_sl\n  let r_zl = m_zl\n  let r_zh = m_zh\n"
+    append t [tune_loop {r_sl r_e r_zl r_zh} $body]
+    append t "echo PAS \$&ok \$&it \$&cb \$&r_sl \$&r_e \$&r_zl \$&r_zh\n"
+    append t "echo END\n.endc\n.end\n"
+    return $t
+}
+
+# Parse an input-pin power bench's output into a dict ok it cdrv slew energy; an unmeasured value,
+# a failed tuning or an output that left its held level (out 0 or 1) is an error.
+proc ::ixthal::char::parse_passive {text vdd out {settle_frac 0.1} {what bench}} {
+    set got {}
+    foreach l [split $text \n] {
+        if {[regexp {^PAS\s+(.*)$} $l -> rest]} {
+            if {$got ne {}} { error "char: $what: a second result line '$l'" }
+            if {[llength $rest] != 7} { error "char: $what: unparsed result line '$l'" }
+            foreach v $rest { if {![finite $v]} { error "char: $what: unparsed result line '$l'" } }
+            lassign $rest ok it c sl e zl zh
+            set got [dict create ok $ok it $it cdrv $c slew $sl energy $e zmin $zl zmax $zh]
+        }
+    }
+    if {![regexp -line {^END$} $text]} { error "char: $what: ngspice did not reach the end of the bench" }
+    if {[string first "Transient op started" $text] >= 0} {
+        error "char: $what: no DC operating point (ngspice fell back to a transient op)"
+    }
+    if {$got eq {}} { error "char: $what: no result line" }
+    if {[dict get $got ok] != 1} {
+        error "char: $what: driver tuning did not reach the slew (iterations [dict get $got it], slew [dict get $got slew])"
+    }
+    foreach k {energy zmin zmax} {
+        if {[dict get $got $k] == -999} { error "char: $what: $k was not measured" }
+    }
+    set lo [expr {$settle_frac * $vdd}]
+    set hi [expr {(1.0 - $settle_frac) * $vdd}]
+    if {$out ? [dict get $got zmin] < $hi : [dict get $got zmax] > $lo} {
+        error "char: $what: the output left its held level $out (between [dict get $got zmin] and [dict get $got zmax] V)"
+    }
+    return $got
+}
+
 # Parse a timing bench's output into a list of point dicts (one per load); any missing, failed or
 # unsettled point is an error naming the point.
 proc ::ixthal::char::parse_timing {text nloads vdd outedge {settle_frac 0.1} {what bench}} {
     set pts {}
+    set nrg {}
     foreach l [split $text \n] {
         if {[regexp {^RES\s+(\d+)\s+(.*)$} $l -> j rest]} {
             if {[llength $rest] != 9} { error "char: $what: unparsed result line '$l'" }
@@ -363,6 +518,10 @@ proc ::ixthal::char::parse_timing {text nloads vdd outedge {settle_frac 0.1} {wh
             }
             lassign $rest ok it c sl d tr q zp ze
             dict set pts $j [dict create ok $ok it $it cdrv $c slew $sl delay $d trans $tr q $q zpre $zp zend $ze]
+        }
+        if {[regexp {^NRG\s+(\d+)(.*)$} $l -> j rest]} {
+            if {[llength $rest] != 1 || ![finite $rest]} { error "char: $what: unparsed energy line '$l'" }
+            dict set nrg $j $rest
         }
     }
     if {![regexp -line {^END$} $text]} { error "char: $what: ngspice did not reach the end of the bench" }
@@ -391,6 +550,9 @@ proc ::ixthal::char::parse_timing {text nloads vdd outedge {settle_frac 0.1} {wh
         if {!$good} {
             error "char: $what: load point $j: output did not switch cleanly (before [dict get $p zpre] V, end [dict get $p zend] V)"
         }
+        if {![dict exists $nrg $j]} { error "char: $what: no energy result for load point $j" }
+        if {[dict get $nrg $j] == -999} { error "char: $what: load point $j: energy was not measured" }
+        dict set p energy [dict get $nrg $j]
         lappend res $p
     }
     return $res
@@ -608,6 +770,18 @@ proc ::ixthal::char::characterise {cell netlist corners outdir numbers {nworkers
             incr ai
         }
         lappend jobs [list l_$cn [leakage_deck $cell $corner $dut]]
+        set pi 0
+        foreach item [dict get $cell passive] {
+            set si 0
+            foreach s $slews {
+                foreach edge {rise fall} {
+                    lappend jobs [list p_${cn}_i${pi}_${edge}_s$si \
+                        [passive_deck $cell $corner $item $edge $s [lindex $loads 0] $numbers $dut]]
+                }
+                incr si
+            }
+            incr pi
+        }
     }
     set results [run_jobs $jobs [file join $outdir run] $nworkers]
     set errors {}
@@ -630,10 +804,10 @@ proc ::ixthal::char::characterise {cell netlist corners outdir numbers {nworkers
                 lappend rows $pts
             }
             if {[llength $rows] == [llength $slews]} {
-                set tab [dict create delay {} trans {} slew {} q {} cdrv {}]
+                set tab [dict create delay {} trans {} slew {} q {} cdrv {} energy {}]
                 foreach row $rows {
-                    # times in ns (the Liberty time unit), charge in C, driver load in F
-                    foreach k {delay trans slew q cdrv} {
+                    # times in ns (the Liberty time unit), charge in C, driver load in F, energy in J
+                    foreach k {delay trans slew q cdrv energy} {
                         set r {}
                         set sc [expr {$k in {delay trans slew} ? 1e9 : 1.0}]
                         foreach p $row { lappend r [expr {[dict get $p $k] * $sc}] }
@@ -652,8 +826,33 @@ proc ::ixthal::char::characterise {cell netlist corners outdir numbers {nworkers
             lappend errors $leak
             set leak {}
         }
+        # input-pin power: energy (J) and measured slew (ns) per table slew, for each edge
+        set passres {}
+        set pi 0
+        foreach item [dict get $cell passive] {
+            set pr [dict create pin [dict get $item pin] when [dict get $item when] out [dict get $item out] \
+                rise {} fall {} slew_rise {} slew_fall {}]
+            set good 1
+            for {set si 0} {$si < [llength $slews]} {incr si} {
+                foreach edge {rise fall} {
+                    set name p_${cn}_i${pi}_${edge}_s$si
+                    lassign [dict get $results $name] status text
+                    if {$status ne "ok"} { lappend errors "$name: $status"; set good 0; continue }
+                    if {[catch {parse_passive $text $vdd [dict get $item out] [dict get $method settle_frac] \
+                            "$cn input-pin power [dict get $item pin] $edge slew $si"} pt]} {
+                        lappend errors $pt
+                        set good 0
+                        continue
+                    }
+                    dict lappend pr $edge [dict get $pt energy]
+                    dict lappend pr slew_$edge [expr {[dict get $pt slew] * 1e9}]
+                }
+            }
+            if {$good} { lappend passres $pr }
+            incr pi
+        }
         dict set out $cn [dict create corner $cn models [dict get $corner models] vdd $vdd \
-            temp [dict get $corner temp] arcs $arcres leakage $leak]
+            temp [dict get $corner temp] arcs $arcres leakage $leak passive $passres]
     }
     if {[llength $errors]} {
         error "char: [llength $errors] bench(es) failed:\n  [join $errors "\n  "]"
@@ -707,7 +906,17 @@ proc ::ixthal::char::write_result {path cell r numbers netlist} {
             in_edge [::json::write string [dict get $a in_edge]] out_edge [::json::write string [dict get $a out_edge]] \
             sense [::json::write string [dict get $a sense]] \
             delay [_jmat [dict get $a delay]] trans [_jmat [dict get $a trans]] \
-            slew [_jmat [dict get $a slew]] q [_jmat [dict get $a q]] cdrv [_jmat [dict get $a cdrv]]]
+            slew [_jmat [dict get $a slew]] q [_jmat [dict get $a q]] cdrv [_jmat [dict get $a cdrv]] \
+            energy [_jmat [dict get $a energy]]]
+    }
+    set passive {}
+    foreach pr [dict get $r passive] {
+        set o [list pin [::json::write string [dict get $pr pin]] when [::json::write string [dict get $pr when]] \
+            out [dict get $pr out]]
+        foreach k {rise fall slew_rise slew_fall} {
+            lappend o $k [::json::write array {*}[lmap x [dict get $pr $k] {_jnum $x}]]
+        }
+        lappend passive [::json::write object {*}$o]
     }
     set leak {}
     foreach l [dict get $r leakage] {
@@ -735,6 +944,7 @@ proc ::ixthal::char::write_result {path cell r numbers netlist} {
         slews_ns [::json::write array {*}[lmap x [dict get $numbers liberty slews_ns] {_jnum $x}]] \
         loads_pf [::json::write array {*}[lmap x [dict get $numbers liberty loads_pf] {_jnum $x}]] \
         arcs [::json::write array {*}$arcs] leakage [::json::write array {*}$leak] \
+        passive [::json::write array {*}$passive] \
         pins [::json::write object {*}$pins]]
     file mkdir [file dirname $path]
     set f [open $path w]; puts $f $text; close $f
@@ -744,7 +954,7 @@ proc ::ixthal::char::read_result {path} {
     if {![file readable $path]} { error "char: cannot read result file $path" }
     set f [open $path r]; set t [read $f]; close $f
     if {[catch {::json::json2dict $t} d]} { error "char: $path is not valid JSON" }
-    foreach k {cell corner vdd temp arcs leakage pins slews_ns loads_pf} {
+    foreach k {cell corner vdd temp arcs leakage passive pins slews_ns loads_pf} {
         if {![dict exists $d $k]} { error "char: $path has no key '$k'" }
     }
     return $d

@@ -1,6 +1,17 @@
 /* Ixthal cells at corner ff: mos_ff, 1.32 V, -40 C.
    Written by views/liberty.tcl from the characteriser's ngspice runs (char/characterise.tcl);
    regenerate with 'make liberty', do not edit the file itself.
+   Power follows the convention of the kit's Liberty (sg13g2_stdcell), found by running
+   char/char.tcl's bench on the kit's sg13g2_inv_1 and comparing with its rise_power and
+   fall_power (README.md, Power): internal_power values are energies per transition in pJ
+   (capacitive_load_unit 1 pF times voltage_unit 1 V squared). The energy of an edge is the mean
+   of the energy drawn from VDD and the energy returned into VSS (VDD times each supply's charge
+   over the edge; the window's leakage, 0.03 fJ at most, is not taken off). An output
+   arc's rise_power and fall_power are that energy less C_load*VDD^2/2: half of the load's
+   C_load*VDD^2 per cycle is switching energy of each edge, left to the tool. An input pin's
+   rise_power and fall_power (7x1 on input transition) are that energy while the input rises or
+   falls and the output holds (the `when` state; a group without `when` repeats it, as the kit
+   writes such a pin).
    TH22 characterised from build/TH22/ext/TH22.pex.spice.
 */
 library (ixthal_ff_1p32V_m40C) {
@@ -44,6 +55,16 @@ library (ixthal_ff_1p32V_m40C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (ixthal_power_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (ixthal_passive_power_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (TH22) {
     area : 24.192;
@@ -92,6 +113,35 @@ library (ixthal_ff_1p32V_m40C) {
       rise_capacitance_range (0.00637447, 0.0118138);
       fall_capacitance : 0.00940613;
       fall_capacitance_range (0.00615758, 0.0116498);
+      internal_power () {
+        when : "!B&!Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00169739, -0.00165838, -0.00163272, -0.00159743, -0.00155361, -0.00150424, -0.00145006" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.003489, 0.00349163, 0.00349454, 0.00349796, 0.00350133, 0.00350452, 0.00350864" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00169739, -0.00165838, -0.00163272, -0.00159743, -0.00155361, -0.00150424, -0.00145006" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.003489, 0.00349163, 0.00349454, 0.00349796, 0.00350133, 0.00350452, 0.00350864" \
+          );
+        }
+      }
     }
     pin (B) {
       direction : "input";
@@ -101,6 +151,35 @@ library (ixthal_ff_1p32V_m40C) {
       rise_capacitance_range (0.00769609, 0.0121695);
       fall_capacitance : 0.0103377;
       fall_capacitance_range (0.00745133, 0.0122844);
+      internal_power () {
+        when : "!A&!Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00104025, -0.00101115, -0.000994318, -0.000970576, -0.000941118, -0.000907792, -0.00087038" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00260449, 0.00254458, 0.00253427, 0.00252564, 0.00251869, 0.00251304, 0.00250995" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00104025, -0.00101115, -0.000994318, -0.000970576, -0.000941118, -0.000907792, -0.00087038" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00260449, 0.00254458, 0.00253427, 0.00252564, 0.00251869, 0.00251304, 0.00250995" \
+          );
+        }
+      }
     }
     pin (Z) {
       direction : "output";
@@ -218,6 +297,64 @@ library (ixthal_ff_1p32V_m40C) {
             "0.0522865, 0.0919147, 0.119157, 0.166554, 0.249283, 0.392042, 0.634381", \
             "0.0643388, 0.10331, 0.129446, 0.174844, 0.254994, 0.395715, 0.636436", \
             "0.0813387, 0.122304, 0.147938, 0.19176, 0.269738, 0.40615, 0.643522" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0215719, 0.0221473, 0.0222471, 0.0222872, 0.0222854, 0.02226, 0.022211", \
+            "0.0205559, 0.0209715, 0.0211146, 0.0212352, 0.0212824, 0.021303, 0.021304", \
+            "0.0205493, 0.0208208, 0.0209566, 0.0210328, 0.0211514, 0.021311, 0.021342", \
+            "0.0212885, 0.021364, 0.0214378, 0.0215556, 0.0215964, 0.021866, 0.021741", \
+            "0.0237341, 0.0235161, 0.023498, 0.0235067, 0.0236004, 0.023594, 0.024149", \
+            "0.0289451, 0.028687, 0.0287097, 0.02872, 0.0286844, 0.028691, 0.028578", \
+            "0.0383515, 0.0381796, 0.0383758, 0.0387233, 0.0392464, 0.039804, 0.039899" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0220302, 0.0225879, 0.0226827, 0.0227278, 0.0227334, 0.022701, 0.022625", \
+            "0.0211307, 0.0215399, 0.0216713, 0.0217834, 0.0218444, 0.021873, 0.021841", \
+            "0.0212934, 0.0215761, 0.0217044, 0.0218359, 0.0219564, 0.022031, 0.022042", \
+            "0.0222622, 0.022342, 0.0224483, 0.0225612, 0.0226944, 0.022766, 0.023247", \
+            "0.024952, 0.0246886, 0.0247257, 0.0248004, 0.0248964, 0.025061, 0.024913", \
+            "0.0307559, 0.030259, 0.0302489, 0.0302608, 0.0302714, 0.030366, 0.030619", \
+            "0.041401, 0.0408771, 0.0409414, 0.0411473, 0.0414824, 0.041855, 0.04207" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0211934, 0.0217099, 0.0217667, 0.0217601, 0.0217164, 0.021659, 0.021593", \
+            "0.0202209, 0.0206164, 0.0207145, 0.0208664, 0.0208744, 0.020856, 0.020822", \
+            "0.0201683, 0.0204894, 0.0205729, 0.0206523, 0.0208374, 0.020943, 0.02094", \
+            "0.020791, 0.0209206, 0.0210011, 0.0210751, 0.0211864, 0.021536, 0.021017", \
+            "0.0230382, 0.0229453, 0.0229408, 0.0229396, 0.0229924, 0.023146, 0.02378", \
+            "0.027775, 0.0277596, 0.0278574, 0.0279471, 0.0279784, 0.028028, 0.028133", \
+            "0.0362496, 0.0363885, 0.0367026, 0.0371968, 0.0378764, 0.038605, 0.038946" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0223041, 0.0228151, 0.022875, 0.0228803, 0.0228494, 0.022791, 0.022705", \
+            "0.021419, 0.0218381, 0.0219452, 0.0220029, 0.0220244, 0.022017, 0.021968", \
+            "0.0214246, 0.0217615, 0.0218765, 0.0219951, 0.0220784, 0.022128, 0.022109", \
+            "0.0221152, 0.0222956, 0.0224056, 0.0225093, 0.0226184, 0.022696, 0.023023", \
+            "0.0245062, 0.0243916, 0.0244505, 0.0245288, 0.0246094, 0.024705, 0.024766", \
+            "0.0297781, 0.029584, 0.0296557, 0.0297438, 0.0297934, 0.029841, 0.029876", \
+            "0.0393061, 0.039192, 0.0394111, 0.0397865, 0.0403054, 0.040881, 0.041298" \
           );
         }
       }

@@ -1,6 +1,17 @@
 /* Ixthal cells at corner ss: mos_ss, 1.08 V, 125 C.
    Written by views/liberty.tcl from the characteriser's ngspice runs (char/characterise.tcl);
    regenerate with 'make liberty', do not edit the file itself.
+   Power follows the convention of the kit's Liberty (sg13g2_stdcell), found by running
+   char/char.tcl's bench on the kit's sg13g2_inv_1 and comparing with its rise_power and
+   fall_power (README.md, Power): internal_power values are energies per transition in pJ
+   (capacitive_load_unit 1 pF times voltage_unit 1 V squared). The energy of an edge is the mean
+   of the energy drawn from VDD and the energy returned into VSS (VDD times each supply's charge
+   over the edge; the window's leakage, 0.03 fJ at most, is not taken off). An output
+   arc's rise_power and fall_power are that energy less C_load*VDD^2/2: half of the load's
+   C_load*VDD^2 per cycle is switching energy of each edge, left to the tool. An input pin's
+   rise_power and fall_power (7x1 on input transition) are that energy while the input rises or
+   falls and the output holds (the `when` state; a group without `when` repeats it, as the kit
+   writes such a pin).
    TH22 characterised from build/TH22/ext/TH22.pex.spice.
 */
 library (ixthal_ss_1p08V_125C) {
@@ -44,6 +55,16 @@ library (ixthal_ss_1p08V_125C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (ixthal_power_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (ixthal_passive_power_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (TH22) {
     area : 24.192;
@@ -92,6 +113,35 @@ library (ixthal_ss_1p08V_125C) {
       rise_capacitance_range (0.00563466, 0.0105153);
       fall_capacitance : 0.00746263;
       fall_capacitance_range (0.00548489, 0.0105301);
+      internal_power () {
+        when : "!B&!Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000981308, -0.000930318, -0.000898359, -0.000855083, -0.000801922, -0.000741221, -0.000674517" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00209209, 0.00208423, 0.00208629, 0.00208914, 0.00209242, 0.00209618, 0.00210198" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000981308, -0.000930318, -0.000898359, -0.000855083, -0.000801922, -0.000741221, -0.000674517" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00209209, 0.00208423, 0.00208629, 0.00208914, 0.00209242, 0.00209618, 0.00210198" \
+          );
+        }
+      }
     }
     pin (B) {
       direction : "input";
@@ -101,6 +151,35 @@ library (ixthal_ss_1p08V_125C) {
       rise_capacitance_range (0.00669301, 0.0109967);
       fall_capacitance : 0.00845823;
       fall_capacitance_range (0.00651085, 0.0111485);
+      internal_power () {
+        when : "!A&!Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000626244, -0.000590457, -0.000568371, -0.000538696, -0.000502546, -0.00046096, -0.00041432" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00163052, 0.00157073, 0.00156228, 0.00155613, 0.00155194, 0.00154974, 0.00155101" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000626244, -0.000590457, -0.000568371, -0.000538696, -0.000502546, -0.00046096, -0.00041432" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00163052, 0.00157073, 0.00156228, 0.00155613, 0.00155194, 0.00154974, 0.00155101" \
+          );
+        }
+      }
     }
     pin (Z) {
       direction : "output";
@@ -218,6 +297,64 @@ library (ixthal_ss_1p08V_125C) {
             "0.103654, 0.198868, 0.267213, 0.38474, 0.588953, 0.937247, 1.52518", \
             "0.122279, 0.214058, 0.279963, 0.394663, 0.596487, 0.943153, 1.52933", \
             "0.156922, 0.242743, 0.303988, 0.412645, 0.608227, 0.950565, 1.53533" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0139614, 0.0143545, 0.014402, 0.0144016, 0.0143564, 0.014255, 0.014078", \
+            "0.013456, 0.0138109, 0.0138856, 0.0139242, 0.0139223, 0.013868, 0.013726", \
+            "0.0132019, 0.0135205, 0.0136032, 0.0136687, 0.0137169, 0.013699, 0.013602", \
+            "0.0130063, 0.0132772, 0.0133583, 0.0134343, 0.0134839, 0.013552, 0.013571", \
+            "0.0130495, 0.0132644, 0.0133343, 0.0134038, 0.0134958, 0.013556, 0.013561", \
+            "0.0136053, 0.0137458, 0.0137985, 0.0138543, 0.0139329, 0.014026, 0.014082", \
+            "0.0151427, 0.015202, 0.0152426, 0.0152768, 0.0153296, 0.015399, 0.015466" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0142135, 0.0146235, 0.014681, 0.0147018, 0.0146836, 0.014631, 0.014565", \
+            "0.0136249, 0.0140124, 0.0140874, 0.0141381, 0.0141482, 0.014113, 0.014044", \
+            "0.0134122, 0.0137691, 0.0138578, 0.0139288, 0.013967, 0.013959, 0.013899", \
+            "0.0132857, 0.0135964, 0.0136951, 0.0137882, 0.0138595, 0.013887, 0.013873", \
+            "0.0134047, 0.0136436, 0.0137426, 0.0138492, 0.0139491, 0.014035, 0.014082", \
+            "0.0140168, 0.0141477, 0.0142334, 0.014338, 0.0144464, 0.014549, 0.014651", \
+            "0.0156129, 0.015594, 0.0156514, 0.0157352, 0.0158324, 0.015934, 0.016036" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0138196, 0.01418, 0.0142014, 0.01417, 0.0140954, 0.013975, 0.013793", \
+            "0.0133299, 0.0136674, 0.0137194, 0.0137375, 0.0137019, 0.013618, 0.01346", \
+            "0.013103, 0.0134141, 0.0134838, 0.0135194, 0.0135327, 0.013474, 0.013356", \
+            "0.012917, 0.0131918, 0.0132646, 0.013322, 0.0133344, 0.013352, 0.013319", \
+            "0.0129064, 0.0131329, 0.0132007, 0.0132618, 0.0133261, 0.013363, 0.013363", \
+            "0.0133075, 0.0134672, 0.0135219, 0.0135768, 0.0136403, 0.013709, 0.013761", \
+            "0.0145615, 0.014663, 0.0147079, 0.0147463, 0.0147919, 0.014844, 0.014909" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0143917, 0.0147678, 0.0147999, 0.0147922, 0.0147514, 0.014688, 0.014619", \
+            "0.0139067, 0.0142768, 0.014328, 0.014352, 0.0143338, 0.01428, 0.014206", \
+            "0.0137315, 0.0140819, 0.0141505, 0.0141893, 0.0142016, 0.014159, 0.014093", \
+            "0.0135963, 0.0139194, 0.0140045, 0.0140712, 0.0141111, 0.014111, 0.014061", \
+            "0.0136121, 0.0138824, 0.013977, 0.0140656, 0.0141377, 0.014191, 0.014196", \
+            "0.0140033, 0.0141826, 0.014272, 0.0143699, 0.0144613, 0.014534, 0.014586", \
+            "0.0152986, 0.015354, 0.015421, 0.0155062, 0.0155973, 0.015681, 0.015752" \
           );
         }
       }

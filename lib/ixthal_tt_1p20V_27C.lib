@@ -1,6 +1,17 @@
 /* Ixthal cells at corner tt: mos_tt, 1.2 V, 27 C.
    Written by views/liberty.tcl from the characteriser's ngspice runs (char/characterise.tcl);
    regenerate with 'make liberty', do not edit the file itself.
+   Power follows the convention of the kit's Liberty (sg13g2_stdcell), found by running
+   char/char.tcl's bench on the kit's sg13g2_inv_1 and comparing with its rise_power and
+   fall_power (README.md, Power): internal_power values are energies per transition in pJ
+   (capacitive_load_unit 1 pF times voltage_unit 1 V squared). The energy of an edge is the mean
+   of the energy drawn from VDD and the energy returned into VSS (VDD times each supply's charge
+   over the edge; the window's leakage, 0.03 fJ at most, is not taken off). An output
+   arc's rise_power and fall_power are that energy less C_load*VDD^2/2: half of the load's
+   C_load*VDD^2 per cycle is switching energy of each edge, left to the tool. An input pin's
+   rise_power and fall_power (7x1 on input transition) are that energy while the input rises or
+   falls and the output holds (the `when` state; a group without `when` repeats it, as the kit
+   writes such a pin).
    TH22 characterised from build/TH22/ext/TH22.pex.spice.
 */
 library (ixthal_tt_1p20V_27C) {
@@ -44,6 +55,16 @@ library (ixthal_tt_1p20V_27C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (ixthal_power_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (ixthal_passive_power_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (TH22) {
     area : 24.192;
@@ -92,6 +113,35 @@ library (ixthal_tt_1p20V_27C) {
       rise_capacitance_range (0.00596592, 0.0111276);
       fall_capacitance : 0.00835659;
       fall_capacitance_range (0.00577621, 0.0110431);
+      internal_power () {
+        when : "!B&!Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00132565, -0.0012813, -0.00125305, -0.00121448, -0.00116698, -0.00111333, -0.00105531" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00272239, 0.00272261, 0.00272567, 0.00272915, 0.00273236, 0.00273488, 0.00273749" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00132565, -0.0012813, -0.00125305, -0.00121448, -0.00116698, -0.00111333, -0.00105531" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00272239, 0.00272261, 0.00272567, 0.00272915, 0.00273236, 0.00273488, 0.00273749" \
+          );
+        }
+      }
     }
     pin (B) {
       direction : "input";
@@ -101,6 +151,35 @@ library (ixthal_tt_1p20V_27C) {
       rise_capacitance_range (0.00715132, 0.0115856);
       fall_capacitance : 0.00933068;
       fall_capacitance_range (0.00691779, 0.0115962);
+      internal_power () {
+        when : "!A&!Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000824173, -0.000796392, -0.000777383, -0.0007512, -0.000719235, -0.000683198, -0.00064405" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00207449, 0.00201794, 0.00200937, 0.00200236, 0.00199649, 0.00199133, 0.00198745" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000824173, -0.000796392, -0.000777383, -0.0007512, -0.000719235, -0.000683198, -0.00064405" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00207449, 0.00201794, 0.00200937, 0.00200236, 0.00199649, 0.00199133, 0.00198745" \
+          );
+        }
+      }
     }
     pin (Z) {
       direction : "output";
@@ -218,6 +297,64 @@ library (ixthal_tt_1p20V_27C) {
             "0.0717816, 0.129911, 0.170357, 0.240274, 0.362174, 0.571286, 0.925031", \
             "0.08729, 0.142964, 0.181466, 0.248885, 0.368114, 0.57524, 0.928614", \
             "0.112596, 0.166937, 0.202871, 0.26628, 0.38013, 0.582396, 0.932268" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0174991, 0.0180069, 0.0180841, 0.0181093, 0.0180996, 0.018069, 0.018013", \
+            "0.0166778, 0.0170966, 0.0172142, 0.0173082, 0.0173357, 0.01734, 0.017319", \
+            "0.0163995, 0.0167567, 0.0168679, 0.0169309, 0.0170565, 0.017093, 0.017105", \
+            "0.016348, 0.0166202, 0.0167118, 0.0168145, 0.0168905, 0.017033, 0.01728", \
+            "0.0168665, 0.0170229, 0.0170948, 0.0171753, 0.0172705, 0.017381, 0.017355", \
+            "0.0185846, 0.01859, 0.0186135, 0.0186381, 0.0186957, 0.018772, 0.018911", \
+            "0.022315, 0.0222775, 0.0223406, 0.0223991, 0.022444, 0.022485, 0.022514" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.017795, 0.0183063, 0.0183808, 0.0184139, 0.0184077, 0.01836, 0.018282", \
+            "0.0169364, 0.0173841, 0.0174891, 0.0175629, 0.0176002, 0.017592, 0.017531", \
+            "0.0167483, 0.01714, 0.0172553, 0.0173546, 0.0174511, 0.017481, 0.017446", \
+            "0.0168331, 0.0171358, 0.0172545, 0.0173685, 0.0174863, 0.017577, 0.017549", \
+            "0.0175103, 0.0176737, 0.0177778, 0.0178956, 0.0180113, 0.018154, 0.018298", \
+            "0.0193931, 0.0193393, 0.0194013, 0.0194939, 0.0196087, 0.019727, 0.01991", \
+            "0.0235135, 0.0232866, 0.0233254, 0.0233992, 0.023482, 0.023578, 0.023704" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0172529, 0.0177167, 0.0177597, 0.0177466, 0.0177008, 0.017643, 0.017575", \
+            "0.0164841, 0.0168939, 0.0169735, 0.0170265, 0.0170182, 0.016988, 0.01694", \
+            "0.0162206, 0.0165798, 0.0166847, 0.0167197, 0.0167886, 0.016784, 0.016763", \
+            "0.0161304, 0.0164205, 0.016513, 0.0166089, 0.0166614, 0.016684, 0.01699", \
+            "0.0165145, 0.0166981, 0.0167714, 0.0168465, 0.0169436, 0.017028, 0.016859", \
+            "0.017976, 0.0180393, 0.0180696, 0.0180985, 0.0181551, 0.018223, 0.01838", \
+            "0.0212305, 0.021305, 0.0213937, 0.021479, 0.02154, 0.021575, 0.021575" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0180242, 0.0184945, 0.0185389, 0.0185377, 0.0185019, 0.018436, 0.018353", \
+            "0.0172973, 0.0177286, 0.0178107, 0.0178409, 0.0178429, 0.01781, 0.017739", \
+            "0.0170913, 0.0174909, 0.0175885, 0.017662, 0.0176942, 0.017681, 0.017629", \
+            "0.0170519, 0.0173921, 0.0175018, 0.017601, 0.0176908, 0.017715, 0.017673", \
+            "0.0174764, 0.0177056, 0.0178144, 0.0179252, 0.0180276, 0.018121, 0.018218", \
+            "0.0190388, 0.0190841, 0.0191594, 0.0192544, 0.0193595, 0.01947, 0.019542", \
+            "0.0226732, 0.0226332, 0.0227158, 0.0228253, 0.022932, 0.023016, 0.023082" \
           );
         }
       }

@@ -260,8 +260,8 @@ proc ::ixthal::liberty::arc_table {cellgrp out rel kind} {
     return [table [find_one [lindex $tg 3] group $kind "$cname $rel->$out"] "$cname $rel->$out $kind"]
 }
 
-# Every number in a cell, flattened to {key value}: tables (each point), capacitances, leakage,
-# area. Used by the regeneration check, which must compare every figure.
+# Every number in a cell, flattened to {key value}: tables (each point, internal_power too),
+# capacitances, leakage, area. Used by the regeneration check, which must compare every figure.
 proc ::ixthal::liberty::cell_figures {cellgrp} {
     set cname [lindex $cellgrp 2 0]
     set body [lindex $cellgrp 3]
@@ -303,8 +303,59 @@ proc ::ixthal::liberty::cell_figures {cellgrp} {
                 }
             }
         }
+        set fig [dict merge $fig [power_figures $cname $pn $pb]]
     }
     return $fig
+}
+
+# The internal_power figures of one pin, kind energy (pJ): an output's 7x7 tables keyed by related
+# pin, an input's 7x1 tables keyed by `when` ("default" for the group without one).
+proc ::ixthal::liberty::power_figures {cname pn pb} {
+    set fig {}
+    foreach ip [find_all $pb group internal_power] {
+        set ib [lindex $ip 3]
+        if {[llength [find_all $ib attr related_pin]]} {
+            set key "$cname [string trim [attr $ib related_pin "$cname/$pn internal_power"]]->$pn internal_power"
+        } elseif {[llength [find_all $ib attr when]]} {
+            set key "$cname $pn internal_power when=[string trim [attr $ib when "$cname/$pn internal_power"]]"
+        } else {
+            set key "$cname $pn internal_power default"
+        }
+        foreach kind {rise_power fall_power} {
+            set g [find_one $ib group $kind "$key"]
+            if {[llength [find_all [lindex $g 3] complex index_2]]} {
+                set tb [table $g "$key $kind"]
+                dict set fig "$key $kind index_2" [list index [dict get $tb index_2]]
+            } else {
+                set tb [power_vector $g "$key $kind"]
+            }
+            if {[dict exists $fig "$key $kind index_1"]} { error "liberty: $key has two $kind tables" }
+            dict set fig "$key $kind index_1" [list index [dict get $tb index_1]]
+            set i 0
+            foreach row [dict get $tb values] {
+                set j 0
+                foreach v $row {
+                    dict set fig "$key $kind $i $j" [list energy $v]
+                    incr j
+                }
+                incr i
+            }
+        }
+    }
+    return $fig
+}
+
+# A one-index table (the kit's passive power tables) -> dict index_1 values (one row).
+proc ::ixthal::liberty::power_vector {grp what} {
+    set body [lindex $grp 3]
+    set i1 [numlist [lindex [find_one $body complex index_1 $what] 2 0] "$what index_1"]
+    set vals [lindex [find_one $body complex values $what] 2]
+    if {[llength $vals] != 1} { error "liberty: $what: values has [llength $vals] rows, expected one" }
+    set row [numlist [lindex $vals 0] "$what values"]
+    if {[llength $row] != [llength $i1]} {
+        error "liberty: $what: values has [llength $row] entries, index_1 has [llength $i1]"
+    }
+    return [dict create index_1 $i1 values [list $row]]
 }
 
 # Library units the project writes (and the kit uses): checked before figures are compared.

@@ -1,6 +1,7 @@
 # Ixthal Liberty writer: one library per corner of spec/numbers.json, holding every threshold cell
-# characterised by char/ (NLDM 7x7 tables, pin capacitance, leakage per state, a statetable with an
-# internal node for the hysteresis) and every fill cell (area only).
+# characterised by char/ (NLDM 7x7 tables, internal power per arc and per input pin, pin
+# capacitance, leakage per state, a statetable with an internal node for the hysteresis) and every
+# fill cell (area only).
 #
 #   tclsh views/liberty.tcl ?-results DIR? ?-out DIR? ?-area CELL=um2,...? ?-cells FILE?
 #
@@ -100,6 +101,32 @@ proc ::ixthal::libw::matrix {indent name tmpl i1 i2 vals} {
     return $t
 }
 
+# One row of a 7x1 table (the kit's passive power tables): index_1 and one values row.
+proc ::ixthal::libw::vector {indent name tmpl i1 vals} {
+    set p [string repeat " " $indent]
+    set t "$p$name ($tmpl) \{\n"
+    append t "$p  index_1 (\"[join [lmap x $i1 {g6 $x}] {, }]\");\n"
+    append t "$p  values ( \\\n$p    \"[join [lmap x $vals {g6 $x}] {, }]\" \\\n$p  );\n$p\}\n"
+    return $t
+}
+
+# The power convention, written into each library's header and stated in README.md.
+proc ::ixthal::libw::power_note {} {
+    return [join {
+        "   Power follows the convention of the kit's Liberty (sg13g2_stdcell), found by running"
+        "   char/char.tcl's bench on the kit's sg13g2_inv_1 and comparing with its rise_power and"
+        "   fall_power (README.md, Power): internal_power values are energies per transition in pJ"
+        "   (capacitive_load_unit 1 pF times voltage_unit 1 V squared). The energy of an edge is the mean"
+        "   of the energy drawn from VDD and the energy returned into VSS (VDD times each supply's charge"
+        "   over the edge; the window's leakage, 0.03 fJ at most, is not taken off). An output"
+        "   arc's rise_power and fall_power are that energy less C_load*VDD^2/2: half of the load's"
+        "   C_load*VDD^2 per cycle is switching energy of each edge, left to the tool. An input pin's"
+        "   rise_power and fall_power (7x1 on input transition) are that energy while the input rises or"
+        "   falls and the output holds (the `when` state; a group without `when` repeats it, as the kit"
+        "   writes such a pin)."
+    } \n]
+}
+
 proc ::ixthal::libw::relpath {path} {
     variable root
     set p [file normalize $path]
@@ -122,6 +149,7 @@ proc ::ixthal::libw::write_lib {path cname corner numbers results areas fills} {
     set t "/* Ixthal cells at corner $cname: [dict get $corner models], [dict get $corner vdd] V, [dict get $corner temp] C.\n"
     append t "   Written by views/liberty.tcl from the characteriser's ngspice runs (char/characterise.tcl);\n"
     append t "   regenerate with 'make liberty', do not edit the file itself.\n"
+    append t "[power_note]\n"
     foreach cell [lsort [dict keys $results]] {
         append t "   $cell characterised from [relpath [dict get $results $cell netlist]].\n"
     }
@@ -161,6 +189,13 @@ proc ::ixthal::libw::write_lib {path cname corner numbers results areas fills} {
     append t "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
     append t "    index_1 (\"[join [lmap x $slews {g6 $x}] {, }]\");\n"
     append t "    index_2 (\"[join [lmap x $loads {g6 $x}] {, }]\");\n  \}\n"
+    append t "  power_lut_template (ixthal_power_7x7) \{\n"
+    append t "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
+    append t "    index_1 (\"[join [lmap x $slews {g6 $x}] {, }]\");\n"
+    append t "    index_2 (\"[join [lmap x $loads {g6 $x}] {, }]\");\n  \}\n"
+    append t "  power_lut_template (ixthal_passive_power_7x1) \{\n"
+    append t "    variable_1 : input_transition_time;\n"
+    append t "    index_1 (\"[join [lmap x $slews {g6 $x}] {, }]\");\n  \}\n"
     foreach cell [lsort [dict keys $results]] {
         append t [cell_text $cell [dict get $results $cell] [dict get $areas $cell] $tmpl $numbers $corner]
     }
@@ -227,6 +262,7 @@ proc ::ixthal::libw::cell_text {cell r area tmpl numbers corner} {
         append t "      rise_capacitance_range ([join [lmap x [dict get $c rise_range] {g6 $x}] {, }]);\n"
         append t "      fall_capacitance : [g6 [dict get $c fall]];\n"
         append t "      fall_capacitance_range ([join [lmap x [dict get $c fall_range] {g6 $x}] {, }]);\n"
+        append t [input_power_text $cell $r $p $slews]
         append t "    \}\n"
     }
     append t "    pin ($out) \{\n      direction : \"output\";\n"
@@ -264,7 +300,67 @@ proc ::ixthal::libw::cell_text {cell r area tmpl numbers corner} {
         }
         append t "      \}\n"
     }
+    foreach p $inputs {
+        set pw [arc_power $cell $r $p $out $loads [dict get $corner vdd]]
+        append t "      internal_power () \{\n        related_pin : \"$p\";\n"
+        foreach k {rise_power fall_power} {
+            append t [matrix 8 $k ixthal_power_7x7 $slews $loads [dict get $pw $k]]
+        }
+        append t "      \}\n"
+    }
     append t "    \}\n  \}\n"
+    return $t
+}
+
+# rise_power and fall_power (pJ) of arc p->out from the characteriser's edge energies (J), each less
+# C_load*VDD^2/2 (power_note).
+proc ::ixthal::libw::arc_power {cell r p out loads vdd} {
+    set pw {}
+    foreach a [dict get $r arcs] {
+        if {[dict get $a pin] ne $p || [dict get $a out] ne $out} continue
+        if {![dict exists $a energy]} { error "liberty: cell $cell arc $p->$out has no energy table (characterised before power was measured?)" }
+        set rows {}
+        foreach row [dict get $a energy] {
+            if {[llength $row] != [llength $loads]} { error "liberty: cell $cell arc $p->$out energy has a row of [llength $row]" }
+            set v {}
+            foreach e $row c $loads {
+                if {![string is double -strict $e]} { error "liberty: cell $cell arc $p->$out energy holds '$e'" }
+                lappend v [expr {$e * 1e12 - $c * $vdd * $vdd / 2.0}]
+            }
+            lappend rows $v
+        }
+        dict set pw [expr {[dict get $a out_edge] eq "rise" ? "rise_power" : "fall_power"}] $rows
+    }
+    foreach k {rise_power fall_power} {
+        if {![dict exists $pw $k]} { error "liberty: cell $cell arc $p->$out has no $k" }
+    }
+    return $pw
+}
+
+# Input-pin internal_power of pin p: one group with the measured `when` state and one without
+# `when` holding the same tables (as the kit writes an input whose output holds in one state).
+proc ::ixthal::libw::input_power_text {cell r p slews} {
+    if {![dict exists $r passive]} { error "liberty: cell $cell has no input-pin power results (characterised before power was measured?)" }
+    set t ""
+    foreach pr [dict get $r passive] {
+        if {[dict get $pr pin] ne $p} continue
+        foreach k {rise fall} {
+            if {[llength [dict get $pr $k]] != [llength $slews]} {
+                error "liberty: cell $cell pin $p input-pin $k power has [llength [dict get $pr $k]] values"
+            }
+            foreach x [dict get $pr $k] {
+                if {![string is double -strict $x]} { error "liberty: cell $cell pin $p input-pin $k power holds '$x'" }
+            }
+        }
+        foreach w [list [dict get $pr when] {}] {
+            append t "      internal_power () \{\n"
+            if {$w ne {}} { append t "        when : \"$w\";\n" }
+            foreach k {rise fall} {
+                append t [vector 8 ${k}_power ixthal_passive_power_7x1 $slews [lmap e [dict get $pr $k] {expr {$e * 1e12}}]]
+            }
+            append t "      \}\n"
+        }
+    }
     return $t
 }
 

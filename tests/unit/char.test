@@ -88,6 +88,14 @@ test char-2.2 {a weighted gate picks side inputs below the threshold that the in
     }
 } -result {{A {B 1 C 1}} {B {A 1 C 0}} {C {A 1 B 0}}}
 
+test char-2.2b {input-pin power states: each input below the threshold switches with the others low and the output low} -body {
+    set a [::ixthal::char::describe_threshold TH22 {A B} Z 2 {1 1}]
+    set b [::ixthal::char::describe_threshold W1 {A B C} Z 2 {2 1 1}]
+    list [lmap s [dict get $a passive] {list [dict get $s pin] [dict get $s start] [dict get $s out] [dict get $s when]}] \
+        [lmap s [dict get $b passive] {dict get $s pin}] \
+        [dict get [::ixthal::char::describe_inverter INV A Y {Y A VDD VSS}] passive]
+} -result {{{A {A 0 B 0} 0 !B&!Z} {B {A 0 B 0} 0 !A&!Z}} {B C} {}}
+
 test char-2.3 {an input that cannot switch the output is refused} -body {
     catch {::ixthal::char::describe_threshold X {A B} Z 2 {2 0}} e
     set e
@@ -98,17 +106,41 @@ test char-2.3 {an input that cannot switch the output is refused} -body {
 proc res_text {n {mod {}}} {
     set t "some ngspice banner\n"
     for {set j 0} {$j < $n} {incr j} {
-        set line "RES $j 1 1 1e-14 1.86e-11 [expr {1e-10 * ($j + 1)}] 5e-11 3e-15 1e-6 1.2"
+        set line "RES $j 1 1 1e-14 1.86e-11 [expr {1e-10 * ($j + 1)}] 5e-11 3e-15 1e-6 1.2\nNRG $j [expr {1e-14 * ($j + 1)}]"
         if {[dict exists $mod $j]} { set line [dict get $mod $j] }
         if {$line ne "DROP"} { append t "$line\n" }
     }
     return "${t}END\n"
 }
 
-test char-3.1 {a complete bench output parses into seven points, times in seconds} -body {
+test char-3.1 {a complete bench output parses into seven points, times in seconds, energies in joules} -body {
     set p [::ixthal::char::parse_timing [res_text 7] 7 1.2 rise]
-    list [llength $p] [format %.3g [dict get [lindex $p 6] delay]] [dict get [lindex $p 0] slew]
-} -result {7 7e-10 1.86e-11}
+    list [llength $p] [format %.3g [dict get [lindex $p 6] delay]] [dict get [lindex $p 0] slew] \
+        [format %.3g [dict get [lindex $p 6] energy]]
+} -result {7 7e-10 1.86e-11 7e-14}
+
+test char-3.1b {an energy line missing, unmeasured or garbled is an error naming the point} -body {
+    set ok "RES 2 1 1 1e-14 2e-11 3e-10 5e-11 3e-15 1e-6 1.2"
+    set r {}
+    lappend r [catch {::ixthal::char::parse_timing [res_text 7 [list 2 $ok]] 7 1.2 rise} e] [string match "*no energy result for load point 2*" $e]
+    lappend r [catch {::ixthal::char::parse_timing [res_text 7 [list 2 "$ok\nNRG 2 -999"]] 7 1.2 rise} e] [string match "*load point 2: energy was not measured*" $e]
+    lappend r [catch {::ixthal::char::parse_timing [res_text 7 [list 2 "$ok\nNRG 2 x"]] 7 1.2 rise} e] [string match "*unparsed energy line*" $e]
+    lappend r [catch {::ixthal::char::parse_timing [res_text 7 [list 2 "$ok\nNRG 2"]] 7 1.2 rise} e] [string match "*unparsed energy line*" $e]
+} -result {1 1 1 1 1 1 1 1}
+
+test char-3.1c {input-pin power bench output: a good line parses; no line, two lines, a failed tuning, an unmeasured value and an output that moved fail} -body {
+    set good "PAS 1 3 1e-13 2e-10 3e-15 -0.001 0.002\nEND\n"
+    set p [::ixthal::char::parse_passive $good 1.2 0]
+    set r [list [dict get $p energy] [dict get $p slew]]
+    lappend r [catch {::ixthal::char::parse_passive "END\n" 1.2 0} e] [string match "*no result line*" $e]
+    lappend r [catch {::ixthal::char::parse_passive "PAS 1 3 1e-13 2e-10 3e-15 -0.001 0.002\n$good" 1.2 0} e] [string match "*second result line*" $e]
+    lappend r [catch {::ixthal::char::parse_passive "PAS 0 12 1e-13 2e-10 3e-15 -0.001 0.002\nEND\n" 1.2 0} e] [string match "*tuning did not reach*" $e]
+    lappend r [catch {::ixthal::char::parse_passive "PAS 1 3 1e-13 2e-10 -999 -0.001 0.002\nEND\n" 1.2 0} e] [string match "*energy was not measured*" $e]
+    lappend r [catch {::ixthal::char::parse_passive "PAS 1 3 1e-13 2e-10 3e-15 -0.001 0.2\nEND\n" 1.2 0} e] [string match "*left its held level 0*" $e]
+    lappend r [catch {::ixthal::char::parse_passive "PAS 1 3 1e-13 2e-10 3e-15 1.0 1.2\nEND\n" 1.2 1} e] [string match "*left its held level 1*" $e]
+    lappend r [catch {::ixthal::char::parse_passive "PAS 1 3 1e-13 2e-10 3e-15 -0.001\nEND\n" 1.2 0} e] [string match "*unparsed*" $e]
+    lappend r [catch {::ixthal::char::parse_passive "PAS 1 3 1e-13 2e-10 3e-15 -0.001 0.002\n" 1.2 0} e] [string match "*end of the bench*" $e]
+} -result {3e-15 2e-10 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test char-3.2 {missing END, a missing point, a failed tuning, an unmeasured value, a garbled line, no switch: each is an error} -body {
     set r {}
@@ -252,9 +284,9 @@ proc kit_result {corner path {factor 1.0}} {
     set q [flat 3e-15]
     set r [dict create corner $corner models [dict get $c models] vdd [dict get $c vdd] temp [dict get $c temp] \
         arcs [list \
-            [dict merge [lindex [dict get $cell arcs] 0] [dict create delay [dict get $t cell_rise] trans [dict get $t rise_transition] slew [flat 0.1] q $q cdrv $q]] \
-            [dict merge [lindex [dict get $cell arcs] 1] [dict create delay [dict get $t cell_fall] trans [dict get $t fall_transition] slew [flat 0.1] q $q cdrv $q]]] \
-        leakage [list [dict create when !A&Y power_w 4e-11 out_i 1e-11] [dict create when A&!Y power_w 8e-11 out_i 1e-11]] \
+            [dict merge [lindex [dict get $cell arcs] 0] [dict create delay [dict get $t cell_rise] trans [dict get $t rise_transition] slew [flat 0.1] q $q cdrv $q energy $q]] \
+            [dict merge [lindex [dict get $cell arcs] 1] [dict create delay [dict get $t cell_fall] trans [dict get $t fall_transition] slew [flat 0.1] q $q cdrv $q energy $q]]] \
+        leakage [list [dict create when !A&Y power_w 4e-11 out_i 1e-11] [dict create when A&!Y power_w 8e-11 out_i 1e-11]] passive {} \
         pins [dict create A [dict create rise 0.003 fall 0.003 rise_range {0.0028 0.0032} fall_range {0.0028 0.0032}]]]
     ::ixthal::char::write_result $path $cell $r $::NUM [::ixthal::anchor::kit_netlist]
 }

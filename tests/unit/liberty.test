@@ -56,24 +56,34 @@ proc synth_result {corner {f 1.0}} {
     set arcs {}
     foreach p {A B} {
         foreach e {rise fall} {
-            set d {}; set t {}
+            set d {}; set t {}; set en {}
+            set vdd [dict get $c vdd]
             foreach s $::SLEWS {
-                set rd {}; set rt {}
+                set rd {}; set rt {}; set re {}
                 foreach l $::LOADS {
                     lappend rd [expr {$f * (0.12 + 0.3 * $s + 3.0 * $l)}]
                     lappend rt [expr {$f * (0.03 + 0.05 * $s + 4.0 * $l)}]
+                    # energy (J): internal f * (8 + 4 s + 10 l) fJ (rise), 6 + 3 s + 10 l (fall), plus C V^2 / 2
+                    lappend re [expr {1e-15 * $f * ($e eq "rise" ? 8 + 4 * $s + 10 * $l : 6 + 3 * $s + 10 * $l) + $l * 1e-12 * $vdd * $vdd / 2}]
                 }
-                lappend d $rd; lappend t $rt
+                lappend d $rd; lappend t $rt; lappend en $re
             }
-            lappend arcs [dict create pin $p out Z in_edge $e out_edge $e sense positive_unate delay $d trans $t]
+            lappend arcs [dict create pin $p out Z in_edge $e out_edge $e sense positive_unate delay $d trans $t energy $en]
         }
     }
     set leak {}
     foreach w {!A&!B&!Z !A&B&!Z !A&B&Z A&!B&!Z A&!B&Z A&B&Z} { lappend leak [dict create when $w power_w [expr {$f * 2e-10}]] }
     set pins [dict create A [dict create rise 0.006 fall 0.0058 rise_range {0.004 0.008} fall_range {0.0037 0.0083}] \
         B [dict create rise 0.0059 fall 0.006 rise_range {0.0045 0.007} fall_range {0.0042 0.0076}]]
+    # input-pin energy (J): f * (1 + 2 s) fJ rising, f * (0.5 + s) fJ falling
+    set passive {}
+    foreach p {A B} o {B A} {
+        lappend passive [dict create pin $p when "!$o&!Z" out 0 rise [lmap s $::SLEWS {expr {1e-15 * $f * (1 + 2 * $s)}}] \
+            fall [lmap s $::SLEWS {expr {1e-15 * $f * (0.5 + $s)}}] slew_rise $::SLEWS slew_fall $::SLEWS]
+    }
     return [dict create kind threshold inputs {A B} output Z m 2 weights {1 1} vdd [dict get $c vdd] temp [dict get $c temp] \
-        slews_ns $::SLEWS loads_pf $::LOADS netlist [file join $::ROOT cells TH22 TH22.cdl] arcs $arcs leakage $leak pins $pins]
+        slews_ns $::SLEWS loads_pf $::LOADS netlist [file join $::ROOT cells TH22 TH22.cdl] arcs $arcs leakage $leak pins $pins \
+        passive $passive]
 }
 
 # Write the three libraries of synthetic results into dir; mods: dict corner -> factor.
@@ -103,7 +113,7 @@ test lib-1.2 {a missing, an empty and a truncated file, an unparsable line and a
     set r {}
     lappend r [catch {::ixthal::liberty::read_file [file join $TMP none.lib]} e] [string match "*does not exist*" $e]
     lappend r [catch {::ixthal::liberty::read_file [wfile [file join $TMP e.lib] "\n"]} e] [string match "*empty*" $e]
-    lappend r [catch {::ixthal::liberty::read_file [wfile [file join $TMP t.lib] [string range $good 0 4000]]} e] [string match "*not closed*" $e]
+    lappend r [catch {::ixthal::liberty::read_file [wfile [file join $TMP t.lib] [string range $good 0 [expr {[string first "timing () \{" $good] - 1}]]]} e] [string match "*not closed*" $e]
     lappend r [catch {::ixthal::liberty::read_file [wfile [file join $TMP u.lib] [string map {"area : " "area "} $good]]} e] [string match "*line *expected ':' or '('*" $e]
     lappend r [catch {::ixthal::liberty::read_file [wfile [file join $TMP s.lib] [string map {"\"1ns\"" "\"1ns"} $good]]} e] [string match "*" $e]
 } -result {1 1 1 1 1 1 1 1 1 1}
