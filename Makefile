@@ -17,6 +17,7 @@ include signoff/behav.mk
 include block/block.mk
 include char/char.mk
 include signoff/liberty.mk
+include signoff/power.mk
 include tests/cases.mk
 
 # One make run on $(NPROC) jobs, going on past a cell that fails (-k) so that every other cell is still

@@ -59,7 +59,8 @@ gates, Liberty, Verilog with delays) are made for the entries that also hold `"c
     char/      ngspice benches, the characteriser and its anchor on the kit's sg13g2_inv_1
     views/     Liberty and Verilog writers
     signoff/   the checks: DRC, abutment array, LVS, XOR, LEF check, extraction, behaviour, drive check,
-               and the Liberty checks (liberty_check, liberty_xcheck, liberty_resim, liberty_read)
+               and the Liberty checks (liberty_check, liberty_xcheck, liberty_resim, liberty_read,
+               liberty_power)
     block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
     cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v
     lib/       committed Liberty files, one per corner
@@ -92,6 +93,7 @@ A gate that cannot run (missing tool, file or report section, an unparsed line, 
 | verilog | the Verilog models against the hysteresis equation; specify delays equal the Liberty's |
 | liberty, anchor | see char/: the committed Liberty against a regeneration, one arc re-simulated off-grid, OpenSTA reads each file, the characteriser against the kit's sg13g2_inv_1 tables |
 | liberty-xcheck | TH22's pin capacitances and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |
+| liberty-power | per characterised cell and corner: every internal_power table (each arc's rise_power and fall_power, each input pin's) against an independent ngspice bench (signoff/liberty_power.tcl) at one point off the table grid, each figure and each rise minus fall; see Power below |
 | block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
 | block-xcheck | the tree's worst arc from STA against an ngspice run of the three extracted TH22 with the routed wires' R and C, per corner |
 | cases | the 40 generated functions of `tests/cases/functions/functions.json`, see below |
@@ -147,6 +149,26 @@ Design notes; synthesis time of the Magic run in that run's parallel `make`):
 | TH33 | 11 | 11 | 2.7 s |
 | TH34W2 | 22 | 17 | 93.9 s |
 | TH44 | 14 | 14 | 3.9 s |
+
+## Power
+
+The Liberty's internal_power follows the convention of the kit's own Liberty (sg13g2_stdcell), which
+does not state it; it was found by running the characteriser's timing bench on the kit's sg13g2_inv_1
+netlist (`tclsh char/power_convention.tcl`: typ corner, input slew 0.174 ns, every table load) and
+comparing with the kit's rise_power and fall_power. The energy of one edge is the mean of the energy
+drawn from VDD and the energy returned into VSS (VDD times each supply's charge over the edge, the
+cell's own supplies only, its input's driver apart); an output arc's rise_power and fall_power are that
+energy less C_load*VDD^2/2, i.e. the load's C*VDD^2 per cycle is switching energy, half of it on each
+edge, and is left to the tool. At loads up to 0.18 pF this gave 1.74 to 2.05 fJ for the output rise
+against the kit's 1.66 to 1.87 fJ, and 1.50 to 1.95 fJ for the fall against 1.59 to 1.84 fJ (at
+0.3 pF 2.09 and 1.98 fJ against 1.48 and 1.29 fJ); charging the whole C*VDD^2 to the rise and counting
+VDD alone gave 4.4 to 4.8 fJ for the rise and -1.2 to -0.7 fJ for the fall instead. An input pin gets
+rise_power and fall_power (7x1 on input transition, the kit's passive template) for the input
+switching while every other input is low and the output holds low, in a group with that `when` and a
+group without `when` holding the same tables, as the kit writes such a pin (sg13g2_nand2b_1 A_N).
+Values are energies per transition in pJ (1 pF times 1 V squared), as in the kit; the window's
+leakage (at most about 0.03 fJ) is not taken off. The characteriser measures the energies in the same
+runs as the delays (char/char.tcl); the liberty-power gate measures them again with its own bench.
 
 ## Design notes
 

@@ -90,6 +90,7 @@ is marked "withdrawn" rather than deleted.
 | S6.LEF | A LEF view. |
 | S6.VERILOG | A Verilog model with hysteresis behaviour and a specify block. |
 | S6.LIBERTY | Liberty with a statetable, characterised by the project's own ngspice runs at -40, 27 and 125 C (the three corners in numbers.json). |
+| S6.LIBERTY_POWER | The Liberty carries internal_power from the project's own ngspice runs at each corner: rise_power and fall_power of every arc on the 7x7 table indices, and of every input pin that switches while the output holds (7x1 on input transition). Switching energy is split from internal energy as the kit's Liberty does; the Liberty header and the README say which convention was followed and how. |
 | S6.DATASHEET | A one-page datasheet, set beside the closest kit cell (sg13g2_inv_1, sg13g2_or2_1 or sg13g2_and4_1) where one matches. |
 
 ## S7. Hardening study (simulation only; reported, never gated)
@@ -247,6 +248,7 @@ result is a FAIL.
 | G.LIBERTY_REGEN | (6e) Committed Liberty figures lie within 1 % or 0.5 ps (whichever is larger) of the regenerated ones. |
 | G.LIBERTY_RESIM | (6e) One arc, re-simulated by an independent bench at a point off the table grid, lies within 5 % or 2 ps (whichever is larger) of the table's interpolation. |
 | G.LIBERTY_STA | (6e) OpenSTA reads all three Liberty files. |
+| G.LIBERTY_POWER | (6e) An independent bench, sharing nothing with the characteriser, measures at one point off the table grid per corner, for every arc, the supply energy of one output rise and one output fall less the load's share of C*V^2 as the followed convention counts it, and for every input-pin table the energy of that input's edges; each lies within 5 % or 1 fJ (whichever is larger) of the table's interpolation, and each rise minus fall within 5 % or 0.4 fJ, so that swapped rise and fall tables show, and a halved table shows on every figure above about 2 fJ. |
 | G.ANCHOR | (6f) The same characteriser run on the kit's sg13g2_inv_1 netlist at the kit's typ, slow and fast corners (1.20 V 25 C, 1.08 V 125 C, 1.32 V -40 C) reproduces the kit's cell_rise, cell_fall, rise_transition and fall_transition tables: median error at most 2 %, and each of the 49 points within 8 % or 3 ps (whichever is larger), per table and corner. |
 | G.VERILOG | (6g) A TH22 Verilog model with hysteresis and a specify block whose delays are read from the Liberty file (the table point used stated in a comment); Icarus runs its test. |
 | G.BLOCK_ROUTE | (6h) A 4-input completion tree of three TH22 (Z = C(C(a,b), C(c,d))) as a structural Verilog netlist, placed and routed by OpenROAD on the template's SITE, gaps filled with FILL_1, merged into GDS by KLayout from the cells' GDS. |
@@ -271,6 +273,7 @@ it to a copy of the project and the named gate must fail on that copy.
 | P.PORT_SWAP | Two ports swapped in the CDL subcircuit line: caught by LVS alone. |
 | P.LEF_PIN_MOVED | A LEF pin moved off its shape: caught by the LEF check. |
 | P.LIB_DELAY_HALVED | A Liberty delay halved: caught by the Liberty re-simulation check. |
+| P.LIB_POWER_HALVED | rise_power halved at one corner (ss) by the Liberty writer, so that the regenerated library agrees with the damaged one: caught by the Liberty power check at that corner, while the other corners pass. |
 | P.INPUT_DAMAGE | For each gate, a test removes or garbles its input (missing GDS, empty or truncated report, an unparsable line, a missing tool) and must see FAIL. |
 | P.LIMIT_EDGES | For each limit, one case just inside passes and one just past fails (for example a Liberty value 1 % plus one step off fails, one within passes; an arc 5 % plus one step off fails), including a multi-corner verdict where one corner fails while the others pass. |
 | P.MINMAX_ORDER | Each worst, least or greatest value judged or reported (the tree's worst arc, the largest Liberty error) has a test on unequal inputs in both orders. |
