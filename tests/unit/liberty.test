@@ -221,6 +221,25 @@ test lib-3.5 {a figure missing on either side, a changed index and an empty comp
     lappend r [dict get [::ixthal::libcheck::compare_figures {} {} $REL $ABSPS] verdict]
 } -result {FAIL FAIL FAIL FAIL}
 
+test lib-3.6 {the writer's internal_power: arc tables are the energies less C*VDD^2/2, input-pin tables the energies with and without when; every value is a figure} -body {
+    set d [synth_libs [file join $TMP l36]]
+    set tree [::ixthal::liberty::read_file [file join $d ixthal_ss_1p08V_125C.lib]]
+    set th [lindex [::ixthal::liberty::find_all [lindex [::ixthal::liberty::find_one $tree group library] 3] group cell] 0]
+    set fig [::ixthal::liberty::cell_figures $th]
+    set vdd [dict get $NUM corners ss vdd]
+    set s [lindex $SLEWS 3]
+    set l [lindex $LOADS 5]
+    # synth_result: internal rise 8 + 4 s + 10 l fJ, fall 6 + 3 s + 10 l; pin rise 1 + 2 s, fall 0.5 + s
+    set r {}
+    lappend r [expr {abs([lindex [dict get $fig "TH22 B->Z internal_power rise_power 3 5"] 1] - 1e-3 * (8 + 4 * $s + 10 * $l)) < 1e-8}]
+    lappend r [expr {abs([lindex [dict get $fig "TH22 A->Z internal_power fall_power 3 5"] 1] - 1e-3 * (6 + 3 * $s + 10 * $l)) < 1e-8}]
+    lappend r [expr {abs([lindex [dict get $fig "TH22 A internal_power when=!B&!Z rise_power 0 3"] 1] - 1e-3 * (1 + 2 * $s)) < 1e-8}]
+    lappend r [expr {abs([lindex [dict get $fig "TH22 B internal_power default fall_power 0 3"] 1] - 1e-3 * (0.5 + $s)) < 1e-8}]
+    set n 0
+    dict for {k v} $fig { if {[lindex $v 0] eq "energy"} { incr n } }
+    lappend r $n [lindex [dict get $fig "TH22 A->Z internal_power rise_power index_2"] 1]
+} -result [list 1 1 1 1 [expr {2 * 2 * 49 + 2 * 2 * 2 * 7}] $LOADS]
+
 test lib-4.1 {regeneration gate: identical libraries pass at every corner} -body {
     set a [synth_libs [file join $TMP l41a]]
     set b [synth_libs [file join $TMP l41b]]
@@ -234,6 +253,28 @@ test lib-4.2 {regeneration gate: one corner 1.5 % off fails while the others pas
     lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc out
     list $rc [gates $out]
 } -result {1 {{liberty-regen tt PASS} {liberty-regen ss FAIL} {liberty-regen ff PASS}}}
+
+test lib-4.2b {regeneration gate: one rise_power value 1.5 % off at one corner, or an internal_power group missing, fails that corner while the others pass} -body {
+    set b [synth_libs [file join $TMP l42d]]
+    set a [synth_libs [file join $TMP l42c]]
+    set p [file join $a ixthal_ss_1p08V_125C.lib]
+    set t [rfile $p]
+    set i [string first "rise_power (ixthal_power_7x7)" $t]
+    set v [string first "values ( \\" $t $i]
+    regexp -start $v -indices {"([-0-9.e]+),} $t -> span
+    set x [string range $t {*}$span]
+    wfile $p [string replace $t {*}$span [expr {$x * (1 + 1.5 * $REL)}]]
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc1 out1
+    set a2 [synth_libs [file join $TMP l42e]]
+    set p [file join $a2 ixthal_ff_1p32V_m40C.lib]
+    set t [rfile $p]
+    set i [string first "      internal_power () \{\n        related_pin : \"A\";" $t]
+    set j [string first "      internal_power () \{" $t [expr {$i + 10}]]
+    wfile $p [string replace $t $i [expr {$j - 1}] ""]
+    lassign [run {signoff liberty_check.tcl} regen -committed $a2 -regen $b] rc2 out2
+    list $rc1 [gates $out1] [string match "*A->Z internal_power rise_power 0 0*" $out1] $rc2 [gates $out2] \
+        [string match "*TH22 A->Z internal_power *: not in the committed library*" $out2]
+} -result {1 {{liberty-regen tt PASS} {liberty-regen ss FAIL} {liberty-regen ff PASS}} 1 1 {{liberty-regen tt PASS} {liberty-regen ss PASS} {liberty-regen ff FAIL}} 1}
 
 test lib-4.3 {regeneration gate: a missing, a truncated and a garbled committed library each fail} -body {
     set a [synth_libs [file join $TMP l43a]]
