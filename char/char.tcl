@@ -316,7 +316,8 @@ proc ::ixthal::char::tune_loop {vars body} {
 # energy drawn from the cell's VDD (vdut_vdd) and the energy it returns into VSS (vdut_vss), each
 # VDD times that supply's charge from ta to tb. Leakage is not taken off: the supply current just
 # before an edge still carries the side inputs' and the driver's coupling currents (microamperes,
-# measured), while the window's leakage energy is about 0.03 fJ at most (1 nW for 25 ns).
+# measured), while the window's leakage energy is about 0.04 fJ at most (TH22: 1.6 nW, its largest
+# leakage state at ss, for the longest window, 24 ns).
 proc ::ixthal::char::energy_meas {vdd ta tb} {
     set t "  meas tran m_qs integ i(vdut_vdd) from=[fmt $ta] to=[fmt $tb]\n"
     append t "  meas tran m_qg integ i(vdut_vss) from=[fmt $ta] to=[fmt $tb]\n"

@@ -106,6 +106,7 @@ proc ::ixthal::lpower::judge {figures pairs rel absfj dabs} {
             if {abs(($gr - $gf) - ($wr - $wf)) > max($rel * abs($wr - $wf), $dabs)} { set shows 1 }
         }
         incr halved $shows
+        if {!$shows} { lappend items "$name: a halved table would pass here" }
     }
     set swapped 0
     foreach pr $pairs {
@@ -113,7 +114,11 @@ proc ::ixthal::lpower::judge {figures pairs rel absfj dabs} {
         lassign [dict get $vals $r] gr wr
         lassign [dict get $vals $f] gf wf
         if {abs($gr - $wf) > max($rel * abs($wf), $absfj) || abs($gf - $wr) > max($rel * abs($wr), $absfj) ||
-            abs(($gr - $gf) - ($wf - $wr)) > max($rel * abs($wf - $wr), $dabs)} { incr swapped }
+            abs(($gr - $gf) - ($wf - $wr)) > max($rel * abs($wf - $wr), $dabs)} {
+            incr swapped
+        } else {
+            lappend items "$pn: swapped tables would pass here"
+        }
     }
     return [dict create verdict [expr {$nfail == 0 ? "PASS" : "FAIL"}] n [dict size $vals] npairs [llength $pairs] \
         nfail $nfail worst_name $wname worst_ratio $worst worst_rel $wrel worst_abs $wabs fails $fails items $items \
