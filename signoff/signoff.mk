@@ -6,6 +6,8 @@
 #   lvs-<CELL>      (threshold cells) the kit's KLayout LVS (deep, strict ports) of <CELL>'s GDS against
 #                   its CDL, and the CDL's .SUBCKT port order against the .mag's port order
 #   array           the abutment array (instances of the cells' GDS) and the kit's DRC on it
+#   dc-<CELL>       (fill cells) the DC test of a cell without logic: Magic's extraction of <CELL>'s
+#                   layout has no device and exactly the nets VDD and VSS, not shorted (signoff/dc.tcl)
 #   xor             KLayout XOR of Activ, GatPoly, Metal1 of every cell against every kit cell
 #   lefcheck        the LEF check of every cell (lefcheck-<CELL> for one)
 #   signoff         all of the above; signoff-test: tests/unit/signoff.test
@@ -25,9 +27,11 @@ SIGNOFF_DIR       := $(ROOT)/signoff
 SIGNOFF_BUILD     := $(BUILD)/signoff
 # Every cell of cells.json; LVS on the threshold cells: the kit's deck extracts no circuit from a cell
 # without devices and reports a mismatch for it (the kit's own sg13g2_fill_1 included), so fills are
-# not in the LVS list (spec/unmet.tsv).
+# not in the LVS list; they get the DC test (dc-<CELL>).
 override SIGNOFF_CELLS     := $(NETLIST_CELLS)
 override SIGNOFF_LVS_CELLS := $(NETLIST_TH_CELLS)
+# Cells without logic get the specification's DC test instead (S14.DC_TEST).
+override SIGNOFF_DC_CELLS  := $(NETLIST_FILL_CELLS)
 SIGNOFF_TEMPLATE  := $(ROOT)/template/ixthal12t.tcl
 # The array's middle row (orientation N unless /FN): every cell in the order of cells.json, then the
 # first threshold cell mirrored (FN); array.py adds the row flipped about each rail.
@@ -40,13 +44,14 @@ signoff_gds = $(BUILD)/$(1)/$(1).gds
 signoff_built = $(BUILD)/$(1)/$(1).$(2)
 signoff_cell = $(ROOT)/cells/$(1)/$(1).$(2)
 
-.PHONY: signoff signoff-drc signoff-lvs array xor lefcheck signoff-test signoff-clean \
-        $(foreach c,$(SIGNOFF_CELLS),drc-$(c) lvs-$(c) lefcheck-$(c))
+.PHONY: signoff signoff-drc signoff-lvs signoff-dc array xor lefcheck signoff-test signoff-clean \
+        $(foreach c,$(SIGNOFF_CELLS),drc-$(c) lvs-$(c) lefcheck-$(c)) $(foreach c,$(SIGNOFF_DC_CELLS),dc-$(c))
 
-signoff: signoff-drc signoff-lvs array xor lefcheck
+signoff: signoff-drc signoff-lvs signoff-dc array xor lefcheck
 
 signoff-drc: $(foreach c,$(SIGNOFF_CELLS),drc-$(c))
 signoff-lvs: $(foreach c,$(SIGNOFF_LVS_CELLS),lvs-$(c))
+signoff-dc: $(foreach c,$(SIGNOFF_DC_CELLS),dc-$(c))
 
 define SIGNOFF_CELL_RULES
 drc-$(1):
@@ -64,6 +69,12 @@ lefcheck-$(1):
 	    -template $(SIGNOFF_TEMPLATE) -rundir $(SIGNOFF_BUILD)/lef/$(1)
 endef
 $(foreach c,$(SIGNOFF_CELLS),$(eval $(call SIGNOFF_CELL_RULES,$(c))))
+
+define SIGNOFF_DC_RULE
+dc-$(1):
+	$(TCLSH) $(SIGNOFF_DIR)/dc.tcl $(1) -mag $(call signoff_built,$(1),mag) -out $(SIGNOFF_BUILD)/dc/$(1)
+endef
+$(foreach c,$(SIGNOFF_DC_CELLS),$(eval $(call SIGNOFF_DC_RULE,$(c))))
 
 array:
 	$(TCLSH) $(SIGNOFF_DIR)/drc.tcl array -subject array -rundir $(SIGNOFF_BUILD)/array \
