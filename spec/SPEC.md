@@ -268,6 +268,7 @@ it to a copy of the project and the named gate must fail on that copy.
 | P.INNER_CUT | An inner node of TH22 cut: caught by LVS. |
 | P.HOLD_NULL_DROP | One Hold-NULL transistor dropped from the generated TH22 netlist: caught by the drive check and the behaviour gate (LVS cannot see it, as layout and CDL both lose it). |
 | P.WL_STEP | One device's W or L one step (5 nm) past the LVS setup's tolerance (the kit's deck compares exactly): caught by LVS alone. |
+| P.L_STEP | One device's gate length L one step (5 nm) past the LVS setup's tolerance (the kit's deck compares exactly): caught by LVS alone. (P.WL_STEP's planted fault steps a width.) |
 | P.PORT_SWAP | Two ports swapped in the CDL subcircuit line: caught by LVS alone. |
 | P.LEF_PIN_MOVED | A LEF pin moved off its shape: caught by the LEF check. |
 | P.LIB_DELAY_HALVED | A Liberty delay halved: caught by the Liberty re-simulation check. |
