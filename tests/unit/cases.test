@@ -210,57 +210,48 @@ test guard-2 {a synthesis that ends inside the guard goes on to DRC and LVS} -bo
     list $rc [regexp -all {GATE case-(drc|lvs) TC01 FAIL no (drc|lvs) verdict printed} $out]
 } -result {1 2}
 
-# ---- the runner's cases phase, end to end on a scratch root ---------------------------------------
-# Three cases whose stand-in case runner prints: TC01 clean, TC02 a DRC failure, TC03 nothing.
-proc runner_root {name numbers} {
+# ---- the runner's cases phase (tests/runlib.tcl case_list, cases_result, unmet_rows) ----------------
+# Three cases whose stand-in output is: TC01 clean, TC02 a DRC failure, TC03 nothing. The runner reads
+# the case list with case_list, judges the cases' output with cases_result and prints unmet_rows as
+# UNMET lines; these are the procedures it calls.
+proc case_root {name} {
     set r [file join $::tmp $name]
     file delete -force $r
-    file mkdir [file join $r tests] [file join $r spec] [file join $r netlist]
-    foreach p {tests/run.tcl tests/runlib.tcl tests/gates.tcl netlist/cells.json} {
-        file copy [file join $::root $p] [file join $r $p]
-    }
-    set f [open [file join $r spec numbers.json] w]; puts $f $numbers; close $f
+    file mkdir $r
     set f [open [file join $r f.json] w]
     puts $f {{"functions": [{"id": "TC01"}, {"id": "TC02"}, {"id": "TC03"}]}}
     close $f
-    set f [open [file join $r tests case.tcl] w]
-    puts $f {switch -- [lindex $argv 0] {
-        TC01 { puts "GATE case-drc TC01 PASS 0 violations"; puts "GATE case-lvs TC01 PASS match" }
-        TC02 { puts "GATE case-drc TC02 FAIL 3 violations (M1.b 3)"; puts "GATE case-lvs TC02 PASS match"; exit 1 }
-        default { exit 1 }
-    }}
-    close $f
     return $r
 }
-proc run_cases {r} {
-    set rc [catch {exec tclsh [file join $r tests run.tcl] -only cases,unmet -jobs 2 2>@1} out]
-    return [list $rc $out]
+set case_out "GATE case-drc TC01 PASS 0 violations\nGATE case-lvs TC01 PASS match\nGATE case-drc TC02 FAIL 3 violations (M1.b 3)\nGATE case-lvs TC02 PASS match\n"
+proc run_cases {r numbers} {
+    lassign [case_list $numbers $r] ids problem
+    lassign [cases_result $::case_out $ids $numbers $problem] summary misses
+    set unmet [lmap row [unmet_rows {} 1.0 60 $summary $misses] {join $row " "}]
+    list $ids $summary $unmet
 }
 test runner-cases-1 {one clean of three with the specification at 2: the summary fails, the misses are listed} -body {
-    lassign [run_cases [runner_root rc-fail {{"cases": {"functions": "f.json", "count": 3, "clean_min": 2}, "ci": {"minutes_max": 60}}}]] rc out
-    list $rc [regexp -line {^GATE cases summary FAIL 1/3 clean \(specification: at least 2\)$} $out] \
-        [regexp -line {^UNMET S12.CLEAN36 TC02: drc 3 violations \(M1.b 3\)$} $out] \
-        [regexp -line {^UNMET S12.CLEAN36 TC03: no case-drc line; no case-lvs line$} $out] \
-        [regexp -line {^UNMET S12.CLEAN36 1/3 clean \(specification: at least 2\)$} $out] \
-        [regexp -line {^GATE case-drc TC02 FAIL} $out] [regexp -line {^0 passed, 1 failed$} $out]
-} -result {1 1 1 1 1 1 1}
+    run_cases [case_root rc-fail] {cases {functions f.json count 3 clean_min 2}}
+} -result {{TC01 TC02 TC03} {GATE cases summary FAIL 1/3 clean (specification: at least 2)} {{S12.CLEAN36 1/3 clean (specification: at least 2)} {S12.CLEAN36 TC02: drc 3 violations (M1.b 3)} {S12.CLEAN36 TC03: no case-drc line; no case-lvs line}}}
 
-test runner-cases-2 {the same run with the specification at 1: the summary passes, the misses are still listed, the case lines are not counted} -body {
-    lassign [run_cases [runner_root rc-pass {{"cases": {"functions": "f.json", "count": 3, "clean_min": 1}, "ci": {"minutes_max": 60}}}]] rc out
-    list $rc [regexp -line {^GATE cases summary PASS 1/3 clean \(specification: at least 1\)$} $out] \
-        [regexp -line {^UNMET S12.CLEAN36 TC02: } $out] [regexp -line {^UNMET S12.CLEAN36 \d} $out] [regexp -line {^1 passed, 0 failed$} $out]
-} -result {0 1 1 0 1}
+test runner-cases-2 {the same output with the specification at 1: the summary passes, the misses are still listed} -body {
+    run_cases [case_root rc-pass] {cases {functions f.json count 3 clean_min 1}}
+} -result {{TC01 TC02 TC03} {GATE cases summary PASS 1/3 clean (specification: at least 1)} {{S12.CLEAN36 TC02: drc 3 violations (M1.b 3)} {S12.CLEAN36 TC03: no case-drc line; no case-lvs line}}}
 
-test runner-cases-3 {a numbers file without the cases key: the summary fails, the runner does not stop} -body {
-    lassign [run_cases [runner_root rc-nonumbers {{"ci": {"minutes_max": 60}}}]] rc out
-    list $rc [regexp -line {^GATE cases summary FAIL 0/0 clean; case list: } $out] [regexp -line {^0 passed, 1 failed$} $out]
-} -result {1 1 1}
+test runner-cases-3 {a numbers file without the cases key: no case, the summary fails} -body {
+    lassign [run_cases [case_root rc-nonumbers] {ci {minutes_max 60}}] ids summary unmet
+    list $ids [regexp {^GATE cases summary FAIL 0/0 clean; case list: } $summary] [lindex $unmet 0]
+} -result {{} 1 {S12.CLEAN36 0/0 clean; case list: key "cases" not known in dictionary}}
 
-test runner-cases-4 {a case list that cannot be read: the summary fails} -body {
-    set r [runner_root rc-nolist {{"cases": {"functions": "missing.json", "count": 3, "clean_min": 1}, "ci": {"minutes_max": 60}}}]
-    lassign [run_cases $r] rc out
-    list $rc [regexp -line {^GATE cases summary FAIL 0/0 clean; case list: .*missing.json} $out]
-} -result {1 1}
+test runner-cases-4 {a case list that cannot be read: the summary fails, naming the file} -body {
+    lassign [run_cases [case_root rc-nolist] {cases {functions missing.json count 3 clean_min 1}}] ids summary
+    list $ids [regexp {^GATE cases summary FAIL 0/0 clean; case list: .*missing.json} $summary]
+} -result {{} 1}
+
+test runner-cases-5 {the runner takes no option that skips a phase} -body {
+    set rc [catch {exec tclsh [file join $root tests run.tcl] -only cases 2>@1} out]
+    list $rc [lindex [split $out \n] 0]
+} -result {1 {run.tcl: unknown option -only}}
 
 # ---- per-cell report figures ---------------------------------------------------------------------
 set plan "cell TH22\nsites 10\nlower_bound_sites 9\nlower_bound_um 4.32\npin A column 4 row 7\n"

@@ -63,7 +63,8 @@ gates, Liberty, Verilog with delays) are made for the entries that also hold `"c
     block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
     cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v
     lib/       committed Liberty files, one per corner
-    tests/     run.tcl (the runner), gates.tcl (gate list, built from netlist/cells.json), case.tcl and
+    tests/     run.tcl (the runner), gates.tcl (gate list and expected list, built from netlist/cells.json
+               and spec/numbers.json), runlib.tcl (verdicts, expected list, faults), case.tcl and
                cases.mk (one generated case through synthesis, DRC and LVS), unit/ (tcltest), cases/
                (inputs written here), fixtures/ (files taken from elsewhere), faults/ (planted-bug patches)
 
@@ -77,6 +78,18 @@ run folders; `build/cases/<ID>/` one generated case; `build/signoff/`, `build/bl
 
 `make test` (tests/run.tcl) prints one `GATE <gate> <subject> PASS|FAIL <figure>` line per verdict.
 A gate that cannot run (missing tool, file or report section, an unparsed line, a crash) prints FAIL.
+The runner knows which lines to expect: `tests/gates.tcl` holds one table (`gate_table`) that names,
+per gate, its subjects (per cell, threshold, fill or characterised cell, per corner, per anchor corner
+and table, or fixed words such as `array` and `summary`) and the rows of `spec/SPEC.md` it covers; the
+same table names the unit tests and planted faults that cover other rows. At the end of the run each
+expected line that is missing, each line printed twice and each line not on the list is a FAIL, and
+so is a `GATE` line that does not parse and a job that exits non-zero with only PASS lines (these
+runner lines read `GATE runner <job or gate:subject> FAIL ...`). A job that runs several commands (the
+behaviour job: drive check, then behaviour; the block job: block gates, then the cross-check) runs
+each of them and exits with a failing one's code. No job is timed out. Every row of SPEC.md is named
+by that table, by a fault's id, or on the unmet list with its reason (`tests/unit/gates.test`
+spec-rows-1); rows on the unmet list that are built but that nothing checks say so.
+To add a gate: add its job to `gates_list` (or `block_list`) and a row to `gate_table`.
 
 | gate | what it checks |
 |---|---|
@@ -84,7 +97,8 @@ A gate that cannot run (missing tool, file or report section, an unparsed line, 
 | rules | the rule table the synthesiser loads equals the kit's deck value for value (read again by Python's json) |
 | repro, mag | per cell: two synthesiser runs give identical .mag, LEF and GDS; the regenerated .mag equals the committed one |
 | drc | the kit's run_drc.py, main and maximal decks, deep mode, `--no_density`, on each cell and on an abutment array (every cell of cells.json in a row, then the first threshold cell mirrored (FN), with rows flipped about both rails, assembled from the cells' GDS in KLayout); violations counted from the report database |
-| lvs | the kit's run_lvs.py (deep) of each threshold cell against its CDL from the equation; the verdict is read from the run; the CDL's port order is compared with the layout's (fill cells have no LVS: the kit's deck cannot compare a cell without devices; on the unmet list) |
+| lvs | the kit's run_lvs.py (deep) of each threshold cell against its CDL from the equation; the verdict is read from the run; the CDL's port order is compared with the layout's (fill cells have no LVS: the kit's deck cannot compare a cell without devices; they get the DC test) |
+| dc | per fill cell, the specification's DC test of a cell without logic (S14.DC_TEST): Magic's extraction of the cell's layout (`build/<CELL>/<CELL>.mag`, signoff/dc.tcl) has no device and exactly two nets, VDD and VSS, not shorted, and ports VDD and VSS; any other net, a subcell or a line of the extracted file it cannot read fails |
 | xor | Activ, GatPoly and Metal1 of each cell against every kit cell: no cell equals a kit cell |
 | lef | per cell: pins on their own metal and on tracks, OBS over the rest, SITE and SIZE, committed LEF equals regenerated |
 | pex, drive | characterised cells: Magic extraction with parasitic capacitance; in every input and held output state the internal node reaches exactly one rail |
@@ -114,8 +128,15 @@ Each case that is not clean is a listed miss, printed in the unmet list as
 guard (`cases.synth_hang_guard_s`, 1800 s, coreutils `timeout`): a synthesis stopped by it counts as
 failed; it only keeps a hung run from holding a worker for good.
 
-Then each planted fault of `spec/numbers.json` is applied as a patch (`tests/faults/`) to a copy of
-the repository, and its gates must fail: `FAULT <name> CAUGHT <gates>` or `FAULT <name> MISSED`.
+Then each planted fault of `spec/numbers.json` is applied as a patch (`tests/faults/`) to its own copy
+of the committed tree (`git archive HEAD`: uncommitted changes are not in it), `make -k <targets>` runs
+in the copy, and each gate the fault names must fail with the reason it names. A fault entry is
+`{"id": <a row of SPEC.md>, "name", "patch", "targets", "caught_by": [{"gate", "subject": <regex,
+optional>, "reason": <regex on the FAIL line's figure>}], "passes": [{"gate", "subject"}]}`; it is
+`FAULT <name> CAUGHT <gates> (<the lines that caught it>)` only when every caught_by entry has a FAIL
+line of its gate and subject whose figure matches its reason and every passes entry has a PASS line
+and no FAIL line; otherwise `FAULT <name> MISSED (<what happened>)` says which gates printed what
+instead, that the patch did not apply, or make's first error when the build broke.
 Last come the unmet list (`UNMET <id> <what>`) and the count.
 
 ## Reports and figures
