@@ -86,8 +86,8 @@ set gate_table {
     gate mag              <cell>               {S6.MAG}
     gate drc              <cell>               {G.DRC S14.DRC_CELLS S4.TH22 S3.FILL_1}
     gate drc              array                {G.DRC_ARRAY S14.DRC_ARRAY}
-    gate lvs              <threshold>          {G.LVS G.LVS_PORTS S14.LVS S6.CDL S1.IN_NETLIST S1.ROUTE F.SYNTH_DRAW}
-    gate dc               <fill>               {S14.DC_TEST F.SYNTH_FILL}
+    gate lvs              <threshold>          {G.LVS G.LVS_PORTS S14.LVS S6.CDL S1.IN_NETLIST F.SYNTH_DRAW}
+    gate dc               <fill>               {S14.DC_TEST F.SYNTH_FILL S2.PTAP_RING S2.NTAP_RING}
     gate xor              <cell>               {G.KIT_XOR S15.KIT_XOR S18.NO_KIT_COPIES}
     gate lef              <cell>               {G.LEF S6.LEF S15.LEF_EQUAL S1.PINS S2.SITE}
     gate pex              <char>               {S2.PTAP_RING S2.NTAP_RING}
@@ -113,6 +113,7 @@ set gate_table {
 
     test synth            {literals-*}         {S1.NO_LITERALS F.SYNTH_LITERAL_SCAN}
     test synth            {order-*}            {S1.ORDER F.SYNTH_ORDER}
+    test synth            {route-*}            {S1.ROUTE}
     test synth            {template-2 template-3} {S2.TRACKS F.TEMPLATE_FILE}
     test netlist          {net-TH22-12 net-TH23-20 net-feedback-rail cdl-TH22-matches-gnet} {F.GEN_GNET}
     test netlist          {cdl-TH22-ports cdl-TH22-devices committed-TH22} {F.GEN_CDL}
@@ -126,7 +127,8 @@ set gate_table {
     test char             {char-4.1}           {G.LIBERTY_DRIVER}
     test gates            {expect-*}           {C.GATE_LINES}
     test gates            {fault-*}            {C.FAULT_LINES}
-    test cases            {runner-cases-1}     {S12.MISSES_LIST C.UNMET_LINES}
+    test cases            {runner-cases-1}     {S12.MISSES_LIST}
+    test gates            {time-3}             {C.UNMET_LINES}
     test gates            {summary-*}          {C.SUMMARY}
     test gates            {time-*}             {C.WALL_TIME S17.CI_60MIN}
     test gates            {spec-rows-*}        {C.UNMET}

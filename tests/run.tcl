@@ -304,8 +304,7 @@ if {[catch {dict get $numbers ci minutes_max} limit] || ![string is double -stri
     set limit 0
 }
 set rows [unmet_rows [unmet_read [readfile spec/unmet.tsv]] $minutes $limit $case_summary $case_misses]
-foreach r $rows { say "UNMET [lindex $r 0] [lindex $r 1]" }
-say "UNMET count [llength $rows]"
+foreach l [unmet_lines $rows] { say $l }
 lassign [run_summary $minutes $passed $failed] lines code
 foreach l $lines { say $l }
 exit $code

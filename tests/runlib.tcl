@@ -228,6 +228,12 @@ proc unmet_rows {unmet minutes limit case_summary case_misses} {
     return $rows
 }
 
+# The UNMET lines of the rows, then their count.
+proc unmet_lines {rows} {
+    set out [lmap r $rows {expr {"UNMET [lindex $r 0] [lindex $r 1]"}}]
+    lappend out "UNMET count [llength $rows]"
+}
+
 # The run's last lines and exit code: `wall time`, `N passed, N failed`; exit 1 when anything failed.
 proc run_summary {minutes passed failed} {
     list [list [format "wall time %.1f minutes" $minutes] "$passed passed, $failed failed"] [expr {$failed ? 1 : 0}]

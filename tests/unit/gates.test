@@ -353,6 +353,10 @@ test time-2 {the unmet rows: the list file's, then the cases that are not clean}
     unmet_rows [unmet_read "# note\nS3.TAP\ttap cell not built\n\n"] 1 60 "GATE cases summary FAIL 35/40 clean (specification: at least 36)" {{TC05 {drc 3 violations}}}
 } -result {{S3.TAP {tap cell not built}} {S12.CLEAN36 {35/40 clean (specification: at least 36)}} {S12.CLEAN36 {TC05: drc 3 violations}}}
 
+test time-3 {the unmet rows are printed as UNMET <id> <what> lines, then their count} -body {
+    list [unmet_lines {{S3.TAP {tap cell not built}} {S17.CI_60MIN {this run took 61.0 minutes}}}] [unmet_lines {}]
+} -result {{{UNMET S3.TAP tap cell not built} {UNMET S17.CI_60MIN this run took 61.0 minutes} {UNMET count 2}} {{UNMET count 0}}}
+
 # ---- every row of the specification has a home ------------------------------------------------------
 proc spec_parts {} {
     set f [open [file join $::root spec numbers.json]]; set n [::json::json2dict [read $f]]; close $f
@@ -379,7 +383,7 @@ test spec-rows-3 {a row named nowhere is found; a name that is no row is found} 
 test spec-rows-4 {S14.DC_TEST is a gate's (the DC test of the fill cells), not an unmet row} -body {
     lassign [spec_parts] ids rows faults unmet
     list [lsearch -index 0 $unmet S14.DC_TEST] [lindex [lsearch -inline -index 1 $rows dc] 3]
-} -result {-1 {S14.DC_TEST F.SYNTH_FILL}}
+} -result {-1 {S14.DC_TEST F.SYNTH_FILL S2.PTAP_RING S2.NTAP_RING}}
 
 # ---- CI and the committed tree -------------------------------------------------------------------------
 test ci-1 {.ci/run runs the README's test command, make test, and exits with its code} -body {
