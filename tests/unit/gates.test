@@ -264,6 +264,81 @@ test expect-17 {the tests the table names exist; a missing test or file is a FAI
          [expect_tests {{test gates {expect-1 no-such-test} {}} {test nokit {x} {}}} $root]
 } -result {{} {{GATE runner test:gates FAIL tests/unit/gates.test has no test no-such-test (tests/gates.tcl names it)} {GATE runner test:nokit FAIL tests/unit/nokit.test is missing (tests/gates.tcl names it)}}}
 
+# ---- the runner end to end on a scratch root -------------------------------------------------------
+# A root with the runner, a cells.json of one characterised threshold cell TX and one fill cell FX, the
+# specification files, and a stand-in Makefile: `make all` leaves each cell's GDS, plan and time and
+# prints the extraction's line; `make -s rules-check` prints every other expected line except those
+# listed in omit.txt, and those in twice.txt twice; every other target prints nothing (so its job
+# fails the same way in every run). No fault and no unit test: those fail the same way in every run too.
+proc e2e_root {name omit twice} {
+    set r [file join $::tmp e2e-$name]
+    file delete -force $r
+    file mkdir [file join $r tests unit] [file join $r spec] [file join $r netlist]
+    foreach p {tests/run.tcl tests/runlib.tcl tests/gates.tcl spec/SPEC.md spec/unmet.tsv} {
+        file copy [file join $::root $p] [file join $r $p]
+    }
+    set f [open [file join $::root spec numbers.json]]; set n [::json::json2dict [read $f]]; close $f
+    set nt [::tcltest::viewFile [file join $::root spec numbers.json]]
+    set nt [string range $nt 0 [string first {"faults"} $nt]-1]
+    set nt [string map [list [dict get $n cases functions] f.json] $nt]
+    set f [open [file join $r spec numbers.json] w]; puts $f "$nt\"faults\": \[\]\n\}"; close $f
+    set f [open [file join $r f.json] w]; puts $f {{"functions": [{"id": "TC01"}]}}; close $f
+    set f [open [file join $r netlist cells.json] w]
+    puts $f {{"cells": {"TX": {"kind": "threshold", "characterise": true}, "FX": {"kind": "fill"}}}}
+    close $f
+    set f [open [file join $r tests case.tcl] w]; puts $f {puts "GATE case-drc TC01 PASS 0"; puts "GATE case-lvs TC01 PASS m"}; close $f
+    set f [open [file join $r omit.txt] w]; puts $f [join $omit \n]; close $f
+    set f [open [file join $r twice.txt] w]; puts $f [join $twice \n]; close $f
+    set f [open [file join $r stand.tcl] w]
+    puts $f {
+        package require json
+        set root [pwd]
+        source tests/runlib.tcl
+        source tests/gates.tcl
+        set f [open spec/numbers.json]; set n [::json::json2dict [read $f]]; close $f
+        set f [open omit.txt]; set omit [split [string trim [read $f]] \n]; close $f
+        set f [open twice.txt]; set twice [split [string trim [read $f]] \n]; close $f
+        foreach k [expect_lines $gate_table [expect_values $gate_cells $n]] {
+            if {[lindex $k 0] in {build report cases pex} || $k in $omit} continue
+            puts "GATE $k PASS stand-in"
+            if {$k in $twice} { puts "GATE $k PASS stand-in" }
+        }
+    }
+    close $f
+    set f [open [file join $r Makefile] w]
+    puts $f "snapshot:\n\t@true\nall:\n\t@for c in TX FX; do mkdir -p build/\$\$c; touch build/\$\$c/\$\$c.gds; printf 'sites 3\\nlower_bound_sites 3\\nlower_bound_um 1.0\\n' > build/\$\$c/\$\$c.plan; echo 1.0 > build/\$\$c/synth.seconds; done\n\t@echo 'GATE pex TX PASS stand-in'\nrules-check:\n\t@tclsh stand.tcl\n%:\n\t@true"
+    close $f
+    exec git -C $r init -q
+    exec git -C $r add -A
+    exec git -C $r -c user.email=t@t -c user.name=t commit -qm t
+    set rc [catch {exec tclsh [file join $r tests run.tcl] -jobs 2 2>@1} out]
+    list $rc $out
+}
+proc e2e_count {out} { regexp -line {^(\d+) passed, (\d+) failed$} $out -> p f; list $p $f }
+set e2e_full [e2e_root full {} {}]
+
+test expect-run-1 {the runner with every expected line of the stand-in: no expected line reported missing or twice} -body {
+    lassign $e2e_full rc out
+    list $rc [regexp -line {^GATE \S+ \S+ FAIL no verdict printed \(the expected list} $out] [regexp {verdicts printed for one subject} $out] \
+         [regexp -line {^GATE lvs TX PASS stand-in$} $out] [regexp -line {^GATE dc FX PASS stand-in$} $out]
+} -result {1 0 0 1 1}
+
+test expect-run-2 {one gate printing nothing for one cell (lvs TX) fails the runner: one more FAIL, naming it} -body {
+    lassign [e2e_root omit {{lvs TX}} {}] rc out
+    lassign [e2e_count [lindex $e2e_full 1]] p0 f0
+    lassign [e2e_count $out] p f
+    list $rc [regexp -all -line {^GATE \S+ \S+ FAIL no verdict printed \(the expected list} $out] \
+         [regexp -line {^GATE lvs TX FAIL no verdict printed \(the expected list, tests/gates.tcl, names it\)$} $out] \
+         [expr {$p0 - $p}] [expr {$f - $f0}]
+} -result {1 1 1 1 1}
+
+test expect-run-3 {one corner printed twice (liberty-regen ss) fails the runner} -body {
+    lassign [e2e_root twice {} {{liberty-regen ss}}] rc out
+    lassign [e2e_count [lindex $e2e_full 1]] p0 f0
+    lassign [e2e_count $out] p f
+    list $rc [regexp -line {^GATE runner liberty-regen:ss FAIL 2 verdicts printed for one subject$} $out] [expr {$p - $p0}] [expr {$f - $f0}]
+} -result {1 1 1 1}
+
 # ---- planted faults (tests/runlib.tcl fault_verdict, fault_line) ------------------------------------
 set lvsfault {id P.PORT_SWAP name ports_swapped patch tests/faults/ports_swapped.patch targets {synth-TH22 lvs-TH22}
               caught_by {{gate lvs subject ^TH22$ reason {^netlists match by name but port order differs}}}}
