@@ -117,7 +117,12 @@ if {[catch {
     set f [open [file join $root netlist cells.json]]; set cells_json [dict get [::json::json2dict [read $f]] cells]; close $f
 } err]} { set cells_json [dict create] }
 # the committed views, as they were before this run regenerated them (make snapshot); make all runs
-# on every core and goes on past a failing cell (Makefile)
+# on every core and goes on past a failing cell (Makefile). The extraction of each characterised cell
+# prints its verdict (GATE pex <CELL>) only when make runs it, so its netlist of an earlier run is
+# removed first: every run extracts again and prints that verdict (and characterises again).
+foreach c [dict get $gate_cells characterise] {
+    file delete [file join $root build $c ext $c.pex.spice]
+}
 set tb [clock milliseconds]
 set r [pool_run 1 [list [list make $root "make snapshot && make all"]]]
 set make_seconds [expr {([clock milliseconds] - $tb) / 1000}]
