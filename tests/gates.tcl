@@ -52,6 +52,8 @@ proc gates_list {cells} {
     lappend g [list verilog [list "make -s verilog"]]
     lappend g [list liberty [list "make -s liberty-gates"]]
     lappend g [list liberty-xcheck [list "make -s liberty-xcheck"]]
+    lappend g [list liberty-entries [list "make -s liberty-entries"]]
+    lappend g [list liberty-power [list "make -s liberty-power"]]
     lappend g [list anchor [list "make -s anchor"]]
     return $g
 }
@@ -98,9 +100,11 @@ set gate_table {
     gate verilog          <fill>               {S6.VERILOG}
     gate verilog-delay    <char>               {S15.VERILOG_FROM_LIB G.VERILOG}
     gate liberty-regen    <corner>             {G.LIBERTY G.LIBERTY_REGEN S15.LIB_REGEN S6.LIBERTY}
-    gate liberty-resim    <char>/<corner>      {G.LIBERTY_RESIM S15.RESIM}
+    gate liberty-resim    <char>/<corner>      {G.LIBERTY_RESIM S15.RESIM G.LIBERTY_ARCS G.LIBERTY_SENSE}
     gate liberty-sta      <corner>             {G.LIBERTY_STA S14.STA}
-    gate liberty-xcheck   <corner>             {G.LIBERTY}
+    gate liberty-xcheck   <corner>             {G.LIBERTY G.LIBERTY_CAP}
+    gate liberty-entries  <char>/<corner>      {G.LIBERTY_FUNCTION G.LIBERTY_LIMITS}
+    gate liberty-power    <char>/<corner>      {G.LIBERTY_POWER S6.LIBERTY_POWER}
     gate anchor           <acorner>/<table>    {G.ANCHOR}
     gate anchor           summary              {G.ANCHOR}
     gate cases            summary              {S12.CLEAN36 S12.CASES40}
@@ -124,6 +128,7 @@ set gate_table {
     test rules            {small-2 deck-4 bad-directory} {F.RULE_TABLE_ERRORS}
     test gates            {spec-1 spec-2 spec-3 spec-4 spec-5 spec-6 spec-7 spec-8 spec-9} {F.SPEC_NUMBERS}
     test block            {block-sdc-1 block-rc-1} {F.SPEC_STA_CHECK}
+    test block            {block-sdc-spec-1}   {G.BLOCK_SDC}
     test char             {char-4.1}           {G.LIBERTY_DRIVER}
     test gates            {expect-*}           {C.GATE_LINES}
     test gates            {fault-*}            {C.FAULT_LINES}
