@@ -40,13 +40,14 @@ test:
 	tclsh tests/run.tcl
 
 # Liberty gates on the libraries `make` just wrote, against the committed ones (make snapshot): every
-# figure regenerated (regen), every input arc of each characterised cell re-simulated (resim) and OpenSTA (sta),
+# figure regenerated (regen; a FAIL when the Liberty stage did not write them in this run: its stamp
+# $(CHAR_BUILD)/liberty.done, deleted by `make snapshot`, is missing), every input arc of each characterised cell re-simulated (resim) and OpenSTA (sta),
 # on the committed libraries as they were before the run.
 .PHONY: liberty-gates
 liberty-gates: char-cells-json
 	@st=0; \
 	$(TCLSH) $(ROOT)/signoff/liberty_check.tcl regen -committed $(BUILD)/committed/lib -regen $(ROOT)/lib \
-	    -out $(CHAR_BUILD)/check || st=1; \
+	    -written $(CHAR_BUILD)/liberty.done -out $(CHAR_BUILD)/check || st=1; \
 	$(call char_resim,$(BUILD)/committed/lib) \
 	$(TCLSH) $(ROOT)/signoff/liberty_check.tcl sta -lib $(BUILD)/committed/lib -out $(CHAR_BUILD)/check || st=1; \
 	exit $$st

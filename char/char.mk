@@ -47,8 +47,12 @@ endef
 $(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(c))))
 
 # The library areas come from the installed LEF of each cell in it (cells/<CELL>/<CELL>.lef).
+# The stamp $(CHAR_BUILD)/liberty.done says the libraries were written (`make snapshot` deletes it,
+# so the regeneration gate of a run judges only libraries that run wrote).
 liberty: char-cells-json $(foreach c,$(CHAR_CELLS),char-$(c)) $(foreach c,$(CHAR_CELLS) $(NETLIST_FILL_CELLS),install-$(c))
+	rm -f $(CHAR_BUILD)/liberty.done
 	$(TCLSH) $(ROOT)/views/liberty.tcl -results $(CHAR_BUILD) -out $(LIB_DIR) -cells $(CHAR_CELLS_JSON)
+	touch $(CHAR_BUILD)/liberty.done
 
 anchor:
 	$(TCLSH) $(ROOT)/char/anchor.tcl -out $(CHAR_BUILD)/anchor
@@ -56,15 +60,15 @@ anchor:
 # Each characterised cell characterised again into $(CHAR_BUILD)/regen/<CELL>, the libraries written
 # into $(CHAR_BUILD)/regen/lib, then the three checks (signoff/liberty_check.tcl regen, resim, sta).
 liberty-check: char-cells-json $(foreach c,$(CHAR_CELLS),$(call char_netlist,$(c)))
-	@st=0; ok=1; \
+	@st=0; ok=1; rm -f $(CHAR_BUILD)/regen/liberty.done; \
 	for c in $(CHAR_CELLS); do rm -rf $(CHAR_BUILD)/regen/$$c; \
 	    $(TCLSH) $(ROOT)/char/characterise.tcl -cell $$c -netlist $(BUILD)/$$c/ext/$$c.pex.spice \
 	        -out $(CHAR_BUILD)/regen/$$c || ok=0; done; \
 	if [ $$ok = 1 ]; then $(TCLSH) $(ROOT)/views/liberty.tcl -results $(CHAR_BUILD)/regen \
-	    -out $(CHAR_BUILD)/regen/lib -cells $(CHAR_CELLS_JSON) || ok=0; fi; \
+	    -out $(CHAR_BUILD)/regen/lib -cells $(CHAR_CELLS_JSON) && touch $(CHAR_BUILD)/regen/liberty.done || ok=0; fi; \
 	if [ $$ok = 1 ]; then \
 	    $(TCLSH) $(ROOT)/signoff/liberty_check.tcl regen -committed $(LIB_COMMITTED) -regen $(CHAR_BUILD)/regen/lib \
-	        -out $(CHAR_BUILD)/check || st=1; \
+	        -written $(CHAR_BUILD)/regen/liberty.done -out $(CHAR_BUILD)/check || st=1; \
 	else echo "GATE liberty-regen all FAIL regeneration failed (characterisation or Liberty writer, output above)"; st=1; fi; \
 	$(call char_resim,$(LIB_COMMITTED)) \
 	$(TCLSH) $(ROOT)/signoff/liberty_check.tcl sta -lib $(LIB_COMMITTED) -out $(CHAR_BUILD)/check || st=1; \

@@ -33,6 +33,7 @@
 # or environment variable changes a limit, a tool or the corners. Exit status 0 only when every
 # GATE line is PASS.
 set here [file dirname [file normalize [info script]]]
+source [file join $here stage.tcl]
 source [file join $here liberty_read.tcl]
 source [file join $here liberty_resim.tcl]
 source [file join $here liberty_xcheck.tcl]
@@ -168,6 +169,18 @@ proc ::ixthal::libcheck::do_regen {opts numbers} {
     set abs_ps [dict get $li regen_abs_ps_max]
     set lines {}
     set ok 1
+    # the libraries judged must have been written in this run: the Liberty stage leaves the stamp
+    # -written behind it (char/char.mk liberty; `make snapshot` deletes it), so a stage that failed or
+    # did not run leaves the older files of -regen, which are not judged
+    set w [dict get $opts -written]
+    if {$w eq {} || ![file exists $w]} {
+        set why [expr {$w eq {} ? "no -written stamp was given" : "$w is missing"}]
+        set fails [expr {$w eq {} ? "" : [::ixthal::stage::failures [file dirname [file dirname [file normalize $w]]]]}]
+        dict for {cn corner} [dict get $numbers corners] {
+            lappend lines "GATE liberty-regen $cn FAIL the libraries in [dict get $opts -regen] were not written in this run: $why$fails"
+        }
+        return [list 0 $lines]
+    }
     dict for {cn corner} [dict get $numbers corners] {
         set name [dict get $corner lib].lib
         set a [file join [dict get $opts -committed] $name]
@@ -586,7 +599,7 @@ proc ::ixthal::libcheck::main {argv} {
     set mode [lindex $argv 0]
     set opts [dict create -committed [file join $root lib] -regen [file join $root build char regen lib] \
         -lib [file join $root lib] -netlist {} -cell TH22 -out [file join $root build char check] \
-        -cells [file join $root netlist cells.json] -work [file join $root build char regen] -area {}]
+        -cells [file join $root netlist cells.json] -work [file join $root build char regen] -area {} -written {}]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $opts $k]} { error "unknown option $k" }
         dict set opts $k $v
@@ -607,7 +620,13 @@ proc ::ixthal::libcheck::main {argv} {
     if {$mode in {all full}} { dict set opts -lib [dict get $opts -committed] }
     if {$mode eq "full"} {
         # regenerate first: characterise every threshold cell into -work, write the libraries to -regen
-        if {[catch {regenerate $opts} err]} {
+        set stamp [file join [dict get $opts -work] liberty.done]
+        file delete -force $stamp
+        dict set opts -written $stamp
+        if {![catch {regenerate $opts} err]} {
+            file mkdir [file dirname $stamp]
+            close [open $stamp w]
+        } else {
             foreach cn [dict keys [dict get $numbers corners]] {
                 puts "GATE liberty-regen $cn FAIL regeneration failed: [string range [string map {\n { }} $err] 0 400]"
             }

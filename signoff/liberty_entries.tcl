@@ -347,15 +347,16 @@ proc ::ixthal::entries::run {opts numbers} {
     if {[catch {
         set fn [::ixthal::resim::cell_fn $cell [dict get $opts -cells]]
         if {[dict get $opts -netlist] eq {}} { error "entries needs -netlist" }
-        if {![file exists [dict get $opts -netlist]]} { error "netlist [dict get $opts -netlist] does not exist" }
+        if {![file exists [dict get $opts -netlist]]} { error "netlist [dict get $opts -netlist] does not exist[::ixthal::stage::note [dict get $opts -netlist]]" }
         foreach cn [dict keys $corners] {
             if {$cn ni [dict get $numbers behaviour corners]} { error "corner $cn is not a behaviour corner" }
         }
         file delete -force $bdir
         file mkdir $bdir
-        # behav.tcl exits non-zero when its own gate fails; its files are judged here all the same
+        # behav.tcl (the cell's function from netlist/cells.json) exits non-zero when its own gate
+        # fails; its files are judged here all the same, and a file it did not write is a FAIL below
         catch {exec [info nameofexecutable] [file join $root signoff behav.tcl] $cell -pex [dict get $opts -netlist] \
-            -cells [dict get $opts -cells] -run $bdir > [file join $bdir behav.log] 2>@1}
+            -run $bdir > [file join $bdir behav.log] 2>@1}
     } err]} {
         foreach cn [dict keys $corners] { lappend lines "GATE liberty-entries $cell/$cn FAIL [string map {\n { }} $err]" }
         return [list 0 $lines]

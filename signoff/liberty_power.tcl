@@ -29,6 +29,7 @@
 # when every line is PASS.
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_read.tcl]
+source [file join $here stage.tcl]
 package require json
 
 namespace eval ::ixthal::lpower {
@@ -195,7 +196,7 @@ proc ::ixthal::lpower::rise_side {fn pin} {
 # The extracted netlist, read here: continuation lines joined, comments and .end dropped, the
 # subcircuit's ports taken from its .subckt line. Returns {text ports}.
 proc ::ixthal::lpower::read_netlist {path cell} {
-    if {![file readable $path]} { error "liberty-power: cannot read netlist $path" }
+    if {![file readable $path]} { error "liberty-power: cannot read netlist $path[::ixthal::stage::note $path]" }
     set f [open $path r]; set raw [read $f]; close $f
     set keep {}
     set ports {}

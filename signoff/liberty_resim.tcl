@@ -53,7 +53,7 @@ proc ::ixthal::resim::cell_spec {cellname cellsjson pin} {
 # Own netlist reading: continuation lines joined, CDL M-lines of the kit's MOS subcircuits called
 # as X-lines, .end dropped. Returns {text ports}.
 proc ::ixthal::resim::dut_text {path subckt} {
-    if {![file readable $path]} { error "resim: cannot read netlist $path" }
+    if {![file readable $path]} { error "resim: cannot read netlist $path[::ixthal::stage::note $path]" }
     set f [open $path r]; set raw [read $f]; close $f
     set out {}
     set ports {}

@@ -151,7 +151,7 @@ proc ::ixthal::xcheck::state_name {st} {
 # dropped, .end dropped, CDL M-lines of the kit's MOS (sg13_*) turned into subcircuit calls.
 # Returns {text ports}; the file must define .subckt NAME and close it with .ends.
 proc ::ixthal::xcheck::read_netlist {path subckt} {
-    if {![file exists $path]} { error "xcheck: netlist $path does not exist" }
+    if {![file exists $path]} { error "xcheck: netlist $path does not exist[::ixthal::stage::note $path]" }
     if {![file readable $path]} { error "xcheck: cannot read netlist $path" }
     set f [open $path r]; set raw [read $f]; close $f
     set joined {}
@@ -992,6 +992,7 @@ proc ::ixthal::xcheck::main {argv} {
 
 if {![namespace exists ::ixthal::liberty]} {
     source [file join [file dirname [file normalize [info script]]] liberty_read.tcl]
+    source [file join [file dirname [file normalize [info script]]] stage.tcl]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

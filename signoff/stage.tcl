@@ -15,6 +15,20 @@ proc ::ixthal::stage::failed {dir stage err} {
     set f [open [file join $dir $stage.failed] w]; puts $f [string map {"\n" " | "} $err]; close $f
 }
 
+# Every stage failure recorded under a build folder (each cell's synthesis and extraction), as
+# "; <cell> <stage words> failed: <error>" parts in cell order, or "" when none is recorded.
+proc ::ixthal::stage::failures {build} {
+    variable words
+    set out ""
+    foreach f [lsort [concat [glob -nocomplain -directory $build */synth.failed] [glob -nocomplain -directory $build */ext/pex.failed]]] {
+        set st [file rootname [file tail $f]]
+        set cell [file tail [file dirname [expr {$st eq "pex" ? [file dirname $f] : $f}]]]
+        set h [open $f]; set e [string trim [read $h]]; close $h
+        append out "; $cell [dict get $words $st] failed: [expr {$e eq {} ? {no error recorded} : $e}]"
+    }
+    return $out
+}
+
 proc ::ixthal::stage::note {path} {
     variable words
     set d [file dirname [file normalize $path]]

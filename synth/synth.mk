@@ -64,9 +64,11 @@ $(foreach c,$(NETLIST_FILL_CELLS),$(eval $(call SYNTH_RULES,$(c),)))
 
 synth-install: $(foreach c,$(SYNTH_CELLS),install-$(c))
 
-# The committed views as they are now, for the committed-equals-regenerated checks.
+# The committed views as they are now, for the committed-equals-regenerated checks; the Liberty
+# stage's stamp goes, so the regeneration gate judges only libraries written after the snapshot.
 snapshot:
 	rm -rf $(BUILD)/committed && mkdir -p $(BUILD)/committed
+	rm -f $(BUILD)/char/liberty.done
 	cp -r $(ROOT)/cells $(BUILD)/committed/cells
 	if [ -d $(ROOT)/lib ]; then cp -r $(ROOT)/lib $(BUILD)/committed/lib; fi
 

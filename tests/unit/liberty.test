@@ -240,17 +240,36 @@ test lib-3.6 {the writer's internal_power: arc tables are the energies less C*VD
     lappend r $n [lindex [dict get $fig "TH22 A->Z internal_power rise_power index_2"] 1]
 } -result [list 1 1 1 1 [expr {2 * 2 * 49 + 2 * 2 * 2 * 7}] $LOADS]
 
+# The Liberty stage's stamp (char/char.mk liberty): the regeneration gate judges only libraries it
+# says were written in this run.
+set STAMP [file join $TMP stampbuild char liberty.done]
+file mkdir [file dirname $STAMP]
+close [open $STAMP w]
+
+test lib-4.0 {regeneration gate: without the stamp of the Liberty stage every corner fails, naming a recorded stage failure; with it the same libraries pass} -body {
+    set a [synth_libs [file join $TMP l40a]]
+    set b [synth_libs [file join $TMP l40b]]
+    set nb [file join $TMP l40build]
+    file mkdir [file join $nb char] [file join $nb TH22 ext]
+    set f [open [file join $nb TH22 ext pex.failed] w]; puts $f "magic exit 1"; close $f
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b -written [file join $nb char liberty.done]] rc1 out1
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc2 out2
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b -written $STAMP] rc3 out3
+    list $rc1 [gates $out1] [string match "*were not written in this run: *liberty.done is missing; TH22 extraction failed: magic exit 1*" $out1] \
+        $rc2 [gates $out2] [string match "*no -written stamp was given*" $out2] $rc3 [gates $out3]
+} -result {1 {{liberty-regen tt FAIL} {liberty-regen ss FAIL} {liberty-regen ff FAIL}} 1 1 {{liberty-regen tt FAIL} {liberty-regen ss FAIL} {liberty-regen ff FAIL}} 1 0 {{liberty-regen tt PASS} {liberty-regen ss PASS} {liberty-regen ff PASS}}}
+
 test lib-4.1 {regeneration gate: identical libraries pass at every corner} -body {
     set a [synth_libs [file join $TMP l41a]]
     set b [synth_libs [file join $TMP l41b]]
-    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc out
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b -written $STAMP] rc out
     list $rc [gates $out]
 } -result {0 {{liberty-regen tt PASS} {liberty-regen ss PASS} {liberty-regen ff PASS}}}
 
 test lib-4.2 {regeneration gate: one corner 1.5 % off fails while the others pass} -body {
     set a [synth_libs [file join $TMP l42a] [dict create ss [expr {1 + 1.5 * $REL}]]]
     set b [synth_libs [file join $TMP l42b]]
-    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc out
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b -written $STAMP] rc out
     list $rc [gates $out]
 } -result {1 {{liberty-regen tt PASS} {liberty-regen ss FAIL} {liberty-regen ff PASS}}}
 
@@ -264,14 +283,14 @@ test lib-4.2b {regeneration gate: one rise_power value 1.5 % off at one corner, 
     regexp -start $v -indices {"([-0-9.e]+),} $t -> span
     set x [string range $t {*}$span]
     wfile $p [string replace $t {*}$span [expr {$x * (1 + 1.5 * $REL)}]]
-    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc1 out1
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b -written $STAMP] rc1 out1
     set a2 [synth_libs [file join $TMP l42e]]
     set p [file join $a2 ixthal_ff_1p32V_m40C.lib]
     set t [rfile $p]
     set i [string first "      internal_power () \{\n        related_pin : \"A\";" $t]
     set j [string first "      internal_power () \{" $t [expr {$i + 10}]]
     wfile $p [string replace $t $i [expr {$j - 1}] ""]
-    lassign [run {signoff liberty_check.tcl} regen -committed $a2 -regen $b] rc2 out2
+    lassign [run {signoff liberty_check.tcl} regen -committed $a2 -regen $b -written $STAMP] rc2 out2
     list $rc1 [gates $out1] [string match "*A->Z internal_power rise_power 0 0*" $out1] $rc2 [gates $out2] \
         [string match "*TH22 A->Z internal_power *: not in the committed library*" $out2]
 } -result {1 {{liberty-regen tt PASS} {liberty-regen ss FAIL} {liberty-regen ff PASS}} 1 1 {{liberty-regen tt PASS} {liberty-regen ss PASS} {liberty-regen ff FAIL}} 1}
@@ -284,7 +303,7 @@ test lib-4.3 {regeneration gate: a missing, a truncated and a garbled committed 
     wfile $p [string range [rfile $p] 0 3000]
     set p [file join $a ixthal_ff_1p32V_m40C.lib]
     wfile $p [string map {"nom_process : 1;" "nom_process = 1;"} [rfile $p]]
-    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b] rc out
+    lassign [run {signoff liberty_check.tcl} regen -committed $a -regen $b -written $STAMP] rc out
     list $rc [gates $out]
 } -result {1 {{liberty-regen tt FAIL} {liberty-regen ss FAIL} {liberty-regen ff FAIL}}}
 
