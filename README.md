@@ -151,26 +151,28 @@ made them. A report gives the cell's LEF size, its width in sites and the lower 
 time of the whole `make` (timed by the runner), then that run's verdicts on the cell. The generated
 cases leave their run folders in `build/cases/<ID>/` (layout, CDL, `drc/`, `lvs/`, `synth.log`); gate
 outputs are in `build/tests/<gate>.out`. Figures quoted on this page come from
-`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 6adb127 on this project's
-8-core machine (the committed reports are that run's): it took 12.3 minutes (the specification's
-limit is 60), printed `1265 passed, 0 failed`, every planted fault CAUGHT, the generated cases 40/40
-clean, and 43 rows on the unmet list; its `make snapshot && make all` took 94 s. The same command
-held to two cores (`taskset -c 0,1`, so `nproc` gives 2) on a clean clone of commit ace30f2 took
-31.5 minutes and printed `1265 passed, 0 failed` (other work ran on the machine's other cores then).
+`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 0ac4e33 on this project's
+8-core machine (the committed reports are that run's): it took 11.7 minutes (the specification's
+limit is 60), printed `1406 passed, 0 failed`, all 17 planted faults CAUGHT for their reasons, the
+generated cases 40/40 clean, and 70 rows on the unmet list; its `make snapshot && make all` took 75 s.
+An earlier commit, ace30f2 (before issue 6 added the Liberty power, entry checks and faults), held to
+two cores (`taskset -c 0,1`, so `nproc` gives 2) on a clean clone took 31.5 minutes and printed
+`1265 passed, 0 failed` (other work ran on the machine's other cores then); the two-core time of the
+current commit was not measured.
 
-Cell widths from that run (sites of 0.48 um; lower bound from the rule table as described under
-Design notes; synthesis time of the Magic run in that run's parallel `make`):
+Cell widths from the run at 0ac4e33 (sites of 0.48 um; lower bound from the rule table as described
+under Design notes; synthesis time of the Magic run in that run's parallel `make`):
 
 | cell | width | lower bound | synthesis |
 |---|---|---|---|
-| TH12 | 6 | 6 | 1.5 s |
-| TH13 | 7 | 7 | 1.7 s |
-| TH22 | 10 | 10 | 2.9 s |
-| TH23 | 14 | 14 | 7.1 s |
-| TH23W2 | 12 | 12 | 3.3 s |
-| TH33 | 11 | 11 | 2.7 s |
-| TH34W2 | 22 | 17 | 93.9 s |
-| TH44 | 14 | 14 | 3.9 s |
+| TH12 | 6 | 6 | 0.9 s |
+| TH13 | 7 | 7 | 1.3 s |
+| TH22 | 10 | 10 | 2.0 s |
+| TH23 | 14 | 14 | 3.9 s |
+| TH23W2 | 12 | 12 | 2.1 s |
+| TH33 | 11 | 11 | 2.1 s |
+| TH34W2 | 22 | 17 | 56.8 s |
+| TH44 | 14 | 14 | 4.3 s |
 
 ## Power
 
@@ -196,8 +198,10 @@ liberty-power gate (`make liberty-power`, every figure in
 grid per corner (input slew between the grid slews 0.6408 and 1.263 ns, load 0.0519 pF), and judges
 each figure (5 % or 1 fJ) and each rise minus fall (5 % or 0.4 fJ): in this convention an arc's
 rise_power and fall_power lie within a few per cent of each other (TH22: 0.45 to 1.7 fJ apart at that
-point), so swapped tables show only in the difference. On the libraries of this commit the bench
-agreed within 0.27 fJ on every figure and within 0.18 fJ on every difference at every corner. A
+point), so swapped tables show only in the difference. In the CI run at 0ac4e33
+(`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone) the worst figure of each corner was a
+rise minus fall: 3.31 % (0.128 fJ) at tt, 4.73 % (0.136 fJ) at ss and 10 % (0.172 fJ, inside the
+0.4 fJ) at ff. A
 halved table shows on every arc's figures (13 to 27 fJ), on the input pins' fall_power (1.5 to
 3.5 fJ) and on A's rise_power at tt and ff, not on the input pins' rise_power of -0.49 to -0.93 fJ
 (B at tt and ff, A and B at ss: half of it is below the 1 fJ floor and the 0.4 fJ on the
