@@ -20,6 +20,7 @@ include block/block.mk
 include char/char.mk
 include signoff/liberty.mk
 include signoff/power.mk
+include views/datasheet.mk
 include tests/cases.mk
 
 # One make run on $(NPROC) jobs, going on past a cell that fails (-k) so that every other cell is still
@@ -29,8 +30,9 @@ all:
 
 # What `all` makes, as a graph: the netlists and CDL of every cell; each cell's layout and LEF
 # (synthesised side by side, installed into cells/); the extraction of each characterised cell; the
-# Liberty from the extracted netlists (into lib/); then the Verilog models with the Liberty's delays.
-regenerate: netlist synth-install $(foreach c,$(NETLIST_CHAR_CELLS),pex-$(c)) liberty verilog-regen
+# Liberty from the extracted netlists (into lib/); then the Verilog models with the Liberty's delays and
+# the datasheet pages with their layout pictures (views/datasheet.mk).
+regenerate: netlist synth-install $(foreach c,$(NETLIST_CHAR_CELLS),pex-$(c)) liberty verilog-regen datasheet
 
 # The Verilog models read the library that `liberty` just wrote.
 verilog-regen: liberty
