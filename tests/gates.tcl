@@ -54,6 +54,7 @@ proc gates_list {cells} {
     lappend g [list liberty-xcheck [list "make -s liberty-xcheck"]]
     lappend g [list liberty-entries [list "make -s liberty-entries"]]
     lappend g [list liberty-power [list "make -s liberty-power"]]
+    lappend g [list datasheet [list "make -s datasheet-check"]]
     lappend g [list anchor [list "make -s anchor"]]
     return $g
 }
@@ -105,6 +106,7 @@ set gate_table {
     gate liberty-xcheck   <corner>             {G.LIBERTY G.LIBERTY_CAP}
     gate liberty-entries  <char>/<corner>      {G.LIBERTY_FUNCTION G.LIBERTY_LIMITS}
     gate liberty-power    <char>/<corner>      {G.LIBERTY_POWER S6.LIBERTY_POWER}
+    gate datasheet        <char>               {S6.DATASHEET}
     gate anchor           <acorner>/<table>    {G.ANCHOR}
     gate anchor           summary              {G.ANCHOR}
     gate cases            summary              {S12.CLEAN36 S12.CASES40}

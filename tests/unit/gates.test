@@ -257,7 +257,7 @@ test expect-16 {the committed table: every gate job's cells and corners, with th
     set e [expect_lines $gate_table [expect_values [dict create cells {TH22 FILL_1} threshold TH22 fill FILL_1 characterise TH22] $n]]
     list [llength $e] [expr {"dc FILL_1" in $e}] [expr {"dc TH22" in $e}] [expr {"lvs FILL_1" in $e}] [expr {"liberty-resim TH22/ff" in $e}] \
          [expr {"block-xcheck ss" in $e}] [expr {"anchor summary" in $e}]
-} -result {67 1 0 0 1 1 1}
+} -result {68 1 0 0 1 1 1}
 
 test expect-17 {the tests the table names exist; a missing test or file is a FAIL} -body {
     list [expect_tests [gate_rows $gate_table] $root] \
@@ -663,11 +663,11 @@ proc cellsfile {name text} {
 }
 test gatelist-1 {the committed cells.json: the gates of TH22 and FILL_1} -body {
     names [gates_cells [cellsfile g1 [cellsjson $th22 $fill]]]
-} -result {rules repro-TH22 repro-FILL_1 drc-TH22 drc-FILL_1 array lvs-TH22 dc-FILL_1 xor lef-TH22 lef-FILL_1 behaviour-TH22 verilog liberty liberty-xcheck liberty-entries liberty-power anchor}
+} -result {rules repro-TH22 repro-FILL_1 drc-TH22 drc-FILL_1 array lvs-TH22 dc-FILL_1 xor lef-TH22 lef-FILL_1 behaviour-TH22 verilog liberty liberty-xcheck liberty-entries liberty-power datasheet anchor}
 
 test gatelist-2 {an added threshold cell gets repro, DRC, LVS and LEF gates, and no behaviour gate} -body {
     names [gates_cells [cellsfile g2 [cellsjson $th22 $fill $th23]]]
-} -result {rules repro-TH22 repro-FILL_1 repro-TH23 drc-TH22 drc-FILL_1 drc-TH23 array lvs-TH22 lvs-TH23 dc-FILL_1 xor lef-TH22 lef-FILL_1 lef-TH23 behaviour-TH22 verilog liberty liberty-xcheck liberty-entries liberty-power anchor}
+} -result {rules repro-TH22 repro-FILL_1 repro-TH23 drc-TH22 drc-FILL_1 drc-TH23 array lvs-TH22 lvs-TH23 dc-FILL_1 xor lef-TH22 lef-FILL_1 lef-TH23 behaviour-TH22 verilog liberty liberty-xcheck liberty-entries liberty-power datasheet anchor}
 
 test gatelist-3 {each gate runs the make target of its cell} -body {
     lsearch -inline -index 0 [gates_list [gates_cells [cellsfile g3 [cellsjson $th22 $fill $th23]]]] lvs-TH23

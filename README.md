@@ -11,7 +11,7 @@ DRC rule values or from the template file. Each view is checked with the kit's o
 The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element)
 and FILL_1. The specification's other threshold cells (TH12, TH13, TH23, TH33, TH23W2, TH34W2, TH44)
 are built with their CDL, layout and LEF and pass the DRC, LVS, LEF and abutment-array gates; their
-Liberty, Verilog with delays, behaviour after extraction and datasheet are not built yet. Everything
+Liberty, Verilog with delays, behaviour after extraction and datasheet page are not built yet. Everything
 not built is in the unmet list (`spec/unmet.tsv`, printed by CI).
 
 ## The two commands
@@ -57,12 +57,12 @@ gates, Liberty, Verilog with delays) are made for the entries that also hold `"c
     netlist/   cells.json, sizing.json; thgen.tcl: threshold function -> gate netlist (.gnet) and CDL
     synth/     the Magic synthesiser: ordering, grid router, shapes, drawing, LEF/GDS writing
     char/      ngspice benches, the characteriser and its anchor on the kit's sg13g2_inv_1
-    views/     Liberty and Verilog writers
+    views/     Liberty, Verilog and datasheet writers (datasheet.tcl; datasheet_png.py, the layout picture)
     signoff/   the checks: DRC, abutment array, LVS, XOR, LEF check, extraction, behaviour, drive check,
                and the Liberty checks (liberty_check, liberty_xcheck, liberty_resim, liberty_entries,
                liberty_power, liberty_read)
     block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
-    cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v
+    cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v, and <CELL>.datasheet.md (characterised cells)
     lib/       committed Liberty files, one per corner
     tests/     run.tcl (the runner), gates.tcl (gate list and expected list, built from netlist/cells.json
                and spec/numbers.json), runlib.tcl (verdicts, expected list, faults), case.tcl and
@@ -109,6 +109,7 @@ To add a gate: add its job to `gates_list` (or `block_list`) and a row to `gate_
 | liberty-xcheck | TH22's pin capacitances (rise, fall, their ranges and their order, rise minus fall) and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |
 | liberty-entries | per characterised cell and corner: statetable and state_function against the threshold equation and against a behaviour run of the extracted netlist; max_capacitance, min_capacitance and max_transition against the table indices |
 | liberty-power | per characterised cell and corner: every internal_power table (each arc's rise_power and fall_power, each input pin's) against an independent ngspice bench (signoff/liberty_power.tcl) at one point off the table grid, each figure and each rise minus fall; see Power below |
+| datasheet | per characterised cell: every figure of the committed page (`cells/<CELL>/<CELL>.datasheet.md`, as before the run) against the committed Liberty and every kit figure against the kit's Liberty, read with signoff/liberty_read.tcl, within the page's printed rounding (ranges end by end); the kit cell against the page's rule; the page equals a regeneration from this run's lib/; the picture is a PNG of the GDS's aspect ratio (within 5 %) with drawn pixels; a missing page, Liberty or picture, or a line it cannot parse, fails (signoff/datasheet_check.tcl) |
 | block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
 | block-xcheck | the tree's worst arc from STA against an ngspice run of the three extracted TH22 with the routed wires' R and C, per corner |
 | cases | the 40 generated functions of `tests/cases/functions/functions.json`, see below |
@@ -173,6 +174,29 @@ under Design notes; synthesis time of the Magic run in that run's parallel `make
 | TH33 | 11 | 11 | 2.1 s |
 | TH34W2 | 22 | 17 | 56.8 s |
 | TH44 | 14 | 14 | 4.3 s |
+
+## Datasheet
+
+`make` writes one page per characterised cell, `cells/<CELL>/<CELL>.datasheet.md` (committed; views/datasheet.tcl,
+after the Liberty stage). It holds the cell's function or statetable as the Liberty writes it; a link to the
+layout picture; area, cell leakage (with the least and greatest state), each input's rise and fall
+capacitance; and cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power (least to
+greatest over the input arcs) at three table points (`spec/numbers.json` `datasheet.points`, slew and load
+on the table index) at tt, ss and ff, each beside the kit cell's figure at the same point from the kit's
+Liberty (typ, slow, fast: the corners of `anchor.corners` with the same models) and the ratio of the cell's
+greatest to the kit's. The page says that the kit's typ is at 25 C where our tt is at 27 C.
+
+The kit cell is one of `datasheet.kit_cells` (sg13g2_inv_1, sg13g2_or2_1, sg13g2_and4_1, the specification's
+S6.DATASHEET list): the one with the cell's function (same inputs in pin order, same truth table), else the
+nearest by this rule: among those of the same sense (positive or negative unate; for a statetable, its set
+condition, next state H), the one whose output is high on the nearest share of its input vectors (an AND of
+n inputs is high on 1 of 2^n, an OR on 2^n-1 of 2^n), the first listed on a tie. A threshold gate whose
+threshold is its input count (TH22: 1 of 4) is set beside sg13g2_and4_1; TH23 (4 of 8) would be set beside
+sg13g2_or2_1 (3 of 4).
+
+The picture, `build/<CELL>/<CELL>.png`, is build output and not committed: KLayout in batch
+(`klayout -b -r views/datasheet_png.py`) renders `build/<CELL>/<CELL>.gds` with the kit's layer colours,
+the cell's bounding box at `datasheet.png_width_px` pixels wide. The page links it by that path.
 
 ## Power
 
