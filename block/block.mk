@@ -10,9 +10,10 @@
 #   block-drc    GATE block-drc <top>: the kit's DRC (deep, main + maximal decks, no density) on the merged GDS
 #   block-lvs    GATE block-lvs <top>: the kit's LVS (deep) of the merged GDS against the routed netlist's CDL
 #   block-sta    GATE block-sta <corner>: OpenSTA at each corner, worst input-to-output arc
-#   block-sim    GATE block-sim <top>: Icarus, routed netlist with the cell models, DATA/NULL cycles
+#   block-sim    GATE block-sim <top>: Icarus, routed netlist with the cell models, DATA/NULL cycles (testbench
+#                written by block/design.tcl)
 #   block-gates  rebuild (pnr, then merge) and run the four gates above in that order
-#   block-test   tests/unit/block.test
+#   block-test   tests/unit/block.test and tests/unit/block_design.test
 #   block-clean  removes $(BUILD)/block
 # A failed or unfinished place-and-route or merge is a FAIL: every gate that reads it (drc, lvs: both stages;
 # sta, sim, xcheck: place-and-route) prints FAIL "cannot run: place-and-route failed: <error>" (or "merge
@@ -30,11 +31,10 @@ override BLOCK_CELLS := $(ROOT)/cells
 override BLOCK_GDS   := $(BUILD)
 override BLOCK_LIB   := $(ROOT)/lib
 override BLOCK_OPTS  := -build $(BUILD) -out $(BLOCK_BUILD) -cells $(BLOCK_CELLS) -gds $(BLOCK_GDS) -lib $(BLOCK_LIB)
-# The cells the block reads: the one cell its netlist (block/ctree4.v, three TH22) instantiates, and the
-# fill cells of netlist/cells.json (the gaps are filled with FILL_1, block/block.tcl).
-BLOCK_NETLIST_CELL := TH22
-override BLOCK_CELLNAMES := $(BLOCK_NETLIST_CELL) $(NETLIST_FILL_CELLS)
-BLOCK_SRC   := $(BLOCK_DIR)/ctree4.v $(BLOCK_DIR)/pnr.tcl $(BLOCK_DIR)/lefinfo.tcl $(BLOCK_DIR)/merge.py \
+# The cells the block reads: every characterised cell of netlist/cells.json (block/design.tcl writes the block's
+# netlist with at least one instance of each) and the fill cells (the gaps are filled with FILL_1, block/block.tcl).
+override BLOCK_CELLNAMES := $(NETLIST_CHAR_CELLS) $(NETLIST_FILL_CELLS)
+BLOCK_SRC   := $(BLOCK_DIR)/design.tcl $(ROOT)/netlist/cells.json $(BLOCK_DIR)/pnr.tcl $(BLOCK_DIR)/lefinfo.tcl $(BLOCK_DIR)/merge.py \
                $(BLOCK_DIR)/block.tcl $(BLOCK_DIR)/blocklib.tcl $(ROOT)/spec/numbers.json
 BLOCK_LEFS  := $(foreach c,$(BLOCK_CELLNAMES),$(BLOCK_CELLS)/$(c)/$(c).lef)
 BLOCK_GDSS  := $(foreach c,$(BLOCK_CELLNAMES),$(BLOCK_GDS)/$(c)/$(c).gds)
@@ -77,6 +77,7 @@ block-gates:
 
 block-test:
 	$(TCLSH) $(ROOT)/tests/unit/block.test
+	$(TCLSH) $(ROOT)/tests/unit/block_design.test
 
 block-clean:
 	rm -rf $(BLOCK_BUILD)
@@ -84,7 +85,8 @@ block-clean:
 # block-xcheck       GATE block-xcheck <corner>: the STA gate's worst arc against ngspice on the routed tree (the
 #                    extracted cells, the SPEF's R and C, the SDC's input transition through a tuned inverter driver
 #                    and its output load), per corner; block/xcheck.tcl, report in $(BLOCK_BUILD)/xcheck/report.txt.
-#                    Reads $(XCHECK_PEX)/<CELL>/ext/<CELL>.pex.spice (make pex-TH22, part of `make all`).
+#                    Reads $(XCHECK_PEX)/<CELL>/ext/<CELL>.pex.spice of each cell the block uses (make pex-<CELL>,
+#                    part of `make all`).
 # block-xcheck-test  tests/unit/block_xcheck.test
 override XCHECK_PEX := $(BUILD)
 .PHONY: block-xcheck block-xcheck-test

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# block.tcl - the completion-tree block: place and route, merge, and its four gates.
+# block.tcl - the NCL block of block/design.tcl (every characterised cell of netlist/cells.json): place and route,
+# merge, and its four gates.
 #
 #   tclsh block/block.tcl <step> ?-option value ...?
 #   steps: pnr | merge | cdl | drc | lvs | sta | sim | all (pnr, merge, then every gate)
@@ -9,8 +10,9 @@
 #   -cells    ROOT/cells           (<dir>/<CELL>/<CELL>.lef, .cdl, .v)
 #   -gds      BUILD                (<dir>/<CELL>/<CELL>.gds)
 #   -lib      ROOT/lib             (<dir>/<corner lib>.lib, names from numbers.json corners)
-#   -netlist  ROOT/block/ctree4.v  -fill FILL_1
-# The numbers are always ROOT/spec/numbers.json and the tools are found on PATH: a test that needs other
+#   -fill     FILL_1
+# The block's design is always block/design.tcl's from ROOT/netlist/cells.json (pnr writes it to OUT/<top>.v), the
+# numbers are always ROOT/spec/numbers.json and the tools are found on PATH: a test that needs other cells,
 # limits or tools runs a copy of the repository (tests/unit/block.test).
 #
 # Stages: pnr and merge each delete their old outputs (and the stamps below) before they run. A stage that
@@ -27,6 +29,7 @@ package require json
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocklib.tcl]
+source [file join $here design.tcl]
 source [file join $here lefinfo.tcl]
 # the sign-off's DRC and LVS judges (their own main runs only when they are the script)
 source [file join [file dirname $here] signoff drc.tcl]
@@ -78,7 +81,7 @@ proc ::blk::config {argv} {
     if {[llength $argv] % 2} { error "options come in -name value pairs: $argv" }
     foreach {k v} $argv {
         set n [string range $k 1 end]
-        if {[string index $k 0] ne "-" || $n ni {build out cells gds lib netlist fill}} {
+        if {[string index $k 0] ne "-" || $n ni {build out cells gds lib fill}} {
             error "unknown option $k"
         }
         dict set opts $n $v
@@ -90,30 +93,20 @@ proc ::blk::config {argv} {
     dict set C gds     [opt $opts gds $build]
     dict set C lib     [opt $opts lib [file join $root lib]]
     dict set C numbers [file join $root spec numbers.json]
-    dict set C netlist [opt $opts netlist [file join $root block ctree4.v]]
+    dict set C cellsjson [file join $root netlist cells.json]
     dict set C fill    [expr {[dict exists $opts fill] ? [dict get $opts fill] : "FILL_1"}]
     set ::env(PDK) ihp-sg13g2
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
     set N [::json::json2dict [readf [dict get $C numbers]]]
     dict set C N $N
     dict set C top [::ixthal::block::num $N block name]
-    # the structural netlist must be the module numbers.json names
-    set V [::ixthal::block::verilog_read [readf [dict get $C netlist]]]
-    if {[dict get $V module] ne [dict get $C top]} {
-        error "netlist [dict get $C netlist] holds module [dict get $V module], numbers.json block.name is [dict get $C top]"
-    }
-    set masters {}
-    foreach i [dict get $V insts] { set m [lindex $i 1]; if {$m ni $masters} { lappend masters $m } }
-    dict set C masters $masters
-    dict set C cellnames [concat $masters [list [dict get $C fill]]]
-    dict set C inputs {}; dict set C outputs {}
-    foreach p [dict get $V ports] {
-        switch -- [dict get $V dirs $p] {
-            input  { dict lappend C inputs $p }
-            output { dict lappend C outputs $p }
-            default { error "port $p of [dict get $C top] is [dict get $V dirs $p]" }
-        }
-    }
+    # the block's design from the characterised cells of netlist/cells.json (block/design.tcl)
+    set D [::ixthal::blockgen::design [::json::json2dict [readf [dict get $C cellsjson]]] [dict get $C top]]
+    dict set C D $D
+    dict set C masters [dict get $D masters]
+    dict set C cellnames [concat [dict get $D masters] [list [dict get $C fill]]]
+    dict set C inputs [dict get $D inputs]
+    dict set C outputs [lmap o [dict get $D outputs] {lindex $o 0}]
     return $C
 }
 
@@ -134,6 +127,9 @@ proc ::blk::pnr {} {
 }
 
 proc ::blk::pnr_run {} {
+    # the structural netlist the generator wrote from netlist/cells.json
+    set netlist [writef [outf .v] [dict get [c D] verilog]]
+    note "netlist $netlist: [::ixthal::blockgen::describe [c D]]"
     set lefs {}
     foreach cell [c cellnames] { lappend lefs [celllef $cell] }
     set ttlib [file join [c lib] [::ixthal::block::num [c N] corners tt lib].lib]
@@ -141,7 +137,7 @@ proc ::blk::pnr_run {} {
     set log [file join [c out] pnr.log]
     set t0 [clock milliseconds]
     set rc [run $log [list [tool openroad] -no_init -exit [file join $::here pnr.tcl]] \
-                [list BLOCK_NETLIST [c netlist] BLOCK_CELL_LEFS $lefs BLOCK_LIB $ttlib BLOCK_FILL [c fill] \
+                [list BLOCK_NETLIST $netlist BLOCK_CELL_LEFS $lefs BLOCK_LIB $ttlib BLOCK_FILL [c fill] \
                      BLOCK_OUT [c out]]]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set done [regexp -line {^PNR done .*$} [readf $log] line]
@@ -333,20 +329,24 @@ proc ::blk::sim_gate {} {
             lappend models [cellv [c fill]]
         }
         set dir [fresh [file join [c out] sim]]
+        set tb [writef [file join $dir tb.v] [::ixthal::blockgen::testbench [c D]]]
         set vvp [file join $dir tb.vvp]
         set trace [file join $dir tb.trace]
-        set rc [run [file join $dir iverilog.log] [list [tool iverilog] -g2012 -gspecify -DBLOCK_TOP=$top \
-                                                      -DSEED=$seed -DCYCLES=$cycles -o $vvp \
-                                                      [file join $::here tb_ctree4.v] $net {*}$models]]
+        set rc [run [file join $dir iverilog.log] [list [tool iverilog] -g2012 -gspecify \
+                                                      -DSEED=$seed -DCYCLES=$cycles -o $vvp $tb $net {*}$models]]
         if {$rc != 0} { error "iverilog exited $rc: [string trim [readf [file join $dir iverilog.log]]]" }
         set rc [run [file join $dir vvp.log] [list [tool vvp] -n $vvp +trace=$trace]]
         if {$rc != 0} { error "vvp exited $rc" }
-        set R [::ixthal::block::sim_check [readf $trace] $cycles]
+        set R [::ixthal::block::sim_check [readf $trace] $cycles [c D]]
     } e]} {
         return [gate block-sim $top 0 "cannot run: $e"]
     }
     if {[dict get $R ok]} {
-        return [gate block-sim $top 1 "[dict get $R cycles] DATA/NULL cycles (seed $seed), z rose [dict get $R rises] and fell [dict get $R falls] times, each after all four inputs"]
+        set fig "[dict get $R cycles] DATA/NULL cycles (seed $seed) of [llength [dict get [c D] bits]] [dict get [c D] mode]-rail inputs"
+        foreach {p n} [dict get $R moves] { append fig ", $p moved $n times" }
+        dict for {g n} [dict get $R ones] { append fig ", $g 1 in $n cycles and 0 in [expr {[dict get $R cycles] - $n}]" }
+        append fig ", each change after complete inputs"
+        return [gate block-sim $top 1 $fig]
     }
     return [gate block-sim $top 0 [dict get $R reason]]
 }

@@ -14,7 +14,8 @@
 #   cdl_ports text cell            -> the port list of .SUBCKT cell in a CDL text (error when absent)
 #   cdl_write V cellcdl physical   -> CDL text: the cells' CDL text, then the top subcircuit of V (X-lines, ports
 #                                     in each cell's CDL order); instances of masters in physical are left out
-#   sim_check text cycles          -> dict ok 0|1 reason .. rises n falls n: checks a testbench trace
+#   sim_check text cycles D        -> dict ok 0|1 reason .. moves {port n ...} ones {group n}: checks a testbench
+#                                     trace against the design D of block/design.tcl
 #   largest values                 -> the largest of a list of finite numbers (error when empty); block/sta.tcl
 #                                     and block/xcheck_sta.tcl take the worst path delay with it
 #   stage_outputs out top stage    -> the files and folders in out that stage pnr or merge (and every step after
@@ -322,71 +323,124 @@ proc ::ixthal::block::cdl_write {V cellcdl physical} {
 }
 
 # ---- simulation trace ---------------------------------------------------------------------------------------------
-# Trace lines written by block/tb_ctree4.v:
-#   V <time> <sig> <0|1|x|z>   a value of a, b, c, d or z at that time (time in ps, non-decreasing)
+# Trace lines written by the testbench of block/design.tcl:
+#   V <time> <port> <0|1|x|z>   a value of a port at that time (time in ps, non-decreasing)
 #   PHASE <n> DATA|NULL         the testbench starts cycle n's DATA or NULL wave
-#   STUCK <n> DATA|NULL         z did not reach the phase's value within the testbench's step budget
+#   STUCK <n> DATA|NULL         the outputs did not reach the phase's values within the testbench's step budget
 #   END <cycles>                the testbench finished
-# Rules: before the first PHASE line the testbench sets the inputs to 0 and z settles (no check); at the first
-# PHASE every input and z must be 0; inputs rise only in DATA waves and fall only in NULL waves. From then on every value is 0 or 1; z rises only when all four inputs are 1
-# and strictly after the last of them changed; z falls only when all four are 0 and strictly after the last
-# changed; every cycle has one rise and one fall; the count of cycles is the numbers' count.
-proc ::ixthal::block::sim_check {text cycles} {
-    set res [dict create ok 0 reason "" rises 0 falls 0 cycles 0]
-    set ins {a b c d}
-    foreach s [concat $ins z] { set val($s) x; set at($s) -1 }
-    set tprev -1; set rises 0; set falls 0; set phases {}; set endn ""; set started 0
+# D: the design (block/design.tcl): bits {{name {rail ...}} ...}, outputs {{port polarity group value} ...}, fns.
+# Rules: before the first PHASE line the testbench sets the inputs to 0 and the outputs settle (no check); at the first
+# PHASE every input is 0 and every output at its NULL level (polarity 1: 0, polarity 0: 1). From then on every value
+# is 0 or 1; input rails rise only in DATA waves and fall only in NULL waves, and never both rails of a bit are 1.
+# An output moves to its DATA level only in a DATA wave, when every bit has a rail at 1 (complete DATA), strictly after
+# the last input changed, and for a rail of a dual-rail output only when the rail is the group's function of the bit
+# values (fns: 1 when at least m of the bits are 1) while the group's other rail is 0; it moves to its NULL level only
+# in a NULL wave, when every input is 0, strictly after the last input changed. Every cycle moves each completion or
+# acknowledge output once each way and one rail of each output group once each way; the count of cycles is the
+# numbers' count.
+proc ::ixthal::block::sim_check {text cycles D} {
+    set res [dict create ok 0 reason "" moves {} cycles 0 ones {}]
+    set ins {}; set bitof [dict create]; set railval [dict create]
+    foreach b [dict get $D bits] {
+        lassign $b name rails
+        foreach r $rails v [expr {[llength $rails] == 2 ? {1 0} : {1}}] {
+            lappend ins $r; dict set bitof $r $name; dict set railval $r $v
+        }
+    }
+    set outs [dict create]
+    foreach o [dict get $D outputs] { dict set outs [lindex $o 0] [lrange $o 1 end] }
+    set fns [dict get $D fns]
+    foreach s [concat $ins [dict keys $outs]] { set val($s) x; set at($s) -1; set moves($s) 0 }
+    set ones [dict create]
+    dict for {g f} $fns { dict set ones $g 0 }
+    set tprev -1; set phases {}; set endn ""; set started 0
     set ln 0
     foreach line [split $text \n] {
         incr ln
         set t [string trim $line]
         if {$t eq ""} continue
         if {$endn ne ""} { dict set res reason "line $ln after END: $t"; return $res }
-        if {[regexp {^V (\d+) ([abcdz]) ([01xz])$} $t -> tm s v]} {
+        if {[regexp {^V (\d+) (\S+) ([01xz])$} $t -> tm s v]} {
+            if {$s ni $ins && ![dict exists $outs $s]} { dict set res reason "line $ln names no port: $t"; return $res }
             if {$tm < $tprev} { dict set res reason "time goes back at line $ln"; return $res }
             set tprev $tm
             if {!$started} {
-                # before the first wave: the testbench sets every input to 0 and lets z settle
+                # before the first wave: the testbench sets every input to 0 and lets the outputs settle
                 set val($s) $v; set at($s) $tm
                 continue
             }
             if {$v ni {0 1}} { dict set res reason "$s is $v at $tm ps"; return $res }
-            if {$s ne "z"} {
+            if {$v eq $val($s)} continue
+            set w [lindex $phases end 1]
+            if {$s in $ins} {
                 # four-phase stimulus: inputs rise only in a DATA wave and fall only in a NULL wave
-                set w [lindex $phases end 1]
-                if {$v ne $val($s) && (($v && $w ne "DATA") || (!$v && $w ne "NULL"))} {
+                if {($v && $w ne "DATA") || (!$v && $w ne "NULL")} {
                     dict set res reason "input $s went to $v at $tm ps in a $w wave"; return $res
                 }
                 set val($s) $v; set at($s) $tm
+                if {$v} {
+                    set n 0
+                    foreach r $ins { if {[dict get $bitof $r] eq [dict get $bitof $s] && $val($r) eq "1"} { incr n } }
+                    if {$n > 1} { dict set res reason "both rails of bit [dict get $bitof $s] are 1 at $tm ps"; return $res }
+                }
                 continue
             }
-            if {$v eq $val(z)} continue
-            foreach i $ins {
-                if {$val($i) ne $v} {
-                    dict set res reason "z [expr {$v ? {rose} : {fell}}] at $tm ps while $i was $val($i)"; return $res
-                }
-                if {$at($i) >= $tm} {
-                    dict set res reason "z [expr {$v ? {rose} : {fell}}] at $tm ps, not after $i changed ($at($i) ps)"; return $res
-                }
+            lassign [dict get $outs $s] pol g rv
+            set todata [expr {$v == $pol}]
+            set how "[expr {$v ? {rose} : {fell}}] at $tm ps"
+            if {$todata != ($w eq "DATA")} { dict set res reason "$s $how in a $w wave"; return $res }
+            # the bits' values and completeness
+            set bv [dict create]
+            foreach r $ins { if {$val($r) eq "1"} { dict set bv [dict get $bitof $r] [dict get $railval $r] } }
+            foreach b [dict get $D bits] {
+                set bn [lindex $b 0]
+                if {$todata && ![dict exists $bv $bn]} { dict set res reason "$s $how while bit $bn was NULL"; return $res }
             }
-            if {$v} { incr rises } else { incr falls }
-            set val(z) $v; set at(z) $tm
+            foreach r $ins {
+                if {!$todata && $val($r) ne "0"} { dict set res reason "$s $how while $r was $val($r)"; return $res }
+                if {$at($r) >= $tm} { dict set res reason "$s $how, not after $r changed ($at($r) ps)"; return $res }
+            }
+            if {$g ne "" && $todata} {
+                lassign [dict get $fns $g] m fbits
+                set n 0
+                foreach fb $fbits { if {[dict get $bv $fb] == 1} { incr n } }
+                set want [expr {$n >= $m ? 1 : 0}]
+                if {$rv != $want} {
+                    set vs [join [lmap fb $fbits {string cat $fb= [dict get $bv $fb]}] { }]
+                    dict set res reason "$s (rail $rv of $g) $how with $vs: $g is $want"; return $res
+                }
+                foreach o [dict keys $outs] {
+                    if {$o ne $s && [lindex [dict get $outs $o] 1] eq $g && $val($o) eq "1"} {
+                        dict set res reason "$s $how while $o (the other rail of $g) was 1"; return $res
+                    }
+                }
+                if {$rv == 1} { dict incr ones $g }
+            }
+            incr moves($s)
+            set val($s) $v; set at($s) $tm
         } elseif {[regexp {^PHASE (\d+) (DATA|NULL)$} $t -> n w]} {
             if {!$started} {
-                foreach s [concat $ins z] {
-                    if {$val($s) ne "0"} { dict set res reason "$s is $val($s), not 0, when the first wave starts"; return $res }
+                foreach s $ins {
+                    if {$val($s) ne "0"} { dict set res reason "input $s is $val($s), not 0, when the first wave starts"; return $res }
+                }
+                dict for {s o} $outs {
+                    set null [expr {1 - [lindex $o 0]}]
+                    if {$val($s) ne $null} { dict set res reason "$s is $val($s), not $null (NULL), when the first wave starts"; return $res }
                 }
                 set started 1
             }
             lappend phases [list $n $w]
         } elseif {[regexp {^STUCK (\d+) (\S+)$} $t -> n w]} {
-            dict set res reason "z did not follow the $w wave of cycle $n"; return $res
+            dict set res reason "the outputs did not follow the $w wave of cycle $n"; return $res
         } elseif {[regexp {^END (\d+)$} $t -> endn]} {
         } else {
             dict set res reason "line $ln not understood: $t"; return $res
         }
     }
-    dict set res rises $rises; dict set res falls $falls
+    set mv {}
+    dict for {s o} $outs { lappend mv $s $moves($s) }
+    dict set res moves $mv
+    dict set res ones $ones
     if {$endn eq ""} { dict set res reason "no END line: the testbench did not finish"; return $res }
     # phases must be 1 DATA, 1 NULL, 2 DATA, ...
     set k 0
@@ -400,8 +454,17 @@ proc ::ixthal::block::sim_check {text cycles} {
     if {$endn != $cycles || $ncyc != $cycles || [llength $phases] != 2 * $cycles} {
         dict set res reason "$ncyc cycles run (END $endn), numbers ask for $cycles"; return $res
     }
-    if {$rises != $cycles || $falls != $cycles} {
-        dict set res reason "$rises rises and $falls falls of z in $cycles cycles"; return $res
+    set gm [dict create]
+    dict for {s o} $outs {
+        set g [lindex $o 1]
+        if {$g eq ""} {
+            if {$moves($s) != 2 * $cycles} { dict set res reason "$s moved $moves($s) times in $cycles cycles"; return $res }
+        } else {
+            dict incr gm $g $moves($s)
+        }
+    }
+    dict for {g n} $gm {
+        if {$n != 2 * $cycles} { dict set res reason "the rails of $g moved $n times in $cycles cycles"; return $res }
     }
     dict set res ok 1
     return $res
@@ -418,7 +481,7 @@ proc ::ixthal::block::stage_outputs {out top stage} {
     set after [list $top.sdc sim xcheck]
     switch -- $stage {
         pnr {
-            set names [list tech_site.lef $top.def $top.odb ${top}_routed.v ${top}_routed_pg.v drt.rpt pnr.log \
+            set names [list $top.v tech_site.lef $top.def $top.odb ${top}_routed.v ${top}_routed_pg.v drt.rpt pnr.log \
                            pnr.done pnr.failed {*}$merge {*}$after]
             foreach f [glob -nocomplain -directory $out -tails ${top}_*.spef sta_*.log] { lappend names $f }
         }

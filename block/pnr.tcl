@@ -1,12 +1,12 @@
-# pnr.tcl - place and route the completion-tree block with OpenROAD (a standalone script, not the flow).
+# pnr.tcl - place and route the NCL block with OpenROAD (a standalone script, not the flow).
 #
 #   openroad -no_init -exit block/pnr.tcl        (run by block/block.tcl pnr, which sets every variable below)
 #
 # Environment: how block/block.tcl hands this script its inputs (OpenROAD passes a script no arguments). Each one
 # names an input or the output folder, none a limit; block/block.tcl sets every one of them on each run, so a value
 # inherited from outside is never used. A missing one stops the script.
-#   BLOCK_NETLIST    structural Verilog (block/ctree4.v)
-#   BLOCK_CELL_LEFS  the cells' LEFs (TH22, FILL_1)
+#   BLOCK_NETLIST    structural Verilog (OUT/<top>.v, written by block/design.tcl)
+#   BLOCK_CELL_LEFS  the LEFs of the cells the netlist uses and of the fill cell
 #   BLOCK_LIB        the tt corner's Liberty, read for linking and parasitics
 #   BLOCK_FILL       the one-site fill cell (FILL_1)
 #   BLOCK_OUT        output folder

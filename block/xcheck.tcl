@@ -38,6 +38,7 @@ package require json
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocklib.tcl]
 source [file join $here xchecklib.tcl]
+source [file join $here design.tcl]
 
 namespace eval ::xck {
     variable verdicts {}
@@ -180,20 +181,25 @@ proc ::xck::inputs {C} {
         switch -- [dict get $V dirs $p] { input { lappend ins $p } output { lappend outs $p } }
     }
     dict set C inputs $ins; dict set C outputs $outs
-    # cells: threshold function (netlist/cells.json) and subcircuit ports (extracted netlist)
+    # the design (block/design.tcl from the cells file): the routed netlist must have its ports and cells
     set cj [::json::json2dict [readf [dict get $C cells]]]
+    set D [::ixthal::blockgen::design $cj $top]
+    set want [concat [dict get $D inputs] [lmap o [dict get $D outputs] {lindex $o 0}]]
+    if {[lsort $ins] ne [lsort [dict get $D inputs]] || [lsort $outs] ne [lsort [lmap o [dict get $D outputs] {lindex $o 0}]]} {
+        error "$net has ports [join [concat $ins $outs] { }], the design of [dict get $C cells] [join $want { }]"
+    }
+    dict set C bits [dict get $D bits]
+    # cells: function (block/design.tcl models) and subcircuit ports (extracted netlist)
+    set models [dict get $D models]
     set cells [dict create]
     set pexfiles {}
     foreach i [dict get $V insts] {
         set m [lindex $i 1]
         if {[dict exists $cells $m]} continue
-        if {![dict exists $cj cells $m]} { error "[dict get $C cells] has no cell $m" }
-        set d [dict get $cj cells $m]
-        if {[dict get $d kind] ne "threshold"} { error "cell $m is [dict get $d kind], the bench handles threshold gates" }
+        if {![dict exists $models $m]} { error "cell $m is not a characterised logic cell of [dict get $C cells]" }
         set pf [file join [dict get $C pex] $m ext $m.pex.spice]
         set ports [::ixthal::block::cdl_ports [readf $pf] $m]
-        dict set cells $m [dict create ports $ports inputs [dict get $d inputs] output [dict get $d output] \
-                               m [dict get $d m] weights [dict get $d weights]]
+        dict set cells $m [dict merge [dict get $models $m] [dict create ports $ports]]
         lappend pexfiles $pf
     }
     dict set C cellinfo $cells
@@ -213,7 +219,7 @@ proc ::xck::inputs {C} {
     }
     dict set C runs $runs
     dict set C trees $trees
-    dict set C arcs [::ixthal::xcheck::arcs $V]
+    dict set C arcs [::ixthal::xcheck::arcs $V [dict get $C bits]]
     dict set C ngspice [tool ngspice]
     dict set C sta [tool sta]
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
@@ -307,7 +313,7 @@ proc ::xck::main {argv} {
     }
     # SPICE: every arc at every corner
     set rel [::ixthal::block::num $N block xcheck rel_max]
-    set P0 [dict create N $N slew_ns [::ixthal::block::num $N block sdc input_transition_ns] \
+    set P0 [dict create N $N outputs [dict get $C outputs] slew_ns [::ixthal::block::num $N block sdc input_transition_ns] \
                 load_pf [::ixthal::block::num $N block sdc output_load_pf] \
                 slew_tol [::ixthal::block::num $N block xcheck slew_rel_tol] \
                 level_frac [::ixthal::block::num $N block xcheck level_frac]]
@@ -322,8 +328,8 @@ proc ::xck::main {argv} {
         if {[catch {
             set k 0
             foreach arc [dict get $C arcs] {
-                lassign [::ixthal::xcheck::arc_levels [dict get $C V] [dict get $C cellinfo] $arc] pre end
-                set Pa [dict merge $P [dict create pre $pre end $end]]
+                lassign [::ixthal::xcheck::arc_levels [dict get $C V] [dict get $C cellinfo] $arc] pre end moves
+                set Pa [dict merge $P [dict create pre $pre end $end moves $moves]]
                 set name x_${corner}_$k
                 lappend jobs [list $name [::ixthal::xcheck::bench_deck $arc $cd $Pa]]
                 dict set plan $name [list $corner $arc $Pa]
@@ -340,16 +346,22 @@ proc ::xck::main {argv} {
         set why ""
         if {$status ne "ok"} {
             set why "$name: $status"
-        } elseif {[catch {::ixthal::xcheck::bench_read $text [dict get $Pa probes]} R]} {
+        } elseif {[catch {::ixthal::xcheck::bench_read $text [dict get $Pa probes] [dict get $Pa moves]} R]} {
             set why "$name: $R"
         } else {
             set why [::ixthal::xcheck::bench_check $R $arc $Pa]
             if {$why ne ""} { set why "$name ([dict get $arc name]): $why" }
         }
         if {$why ne ""} { dict lappend bad $corner $why; continue }
-        dict lappend sim $corner [list [dict get $arc name] [expr {[dict get $R delay] * 1e9}] \
-                                      [expr {[dict get $R slew] * 1e9}] [dict get $R cdrv] [dict get $R it]]
+        # each output's delay is an arc <in>-><out> <in edge>; over the benches of an input edge the largest counts
+        foreach mv [dict get $Pa moves] {
+            set an "[dict get $arc in]->[lindex $mv 0] [dict get $arc edge]"
+            set ns [expr {[dict get $R delays [lindex $mv 0]] * 1e9}]
+            set row [list $an $ns [expr {[dict get $R slew] * 1e9}] [dict get $R cdrv] [dict get $R it] [dict get $arc name]]
+            if {![dict exists $sim $corner $an] || $ns > [lindex [dict get $sim $corner $an] 1]} { dict set sim $corner $an $row }
+        }
     }
+    dict for {corner rows} $sim { dict set sim $corner [dict values $rows] }
     # verdicts and the report
     set rep "# block cross-check: STA (block/sta.tcl, block/xcheck_sta.tcl) against ngspice on the routed tree\n"
     append rep "# limit block.xcheck.rel_max [::ixthal::xcheck::fmt $rel]; times in ns; slew = simulated 20-80 % at the input port\n"
@@ -366,13 +378,13 @@ proc ::xck::main {argv} {
         lassign $w warc wns
         lappend outcomes [list $corner ok [list $warc $wns [dict get $sim $corner]]]
         append rep "\n## $corner ($libname, RC $rc): STA worst $warc $wns\n"
-        append rep [format "%-12s %9s %9s %8s %9s %10s %3s\n" arc sta spice err% slew cdrv_fF it]
+        append rep [format "%-16s %9s %9s %8s %9s %10s %3s %s\n" arc sta spice err% slew cdrv_fF it bench]
         foreach s [dict get $sim $corner] {
-            lassign $s an sns sl cdrv it
+            lassign $s an sns sl cdrv it bn
             set xi [lsearch -exact -index 0 $xarcs $an]
             set xs [expr {$xi < 0 ? "-" : [format %.4f [lindex $xarcs $xi 1]]}]
             set er [expr {$xi < 0 ? "-" : [format %+.2f [expr {100.0 * ([lindex $xarcs $xi 1] - $sns) / $sns}]]}]
-            append rep [format "%-12s %9s %9.4f %8s %9.4f %10.2f %3d\n" $an $xs $sns $er $sl [expr {$cdrv * 1e15}] [::tcl::mathfunc::int $it]]
+            append rep [format "%-16s %9s %9.4f %8s %9.4f %10.2f %3d %s\n" $an $xs $sns $er $sl [expr {$cdrv * 1e15}] [::tcl::mathfunc::int $it] $bn]
         }
     }
     lassign [::ixthal::xcheck::judge_corners $outcomes $rel] allok lines

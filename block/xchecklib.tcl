@@ -11,14 +11,16 @@
 #                                       one that the other does not have.
 #   net_probe S V cells              -> dict net -> SPICE node where the net's level is read (its port node, or its
 #                                       driver's output pin node)
-#   logic V cells seq                -> dict net -> 0|1: the tree's settled levels from all nets 0, after each input
-#                                       vector of seq (dicts port -> 0|1) in turn (threshold gates with hysteresis)
-#   arcs V cells                     -> list of {name in edge start side}: each input's rising arc (the others
-#                                       already high) and falling arc (the others already low)
-#   arc_levels V cells arc           -> {pre end}: dicts net -> 0|1 expected at the driven edge and at the end
-#   bench_deck arc corner P          -> ngspice deck text for one arc at one corner (P: dict of the bench's inputs)
-#   bench_read text probes           -> dict ok it cdrv slew delay pre {net v} end {net v} (error on an unparsed
-#                                       or missing line)
+#   logic V cells seq                -> dict net -> 0|1: the block's settled levels from all nets 0, after each input
+#                                       vector of seq (dicts port -> 0|1) in turn (threshold gates with hysteresis,
+#                                       inverters)
+#   arcs V bits                      -> list of {name in edge start side}: the benches, per input rail and edge, one
+#                                       per DATA value of the other bits (bits: the design's {{name {rail ...}} ...})
+#   arc_levels V cells arc           -> {pre end moves}: dicts net -> 0|1 expected at the driven edge and at the end,
+#                                       and the outputs that move {{port rise|fall} ...}
+#   bench_deck arc corner P          -> ngspice deck text for one bench at one corner (P: dict of the bench's inputs)
+#   bench_read text probes ?moves?   -> dict ok it cdrv slew delays {out s} pre {net v} end {net v} (error on an
+#                                       unparsed or missing line)
 #   bench_check R arc P              -> "" when the run is usable, else the reason (slew off, a level wrong)
 #   sta_xarc_read text corner inputs outputs
 #                                    -> dict ok reason arcs {{name ns in out in_edge out_edge} ...}
@@ -286,7 +288,11 @@ proc ::ixthal::xcheck::logic {V cells seq} {
                 }
                 set onet [dict get $pins [dict get $c output]]
                 set old [dict get $val $onet]
-                set new [expr {$sum >= [dict get $c m] ? 1 : ($any ? $old : 0)}]
+                if {[dict exists $c kind] && [dict get $c kind] eq "inverter"} {
+                    set new [expr {!$any}]
+                } else {
+                    set new [expr {$sum >= [dict get $c m] ? 1 : ($any ? $old : 0)}]
+                }
                 if {$new != $old} { dict set val $onet $new; set changed 1 }
             }
             if {!$changed} { set settled 1; break }
@@ -296,32 +302,51 @@ proc ::ixthal::xcheck::logic {V cells seq} {
     return $val
 }
 
-# Each input's rising arc (every other input already high) and falling arc (every other input already low).
-proc ::ixthal::xcheck::arcs {V} {
-    set ins {}; set outs {}
-    foreach p [dict get $V ports] {
-        switch -- [dict get $V dirs $p] { input { lappend ins $p } output { lappend outs $p } }
-    }
-    if {[llength $outs] != 1} { error "the block has [llength $outs] outputs, the bench handles one" }
-    set o [lindex $outs 0]
+# The benches: for each input rail and edge, each DATA value of the other bits (bits: {{name {rail ...}} ...}, the
+# design's; empty: every input a single-rail bit of its own). Rising: from all NULL, the other bits' rails of that
+# value rise first, then the driven rail. Falling: from that DATA state, the other bits' rails fall first, then the
+# driven rail. The name is "<rail> <edge>", with " #<k>" when the input has more than one such context.
+proc ::ixthal::xcheck::arcs {V {bits {}}} {
+    set ins {}
+    foreach p [dict get $V ports] { if {[dict get $V dirs $p] eq "input"} { lappend ins $p } }
+    if {![llength $bits]} { set bits [lmap i $ins {list $i [list $i]}] }
+    set rails {}
+    foreach b $bits { lappend rails {*}[lindex $b 1] }
+    if {[lsort $rails] ne [lsort $ins]} { error "the design's rails ([join $rails { }]) are not the netlist's inputs ([join $ins { }])" }
     set res {}
-    foreach i $ins {
-        foreach e {rise fall} {
-            set s0 [expr {$e eq "rise" ? 0 : 1}]
-            set start [dict create]; set side [dict create]
-            foreach p $ins {
-                dict set start $p $s0
-                if {$p ne $i} { dict set side $p [expr {1 - $s0}] }
+    foreach b $bits {
+        lassign $b bn brails
+        # every choice of one rail for each other bit
+        set ctxs {{}}
+        foreach o $bits {
+            if {[lindex $o 0] eq $bn} continue
+            set next {}
+            foreach c $ctxs { foreach r [lindex $o 1] { lappend next [concat $c [list $r]] } }
+            set ctxs $next
+        }
+        foreach r $brails {
+            foreach e {rise fall} {
+                set k 0
+                foreach c $ctxs {
+                    incr k
+                    set start [dict create]; set side [dict create]
+                    foreach p $ins {
+                        set on [expr {$p eq $r || $p in $c}]
+                        dict set start $p [expr {$e eq "rise" ? 0 : $on}]
+                        if {$p ne $r && $on} { dict set side $p [expr {$e eq "rise" ? 1 : 0}] }
+                    }
+                    set name "$r $e[expr {[llength $ctxs] > 1 ? " #$k" : ""}]"
+                    lappend res [dict create name $name in $r edge $e start $start side $side]
+                }
             }
-            # falling: start from all high (reached from all low by raising every input)
-            lappend res [dict create name "$i->$o $e" in $i out $o edge $e start $start side $side]
         }
     }
     return $res
 }
 
-# Expected levels of every net for an arc: {pre end}, at the driven edge (start vector, then the side inputs) and at
-# the end (the driven input moved too). Error when the arc's output does not move.
+# Expected levels of every net for a bench: {pre end moves}, at the driven edge (start vector, then the side inputs) and
+# at the end (the driven input moved too); moves: the outputs that change, {{port rise|fall} ...}. Error when no
+# output moves.
 proc ::ixthal::xcheck::arc_levels {V cells arc} {
     set in [dict get $arc in]
     set s0 [dict get $arc start]
@@ -329,16 +354,19 @@ proc ::ixthal::xcheck::arc_levels {V cells arc} {
     set s2 [dict merge $s1 [dict create $in [expr {1 - [dict get $s0 $in]}]]]
     set pre [logic $V $cells [list $s0 $s1]]
     set end [logic $V $cells [list $s0 $s1 $s2]]
-    set o [dict get $arc out]
-    set want [expr {[dict get $arc edge] eq "rise" ? {0 1} : {1 0}}]
-    if {[list [dict get $pre $o] [dict get $end $o]] ne $want} {
-        error "arc [dict get $arc name]: the tree's output goes [dict get $pre $o] -> [dict get $end $o], not [join $want { -> }]"
+    set moves {}
+    foreach p [dict get $V ports] {
+        if {[dict get $V dirs $p] ne "output"} continue
+        if {[dict get $pre $p] != [dict get $end $p]} { lappend moves [list $p [expr {[dict get $end $p] ? "rise" : "fall"}]] }
     }
-    return [list $pre $end]
+    if {![llength $moves]} { error "bench [dict get $arc name]: no output of the block moves" }
+    return [list $pre $end $moves]
 }
 
 # P: numbers N, corner dict {models vdd temp}, tree (spice_tree text), pex (list of files with the cells' subcircuits),
-# probes (net_probe), pre / end (dict net -> expected level at the edge / at the end of the run), load_pf, slew_ns.
+# probes (net_probe), pre / end (dict net -> expected level at the edge / at the end of the run), moves (the outputs
+# that change and their edges: each one's delay is measured), outputs (every output port, each loaded with load_pf),
+# slew_ns.
 proc ::ixthal::xcheck::bench_deck {arc corner P} {
     variable method
     set N [dict get $P N]
@@ -354,13 +382,12 @@ proc ::ixthal::xcheck::bench_deck {arc corner P} {
     set tstop [expr {$t0 + $tin + [dict get $method window_ns] * 1e-9}]
     set tmax [expr {[dict get $method tmax_ps] * 1e-12}]
     set tend [expr {$tstop - 2 * $tmax}]
-    set in [dict get $arc in]; set out [dict get $arc out]; set e [dict get $arc edge]
+    set in [dict get $arc in]; set e [dict get $arc edge]
     set probes [dict get $P probes]
     set pin [dict get $probes $in]
-    set pout [dict get $probes $out]
     if {[dict get $arc start $in] != ($e eq "rise" ? 0 : 1)} { error "arc [dict get $arc name] starts $in at [dict get $arc start $in]" }
     set m [dict get $method driver_m]
-    set t "* Ixthal block cross-check bench: arc [dict get $arc name], corner [dict get $corner models] [fmt $vdd] V [dict get $corner temp] C\n"
+    set t "* Ixthal block cross-check bench: arc $in $e context [dict get $arc name], corner [dict get $corner models] [fmt $vdd] V [dict get $corner temp] C\n"
     append t ".lib cornerMOSlv.lib [dict get $corner models]\n.temp [dict get $corner temp]\n"
     foreach f [dict get $P pex] { append t ".include $f\n" }
     if {[dict get $method options] ne ""} { append t ".option [dict get $method options]\n" }
@@ -370,7 +397,7 @@ proc ::ixthal::xcheck::bench_deck {arc corner P} {
     append t ".ends\n"
     append t "vsup n_vdd 0 [fmt $vdd]\n"
     append t [dict get $P tree]
-    append t "cload $pout 0 [fmt [expr {[dict get $P load_pf] * 1e-12}]]\n"
+    foreach o [dict get $P outputs] { append t "cload_$o [dict get $probes $o] 0 [fmt [expr {[dict get $P load_pf] * 1e-12}]]\n" }
     # the driven input: an inverting driver, its input ramps the other way
     set d0 [expr {$e eq "rise" ? $vdd : 0.0}]
     set d1 [expr {$vdd - $d0}]
@@ -387,26 +414,38 @@ proc ::ixthal::xcheck::bench_deck {arc corner P} {
     set i_b [expr {($e eq "rise" ? $hi : $lo) * $vdd}]
     set nets [lsort [dict keys $probes]]
     append t ".control\nset noaskquit\n"
-    foreach v {ca cb cn sa it ok tgt tol r_sl r_d} { append t "let $v = 0\n" }
+    foreach v {ca cb cn sa it ok tgt tol r_sl} { append t "let $v = 0\n" }
+    set moves [dict get $P moves]
+    set j 0
+    foreach mv $moves { append t "let r_d$j = 0\n"; incr j }
     set k 0
     foreach n $nets { append t "let r_p$k = 0\nlet r_e$k = 0\n"; incr k }
     append t "let tgt = [fmt $slew]\nlet tol = [fmt [dict get $P slew_tol]]\n"
     append t "let cb = [fmt [expr {$m * 2.5e-4 * $slew}]]\n"
     append t "while it < [dict get $method tune_maxit]\n"
     append t "  alter cdrv \$&cb\n"
-    append t "  let r_sl = -999\n  let r_d = -999\n"
+    append t "  let r_sl = -999\n"
+    set j 0
+    foreach mv $moves { append t "  let r_d$j = -999\n"; incr j }
     set k 0
     foreach n $nets { append t "  let r_p$k = -999\n  let r_e$k = -999\n"; incr k }
     append t "  tran [fmt $tmax] [fmt $tstop] 0 [fmt $tmax]\n"
     append t "  meas tran m_sl trig v($pin) val=[fmt $i_a] $e=1 targ v($pin) val=[fmt $i_b] $e=1\n"
-    append t "  meas tran m_d trig v($pin) val=[fmt $vth] $e=1 targ v($pout) val=[fmt $vth] $e=1\n"
+    set j 0
+    foreach mv $moves {
+        lassign $mv o oe
+        append t "  meas tran m_d$j trig v($pin) val=[fmt $vth] $e=1 targ v([dict get $probes $o]) val=[fmt $vth] $oe=1\n"
+        incr j
+    }
     set k 0
     foreach n $nets {
         append t "  meas tran m_p$k find v([dict get $probes $n]) at=[fmt $t0]\n"
         append t "  meas tran m_e$k find v([dict get $probes $n]) at=[fmt $tend]\n"
         incr k
     }
-    append t "  let r_sl = m_sl\n  let r_d = m_d\n"
+    append t "  let r_sl = m_sl\n"
+    set j 0
+    foreach mv $moves { append t "  let r_d$j = m_d$j\n"; incr j }
     set k 0
     foreach n $nets { append t "  let r_p$k = m_p$k\n  let r_e$k = m_e$k\n"; incr k }
     append t "  destroy all\n  let it = it + 1\n"
@@ -419,27 +458,35 @@ proc ::ixthal::xcheck::bench_deck {arc corner P} {
     append t "    if cn < 1e-18\n      let cn = cb / 4\n    end\n"
     append t "    let ca = cb\n    let sa = r_sl\n  end\n"
     append t "  let cb = cn\nend\n"
-    append t "echo RES \$&ok \$&it \$&cb \$&r_sl \$&r_d\n"
+    append t "echo RES \$&ok \$&it \$&cb \$&r_sl\n"
+    set j 0
+    foreach mv $moves { append t "echo DLY [lindex $mv 0] \$&r_d$j\n"; incr j }
     set k 0
     foreach n $nets { append t "echo LVL $n \$&r_p$k \$&r_e$k\n"; incr k }
     append t "echo END\n.endc\n.end\n"
     return $t
 }
 
-# Reads a bench's output: RES ok it cdrv slew delay; LVL net pre end (one per probe); END.
-proc ::ixthal::xcheck::bench_read {text probes} {
-    set R [dict create pre {} end {}]
+# Reads a bench's output: RES ok it cdrv slew; DLY out delay (one per output measured); LVL net pre end (one per
+# probe); END.
+proc ::ixthal::xcheck::bench_read {text probes {moves {}}} {
+    set R [dict create pre {} end {} delays {}]
     set res 0
     foreach l [split [string map {"\r" ""} $text] \n] {
         set l [string trim $l]
         if {[string match "RES *" $l] || $l eq "RES"} {
             set w [lrange [regexp -all -inline {\S+} $l] 1 end]
-            if {[llength $w] != 5} { error "unparsed bench line '$l'" }
+            if {[llength $w] != 4} { error "unparsed bench line '$l'" }
             foreach v $w { if {![::ixthal::block::finite $v]} { error "unparsed bench line '$l'" } }
             if {$res} { error "second RES line '$l'" }
             set res 1
-            lassign $w ok it c sl d
-            dict set R ok $ok; dict set R it $it; dict set R cdrv $c; dict set R slew $sl; dict set R delay $d
+            lassign $w ok it c sl
+            dict set R ok $ok; dict set R it $it; dict set R cdrv $c; dict set R slew $sl
+        } elseif {[string match "DLY *" $l]} {
+            set w [lrange [regexp -all -inline {\S+} $l] 1 end]
+            if {[llength $w] != 2 || ![::ixthal::block::finite [lindex $w 1]]} { error "unparsed bench line '$l'" }
+            if {[dict exists $R delays [lindex $w 0]]} { error "second DLY line for [lindex $w 0]" }
+            dict set R delays [lindex $w 0] [lindex $w 1]
         } elseif {[string match "LVL *" $l]} {
             set w [lrange [regexp -all -inline {\S+} $l] 1 end]
             if {[llength $w] != 3 || ![::ixthal::block::finite [lindex $w 1]] || ![::ixthal::block::finite [lindex $w 2]]} {
@@ -455,10 +502,13 @@ proc ::ixthal::xcheck::bench_read {text probes} {
     foreach n [dict keys $probes] {
         if {![dict exists $R pre $n]} { error "no level of net $n in the bench output" }
     }
+    foreach mv $moves {
+        if {![dict exists $R delays [lindex $mv 0]]} { error "no delay of output [lindex $mv 0] in the bench output" }
+    }
     return $R
 }
 
-# "" when a bench result is usable: driver tuned to the slew, delay measured and positive, every net at its
+# "" when a bench result is usable: driver tuned to the slew, each moving output's delay measured and positive, every net at its
 # expected level (within level_frac of its rail) at the edge and at the end.
 proc ::ixthal::xcheck::bench_check {R arc P} {
     set vdd [dict get $P vdd]
@@ -470,8 +520,13 @@ proc ::ixthal::xcheck::bench_check {R arc P} {
     if {abs([dict get $R slew] - $tgt) > [dict get $P slew_tol] * $tgt} {
         return "input slew [dict get $R slew] s is not the SDC's [fmt $tgt] s"
     }
-    if {[dict get $R delay] == -999} { return "delay not measured" }
-    if {[dict get $R delay] <= 0} { return "delay [dict get $R delay] s is not positive" }
+    foreach mv [dict get $P moves] {
+        set o [lindex $mv 0]
+        if {![dict exists $R delays $o]} { return "no delay of output $o" }
+        set d [dict get $R delays $o]
+        if {$d == -999} { return "delay to $o not measured" }
+        if {$d <= 0} { return "delay to $o $d s is not positive" }
+    }
     foreach when {pre end} {
         dict for {n want} [dict get $P $when] {
             if {![dict exists $R $when $n]} { return "no $when level of net $n" }
