@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# xcheck.tcl - the block's STA figure against an independent ngspice simulation of the routed tree.
+# xcheck.tcl - the block's STA figure against an independent ngspice simulation of the routed block.
 #
 #   tclsh block/xcheck.tcl ?-option value ...?
 #
@@ -11,26 +11,31 @@
 # other limits or tools runs a copy of the repository (tests/unit/block_xcheck.test).
 # The check reads the block's place-and-route: when that stage failed or did not finish (no OUT/pnr.done,
 # block/block.tcl) every corner prints FAIL "cannot run: place-and-route failed: <its error>".
+# The block's design (its input bits and outputs) is block/design.tcl's from the cells file; the routed netlist must
+# have its ports, and every cell it uses must be a characterised cell of that file with an extracted netlist.
 #
 # For each corner of numbers.json (models, vdd, temp; Liberty and RC corner as block/block.tcl's STA gate uses them):
 #   1. OpenSTA: block/sta.tcl, the STA gate's own script, gives the worst input-to-output arc as the gate reports it;
 #      block/xcheck_sta.tcl gives every arc per input edge, so that the worst is named with its edge. The two must
 #      agree on every input's largest delay (to the digits block/sta.tcl prints).
 #   2. ngspice: the routed netlist with the extracted cells (X-lines of <CELL>.pex.spice) and the SPEF's R and C on
-#      every signal net; the output loaded with block.sdc output_load_pf; each input's rising arc (the others already
-#      high) and falling arc (the others already low), the input driven by an inverter whose load is tuned until the
-#      20-80 % slew at the input port equals block.sdc input_transition_ns within block.xcheck.slew_rel_tol. Every
-#      net's level is read at the edge and at the end of the run and must be the tree's logic level within
-#      block.xcheck.level_frac of the rail. At most three ngspice runs at once, one thread each, the kit's .spiceinit
-#      copied beside each deck.
+#      every signal net; every output loaded with block.sdc output_load_pf. One bench per input rail, edge and DATA
+#      value of the other bits (rising: the other bits' rails of that value high first; falling: from that DATA state,
+#      the other rails low first); the driven rail comes from an inverter whose load is tuned until the 20-80 % slew
+#      at the input port equals block.sdc input_transition_ns within block.xcheck.slew_rel_tol; the delay to every
+#      output that moves is measured, and an arc <in>-><out> <edge> is the largest over its benches. Every net's
+#      level is read at the edge and at the end of the run and must be the block's logic level within
+#      block.xcheck.level_frac of the rail. At most three ngspice runs at once, one thread each, the kit's
+#      .spiceinit copied beside each deck.
 #   3. GATE block-xcheck <corner> PASS|FAIL sta <ns> (<arc>) vs spice <ns> (<arc>) err <pct>: passes when STA's worst
-#      lies within block.xcheck.rel_max of the simulated max over inputs and edges, and the arc STA names simulates
-#      within block.xcheck.rel_max of that max.
-# First runs (December 2026, the committed Liberty, OpenROAD's estimated SPEF): STA lay above the simulation on every
-# arc, by 1.0-4.1 %; on the worst arc by +1.9 % (tt), +1.5 % (ss), +2.2 % (ff). Falling arcs simulate 2.5-7.8 % slower
-# than rising ones of the same input (6.7 %, 6.9 %, 3.8 % on the input STA names worst at tt, ss, ff), STA's best arc
-# 4.9-6.7 % below the simulated max: block.xcheck.rel_max 0.03 passes the measured figures and fails a factor of 2,
-# min for max, and the other edge of STA's worst input, at each corner.
+#      lies within block.xcheck.rel_max of the simulated max over arcs, and the arc STA names simulates within
+#      block.xcheck.rel_max of that max.
+# First runs on the tree of three TH22 (December 2026, the committed Liberty, OpenROAD's estimated SPEF): STA lay
+# above the simulation on every arc, by 1.0-4.1 %; on the worst arc by +1.9 % (tt), +1.5 % (ss), +2.2 % (ff). Falling
+# arcs simulate 2.5-7.8 % slower than rising ones of the same input, STA's best arc 4.9-6.7 % below the simulated max:
+# block.xcheck.rel_max 0.03 passes the measured figures and fails a factor of 2, min for max, and the other edge of
+# STA's worst input, at each corner. The same four-request-line block written by block/design.tcl (TH22 the one
+# characterised cell, routed again) gave +2.17 % (tt), +1.97 % (ss), +2.94 % (ff) on the worst arc.
 # Writes OUT/xcheck/report.txt (every arc: STA, SPICE, difference). Exit 0 only when every GATE line is PASS. A
 # missing file or tool, an unparsed line or a failed run is a FAIL.
 package require json

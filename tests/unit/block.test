@@ -15,10 +15,10 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root block blocklib.tcl]
 source [file join $root block lefinfo.tcl]
+source [file join $root block design.tcl]
 source [file join $root tests unit block_spec.tcl]
 set ::env(PDK) ihp-sg13g2
 set cases [file join $root tests cases block]
-set driver [file join $root block block.tcl]
 set tmp [file join $root build block unit.[pid]]
 file delete -force $tmp
 file mkdir $tmp
@@ -27,6 +27,23 @@ proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
 proc spit {path text} { file mkdir [file dirname $path]; set f [open $path w]; puts -nonewline $f $text; close $f; return $path }
 set N [::json::json2dict [slurp [file join $root spec numbers.json]]]
 set top [dict get $N block name]
+
+# The block driver runs from a copy of the tree (tracked files of block, spec, netlist, signoff, as they are in the
+# working tree) whose netlist/cells.json keeps TH22 the one characterised cell: the synthetic inputs below (a TH22
+# Liberty and models) are those of that block, four request lines into a tree of three C-elements.
+proc tree_copy {dst {keep TH22}} {
+    file delete -force $dst
+    foreach f [split [string trim [exec git -C $::root ls-files block spec netlist signoff]] \n] {
+        if {![file exists [file join $::root $f]]} continue
+        file mkdir [file join $dst [file dirname $f]]
+        file copy [file join $::root $f] [file join $dst $f]
+    }
+    spit [file join $dst netlist cells.json] [cells_json_only $::root $keep]
+    return $dst
+}
+set copy [tree_copy [file join $tmp tree]]
+set driver [file join $copy block block.tcl]
+set D [::ixthal::blockgen::design [::json::json2dict [slurp [file join $copy netlist cells.json]]] $top]
 
 # Run the block driver; returns {exit-status output}.
 proc run_block {args} {
@@ -181,39 +198,39 @@ test block-sta-3 {a missing arc, an extra arc, a non-finite or repeated arc, a m
 
 # ---- simulation trace ------------------------------------------------------------------------------------------------
 proc sim {file cycles} {
-    set r [::ixthal::block::sim_check [slurp [file join $::cases $file]] $cycles]
-    return [list [dict get $r ok] [dict get $r rises] [dict get $r falls]]
+    set r [::ixthal::block::sim_check [slurp [file join $::cases $file]] $cycles $::D]
+    return [list [dict get $r ok] [dict get $r moves]]
 }
-test block-sim-1 {a trace that keeps every rule passes} -body { sim good.trace 2 } -result {1 2 2}
+test block-sim-1 {a trace that keeps every rule passes} -body { sim good.trace 2 } -result {1 {done 4}}
 
-test block-sim-2 {z rising after only three inputs rose fails} -body {
-    set r [::ixthal::block::sim_check [slurp [file join $cases rise_after_three.trace]] 2]
-    list [dict get $r ok] [string match "*while d was 0*" [dict get $r reason]]
+test block-sim-2 {done rising after only three inputs rose fails} -body {
+    set r [::ixthal::block::sim_check [slurp [file join $cases rise_after_three.trace]] 2 $D]
+    list [dict get $r ok] [string match "*while bit d was NULL*" [dict get $r reason]]
 } -result {0 1}
 
-test block-sim-3 {z falling before the fourth input fell fails} -body {
-    set r [::ixthal::block::sim_check [slurp [file join $cases fall_early.trace]] 2]
+test block-sim-3 {done falling before the fourth input fell fails} -body {
+    set r [::ixthal::block::sim_check [slurp [file join $cases fall_early.trace]] 2 $D]
     list [dict get $r ok] [string match "*fell*while b was 1*" [dict get $r reason]]
 } -result {0 1}
 
-test block-sim-4 {z rising in the same picosecond as the last input fails, one picosecond later passes} -body {
+test block-sim-4 {done rising in the same picosecond as the last input fails, one picosecond later passes} -body {
     set same [slurp [file join $cases rise_same_time.trace]]
-    set later [string map {"V 900 z 1" "V 901 z 1"} $same]
-    list [dict get [::ixthal::block::sim_check $same 2] ok] [dict get [::ixthal::block::sim_check $later 2] ok]
+    set later [string map {"V 900 done 1" "V 901 done 1"} $same]
+    list [dict get [::ixthal::block::sim_check $same 2 $D] ok] [dict get [::ixthal::block::sim_check $later 2 $D] ok]
 } -result {0 1}
 
 test block-sim-5 {the cycle count must be the numbers' count: one fewer and one more fail} -body {
     list [lindex [sim good.trace 1] 0] [lindex [sim good.trace 2] 0] [lindex [sim good.trace 3] 0]
 } -result {0 1 0}
 
-test block-sim-6 {a trace cut short, garbled, stuck, with x on z, or with an input falling in a DATA wave fails} -body {
+test block-sim-6 {a trace cut short, garbled, stuck, with x on done, or with an input falling in a DATA wave fails} -body {
     set g [slurp [file join $cases good.trace]]
     set cut [join [lrange [split $g \n] 0 20] \n]
     set garbled [string map {"V 1500 a 0" "V 1500 a"} $g]
-    set stuck [string map {"V 2500 z 1" "STUCK 2 DATA"} $g]
-    set xz [string map {"V 1900 z 0" "V 1900 z x"} $g]
+    set stuck [string map {"V 2500 done 1" "STUCK 2 DATA"} $g]
+    set xz [string map {"V 1900 done 0" "V 1900 done x"} $g]
     set wrongdir [string map {"V 2100 c 1" "V 2050 a 0\nV 2100 c 1"} $g]
-    lmap t [list $cut $garbled $stuck $xz $wrongdir ""] { dict get [::ixthal::block::sim_check $t 2] ok }
+    lmap t [list $cut $garbled $stuck $xz $wrongdir ""] { dict get [::ixthal::block::sim_check $t 2 $D] ok }
 } -result {0 0 0 0 0 0}
 
 # ---- Verilog reader and CDL writer ------------------------------------------------------------------------------------
@@ -246,7 +263,7 @@ test block-cdl-3 {a cell without CDL, a pin without connection, or an unknown pi
     set V [::ixthal::block::verilog_read $pgnet]
     set a [catch {::ixthal::block::cdl_write $V {} FILL_1} e1]
     # the structural netlist has no VDD/VSS connections: not a netlist to build the LVS CDL from
-    set S [::ixthal::block::verilog_read [slurp [file join $root block ctree4.v]]]
+    set S [::ixthal::block::verilog_read [dict get $D verilog]]
     set b [catch {::ixthal::block::cdl_write $S [dict create TH22 ".SUBCKT TH22 A B Z VDD VSS\n.ENDS\n"] FILL_1} e2]
     set c [catch {::ixthal::block::cdl_write $V [dict create TH22 ".SUBCKT TH22 A B Q VDD VSS\n.ENDS\n"] FILL_1} e3]
     list $a [string match "*no CDL for cell TH22*" $e1] $b [string match "*port VDD*" $e2] $c [string match "*port Q*" $e3]
@@ -260,9 +277,11 @@ test block-verilog-1 {the Verilog reader refuses garbled or unfinished netlists}
     list $a $b $c $d
 } -result {1 1 1 1}
 
-test block-verilog-2 {the structural netlist's module is numbers.json block.name} -body {
-    dict get [::ixthal::block::verilog_read [slurp [file join $root block ctree4.v]]] module
-} -result $top
+test block-verilog-2 {the structural netlist the generator writes is read back with its module, ports and cells} -body {
+    set S [::ixthal::block::verilog_read [dict get $D verilog]]
+    list [expr {[dict get $S module] eq $top}] [dict get $S ports] [lsort -unique [lmap i [dict get $S insts] {lindex $i 1}]] \
+        [llength [dict get $S insts]]
+} -result {1 {a b c d done} TH22 3}
 
 # ---- LEF readers ------------------------------------------------------------------------------------------------------
 test block-lef-1 {the SITE comes from the macros' SITE and the one-site fill cell; rail width from the rails} -body {
@@ -297,12 +316,12 @@ proc workarea {name model {garble {}}} {
     file delete -force $w
     set out [file join $w out]
     file mkdir $out
-    file copy [file join $::root block ctree4.v] [file join $out ${::top}_routed.v]
+    spit [file join $out ${::top}_routed.v] [dict get $::D verilog]
     # the stamps of a place-and-route and a merge that finished (block/block.tcl)
     spit [file join $out pnr.done] "pnr finished\n"
     spit [file join $out merge.done] "merge finished\n"
     foreach rc [lsort -unique [dict values [dict get $::N block corner_rc]]] {
-        spit [file join $out ${::top}_$rc.spef] "*SPEF \"ieee 1481-1999\"\n*DESIGN \"$::top\"\n*DATE \"\"\n*VENDOR \"test\"\n*PROGRAM \"test\"\n*VERSION \"1\"\n*DESIGN_FLOW \"NAME_SCOPE LOCAL\" \"PIN_CAP NONE\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER \[\]\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n*PORTS\na I\nb I\nc I\nd I\nz O\n\n*D_NET ab 0.001\n*CONN\n*I u_ab:Z O\n*I u_z:A I\n*END\n"
+        spit [file join $out ${::top}_$rc.spef] "*SPEF \"ieee 1481-1999\"\n*DESIGN \"$::top\"\n*DATE \"\"\n*VENDOR \"test\"\n*PROGRAM \"test\"\n*VERSION \"1\"\n*DESIGN_FLOW \"NAME_SCOPE LOCAL\" \"PIN_CAP NONE\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER \[\]\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n*PORTS\na I\nb I\nc I\nd I\ndone O\n\n*D_NET c_1 0.001\n*CONN\n*I u_c1:Z O\n*I u_c3:A I\n*END\n"
     }
     set k 0.1
     dict for {c cd} [dict get $::N corners] {
@@ -322,7 +341,7 @@ test block-gate-sta-1 {STA at every corner: each passes with its worst arc} -bod
     lassign [run_block sta {*}[opts $w]] rc out
     set v {}
     dict for {c cd} [dict get $N corners] { lappend v [verdict_of $out block-sta $c] }
-    list $rc $v [regexp -line {^GATE block-sta tt PASS worst [abcd]->z [0-9.]+ ns$} $out]
+    list $rc $v [regexp -line {^GATE block-sta tt PASS worst [abcd]->done [0-9.]+ ns$} $out]
 } -result {0 {PASS PASS PASS} 1}
 
 test block-sdc-spec-2 {the SDC file OpenSTA reads in the block-sta gate, and the RC corner of each corner's run, hold the values of G.BLOCK_SDC} -body {
@@ -387,12 +406,14 @@ test block-gate-garbled-1 {a truncated merged GDS: the kit DRC run fails and the
     list $rc [verdict_of $out block-drc $top]
 } -result {1 FAIL}
 
-test block-gate-missing-3 {a netlist whose module is not numbers.json block.name fails every gate} -body {
-    set w [workarea badname th22_hyst.v]
-    spit [file join $w other.v] [string map [list "module $top" "module other_name"] [slurp [file join $root block ctree4.v]]]
-    lassign [run_block sim {*}[opts $w] -netlist [file join $w other.v]] rc out
-    list $rc [lindex [lindex [gates $out] 0] 3] [string match "*other_name*" $out]
-} -result {1 FAIL 1}
+test block-gate-missing-3 {a cells file with no C-element fails every gate naming it; -netlist is no option} -body {
+    set w [workarea nocelem th22_hyst.v]
+    set c [tree_copy [file join $tmp tree_nocelem] {}]
+    catch {exec [info nameofexecutable] [file join $c block block.tcl] sim {*}[opts $w] 2>@1} out
+    lassign [run_block sim {*}[opts $w] -netlist [file join $w other.v]] rc2 out2
+    list [lindex [lindex [gates $out] 0] 3] [string match "*no characterised C-element*" $out] \
+         $rc2 [lindex [lindex [gates $out2] 0] 3] [string match "*unknown option -netlist*" $out2]
+} -result {FAIL 1 1 FAIL 1}
 
 test block-gate-missing-4 {pnr with a missing cell LEF stops before OpenROAD with an error} -body {
     set w [workarea nolef ""]

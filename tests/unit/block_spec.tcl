@@ -7,6 +7,9 @@
 #                            one of its values is not found
 #   sdc_file_values text  -> the same keys (no corner_rc) from an SDC text, plus the clock each delay names
 #                            (input_delay_clock, output_delay_clock); error on a line it does not know
+#   cells_json_only root keep
+#                         -> the text of ROOT/netlist/cells.json with "characterise" kept only on the cells of keep
+#                            (for a test whose synthetic block holds those cells only)
 
 proc spec_block_sdc {root} {
     set f [open [file join $root spec SPEC.md]]; set t [read $f]; close $f
@@ -74,4 +77,19 @@ proc values_diff {want got} {
         }
     }
     return $out
+}
+
+proc cells_json_value {k v} {
+    if {$k in {weights inputs}} { return "\[[join [lmap x $v {expr {[string is integer -strict $x] ? $x : "\"$x\""}}] {, }]\]" }
+    if {[string is integer -strict $v] || $v in {true false}} { return $v }
+    return "\"$v\""
+}
+proc cells_json_only {root keep} {
+    set f [open [file join $root netlist cells.json]]; set cj [::json::json2dict [read $f]]; close $f
+    set cells {}
+    dict for {n e} [dict get $cj cells] {
+        if {$n ni $keep} { dict unset e characterise }
+        lappend cells "\"$n\": {[join [lmap {k v} $e {string cat \"$k\": [cells_json_value $k $v]}] {, }]}"
+    }
+    return "{\"cells\": {\n[join $cells ,\n]\n}}\n"
 }

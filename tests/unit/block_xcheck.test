@@ -34,12 +34,12 @@ set CELLS [dict create TH22 [dict create ports {A B Z VDD VSS} inputs [dict get 
                                 output [dict get $th22 output] m [dict get $th22 m] weights [dict get $th22 weights]]]
 
 # ---- synthetic inputs: the tree's routed netlist, a SPEF, an extracted-cell stub ------------------------------------
-set VTEXT "module $top (a, b, c, d, z, VSS, VDD);
- input a; input b; input c; input d; output z; inout VSS; inout VDD;
+set VTEXT "module $top (a, b, c, d, done, VSS, VDD);
+ input a; input b; input c; input d; output done; inout VSS; inout VDD;
  wire ab; wire cd;
  TH22 u_ab (.A(a), .B(b), .Z(ab));
  TH22 u_cd (.A(c), .B(d), .Z(cd));
- TH22 u_z (.A(ab), .B(cd), .Z(z));
+ TH22 u_z (.A(ab), .B(cd), .Z(done));
 endmodule
 "
 set V [::ixthal::block::verilog_read $VTEXT]
@@ -47,8 +47,8 @@ set V [::ixthal::block::verilog_read $VTEXT]
 # SPEF: each net a star from its source (port or driving pin) through one inner node to each sink
 proc spef_text {{drop {}} {extra {}}} {
     set nets {a {{P a I} {I u_ab:A I}} b {{P b I} {I u_ab:B I}} c {{P c I} {I u_cd:A I}} d {{P d I} {I u_cd:B I}}
-              ab {{I u_ab:Z O} {I u_z:A I}} cd {{I u_cd:Z O} {I u_z:B I}} z {{I u_z:Z O} {P z O}}}
-    set t "*SPEF \"ieee 1481-1999\"\n*DESIGN \"$::top\"\n*DIVIDER /\n*DELIMITER :\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n*PORTS\na I\nb I\nc I\nd I\nz O\n\n"
+              ab {{I u_ab:Z O} {I u_z:A I}} cd {{I u_cd:Z O} {I u_z:B I}} done {{I u_z:Z O} {P done O}}}
+    set t "*SPEF \"ieee 1481-1999\"\n*DESIGN \"$::top\"\n*DIVIDER /\n*DELIMITER :\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n*PORTS\na I\nb I\nc I\nd I\ndone O\n\n"
     foreach {n conns} $nets {
         if {$n in $drop} continue
         append t "*D_NET $n 0.002\n*CONN\n"
@@ -64,11 +64,11 @@ set PEXTEXT "* stub of the extracted TH22 for the gate's input checks (never sim
 
 # ---- verdict: the limit on both sides, factor of 2, min for max, swapped edge -----------------------------------
 # measured-like arcs (ns): falling arcs slower than rising ones by more than the limit
-set SIM {{a->z rise 0.5598} {a->z fall 0.5925} {b->z rise 0.5533} {b->z fall 0.5928}
-         {c->z rise 0.5671} {c->z fall 0.6076} {d->z rise 0.5605} {d->z fall 0.6079}}
+set SIM {{a->done rise 0.5598} {a->done fall 0.5925} {b->done rise 0.5533} {b->done fall 0.5928}
+         {c->done rise 0.5671} {c->done fall 0.6076} {d->done rise 0.5605} {d->done fall 0.6079}}
 set SIM [lmap s $SIM {list "[lindex $s 0] [lindex $s 1]" [lindex $s 2]}]
-set STA {{a->z rise 0.5778} {a->z fall 0.6141} {b->z rise 0.5706} {b->z fall 0.6136}
-         {c->z rise 0.5747} {c->z fall 0.6192} {d->z rise 0.5674} {d->z fall 0.6186}}
+set STA {{a->done rise 0.5778} {a->done fall 0.6141} {b->done rise 0.5706} {b->done fall 0.6136}
+         {c->done rise 0.5747} {c->done fall 0.6192} {d->done rise 0.5674} {d->done fall 0.6186}}
 set STA [lmap s $STA {list "[lindex $s 0] [lindex $s 1]" [lindex $s 2]}]
 proc vok {arc ns {sim {}}} {
     if {$sim eq {}} { set sim $::SIM }
@@ -78,36 +78,36 @@ proc vok {arc ns {sim {}}} {
 test xcheck-verdict-1 {the measured-like STA worst passes; the same figure doubled or halved fails} -body {
     lassign [::ixthal::xcheck::pick_max $STA] arc ns
     list $arc [vok $arc $ns] [vok $arc [expr {2 * $ns}]] [vok $arc [expr {$ns / 2}]]
-} -result {{c->z fall} 1 0 0}
+} -result {{c->done fall} 1 0 0}
 
 test xcheck-verdict-2 {STA's best arc in place of its worst (min for max) fails} -body {
     lassign [::ixthal::xcheck::pick_min $STA] arc ns
     list $arc [vok $arc $ns]
-} -result {{d->z rise} 0}
+} -result {{d->done rise} 0}
 
 test xcheck-verdict-3 {a swapped edge fails where the edges differ by more than the limit} -body {
     # the worst named with the other edge (right figure), and the other edge's figure under its own name
-    set r1 [vok {c->z rise} 0.6192]
-    set r2 [vok {c->z rise} 0.5747]
+    set r1 [vok {c->done rise} 0.6192]
+    set r2 [vok {c->done rise} 0.5747]
     # constructed: rise and fall apart by twice the limit on every input; STA's per-edge list with edges swapped
     set sim {}; set sta {}
     foreach i {a b c d} k {0 1 2 3} {
         set f [expr {0.6 + 0.001 * $k}]
         set r [expr {$f * (1 - 2 * $REL)}]
-        lappend sim [list "$i->z rise" $r] [list "$i->z fall" $f]
-        lappend sta [list "$i->z rise" $f] [list "$i->z fall" $r]
+        lappend sim [list "$i->done rise" $r] [list "$i->done fall" $f]
+        lappend sta [list "$i->done rise" $f] [list "$i->done fall" $r]
     }
     lassign [::ixthal::xcheck::pick_max $sta] arc ns
     # the measured ff arcs, where the edges of the worst input lie closest (3.8 %)
-    set ff [list [list {c->z rise} 0.3856] [list {c->z fall} 0.4010] [list {d->z rise} 0.3764] [list {d->z fall} 0.3968]]
-    list $r1 $r2 $arc [vok $arc $ns $sim] [vok {c->z fall} 0.4098 $ff] [vok {c->z rise} 0.4098 $ff]
-} -result {0 0 {d->z rise} 0 1 0}
+    set ff [list [list {c->done rise} 0.3856] [list {c->done fall} 0.4010] [list {d->done rise} 0.3764] [list {d->done fall} 0.3968]]
+    list $r1 $r2 $arc [vok $arc $ns $sim] [vok {c->done fall} 0.4098 $ff] [vok {c->done rise} 0.4098 $ff]
+} -result {0 0 {d->done rise} 0 1 0}
 
 test xcheck-verdict-4 {STA just within the limit passes and just past it fails, above and below the simulation} -body {
     set max [lindex [::ixthal::xcheck::pick_max $SIM] 1]
     set s 1e-4
     lmap f [list [expr {1 + $REL - $s}] [expr {1 + $REL + $s}] [expr {1 - $REL + $s}] [expr {1 - $REL - $s}]] {
-        vok {d->z fall} [expr {$max * $f}]
+        vok {d->done fall} [expr {$max * $f}]
     }
 } -result {1 0 1 0}
 
@@ -115,21 +115,21 @@ test xcheck-verdict-5 {the arc STA names simulating just within the limit of the
     set s 1e-4
     set out {}
     foreach f [list [expr {1 - $REL + $s}] [expr {1 - $REL - $s}]] {
-        set sim [list [list {x->z rise} 1.0] [list {y->z rise} $f]]
-        lappend out [vok {y->z rise} 1.0 $sim]
+        set sim [list [list {x->done rise} 1.0] [list {y->done rise} $f]]
+        lappend out [vok {y->done rise} 1.0 $sim]
     }
     set out
 } -result {1 0}
 
 test xcheck-verdict-6 {the figure names STA's arc, the simulated max arc and the signed difference} -body {
-    dict get [::ixthal::xcheck::verdict {c->z fall} 0.6192 $SIM $REL] figure
-} -result {sta 0.6192 (c->z fall) vs spice 0.6079 (d->z fall) err +1.86%}
+    dict get [::ixthal::xcheck::verdict {c->done fall} 0.6192 $SIM $REL] figure
+} -result {sta 0.6192 (c->done fall) vs spice 0.6079 (d->done fall) err +1.86%}
 
 test xcheck-verdict-7 {an arc STA names that was not simulated, no simulated arcs, or a non-delay is an error} -body {
-    list [catch {::ixthal::xcheck::verdict {q->z rise} 0.6 $SIM $REL}] \
-         [catch {::ixthal::xcheck::verdict {a->z rise} 0.6 {} $REL}] \
-         [catch {::ixthal::xcheck::verdict {a->z rise} NaN $SIM $REL}] \
-         [catch {::ixthal::xcheck::verdict {a->z rise} 0.6 {{{a->z rise} Inf}} $REL}]
+    list [catch {::ixthal::xcheck::verdict {q->done rise} 0.6 $SIM $REL}] \
+         [catch {::ixthal::xcheck::verdict {a->done rise} 0.6 {} $REL}] \
+         [catch {::ixthal::xcheck::verdict {a->done rise} NaN $SIM $REL}] \
+         [catch {::ixthal::xcheck::verdict {a->done rise} 0.6 {{{a->done rise} Inf}} $REL}]
 } -result {1 1 1 1}
 
 test xcheck-limit-1 {the limit in numbers.json fails a factor of 2 and lies above the measured 2.2 %} -body {
@@ -138,35 +138,35 @@ test xcheck-limit-1 {the limit in numbers.json fails a factor of 2 and lies abov
 
 # ---- pickers ---------------------------------------------------------------------------------------------------------
 test xcheck-pick-1 {max and min pickers on unequal inputs in both orders} -body {
-    set x {{{a->z rise} 0.2} {{b->z fall} 0.5}}
+    set x {{{a->done rise} 0.2} {{b->done fall} 0.5}}
     set y [lreverse $x]
     list [::ixthal::xcheck::pick_max $x] [::ixthal::xcheck::pick_max $y] \
          [::ixthal::xcheck::pick_min $x] [::ixthal::xcheck::pick_min $y]
-} -result {{{b->z fall} 0.5} {{b->z fall} 0.5} {{a->z rise} 0.2} {{a->z rise} 0.2}}
+} -result {{{b->done fall} 0.5} {{b->done fall} 0.5} {{a->done rise} 0.2} {{a->done rise} 0.2}}
 
 test xcheck-pick-2 {the verdict's simulated max does not depend on the order of the arcs} -body {
-    list [dict get [::ixthal::xcheck::verdict {c->z fall} 0.6192 $SIM $REL] sim_arc] \
-         [dict get [::ixthal::xcheck::verdict {c->z fall} 0.6192 [lreverse $SIM] $REL] sim_arc]
-} -result {{d->z fall} {d->z fall}}
+    list [dict get [::ixthal::xcheck::verdict {c->done fall} 0.6192 $SIM $REL] sim_arc] \
+         [dict get [::ixthal::xcheck::verdict {c->done fall} 0.6192 [lreverse $SIM] $REL] sim_arc]
+} -result {{d->done fall} {d->done fall}}
 
 test xcheck-name-1 {STA's worst gets the edge of its larger per-edge delay, in both orders} -body {
-    set arcs {{a->z 0.6141} {c->z 0.6192}}
-    set x [list [list {c->z rise} 0.574726 c z rise rise] [list {c->z fall} 0.619157 c z fall fall] \
-               [list {a->z rise} 0.577752 a z rise rise] [list {a->z fall} 0.614117 a z fall fall]]
-    list [::xck::name_worst {c->z 0.6192} $arcs $x] [::xck::name_worst {c->z 0.6192} $arcs [lreverse $x]]
-} -result {{{c->z fall} 0.6192} {{c->z fall} 0.6192}}
+    set arcs {{a->done 0.6141} {c->done 0.6192}}
+    set x [list [list {c->done rise} 0.574726 c done rise rise] [list {c->done fall} 0.619157 c done fall fall] \
+               [list {a->done rise} 0.577752 a done rise rise] [list {a->done fall} 0.614117 a done fall fall]]
+    list [::xck::name_worst {c->done 0.6192} $arcs $x] [::xck::name_worst {c->done 0.6192} $arcs [lreverse $x]]
+} -result {{{c->done fall} 0.6192} {{c->done fall} 0.6192}}
 
 test xcheck-name-2 {per-edge STA disagreeing with block/sta.tcl beyond its printed digits is an error} -body {
-    set arcs {{c->z 0.6192}}
-    set ok [list [list {c->z fall} 0.61924 c z fall fall] [list {c->z rise} 0.5 c z rise rise]]
-    set off [list [list {c->z fall} 0.61926 c z fall fall] [list {c->z rise} 0.5 c z rise rise]]
-    list [catch {::xck::name_worst {c->z 0.6192} $arcs $ok}] [catch {::xck::name_worst {c->z 0.6192} $arcs $off}]
+    set arcs {{c->done 0.6192}}
+    set ok [list [list {c->done fall} 0.61924 c done fall fall] [list {c->done rise} 0.5 c done rise rise]]
+    set off [list [list {c->done fall} 0.61926 c done fall fall] [list {c->done rise} 0.5 c done rise rise]]
+    list [catch {::xck::name_worst {c->done 0.6192} $arcs $ok}] [catch {::xck::name_worst {c->done 0.6192} $arcs $off}]
 } -result {0 1}
 
 # ---- one verdict per corner ------------------------------------------------------------------------------------------
 test xcheck-corners-1 {one corner failing while the others pass fails; all passing passes; none fails} -body {
-    set good [list {c->z fall} 0.6192 $SIM]
-    set bad  [list {c->z fall} [expr {2 * 0.6192}] $SIM]
+    set good [list {c->done fall} 0.6192 $SIM]
+    set bad  [list {c->done fall} [expr {2 * 0.6192}] $SIM]
     set r1 [::ixthal::xcheck::judge_corners [list [list tt ok $good] [list ss ok $bad] [list ff ok $good]] $REL]
     set r2 [::ixthal::xcheck::judge_corners [list [list tt ok $good] [list ss ok $good] [list ff ok $good]] $REL]
     set r3 [::ixthal::xcheck::judge_corners [list [list tt ok $good] [list ss error "no SPEF"] [list ff ok $good]] $REL]
@@ -182,7 +182,7 @@ test xcheck-spef-1 {the synthetic SPEF gives every net's R and C in ohm and fara
     list [dict size [dict get $S nets]] [regexp -line {^Xu_z i_u_z_A i_u_z_B i_u_z_Z n_vdd 0 TH22$} $t] \
         [regexp -all -line {^C_x\d+ w_\S+ 0 1e-15$} $t] [regexp -line {^R_x\d+ p_a w_a_1 20$} $t] \
         [::ixthal::xcheck::net_probe $S $V $CELLS]
-} -result {7 1 14 1 {a p_a b p_b c p_c d p_d z p_z ab i_u_ab_Z cd i_u_cd_Z}}
+} -result {7 1 14 1 {a p_a b p_b c p_c d p_d done p_done ab i_u_ab_Z cd i_u_cd_Z}}
 
 test xcheck-spef-2 {a garbled line, a net without *END, no units, an unknown unit or an empty SPEF is refused} -body {
     set t [spef_text]
@@ -215,13 +215,13 @@ test xcheck-spef-4 {a zero resistance becomes a 0 V source, a coupling capacitor
 test xcheck-logic-1 {a's rising arc: b c d high first, then every net high; falling: ab holds high until a falls} -body {
     set arcs [::ixthal::xcheck::arcs $V]
     set out {}
-    foreach name {{a->z rise} {a->z fall}} {
+    foreach name {{a rise} {a fall}} {
         set arc [lindex $arcs [lsearch -exact -index 1 $arcs $name]]
-        lassign [::ixthal::xcheck::arc_levels $V $CELLS $arc] pre end
-        lappend out [lmap n {a b c d ab cd z} {dict get $pre $n}] [lmap n {a b c d ab cd z} {dict get $end $n}]
+        lassign [::ixthal::xcheck::arc_levels $V $CELLS $arc] pre end moves
+        lappend out $moves [lmap n {a b c d ab cd done} {dict get $pre $n}] [lmap n {a b c d ab cd done} {dict get $end $n}]
     }
     list [llength $arcs] {*}$out
-} -result {8 {0 1 1 1 0 1 0} {1 1 1 1 1 1 1} {1 0 0 0 1 0 1} {0 0 0 0 0 0 0}}
+} -result {8 {{done rise}} {0 1 1 1 0 1 0} {1 1 1 1 1 1 1} {{done fall}} {1 0 0 0 1 0 1} {0 0 0 0 0 0 0}}
 
 test xcheck-logic-2 {the levels do not depend on the order of the instances in the netlist} -body {
     set R $V
@@ -235,46 +235,51 @@ test xcheck-logic-2 {the levels do not depend on the order of the instances in t
 } -result {1 1 1 1 1 1 1 1}
 
 # ---- bench deck and reader ---------------------------------------------------------------------------------------------
-set PROBES {a p_a b p_b c p_c d p_d ab i_u_ab_Z cd i_u_cd_Z z p_z}
+set PROBES {a p_a b p_b c p_c d p_d ab i_u_ab_Z cd i_u_cd_Z done p_done}
+# res: "RES ok it cdrv slew delay" (the delay is written as the bench's DLY line of the output done)
 proc bench_out {{res "RES 1 3 1.7e-13 9.66e-11 5.6e-10"} {lvl {}}} {
+    set dly ""
+    if {[llength $res] == 6} { set dly "DLY done [lindex $res 5]\n"; set res [join [lrange $res 0 4] { }] }
     if {$lvl eq {}} {
-        set lvl "LVL a 0 1.2\nLVL b 1.2 1.2\nLVL c 1.2 1.2\nLVL d 1.2 1.2\nLVL ab 0 1.2\nLVL cd 1.2 1.2\nLVL z 0 1.2\n"
+        set lvl "LVL a 0 1.2\nLVL b 1.2 1.2\nLVL c 1.2 1.2\nLVL d 1.2 1.2\nLVL ab 0 1.2\nLVL cd 1.2 1.2\nLVL done 0 1.2\n"
     }
-    return "m_d = 5.6e-10\n$res\n${lvl}END\n"
+    return "m_d0 = 5.6e-10\n$res\n$dly${lvl}END\n"
 }
-proc bench_P {{name {a->z rise}}} {
+proc bench_P {{name {a rise}}} {
     set arcs [::ixthal::xcheck::arcs $::V]
     set arc [lindex $arcs [lsearch -exact -index 1 $arcs $name]]
-    lassign [::ixthal::xcheck::arc_levels $::V $::CELLS $arc] pre end
+    lassign [::ixthal::xcheck::arc_levels $::V $::CELLS $arc] pre end moves
     return [list $arc [dict create vdd 1.2 slew_ns 0.0966 slew_tol [dict get $::N block xcheck slew_rel_tol] \
-                           level_frac [dict get $::N block xcheck level_frac] pre $pre end $end]]
+                           level_frac [dict get $::N block xcheck level_frac] pre $pre end $end moves $moves outputs {done}]]
 }
 
 test xcheck-bench-1 {a good bench output reads and checks clean} -body {
     lassign [bench_P] arc P
-    set R [::ixthal::xcheck::bench_read [bench_out] $PROBES]
-    list [dict get $R delay] [::ixthal::xcheck::bench_check $R $arc $P]
-} -result {5.6e-10 {}}
+    set R [::ixthal::xcheck::bench_read [bench_out] $PROBES {{done rise}}]
+    list [dict get $R delays] [::ixthal::xcheck::bench_check $R $arc $P]
+} -result {{done 5.6e-10} {}}
 
-test xcheck-bench-2 {an unparsed .meas result, a missing level, no END or no RES line is an error} -body {
-    list [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 m_d"] $PROBES}] \
-         [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11"] $PROBES}] \
-         [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 5.6e-10" "LVL a 0 1.2\n"] $PROBES}] \
-         [catch {::ixthal::xcheck::bench_read [string map {END ""} [bench_out]] $PROBES}] \
-         [catch {::ixthal::xcheck::bench_read [string map {RES XXX} [bench_out]] $PROBES}]
-} -result {1 1 1 1 1}
+test xcheck-bench-2 {an unparsed .meas result, a missing delay or level, no END or no RES line, a RES line with an extra field is an error} -body {
+    set mv {{done rise}}
+    list [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 m_d"] $PROBES $mv}] \
+         [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11"] $PROBES $mv}] \
+         [catch {::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 5.6e-10" "LVL a 0 1.2\n"] $PROBES $mv}] \
+         [catch {::ixthal::xcheck::bench_read [string map {END ""} [bench_out]] $PROBES $mv}] \
+         [catch {::ixthal::xcheck::bench_read [string map {RES XXX} [bench_out]] $PROBES $mv}] \
+         [catch {::ixthal::xcheck::bench_read [string map {"RES 1 3 1.7e-13 9.66e-11" "RES 1 3 1.7e-13 9.66e-11 5e-10"} [bench_out]] $PROBES $mv}]
+} -result {1 1 1 1 1 1}
 
 test xcheck-bench-3 {untuned driver, a slew off the SDC, an unmeasured delay or a net at the wrong level is refused} -body {
     lassign [bench_P] arc P
     set out {}
     foreach r {"RES 0 12 1.7e-13 9.0e-11 5.6e-10" "RES 1 3 1.7e-13 9.8e-11 5.6e-10" "RES 1 3 1.7e-13 9.66e-11 -999"} {
-        lappend out [expr {[::ixthal::xcheck::bench_check [::ixthal::xcheck::bench_read [bench_out $r] $PROBES] $arc $P] ne ""}]
+        lappend out [expr {[::ixthal::xcheck::bench_check [::ixthal::xcheck::bench_read [bench_out $r] $PROBES {{done rise}}] $arc $P] ne ""}]
     }
-    # z already high at the edge
-    set lvl "LVL a 0 1.2\nLVL b 1.2 1.2\nLVL c 1.2 1.2\nLVL d 1.2 1.2\nLVL ab 0 1.2\nLVL cd 1.2 1.2\nLVL z 1.1 1.2\n"
-    set R [::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 5.6e-10" $lvl] $PROBES]
+    # done already high at the edge
+    set lvl "LVL a 0 1.2\nLVL b 1.2 1.2\nLVL c 1.2 1.2\nLVL d 1.2 1.2\nLVL ab 0 1.2\nLVL cd 1.2 1.2\nLVL done 1.1 1.2\n"
+    set R [::ixthal::xcheck::bench_read [bench_out "RES 1 3 1.7e-13 9.66e-11 5.6e-10" $lvl] $PROBES {{done rise}}]
     lappend out [::ixthal::xcheck::bench_check $R $arc $P]
-} -result {1 1 1 {net z is 1.1 V at the edge, expected low}}
+} -result {1 1 1 {net done is 1.1 V at the edge, expected low}}
 
 # ---- the bench's limits, each just inside and just past, on each side (spec/numbers.json block.xcheck) -------------
 # slew_rel_tol: the simulated 20-80 % slew at the input port must lie within slew_rel_tol of the SDC's input
@@ -312,7 +317,7 @@ test xcheck-slew-edge-1 {input slew just within slew_rel_tol passes and just pas
 test xcheck-level-edge-1 {one net just within level_frac of its rail passes, just past fails: high and low, at the edge and at the end, the other nets at their rails} -body {
     set out {}
     # a's rising arc has high and low nets at the edge and only high ones at the end; its falling arc the reverse
-    foreach name {{a->z rise} {a->z fall}} {
+    foreach name {{a rise} {a fall}} {
         lassign [bench_P $name] arc P
         set lf [dict get $P level_frac]
         set vdd [dict get $P vdd]
@@ -348,7 +353,7 @@ test xcheck-deck-1 {the deck loads the output with the SDC load, ramps the drive
     set d [::ixthal::xcheck::bench_deck $arc [dict get $N corners ss] $P]
     set tin [expr {[dict get $N block sdc input_transition_ns] * 1e-9 / ([dict get $N liberty slew_upper] - [dict get $N liberty slew_lower])}]
     set t0 [expr {[dict get $::ixthal::xcheck::method edge_at_ns] * 1e-9}]
-    list [regexp -line "^cload p_z 0 [::ixthal::xcheck::fmt [expr {[dict get $N block sdc output_load_pf] * 1e-12}]]$" $d] \
+    list [regexp -line "^cload_done p_done 0 [::ixthal::xcheck::fmt [expr {[dict get $N block sdc output_load_pf] * 1e-12}]]$" $d] \
          [regexp -line "^vdin n_din 0 pwl\\(0 1.08 [::ixthal::xcheck::fmt $t0] 1.08 [::ixthal::xcheck::fmt [expr {$t0 + $tin}]] 0\\)$" $d] \
          [regexp -all -line {^vside_[bcd] p_[bcd] 0 pwl\(0 0 \S+ 0 \S+ 1.08\)$} $d] \
          [regexp -line {^\.lib cornerMOSlv.lib mos_ss$} $d] [regexp -line {^\.temp 125$} $d] [regexp -line {^\.include x.spice$} $d]
@@ -356,13 +361,13 @@ test xcheck-deck-1 {the deck loads the output with the SDC load, ramps the drive
 
 test xcheck-sta-1 {per-edge STA log: an error line, no end, a missing edge, a repeated arc each fail} -body {
     set good "XSTA begin tt\n"
-    foreach i {a b c d} { append good "XARC $i z rise rise 0.5\nXARC $i z fall fall 0.6\n" }
+    foreach i {a b c d} { append good "XARC $i done rise rise 0.5\nXARC $i done fall fall 0.6\n" }
     append good "XSTA end tt\n"
-    set r0 [::ixthal::xcheck::sta_xarc_read $good tt {a b c d} z]
-    set r1 [::ixthal::xcheck::sta_xarc_read "$good\nError: oops" tt {a b c d} z]
-    set r2 [::ixthal::xcheck::sta_xarc_read [string map {"XSTA end tt" ""} $good] tt {a b c d} z]
-    set r3 [::ixthal::xcheck::sta_xarc_read [string map {"XARC d z fall fall 0.6\n" ""} $good] tt {a b c d} z]
-    set r4 [::ixthal::xcheck::sta_xarc_read [string map {"XARC d z fall fall 0.6\n" "XARC d z fall fall 0.6\nXARC d z fall fall 0.6\n"} $good] tt {a b c d} z]
+    set r0 [::ixthal::xcheck::sta_xarc_read $good tt {a b c d} done]
+    set r1 [::ixthal::xcheck::sta_xarc_read "$good\nError: oops" tt {a b c d} done]
+    set r2 [::ixthal::xcheck::sta_xarc_read [string map {"XSTA end tt" ""} $good] tt {a b c d} done]
+    set r3 [::ixthal::xcheck::sta_xarc_read [string map {"XARC d done fall fall 0.6\n" ""} $good] tt {a b c d} done]
+    set r4 [::ixthal::xcheck::sta_xarc_read [string map {"XARC d done fall fall 0.6\n" "XARC d done fall fall 0.6\nXARC d done fall fall 0.6\n"} $good] tt {a b c d} done]
     list [dict get $r0 ok] [llength [dict get $r0 arcs]] [dict get $r1 ok] [dict get $r2 ok] [dict get $r3 ok] [dict get $r4 ok]
 } -result {1 8 0 0 0 0}
 
@@ -383,7 +388,7 @@ set h \[open \[file join \$::env(XCK_FAKE) given_\$::env(STA_CORNER).txt\] a\]; 
     if {$with_ngspice} {
         spit $dir/bin/ngspice "#!$::tclsh
 set h \[open \[lindex \$argv end\]\]; set d \[read \$h\]; close \$h
-regexp {arc (\\S+)->\\S+ (rise|fall), corner (\\S+)} \$d -> i e m
+regexp {arc (\\S+) (rise|fall) context \[^,\]*, corner (\\S+)} \$d -> i e m
 set h \[open \[file join \$::env(XCK_FAKE) spice_\${m}_\${i}_\$e.out\]\]; puts -nonewline \[read \$h\]; close \$h
 "
         file attributes $dir/bin/ngspice -permissions 0755
@@ -400,18 +405,18 @@ proc fake_logs {dir simtab statab} {
         set t "STA begin $c lib $lib rc $rc\nSTA read liberty $lib\nSTA read netlist n.v\nSTA read spef s.spef\nSTA read sdc s.sdc\n"
         set x "XSTA begin $c\n"
         foreach i {a b c d} {
-            set r [lindex [lsearch -exact -index 0 -inline [dict get $statab $c] "$i->z rise"] 1]
-            set f [lindex [lsearch -exact -index 0 -inline [dict get $statab $c] "$i->z fall"] 1]
-            append t [format "ARC %s z %.4f\n" $i [expr {max($r, $f)}]]
-            append x [format "XARC %s z rise rise %.6f\nXARC %s z fall fall %.6f\n" $i $r $i $f]
+            set r [lindex [lsearch -exact -index 0 -inline [dict get $statab $c] "$i->done rise"] 1]
+            set f [lindex [lsearch -exact -index 0 -inline [dict get $statab $c] "$i->done fall"] 1]
+            append t [format "ARC %s done %.4f\n" $i [expr {max($r, $f)}]]
+            append x [format "XARC %s done rise rise %.6f\nXARC %s done fall fall %.6f\n" $i $r $i $f]
         }
         append t "STA end $c\n"; append x "XSTA end $c\n"
         spit $dir/sta_$c.log $t
         spit $dir/xsta_$c.log $x
         foreach arc $arcs {
-            lassign [::ixthal::xcheck::arc_levels $::V $::CELLS $arc] pre end
-            set ns [lindex [lsearch -exact -index 0 -inline [dict get $simtab $c] [dict get $arc name]] 1]
-            set o "RES 1 3 1.7e-13 [expr {[dict get $::N block sdc input_transition_ns] * 1e-9}] [expr {$ns * 1e-9}]\n"
+            lassign [::ixthal::xcheck::arc_levels $::V $::CELLS $arc] pre end moves
+            set ns [lindex [lsearch -exact -index 0 -inline [dict get $simtab $c] "[dict get $arc in]->done [dict get $arc edge]"] 1]
+            set o "RES 1 3 1.7e-13 [expr {[dict get $::N block sdc input_transition_ns] * 1e-9}]\nDLY done [expr {$ns * 1e-9}]\n"
             foreach n [lsort [dict keys $pre]] {
                 append o "LVL $n [expr {[dict get $pre $n] * $vdd}] [expr {[dict get $end $n] * $vdd}]\n"
             }
@@ -430,7 +435,9 @@ proc fake_setup {dir {simtab {}} {statab {}}} {
     dict for {c rc} [dict get $::N block corner_rc] { spit $dir/out/${::top}_$rc.spef [spef_text] }
     spit $dir/pex/TH22/ext/TH22.pex.spice $::PEXTEXT
     fake_logs $dir/fake $simtab $statab
-    return [list -out $dir/out -pex $dir/pex -lib [file join $::root lib] -run $dir/run]
+    # the cells file of the synthetic netlist: TH22 the one characterised cell (the block's design is read from it)
+    spit $dir/cells.json [cells_json_only $::root TH22]
+    return [list -out $dir/out -pex $dir/pex -lib [file join $::root lib] -run $dir/run -cells $dir/cells.json]
 }
 # Run the gate (driver: block/xcheck.tcl of this tree or of a copy) with PATH holding only the stand-ins and the
 # environment variables envs set; returns {exit-status gate-lines}.
@@ -466,7 +473,7 @@ test xcheck-gate-1 {synthetic inputs and canned tool logs: every corner passes, 
     set o [fake_setup $d]; fake_tools $d
     lassign [run_xcheck $d $o] rc lines
     list $rc [verdicts $lines] [lindex $lines 0]
-} -result {0 {{tt PASS} {ss PASS} {ff PASS}} {GATE block-xcheck tt PASS sta 0.6192 (c->z fall) vs spice 0.6079 (d->z fall) err +1.86%}}
+} -result {0 {{tt PASS} {ss PASS} {ff PASS}} {GATE block-xcheck tt PASS sta 0.6192 (c->done fall) vs spice 0.6079 (d->done fall) err +1.86%}}
 
 test xcheck-sdc-spec-1 {the SDC file and RC corner each corner's STA runs are given hold the values of spec/SPEC.md G.BLOCK_SDC} -body {
     set d $tmp/gsdc
@@ -499,7 +506,7 @@ test xcheck-gate-3 {an unparsed .meas result in one bench fails its corner} -bod
     set d $tmp/g3
     set o [fake_setup $d]; fake_tools $d
     set f $d/fake/spice_mos_ff_b_fall.out
-    spit $f [regsub {RES 1 3 (\S+) (\S+) \S+} [slurp $f] {RES 1 3 \1 \2 m_d}]
+    spit $f [regsub {DLY done \S+} [slurp $f] {DLY done m_d0}]
     lassign [run_xcheck $d $o] rc lines
     list $rc [verdicts $lines] [string match "*unparsed bench line*" [lindex $lines 2]]
 } -result {1 {{tt PASS} {ss PASS} {ff FAIL}} 1}
@@ -533,7 +540,7 @@ test xcheck-gate-7 {an extracted netlist without the cell's subcircuit, or a gar
     spit $d/pex/TH22/ext/TH22.pex.spice "* empty\n"
     lassign [run_xcheck $d $o] rc1 l1
     set o [fake_setup $d]
-    foreach f [glob $d/out/*.spef] { spit $f [string map {"*CAP\n1 z:1 0.001" "*CAP\n1 z:1 O.001"} [slurp $f]] }
+    foreach f [glob $d/out/*.spef] { spit $f [string map {"*CAP\n1 done:1 0.001" "*CAP\n1 done:1 O.001"} [slurp $f]] }
     lassign [run_xcheck $d $o] rc2 l2
     list $rc1 [verdicts $l1] $rc2 [verdicts $l2] [string match "*SPEF line*not understood*" [lindex $l2 0]]
 } -result {1 {{tt FAIL} {ss FAIL} {ff FAIL}} 1 {{tt FAIL} {ss FAIL} {ff FAIL}} 1}
@@ -542,9 +549,9 @@ test xcheck-gate-8 {per-edge STA disagreeing with the STA gate's own figure fail
     set d $tmp/g8
     set o [fake_setup $d]; fake_tools $d
     set f $d/fake/xsta_tt.log
-    spit $f [string map {"XARC c z fall fall 0.619200" "XARC c z fall fall 0.629200"} [slurp $f]]
+    spit $f [string map {"XARC c done fall fall 0.619200" "XARC c done fall fall 0.629200"} [slurp $f]]
     lassign [run_xcheck $d $o] rc lines
-    list $rc [verdicts $lines] [string match "*per-edge STA gives c->z*" [lindex $lines 0]]
+    list $rc [verdicts $lines] [string match "*per-edge STA gives c->done*" [lindex $lines 0]]
 } -result {1 {{tt FAIL} {ss PASS} {ff PASS}} 1}
 
 test xcheck-gate-9 {a missing numbers file (in a copy of the tree) fails with one verdict; -numbers is no option} -body {
@@ -566,7 +573,7 @@ proc bench_edit {dir models in edge what k} {
     set vdd [dict get $::N corners [dict get {mos_tt tt mos_ss ss mos_ff ff} $models] vdd]
     if {$what eq "slew"} {
         set sl [expr {$tgt * (1 + $k * [dict get $::N block xcheck slew_rel_tol])}]
-        regsub {RES 1 3 (\S+) \S+ } $t "RES 1 3 \\1 $sl " t
+        regsub {RES 1 3 (\S+) \S+\n} $t "RES 1 3 \\1 $sl\n" t
     } else {
         # what: {net pre|end}; k > 0: a high net k x level_frac below VDD; k < 0: a low net -k x level_frac above 0
         lassign $what net when
@@ -583,22 +590,22 @@ test xcheck-gate-10 {one bench at one corner just past a bench limit fails that 
     set d $tmp/g10
     set o [fake_setup $d]; fake_tools $d
     # tt: c's falling bench, slew 1.01 x the tolerance above; ss: a low net (ab, before a rises) 1.01 x above
-    # level_frac at the edge; ff: d's rising bench slew 0.99 x the tolerance below, z 0.99 x level_frac below VDD
+    # level_frac at the edge; ff: d's rising bench slew 0.99 x the tolerance below, done 0.99 x level_frac below VDD
     bench_edit $d mos_tt c fall slew 1.01
     bench_edit $d mos_ss a rise {ab pre} -1.01
     bench_edit $d mos_ff d rise slew -0.99
-    bench_edit $d mos_ff a rise {z end} 0.99
+    bench_edit $d mos_ff a rise {done end} 0.99
     lassign [run_xcheck $d $o] rc1 l1
     set o [fake_setup $d]
-    # the other sides: tt slew 1.01 x below; ss z 1.01 x level_frac below VDD at the end; ff 0.99 x above, a low
+    # the other sides: tt slew 1.01 x below; ss done 1.01 x level_frac below VDD at the end; ff 0.99 x above, a low
     # net 0.99 x level_frac above 0
     bench_edit $d mos_tt b rise slew -1.01
-    bench_edit $d mos_ss b rise {z end} 1.01
+    bench_edit $d mos_ss b rise {done end} 1.01
     bench_edit $d mos_ff c fall slew 0.99
     bench_edit $d mos_ff a rise {ab pre} -0.99
     lassign [run_xcheck $d $o] rc2 l2
     list $rc1 [verdicts $l1] [string match "*x_tt_*input slew*" [lindex $l1 0]] [string match "*net ab is*at the edge, expected low*" [lindex $l1 1]] \
-         $rc2 [verdicts $l2] [string match "*input slew*" [lindex $l2 0]] [string match "*net z is*at the end, expected high*" [lindex $l2 1]]
+         $rc2 [verdicts $l2] [string match "*input slew*" [lindex $l2 0]] [string match "*net done is*at the end, expected high*" [lindex $l2 1]]
 } -result {1 {{tt FAIL} {ss FAIL} {ff PASS}} 1 1 1 {{tt FAIL} {ss FAIL} {ff PASS}} 1 1}
 
 test xcheck-gate-11 {a loosened limits file named by IXTHAL_NUMBERS changes no verdict: the doubled STA still fails} -body {

@@ -206,7 +206,7 @@ set xtable {
     fault spacing_cut               {S16.SPACING}
 }
 set xvalues [dict create cell {TH22 FILL_1 TH12} threshold {TH22 TH12} fill FILL_1 char TH22 corner {tt ss ff} \
-             bcorner {tt ss ff} acorner {typ slow} table {cell_rise cell_fall} top ixthal_ctree4]
+             bcorner {tt ss ff} acorner {typ slow} table {cell_rise cell_fall} top ixthal_ncl_block]
 proc xlines {} {
     lmap k [expect_lines $::xtable $::xvalues] {expr {"GATE $k PASS ok"}}
 }
@@ -250,7 +250,7 @@ test expect-15 {placeholder values: corners, behaviour corners, anchor corners a
     set v [expect_values [dict create cells {TH22 FILL_1} threshold TH22 fill FILL_1 characterise TH22] $n]
     list [dict get $v corner] [dict get $v bcorner] [dict get $v acorner] [dict get $v table] [dict get $v top] \
          [catch {expect_values [dict create cells {} threshold {} fill {} characterise {}] [dict remove $n anchor]} e] $e
-} -result {{tt ss ff} {tt ss ff} {typ slow fast} {cell_rise cell_fall rise_transition fall_transition} ixthal_ctree4 1 {spec/numbers.json has no anchor.corners}}
+} -result {{tt ss ff} {tt ss ff} {typ slow fast} {cell_rise cell_fall rise_transition fall_transition} ixthal_ncl_block 1 {spec/numbers.json has no anchor.corners}}
 
 test expect-16 {the committed table: every gate job's cells and corners, with the DC test of each fill cell} -body {
     set f [open [file join $root spec numbers.json]]; set n [::json::json2dict [read $f]]; close $f

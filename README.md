@@ -61,7 +61,7 @@ gates, Liberty, Verilog with delays) are made for the entries that also hold `"c
     signoff/   the checks: DRC, abutment array, LVS, XOR, LEF check, extraction, behaviour, drive check,
                and the Liberty checks (liberty_check, liberty_xcheck, liberty_resim, liberty_entries,
                liberty_power, liberty_read)
-    block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
+    block/     the NCL block: netlist generator (every characterised cell), OpenROAD script, KLayout merge, block checks
     cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v
     lib/       committed Liberty files, one per corner
     tests/     run.tcl (the runner), gates.tcl (gate list and expected list, built from netlist/cells.json
@@ -109,8 +109,8 @@ To add a gate: add its job to `gates_list` (or `block_list`) and a row to `gate_
 | liberty-xcheck | TH22's pin capacitances (rise, fall, their ranges and their order, rise minus fall) and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |
 | liberty-entries | per characterised cell and corner: statetable and state_function against the threshold equation and against a behaviour run of the extracted netlist; max_capacitance, min_capacitance and max_transition against the table indices |
 | liberty-power | per characterised cell and corner: every internal_power table (each arc's rise_power and fall_power, each input pin's) against an independent ngspice bench (signoff/liberty_power.tcl) at one point off the table grid, each figure and each rise minus fall; see Power below |
-| block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
-| block-xcheck | the tree's worst arc from STA against an ngspice run of the three extracted TH22 with the routed wires' R and C, per corner |
+| block-* | the NCL block of block/design.tcl (every characterised cell, picked by function from netlist/cells.json) placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
+| block-xcheck | the block's worst arc from STA against ngspice runs of its extracted cells with the routed wires' R and C (each input edge in every DATA context of the other bits), per corner |
 | cases | the 40 generated functions of `tests/cases/functions/functions.json`, see below |
 | report | per cell: the report's figures exist (width in sites and lower bound from the synthesiser's `build/<CELL>/<CELL>.plan`, synthesis time from `build/<CELL>/synth.seconds`); a figure that is missing prints `missing` and fails this gate, not the build |
 

@@ -256,12 +256,12 @@ result is a FAIL.
 | G.LIBERTY_POWER | (6e) An independent bench, sharing nothing with the characteriser, measures at one point off the table grid per corner, for every arc, the supply energy of one output rise and one output fall less the load's share of C*V^2 as the followed convention counts it, and for every input-pin table the energy of that input's edges; each lies within 5 % or 1 fJ (whichever is larger) of the table's interpolation, and each rise minus fall within 5 % or 0.4 fJ, so that swapped rise and fall tables show, and a halved table shows on every figure above about 2 fJ. |
 | G.ANCHOR | (6f) The same characteriser run on the kit's sg13g2_inv_1 netlist at the kit's typ, slow and fast corners (1.20 V 25 C, 1.08 V 125 C, 1.32 V -40 C) reproduces the kit's cell_rise, cell_fall, rise_transition and fall_transition tables: median error at most 2 %, and each of the 49 points within 8 % or 3 ps (whichever is larger), per table and corner. |
 | G.VERILOG | (6g) A TH22 Verilog model with hysteresis and a specify block whose delays are read from the Liberty file (the table point used stated in a comment); Icarus runs its test. |
-| G.BLOCK_ROUTE | (6h) A 4-input completion tree of three TH22 (Z = C(C(a,b), C(c,d))) as a structural Verilog netlist, placed and routed by OpenROAD on the template's SITE, gaps filled with FILL_1, merged into GDS by KLayout from the cells' GDS. |
+| G.BLOCK_ROUTE | (6h, 7.5) An NCL block written as structural Verilog by block/design.tcl from netlist/cells.json, with at least one instance of every characterised cell, each picked by its function: with an OR cell (threshold 1 of 2), three dual-rail input bits, each bit's completion the OR of its rails; without one, four single-rail request lines; a tree of C-elements (threshold 2 of 2) over the completions; with 2-of-3 cells, the carry rails of a full adder (rail 1 from the first, rail 0 from the second) gated by the input completion through C-elements, and done the OR of the carry rails; an inverter's ko = not done; every other characterised cell fed from the bit completions and joined to the tree. Placed and routed by OpenROAD on the template's SITE, gaps filled with FILL_1, merged into GDS by KLayout from the cells' GDS. |
 | G.BLOCK_DRC | (6h) The merged GDS has zero violations in the kit's DRC. |
 | G.BLOCK_LVS | (6h) The merged GDS matches in the kit's LVS against a CDL built from the routed netlist and the cells' CDL. |
-| G.BLOCK_STA | (6h) OpenSTA reads the Liberty at each corner and reports the tree's worst input-to-output arc. |
+| G.BLOCK_STA | (6h) OpenSTA reads the Liberty at each corner and reports the block's worst input-to-output arc. |
 | G.BLOCK_SDC | (6h) The block's STA (the block-sta gate and the block cross-check) reads one SDC with these values: a virtual clock named vclk with a period of 10.0 ns; an input delay of 0.0 ns and an output delay of 0.0 ns, both on that clock; an input transition of 0.0966 ns on every input (the kit's second table slew); an output load of 0.0234 pF on every output (the kit's second table load); timing derates of 1.0 early and 1.0 late (no derating). Each corner is timed with its RC corner: tt with typ, ss with typ, ff with typ (the one RC corner, the per-layer R and C of the kit's tech LEF). OpenROAD's placement and routing are not timing-driven and read no SDC. |
-| G.BLOCK_SIM | (6h) Icarus simulates the routed netlist with the cell models over 50 DATA/NULL cycles in a fixed-seed random input order: the output rises only after all four inputs rose and falls only after all four fell. |
+| G.BLOCK_SIM | (6h, 7.5) Icarus simulates the routed netlist with the cell models over 50 DATA/NULL cycles, each bit's value and the input order and gaps random with a fixed seed: every output moves to its DATA level only after every input bit is DATA and to its NULL level only after every input is NULL, strictly after the last input change, once each way per cycle (one rail of each dual-rail output), and a carry rail rises only when it is the majority of the bits. |
 | G.KIT_XOR | (6i) A KLayout XOR of Activ, GatPoly and Metal1 finds no generated cell equal to any kit cell. |
 
 ## P. Planted faults (a fixed list, run on every CI; first issue)
