@@ -404,9 +404,12 @@ proc ::ixthal::xcheck::bench_deck {arc corner P} {
     append t "vdin n_din 0 pwl(0 [fmt $d0] [fmt $t0] [fmt $d0] [fmt [expr {$t0 + $tin}]] [fmt $d1])\n"
     append t "xdrv $pin n_din n_vdd 0 xchk_drv\n"
     append t "cdrv $pin 0 1f\n"
-    foreach p [lsort [dict keys [dict get $arc side]]] {
+    # every other input has a source: a side input steps, the rest (the rails of other bits not in this context) hold
+    # their start level
+    foreach p [lsort [dict keys [dict get $arc start]]] {
+        if {$p eq $in} continue
         set a [expr {[dict get $arc start $p] ? $vdd : 0.0}]
-        set b [expr {[dict get $arc side $p] ? $vdd : 0.0}]
+        set b [expr {[dict exists $arc side $p] ? ([dict get $arc side $p] ? $vdd : 0.0) : $a}]
         append t "vside_$p [dict get $probes $p] 0 pwl(0 [fmt $a] [fmt $t1] [fmt $a] [fmt [expr {$t1 + $ts}]] [fmt $b])\n"
     }
     set vth [expr {$th * $vdd}]
