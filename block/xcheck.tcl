@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# xcheck.tcl - the block's STA figure against an independent ngspice simulation of the routed tree.
+# xcheck.tcl - the block's STA figure against an independent ngspice simulation of the routed block.
 #
 #   tclsh block/xcheck.tcl ?-option value ...?
 #
@@ -11,26 +11,31 @@
 # other limits or tools runs a copy of the repository (tests/unit/block_xcheck.test).
 # The check reads the block's place-and-route: when that stage failed or did not finish (no OUT/pnr.done,
 # block/block.tcl) every corner prints FAIL "cannot run: place-and-route failed: <its error>".
+# The block's design (its input bits and outputs) is block/design.tcl's from the cells file; the routed netlist must
+# have its ports, and every cell it uses must be a characterised cell of that file with an extracted netlist.
 #
 # For each corner of numbers.json (models, vdd, temp; Liberty and RC corner as block/block.tcl's STA gate uses them):
 #   1. OpenSTA: block/sta.tcl, the STA gate's own script, gives the worst input-to-output arc as the gate reports it;
 #      block/xcheck_sta.tcl gives every arc per input edge, so that the worst is named with its edge. The two must
 #      agree on every input's largest delay (to the digits block/sta.tcl prints).
 #   2. ngspice: the routed netlist with the extracted cells (X-lines of <CELL>.pex.spice) and the SPEF's R and C on
-#      every signal net; the output loaded with block.sdc output_load_pf; each input's rising arc (the others already
-#      high) and falling arc (the others already low), the input driven by an inverter whose load is tuned until the
-#      20-80 % slew at the input port equals block.sdc input_transition_ns within block.xcheck.slew_rel_tol. Every
-#      net's level is read at the edge and at the end of the run and must be the tree's logic level within
-#      block.xcheck.level_frac of the rail. At most three ngspice runs at once, one thread each, the kit's .spiceinit
-#      copied beside each deck.
+#      every signal net; every output loaded with block.sdc output_load_pf. One bench per input rail, edge and DATA
+#      value of the other bits (rising: the other bits' rails of that value high first; falling: from that DATA state,
+#      the other rails low first); the driven rail comes from an inverter whose load is tuned until the 20-80 % slew
+#      at the input port equals block.sdc input_transition_ns within block.xcheck.slew_rel_tol; the delay to every
+#      output that moves is measured, and an arc <in>-><out> <edge> is the largest over its benches. Every net's
+#      level is read at the edge and at the end of the run and must be the block's logic level within
+#      block.xcheck.level_frac of the rail. At most three ngspice runs at once, one thread each, the kit's
+#      .spiceinit copied beside each deck.
 #   3. GATE block-xcheck <corner> PASS|FAIL sta <ns> (<arc>) vs spice <ns> (<arc>) err <pct>: passes when STA's worst
-#      lies within block.xcheck.rel_max of the simulated max over inputs and edges, and the arc STA names simulates
-#      within block.xcheck.rel_max of that max.
-# First runs (December 2026, the committed Liberty, OpenROAD's estimated SPEF): STA lay above the simulation on every
-# arc, by 1.0-4.1 %; on the worst arc by +1.9 % (tt), +1.5 % (ss), +2.2 % (ff). Falling arcs simulate 2.5-7.8 % slower
-# than rising ones of the same input (6.7 %, 6.9 %, 3.8 % on the input STA names worst at tt, ss, ff), STA's best arc
-# 4.9-6.7 % below the simulated max: block.xcheck.rel_max 0.03 passes the measured figures and fails a factor of 2,
-# min for max, and the other edge of STA's worst input, at each corner.
+#      lies within block.xcheck.rel_max of the simulated max over arcs, and the arc STA names simulates within
+#      block.xcheck.rel_max of that max.
+# First runs on the tree of three TH22 (December 2026, the committed Liberty, OpenROAD's estimated SPEF): STA lay
+# above the simulation on every arc, by 1.0-4.1 %; on the worst arc by +1.9 % (tt), +1.5 % (ss), +2.2 % (ff). Falling
+# arcs simulate 2.5-7.8 % slower than rising ones of the same input, STA's best arc 4.9-6.7 % below the simulated max:
+# block.xcheck.rel_max 0.03 passes the measured figures and fails a factor of 2, min for max, and the other edge of
+# STA's worst input, at each corner. The same four-request-line block written by block/design.tcl (TH22 the one
+# characterised cell, routed again) gave +2.17 % (tt), +1.97 % (ss), +2.94 % (ff) on the worst arc.
 # Writes OUT/xcheck/report.txt (every arc: STA, SPICE, difference). Exit 0 only when every GATE line is PASS. A
 # missing file or tool, an unparsed line or a failed run is a FAIL.
 package require json
@@ -38,6 +43,7 @@ package require json
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocklib.tcl]
 source [file join $here xchecklib.tcl]
+source [file join $here design.tcl]
 
 namespace eval ::xck {
     variable verdicts {}
@@ -180,20 +186,25 @@ proc ::xck::inputs {C} {
         switch -- [dict get $V dirs $p] { input { lappend ins $p } output { lappend outs $p } }
     }
     dict set C inputs $ins; dict set C outputs $outs
-    # cells: threshold function (netlist/cells.json) and subcircuit ports (extracted netlist)
+    # the design (block/design.tcl from the cells file): the routed netlist must have its ports and cells
     set cj [::json::json2dict [readf [dict get $C cells]]]
+    set D [::ixthal::blockgen::design $cj $top]
+    set want [concat [dict get $D inputs] [lmap o [dict get $D outputs] {lindex $o 0}]]
+    if {[lsort $ins] ne [lsort [dict get $D inputs]] || [lsort $outs] ne [lsort [lmap o [dict get $D outputs] {lindex $o 0}]]} {
+        error "$net has ports [join [concat $ins $outs] { }], the design of [dict get $C cells] [join $want { }]"
+    }
+    dict set C bits [dict get $D bits]
+    # cells: function (block/design.tcl models) and subcircuit ports (extracted netlist)
+    set models [dict get $D models]
     set cells [dict create]
     set pexfiles {}
     foreach i [dict get $V insts] {
         set m [lindex $i 1]
         if {[dict exists $cells $m]} continue
-        if {![dict exists $cj cells $m]} { error "[dict get $C cells] has no cell $m" }
-        set d [dict get $cj cells $m]
-        if {[dict get $d kind] ne "threshold"} { error "cell $m is [dict get $d kind], the bench handles threshold gates" }
+        if {![dict exists $models $m]} { error "cell $m is not a characterised logic cell of [dict get $C cells]" }
         set pf [file join [dict get $C pex] $m ext $m.pex.spice]
         set ports [::ixthal::block::cdl_ports [readf $pf] $m]
-        dict set cells $m [dict create ports $ports inputs [dict get $d inputs] output [dict get $d output] \
-                               m [dict get $d m] weights [dict get $d weights]]
+        dict set cells $m [dict merge [dict get $models $m] [dict create ports $ports]]
         lappend pexfiles $pf
     }
     dict set C cellinfo $cells
@@ -213,7 +224,7 @@ proc ::xck::inputs {C} {
     }
     dict set C runs $runs
     dict set C trees $trees
-    dict set C arcs [::ixthal::xcheck::arcs $V]
+    dict set C arcs [::ixthal::xcheck::arcs $V [dict get $C bits]]
     dict set C ngspice [tool ngspice]
     dict set C sta [tool sta]
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
@@ -307,7 +318,7 @@ proc ::xck::main {argv} {
     }
     # SPICE: every arc at every corner
     set rel [::ixthal::block::num $N block xcheck rel_max]
-    set P0 [dict create N $N slew_ns [::ixthal::block::num $N block sdc input_transition_ns] \
+    set P0 [dict create N $N outputs [dict get $C outputs] slew_ns [::ixthal::block::num $N block sdc input_transition_ns] \
                 load_pf [::ixthal::block::num $N block sdc output_load_pf] \
                 slew_tol [::ixthal::block::num $N block xcheck slew_rel_tol] \
                 level_frac [::ixthal::block::num $N block xcheck level_frac]]
@@ -322,8 +333,8 @@ proc ::xck::main {argv} {
         if {[catch {
             set k 0
             foreach arc [dict get $C arcs] {
-                lassign [::ixthal::xcheck::arc_levels [dict get $C V] [dict get $C cellinfo] $arc] pre end
-                set Pa [dict merge $P [dict create pre $pre end $end]]
+                lassign [::ixthal::xcheck::arc_levels [dict get $C V] [dict get $C cellinfo] $arc] pre end moves
+                set Pa [dict merge $P [dict create pre $pre end $end moves $moves]]
                 set name x_${corner}_$k
                 lappend jobs [list $name [::ixthal::xcheck::bench_deck $arc $cd $Pa]]
                 dict set plan $name [list $corner $arc $Pa]
@@ -340,16 +351,22 @@ proc ::xck::main {argv} {
         set why ""
         if {$status ne "ok"} {
             set why "$name: $status"
-        } elseif {[catch {::ixthal::xcheck::bench_read $text [dict get $Pa probes]} R]} {
+        } elseif {[catch {::ixthal::xcheck::bench_read $text [dict get $Pa probes] [dict get $Pa moves]} R]} {
             set why "$name: $R"
         } else {
             set why [::ixthal::xcheck::bench_check $R $arc $Pa]
             if {$why ne ""} { set why "$name ([dict get $arc name]): $why" }
         }
         if {$why ne ""} { dict lappend bad $corner $why; continue }
-        dict lappend sim $corner [list [dict get $arc name] [expr {[dict get $R delay] * 1e9}] \
-                                      [expr {[dict get $R slew] * 1e9}] [dict get $R cdrv] [dict get $R it]]
+        # each output's delay is an arc <in>-><out> <in edge>; over the benches of an input edge the largest counts
+        foreach mv [dict get $Pa moves] {
+            set an "[dict get $arc in]->[lindex $mv 0] [dict get $arc edge]"
+            set ns [expr {[dict get $R delays [lindex $mv 0]] * 1e9}]
+            set row [list $an $ns [expr {[dict get $R slew] * 1e9}] [dict get $R cdrv] [dict get $R it] [dict get $arc name]]
+            if {![dict exists $sim $corner $an] || $ns > [lindex [dict get $sim $corner $an] 1]} { dict set sim $corner $an $row }
+        }
     }
+    dict for {corner rows} $sim { dict set sim $corner [dict values $rows] }
     # verdicts and the report
     set rep "# block cross-check: STA (block/sta.tcl, block/xcheck_sta.tcl) against ngspice on the routed tree\n"
     append rep "# limit block.xcheck.rel_max [::ixthal::xcheck::fmt $rel]; times in ns; slew = simulated 20-80 % at the input port\n"
@@ -366,13 +383,13 @@ proc ::xck::main {argv} {
         lassign $w warc wns
         lappend outcomes [list $corner ok [list $warc $wns [dict get $sim $corner]]]
         append rep "\n## $corner ($libname, RC $rc): STA worst $warc $wns\n"
-        append rep [format "%-12s %9s %9s %8s %9s %10s %3s\n" arc sta spice err% slew cdrv_fF it]
+        append rep [format "%-16s %9s %9s %8s %9s %10s %3s %s\n" arc sta spice err% slew cdrv_fF it bench]
         foreach s [dict get $sim $corner] {
-            lassign $s an sns sl cdrv it
+            lassign $s an sns sl cdrv it bn
             set xi [lsearch -exact -index 0 $xarcs $an]
             set xs [expr {$xi < 0 ? "-" : [format %.4f [lindex $xarcs $xi 1]]}]
             set er [expr {$xi < 0 ? "-" : [format %+.2f [expr {100.0 * ([lindex $xarcs $xi 1] - $sns) / $sns}]]}]
-            append rep [format "%-12s %9s %9.4f %8s %9.4f %10.2f %3d\n" $an $xs $sns $er $sl [expr {$cdrv * 1e15}] [::tcl::mathfunc::int $it]]
+            append rep [format "%-16s %9s %9.4f %8s %9.4f %10.2f %3d %s\n" $an $xs $sns $er $sl [expr {$cdrv * 1e15}] [::tcl::mathfunc::int $it] $bn]
         }
     }
     lassign [::ixthal::xcheck::judge_corners $outcomes $rel] allok lines

@@ -61,7 +61,7 @@ gates, Liberty, Verilog with delays) are made for the entries that also hold `"c
     signoff/   the checks: DRC, abutment array, LVS, XOR, LEF check, extraction, behaviour, drive check,
                and the Liberty checks (liberty_check, liberty_xcheck, liberty_resim, liberty_entries,
                liberty_power, liberty_read)
-    block/     the 4-input completion tree: netlist, OpenROAD script, KLayout merge, block checks
+    block/     the NCL block: netlist generator (every characterised cell), OpenROAD script, KLayout merge, block checks
     cells/     committed per-cell views: <CELL>.mag, .lef, .cdl, .v, and <CELL>.datasheet.md (characterised cells)
     lib/       committed Liberty files, one per corner
     tests/     run.tcl (the runner), gates.tcl (gate list and expected list, built from netlist/cells.json
@@ -110,8 +110,8 @@ To add a gate: add its job to `gates_list` (or `block_list`) and a row to `gate_
 | liberty-entries | per characterised cell and corner: statetable and state_function against the threshold equation and against a behaviour run of the extracted netlist; max_capacitance, min_capacitance and max_transition against the table indices |
 | liberty-power | per characterised cell and corner: every internal_power table (each arc's rise_power and fall_power, each input pin's) against an independent ngspice bench (signoff/liberty_power.tcl) at one point off the table grid, each figure and each rise minus fall; see Power below |
 | datasheet | per characterised cell: every figure of the committed page (`cells/<CELL>/<CELL>.datasheet.md`, as before the run) against the committed Liberty and every kit figure against the kit's Liberty, read with signoff/liberty_read.tcl, within the page's printed rounding (ranges end by end); the kit cell against the page's rule; the page equals a regeneration from this run's lib/; the picture is a PNG of the GDS's aspect ratio (within 5 %) with drawn pixels; a missing page, Liberty or picture, or a line it cannot parse, fails (signoff/datasheet_check.tcl) |
-| block-* | the completion tree placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
-| block-xcheck | the tree's worst arc from STA against an ngspice run of the three extracted TH22 with the routed wires' R and C, per corner |
+| block-* | the NCL block of block/design.tcl (every characterised cell, picked by function from netlist/cells.json) placed and routed by OpenROAD: DRC, LVS, STA per corner, Icarus over DATA/NULL cycles |
+| block-xcheck | the block's worst arc from STA against ngspice runs of its extracted cells with the routed wires' R and C (each input edge in every DATA context of the other bits), per corner |
 | cases | the 40 generated functions of `tests/cases/functions/functions.json`, see below |
 | report | per cell: the report's figures exist (width in sites and lower bound from the synthesiser's `build/<CELL>/<CELL>.plan`, synthesis time from `build/<CELL>/synth.seconds`); a figure that is missing prints `missing` and fails this gate, not the build |
 
