@@ -6,6 +6,7 @@
 #   inputs I1 .. In
 #   output Z
 #   internal X
+#   kind inverter   (an inverter: no function and no internal record)
 #   supplies VDD VSS
 #   device NAME pmos|nmos d D g G s S b B w W l L network NET
 #
@@ -50,6 +51,10 @@ proc ::ixthal::gnet::parse {text {source gnet}} {
         set rec [lindex $t 0]
         set args [lrange $t 1 end]
         switch -- $rec {
+            kind {
+                if {$args ne "inverter"} { error "gnet: $source line $ln: kind '$args' is not inverter (a threshold gate has no kind record): $line" }
+                dict set g kind inverter
+            }
             cell - output - internal {
                 if {[llength $args] != 1} { error "gnet: $source line $ln: $rec takes one name: $line" }
                 dict set g $rec [lindex $args 0]
@@ -103,7 +108,9 @@ proc ::ixthal::gnet::parse {text {source gnet}} {
             }
         }
     }
-    foreach k {cell m weights inputs output internal supplies} {
+    set need {cell m weights inputs output internal supplies}
+    if {[dict exists $g kind]} { set need {cell inputs output supplies} }
+    foreach k $need {
         if {![dict exists $g $k]} {
             error "gnet: $source has no '[expr {$k in {m weights} ? "function" : $k}]' record"
         }
@@ -120,10 +127,12 @@ proc ::ixthal::gnet::text {g {comments {}}} {
     set out {}
     foreach c $comments { lappend out "# $c" }
     lappend out [list cell [dict get $g cell]]
-    lappend out [list function [dict get $g m] [dict get $g weights]]
+    set inv [expr {[dict exists $g kind] && [dict get $g kind] eq "inverter"}]
+    if {$inv} { lappend out [list kind inverter] }
+    if {!$inv} { lappend out [list function [dict get $g m] [dict get $g weights]] }
     lappend out [list inputs {*}[dict get $g inputs]]
     lappend out [list output [dict get $g output]]
-    lappend out [list internal [dict get $g internal]]
+    if {!$inv} { lappend out [list internal [dict get $g internal]] }
     lappend out [list supplies {*}[dict get $g supplies]]
     foreach d [dict get $g devices] {
         set r [list device [dict get $d name] [dict get $d type]]

@@ -2,10 +2,11 @@
 # Needs ROOT (the repository root); BUILD defaults to $(ROOT)/build.
 #
 # The cell lists of every make fragment come from here, and here only from netlist/cells.json:
-#   NETLIST_TH_CELLS    the cells of kind threshold (gate netlist, CDL, layout, LEF)
+#   NETLIST_TH_CELLS    the cells with devices, kinds threshold and inverter (gate netlist, CDL, layout,
+#                       LEF, LVS)
 #   NETLIST_FILL_CELLS  the cells of kind fill (CDL, layout, LEF)
 #   NETLIST_CELLS       both, in the order of cells.json
-#   NETLIST_CHAR_CELLS  the threshold cells whose entry holds "characterise": true (extraction,
+#   NETLIST_CHAR_CELLS  the cells with devices whose entry holds "characterise": true (extraction,
 #                       behaviour, drive, Liberty, Verilog with delays)
 # Adding a function is one entry in cells.json; no make file names a cell. A cells.json that cannot be
 # read, an entry of another kind, a "characterise" that is not true or false (or is set on a fill cell),
@@ -28,27 +29,27 @@ NETLIST_JSON      := $(NETLIST_DIR)/cells.json
 NETLIST_SRC       := $(NETLIST_GEN) $(NETLIST_DIR)/thfunc.tcl $(NETLIST_DIR)/gnet.tcl \
                      $(NETLIST_JSON) $(NETLIST_DIR)/sizing.json
 
-# One word per cell, "<kind>:<CELL>", then "characterise:<CELL>" per characterised cell, after "OK".
+# One word per cell, "gate:<CELL>" (kinds threshold and inverter) or "fill:<CELL>", then "characterise:<CELL>" per characterised cell, after "OK".
 # Python's json reads the file (python3 runs the kit's DRC and LVS too); any failure prints its reason.
 NETLIST_SELECT := $(shell python3 -c 'import json,re,sys; \
   c = json.load(open(sys.argv[1]))["cells"]; \
   bad = [n for n, e in c.items() if not re.fullmatch("[A-Za-z][A-Za-z0-9_]*", n) \
-         or e.get("kind") not in ("threshold", "fill") \
+         or e.get("kind") not in ("threshold", "inverter", "fill") \
          or type(e.get("characterise", False)) is not bool \
-         or (e.get("characterise") is True and e.get("kind") != "threshold")]; \
-  print("ERROR entries that are not a threshold or fill cell with a plain name (characterise true or false, threshold cells only): " + " ".join(bad) if bad \
-        else " ".join(["OK"] + [e["kind"] + ":" + n for n, e in c.items()] \
+         or (e.get("characterise") is True and e.get("kind") == "fill")]; \
+  print("ERROR entries that are not a threshold, inverter or fill cell with a plain name (characterise true or false, not on fill cells): " + " ".join(bad) if bad \
+        else " ".join(["OK"] + [("fill:" if e["kind"] == "fill" else "gate:") + n for n, e in c.items()] \
                      + ["characterise:" + n for n, e in c.items() if e.get("characterise") is True]))' \
   $(NETLIST_JSON) 2>&1)
 ifneq ($(firstword $(NETLIST_SELECT)),OK)
 $(error netlist.mk: no cell list from $(NETLIST_JSON): $(NETLIST_SELECT))
 endif
-override NETLIST_TH_CELLS   := $(patsubst threshold:%,%,$(filter threshold:%,$(NETLIST_SELECT)))
+override NETLIST_TH_CELLS   := $(patsubst gate:%,%,$(filter gate:%,$(NETLIST_SELECT)))
 override NETLIST_FILL_CELLS := $(patsubst fill:%,%,$(filter fill:%,$(NETLIST_SELECT)))
-override NETLIST_CELLS      := $(patsubst threshold:%,%,$(patsubst fill:%,%,$(filter threshold:% fill:%,$(NETLIST_SELECT))))
+override NETLIST_CELLS      := $(patsubst gate:%,%,$(patsubst fill:%,%,$(filter gate:% fill:%,$(NETLIST_SELECT))))
 override NETLIST_CHAR_CELLS := $(patsubst characterise:%,%,$(filter characterise:%,$(NETLIST_SELECT)))
 ifeq ($(NETLIST_TH_CELLS),)
-$(error netlist.mk: $(NETLIST_JSON) lists no cell of kind threshold)
+$(error netlist.mk: $(NETLIST_JSON) lists no cell of kind threshold or inverter)
 endif
 
 NETLIST_CDL  := $(foreach c,$(NETLIST_CELLS),$(ROOT)/cells/$(c)/$(c).cdl)

@@ -66,6 +66,7 @@
 #         -gnet OUT.gnet -cdl OUT.cdl
 #   tclsh netlist/thgen.tcl -m 3 -weights "2 1 1 1" [-inputs "A B C D"] [-output Z] [-name TH34W2] \
 #         -sizing netlist/sizing.json [-entry default] -gnet OUT.gnet -cdl OUT.cdl
+#   A cell of kind inverter (cells.json: inputs (one name), output, sizing) gets the output stage alone.
 #   A cell of kind fill (cells.json) gets a CDL only: a subcircuit with VDD and VSS and no devices.
 # A malformed function is refused with a message naming the field, exit status 1, and nothing written
 # (a weight above the threshold is not malformed: it is clamped, see above).
@@ -73,6 +74,7 @@
 # Procs for other stages and tests:
 #   ::ixthal::thgen::build name m weights inputs output sizing_entry -> .gnet dict (see gnet.tcl),
 #                                         plus form (static or hysteresis) and given_weights
+#   ::ixthal::thgen::build_inverter name inputs output sizing_entry -> .gnet dict of an inverter
 #   ::ixthal::thgen::cdl g ?comments?       -> CDL text of a gate
 #   ::ixthal::thgen::fill_cdl name          -> CDL text of a fill cell
 #   ::ixthal::thgen::load_sizing path entry -> dict network -> {w W l L}
@@ -178,8 +180,16 @@ proc ::ixthal::thgen::load_cell {path name} {
                 error "thgen: cell '$name' in $path: field sites '$s' is not a positive integer"
             }
         }
+        inverter {
+            foreach k {inputs output sizing} {
+                if {![dict exists $c $k]} {
+                    error "thgen: cell '$name' in $path has no field '$k'"
+                }
+            }
+            ::ixthal::thfunc::check 1 {1} [dict get $c inputs] [dict get $c output]
+        }
         default {
-            error "thgen: cell '$name' in $path: field kind '[dict get $c kind]' is not threshold or fill"
+            error "thgen: cell '$name' in $path: field kind '[dict get $c kind]' is not threshold, inverter or fill"
         }
     }
     return $c
@@ -278,6 +288,24 @@ proc ::ixthal::thgen::build {name m weights inputs output sizing} {
         go_data_form [::ixthal::thfunc::text $f] hold_null_form [::ixthal::thfunc::text $fd]]
 }
 
+# Inverter (kind inverter in cells.json): the output stage alone, out_p and out_n with the one input
+# as gate and the output as drain, Y = not A, sized by the sizing entry's out_p and out_n (in the entry
+# default those of the kit's sg13g2_inv_1). The gate netlist has no function or internal record: its
+# kind record says what it is (netlist/gnet.tcl).
+proc ::ixthal::thgen::build_inverter {name inputs output sizing} {
+    variable st
+    ::ixthal::thfunc::check 1 {1} $inputs $output
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "thgen: cell name '$name' is not a plain name (letter, then letters, digits, _)"
+    }
+    set st [dict create nodes 0 np 0 nn 0 devices {} vdd VDD vss VSS sizing $sizing]
+    set a [lindex $inputs 0]
+    add pmos $output $a VDD out_p
+    add nmos $output $a VSS out_n
+    return [dict create cell $name kind inverter inputs $inputs output $output \
+        supplies [list VDD VSS] devices [dict get $st devices] form inverter]
+}
+
 # Width or length in the kit CDL's form: 740.00n below 1 um, 1.12u from 1 um up.
 proc ::ixthal::thgen::cdlnum {um} {
     if {$um < 1.0} {
@@ -346,6 +374,10 @@ proc ::ixthal::thgen::is_static_gate {g} {
 }
 
 proc ::ixthal::thgen::gnet_comments {g entry} {
+    if {[dict get $g form] eq "inverter"} {
+        return [list "Ixthal gate netlist of [dict get $g cell], written by netlist/thgen.tcl: an inverter," \
+            "[dict get $g output] = not [dict get $g inputs], out_p and out_n of sizing entry '$entry'."]
+    }
     set out [list \
         "Ixthal gate netlist of [dict get $g cell], written by netlist/thgen.tcl from its threshold function." \
         "f = (sum w_i x_i >= [dict get $g m]), weights [dict get $g weights], sizing entry '$entry'."]
@@ -367,6 +399,11 @@ proc ::ixthal::thgen::gnet_comments {g entry} {
 }
 
 proc ::ixthal::thgen::cdl_comments {g entry} {
+    if {[dict get $g form] eq "inverter"} {
+        return [list "Ixthal cell [dict get $g cell]: CDL written by netlist/thgen.tcl from its function" \
+            "[dict get $g output] = !([dict get $g inputs]) (an inverter), sizing entry '$entry', networks out_p and out_n" \
+            "(never from a layout). Ports: input, output, VDD, VSS."]
+    }
     set out [list \
         "Ixthal cell [dict get $g cell]: CDL written by netlist/thgen.tcl from the threshold function" \
         "m=[dict get $g m] weights {[dict get $g weights]}, sizing entry '$entry' (never from a layout)."]
@@ -434,6 +471,17 @@ proc ::ixthal::thgen::main {argv} {
             put $cdlf [fill_cdl $name [list \
                 "Ixthal cell $name: fill, [dict get $c sites] site(s), no devices." \
                 "CDL written by netlist/thgen.tcl from netlist/cells.json. Ports: VDD, VSS."]]
+            return
+        }
+        if {[dict get $c kind] eq "inverter"} {
+            if {$entry eq {}} { set entry [dict get $c sizing] }
+            set g [build_inverter $name [dict get $c inputs] [dict get $c output] \
+                [load_sizing [dict get $o sizing] $entry]]
+            set gtext [::ixthal::gnet::text $g [gnet_comments $g $entry]]
+            ::ixthal::gnet::parse $gtext "generated $name"
+            set ctext [cdl $g [cdl_comments $g $entry]]
+            if {$gnet ne {}} { put $gnet $gtext }
+            if {$cdlf ne {}} { put $cdlf $ctext }
             return
         }
         set m [dict get $c m]

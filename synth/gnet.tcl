@@ -20,7 +20,7 @@ proc ::ixthal::gnet::read {path} {
         if {[catch {llength $t}]} { error "gnet: $path line $n is not a Tcl list" }
         set key [lindex $t 0]
         switch -- $key {
-            cell - output - internal { dict set g $key [lindex $t 1] }
+            cell - output - internal - kind { dict set g $key [lindex $t 1] }
             function { dict set g function [lrange $t 1 end] }
             inputs - supplies { dict set g $key [lrange $t 1 end] }
             device {

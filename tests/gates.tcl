@@ -7,7 +7,8 @@
 # A cells.json that cannot be read gives one job that prints FAIL with the reason.
 # Needs ::json (tcllib) and $root.
 
-# cells.json -> dict: cells (all, in file order), threshold, fill, characterise (lists of names).
+# cells.json -> dict: cells (all, in file order), threshold (the cells with devices: kinds threshold and
+# inverter), fill, characterise (lists of names).
 proc gates_cells {path} {
     set f [open $path]; set t [read $f]; close $f
     set d [::json::json2dict $t]
@@ -15,14 +16,15 @@ proc gates_cells {path} {
     set out [dict create cells {} threshold {} fill {} characterise {}]
     dict for {c e} [dict get $d cells] {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $c]} { error "$path: cell name '$c' is not a plain name" }
-        if {[catch {dict get $e kind} kind] || $kind ni {threshold fill}} {
-            error "$path: cell $c is not of kind threshold or fill"
+        if {[catch {dict get $e kind} kind] || $kind ni {threshold inverter fill}} {
+            error "$path: cell $c is not of kind threshold, inverter or fill"
         }
         set ch [expr {[dict exists $e characterise] ? [dict get $e characterise] : "false"}]
         if {$ch ni {true false}} { error "$path: cell $c has characterise '$ch', not true or false" }
-        if {$ch eq "true" && $kind ne "threshold"} { error "$path: cell $c is a $kind cell; only threshold cells are characterised" }
+        if {$ch eq "true" && $kind eq "fill"} { error "$path: cell $c is a $kind cell; only cells with devices are characterised" }
         dict lappend out cells $c
-        dict lappend out $kind $c
+        # the list "threshold" holds every cell with devices (LVS): kinds threshold and inverter
+        dict lappend out [expr {$kind eq "fill" ? "fill" : "threshold"}] $c
         if {$ch eq "true"} { dict lappend out characterise $c }
     }
     if {![llength [dict get $out threshold]]} { error "$path lists no threshold cell" }

@@ -596,14 +596,14 @@ test cells-6 {a missing cells.json stops make} -body {
 test cells-7 {an entry of another kind, characterise on a fill, or characterise not true/false stops make, naming it} -body {
     set got {}
     foreach {name cells} [list \
-        kind [cellsjson $th22 {"INV_X1": {"kind": "inverter"}}] \
+        kind [cellsjson $th22 {"LATCH1": {"kind": "latch"}}] \
         fillchar [cellsjson $th22 {"FILL_1": {"kind": "fill", "sites": 1, "characterise": true}}] \
         charstr [cellsjson [string map {"true" "\"true\""} $th22]] \
         charnum [cellsjson [string map {"true" "1"} $th22]] \
         name [cellsjson $th22 {"TH 23": {"kind": "threshold"}}]] {
         set r [mkroot bad-$name $cells]
         lassign [mk $r synth] rc out
-        lappend got $rc [regexp {netlist.mk: no cell list from \S+: ERROR entries .*: (INV_X1|FILL_1|TH22|TH 23)\.\s+Stop\.} $out]
+        lappend got $rc [regexp {netlist.mk: no cell list from \S+: ERROR entries .*: (LATCH1|FILL_1|TH22|TH 23)\.\s+Stop\.} $out]
     }
     set got
 } -result {1 1 1 1 1 1 1 1 1 1}
@@ -611,7 +611,7 @@ test cells-7 {an entry of another kind, characterise on a fill, or characterise 
 test cells-8 {a cells.json without threshold cell stops make} -body {
     set r [mkroot nothreshold [cellsjson $fill]]
     lassign [mk $r synth] rc out
-    list $rc [regexp {lists no cell of kind threshold} $out]
+    list $rc [regexp {lists no cell of kind threshold or inverter} $out]
 } -result {1 1}
 
 test cells-9 {the cell lists cannot be set from the command line} -body {

@@ -757,6 +757,40 @@ test spec-unmet-not-built-here {rows this issue builds are not in unmet.tsv} -bo
     lmap id {S4.TH22 S3.FILL_1 S12.CASES40 F.GEN_GNET F.GEN_CDL F.GEN_REFUSE F.RULE_TABLE} { expr {$id in $ids ? $id : [continue]} }
 } -result {}
 
+# ---- the inverter (kind inverter) -----------------------------------------------------------------
+set invcells [file join $tmp inv-cells.json]
+spit $invcells {{"cells": {"INV_X1": {"kind": "inverter", "inputs": ["A"], "output": "Y", "sizing": "default"},
+  "INV_TWO": {"kind": "inverter", "inputs": ["A", "B"], "output": "Y", "sizing": "default"},
+  "INV_NOOUT": {"kind": "inverter", "inputs": ["A"], "sizing": "default"}}}}
+test inv-gnet-1 {an inverter's gate netlist: kind record, out_p and out_n with A as gate and Y as drain, no function or internal} -body {
+    lassign [run_gen -cell INV_X1 -cells $invcells -sizing $sizing -gnet [file join $tmp inv.gnet]] rc out
+    set g [::ixthal::gnet::read [file join $tmp inv.gnet]]
+    list $rc [dict get $g kind] [dict exists $g internal] [dict exists $g m] \
+        [lmap d [dict get $g devices] {list [dict get $d type] [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d w] [dict get $d network]}]
+} -result {0 inverter 0 0 {{pmos Y A VDD 1.12 out_p} {nmos Y A VSS 0.74 out_n}}}
+test inv-cdl-1 {an inverter's CDL: the kit inv_1's device lines (sizes), ports A Y VDD VSS} -body {
+    lassign [run_gen -cell INV_X1 -cells $invcells -sizing $sizing -cdl [file join $tmp inv.cdl]] rc out
+    set t [slurp [file join $tmp inv.cdl]]
+    list $rc [regexp -line {^\.SUBCKT INV_X1 A Y VDD VSS$} $t] [regexp -line {^\*\.PININFO A:I Y:O VDD:B VSS:B$} $t] \
+        [regexp -all -line {^M} $t] \
+        [regexp -line {^MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1\.12u l=130\.00n ng=1$} $t] \
+        [regexp -line {^MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740\.00n l=130\.00n ng=1$} $t]
+} -result {0 1 1 2 1 1}
+test inv-refuse-1 {an inverter with two inputs or no output is refused, nothing written} -body {
+    set got {}
+    foreach c {INV_TWO INV_NOOUT} {
+        file delete [file join $tmp bad.cdl]
+        lassign [run_gen -cell $c -cells $invcells -sizing $sizing -cdl [file join $tmp bad.cdl]] rc out
+        lappend got $rc [file exists [file join $tmp bad.cdl]]
+    }
+    set got
+} -result {1 0 1 0}
+test inv-gnet-2 {a gate netlist with kind inverter and no internal record reads; without kind it is refused} -body {
+    set t [slurp [file join $tmp inv.gnet]]
+    list [catch {::ixthal::gnet::parse [string map {"kind inverter\n" ""} $t] x} e] [regexp {no 'function' record} $e] \
+        [catch {::ixthal::gnet::parse [string map {"kind inverter" "kind nand"} $t] x} e2] [regexp {kind 'nand'} $e2]
+} -result {1 1 1 1}
+
 set failed $::tcltest::numTests(Failed)
 file delete -force $tmp
 cleanupTests
