@@ -166,8 +166,26 @@ proc ::ixthal::char::describe_threshold {name inputs output m weights {ports {}}
             start $start side $side]
     }
     # input-pin power: each input whose weight alone stays below m switches, rising and falling,
-    # while every other input is low and the output holds low
+    # while every other input is low and the output holds low. In the static form (every weight
+    # reaches m: an OR) no input switches alone without the output following; there each input
+    # switches while the next input (in input order, wrapping) is high and the output holds high.
     set passive {}
+    set static 1
+    foreach w $weights { if {$w < $m} { set static 0 } }
+    if {$static && $n > 1} {
+        for {set i 0} {$i < $n} {incr i} {
+            set pin [lindex $inputs $i]
+            set hi [lindex $inputs [expr {($i + 1) % $n}]]
+            set start {}
+            set terms {}
+            foreach p $inputs {
+                dict set start $p [expr {$p eq $hi ? 1 : 0}]
+                if {$p ne $pin} { lappend terms [expr {$p eq $hi ? $p : "!$p"}] }
+            }
+            lappend terms $output
+            lappend passive [dict create pin $pin start $start out 1 when [join $terms &]]
+        }
+    }
     for {set i 0} {$i < $n} {incr i} {
         set pin [lindex $inputs $i]
         if {[lindex $weights $i] >= $m} continue
@@ -204,7 +222,8 @@ proc ::ixthal::char::describe_threshold {name inputs output m weights {ports {}}
         }
     }
     return [dict create name $name subckt $name ports $ports inputs $inputs output $output \
-        vdd $vdd vss $vss arcs $arcs states $states passive $passive kind threshold m $m weights $weights]
+        vdd $vdd vss $vss arcs $arcs states $states passive $passive kind threshold m $m weights $weights \
+        form [expr {$static ? "static" : "hysteresis"}]]
 }
 
 # Inverter (the anchor cell): negative unate, no side inputs.

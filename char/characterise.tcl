@@ -2,7 +2,7 @@
 #
 #   tclsh char/characterise.tcl -cell TH22 -netlist FILE ?-out DIR? ?-workers N?
 #
-# Reads the cell's threshold function from netlist/cells.json and the corners (every one), table
+# Reads the cell's threshold function (or, for a cell of kind inverter, its input and output) from netlist/cells.json and the corners (every one), table
 # indices and thresholds from spec/numbers.json; characterises the cell's SPICE subcircuit (ports: inputs,
 # output, VDD, VSS) and writes one result file per corner, DIR/<corner>.json (default
 # build/char/<CELL>). Exits non-zero, naming every failed bench, if any value could not be measured.
@@ -17,8 +17,17 @@ proc ::ixthal::char::cell_from_json {cellname {path {}}} {
     if {[catch {::json::json2dict $t} d]} { error "char: $path is not valid JSON" }
     if {![dict exists $d cells $cellname]} { error "char: $path has no cell $cellname" }
     set c [dict get $d cells $cellname]
+    if {[dict exists $c kind] && [dict get $c kind] eq "inverter"} {
+        foreach k {inputs output} {
+            if {![dict exists $c $k]} { error "char: $path cell $cellname has no '$k'" }
+        }
+        if {[llength [dict get $c inputs]] != 1} { error "char: $path inverter $cellname has inputs {[dict get $c inputs]}, not one" }
+        set in [lindex [dict get $c inputs] 0]
+        set o [dict get $c output]
+        return [describe_inverter $cellname $in $o [list $in $o VDD VSS]]
+    }
     if {![dict exists $c kind] || [dict get $c kind] ne "threshold"} {
-        error "char: cell $cellname is not a threshold cell; it has nothing to characterise"
+        error "char: cell $cellname is not a threshold or inverter cell; it has nothing to characterise"
     }
     foreach k {m weights inputs output} {
         if {![dict exists $c $k]} { error "char: $path cell $cellname has no '$k'" }

@@ -32,6 +32,12 @@
 # samples.txt); the Icarus bench in <run>/verilog/.
 # With step_ns 4, sample_after_ns 3.8 and hold_leak_kohm 100, the three corners of a 12-device TH22
 # took about 3 s together on an 8-core machine.
+#
+# A static cell (netlist/thgen.tcl's static form, every weight reaching the threshold: TH12) runs the same
+# stimulus: there Z' = f_data + Z * not f_null is Z' = f_data (f_data is 1 exactly when f_null is 0), the
+# function, and nothing is held. An inverter (kind inverter) gets the DC test instead (dc_gate below),
+# printed on the same GATE behaviour CELL/<corner> lines, and its Verilog model the input low, high, low,
+# high with the output expected as the inverse.
 
 source [file join [file dirname [file normalize [info script]]] behav_lib.tcl]
 
@@ -142,7 +148,8 @@ proc ::ixthal::behav::pwl {p vectors i vdd} {
     return "PWL([join $pts { }])"
 }
 
-# The extracted subcircuit, renamed CELL__behav with the internal node added as a last port.
+# The extracted subcircuit, renamed CELL__behav with the internal node added as a last port (none
+# when xnode is empty: the inverter's DC test).
 proc ::ixthal::behav::probe_subckt {text cell xnode} {
     set out {}
     set done 0
@@ -150,7 +157,7 @@ proc ::ixthal::behav::probe_subckt {text cell xnode} {
         if {!$done && [regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s" "$line "]} {
             set tok [regexp -all -inline {\S+} $line]
             lset tok 1 ${cell}__behav
-            lappend tok $xnode
+            if {$xnode ne {}} { lappend tok $xnode }
             set line [join $tok " "]
             set done 1
         }
@@ -158,6 +165,29 @@ proc ::ixthal::behav::probe_subckt {text cell xnode} {
     }
     if {!$done} { error "no .subckt $cell line to add the probe port to" }
     return [join $out \n]
+}
+
+# The bench nodes of the extracted subcircuit's ports, in their order: in_<input>, out, vdd, vss.
+proc ::ixthal::behav::port_nodes {func ports} {
+    set inputs [dict get $func inputs]
+    set conn {}
+    foreach port $ports {
+        if {$port in $inputs} {
+            lappend conn in_$port
+        } elseif {$port eq [dict get $func output]} {
+            lappend conn out
+        } elseif {$port eq "VDD"} {
+            lappend conn vdd
+        } elseif {$port eq "VSS"} {
+            lappend conn vss
+        } else {
+            error "extracted subcircuit port '$port' is not an input, the output, VDD or VSS"
+        }
+    }
+    foreach need [concat $inputs [list [dict get $func output] VDD VSS]] {
+        if {$need ni $ports} { error "extracted subcircuit has no port $need" }
+    }
+    return $conn
 }
 
 proc ::ixthal::behav::deck {cell p c cdict func ports xnode vectors expected} {
@@ -177,24 +207,7 @@ proc ::ixthal::behav::deck {cell p c cdict func ports xnode vectors expected} {
         lappend L "Vin_$in in_$in 0 [pwl $p $vectors $i $vdd]"
         incr i
     }
-    set conn {}
-    foreach port $ports {
-        if {$port in $inputs} {
-            lappend conn in_$port
-        } elseif {$port eq [dict get $func output]} {
-            lappend conn out
-        } elseif {$port eq "VDD"} {
-            lappend conn vdd
-        } elseif {$port eq "VSS"} {
-            lappend conn vss
-        } else {
-            error "extracted subcircuit port '$port' is not an input, the output, VDD or VSS"
-        }
-    }
-    foreach need [concat $inputs [list [dict get $func output] VDD VSS]] {
-        if {$need ni $ports} { error "extracted subcircuit has no port $need" }
-    }
-    lappend L "Xdut [join $conn { }] xint ${cell}__behav"
+    lappend L "Xdut [join [port_nodes $func $ports] { }] xint ${cell}__behav"
     lappend L "Cload out 0 [dict get $p load_pf]p"
     lappend L "Rhold xint out [dict get $p hold_leak_kohm]k"
     set tstop [expr {$n * [dict get $p step_ns]}]
@@ -300,18 +313,33 @@ proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vec
         }
         return $lines
     }
-    # prepare every corner, run the prepared ones side by side, then judge each
+    return [corner_runs $cell $p $numbers $corners $rundir $sub \
+        [list ::ixthal::behav::tran_deck $cell $p $func [dict get $net ports] $xnode $vectors $expected] {}]
+}
+
+# deck and expected values of the transient stimulus at one corner (corner_runs' mkdeck)
+proc ::ixthal::behav::tran_deck {cell p func ports xnode vectors expected c cd} {
+    return [list [deck $cell $p $c $cd $func $ports $xnode $vectors $expected] $expected]
+}
+
+# Every corner: its run folder (the subcircuit, the deck that mkdeck (a command prefix, called with
+# the corner's name and its dict, returning {deck expected}) writes, the kit's .spiceinit), the
+# prepared ones run side by side, then each judged: GATE behaviour CELL/<corner> lines, each figure
+# after the prefix label.
+proc ::ixthal::behav::corner_runs {cell p numbers corners rundir sub mkdeck label} {
+    set lines {}
     set prep [dict create]
     foreach c $corners {
         set dir [file join $rundir $c]
         if {[catch {
             set cd [corner $numbers $c]
+            lassign [{*}$mkdeck $c $cd] text expected
             file delete -force $dir
             file mkdir $dir
             writefile [file join $dir ${cell}__behav.spice] $sub
-            writefile [file join $dir deck.sp] [deck $cell $p $c $cd $func [dict get $net ports] $xnode $vectors $expected]
+            writefile [file join $dir deck.sp] $text
             spiceinit $dir
-            set cd
+            list $cd $expected
         } res]} {
             dict set prep $c [list 1 $res]
         } else {
@@ -322,18 +350,19 @@ proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vec
     dict for {c r} $prep { if {[lindex $r 0] == 0} { lappend dirs [lindex $r 2] } }
     set runs [run_ngspice_all $dirs]
     foreach c $corners {
-        lassign [dict get $prep $c] bad cd dir
+        lassign [dict get $prep $c] bad cde dir
         if {$bad} {
-            lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 $cd]
+            lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 $cde]
             continue
         }
+        lassign $cde cd expected
         if {[catch {
             lassign [dict get $runs $dir] failed log
             if {$failed} { error $log }
-            set volts [parse_meas $log [llength $vectors]]
+            set volts [parse_meas $log [llength $expected]]
             set j [judge $expected $volts [dict get $cd vdd] [dict get $p logic_low_max_frac] [dict get $p logic_high_min_frac]]
             writefile [file join $dir samples.txt] "[join $volts \n]\n"
-            list [dict get $j ok] [figure $j]
+            list [dict get $j ok] "$label[figure $j]"
         } res]} {
             lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 $res]
         } else {
@@ -341,6 +370,72 @@ proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vec
         }
     }
     return $lines
+}
+
+# The DC test of an inverter (kind inverter in netlist/cells.json), the specification's DC test for a
+# cell without state: a DC sweep of the input of its extracted netlist from 0 to VDD (step
+# behaviour.dc_step_frac * VDD), the output loaded by nothing but the netlist. The output is read at
+# four input levels: 0, behaviour.logic_low_max_frac * VDD (the highest input that still reads low),
+# behaviour.logic_high_min_frac * VDD (the lowest that reads high) and VDD; it must read high (at or
+# above logic_high_min_frac * VDD) for the two low inputs and low (at or below logic_low_max_frac * VDD)
+# for the two high ones (judge above). The sample points are the input levels; the expected values
+# are the inverse of the input's logic value, written out here, not read from any model.
+proc ::ixthal::behav::dc_points {p vdd} {
+    set lo [expr {[dict get $p logic_low_max_frac] * $vdd}]
+    set hi [expr {[dict get $p logic_high_min_frac] * $vdd}]
+    return [list [list 0.0 1] [list $lo 1] [list $hi 0] [list $vdd 0]]
+}
+
+proc ::ixthal::behav::dc_deck {cell c cdict func ports points} {
+    set vdd [dict get $cdict vdd]
+    set in [lindex [dict get $func inputs] 0]
+    set L {}
+    lappend L "* Ixthal DC test: $cell at corner $c ([dict get $cdict models], $vdd V, [dict get $cdict temp] C)"
+    lappend L "* written by signoff/behav.tcl; the input swept 0 to VDD, the output read at the points below"
+    lappend L ".lib cornerMOSlv.lib [dict get $cdict models]"
+    lappend L ".include ${cell}__behav.spice"
+    lappend L ".temp [dict get $cdict temp]"
+    lappend L "Vvdd vdd 0 $vdd"
+    lappend L "Vvss vss 0 0"
+    lappend L "Vin_$in in_$in 0 0"
+    lappend L "Xdut [join [port_nodes $func $ports] { }] ${cell}__behav"
+    # a sweep in steps of 1/1000 of VDD, one step past VDD so that the last sample (at VDD) lies
+    # inside the swept interval whatever the rounding of the end point
+    set step [expr {$vdd / 1000.0}]
+    lappend L ".dc Vin_$in 0 [format %.6g [expr {$vdd + $step}]] [format %.6g $step]"
+    set k 0
+    foreach pt $points {
+        lassign $pt vin e
+        lappend L "* expect s$k $e at input [format %.6g $vin] V"
+        lappend L ".meas dc s$k FIND v(out) AT=[format %.6g $vin]"
+        incr k
+    }
+    lappend L ".end"
+    return "[join $L \n]\n"
+}
+
+# The DC test at each corner: GATE behaviour CELL/<corner> lines, as spice_gate prints them.
+proc ::ixthal::behav::dc_gate {cell p numbers corners func pexfile rundir} {
+    set lines {}
+    if {[catch {
+        set text [::ixthal::bv::readfile $pexfile "extracted netlist"]
+        set net [::ixthal::bv::spice_parse $text $cell $pexfile]
+        if {[llength [dict get $net devices]] == 0} { error "the extracted subcircuit has no device" }
+        set sub [probe_subckt $text $cell {}]
+    } err]} {
+        foreach c $corners {
+            lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 "cannot read $pexfile: $err"]
+        }
+        return $lines
+    }
+    return [corner_runs $cell $p $numbers $corners $rundir $sub \
+        [list ::ixthal::behav::dc_case $cell $p $func [dict get $net ports]] "DC test: "]
+}
+
+# deck and expected values of the DC test at one corner (corner_runs' mkdeck)
+proc ::ixthal::behav::dc_case {cell p func ports c cd} {
+    set pts [dc_points $p [dict get $cd vdd]]
+    return [list [dc_deck $cell $c $cd $func $ports $pts] [lmap pt $pts {lindex $pt 1}]]
 }
 
 # Icarus testbench: the same vectors at the same step times, Z printed at the same sample times.
@@ -433,14 +528,22 @@ proc ::ixthal::behav::check {cell numbers pex verilog rundir corners sides} {
         if {[llength $corners] == 0} { error "no corners to run" }
         set p [params $numbers]
         set func [::ixthal::bv::cellfunc $cell]
-        set vectors [::ixthal::bv::stimulus [dict get $func inputs]]
-        set expected [::ixthal::bv::expected [dict get $func m] [dict get $func weights] $vectors]
+        if {[dict get $func kind] eq "inverter"} {
+            # the Verilog model's stimulus: the input low, high, low, high; the output its inverse
+            set vectors {0 1 0 1}
+            set expected {1 0 1 0}
+        } else {
+            set vectors [::ixthal::bv::stimulus [dict get $func inputs]]
+            set expected [::ixthal::bv::expected [dict get $func m] [dict get $func weights] $vectors]
+        }
     } err]} {
         return [list [::ixthal::bv::gate_line behaviour $cell 0 $err]]
     }
     file mkdir $rundir
     set lines {}
-    if {"spice" in $sides} {
+    if {"spice" in $sides && [dict get $func kind] eq "inverter"} {
+        lappend lines {*}[dc_gate $cell $p $numbers $corners $func $pex $rundir]
+    } elseif {"spice" in $sides} {
         lappend lines {*}[spice_gate $cell $p $numbers $corners $func $pex $rundir $vectors $expected]
     }
     if {"verilog" in $sides} {

@@ -6,7 +6,8 @@
 #   root                                   -> repository root (the folder above signoff/)
 #   numbers ?path?                         -> dict of spec/numbers.json (error naming the file)
 #   num numbers key ?key ...?              -> a number from it (error naming the missing key)
-#   cellfunc cell ?cells_json?             -> dict m weights inputs output of a threshold cell in cells.json
+#   cellfunc cell ?cells_json?             -> dict kind m weights inputs output of a threshold cell in cells.json
+#                                             (kind inverter: kind inputs output, no m or weights)
 #   spice_value text                       -> SI value of a SPICE number with suffix (error if not one)
 #   spice_read path cell                   -> dict name ports devices caps (error naming file and line)
 #   spice_parse text cell source           -> the same from text
@@ -70,10 +71,17 @@ proc ::ixthal::bv::cellfunc {cell {path {}}} {
     if {[catch {::json::json2dict $t} d]} { error "cell list $path is not valid JSON ($d)" }
     if {![dict exists $d cells $cell]} { error "cell list $path has no cell $cell" }
     set c [dict get $d cells $cell]
+    if {[dict exists $c kind] && [dict get $c kind] eq "inverter"} {
+        foreach k {inputs output} {
+            if {![dict exists $c $k]} { error "cell list $path: cell $cell has no '$k'" }
+        }
+        if {[llength [dict get $c inputs]] != 1} { error "cell list $path: inverter $cell has inputs {[dict get $c inputs]}, not one" }
+        return [dict create kind inverter inputs [dict get $c inputs] output [dict get $c output]]
+    }
     foreach k {m weights inputs output} {
         if {![dict exists $c $k]} { error "cell list $path: cell $cell has no '$k' (not a threshold cell?)" }
     }
-    set out [dict create]
+    set out [dict create kind threshold]
     foreach k {m weights inputs output} { dict set out $k [dict get $c $k] }
     if {[llength [dict get $out weights]] != [llength [dict get $out inputs]]} {
         error "cell list $path: cell $cell has [llength [dict get $out weights]] weights for [llength [dict get $out inputs]] inputs"

@@ -14,6 +14,8 @@
 # state's values, and paths stop at a rail. A state where the node reaches no rail (floats), both
 # rails (fights), the wrong rail, or where a device on the path has a gate with no value (undecided)
 # is a failing state.
+# A static cell (TH12) is checked the same way: its internal node is the NOR's output, driven in every
+# state by the inputs alone. An inverter's node is its output (check_inverter).
 # Prints GATE drive CELL PASS|FAIL <states checked>, <failing states> and exits 0 only on PASS.
 
 set ::ixthal_drive_here [file dirname [file normalize [info script]]]
@@ -25,6 +27,9 @@ namespace eval ::ixthal::drive {}
 # Check devices (parsed netlist devices) for a threshold function; returns dict ok states failing figure.
 proc ::ixthal::drive::check {devices func vdd vss} {
     set merged [::ixthal::bv::merge_parallel $devices]
+    if {[dict exists $func kind] && [dict get $func kind] eq "inverter"} {
+        return [check_inverter $devices $merged $func $vdd $vss]
+    }
     set x [::ixthal::bv::find_internal $merged [dict get $func output] $vdd $vss]
     set sw {}
     foreach d $merged { lappend sw [list [dict get $d type] [dict get $d d] [dict get $d g] [dict get $d s]] }
@@ -46,19 +51,47 @@ proc ::ixthal::drive::check {devices func vdd vss} {
                 continue
             }
             set want [expr {[::ixthal::switch::expected [dict get $func m] [dict get $func weights] $vec $z] eq "hi" ? $vdd : $vss}]
-            if {[llength $rails] == 0} {
-                lappend failing "$name floats"
-            } elseif {[llength $rails] > 1} {
-                lappend failing "$name fights"
-            } elseif {[lindex $rails 0] ne $want} {
-                lappend failing "$name driven to [lindex $rails 0], not $want"
-            }
+            lappend failing {*}[rail_problem $name $rails $want]
         }
     }
     set fig "$states states checked, [llength $failing] failing"
     if {[llength $failing]} { append fig ": [join $failing {; }]" }
     append fig " (internal node $x, [llength $devices] devices, [llength $merged] after merging parallel)"
     return [dict create ok [expr {[llength $failing] == 0}] states $states failing $failing figure $fig internal $x]
+}
+
+# The failing state of a node that reaches rails (a list) where it should reach want: {} when
+# it reaches want alone, else one text (floats, fights, or driven to the other rail).
+proc ::ixthal::drive::rail_problem {name rails want} {
+    if {[llength $rails] == 0} { return [list "$name floats"] }
+    if {[llength $rails] > 1} { return [list "$name fights"] }
+    if {[lindex $rails 0] ne $want} { return [list "$name driven to [lindex $rails 0], not $want"] }
+    return {}
+}
+
+# An inverter (kind inverter) has no internal node: its output is the node it drives. In each input
+# state (the output not held) the output must reach exactly one rail, VDD for the input at 0 and VSS
+# for the input at 1.
+proc ::ixthal::drive::check_inverter {devices merged func vdd vss} {
+    set sw {}
+    foreach d $merged { lappend sw [list [dict get $d type] [dict get $d d] [dict get $d g] [dict get $d s]] }
+    set in [lindex [dict get $func inputs] 0]
+    set out [dict get $func output]
+    set states 0
+    set failing {}
+    foreach v {0 1} {
+        incr states
+        set name "$in=$v"
+        if {[catch {::ixthal::switch::reach $sw [dict create $in $v] $out [list $vdd $vss]} rails]} {
+            lappend failing "$name undecided ($rails)"
+            continue
+        }
+        lappend failing {*}[rail_problem "$name $out" $rails [expr {$v ? $vss : $vdd}]]
+    }
+    set fig "$states states checked, [llength $failing] failing"
+    if {[llength $failing]} { append fig ": [join $failing {; }]" }
+    append fig " (inverter: output $out driven, [llength $devices] devices, [llength $merged] after merging parallel)"
+    return [dict create ok [expr {[llength $failing] == 0}] states $states failing $failing figure $fig internal $out]
 }
 
 proc ::ixthal::drive::main {argv} {

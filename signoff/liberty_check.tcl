@@ -346,8 +346,8 @@ proc ::ixthal::libcheck::do_resim {opts numbers} {
                         set cf $load
                     } else {
                         set r1 [dict get $r sim]
-                        set cr [expr {$load * [dict get $pt slew_target] / [dict get $r1 slew_rise]}]
-                        set cf [expr {$load * [dict get $pt slew_target] / [dict get $r1 slew_fall]}]
+                        set cr [expr {$load * [dict get $pt slew_target] / [dict get $r1 in_slew_rise]}]
+                        set cf [expr {$load * [dict get $pt slew_target] / [dict get $r1 in_slew_fall]}]
                     }
                     set prep [::ixthal::resim::prepare [dict get $r spec] [dict get $opts -netlist] [dict get $r corner] $numbers \
                         [file join [dict get $opts -out] resim $cellname $cn [join $key _] $round] $load $cr $cf]
@@ -489,9 +489,14 @@ proc ::ixthal::libcheck::do_sta {opts numbers} {
             set cells {}
             foreach c [::ixthal::liberty::find_all [lindex $lib 3] group cell] {
                 set body [lindex $c 3]
-                if {[llength [::ixthal::liberty::find_all $body group statetable]]} { lappend cells $c }
+                # the logic cells: a statetable, or an output pin with a function (inverter, static OR)
+                set logic [llength [::ixthal::liberty::find_all $body group statetable]]
+                foreach p [::ixthal::liberty::find_all $body group pin] {
+                    if {[llength [::ixthal::liberty::find_all [lindex $p 3] attr function]]} { set logic 1 }
+                }
+                if {$logic} { lappend cells $c }
             }
-            if {![llength $cells]} { error "$path holds no cell with a statetable" }
+            if {![llength $cells]} { error "$path holds no cell with a statetable or a function" }
             set script "read_liberty {$path}\nputs IXTHAL_READ_OK\n"
             set expect {}
             foreach c $cells {

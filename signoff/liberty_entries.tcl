@@ -13,6 +13,12 @@
 #    sample of Z must be what the statetable gives for the inputs at that sample and the Z sampled
 #    one step before (the first sample: for either state). Levels: behaviour.logic_high_min_frac and
 #    behaviour.logic_low_max_frac of VDD; a level between them is undecided (a FAIL);
+#  - a cell without state (kind inverter, or a threshold cell in the static OR form) carries a
+#    `function` on its output instead, and no statetable or internal pin: the function is judged the
+#    same way, for every input vector and both output states before it (the threshold equation of a
+#    static cell does not depend on the state; an inverter's equation is the input's inverse), and
+#    against the behaviour run's samples; an inverter's behaviour run is the DC test (behav.tcl
+#    dc_deck), whose samples are read at the swept input's levels;
 #  - the limits: the output pin's max_capacitance and min_capacitance equal the greatest and least
 #    load index (index_2) of the cell's tables, each input pin's max_transition and the library's
 #    default_max_transition the greatest slew index (index_1), default_max_capacitance the greatest
@@ -52,6 +58,56 @@ proc ::ixthal::entries::statetable {cellgrp} {
         lappend rows [list $a $b $c]
     }
     return [dict create inputs $ins node [lindex $nodes 0] rows $rows]
+}
+
+# A cell without state (an inverter, the static OR form): the output pin's `function` -> dict
+# function EXPR inputs {names in it} node {}. Read: names, !, &, *, |, +, parentheses and blanks
+# between tokens; anything else (a postfix ', an implied AND by juxtaposition, a constant) is an
+# error. A cell that has both a function and a statetable, or neither, is an error.
+proc ::ixthal::entries::function_of {cellgrp out} {
+    set cname [lindex $cellgrp 2 0]
+    set pin {}
+    foreach p [::ixthal::liberty::find_all [lindex $cellgrp 3] group pin] {
+        if {[lindex $p 2 0] eq $out} { lappend pin $p }
+    }
+    if {[llength $pin] != 1} { error "cell $cname has [llength $pin] pins $out" }
+    set fa [::ixthal::liberty::find_all [lindex $pin 0 3] attr function]
+    if {![llength $fa]} { return {} }
+    if {[llength $fa] != 1} { error "cell $cname pin $out has [llength $fa] function attributes" }
+    if {[llength [::ixthal::liberty::find_all [lindex $cellgrp 3] group statetable]]} {
+        error "cell $cname has both a function on $out and a statetable"
+    }
+    set text [string trim [lindex $fa 0 2] "\" "]
+    set names {}
+    set prev op
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&*|+()]|\S} $text] {
+        if {[regexp {^[A-Za-z_]} $tok]} {
+            if {$prev eq "name"} { error "cell $cname function '$text': two names without an operator" }
+            if {$tok ni $names} { lappend names $tok }
+            set prev name
+        } elseif {$tok in {! & * | + ( )}} {
+            set prev [expr {$tok eq ")" ? "name" : "op"}]
+        } else {
+            error "cell $cname function '$text': unread token '$tok'"
+        }
+    }
+    if {![llength $names]} { error "cell $cname function '$text' names no input" }
+    return [dict create function $text inputs $names node {}]
+}
+
+# The value (0/1) of a function (dict from function_of) for the input vector vec.
+proc ::ixthal::entries::fn_value {st vec} {
+    set e {}
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&*|+()]} [dict get $st function]] {
+        if {[regexp {^[A-Za-z_]} $tok]} {
+            if {![dict exists $vec $tok]} { error "function input $tok is not an input of the cell" }
+            append e "[dict get $vec $tok] "
+        } else {
+            append e "[dict get {! ! & && * && | || + || ( ( ) )} $tok] "
+        }
+    }
+    if {[catch {expr $e} v]} { error "function '[dict get $st function]' does not evaluate: $v" }
+    return [expr {$v ? 1 : 0}]
 }
 
 # Next internal state for input vector (dict pin -> 0/1) and state q (0/1): exactly one row must
@@ -100,6 +156,10 @@ proc ::ixthal::entries::state_function {cellgrp out node} {
 
 # The threshold equation: Z' for inputs vec (dict pin -> 0/1) and Z.
 proc ::ixthal::entries::equation {fn vec z} {
+    if {[dict exists $fn kind] && [dict get $fn kind] eq "inverter"} {
+        # an inverter (kind inverter in netlist/cells.json): the output is the input's inverse
+        return [expr {![dict get $vec [lindex [dict get $fn inputs] 0]]}]
+    }
     set s 0
     set any 0
     foreach p [dict get $fn inputs] w [dict get $fn weights] {
@@ -112,6 +172,7 @@ proc ::ixthal::entries::equation {fn vec z} {
 
 # Z' the Liberty gives for inputs vec and output z (through the state_function inv 0/1).
 proc ::ixthal::entries::lib_next {st inv vec z} {
+    if {[dict exists $st function]} { return [fn_value $st $vec] }
     set q [expr {$z ^ $inv}]
     return [expr {[st_next $st $vec $q] ^ $inv}]
 }
@@ -174,6 +235,7 @@ proc ::ixthal::entries::pwl_at {pts t} {
 # deck text -> dict vdd V inputs {pin {t v ...}} samples {t0 t1 ...} (s0, s1, ... in order).
 proc ::ixthal::entries::read_deck {text inputs} {
     set res [dict create inputs {} samples {}]
+    set dcin {}
     set smp {}
     foreach l [split $text \n] {
         set l [string trim $l]
@@ -185,7 +247,27 @@ proc ::ixthal::entries::read_deck {text inputs} {
         }
         if {[regexp -nocase {^\.meas\s+tran\s+s([0-9]+)\s+find\s+v\(out\)\s+at\s*=\s*(\S+)$} $l -> k t]} {
             dict set smp $k [spice_num $t]
+            dict set res tran 1
         }
+        # the inverter's DC test (signoff/behav.tcl dc_deck): a DC source on the input, swept by .dc,
+        # and samples at input levels; each sample becomes a one-point PWL of that input level
+        if {[regexp -nocase {^vin_(\S+)\s+in_\S+\s+0\s+(\S+)$} $l -> p v] && ![string match -nocase pwl* $v]} {
+            dict set dcin $p [spice_num $v]
+        }
+        if {[regexp -nocase {^\.dc\s+vin_(\S+)\s} $l -> p]} { dict set res dc $p }
+        if {[regexp -nocase {^\.meas\s+dc\s+s([0-9]+)\s+find\s+v\(out\)\s+at\s*=\s*(\S+)$} $l -> k v]} {
+            dict set smp $k [spice_num $v]
+            dict set res dcmeas 1
+        }
+    }
+    if {[dict exists $res dcmeas] || [dict exists $res dc]} {
+        if {[dict exists $res tran]} { error "deck: both .meas tran and .meas dc samples" }
+        if {![dict exists $res dc] || ![dict exists $res dcmeas]} { error "deck: a .dc sweep without .meas dc samples, or samples without the sweep" }
+        if {[llength $inputs] != 1 || [dict get $res dc] ne [lindex $inputs 0]} {
+            error "deck: the .dc sweep of [dict get $res dc] is not the sweep of the one input ([join $inputs { }])"
+        }
+        # samples are input levels: the input's "PWL" is the identity t -> t
+        dict set res inputs [lindex $inputs 0] {0.0 0.0 1e9 1e9}
     }
     if {![dict exists $res vdd]} { error "deck: no Vvdd line" }
     foreach p $inputs { if {![dict exists $res inputs $p]} { error "deck: no PWL source for input $p" } }
@@ -302,11 +384,23 @@ proc ::ixthal::entries::judge_corner {subject libpath fn bdir numbers} {
         }
         if {[llength $cg] != 1} { error "$libpath has [llength $cg] cells [dict get $fn name]" }
         set cg [lindex $cg 0]
-        set st [statetable $cg]
-        set inv [state_function $cg [dict get $fn output] [dict get $st node]]
+        set st [function_of $cg [dict get $fn output]]
+        set inv 0
+        set what "function"
+        if {$st eq {}} {
+            set what "statetable and state_function"
+            set st [statetable $cg]
+            set inv [state_function $cg [dict get $fn output] [dict get $st node]]
+        }
         set ip [::ixthal::liberty::find_all [lindex $cg 3] group pin]
-        set found 0
+        set found [expr {[dict get $st node] eq {}}]
         foreach p $ip {
+            if {[dict get $st node] eq {}} {
+                if {[string trim [::ixthal::liberty::attr [lindex $p 3] direction] \"] eq "internal"} {
+                    error "cell with a function has an internal pin [lindex $p 2 0]"
+                }
+                continue
+            }
             if {[lindex $p 2 0] eq [dict get $st node]} {
                 set found 1
                 set b [lindex $p 3]
@@ -326,7 +420,8 @@ proc ::ixthal::entries::judge_corner {subject libpath fn bdir numbers} {
         lassign [judge_behaviour $fn $st $inv $deck $zs $lo $hi] nb bb
         lassign [judge_limits [lindex $lib 3] $cg [dict get $fn output]] nl bl
         set bad [concat $be $bb $bl]
-        set fig "statetable and state_function: $ne (vector, state) pairs against the threshold equation, $nb behaviour samples; $nl limits against the table indices"
+        set label [expr {$what eq "function" ? "function [dict get $st function]" : $what}]
+        set fig "$label: $ne (vector, state) pairs against the threshold equation, $nb behaviour samples; $nl limits against the table indices"
     } err]} {
         return "GATE liberty-entries $subject FAIL [string map {\n { }} $err]"
     }

@@ -16,7 +16,10 @@
 #   - where P's weight alone stays below the threshold: the energy of P rising and falling while
 #     every other input is low and the output holds low, compared with the interpolation of the
 #     input pin's rise_power / fall_power, in the group whose `when` names that state and in the
-#     group without `when`.
+#     group without `when`; in the static OR form (TH12: every weight reaches m) every input P, while
+#     the next input (in input order, wrapping) is high and the output holds high.
+# An inverter's arcs are negative unate: rise_power is measured on the output's rise, which follows
+# the input's fall (copy <P>r measures the input's falling edge), fall_power on the input's rise.
 # A figure agrees when |bench - table| <= max(power_rel_max * |table|, power_abs_fj_max), and each
 # rise_power figure minus its fall_power figure agrees with the tables' difference within
 # max(power_rel_max * |difference|, power_diff_abs_fj_max) (spec/numbers.json, liberty): the rise
@@ -164,13 +167,24 @@ proc ::ixthal::lpower::cell_function {cellsjson cell} {
     set d [read_json $cellsjson "cell list"]
     if {![dict exists $d cells $cell]} { error "liberty-power: $cellsjson has no cell $cell" }
     set c [dict get $d cells $cell]
+    if {[dict exists $c kind] && [dict get $c kind] eq "inverter"} {
+        foreach k {inputs output} {
+            if {![dict exists $c $k]} { error "liberty-power: $cellsjson cell $cell has no '$k'" }
+        }
+        if {[llength [dict get $c inputs]] != 1} { error "liberty-power: inverter $cell has inputs {[dict get $c inputs]}, not one" }
+        return [dict create name $cell form inverter inputs [dict get $c inputs] output [dict get $c output] m 1 weights {1}]
+    }
     foreach k {inputs output m weights} {
         if {![dict exists $c $k]} { error "liberty-power: $cellsjson cell $cell has no '$k'" }
     }
     if {[llength [dict get $c inputs]] != [llength [dict get $c weights]]} {
         error "liberty-power: $cell has [llength [dict get $c inputs]] inputs and [llength [dict get $c weights]] weights"
     }
-    return [dict create name $cell inputs [dict get $c inputs] output [dict get $c output] m [dict get $c m] \
+    # the static form (every weight reaches m: an OR of two or more inputs, netlist/thgen.tcl)
+    set form static
+    foreach w [dict get $c weights] { if {$w < [dict get $c m]} { set form hysteresis } }
+    if {[llength [dict get $c inputs]] < 2} { set form hysteresis }
+    return [dict create name $cell form $form inputs [dict get $c inputs] output [dict get $c output] m [dict get $c m] \
         weights [dict get $c weights]]
 }
 
@@ -250,13 +264,36 @@ proc ::ixthal::lpower::timeline {pt} {
     return [list $t1 $t2 $t3 $t4]
 }
 
+# A copy: {id pin kind edge inedge}: kind arc (edge: the output's) or pin (edge: the input's); inedge
+# the input edge whose window and slew are measured (an inverter's output rises on the input's fall).
 proc ::ixthal::lpower::copies {fn} {
     set c {}
+    set form [expr {[dict exists $fn form] ? [dict get $fn form] : "hysteresis"}]
+    set inv [expr {$form eq "inverter"}]
     foreach p [dict get $fn inputs] w [dict get $fn weights] {
-        lappend c [list ${p}r $p arc rise] [list ${p}f $p arc fall]
-        if {$w < [dict get $fn m]} { lappend c [list ${p}u $p pin rise] [list ${p}d $p pin fall] }
+        lappend c [list ${p}r $p arc rise [expr {$inv ? "fall" : "rise"}]] [list ${p}f $p arc fall [expr {$inv ? "rise" : "fall"}]]
+        if {$form eq "hysteresis" && $w < [dict get $fn m]} { lappend c [list ${p}u $p pin rise rise] [list ${p}d $p pin fall fall] }
+        if {$form eq "static"} { lappend c [list ${p}u $p pin rise rise] [list ${p}d $p pin fall fall] }
     }
     return $c
+}
+
+# The input held high while pin P switches alone in the static form (the next input in input order,
+# wrapping; the output holds high), as the characteriser chooses it; {} in the other forms.
+proc ::ixthal::lpower::pin_high {fn pin} {
+    if {![dict exists $fn form] || [dict get $fn form] ne "static"} { return {} }
+    set ins [dict get $fn inputs]
+    set i [lsearch -exact $ins $pin]
+    return [lindex $ins [expr {($i + 1) % [llength $ins]}]]
+}
+
+# The `when` state of pin P's input-pin power group: the other inputs' levels, then the output's.
+proc ::ixthal::lpower::pin_when {fn pin} {
+    set hi [pin_high $fn $pin]
+    set when {}
+    foreach p [dict get $fn inputs] { if {$p ne $pin} { lappend when [expr {$p eq $hi ? $p : "!$p"}] } }
+    lappend when [expr {$hi ne {} ? [dict get $fn output] : "![dict get $fn output]"}]
+    return [join $when &]
 }
 
 # caps: dict copy -> driver load (pF)
@@ -274,10 +311,12 @@ proc ::ixthal::lpower::deck {fn dutfile ports corner numbers pt caps} {
     append t "vchain chainvdd 0 $vdd\n"
     append t "vstep st 0 pwl(0 0 ${t1}n 0 [expr {$t1 + 0.02}]n $vdd ${t3}n $vdd [expr {$t3 + 0.02}]n 0)\n"
     append t "vlow lowin 0 0\n"
+    append t "vhigh highin 0 $vdd\n"
     set meas {}
     foreach c [copies $fn] {
-        lassign $c id pin kind edge
+        lassign $c id pin kind edge inedge
         set high [expr {$kind eq "arc" ? [rise_side $fn $pin] : {}}]
+        set held [expr {$kind eq "pin" ? [pin_high $fn $pin] : {}}]
         # the chain: st -> a1 -> in (two inversions: the cell's input follows st)
         append t "xa1n$id a1$id st 0 0 sg13_lv_nmos w=1.48u l=0.13u ng=2\n"
         append t "xa1p$id a1$id st chainvdd chainvdd sg13_lv_pmos w=2.24u l=0.13u ng=2\n"
@@ -290,7 +329,9 @@ proc ::ixthal::lpower::deck {fn dutfile ports corner numbers pt caps} {
             if {$p eq $pin} {
                 lappend conn in$id
             } elseif {$p in [dict get $fn inputs]} {
-                if {$p in $high} {
+                if {$p eq $held} {
+                    lappend conn highin
+                } elseif {$p in $high} {
                     append t "vs$id$p s$id$p 0 pwl(0 0 0.5n 0 0.52n $vdd ${t2}n $vdd [expr {$t2 + 0.02}]n 0)\n"
                     lappend conn s$id$p
                 } else {
@@ -309,7 +350,7 @@ proc ::ixthal::lpower::deck {fn dutfile ports corner numbers pt caps} {
         append t "x$id [join $conn] $name\n"
         append t "cz$id z$id 0 [format %.6g [dict get $pt load]]p\n"
         # the measured edge's window: t1 to just before t2 (rise of the cell's input), t3 to t4
-        if {$edge eq "rise"} {
+        if {$inedge eq "rise"} {
             set wa $t1; set wb [expr {$t2 - 0.05}]
             append meas ".meas tran sl_$id trig v(in$id) val=$lo rise=1 targ v(in$id) val=$hi rise=1\n"
         } else {
@@ -322,6 +363,7 @@ proc ::ixthal::lpower::deck {fn dutfile ports corner numbers pt caps} {
         append meas ".meas tran zb_$id find v(z$id) at=[expr {$t2 - 0.05}]n\n"
         append meas ".meas tran zc_$id find v(z$id) at=[expr {$t4 - 0.05}]n\n"
         append meas ".meas tran zx_$id max v(z$id) from=0 to=${t4}n\n"
+        append meas ".meas tran zm_$id min v(z$id) from=[expr {$t1 - 0.05}]n to=${t4}n\n"
     }
     append t ".tran 2p ${t4}n 0 10p\n"
     append t $meas
@@ -340,9 +382,9 @@ proc ::ixthal::lpower::parse {log fn corner pt} {
     }
     set res {}
     foreach c [copies $fn] {
-        lassign $c id pin kind edge
+        lassign $c id pin kind edge inedge
         set k [string tolower $id]
-        foreach q {sl qdd qss za zb zc zx} {
+        foreach q {sl qdd qss za zb zc zx zm} {
             if {![dict exists $got ${q}_$k]} { error "liberty-power: ngspice measured no ${q}_$id" }
         }
         set edd [expr {-$vdd * [dict get $got qdd_$k]}]
@@ -350,9 +392,18 @@ proc ::ixthal::lpower::parse {log fn corner pt} {
         set e [expr {($edd + $ess) / 2.0 * 1e15}]
         set lo [expr {0.1 * $vdd}]
         set hi [expr {0.9 * $vdd}]
-        if {$kind eq "arc"} {
+        if {$kind eq "arc" && $edge ne $inedge} {
+            # negative unate: the output falls on the input's rise and rises on its fall
+            if {!([dict get $got za_$k] > $hi && [dict get $got zb_$k] < $lo && [dict get $got zc_$k] > $hi)} {
+                error "liberty-power: copy $id: the output did not fall and rise (levels [dict get $got za_$k], [dict get $got zb_$k], [dict get $got zc_$k] V)"
+            }
+        } elseif {$kind eq "arc"} {
             if {!([dict get $got za_$k] < $lo && [dict get $got zb_$k] > $hi && [dict get $got zc_$k] < $lo)} {
                 error "liberty-power: copy $id: the output did not rise and fall (levels [dict get $got za_$k], [dict get $got zb_$k], [dict get $got zc_$k] V)"
+            }
+        } elseif {[pin_high $fn $pin] ne {}} {
+            if {[dict get $got zm_$k] < $hi} {
+                error "liberty-power: copy $id: the output left its high level (down to [dict get $got zm_$k] V)"
             }
         } elseif {[dict get $got zx_$k] > $lo} {
             error "liberty-power: copy $id: the output left its low level (up to [dict get $got zx_$k] V)"
@@ -444,7 +495,7 @@ proc ::ixthal::lpower::lib_tables {fn cg} {
     set ob [pin_body $cg $out]
     set tabs {}
     foreach c [copies $fn] {
-        lassign $c id pin kind edge
+        lassign $c id pin kind edge inedge
         set l {}
         if {$kind eq "arc"} {
             set g [power_group $ob related_pin $pin "[dict get $fn name] $pin->$out"]
@@ -452,10 +503,7 @@ proc ::ixthal::lpower::lib_tables {fn cg} {
                 [::ixthal::liberty::find_one $g group ${edge}_power "$pin->$out"] "$pin->$out ${edge}_power"]]
         } else {
             set ib [pin_body $cg $pin]
-            set when {}
-            foreach p [dict get $fn inputs] { if {$p ne $pin} { lappend when "!$p" } }
-            lappend when "!$out"
-            set when [join $when &]
+            set when [pin_when $fn $pin]
             foreach {w label} [list $when "when $when" {} "no when"] {
                 set g [power_group $ib when $w "[dict get $fn name] pin $pin ($label)"]
                 lappend l [list "$pin ${edge}_power ($label)" 1d [::ixthal::liberty::power_vector \

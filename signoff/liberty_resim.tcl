@@ -21,10 +21,20 @@ proc ::ixthal::resim::cell_fn {cellname cellsjson} {
     set d [::json::json2dict $t]
     if {![dict exists $d cells $cellname]} { error "resim: $cellsjson has no cell $cellname" }
     set c [dict get $d cells $cellname]
+    if {[dict exists $c kind] && [dict get $c kind] eq "inverter"} {
+        # an inverter as a one-input function for the benches: the input alone moves the output
+        # (its sense is measured, never taken from here); kind says it inverts
+        foreach k {inputs output} {
+            if {![dict exists $c $k]} { error "resim: $cellsjson cell $cellname has no '$k'" }
+        }
+        if {[llength [dict get $c inputs]] != 1} { error "resim: inverter $cellname has inputs {[dict get $c inputs]}, not one" }
+        return [dict create name $cellname kind inverter inputs [dict get $c inputs] output [dict get $c output] \
+            m 1 weights {1}]
+    }
     foreach k {inputs output m weights} {
         if {![dict exists $c $k]} { error "resim: $cellsjson cell $cellname has no '$k'" }
     }
-    return [dict create name $cellname inputs [dict get $c inputs] output [dict get $c output] \
+    return [dict create name $cellname kind threshold inputs [dict get $c inputs] output [dict get $c output] \
         m [dict get $c m] weights [dict get $c weights]]
 }
 
@@ -176,6 +186,13 @@ proc ::ixthal::resim::prepare {spec netlist corner numbers dir load cr cf} {
     append t ".meas tran slew_fall trig v(drf) val=$hi fall=1 targ v(drf) val=$lo fall=1\n"
     append t ".meas tran delay_fall trig v(drf) val=$mid fall=1 targ v(zf) val=$mid fall=1\n"
     append t ".meas tran trans_fall trig v(zf) val=$hi fall=1 targ v(zf) val=$lo fall=1\n"
+    # the same edges for a negative-unate arc (an inverter): the output's rise follows the input's
+    # fall (copy f, tuned on the falling input edge), its fall the input's rise (copy r); parse_log
+    # takes this set when the measured sense is negative_unate
+    append t ".meas tran n_delay_rise trig v(drf) val=$mid fall=1 targ v(zf) val=$mid rise=1\n"
+    append t ".meas tran n_trans_rise trig v(zf) val=$lo rise=1 targ v(zf) val=$hi rise=1\n"
+    append t ".meas tran n_delay_fall trig v(drr) val=$mid rise=1 targ v(zr) val=$mid fall=1\n"
+    append t ".meas tran n_trans_fall trig v(zr) val=$hi fall=1 targ v(zr) val=$lo fall=1\n"
     # output levels: before and after the input's rising edge (1 ns), held through the other
     # inputs' pulse (4.95 ns), after the input's falling edge (9.95 ns)
     foreach x {r f} {
@@ -246,9 +263,22 @@ proc ::ixthal::resim::parse_log {log vdd load high low {dir {}}} {
     }
     dict set res levels $lv
     dict set res sense [sense_of $lv]
-    foreach k {slew_rise delay_rise trans_rise slew_fall delay_fall trans_fall} {
+    # keys by the OUTPUT edge: slew_<edge> is the slew of the input edge that causes the output's
+    # <edge>; for a negative-unate arc that is the opposite input edge, and the n_ measurements
+    set from [dict create slew_rise slew_rise delay_rise delay_rise trans_rise trans_rise \
+        slew_fall slew_fall delay_fall delay_fall trans_fall trans_fall]
+    if {[dict get $res sense] eq "negative_unate"} {
+        set from [dict create slew_rise slew_fall delay_rise n_delay_rise trans_rise n_trans_rise \
+            slew_fall slew_rise delay_fall n_delay_fall trans_fall n_trans_fall]
+    }
+    # the driven input's own slews (copy r rising, copy f falling), for the second round's driver loads
+    foreach k {slew_rise slew_fall} {
         if {![dict exists $got $k]} { error "resim: ngspice measured no $k (see [file join $dir resim.log])" }
-        dict set res $k [expr {[dict get $got $k] * 1e9}]
+        dict set res in_$k [expr {[dict get $got $k] * 1e9}]
+    }
+    dict for {k src} $from {
+        if {![dict exists $got $src]} { error "resim: ngspice measured no $src (see [file join $dir resim.log])" }
+        dict set res $k [expr {[dict get $got $src] * 1e9}]
     }
     return $res
 }

@@ -91,15 +91,27 @@ proc ::ixthal::xcheck::cell_function {cellname cellsjson} {
     if {[catch {::json::json2dict $t} d]} { error "xcheck: $cellsjson is not valid JSON" }
     if {![dict exists $d cells $cellname]} { error "xcheck: $cellsjson has no cell $cellname" }
     set c [dict get $d cells $cellname]
+    if {[dict exists $c kind] && [dict get $c kind] eq "inverter"} {
+        foreach k {inputs output} {
+            if {![dict exists $c $k]} { error "xcheck: $cellsjson cell $cellname has no '$k'" }
+        }
+        if {[llength [dict get $c inputs]] != 1} { error "xcheck: inverter $cellname has inputs {[dict get $c inputs]}, not one" }
+        return [dict create name $cellname kind inverter inputs [dict get $c inputs] output [dict get $c output]]
+    }
     foreach k {inputs output m weights} {
         if {![dict exists $c $k]} { error "xcheck: $cellsjson cell $cellname has no '$k'" }
     }
-    return [dict create name $cellname inputs [dict get $c inputs] output [dict get $c output] \
+    return [dict create name $cellname kind threshold inputs [dict get $c inputs] output [dict get $c output] \
         m [dict get $c m] weights [dict get $c weights]]
 }
 
-# Output levels a threshold gate with hysteresis holds for an input vector (dict pin -> 0/1).
+# Output levels a threshold gate with hysteresis holds for an input vector (dict pin -> 0/1); an
+# inverter's one level.
 proc ::ixthal::xcheck::held {fn vec} {
+    if {[dict exists $fn kind] && [dict get $fn kind] eq "inverter"} {
+        # an inverter holds nothing: its output is the input's inverse
+        return [list [expr {![dict get $vec [lindex [dict get $fn inputs] 0]]}]]
+    }
     set s 0
     set any 0
     foreach p [dict get $fn inputs] w [dict get $fn weights] {

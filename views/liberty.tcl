@@ -1,6 +1,7 @@
-# Ixthal Liberty writer: one library per corner of spec/numbers.json, holding every threshold cell
-# characterised by char/ (NLDM 7x7 tables, internal power per arc and per input pin, pin
-# capacitance, leakage per state, a statetable with an internal node for the hysteresis) and every
+# Ixthal Liberty writer: one library per corner of spec/numbers.json, holding every threshold and
+# inverter cell characterised by char/ (NLDM 7x7 tables, internal power per arc and per input pin, pin
+# capacitance, leakage per state, a statetable with an internal node for the hysteresis, or a
+# `function` on the output for a cell without state: the inverter and the static OR form) and every
 # fill cell (area only).
 #
 #   tclsh views/liberty.tcl ?-results DIR? ?-out DIR? ?-area CELL=um2,...? ?-cells FILE?
@@ -67,6 +68,25 @@ proc ::ixthal::libw::set_terms {inputs weights m} {
         if {$keep} { lappend min $a }
     }
     return $min
+}
+
+# The Liberty function of a cell without state, or {} for a threshold gate with hysteresis (written
+# with a statetable): a cell of kind inverter gives "!A"; a threshold cell whose every weight reaches
+# its threshold (the static form of netlist/thgen.tcl, an OR) gives the OR of its inputs, "(A|B)".
+proc ::ixthal::libw::function_text {cell r} {
+    set inputs [dict get $r inputs]
+    switch -- [dict get $r kind] {
+        inverter {
+            if {[llength $inputs] != 1} { error "liberty: inverter $cell has inputs {$inputs}, not one" }
+            return "![lindex $inputs 0]"
+        }
+        threshold {
+            set m [dict get $r m]
+            foreach w [dict get $r weights] { if {$w < $m} { return {} } }
+            return "([join [lmap s [set_terms $inputs [dict get $r weights] $m] {join $s &}] |])"
+        }
+        default { error "liberty: cell $cell is of kind [dict get $r kind]; only threshold and inverter cells are written" }
+    }
 }
 
 # statetable rows for a threshold gate with hysteresis: H when the weighted sum reaches m, L when
@@ -228,11 +248,9 @@ proc ::ixthal::libw::cell_text {cell r area tmpl numbers corner} {
             error "liberty: the $cell results are for $k [dict get $r $k], the corner has [dict get $corner $k]"
         }
     }
-    if {[dict get $r kind] ne "threshold"} { error "liberty: cell $cell is of kind [dict get $r kind]; only threshold cells are written" }
     set inputs [dict get $r inputs]
     set out [dict get $r output]
-    set m [dict get $r m]
-    set w [dict get $r weights]
+    set func [function_text $cell $r]
     set leak [dict get $r leakage]
     if {[llength $leak] == 0} { error "liberty: cell $cell has no leakage states" }
     set sum 0.0
@@ -244,14 +262,18 @@ proc ::ixthal::libw::cell_text {cell r area tmpl numbers corner} {
     foreach l $leak {
         append t "    leakage_power () \{\n      value : [g6 [expr {[dict get $l power_w] * 1e12}]];\n      when : \"[dict get $l when]\";\n    \}\n"
     }
-    set terms [set_terms $inputs $w $m]
-    set setf [join [lmap s $terms {join $s &}] |]
-    append t "    /* hysteresis: IQ' = ($setf) | (IQ & ([join $inputs |])); $out = IQ */\n"
-    set rows [statetable_rows $inputs $w $m]
-    append t "    statetable (\"[join $inputs { }]\", \"IQ\") \{\n"
-    append t "      table : \"[join $rows ", \\\n               "]\";\n"
-    append t "    \}\n"
-    append t "    pin (IQ) \{\n      direction : \"internal\";\n      internal_node : \"IQ\";\n    \}\n"
+    if {$func eq {}} {
+        set m [dict get $r m]
+        set w [dict get $r weights]
+        set terms [set_terms $inputs $w $m]
+        set setf [join [lmap s $terms {join $s &}] |]
+        append t "    /* hysteresis: IQ' = ($setf) | (IQ & ([join $inputs |])); $out = IQ */\n"
+        set rows [statetable_rows $inputs $w $m]
+        append t "    statetable (\"[join $inputs { }]\", \"IQ\") \{\n"
+        append t "      table : \"[join $rows ", \\\n               "]\";\n"
+        append t "    \}\n"
+        append t "    pin (IQ) \{\n      direction : \"internal\";\n      internal_node : \"IQ\";\n    \}\n"
+    }
     foreach p $inputs {
         if {![dict exists $r pins $p]} { error "liberty: cell $cell has no capacitance for pin $p" }
         set c [dict get $r pins $p]
@@ -266,7 +288,11 @@ proc ::ixthal::libw::cell_text {cell r area tmpl numbers corner} {
         append t "    \}\n"
     }
     append t "    pin ($out) \{\n      direction : \"output\";\n"
-    append t "      state_function : \"IQ\";\n"
+    if {$func eq {}} {
+        append t "      state_function : \"IQ\";\n"
+    } else {
+        append t "      function : \"$func\";\n"
+    }
     append t "      min_capacitance : [g6 [tcl::mathfunc::min {*}$loads]];\n"
     append t "      max_capacitance : [g6 [tcl::mathfunc::max {*}$loads]];\n"
     foreach p $inputs {
@@ -397,7 +423,7 @@ proc ::ixthal::libw::main {argv} {
         }
         switch -- [dict get $d kind] {
             fill { dict set fills $c $a }
-            threshold { dict set areas $c $a; lappend thr $c }
+            threshold - inverter { dict set areas $c $a; lappend thr $c }
             default { error "liberty: cell $c has an unknown kind '[dict get $d kind]'" }
         }
     }

@@ -27,6 +27,8 @@
 # the model is combinational: Verilog's `or` gate (1 when an input is 1, else x when an input is x, else
 # 0: the same as resolving x both ways), no UDP, no state, and the same specify block as above.
 #
+# Inverters (kind inverter): Verilog's `not` gate, Y = not A, and the same specify block.
+#
 # Fill cells (kind fill): an empty module with no ports. The block netlist instantiates fill cells
 # with no connections, and the kit's own fill model (sg13g2_fill_1) has no ports either; a fill cell
 # has no logic, so there is nothing for supply ports to power in simulation.
@@ -411,6 +413,17 @@ proc ::ixthal::verilog::static_text {cell m weights inputs output delays point_c
     return "[join $L \n]\n"
 }
 
+# Text of the model of an inverter (kind inverter): Verilog's `not` gate, output = not input (x for
+# x), combinational, and the same specify block as above (rise and fall are the output's edges).
+proc ::ixthal::verilog::inverter_text {cell inputs output delays point_comment} {
+    set L {}
+    lappend L "// Ixthal $cell: inverter, $output = !$inputs. Written by views/verilog.tcl from netlist/cells.json; do not edit."
+    lappend L "`timescale 1ns/1ps"
+    lappend L ""
+    lappend L {*}[Module $cell $inputs $output "not u_not" $delays $point_comment]
+    return "[join $L \n]\n"
+}
+
 proc ::ixthal::verilog::fill_text {cell} {
     set L {}
     lappend L "// Ixthal $cell: fill cell, no logic. Written by views/verilog.tcl; do not edit."
@@ -442,8 +455,15 @@ proc ::ixthal::verilog::model {cell opts} {
     if {![dict exists $c kind]} { error "cell list $cpath: cell $cell has no kind" }
     set kind [dict get $c kind]
     if {$kind eq "fill"} { return [fill_text $cell] }
-    if {$kind ne "threshold"} { error "cell $cell: kind '$kind' has no Verilog writer" }
-    if {[dict get $opts -gnet] ne {}} {
+    if {$kind ni {threshold inverter}} { error "cell $cell: kind '$kind' has no Verilog writer" }
+    if {$kind eq "inverter"} {
+        foreach k {inputs output} {
+            if {![dict exists $c $k]} { error "cell list $cpath: cell $cell has no $k" }
+            set $k [dict get $c $k]
+        }
+        if {[llength $inputs] != 1} { error "cell $cell: an inverter has one input, not {$inputs}" }
+        set m 1; set weights {1}
+    } elseif {[dict get $opts -gnet] ne {}} {
         source [file join $root netlist gnet.tcl]
         set g [::ixthal::gnet::read [dict get $opts -gnet]]
         if {[dict get $g cell] ne $cell} { error "gnet [dict get $opts -gnet] describes cell [dict get $g cell], not $cell" }
@@ -495,6 +515,9 @@ proc ::ixthal::verilog::model {cell opts} {
         "Delays in ns: cell_rise, cell_fall of each arc IN -> $output in [file tail $lpath]," \
         "at input slew [lindex $slews $si] ns (index_1 point $si) and load [lindex $loads $li] pF (index_2 point $li):" \
         "the table point spec/numbers.json verilog.table_point {slew_index $si load_index $li}."]
+    if {$kind eq "inverter"} {
+        return [inverter_text $cell $inputs $output $delays $comment]
+    }
     if {$static} {
         return [static_text $cell $m $weights $inputs $output $delays $comment $given]
     }

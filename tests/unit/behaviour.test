@@ -418,6 +418,66 @@ C1 A B 0.01f $ **FLOATING
 .ends
 }
 
+# ---------------------------------------------------------------- the inverter's DC test and drive check
+# Hand-written INV_X1 netlists (kind inverter in netlist/cells.json): the kit inv_1's devices; the same
+# with the PMOS missing; a buffer (two inverters, the wrong polarity); a subcircuit without devices.
+set INVH [wfile [file join $TMP inv_hand.spice] ".subckt INV_X1 A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+C0 Y VSS 0.4f
+.ends
+"]
+set INVNOP [wfile [file join $TMP inv_nop.spice] ".subckt INV_X1 A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+"]
+set INVBUF [wfile [file join $TMP inv_buf.spice] ".subckt INV_X1 A Y VDD VSS
+X0 m A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 m A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X2 Y m VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X3 Y m VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends
+"]
+set INVNONE [wfile [file join $TMP inv_none.spice] ".subckt INV_X1 A Y VDD VSS
+C0 Y VSS 0.4f
+.ends
+"]
+
+test inv-dc-1 {DC test: the sample points are 0, the low and high input limits and VDD, expected high, high, low, low} -body {
+    ::ixthal::behav::dc_points [dict create logic_low_max_frac 0.2 logic_high_min_frac 0.8] 1.0
+} -result {{0.0 1} {0.2 1} {0.8 0} {1.0 0}}
+
+test inv-dc-2 {DC test levels: just inside both limits passes; just past the high limit fails, just past the low limit fails} -body {
+    set e {1 1 0 0}
+    list [dict get [::ixthal::behav::judge $e {0.801 0.801 0.199 0.199} 1.0 0.2 0.8] ok] \
+        [dict get [::ixthal::behav::judge $e {0.801 0.799 0.199 0.199} 1.0 0.2 0.8] ok] \
+        [dict get [::ixthal::behav::judge $e {0.801 0.801 0.201 0.199} 1.0 0.2 0.8] ok]
+} -result {1 0 0}
+
+test inv-dc-3 {DC test in ngspice at tt: the hand inverter passes, the buffer (wrong polarity) fails} -body {
+    lassign [gate_run INV_X1 -pex $INVH -numbers $NUM -run [file join $TMP i3a] -corners tt -only spice] rc1 out1
+    lassign [gate_run INV_X1 -pex $INVBUF -numbers $NUM -run [file join $TMP i3b] -corners tt -only spice] rc2 out2
+    list $rc1 [gates $out1] [string match "*DC test: 4/4 samples*" $out1] $rc2 [gates $out2]
+} -result {0 {{GATE behaviour INV_X1/tt PASS}} 1 1 {{GATE behaviour INV_X1/tt FAIL}}}
+
+test inv-dc-4 {DC test: a missing netlist, a netlist without devices, or a failed .meas fails every corner} -body {
+    lassign [gate_run INV_X1 -pex [file join $TMP none.spice] -numbers $NUM -run [file join $TMP i4a] -only spice] rc1 out1
+    lassign [gate_run INV_X1 -pex $INVNONE -numbers $NUM -run [file join $TMP i4b] -only spice] rc2 out2
+    lassign [gate_run -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE drop] INV_X1 -pex $INVH -numbers $NUM -run [file join $TMP i4c] -only spice] rc3 out3
+    list $rc1 [gates $out1] $rc2 [llength [lsearch -all [gates $out2] *FAIL]] $rc3 [gates $out3]
+} -result {1 {{GATE behaviour INV_X1/tt FAIL} {GATE behaviour INV_X1/ss FAIL} {GATE behaviour INV_X1/ff FAIL}} 1 3 1 {{GATE behaviour INV_X1/tt FAIL} {GATE behaviour INV_X1/ss FAIL} {GATE behaviour INV_X1/ff FAIL}}}
+
+test inv-dc-5 {DC test with the stand-in ngspice: every corner as expected passes} -body {
+    lassign [gate_run -env [list PATH $FAKEDIR:$::env(PATH) FAKE_NGSPICE ok] INV_X1 -pex $INVH -numbers $NUM -run [file join $TMP i5] -only spice] rc out
+    list $rc [gates $out]
+} -result {0 {{GATE behaviour INV_X1/tt PASS} {GATE behaviour INV_X1/ss PASS} {GATE behaviour INV_X1/ff PASS}}}
+
+test inv-drive-1 {drive check of an inverter: the hand inverter drives Y to one rail in both states; without its PMOS Y floats at A=0} -body {
+    lassign [run drive.tcl INV_X1 -pex $INVH] rc1 out1
+    lassign [run drive.tcl INV_X1 -pex $INVNOP] rc2 out2
+    list $rc1 [gates $out1] $rc2 [gates $out2] [string match "*A=0 Y floats*" $out2]
+} -result {0 {{GATE drive INV_X1 PASS}} 1 {{GATE drive INV_X1 FAIL}} 1}
+
 test pex-1 {ports rewritten in the CDL order} -body {
     lassign [::ixthal::pex::finish $MAGICOUT TH22 {A B Z VDD VSS} test] text fig
     list [lsearch -inline -regexp [split $text \n] {^\.subckt}] $fig
