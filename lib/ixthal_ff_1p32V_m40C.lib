@@ -12,6 +12,8 @@
    rise_power and fall_power (7x1 on input transition) are that energy while the input rises or
    falls and the output holds (the `when` state; a group without `when` repeats it, as the kit
    writes such a pin).
+   INV_X1 characterised from build/INV_X1/ext/INV_X1.pex.spice.
+   TH12 characterised from build/TH12/ext/TH12.pex.spice.
    TH22 characterised from build/TH22/ext/TH22.pex.spice.
 */
 library (ixthal_ff_1p32V_m40C) {
@@ -65,6 +67,395 @@ library (ixthal_ff_1p32V_m40C) {
   power_lut_template (ixthal_passive_power_7x1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  cell (INV_X1) {
+    area : 9.6768;
+    cell_footprint : "INV_X1";
+    cell_leakage_power : 114.961;
+    leakage_power () {
+      value : 75.5548;
+      when : "!A&Y";
+    }
+    leakage_power () {
+      value : 154.367;
+      when : "A&!Y";
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00447256;
+      rise_capacitance : 0.00451436;
+      rise_capacitance_range (0.00360105, 0.00567912);
+      fall_capacitance : 0.00443077;
+      fall_capacitance_range (0.00355067, 0.00566946);
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0181121, 0.0600207, 0.0874065, 0.132543, 0.208029, 0.333772, 0.543318", \
+            "0.0320059, 0.0953907, 0.126418, 0.173555, 0.249766, 0.375746, 0.585378", \
+            "0.0391036, 0.120342, 0.157364, 0.210093, 0.289751, 0.41696, 0.626833", \
+            "0.0479758, 0.156145, 0.204075, 0.269002, 0.360864, 0.496775, 0.709683", \
+            "0.0579528, 0.203417, 0.268216, 0.35438, 0.47099, 0.632149, 0.865793", \
+            "0.0670082, 0.262636, 0.350592, 0.467939, 0.625126, 0.834742, 1.12004", \
+            "0.0708675, 0.332949, 0.452012, 0.611568, 0.826171, 1.11139, 1.48977" \
+          );
+        }
+        rise_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0124993, 0.0671158, 0.106886, 0.172912, 0.283554, 0.467966, 0.775332", \
+            "0.0270555, 0.082073, 0.117861, 0.179472, 0.286233, 0.468706, 0.775467", \
+            "0.0369884, 0.100519, 0.135998, 0.194841, 0.297072, 0.473748, 0.777063", \
+            "0.0533075, 0.133439, 0.172517, 0.232097, 0.330086, 0.498029, 0.789896", \
+            "0.0799689, 0.186533, 0.23513, 0.303283, 0.404926, 0.567756, 0.843923", \
+            "0.124604, 0.268719, 0.333093, 0.420359, 0.541496, 0.717094, 0.990775", \
+            "0.202898, 0.398023, 0.485362, 0.602123, 0.760532, 0.976761, 1.2821" \
+          );
+        }
+        cell_fall (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0175858, 0.0538186, 0.0767565, 0.114532, 0.177711, 0.28296, 0.458351", \
+            "0.0325367, 0.0902532, 0.117916, 0.158813, 0.223614, 0.329355, 0.504823", \
+            "0.0411972, 0.115692, 0.149262, 0.196514, 0.266319, 0.374718, 0.551096", \
+            "0.0530604, 0.153106, 0.196932, 0.256045, 0.338717, 0.458494, 0.64142", \
+            "0.0691081, 0.205222, 0.264763, 0.343695, 0.450052, 0.595924, 0.804387", \
+            "0.0903038, 0.275678, 0.357464, 0.465669, 0.609918, 0.801449, 1.06067", \
+            "0.118448, 0.369529, 0.481804, 0.630822, 0.829371, 1.09151, 1.43788" \
+          );
+        }
+        fall_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0106415, 0.0537544, 0.0850849, 0.137407, 0.225235, 0.371664, 0.615745", \
+            "0.0238944, 0.0703431, 0.0990396, 0.147129, 0.230353, 0.373568, 0.616161", \
+            "0.0335966, 0.0879475, 0.117312, 0.165036, 0.244584, 0.382216, 0.619897", \
+            "0.0495022, 0.118449, 0.15178, 0.201873, 0.281302, 0.413424, 0.640275", \
+            "0.0759393, 0.168277, 0.209951, 0.268246, 0.354493, 0.488309, 0.707284", \
+            "0.120394, 0.247718, 0.302874, 0.377482, 0.481133, 0.630766, 0.857378", \
+            "0.198041, 0.375306, 0.451152, 0.551357, 0.686649, 0.871771, 1.1327" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00281701, 0.00343502, 0.0035092, 0.00355644, 0.0035851, 0.003602, 0.003612", \
+            "0.00311311, 0.00313612, 0.0032378, 0.00335144, 0.0034424, 0.003513, 0.003563", \
+            "0.00378715, 0.00330582, 0.003298, 0.00333944, 0.0034309, 0.003506, 0.00356", \
+            "0.00536717, 0.00409112, 0.0038576, 0.00369134, 0.0036071, 0.003607, 0.00366", \
+            "0.00881977, 0.00636522, 0.0057239, 0.00512754, 0.0046244, 0.004256, 0.004043", \
+            "0.0160649, 0.0119939, 0.0106735, 0.00929914, 0.0079554, 0.006758, 0.00579", \
+            "0.0309446, 0.0248543, 0.0225193, 0.0198648, 0.0170164, 0.014174, 0.011541" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00271484, 0.00335882, 0.0034226, 0.00346334, 0.0034883, 0.003504, 0.003513", \
+            "0.002814, 0.00302192, 0.0031508, 0.00328284, 0.003373, 0.003439, 0.003485", \
+            "0.00341661, 0.00309792, 0.003143, 0.00322774, 0.0033484, 0.003436, 0.003492", \
+            "0.00490277, 0.00370612, 0.0035453, 0.00345604, 0.0034398, 0.003493, 0.003592", \
+            "0.00824252, 0.00567392, 0.0050972, 0.00460424, 0.0042227, 0.003969, 0.003853", \
+            "0.0153402, 0.0108492, 0.0095015, 0.00819104, 0.0069984, 0.006003, 0.00524", \
+            "0.0300001, 0.0231237, 0.0205689, 0.0177726, 0.0149484, 0.012321, 0.010031" \
+          );
+        }
+      }
+    }
+  }
+  cell (TH12) {
+    area : 14.5152;
+    cell_footprint : "TH12";
+    cell_leakage_power : 288.907;
+    leakage_power () {
+      value : 305.476;
+      when : "!A&!B&!Z";
+    }
+    leakage_power () {
+      value : 222.995;
+      when : "!A&B&Z";
+    }
+    leakage_power () {
+      value : 297.705;
+      when : "A&!B&Z";
+    }
+    leakage_power () {
+      value : 329.453;
+      when : "A&B&Z";
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00540988;
+      rise_capacitance : 0.00558665;
+      rise_capacitance_range (0.00403446, 0.00603981);
+      fall_capacitance : 0.00523312;
+      fall_capacitance_range (0.00360958, 0.00601539);
+      internal_power () {
+        when : "B&Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00160109, 0.00160104, 0.00160117, 0.00160142, 0.00160179, 0.00160231, 0.00160379" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.0015972, -0.00160036, -0.00160053, -0.0016004, -0.0016, -0.00159952, -0.00159813" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00160109, 0.00160104, 0.00160117, 0.00160142, 0.00160179, 0.00160231, 0.00160379" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.0015972, -0.00160036, -0.00160053, -0.0016004, -0.0016, -0.00159952, -0.00159813" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00556146;
+      rise_capacitance : 0.00557008;
+      rise_capacitance_range (0.00401556, 0.00611686);
+      fall_capacitance : 0.00555284;
+      fall_capacitance_range (0.00410765, 0.00616186);
+      internal_power () {
+        when : "A&Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.000261462, 0.000138783, 0.000117691, 0.000100564, 8.69464e-05, 7.61092e-05, 6.86374e-05" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000163603, -0.000116791, -0.000101026, -8.62132e-05, -7.25736e-05, -6.00072e-05, -4.69649e-05" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.000261462, 0.000138783, 0.000117691, 0.000100564, 8.69464e-05, 7.61092e-05, 6.86374e-05" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000163603, -0.000116791, -0.000101026, -8.62132e-05, -7.25736e-05, -6.00072e-05, -4.69649e-05" \
+          );
+        }
+      }
+    }
+    pin (Z) {
+      direction : "output";
+      function : "(A|B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0415464, 0.0832597, 0.110679, 0.15583, 0.231318, 0.357064, 0.566607", \
+            "0.0663975, 0.109249, 0.136744, 0.182098, 0.257542, 0.383284, 0.592797", \
+            "0.0813657, 0.125504, 0.153073, 0.198549, 0.274308, 0.400203, 0.609637", \
+            "0.101981, 0.148992, 0.17653, 0.221965, 0.297699, 0.42359, 0.633236", \
+            "0.128338, 0.181357, 0.209059, 0.254489, 0.330227, 0.456536, 0.666469", \
+            "0.159686, 0.223314, 0.252444, 0.298487, 0.374944, 0.501657, 0.712063", \
+            "0.19323, 0.272666, 0.306302, 0.354851, 0.43345, 0.562643, 0.77562" \
+          );
+        }
+        rise_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0123499, 0.0677215, 0.107583, 0.173629, 0.284264, 0.468674, 0.776038", \
+            "0.015634, 0.0686104, 0.10798, 0.174133, 0.284493, 0.468788, 0.776013", \
+            "0.0183351, 0.0691391, 0.108533, 0.17452, 0.285123, 0.46902, 0.776303", \
+            "0.0227672, 0.0710182, 0.109458, 0.174636, 0.285241, 0.469945, 0.776988", \
+            "0.0296936, 0.0756567, 0.112029, 0.176077, 0.285899, 0.469974, 0.777006", \
+            "0.0403083, 0.0865063, 0.120069, 0.181676, 0.289904, 0.472672, 0.77852", \
+            "0.0565309, 0.10826, 0.138459, 0.195541, 0.301033, 0.482762, 0.786963" \
+          );
+        }
+        cell_fall (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0644584, 0.10712, 0.130974, 0.16922, 0.232629, 0.338004, 0.51346", \
+            "0.0897712, 0.13387, 0.158032, 0.196394, 0.259851, 0.365216, 0.540664", \
+            "0.106549, 0.152072, 0.176535, 0.215389, 0.279113, 0.384567, 0.559983", \
+            "0.130566, 0.1787, 0.203459, 0.242453, 0.306537, 0.412935, 0.588432", \
+            "0.164299, 0.217469, 0.242791, 0.281976, 0.346051, 0.45258, 0.629594", \
+            "0.211015, 0.273123, 0.300351, 0.340822, 0.405713, 0.512362, 0.689106", \
+            "0.275632, 0.351336, 0.383054, 0.4272, 0.495114, 0.604804, 0.78447" \
+          );
+        }
+        fall_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.016547, 0.0597488, 0.0901347, 0.141488, 0.228732, 0.374967, 0.618991", \
+            "0.0189561, 0.0613996, 0.091476, 0.142527, 0.229251, 0.375141, 0.619101", \
+            "0.0214954, 0.0630543, 0.0929426, 0.143289, 0.230172, 0.375831, 0.619473", \
+            "0.0254992, 0.0656025, 0.0946903, 0.144975, 0.231592, 0.377371, 0.621064", \
+            "0.0322283, 0.070642, 0.0981901, 0.147274, 0.232696, 0.378749, 0.623042", \
+            "0.0425735, 0.0816816, 0.107441, 0.1539, 0.237381, 0.381171, 0.624469", \
+            "0.0589232, 0.102483, 0.126728, 0.170384, 0.2514, 0.393286, 0.632864" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0449792, 0.0869741, 0.114468, 0.15969, 0.235234, 0.361029, 0.570614", \
+            "0.0724173, 0.115362, 0.142998, 0.188332, 0.263911, 0.389697, 0.599281", \
+            "0.089586, 0.133686, 0.161377, 0.206956, 0.28291, 0.408305, 0.61791", \
+            "0.113698, 0.16033, 0.187936, 0.233357, 0.309165, 0.435895, 0.644123", \
+            "0.145932, 0.197648, 0.225345, 0.270741, 0.346687, 0.473004, 0.684649", \
+            "0.187936, 0.248769, 0.277301, 0.323072, 0.399208, 0.525958, 0.736971", \
+            "0.242054, 0.316908, 0.34864, 0.395934, 0.473464, 0.601817, 0.814198" \
+          );
+        }
+        rise_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0127561, 0.0679548, 0.107768, 0.173787, 0.284399, 0.468789, 0.776136", \
+            "0.0154651, 0.0685998, 0.108375, 0.174065, 0.284699, 0.468868, 0.776122", \
+            "0.0181577, 0.0692194, 0.108752, 0.174373, 0.284959, 0.469346, 0.776431", \
+            "0.0224132, 0.0709486, 0.10953, 0.175078, 0.285593, 0.469994, 0.77689", \
+            "0.0289324, 0.0747042, 0.111722, 0.175966, 0.286361, 0.470748, 0.777932", \
+            "0.0383889, 0.0833605, 0.117444, 0.179925, 0.288742, 0.472438, 0.779201", \
+            "0.0527578, 0.101085, 0.13169, 0.190293, 0.296925, 0.479394, 0.784366" \
+          );
+        }
+        cell_fall (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0684698, 0.111138, 0.134971, 0.173201, 0.236597, 0.341967, 0.517426", \
+            "0.088899, 0.132984, 0.157108, 0.195446, 0.258856, 0.364193, 0.539622", \
+            "0.102555, 0.148206, 0.172665, 0.211435, 0.275109, 0.3807, 0.556099", \
+            "0.122555, 0.171017, 0.195915, 0.235, 0.298988, 0.405125, 0.58082", \
+            "0.151037, 0.20479, 0.230646, 0.270199, 0.334464, 0.44053, 0.616592", \
+            "0.189224, 0.251841, 0.279996, 0.321468, 0.387056, 0.493865, 0.670539", \
+            "0.237062, 0.312776, 0.345429, 0.391189, 0.460831, 0.571971, 0.752198" \
+          );
+        }
+        fall_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0164541, 0.059742, 0.0901186, 0.141479, 0.228721, 0.374956, 0.618989", \
+            "0.0183885, 0.0611127, 0.0911452, 0.14236, 0.229154, 0.375068, 0.619063", \
+            "0.0200881, 0.062601, 0.0924579, 0.143276, 0.230039, 0.375749, 0.619422", \
+            "0.0237379, 0.0654741, 0.0945152, 0.144767, 0.231293, 0.37648, 0.620506", \
+            "0.0295235, 0.0706168, 0.0986072, 0.147246, 0.232892, 0.37798, 0.62213", \
+            "0.0385811, 0.0811982, 0.108016, 0.15506, 0.23845, 0.381252, 0.623451", \
+            "0.0525216, 0.099808, 0.126344, 0.17209, 0.253852, 0.395724, 0.634825" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0106903, 0.0113487, 0.0114156, 0.0114519, 0.0114714, 0.01148, 0.011485", \
+            "0.0103118, 0.0108544, 0.0109236, 0.0111761, 0.0112304, 0.011267, 0.011292", \
+            "0.0106659, 0.0110172, 0.0111557, 0.0111802, 0.0110504, 0.010954, 0.010981", \
+            "0.0118515, 0.0119901, 0.0121268, 0.0121489, 0.0120964, 0.011978, 0.011032", \
+            "0.0148189, 0.0146408, 0.0146938, 0.0147902, 0.0149834, 0.014563, 0.014564", \
+            "0.0214219, 0.02072, 0.0207031, 0.0207348, 0.0207754, 0.020986, 0.020685", \
+            "0.0353313, 0.0337497, 0.0335903, 0.033497, 0.0334734, 0.033525, 0.033316" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0103671, 0.0109987, 0.0110997, 0.0111675, 0.0112114, 0.011236, 0.01125", \
+            "0.0103298, 0.0107913, 0.0109418, 0.0109858, 0.0110594, 0.011108, 0.011136", \
+            "0.0108569, 0.0111578, 0.0112917, 0.0114684, 0.0116344, 0.011864, 0.011908", \
+            "0.0122264, 0.0122793, 0.0123969, 0.0125027, 0.0127114, 0.013109, 0.012124", \
+            "0.0153363, 0.0150301, 0.0151084, 0.0152145, 0.0153544, 0.015461, 0.016225", \
+            "0.0221051, 0.021197, 0.0211966, 0.0212458, 0.0213434, 0.021401, 0.021053", \
+            "0.0362505, 0.03437, 0.0342241, 0.0341604, 0.0341604, 0.034221, 0.034452" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.012042, 0.0126751, 0.0127605, 0.0128182, 0.0128604, 0.012891, 0.012917", \
+            "0.0117279, 0.0122044, 0.0122446, 0.0126502, 0.0127344, 0.01279, 0.012822", \
+            "0.0120855, 0.0123944, 0.0124829, 0.0125054, 0.0127684, 0.012443, 0.012504", \
+            "0.0132762, 0.0133853, 0.0134849, 0.0136243, 0.0134774, 0.013849, 0.012641", \
+            "0.01622, 0.0160051, 0.016084, 0.0161942, 0.0164024, 0.016175, 0.016723", \
+            "0.022734, 0.0220233, 0.0219954, 0.022019, 0.0220544, 0.022045, 0.022688", \
+            "0.0363485, 0.0348419, 0.0346655, 0.0345582, 0.0345134, 0.034459, 0.034681" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0117819, 0.0124243, 0.0125168, 0.0125747, 0.0126094, 0.012629, 0.01264", \
+            "0.0114842, 0.0120171, 0.0121501, 0.0121858, 0.0122454, 0.01228, 0.012297", \
+            "0.0117376, 0.0121284, 0.0122702, 0.0124198, 0.0126574, 0.012854, 0.012883", \
+            "0.0127272, 0.0129195, 0.0130463, 0.0131731, 0.0133614, 0.013855, 0.012744", \
+            "0.015528, 0.0153956, 0.0154979, 0.0156043, 0.0156864, 0.016002, 0.016902", \
+            "0.0219485, 0.0212964, 0.0213247, 0.0213959, 0.0214914, 0.021648, 0.021621", \
+            "0.0355093, 0.0340301, 0.0339358, 0.0339116, 0.0339384, 0.034023, 0.033973" \
+          );
+        }
+      }
+    }
   }
   cell (TH22) {
     area : 24.192;

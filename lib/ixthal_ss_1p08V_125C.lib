@@ -12,6 +12,8 @@
    rise_power and fall_power (7x1 on input transition) are that energy while the input rises or
    falls and the output holds (the `when` state; a group without `when` repeats it, as the kit
    writes such a pin).
+   INV_X1 characterised from build/INV_X1/ext/INV_X1.pex.spice.
+   TH12 characterised from build/TH12/ext/TH12.pex.spice.
    TH22 characterised from build/TH22/ext/TH22.pex.spice.
 */
 library (ixthal_ss_1p08V_125C) {
@@ -65,6 +67,395 @@ library (ixthal_ss_1p08V_125C) {
   power_lut_template (ixthal_passive_power_7x1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  cell (INV_X1) {
+    area : 9.6768;
+    cell_footprint : "INV_X1";
+    cell_leakage_power : 304.164;
+    leakage_power () {
+      value : 132.957;
+      when : "!A&Y";
+    }
+    leakage_power () {
+      value : 475.371;
+      when : "A&!Y";
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00366403;
+      rise_capacitance : 0.00370557;
+      rise_capacitance_range (0.00313644, 0.00514856);
+      fall_capacitance : 0.0036225;
+      fall_capacitance_range (0.00308628, 0.00514165);
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.035209, 0.134202, 0.20153, 0.312799, 0.499093, 0.809586, 1.32709", \
+            "0.0649565, 0.178253, 0.246329, 0.35779, 0.544307, 0.854982, 1.37258", \
+            "0.0836845, 0.219242, 0.290093, 0.402799, 0.589402, 0.899998, 1.41769", \
+            "0.109136, 0.289138, 0.370194, 0.489992, 0.67984, 0.990729, 1.50867", \
+            "0.141092, 0.395967, 0.500914, 0.643487, 0.850827, 1.17103, 1.69114", \
+            "0.17854, 0.545819, 0.694332, 0.885814, 1.14252, 1.50359, 2.04779", \
+            "0.218391, 0.741054, 0.957902, 1.2336, 1.58826, 2.05181, 2.68725" \
+          );
+        }
+        rise_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0239326, 0.161594, 0.25794, 0.417286, 0.684103, 1.12882, 1.87002", \
+            "0.0404315, 0.165917, 0.259733, 0.417715, 0.684179, 1.12885, 1.87004", \
+            "0.0565003, 0.17913, 0.268077, 0.421569, 0.685196, 1.129, 1.87012", \
+            "0.0833974, 0.214888, 0.297975, 0.441883, 0.69548, 1.13231, 1.87074", \
+            "0.125923, 0.289181, 0.372275, 0.507857, 0.743567, 1.15892, 1.88059", \
+            "0.192155, 0.420705, 0.517914, 0.659176, 0.885057, 1.27026, 1.94854", \
+            "0.298967, 0.632301, 0.765267, 0.939924, 1.18683, 1.56603, 2.19799" \
+          );
+        }
+        cell_fall (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0340929, 0.118337, 0.175539, 0.270091, 0.428393, 0.692227, 1.13195", \
+            "0.0631559, 0.167062, 0.225691, 0.320825, 0.479309, 0.743227, 1.18302", \
+            "0.0820877, 0.209267, 0.272846, 0.370906, 0.529551, 0.793963, 1.23377", \
+            "0.109073, 0.278324, 0.353997, 0.462793, 0.629378, 0.895482, 1.3346", \
+            "0.145472, 0.383588, 0.482788, 0.616797, 0.807336, 1.09156, 1.53864", \
+            "0.192734, 0.534963, 0.674333, 0.855091, 1.0973, 1.43255, 1.92177", \
+            "0.252871, 0.742101, 0.944016, 1.202, 1.536, 1.97405, 2.56877" \
+          );
+        }
+        fall_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0199348, 0.128977, 0.205747, 0.332752, 0.545415, 0.899875, 1.49064", \
+            "0.0362303, 0.137487, 0.210392, 0.334481, 0.5458, 0.899961, 1.49068", \
+            "0.0511045, 0.154914, 0.224195, 0.343203, 0.549533, 0.900901, 1.49077", \
+            "0.0763309, 0.192989, 0.26104, 0.373909, 0.570166, 0.910558, 1.49377", \
+            "0.117262, 0.264795, 0.337655, 0.450744, 0.637997, 0.959417, 1.51944", \
+            "0.182134, 0.388353, 0.476342, 0.601901, 0.79407, 1.10508, 1.6324", \
+            "0.287054, 0.589461, 0.709208, 0.867239, 1.08886, 1.41749, 1.93713" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00205858, 0.00237252, 0.0023784, 0.00237394, 0.0023545, 0.002303, 0.002195", \
+            "0.00181461, 0.00214422, 0.0022149, 0.00226884, 0.0022991, 0.002294, 0.002225", \
+            "0.00181936, 0.00205152, 0.0021297, 0.00220064, 0.0022569, 0.002281, 0.002246", \
+            "0.00193068, 0.00199042, 0.0020513, 0.00212144, 0.0021902, 0.002245, 0.002261", \
+            "0.00227556, 0.00205462, 0.0020585, 0.00208804, 0.0021374, 0.002194, 0.002242", \
+            "0.00313158, 0.00244682, 0.0023323, 0.00225274, 0.0022136, 0.002212, 0.002236", \
+            "0.00508342, 0.00362692, 0.0032901, 0.00298374, 0.0027279, 0.002541, 0.002425" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00208933, 0.00235002, 0.0023536, 0.00235354, 0.0023528, 0.002352, 0.00235", \
+            "0.00176897, 0.00215472, 0.0022215, 0.00226994, 0.0023012, 0.002321, 0.002334", \
+            "0.00175753, 0.00205752, 0.0021401, 0.00220914, 0.0022635, 0.002299, 0.002322", \
+            "0.00186269, 0.00198112, 0.0020562, 0.00213334, 0.0022019, 0.002259, 0.002304", \
+            "0.00221308, 0.00203092, 0.002051, 0.00209544, 0.0021535, 0.002211, 0.002264", \
+            "0.00308132, 0.00242922, 0.0023246, 0.00225814, 0.0022323, 0.002239, 0.002264", \
+            "0.00503596, 0.00365732, 0.0033223, 0.00301904, 0.0027698, 0.002591, 0.00248" \
+          );
+        }
+      }
+    }
+  }
+  cell (TH12) {
+    area : 14.5152;
+    cell_footprint : "TH12";
+    cell_leakage_power : 624.358;
+    leakage_power () {
+      value : 741.037;
+      when : "!A&!B&!Z";
+    }
+    leakage_power () {
+      value : 759.649;
+      when : "!A&B&Z";
+    }
+    leakage_power () {
+      value : 614.536;
+      when : "A&!B&Z";
+    }
+    leakage_power () {
+      value : 382.208;
+      when : "A&B&Z";
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00450057;
+      rise_capacitance : 0.00470415;
+      rise_capacitance_range (0.00338427, 0.00547497);
+      fall_capacitance : 0.004297;
+      fall_capacitance_range (0.00316035, 0.00542289);
+      internal_power () {
+        when : "B&Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.000956767, 0.000957991, 0.000958308, 0.000958824, 0.000959767, 0.000961481, 0.000965272" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000955082, -0.000956615, -0.000956453, -0.000955863, -0.000954592, -0.000952212, -0.000947023" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.000956767, 0.000957991, 0.000958308, 0.000958824, 0.000959767, 0.000961481, 0.000965272" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000955082, -0.000956615, -0.000956453, -0.000955863, -0.000954592, -0.000952212, -0.000947023" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00462999;
+      rise_capacitance : 0.00466724;
+      rise_capacitance_range (0.00343182, 0.00548031);
+      fall_capacitance : 0.00459274;
+      fall_capacitance_range (0.00341127, 0.0055711);
+      internal_power () {
+        when : "A&Z";
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.000229439, 0.000129995, 0.000112211, 9.82287e-05, 8.76841e-05, 8.09185e-05, 7.78297e-05" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000138128, -0.000100586, -8.72062e-05, -7.37068e-05, -5.99773e-05, -4.53449e-05, -2.82501e-05" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.000229439, 0.000129995, 0.000112211, 9.82287e-05, 8.76841e-05, 8.09185e-05, 7.78297e-05" \
+          );
+        }
+        fall_power (ixthal_passive_power_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000138128, -0.000100586, -8.72062e-05, -7.37068e-05, -5.99773e-05, -4.53449e-05, -2.82501e-05" \
+          );
+        }
+      }
+    }
+    pin (Z) {
+      direction : "output";
+      function : "(A|B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0888964, 0.190349, 0.257905, 0.369313, 0.555688, 0.86623, 1.38376", \
+            "0.129523, 0.231433, 0.299003, 0.410655, 0.597087, 0.907656, 1.42519", \
+            "0.159893, 0.26264, 0.330396, 0.442013, 0.628385, 0.939239, 1.45679", \
+            "0.205948, 0.310905, 0.378851, 0.49063, 0.677095, 0.987964, 1.505", \
+            "0.270941, 0.381836, 0.449614, 0.561431, 0.74822, 1.05889, 1.57651", \
+            "0.356404, 0.481459, 0.549102, 0.660564, 0.847187, 1.15808, 1.67624", \
+            "0.463347, 0.616817, 0.686096, 0.79746, 0.98379, 1.29444, 1.81223" \
+          );
+        }
+        rise_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0277094, 0.163314, 0.259574, 0.418897, 0.685705, 1.13041, 1.87159", \
+            "0.0298654, 0.163591, 0.259775, 0.418974, 0.685724, 1.13041, 1.87152", \
+            "0.0327653, 0.164155, 0.260106, 0.419225, 0.685813, 1.13049, 1.87166", \
+            "0.0389419, 0.165398, 0.260908, 0.41981, 0.686329, 1.13072, 1.87172", \
+            "0.0508002, 0.16841, 0.26258, 0.42101, 0.687185, 1.13127, 1.87226", \
+            "0.069949, 0.176805, 0.266895, 0.423254, 0.688924, 1.13285, 1.87325", \
+            "0.0985909, 0.199539, 0.28079, 0.430348, 0.692905, 1.13564, 1.8751" \
+          );
+        }
+        cell_fall (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.151687, 0.255337, 0.314432, 0.409927, 0.568711, 0.832807, 1.27267", \
+            "0.183866, 0.287583, 0.346779, 0.442135, 0.600966, 0.865085, 1.30497", \
+            "0.214577, 0.319493, 0.378772, 0.474487, 0.633352, 0.897518, 1.33741", \
+            "0.263719, 0.371822, 0.431864, 0.528093, 0.687081, 0.951586, 1.39167", \
+            "0.333839, 0.448306, 0.509053, 0.605937, 0.765993, 1.03095, 1.47094", \
+            "0.426018, 0.553669, 0.615355, 0.712374, 0.872548, 1.13825, 1.57981", \
+            "0.543823, 0.695861, 0.760746, 0.858818, 1.01864, 1.28386, 1.72553" \
+          );
+        }
+        fall_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03944, 0.143678, 0.217641, 0.342569, 0.554235, 0.908412, 1.49911", \
+            "0.0401708, 0.144095, 0.217829, 0.34269, 0.554297, 0.908467, 1.49913", \
+            "0.042333, 0.145073, 0.218543, 0.343097, 0.554564, 0.90852, 1.49916", \
+            "0.047659, 0.148234, 0.221076, 0.344855, 0.555531, 0.908954, 1.49928", \
+            "0.0588086, 0.154019, 0.225463, 0.348492, 0.558328, 0.91112, 1.50068", \
+            "0.0776031, 0.165382, 0.233114, 0.353204, 0.562096, 0.914858, 1.504", \
+            "0.105666, 0.190131, 0.250888, 0.363775, 0.567627, 0.91851, 1.50818" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0964064, 0.198387, 0.266127, 0.377719, 0.564265, 0.874964, 1.39264", \
+            "0.139147, 0.241461, 0.309177, 0.420955, 0.607584, 0.918291, 1.43597", \
+            "0.172084, 0.275125, 0.342989, 0.454757, 0.641292, 0.952317, 1.46995", \
+            "0.222864, 0.327741, 0.395813, 0.507786, 0.694464, 1.0056, 1.52325", \
+            "0.295938, 0.405814, 0.473801, 0.585792, 0.772811, 1.08361, 1.60189", \
+            "0.394194, 0.516209, 0.583987, 0.695714, 0.882574, 1.19382, 1.71218", \
+            "0.520422, 0.666887, 0.735567, 0.846954, 1.03359, 1.34463, 1.86292" \
+          );
+        }
+        rise_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0285006, 0.163824, 0.26006, 0.419349, 0.686129, 1.13081, 1.87197", \
+            "0.0302714, 0.164042, 0.260182, 0.419489, 0.686216, 1.13084, 1.8719", \
+            "0.0327647, 0.164482, 0.260545, 0.419722, 0.686432, 1.13099, 1.87184", \
+            "0.0382018, 0.165634, 0.261271, 0.42021, 0.686774, 1.1313, 1.87227", \
+            "0.0488264, 0.168225, 0.262748, 0.421222, 0.687546, 1.13197, 1.8728", \
+            "0.0666138, 0.175296, 0.266418, 0.42334, 0.689304, 1.13321, 1.87386", \
+            "0.0929415, 0.193693, 0.277213, 0.428966, 0.692631, 1.13603, 1.87589" \
+          );
+        }
+        cell_fall (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.161213, 0.264822, 0.323885, 0.419354, 0.578125, 0.842224, 1.2821", \
+            "0.192686, 0.296365, 0.355525, 0.450849, 0.609637, 0.873755, 1.31364", \
+            "0.220161, 0.324886, 0.384062, 0.479705, 0.638533, 0.902673, 1.34256", \
+            "0.265086, 0.373058, 0.432944, 0.528977, 0.687839, 0.952244, 1.39234", \
+            "0.331362, 0.446017, 0.506893, 0.603599, 0.763326, 1.028, 1.46786", \
+            "0.419876, 0.547786, 0.610366, 0.707878, 0.867949, 1.13317, 1.57419", \
+            "0.533363, 0.685648, 0.752424, 0.852212, 1.01286, 1.27808, 1.71926" \
+          );
+        }
+        fall_transition (ixthal_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0394103, 0.143658, 0.217628, 0.342563, 0.554233, 0.908411, 1.49911", \
+            "0.039929, 0.143978, 0.217832, 0.342717, 0.554213, 0.908274, 1.49904", \
+            "0.0414615, 0.144762, 0.218318, 0.342997, 0.554544, 0.90838, 1.49892", \
+            "0.0453177, 0.147459, 0.220366, 0.344293, 0.555189, 0.908815, 1.49927", \
+            "0.0536832, 0.153155, 0.224698, 0.347448, 0.557333, 0.910378, 1.50032", \
+            "0.0695287, 0.164664, 0.233028, 0.352846, 0.561021, 0.913117, 1.50268", \
+            "0.0952377, 0.188545, 0.251507, 0.36505, 0.567816, 0.917235, 1.50616" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00714077, 0.00753252, 0.007556, 0.00756144, 0.0075455, 0.007494, 0.007385", \
+            "0.00671126, 0.00708772, 0.0071468, 0.00720734, 0.0072197, 0.007197, 0.007115", \
+            "0.00658012, 0.00692362, 0.0069903, 0.00705164, 0.0070132, 0.007015, 0.006965", \
+            "0.00655453, 0.00684662, 0.0069238, 0.00698744, 0.007061, 0.006938, 0.007267", \
+            "0.00677696, 0.00699512, 0.0070695, 0.00714334, 0.0072127, 0.007313, 0.007061", \
+            "0.0075119, 0.00762512, 0.0076892, 0.00775954, 0.0078306, 0.00787, 0.008008", \
+            "0.00931073, 0.00926782, 0.0093108, 0.00936804, 0.0094334, 0.009501, 0.009586" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00694404, 0.00738192, 0.0074342, 0.00746634, 0.0074846, 0.007493, 0.007496", \
+            "0.00660691, 0.00699662, 0.0070636, 0.00711454, 0.0071444, 0.007162, 0.007171", \
+            "0.0065482, 0.00690392, 0.00698, 0.00704054, 0.0070765, 0.007129, 0.007142", \
+            "0.00658635, 0.00688492, 0.0069681, 0.00703964, 0.0070938, 0.007147, 0.007062", \
+            "0.00684833, 0.00705842, 0.0071417, 0.00722124, 0.0072849, 0.007347, 0.007456", \
+            "0.00758974, 0.00766962, 0.0077423, 0.00782124, 0.0078945, 0.007955, 0.008057", \
+            "0.00936439, 0.00925322, 0.0093006, 0.00936634, 0.0094374, 0.009507, 0.009579" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00798673, 0.00838812, 0.0084313, 0.00845864, 0.0084654, 0.008437, 0.00835", \
+            "0.00762383, 0.00799702, 0.008077, 0.00812414, 0.0081521, 0.008149, 0.008088", \
+            "0.00751571, 0.00785552, 0.0079308, 0.00801904, 0.0080447, 0.007975, 0.00794", \
+            "0.00750157, 0.00778932, 0.007868, 0.00795084, 0.0080437, 0.007997, 0.008237", \
+            "0.0077232, 0.00793462, 0.0080112, 0.00808584, 0.0081483, 0.008262, 0.008166", \
+            "0.00844546, 0.00855012, 0.0086135, 0.00868534, 0.0087561, 0.008833, 0.008852", \
+            "0.0101986, 0.0101486, 0.0101882, 0.0102435, 0.0103093, 0.010373, 0.010455" \
+          );
+        }
+        fall_power (ixthal_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00773029, 0.00816732, 0.0082151, 0.00824214, 0.0082566, 0.008264, 0.008266", \
+            "0.00744542, 0.00785072, 0.0079065, 0.00795204, 0.0079728, 0.007984, 0.007991", \
+            "0.00737506, 0.00775712, 0.0078244, 0.00787044, 0.0078918, 0.007933, 0.007941", \
+            "0.00734401, 0.00768492, 0.0077618, 0.00782114, 0.0078556, 0.007904, 0.007791", \
+            "0.00743945, 0.00770592, 0.0077899, 0.00786264, 0.0079159, 0.007946, 0.008084", \
+            "0.00791671, 0.00806152, 0.0081405, 0.00821984, 0.0082867, 0.008337, 0.008403", \
+            "0.00938881, 0.00935832, 0.009415, 0.00948544, 0.0095552, 0.009619, 0.009686" \
+          );
+        }
+      }
+    }
   }
   cell (TH22) {
     area : 24.192;

@@ -83,10 +83,16 @@ proc ::ixthal::libw::function_text {cell r} {
         threshold {
             set m [dict get $r m]
             foreach w [dict get $r weights] { if {$w < $m} { return {} } }
-            return "([join [lmap s [set_terms $inputs [dict get $r weights] $m] {join $s &}] |])"
+            # the terms in input order (set_terms lists the last input's first)
+            set terms [lsort -command [list ::ixthal::libw::term_order $inputs] [set_terms $inputs [dict get $r weights] $m]]
+            return "([join [lmap s $terms {join $s &}] |])"
         }
         default { error "liberty: cell $cell is of kind [dict get $r kind]; only threshold and inverter cells are written" }
     }
+}
+
+proc ::ixthal::libw::term_order {inputs a b} {
+    return [expr {[lsearch -exact $inputs [lindex $a 0]] - [lsearch -exact $inputs [lindex $b 0]]}]
 }
 
 # statetable rows for a threshold gate with hysteresis: H when the weighted sum reaches m, L when
