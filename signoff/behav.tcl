@@ -406,8 +406,9 @@ proc ::ixthal::behav::dc_deck {cell c cdict func ports points} {
     set k 0
     foreach pt $points {
         lassign $pt vin e
-        lappend L "* expect s$k $e at input [format %.6g $vin] V"
-        lappend L ".meas dc s$k FIND v(out) AT=[format %.6g $vin]"
+        # the level in full (17 digits): a reader of the deck gets the same double as the limit itself
+        lappend L "* expect s$k $e at input [format %.17g $vin] V"
+        lappend L ".meas dc s$k FIND v(out) AT=[format %.17g $vin]"
         incr k
     }
     lappend L ".end"
