@@ -15,12 +15,16 @@
 #     turned to x one at a time (see cases); Z is sampled behaviour.sample_after_ns after each vector and compared with the reference
 #     Z' = f_data + Z * not f_null (signoff/behav_lib.tcl hyst_next; an x input or state is resolved
 #     both ways and the reference is x when the resolutions differ). This reference is separate code
-#     from the table views/verilog.tcl writes.
+#     from the table views/verilog.tcl writes. An inverter (kind inverter) is judged against Y = not A
+#     over 0/1/x (x gives x): its held states are A = 0 and A = 1, each followed by A to the other two
+#     values.
 #   GATE verilog-delay CELL PASS|FAIL <figure>
 #     The specify block has one path (IN => Z) = (rise, fall) per input and rise/fall equal the
 #     Liberty cell_rise/cell_fall of the arc IN -> Z at spec/numbers.json verilog.table_point; and in
 #     Icarus (-gspecify) Z rises that long after IN completes the threshold and falls that long after
 #     IN is the last input to fall (within the 1 ps time precision), so rise and fall swapped fail.
+#     An inverter's arc is negative unate: Y rises cell_rise after A falls and falls cell_fall after
+#     A rises (the specify pair is still (output rise, output fall)).
 # Fill cells print one line: GATE verilog CELL PASS|FAIL, the model compiles, has no ports and
 # instantiates with no connections.
 # Exits 0 only when every line is PASS.
@@ -30,8 +34,20 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] v
 
 namespace eval ::ixthal::vcheck {}
 
-# Reference next state with x: resolve every x input and an x state both ways through hyst_next.
-proc ::ixthal::vcheck::ref_next {m weights values z} {
+# The cell's next output over 0/1 inputs and state: hyst_next of a threshold cell; for an inverter
+# (kind inverter in cells.json, no m or weights) not A, whatever the state.
+proc ::ixthal::vcheck::next01 {func values z} {
+    if {[dict get $func kind] eq "inverter"} {
+        if {[llength $values] != 1} { error "[llength $values] input values for an inverter" }
+        set a [lindex $values 0]
+        if {$a ne "0" && $a ne "1"} { error "input value '$a' is not 0 or 1" }
+        return [expr {$a ? 0 : 1}]
+    }
+    return [::ixthal::bv::hyst_next [dict get $func m] [dict get $func weights] $values $z]
+}
+
+# Reference next state with x: resolve every x input and an x state both ways through next01.
+proc ::ixthal::vcheck::ref_next {func values z} {
     set slots [concat $values [list $z]]
     set xs [lsearch -all -exact $slots x]
     set results {}
@@ -39,7 +55,7 @@ proc ::ixthal::vcheck::ref_next {m weights values z} {
         set s $slots
         set b 0
         foreach i $xs { lset s $i [expr {($k >> $b) & 1}]; incr b }
-        set r [::ixthal::bv::hyst_next $m $weights [lrange $s 0 end-1] [lindex $s end]]
+        set r [next01 $func [lrange $s 0 end-1] [lindex $s end]]
         if {$r ni $results} { lappend results $r }
     }
     foreach v [concat $values [list $z]] {
@@ -63,17 +79,21 @@ proc ::ixthal::vcheck::vectors {n alphabet} {
 # each other value in {0, 1, x}; and, for every non-empty set of inputs, the reset, v, then those inputs
 # set to x one at a time. Only one input changes per step (besides the monotonic reset -> v move, whose
 # intermediate vectors all hold z), so no step depends on the order in which the simulator applies
-# simultaneous changes.
-proc ::ixthal::vcheck::cases {m weights} {
-    set n [llength $weights]
+# simultaneous changes. An inverter holds nothing: its held states are (v, not v), reached by v itself.
+proc ::ixthal::vcheck::cases {func} {
+    set n [llength [dict get $func inputs]]
     set ones [lrepeat $n 1]
     set zeros [lrepeat $n 0]
     set held {}
     foreach v [vectors $n {0 1}] {
         foreach z {0 1} {
-            set reset [expr {$z ? $ones : $zeros}]
-            if {[::ixthal::bv::hyst_next $m $weights $reset 0] != $z} { continue }
-            if {[::ixthal::bv::hyst_next $m $weights $v $z] != $z} { continue }
+            if {[dict get $func kind] eq "inverter"} {
+                set reset $v
+            } else {
+                set reset [expr {$z ? $ones : $zeros}]
+            }
+            if {[next01 $func $reset 0] != $z} { continue }
+            if {[next01 $func $v $z] != $z} { continue }
             lappend held [list $v $z $reset]
         }
     }
@@ -100,7 +120,7 @@ proc ::ixthal::vcheck::cases {m weights} {
     set ref {}
     set z x
     foreach vec $seq {
-        set z [ref_next $m $weights $vec $z]
+        set z [ref_next $func $vec $z]
         lappend ref $z
     }
     return [dict create seq $seq ref $ref held [llength $held] n01 $n01 nx $nx]
@@ -151,7 +171,7 @@ proc ::ixthal::vcheck::function_tb {cell func seq step sample} {
 }
 
 proc ::ixthal::vcheck::function_gate {cell func vfile dir p} {
-    set c [cases [dict get $func m] [dict get $func weights]]
+    set c [cases $func]
     set seq [dict get $c seq]
     set ref [dict get $c ref]
     set log [icarus $dir [function_tb $cell $func $seq [dict get $p step_ns] [dict get $p sample_after_ns]] $vfile]
@@ -203,8 +223,6 @@ proc ::ixthal::vcheck::critical_vector {m weights i} {
 proc ::ixthal::vcheck::delay_tb {cell func step} {
     set inputs [dict get $func inputs]
     set out [dict get $func output]
-    set m [dict get $func m]
-    set weights [dict get $func weights]
     set n [llength $inputs]
     set L [list "`timescale 1ns/1ps" "module ixthal_vdelay_tb;" "  reg [join $inputs {, }];" "  wire $out;" \
         "  realtime t_change, t_edge;" "  always @($out) t_change = \$realtime;"]
@@ -212,6 +230,20 @@ proc ::ixthal::vcheck::delay_tb {cell func step} {
     foreach in $inputs { lappend conn ".$in\($in\)" }
     lappend conn ".$out\($out\)"
     lappend L "  $cell dut ([join $conn {, }]);" "  initial begin"
+    if {[dict get $func kind] eq "inverter"} {
+        # negative unate: the output rises (Liberty cell_rise) after the input falls, falls (cell_fall)
+        # after the input rises; each line names the output's edge.
+        set in [lindex $inputs 0]
+        lappend L "    $in = 1'b1; #$step;"
+        lappend L "    t_edge = \$realtime; $in = 1'b0; #$step;"
+        lappend L "    if (t_change > t_edge && $out === 1'b1) \$display(\"D $in rise %0.6f\", t_change - t_edge); else \$display(\"D $in rise none\");"
+        lappend L "    t_edge = \$realtime; $in = 1'b1; #$step;"
+        lappend L "    if (t_change > t_edge && $out === 1'b0) \$display(\"D $in fall %0.6f\", t_change - t_edge); else \$display(\"D $in fall none\");"
+        lappend L "    \$finish;" "  end" "endmodule"
+        return "[join $L \n]\n"
+    }
+    set m [dict get $func m]
+    set weights [dict get $func weights]
     set i 0
     foreach in $inputs {
         set v [critical_vector $m $weights $i]

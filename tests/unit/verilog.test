@@ -94,7 +94,7 @@ test vwrite-3 {every UDP row agrees with the hysteresis equation resolved over x
     set n 0
     foreach {all a b z nz} $rows {
         incr n
-        if {[::ixthal::vcheck::ref_next 2 {1 1} [list $a $b] $z] ne $nz} { lappend bad $all }
+        if {[::ixthal::vcheck::ref_next {kind threshold m 2 weights {1 1} inputs {A B} output Z} [list $a $b] $z] ne $nz} { lappend bad $all }
     }
     list $n $bad
 } -result {27 {}}
@@ -257,7 +257,7 @@ test vgate-11 {FILL_1: the written model passes; one with ports fails} -body {
 } -result {0 {{GATE verilog FILL_1 PASS}} 1 {{GATE verilog FILL_1 FAIL}}}
 
 test vgate-12 {the reference: exhaustive cases cover every held state and every single-input change} -body {
-    set c [::ixthal::vcheck::cases 2 {1 1}]
+    set c [::ixthal::vcheck::cases {kind threshold m 2 weights {1 1} inputs {A B} output Z}]
     list [dict get $c held] [dict get $c n01] [dict get $c nx] [llength [dict get $c seq]]
 } -result {6 12 36 132}
 
@@ -362,5 +362,57 @@ foreach {id m w static} {
              [regexp {// Weights as given} $t]
     } -result [list $static [expr {!$static}] [expr {!$static}] [expr {$w ne [::ixthal::thfunc::clamp $m $w]}]]
 }
+
+# ---------------------------------------------------------------- the inverter (kind inverter: Y = not A)
+# A stand-in Liberty for INV_X1: the stand-in's arc A -> Z as the negative-unate arc A -> Y (B removed).
+proc lib_inv {} {
+    global TMP LIB
+    set t [string map {"cell (TH22)" "cell (INV_X1)" "pin (Z)" "pin (Y)" positive_unate negative_unate} [rfile $LIB]]
+    regsub {\n    pin \(B\)[^\n]*} $t {} t
+    if {![regsub {\n      timing \(\) \{\n        related_pin : "B";.*$} $t "\n    \}\n  \}\n\}\n" t]} { error "stand-in has no B arc" }
+    return [wfile [file join $TMP lib_INV_X1.lib] $t]
+}
+proc write_inv {name} {
+    global TMP
+    set out [file join $TMP $name]
+    lassign [run views/verilog.tcl INV_X1 -lib [lib_inv] -out $out] rc msg
+    if {$rc} { error $msg }
+    return $out
+}
+
+test vinv-1 {INV_X1: a not gate, specify (A => Y) = (cell_rise, cell_fall) of the negative arc; both lines pass} -body {
+    set v [write_inv INV_X1.v]
+    set t [rfile $v]
+    lassign [run signoff/behav_verilog.tcl INV_X1 -verilog $v -lib [lib_inv] -run [file join $TMP ri1]] rc out
+    list [regexp {\n  not u_not \(Y, A\);\n} $t] [::ixthal::vcheck::specify_paths $t Y] $rc [gates $out]
+} -result {1 {A {0.1234 0.1567}} 0 {{GATE verilog INV_X1 PASS} {GATE verilog-delay INV_X1 PASS}}}
+
+test vinv-2 {INV_X1: rise and fall swapped in the specify pair fails the delay line (the stand-in's 0.1234 and 0.1567)} -body {
+    set t [rfile [write_inv INV_X1.v]]
+    set v [wfile [file join $TMP inv_swapped.v] [string map {"(A => Y) = (0.1234, 0.1567);" "(A => Y) = (0.1567, 0.1234);"} $t]]
+    lassign [run signoff/behav_verilog.tcl INV_X1 -verilog $v -lib [lib_inv] -run [file join $TMP ri2]] rc out
+    list [expr {$t ne [rfile $v]}] $rc [gates $out] [regexp {A rise 0.1567, Liberty cell_rise 0.1234} $out]
+} -result {1 1 {{GATE verilog INV_X1 PASS} {GATE verilog-delay INV_X1 FAIL}} 1}
+
+test vinv-3 {INV_X1: a buffer in place of the not gate fails the function line} -body {
+    set t [rfile [write_inv INV_X1.v]]
+    set v [wfile [file join $TMP inv_buf.v] [string map {"not u_not (Y, A);" "buf u_not (Y, A);"} $t]]
+    lassign [run signoff/behav_verilog.tcl INV_X1 -verilog $v -lib [lib_inv] -run [file join $TMP ri3]] rc out
+    list [expr {$t ne [rfile $v]}] $rc [lindex [gates $out] 0]
+} -result {1 1 {GATE verilog INV_X1 FAIL}}
+
+test vinv-4 {INV_X1: a model that turns x on A into 1 fails the function line (not x gives x)} -body {
+    set t [rfile [write_inv INV_X1.v]]
+    set v [wfile [file join $TMP inv_x.v] [string map {"not u_not (Y, A);" "assign Y = (A === 1'b1) ? 1'b0 : 1'b1;"} $t]]
+    lassign [run signoff/behav_verilog.tcl INV_X1 -verilog $v -lib [lib_inv] -run [file join $TMP ri4]] rc out
+    list [expr {$t ne [rfile $v]}] $rc [lindex [gates $out] 0] [regexp {expected x got 1} $out]
+} -result {1 1 {GATE verilog INV_X1 FAIL} 1}
+
+test vinv-5 {the inverter's reference: held states A=0 and A=1, each to the other 0/1 value and to x} -body {
+    set f {kind inverter inputs A output Y}
+    set c [::ixthal::vcheck::cases $f]
+    list [dict get $c held] [dict get $c n01] [dict get $c nx] [dict get $c seq] [dict get $c ref] \
+         [::ixthal::vcheck::ref_next $f x 0] [::ixthal::vcheck::ref_next $f 0 0] [::ixthal::vcheck::ref_next $f 1 1]
+} -result {2 2 4 {0 0 1 0 0 x 0 0 x 1 1 0 1 1 x 1 1 x} {1 1 0 1 1 x 1 1 x 0 0 1 0 0 x 0 0 x} x 1 0}
 
 cleanupTests
