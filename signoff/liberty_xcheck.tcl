@@ -15,9 +15,11 @@
 # its own ngspice runs (no proc of char/ is used):
 #  - switching states (the pin's edge moves the output): an ideal linear ramp from a voltage source
 #    (no driver, no load tuning) whose 20-80 % time is each table slew in turn, the charge counted
-#    through a 0 V source between the ramp's own threshold times (known, not measured), at one table
-#    load; C = |Q| / ((upper - lower) VDD). The output starts held by a switch that opens before the
-#    ramp. The mean over the slews, the least and the greatest are compared with the Liberty's value
+#    through a 0 V source between the ramp's own threshold times (known, not measured), at every
+#    table load (an inverter's input takes the Miller charge of its output, so its charge depends on
+#    the load: INV_X1 at ss from 3.2 fF to 5.1 fF over the loads at the slowest slew);
+#    C = |Q| / ((upper - lower) VDD). The output starts held by a switch that opens before the
+#    ramp. The mean over the 7x7 points, the least and the greatest are compared with the Liberty's value
 #    and range ends (limit xcheck_cap_rel_max), the mean of rise and fall with `capacitance`. Rise
 #    minus fall of the capacitance and of the least range end are compared with the bench's rise
 #    minus fall (limit xcheck_cap_diff_abs_pf, in pF): on TH22 rise and fall differ by 2-4 %, less
@@ -45,7 +47,7 @@ namespace eval ::ixthal::xcheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # How this bench measures (no check compares against these): AC frequency and number of DC
     # levels over the slew window; ramp start, output release before it, points per ramp, step
-    # ceiling, time after the ramp; the table load (index into loads_pf); operating-point options;
+    # ceiling, time after the ramp (tail_ns + tail_ohm * load); operating-point options;
     # side-by-side ngspice processes (one thread each).
     variable method [dict create \
         ac_freq_hz 1e6 \
@@ -55,7 +57,7 @@ namespace eval ::ixthal::xcheck {
         ramp_points 60 \
         ramp_step_max_ps 10.0 \
         tail_ns 3.0 \
-        load_index 3 \
+        tail_ohm 2.0e4 \
         op_options {abstol=1e-15 reltol=1e-6} \
         workers 3]
 }
@@ -239,18 +241,21 @@ proc ::ixthal::xcheck::head {title corner} {
 # ---------------------------------------------------------------------------------------------
 # Decks. Each prints tagged lines (XR, XO, XA, XL) and XEND at its end.
 
-# Ramps: one instance per switching state, all ramped together, one transient per table slew. The
+# Ramps: one instance per switching state, all ramped together, one transient per table load and
+# table slew (the Liberty's value and range are taken over every point of the 7x7 table: an input
+# that couples to the output, as an inverter's does, takes a charge that depends on the load). The
 # output is tied to its starting level through a switch that opens at release_ns (so the starting
-# operating point has one solution), then the ramp starts at ramp_t0_ns.
-# Prints: XR slew_index state_index charge_C z_at_ramp_start_V z_end_V
+# operating point has one solution), then the ramp starts at ramp_t0_ns; the run lasts tail_ns +
+# tail_ohm * load after the ramp.
+# Prints: XR load_index slew_index state_index charge_C z_at_ramp_start_V z_end_V
 proc ::ixthal::xcheck::ramp_deck {fn ports corner states numbers} {
     variable method
     set vdd [dict get $corner vdd]
     set li [dict get $numbers liberty]
     set lo [dict get $li slew_lower]
     set hi [dict get $li slew_upper]
-    set load [lindex [dict get $li loads_pf] [dict get $method load_index]]
-    if {$load eq {}} { error "xcheck: liberty.loads_pf has no entry [dict get $method load_index]" }
+    set loads [dict get $li loads_pf]
+    if {![llength $loads]} { error "xcheck: liberty.loads_pf is empty" }
     set out [dict get $fn output]
     set rel [expr {[dict get $method release_ns] * 1e-9}]
     set t0 [expr {[dict get $method ramp_t0_ns] * 1e-9}]
@@ -266,38 +271,44 @@ proc ::ixthal::xcheck::ramp_deck {fn ports corner states numbers} {
         append t "vm$k n${k}_src n${k}_$pin 0\n"
         dict for {p v} [dict get $st others] { append t "vo${k}_$p n${k}_$p 0 [g [expr {$v * $vdd}]]\n" }
         append t "xc$k [join [conn $fn $ports $k]] [dict get $fn name]\n"
-        append t "cl$k n${k}_$out 0 [g $load]p\n"
+        append t "cl$k n${k}_$out 0 [g [lindex $loads 0]]p\n"
         append t "vh$k n${k}_hold 0 [g [expr {[dict get $st z] * $vdd}]]\n"
         append t "sh$k n${k}_$out n${k}_hold n_rel 0 xck_sw\n"
         incr k
     }
     append t ".control\nset noaskquit\n"
-    set j 0
-    foreach s [dict get $li slews_ns] {
-        set T [expr {$s * 1e-9 / ($hi - $lo)}]
-        set t1 [expr {$t0 + $T}]
-        set ta [expr {$t0 + $lo * $T}]
-        set tb [expr {$t0 + $hi * $T}]
-        set tstop [expr {$t1 + [dict get $method tail_ns] * 1e-9}]
-        set step [expr {min($T / [dict get $method ramp_points], [dict get $method ramp_step_max_ps] * 1e-12)}]
+    set i 0
+    foreach load $loads {
         set k 0
-        foreach st $states {
-            set a [expr {[dict get $st edge] eq "rise" ? 0.0 : $vdd}]
-            set b [expr {$vdd - $a}]
-            append t "alter @vr$k\[pwl\] = \[ 0 [g $a] [g $t0] [g $a] [g $t1] [g $b] \]\n"
-            incr k
+        foreach st $states { append t "alter cl$k [g [expr {$load * 1e-12}]]\n"; incr k }
+        set j 0
+        foreach s [dict get $li slews_ns] {
+            set T [expr {$s * 1e-9 / ($hi - $lo)}]
+            set t1 [expr {$t0 + $T}]
+            set ta [expr {$t0 + $lo * $T}]
+            set tb [expr {$t0 + $hi * $T}]
+            set tstop [expr {$t1 + [dict get $method tail_ns] * 1e-9 + [dict get $method tail_ohm] * $load * 1e-12}]
+            set step [expr {min($T / [dict get $method ramp_points], [dict get $method ramp_step_max_ps] * 1e-12)}]
+            set k 0
+            foreach st $states {
+                set a [expr {[dict get $st edge] eq "rise" ? 0.0 : $vdd}]
+                set b [expr {$vdd - $a}]
+                append t "alter @vr$k\[pwl\] = \[ 0 [g $a] [g $t0] [g $a] [g $t1] [g $b] \]\n"
+                incr k
+            }
+            append t "tran [g $step] [g $tstop] 0 [g $step]\n"
+            set k 0
+            foreach st $states {
+                append t "meas tran q$k integ i(vm$k) from=[g $ta] to=[g $tb]\n"
+                append t "meas tran zp$k find v(n${k}_$out) at=[g $t0]\n"
+                append t "meas tran ze$k find v(n${k}_$out) at=[g [expr {$tstop - 2 * $step}]]\n"
+                append t "echo XR $i $j $k \$&q$k \$&zp$k \$&ze$k\n"
+                incr k
+            }
+            append t "destroy all\n"
+            incr j
         }
-        append t "tran [g $step] [g $tstop] 0 [g $step]\n"
-        set k 0
-        foreach st $states {
-            append t "meas tran q$k integ i(vm$k) from=[g $ta] to=[g $tb]\n"
-            append t "meas tran zp$k find v(n${k}_$out) at=[g $t0]\n"
-            append t "meas tran ze$k find v(n${k}_$out) at=[g [expr {$tstop - 2 * $step}]]\n"
-            append t "echo XR $j $k \$&q$k \$&zp$k \$&ze$k\n"
-            incr k
-        }
-        append t "destroy all\n"
-        incr j
+        incr i
     }
     append t "echo XEND\n.endc\n.end\n"
     return $t
@@ -422,31 +433,34 @@ proc ::ixthal::xcheck::tagged {text tag nint nval what} {
     return $got
 }
 
-# Ramp results -> dict state_index -> list of capacitances (pF), one per slew. Each switching state
-# must start at its held level and end at the other rail (within level_frac of VDD).
+# Ramp results -> dict state_index -> list of capacitances (pF), one per table point (load-major:
+# every slew at the first load, then at the next). Each switching state must start at its held level
+# and end at the other rail (within level_frac of VDD).
 proc ::ixthal::xcheck::parse_ramp {text states corner numbers {what ramp}} {
     set vdd [dict get $corner vdd]
     set li [dict get $numbers liberty]
     set dv [expr {([dict get $li slew_upper] - [dict get $li slew_lower]) * $vdd}]
     set lf [dict get $li xcheck_level_frac]
-    set got [tagged $text XR 2 3 $what]
+    set got [tagged $text XR 3 3 $what]
     set res {}
     set k 0
     foreach st $states {
         set caps {}
-        for {set j 0} {$j < [llength [dict get $li slews_ns]]} {incr j} {
-            if {![dict exists $got [list $j $k]]} { error "xcheck: $what: no result for state $k slew $j" }
-            lassign [dict get $got [list $j $k]] q zp ze
-            set z0 [expr {[dict get $st z] * $vdd}]
-            set z1 [expr {$vdd - $z0}]
-            if {abs($zp - $z0) > $lf * $vdd || abs($ze - $z1) > $lf * $vdd} {
-                error "xcheck: $what: [dict get $st pin] [dict get $st edge] from [state_name $st], slew $j: output $zp V at the ramp, $ze V at the end (expected a switch from [g $z0] V)"
+        for {set i 0} {$i < [llength [dict get $li loads_pf]]} {incr i} {
+            for {set j 0} {$j < [llength [dict get $li slews_ns]]} {incr j} {
+                if {![dict exists $got [list $i $j $k]]} { error "xcheck: $what: no result for state $k load $i slew $j" }
+                lassign [dict get $got [list $i $j $k]] q zp ze
+                set z0 [expr {[dict get $st z] * $vdd}]
+                set z1 [expr {$vdd - $z0}]
+                if {abs($zp - $z0) > $lf * $vdd || abs($ze - $z1) > $lf * $vdd} {
+                    error "xcheck: $what: [dict get $st pin] [dict get $st edge] from [state_name $st], load $i slew $j: output $zp V at the ramp, $ze V at the end (expected a switch from [g $z0] V)"
+                }
+                set sign [expr {[dict get $st edge] eq "rise" ? 1.0 : -1.0}]
+                if {$sign * $q <= 0} {
+                    error "xcheck: $what: [dict get $st pin] [dict get $st edge] load $i slew $j: charge $q C has the wrong sign"
+                }
+                lappend caps [expr {abs($q) / $dv * 1e12}]
             }
-            set sign [expr {[dict get $st edge] eq "rise" ? 1.0 : -1.0}]
-            if {$sign * $q <= 0} {
-                error "xcheck: $what: [dict get $st pin] [dict get $st edge] slew $j: charge $q C has the wrong sign"
-            }
-            lappend caps [expr {abs($q) / $dv * 1e12}]
         }
         dict set res $k $caps
         incr k
@@ -598,7 +612,7 @@ proc ::ixthal::xcheck::lib_cell {path cellname} {
 
 # ---------------------------------------------------------------------------------------------
 # Judging. lib: from lib_cell. sim: dict
-#   caps: list of {pin edge state NAME switch 0|1 caps {pF per slew}} (switching states)
+#   caps: list of {pin edge state NAME switch 0|1 caps {pF per table point}} (switching states)
 #         or {pin edge state NAME switch 0 cap pF} (AC states)
 #   leak: list of {vec {..} z level held 0|1 power_pw x}
 # fn: the cell's function (inputs output). Returns dict verdict nitems nfail items problems worst;
@@ -877,7 +891,7 @@ proc ::ixthal::xcheck::simulate {fn netlist corners numbers base} {
             set k 0
             foreach st $sw {
                 lappend caps [dict create pin [dict get $st pin] edge [dict get $st edge] state [state_name $st] \
-                    switch 1 caps [dict get $rc $k]]
+                    switch 1 caps [dict get $rc $k] nslews [llength [dict get $numbers liberty slews_ns]]]
                 incr k
             }
             foreach st $states {
@@ -903,7 +917,10 @@ proc ::ixthal::xcheck::report_lines {corner res sim fn} {
     }
     foreach c [dict get $sim caps] {
         if {[dict get $c switch]} {
-            lappend l "$corner measured [dict get $c pin] [dict get $c edge] ([dict get $c state]) ramp pF per slew: [lmap x [dict get $c caps] {format %.5g $x}]"
+            set n [expr {[dict exists $c nslews] ? [dict get $c nslews] : [llength [dict get $c caps]]}]
+            for {set i 0} {$i < [llength [dict get $c caps]]} {incr i $n} {
+                lappend l "$corner measured [dict get $c pin] [dict get $c edge] ([dict get $c state]) ramp pF per slew at load [expr {$i / $n}]: [lmap x [lrange [dict get $c caps] $i [expr {$i + $n - 1}]] {format %.5g $x}]"
+            }
         } else {
             lappend l "$corner measured [dict get $c pin] [dict get $c edge] ([dict get $c state]) AC pF: [format %.5g [dict get $c cap]]"
         }

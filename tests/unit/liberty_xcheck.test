@@ -363,15 +363,19 @@ test xc-3.1 {relevant states of TH22: for each pin and edge one switching state 
 } -result {Arise:B=0,Z=0:0 Arise:B=1,Z=0:1 Arise:B=1,Z=1:0 Afall:B=0,Z=0:0 Afall:B=0,Z=1:1 Afall:B=1,Z=1:0 Brise:A=0,Z=0:0 Brise:A=1,Z=0:1 Brise:A=1,Z=1:0 Bfall:A=0,Z=0:0 Bfall:A=0,Z=1:1 Bfall:A=1,Z=1:0}
 
 proc ramp_text {args} {
-    # good output of the ramp deck for the four switching states, then edits: {slew state field value}
+    # good output of the ramp deck for the four switching states at every load and slew, then edits:
+    # {load slew state} field value; ::RAMP_LOADQ (if set) scales the charge at each load index
     set vdd 1.2
     set lines {}
     set k 0
     foreach st $::SW {
-        for {set j 0} {$j < 7} {incr j} {
-            set q [expr {([dict get $st edge] eq "rise" ? 1 : -1) * 5e-15}]
-            set z0 [expr {[dict get $st z] * $vdd}]
-            dict set lines "$j $k" [list $q $z0 [expr {$vdd - $z0}]]
+        for {set i 0} {$i < 7} {incr i} {
+            for {set j 0} {$j < 7} {incr j} {
+                set f [expr {[info exists ::RAMP_LOADQ] ? [lindex $::RAMP_LOADQ $i] : 1.0}]
+                set q [expr {([dict get $st edge] eq "rise" ? 1 : -1) * 5e-15 * $f}]
+                set z0 [expr {[dict get $st z] * $vdd}]
+                dict set lines "$i $j $k" [list $q $z0 [expr {$vdd - $z0}]]
+            }
         }
         incr k
     }
@@ -385,12 +389,31 @@ test xc-3.2 {ramp output: parsed into pF; an unparsable line, a missing line, no
     set r {}
     set c [::ixthal::xcheck::parse_ramp [ramp_text] $SW $CORNER $NUM]
     lappend r [format %.6f [lindex [dict get $c 0] 0]]
-    lappend r [catch {::ixthal::xcheck::parse_ramp [string map {"XR 3 1 " "XR 3 1 x"} [ramp_text]] $SW $CORNER $NUM} e] [string match "*unparsed line*" $e]
-    lappend r [catch {::ixthal::xcheck::parse_ramp [regsub {XR 6 3 [^\n]*\n} [ramp_text] {}] $SW $CORNER $NUM} e] [string match "*no result*" $e]
+    lappend r [catch {::ixthal::xcheck::parse_ramp [string map {"XR 0 3 1 " "XR 0 3 1 x"} [ramp_text]] $SW $CORNER $NUM} e] [string match "*unparsed line*" $e]
+    lappend r [catch {::ixthal::xcheck::parse_ramp [regsub {XR 2 6 3 [^\n]*\n} [ramp_text] {}] $SW $CORNER $NUM} e] [string match "*no result*" $e]
     lappend r [catch {::ixthal::xcheck::parse_ramp [string map {XEND {}} [ramp_text]] $SW $CORNER $NUM} e] [string match "*did not reach the end*" $e]
-    lappend r [catch {::ixthal::xcheck::parse_ramp [ramp_text {2 0} 2 0.0] $SW $CORNER $NUM} e] [string match "*expected a switch*" $e]
-    lappend r [catch {::ixthal::xcheck::parse_ramp [ramp_text {2 1} 0 5e-15] $SW $CORNER $NUM} e] [string match "*wrong sign*" $e]
+    lappend r [catch {::ixthal::xcheck::parse_ramp [ramp_text {1 2 0} 2 0.0] $SW $CORNER $NUM} e] [string match "*expected a switch*" $e]
+    lappend r [catch {::ixthal::xcheck::parse_ramp [ramp_text {0 2 1} 0 5e-15] $SW $CORNER $NUM} e] [string match "*wrong sign*" $e]
 } -result {0.006944 1 1 1 1 1 1 1 1 1 1}
+
+test xc-3.2b {ramp deck: every table load (alter of the load capacitor) times every slew, the run longer at larger loads} -body {
+    set sw [list [lindex $SW 0]]
+    set t [::ixthal::xcheck::ramp_deck $FN {A B Z VDD VSS} $CORNER $sw $NUM]
+    set loads [dict get $NUM liberty loads_pf]
+    set r [list [regexp -all {\ntran } $t] [expr {[llength $loads] * [llength [dict get $NUM liberty slews_ns]]}]]
+    foreach l $loads { lappend r [regexp "\nalter cl0 [::ixthal::xcheck::g [expr {$l * 1e-12}]]\n" $t] }
+    set r
+} -result {49 49 1 1 1 1 1 1 1}
+
+test xc-3.2c {the range is taken over every load: an input whose charge falls with the load (an inverter's Miller charge) gives the greatest at the smallest load, the least at the largest} -body {
+    set ::RAMP_LOADQ {1.6 1.4 1.2 1.0 0.9 0.85 0.8}
+    set c [::ixthal::xcheck::parse_ramp [ramp_text] $SW $CORNER $NUM]
+    unset ::RAMP_LOADQ
+    set v [dict get $c 0]
+    set dv [expr {0.6 * [dict get $CORNER vdd]}]
+    list [llength $v] [format %.4f [expr {[tcl::mathfunc::max {*}$v] * $dv / 5e-3}]] [format %.4f [expr {[tcl::mathfunc::min {*}$v] * $dv / 5e-3}]] \
+        [format %.4f [expr {[lindex $v 21] * $dv / 5e-3}]]
+} -result {49 1.6000 0.8000 1.0000}
 
 test xc-3.3 {AC output: the window average; an output source carrying more than the hold fraction fails} -body {
     set st [list [lindex [::ixthal::xcheck::pin_states $FN] 0]]
@@ -431,10 +454,10 @@ test xc-3.5 {xcheck_level_frac: an output level just within it of its rail passe
     set vdd [dict get $CORNER vdd]
     set r {}
     # state 0 is A rise from Z=0: at the ramp Z near 0, at the end near VDD; state 1 (A fall) the reverse
-    foreach {key field val} [list {2 0} 1 [expr {$lf * $vdd * 0.999}] {2 0} 1 [expr {$lf * $vdd * 1.001}] \
-                                  {2 0} 2 [expr {$vdd - $lf * $vdd * 0.999}] {2 0} 2 [expr {$vdd - $lf * $vdd * 1.001}] \
-                                  {4 1} 1 [expr {$vdd - $lf * $vdd * 0.999}] {4 1} 1 [expr {$vdd - $lf * $vdd * 1.001}] \
-                                  {4 1} 2 [expr {$lf * $vdd * 0.999}] {4 1} 2 [expr {$lf * $vdd * 1.001}]] {
+    foreach {key field val} [list {5 2 0} 1 [expr {$lf * $vdd * 0.999}] {5 2 0} 1 [expr {$lf * $vdd * 1.001}] \
+                                  {5 2 0} 2 [expr {$vdd - $lf * $vdd * 0.999}] {5 2 0} 2 [expr {$vdd - $lf * $vdd * 1.001}] \
+                                  {6 4 1} 1 [expr {$vdd - $lf * $vdd * 0.999}] {6 4 1} 1 [expr {$vdd - $lf * $vdd * 1.001}] \
+                                  {6 4 1} 2 [expr {$lf * $vdd * 0.999}] {6 4 1} 2 [expr {$lf * $vdd * 1.001}]] {
         lappend r [catch {::ixthal::xcheck::parse_ramp [ramp_text $key $field $val] $SW $CORNER $NUM}]
     }
     set r
@@ -601,7 +624,7 @@ test xc-6.3 {ngspice missing from PATH fails} -body {
 
 test xc-6.4 {an ngspice that prints an unparsable result line fails} -body {
     set bin [file join $TMP fakebin]
-    wfile [file join $bin ngspice] "#!/bin/sh\necho 'XR 0 0 4.1e-15 zero 1.2'\necho 'XL 0 -1e-10 l 0 0'\necho 'XO 0 0 1e-11 o'\necho 'XA 0 0 6e-15 7'\necho XEND\n"
+    wfile [file join $bin ngspice] "#!/bin/sh\necho 'XR 0 0 0 4.1e-15 zero 1.2'\necho 'XL 0 -1e-10 l 0 0'\necho 'XO 0 0 1e-11 o'\necho 'XA 0 0 6e-15 7'\necho XEND\n"
     file attributes [file join $bin ngspice] -permissions 0755
     set p [wfile [file join $TMP n64.spice] ".subckt TH22 A B Z VDD VSS\nC1 A VSS 1f\n.ends\n"]
     lassign [run {signoff liberty_check.tcl} -env [list PATH $bin:$NOSPICE] xcheck -lib $LIB -netlist $p \
@@ -625,7 +648,15 @@ test xc-7.1 {real benches at tt: the committed Liberty passes; doubled capacitan
     set corners [dict create tt [dict get $NUM corners tt]]
     set sims [::ixthal::xcheck::simulate $FN $NET $corners $NUM [file join $TMP real]]
     set lp [file join $LIB ixthal_tt_1p20V_27C.lib]
-    set text [rfile $lp]
+    set whole [rfile $lp]
+    # the edits below act on TH22's cell group only (the library holds other cells before it)
+    set c0 [string first "\n  cell (TH22) \{" $whole]
+    set c1 [string first "\n  cell (" $whole [expr {$c0 + 1}]]
+    if {$c0 < 0} { error "no cell TH22 in $lp" }
+    if {$c1 < 0} { set c1 [string length $whole] }
+    set head [string range $whole 0 [expr {$c0 - 1}]]
+    set text [string range $whole $c0 [expr {$c1 - 1}]]
+    set tail [string range $whole $c1 end]
     set r {}
     set cases [list committed $text]
     # A's rise capacitance doubled
@@ -642,7 +673,7 @@ test xc-7.1 {real benches at tt: the committed Liberty passes; doubled capacitan
     set vals [lmap v $vals {string trimright $v ";"}]
     lappend cases max [regsub {(\n\s*)cell_leakage_power : [0-9.eE+-]+;} $text "\\1cell_leakage_power : [tcl::mathfunc::max {*}$vals];"]
     foreach {name t} $cases {
-        set p [wfile [file join $TMP real7 $name ixthal_tt_1p20V_27C.lib] $t]
+        set p [wfile [file join $TMP real7 $name ixthal_tt_1p20V_27C.lib] "$head$t$tail"]
         set libs [dict create tt [dict create lib [::ixthal::xcheck::lib_cell $p TH22]]]
         lassign [::ixthal::xcheck::verdicts $corners $FN $libs $sims $LIM] ok lines
         lappend r $name [lindex [gates [join $lines \n]] 0 2]
