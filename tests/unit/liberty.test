@@ -438,7 +438,10 @@ proc lib_netlist {libpath} {
 proc halve_cell_rise {src dst rel} {
     # halve every value of the TH22 Z timing group related to $rel, table cell_rise
     set t [rfile $src]
-    set a [string first "related_pin : \"$rel\"" $t]
+    # from TH22's cell group on (the library holds INV_X1 and TH12 before it)
+    set c [string first "cell (TH22)" $t]
+    if {$c < 0} { error "no cell TH22 in $src" }
+    set a [string first "related_pin : \"$rel\"" $t $c]
     set b [string first "cell_rise" $t $a]
     set v [string first "values (" $t $b]
     set e [string first ");" $t $v]
