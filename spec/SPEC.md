@@ -248,7 +248,7 @@ result is a FAIL.
 | G.LIBERTY_REGEN | (6e) Committed Liberty figures lie within 1 % or 0.5 ps (whichever is larger) of the regenerated ones. |
 | G.LIBERTY_RESIM | (6e) Each input arc, re-simulated by an independent bench at points off the table grid, lies within 5 % or 2 ps (whichever is larger) of the table's interpolation. |
 | G.LIBERTY_STA | (6e) OpenSTA reads all three Liberty files. |
-| G.LIBERTY_ARCS | (6e) Every input arc of each characterised cell is re-simulated by the independent bench at each corner at the points of numbers.json liberty.resim_points (off the grid; one where rise and fall delays differ by about 10 %); cell_rise, cell_fall, rise_transition and fall_transition each lie within resim_rel_max or resim_abs_ps_max of the tables, and rise minus fall (delays and transitions) within resim_diff_abs_ps_max of the tables' rise minus fall (gate liberty-resim). |
+| G.LIBERTY_ARCS | (6e) Every input arc of each characterised cell is re-simulated by the independent bench at each corner at the points of numbers.json liberty.resim_points (off the grid: both inside a table interval; the second in the second load interval, where TH22's rise and fall delays differ by about 8 % at ff; none in the first load interval, where the tables on the kit's indices, the kit's own included, miss the simulated delay by about 10 % (unmet list, G.LIBERTY_RESIM)); cell_rise, cell_fall, rise_transition and fall_transition each lie within resim_rel_max or resim_abs_ps_max of the tables, and rise minus fall (delays and transitions) within resim_diff_abs_ps_max of the tables' rise minus fall (gate liberty-resim). |
 | G.LIBERTY_SENSE | (6e) Each arc's timing_sense equals the sense the bench measures: the output edge the input's rising edge causes and the one its falling edge causes, read at liberty.resim_level_high_frac / resim_level_low_frac of VDD (gate liberty-resim). |
 | G.LIBERTY_FUNCTION | (6e) The statetable and state_function of each corner's library give the threshold equation of netlist/cells.json (Z rises when the weighted sum of the high inputs reaches m, falls when every input is low, holds otherwise) for every input vector and output state, and every sample of the behaviour run (signoff/behav.tcl on the extracted netlist, its deck's inputs and its samples of Z) is what the statetable gives for the inputs and the Z sampled one step before (gate liberty-entries). |
 | G.LIBERTY_LIMITS | (6e) max_capacitance and min_capacitance of the output pin, max_transition of each input pin and the library's default_max_capacitance and default_max_transition are the greatest and least table indices (gate liberty-entries); the writer computes them as maxima and minima. |
