@@ -17,9 +17,10 @@
 #   ::ixthal::gnet::devices g ?networks? -> list of {type d g s}, optionally only the named networks
 
 namespace eval ::ixthal::gnet {
-    variable networks {go_null hold_null go_data hold_data fb_p fb_n out_p out_n}
+    # schmitt_s: Ms of a single-sided Schmitt output stage (netlist/thgen.tcl, stage schmitt)
+    variable networks {go_null hold_null go_data hold_data fb_p fb_n out_p out_n schmitt_s}
     variable ptype    {go_null pmos hold_null pmos fb_p pmos out_p pmos
-                       go_data nmos hold_data nmos fb_n nmos out_n nmos}
+                       go_data nmos hold_data nmos fb_n nmos out_n nmos schmitt_s pmos}
     variable dkeys    {d g s b w l network}
 }
 

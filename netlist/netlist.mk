@@ -7,6 +7,7 @@
 #   NETLIST_CELLS       both, in the order of cells.json
 #   NETLIST_CHAR_CELLS  the threshold cells whose entry holds "characterise": true (extraction,
 #                       behaviour, drive, Liberty, Verilog with delays)
+#   NETLIST_SCHMITT_CELLS the characterised cells with "stage": "schmitt" (the Schmitt-stage gate)
 # Adding a function is one entry in cells.json; no make file names a cell. A cells.json that cannot be
 # read, an entry of another kind, a "characterise" that is not true or false (or is set on a fill cell),
 # or a name make cannot carry stops make with the reason. The lists cannot be set from outside (override).
@@ -38,7 +39,8 @@ NETLIST_SELECT := $(shell python3 -c 'import json,re,sys; \
          or (e.get("characterise") is True and e.get("kind") != "threshold")]; \
   print("ERROR entries that are not a threshold or fill cell with a plain name (characterise true or false, threshold cells only): " + " ".join(bad) if bad \
         else " ".join(["OK"] + [e["kind"] + ":" + n for n, e in c.items()] \
-                     + ["characterise:" + n for n, e in c.items() if e.get("characterise") is True]))' \
+                     + ["characterise:" + n for n, e in c.items() if e.get("characterise") is True] \
+                     + ["schmitt:" + n for n, e in c.items() if e.get("characterise") is True and e.get("stage") == "schmitt"]))' \
   $(NETLIST_JSON) 2>&1)
 ifneq ($(firstword $(NETLIST_SELECT)),OK)
 $(error netlist.mk: no cell list from $(NETLIST_JSON): $(NETLIST_SELECT))
@@ -47,6 +49,7 @@ override NETLIST_TH_CELLS   := $(patsubst threshold:%,%,$(filter threshold:%,$(N
 override NETLIST_FILL_CELLS := $(patsubst fill:%,%,$(filter fill:%,$(NETLIST_SELECT)))
 override NETLIST_CELLS      := $(patsubst threshold:%,%,$(patsubst fill:%,%,$(filter threshold:% fill:%,$(NETLIST_SELECT))))
 override NETLIST_CHAR_CELLS := $(patsubst characterise:%,%,$(filter characterise:%,$(NETLIST_SELECT)))
+override NETLIST_SCHMITT_CELLS := $(patsubst schmitt:%,%,$(filter schmitt:%,$(NETLIST_SELECT)))
 ifeq ($(NETLIST_TH_CELLS),)
 $(error netlist.mk: $(NETLIST_JSON) lists no cell of kind threshold)
 endif

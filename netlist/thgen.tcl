@@ -12,6 +12,21 @@
 #   hold_data NMOS, X to VSS: every input in parallel, in series with fb_n.
 #   fb_n      Mn, NMOS, gate Z.
 #   out_p, out_n  the output inverter, gate X, drain Z.
+#
+# Output stage (cells.json field "stage", default "inverter"): "schmitt" replaces the output inverter
+# by a single-sided Schmitt stage, following the same paper, section IV.A and its Schmitt-trigger
+# figure (Fig. 4(b), single-side): only positive glitches at Z (X dipping while Z is low) need
+# suppressing, so only the input-falling threshold of the stage is moved. Devices:
+#   out_p      two PMOS in series, gate X: Z to node s, then s to VDD;
+#   out_n      one NMOS, gate X, Z to VSS (as in the inverter);
+#   schmitt_s  Ms, PMOS, gate Z, from s to VSS. While Z is low Ms pulls s down, so the upper PMOS
+#              conducts only once X has fallen well below the plain inverter's threshold; once Z is
+#              high Ms is off and the stage switches back near its plain threshold.
+# The paper's transcription has lost the drawing; its text names Ms an NMOS to ground. A device from
+# s to ground that conducts while Z is low and is gated by Z is a PMOS (an NMOS there would need a gate
+# that is high while Z is low, that is X itself, which gives a skewed inverter with no hysteresis).
+# This generator takes the PMOS (the feedback device of the pull-up half of the textbook six-device
+# Schmitt trigger); its width is the sizing entry's schmitt_s (netlist/sizing.json states the reason).
 # Feedback placement: NEXT TO THE RAIL. Mp has its source on VDD and its drain on the node shared with
 # the Hold-NULL network; Mn has its source on VSS and its drain on the node shared with the Hold-DATA
 # network. The project's copy of the paper is a text transcription that has lost the drawing; the
@@ -88,6 +103,9 @@ source [file join $::ixthal_netlist_dir gnet.tcl]
 
 namespace eval ::ixthal::thgen {
     variable netorder {go_null hold_null fb_p go_data hold_data fb_n out_p out_n}
+    # networks a sizing entry may leave out (then a stage that needs one refuses to build)
+    variable netoptional {schmitt_s}
+    variable stages {inverter schmitt}
 }
 
 proc ::ixthal::thgen::read_json {path what} {
@@ -113,6 +131,7 @@ proc ::ixthal::thgen::num {v} {
 # Sizing entry -> dict network -> {w W l L}. l is one number or a dict per network.
 proc ::ixthal::thgen::load_sizing {path entry} {
     variable netorder
+    variable netoptional
     set top [read_json $path sizing]
     if {[catch {dict exists $top $entry} has] || !$has} {
         error "thgen: sizing file $path has no entry '$entry'"
@@ -124,8 +143,9 @@ proc ::ixthal::thgen::load_sizing {path entry} {
         }
     }
     set out {}
-    foreach net $netorder {
+    foreach net [concat $netorder $netoptional] {
         set wd [dict get $e w]
+        if {$net in $netoptional && (![catch {dict exists $wd $net} has] && !$has)} { continue }
         if {[catch {dict exists $wd $net} has] || !$has} {
             error "thgen: sizing entry '$entry' in $path: field w has no width for network $net"
         }
@@ -167,6 +187,10 @@ proc ::ixthal::thgen::load_cell {path name} {
                 if {![dict exists $c $k]} {
                     error "thgen: cell '$name' in $path has no field '$k'"
                 }
+            }
+            variable stages
+            if {[dict exists $c stage] && [dict get $c stage] ni $stages} {
+                error "thgen: cell '$name' in $path: field stage '[dict get $c stage]' is not one of $stages"
             }
         }
         fill {
@@ -233,8 +257,13 @@ proc ::ixthal::thgen::net {tree top bot type netname} {
     }
 }
 
-proc ::ixthal::thgen::build {name m weights inputs output sizing} {
+proc ::ixthal::thgen::build {name m weights inputs output sizing {stage inverter}} {
     variable st
+    variable stages
+    if {$stage ni $stages} { error "thgen: output stage '$stage' is not one of $stages" }
+    if {$stage eq "schmitt" && ![dict exists $sizing schmitt_s]} {
+        error "thgen: output stage schmitt needs a width for network schmitt_s in the sizing entry"
+    }
     ::ixthal::thfunc::check $m $weights $inputs $output
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "thgen: cell name '$name' is not a plain name (letter, then letters, digits, _)"
@@ -269,10 +298,19 @@ proc ::ixthal::thgen::build {name m weights inputs output sizing} {
         net $allpar $X $k nmos hold_data
         add nmos $k $output $VSS fb_n
     }
-    # output inverter
-    add pmos $output $X $VDD out_p
-    add nmos $output $X $VSS out_n
-    return [dict create cell $name m $m weights $weights given_weights $given inputs $inputs output $output \
+    if {$stage eq "schmitt"} {
+        # single-sided Schmitt stage: out_p in series (Z to s, s to VDD), out_n, Ms from s to VSS
+        set s [newnode]
+        add pmos $output $X $s out_p
+        add pmos $s $X $VDD out_p
+        add nmos $output $X $VSS out_n
+        add pmos $s $output $VSS schmitt_s
+    } else {
+        # output inverter
+        add pmos $output $X $VDD out_p
+        add nmos $output $X $VSS out_n
+    }
+    return [dict create cell $name m $m weights $weights given_weights $given inputs $inputs output $output stage $stage \
         internal $X supplies [list $VDD $VSS] devices [dict get $st devices] \
         form [expr {$static ? "static" : "hysteresis"}] \
         go_data_form [::ixthal::thfunc::text $f] hold_null_form [::ixthal::thfunc::text $fd]]
@@ -295,6 +333,7 @@ proc ::ixthal::thgen::model {type} {
 
 proc ::ixthal::thgen::cdl {g {comments {}}} {
     variable netorder
+    variable netoptional
     set name [dict get $g cell]
     lassign [dict get $g supplies] vdd vss
     set out {}
@@ -308,7 +347,7 @@ proc ::ixthal::thgen::cdl {g {comments {}}} {
     foreach i [dict get $g inputs] { lappend pin "$i:I" }
     lappend pin "[dict get $g output]:O" "$vdd:B" "$vss:B"
     lappend out "*.PININFO [join $pin]"
-    foreach net $netorder {
+    foreach net [concat $netorder $netoptional] {
         set first 1
         foreach d [dict get $g devices] {
             if {[dict get $d network] ne $net} { continue }
@@ -363,7 +402,16 @@ proc ::ixthal::thgen::gnet_comments {g entry} {
             "Feedback next to the rails: fb_p (Mp, gate [dict get $g output]) between VDD and hold_null;" \
             "fb_n (Mn, gate [dict get $g output]) between hold_data and VSS."
     }
+    lappend out {*}[stage_comment $g]
     return $out
+}
+
+# Comment lines on a Schmitt output stage, or nothing for the plain inverter.
+proc ::ixthal::thgen::stage_comment {g} {
+    if {![dict exists $g stage] || [dict get $g stage] ne "schmitt"} { return {} }
+    return [list "Output stage: single-sided Schmitt stage (NCL soft-error paper, section IV.A, Schmitt-trigger figure):" \
+        "out_p two PMOS in series (gate X), out_n one NMOS (gate X), Ms (schmitt_s, PMOS, gate [dict get $g output]) from" \
+        "the out_p midpoint to VSS: it lowers the input-falling threshold, against X dipping while [dict get $g output] is low."]
 }
 
 proc ::ixthal::thgen::cdl_comments {g entry} {
@@ -377,6 +425,7 @@ proc ::ixthal::thgen::cdl_comments {g entry} {
     } else {
         lappend out "go_data form: [dict get $g go_data_form]. Feedback devices next to the rails."
     }
+    lappend out {*}[stage_comment $g]
     lappend out "Each w is the device's total width, whatever number of fingers the layout draws it with." \
         "Ports: inputs, output, VDD, VSS."
     return $out
@@ -441,6 +490,7 @@ proc ::ixthal::thgen::main {argv} {
         set inputs [dict get $c inputs]
         set output [dict get $c output]
         if {$entry eq {}} { set entry [dict get $c sizing] }
+        if {[dict exists $c stage]} { set stage [dict get $c stage] }
     } else {
         if {[dict get $o m] eq {} && [dict get $o weights] eq {}} {
             error "thgen: give -cell NAME -cells FILE, or -m and -weights"
@@ -466,7 +516,8 @@ proc ::ixthal::thgen::main {argv} {
     if {$entry eq {}} { set entry default }
     if {[dict get $o sizing] eq {}} { error "thgen: -sizing FILE is required" }
     set sizing [load_sizing [dict get $o sizing] $entry]
-    set g [build $name $m $weights $inputs $output $sizing]
+    if {![info exists stage]} { set stage inverter }
+    set g [build $name $m $weights $inputs $output $sizing $stage]
     # everything is checked before anything is written
     set gtext [::ixthal::gnet::text $g [gnet_comments $g $entry]]
     ::ixthal::gnet::parse $gtext "generated $name"

@@ -13,6 +13,7 @@
 #   behaviour      ngspice on each extracted characterised cell at each corner and the same stimulus
 #                  through its Verilog model in Icarus (GATE behaviour <CELL>/<corner>,
 #                  GATE behaviour-verilog <CELL>); behaviour-<CELL> for one cell
+#   schmitt-<CELL> the Schmitt-stage gate of a cell with "stage": "schmitt" (GATE schmitt <CELL>/<corner>)
 #   drive          switch-level drive check of each extracted characterised cell (GATE drive <CELL>);
 #                  drive-<CELL> for one cell
 #   verilog-views  writes cells/<CELL>/<CELL>.v (delays from the Liberty file) of the characterised
@@ -36,7 +37,7 @@ BEHAV_LIBSRC     := $(BEHAV_SIGNOFF)/behav_lib.tcl
 behav_pex = $(BUILD)/$(1)/ext/$(1).pex.spice
 
 .PHONY: behaviour drive verilog verilog-views behav-test behav-clean \
-        $(foreach c,$(BEHAV_CELLS),pex-$(c) behaviour-$(c) drive-$(c))
+        $(foreach c,$(BEHAV_CELLS),pex-$(c) behaviour-$(c) drive-$(c)) $(foreach c,$(NETLIST_SCHMITT_CELLS),schmitt-$(c))
 
 # pex-<CELL>: extracted from the layout the synthesiser wrote (build output), again whenever the
 # layout or the CDL is newer than the extraction; the gates that read it run it no second time.
@@ -60,6 +61,16 @@ $(ROOT)/cells/$(1)/$(1).v: $(ROOT)/views/verilog.tcl $(ROOT)/netlist/cells.json 
 	$(TCLSH) $(ROOT)/views/verilog.tcl $(1) -lib $(BEHAV_LIB) -out $$@
 endef
 $(foreach c,$(BEHAV_CELLS),$(eval $(call BEHAV_CELL_RULES,$(c))))
+
+# schmitt-<CELL>: the Schmitt-stage gate (GATE schmitt <CELL>/<corner>) of each characterised cell with
+# "stage": "schmitt", on its extracted netlist and that of its plain reference (signoff/schmitt.tcl
+# finds the reference in cells.json; every characterised cell's extraction is brought up to date first).
+define BEHAV_SCHMITT_RULE
+schmitt-$(1):
+	@$(MAKE) --no-print-directory -k $(foreach c,$(BEHAV_CELLS),pex-$(c)) || echo "an extraction failed; the gate reads its record"
+	$(TCLSH) $(BEHAV_SIGNOFF)/schmitt.tcl $(1) -pex $(call behav_pex,$(1)) -run $(BUILD)/$(1)/schmitt
+endef
+$(foreach c,$(NETLIST_SCHMITT_CELLS),$(eval $(call BEHAV_SCHMITT_RULE,$(c))))
 
 define BEHAV_FILL_RULE
 $(ROOT)/cells/$(1)/$(1).v: $(ROOT)/views/verilog.tcl $(ROOT)/netlist/cells.json
@@ -86,6 +97,7 @@ verilog: verilog-views
 
 behav-test:
 	$(TCLSH) $(ROOT)/tests/unit/behaviour.test
+	$(TCLSH) $(ROOT)/tests/unit/schmitt.test
 	$(TCLSH) $(ROOT)/tests/unit/verilog.test
 
 behav-clean:

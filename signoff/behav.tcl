@@ -88,6 +88,53 @@ proc ::ixthal::behav::judge {expected volts vdd lowfrac highfrac} {
         least $least at $at bad $bad]
 }
 
+# Logic levels of sampled voltages: 1 at or above highfrac * VDD, 0 at or below lowfrac * VDD, else X.
+proc ::ixthal::behav::levels {volts vdd lowfrac highfrac} {
+    set out {}
+    foreach v $volts {
+        lappend out [expr {$v >= $highfrac * $vdd ? 1 : ($v <= $lowfrac * $vdd ? 0 : "X")}]
+    }
+    return $out
+}
+
+# Judge the hysteresis properties (::ixthal::bv::properties) on read levels (0, 1, X or x): each sample
+# tagged with a property must read its expected value, and each required property must be exercised by
+# at least one sample. Returns dict ok figure.
+proc ::ixthal::behav::judge_props {props expected reads} {
+    set tags [dict get $props tags]
+    if {[llength $tags] != [llength $reads] || [llength $tags] != [llength $expected]} {
+        error "[llength $reads] samples for [llength $tags] property tags and [llength $expected] expected values"
+    }
+    set names {alone "one input alone stays low" partial "partial release holds high" null_fall "falls at NULL"}
+    set ok 1
+    set parts {}
+    foreach p {alone partial null_fall} {
+        set n 0
+        set good 0
+        set miss {}
+        set i 0
+        foreach t $tags e $expected r $reads {
+            if {$t eq $p} {
+                incr n
+                if {[string toupper $r] eq $e} { incr good } elseif {$miss eq {}} { set miss "s$i read $r" }
+            }
+            incr i
+        }
+        if {$n == 0} {
+            if {$p in [dict get $props required]} {
+                set ok 0
+                lappend parts "[dict get $names $p]: not exercised by the stimulus"
+            }
+            continue
+        }
+        set txt "[dict get $names $p] $good/$n"
+        if {$good != $n} { set ok 0; append txt " (first miss $miss)" }
+        lappend parts $txt
+    }
+    if {![llength $parts]} { lappend parts "none apply (static form)" }
+    return [dict create ok $ok figure "properties: [join $parts {, }]"]
+}
+
 proc ::ixthal::behav::figure {j} {
     set f "[dict get $j matched]/[dict get $j total] samples as the equation, least margin [format %.3f [dict get $j least]] V at s[dict get $j at]"
     if {[llength [dict get $j bad]]} {
@@ -160,23 +207,10 @@ proc ::ixthal::behav::probe_subckt {text cell xnode} {
     return [join $out \n]
 }
 
-proc ::ixthal::behav::deck {cell p c cdict func ports xnode vectors expected} {
-    set vdd [dict get $cdict vdd]
-    set n [llength $vectors]
+# The bench's nodes for the extracted subcircuit's ports: in_<input>, out, vdd, vss. A port of no known
+# kind, or a missing input, output or rail, is an error.
+proc ::ixthal::behav::dut_conn {ports func} {
     set inputs [dict get $func inputs]
-    set L {}
-    lappend L "* Ixthal behaviour bench: $cell at corner $c ([dict get $cdict models], $vdd V, [dict get $cdict temp] C)"
-    lappend L "* written by signoff/behav.tcl; expected values from Z' = f_data + Z * not f_null"
-    lappend L ".lib cornerMOSlv.lib [dict get $cdict models]"
-    lappend L ".include ${cell}__behav.spice"
-    lappend L ".temp [dict get $cdict temp]"
-    lappend L "Vvdd vdd 0 $vdd"
-    lappend L "Vvss vss 0 0"
-    set i 0
-    foreach in $inputs {
-        lappend L "Vin_$in in_$in 0 [pwl $p $vectors $i $vdd]"
-        incr i
-    }
     set conn {}
     foreach port $ports {
         if {$port in $inputs} {
@@ -194,7 +228,40 @@ proc ::ixthal::behav::deck {cell p c cdict func ports xnode vectors expected} {
     foreach need [concat $inputs [list [dict get $func output] VDD VSS]] {
         if {$need ni $ports} { error "extracted subcircuit has no port $need" }
     }
-    lappend L "Xdut [join $conn { }] xint ${cell}__behav"
+    return $conn
+}
+
+# Command line CELL ?-opt value ...? of a gate script: returns {cell opts}, opts the defaults dict with
+# the options given; an error (the usage, or the unknown option) otherwise.
+proc ::ixthal::behav::cli {script argv defaults} {
+    set usage "usage: $script CELL [join [lmap k [dict keys $defaults] {expr {"?$k FILE?"}}]]"
+    if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} { error $usage }
+    set o $defaults
+    foreach {k v} [lrange $argv 1 end] {
+        if {![dict exists $o $k]} { error "$script: unknown option $k" }
+        dict set o $k $v
+    }
+    return [list [lindex $argv 0] $o]
+}
+
+proc ::ixthal::behav::deck {cell p c cdict func ports xnode vectors expected} {
+    set vdd [dict get $cdict vdd]
+    set n [llength $vectors]
+    set inputs [dict get $func inputs]
+    set L {}
+    lappend L "* Ixthal behaviour bench: $cell at corner $c ([dict get $cdict models], $vdd V, [dict get $cdict temp] C)"
+    lappend L "* written by signoff/behav.tcl; expected values from Z' = f_data + Z * not f_null"
+    lappend L ".lib cornerMOSlv.lib [dict get $cdict models]"
+    lappend L ".include ${cell}__behav.spice"
+    lappend L ".temp [dict get $cdict temp]"
+    lappend L "Vvdd vdd 0 $vdd"
+    lappend L "Vvss vss 0 0"
+    set i 0
+    foreach in $inputs {
+        lappend L "Vin_$in in_$in 0 [pwl $p $vectors $i $vdd]"
+        incr i
+    }
+    lappend L "Xdut [join [dut_conn $ports $func] { }] xint ${cell}__behav"
     lappend L "Cload out 0 [dict get $p load_pf]p"
     lappend L "Rhold xint out [dict get $p hold_leak_kohm]k"
     set tstop [expr {$n * [dict get $p step_ns]}]
@@ -280,7 +347,7 @@ proc ::ixthal::behav::on_read {ch} {
     incr pending -1
 }
 
-proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vectors expected} {
+proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vectors expected {props {}}} {
     set lines {}
     set ok 1
     # read the extracted netlist and find the internal node once; a failure fails every corner
@@ -333,7 +400,10 @@ proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vec
             set volts [parse_meas $log [llength $vectors]]
             set j [judge $expected $volts [dict get $cd vdd] [dict get $p logic_low_max_frac] [dict get $p logic_high_min_frac]]
             writefile [file join $dir samples.txt] "[join $volts \n]\n"
-            list [dict get $j ok] [figure $j]
+            if {$props eq {}} { error "no hysteresis properties given for the samples" }
+            set pj [judge_props $props $expected \
+                [levels $volts [dict get $cd vdd] [dict get $p logic_low_max_frac] [dict get $p logic_high_min_frac]]]
+            list [expr {[dict get $j ok] && [dict get $pj ok]}] "[figure $j]; [dict get $pj figure]"
         } res]} {
             lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 $res]
         } else {
@@ -390,7 +460,7 @@ proc ::ixthal::behav::parse_vvp {text n} {
     return $out
 }
 
-proc ::ixthal::behav::verilog_gate {cell p func vfile rundir vectors expected} {
+proc ::ixthal::behav::verilog_gate {cell p func vfile rundir vectors expected {props {}}} {
     if {[catch {
         if {![file readable $vfile]} { error "Verilog model $vfile is missing" }
         foreach tool {iverilog vvp} {
@@ -415,10 +485,12 @@ proc ::ixthal::behav::verilog_gate {cell p func vfile rundir vectors expected} {
             if {$g ne $e} { lappend bad "s$i expected $e got $g" }
             incr i
         }
+        if {$props eq {}} { error "no hysteresis properties given for the samples" }
+        set pj [judge_props $props $expected $got]
         if {[llength $bad]} {
-            list 0 "[expr {[llength $vectors] - [llength $bad]}]/[llength $vectors] samples as the equation, first miss [lindex $bad 0]"
+            list 0 "[expr {[llength $vectors] - [llength $bad]}]/[llength $vectors] samples as the equation, first miss [lindex $bad 0]; [dict get $pj figure]"
         } else {
-            list 1 "[llength $vectors]/[llength $vectors] samples as the equation (same stimulus and sample times as ngspice)"
+            list [dict get $pj ok] "[llength $vectors]/[llength $vectors] samples as the equation (same stimulus and sample times as ngspice); [dict get $pj figure]"
         }
     } res]} {
         return [::ixthal::bv::gate_line behaviour-verilog $cell 0 $res]
@@ -435,16 +507,17 @@ proc ::ixthal::behav::check {cell numbers pex verilog rundir corners sides} {
         set func [::ixthal::bv::cellfunc $cell]
         set vectors [::ixthal::bv::stimulus [dict get $func inputs]]
         set expected [::ixthal::bv::expected [dict get $func m] [dict get $func weights] $vectors]
+        set props [::ixthal::bv::properties [dict get $func m] [dict get $func weights] $vectors]
     } err]} {
         return [list [::ixthal::bv::gate_line behaviour $cell 0 $err]]
     }
     file mkdir $rundir
     set lines {}
     if {"spice" in $sides} {
-        lappend lines {*}[spice_gate $cell $p $numbers $corners $func $pex $rundir $vectors $expected]
+        lappend lines {*}[spice_gate $cell $p $numbers $corners $func $pex $rundir $vectors $expected $props]
     }
     if {"verilog" in $sides} {
-        lappend lines [verilog_gate $cell $p $func $verilog $rundir $vectors $expected]
+        lappend lines [verilog_gate $cell $p $func $verilog $rundir $vectors $expected $props]
     }
     if {[llength $lines] == 0} { lappend lines [::ixthal::bv::gate_line behaviour $cell 0 "nothing checked"] }
     return $lines
@@ -452,18 +525,14 @@ proc ::ixthal::behav::check {cell numbers pex verilog rundir corners sides} {
 
 proc ::ixthal::behav::main {argv} {
     set ::env(PDK) ihp-sg13g2
-    if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} {
-        puts stderr "usage: behav.tcl CELL ?-pex FILE? ?-verilog FILE? ?-run DIR?"
+    set root [::ixthal::bv::root]
+    set cell [lindex $argv 0]
+    if {[catch {cli behav.tcl $argv [dict create -pex [file join $root build $cell ext $cell.pex.spice] \
+            -verilog [file join $root cells $cell $cell.v] -run [file join $root build $cell behav]]} r]} {
+        puts stderr $r
         return 2
     }
-    set cell [lindex $argv 0]
-    set root [::ixthal::bv::root]
-    set o [dict create -pex [file join $root build $cell ext $cell.pex.spice] \
-        -verilog [file join $root cells $cell $cell.v] -run [file join $root build $cell behav]]
-    foreach {k v} [lrange $argv 1 end] {
-        if {![dict exists $o $k]} { puts stderr "behav.tcl: unknown option $k"; return 2 }
-        dict set o $k $v
-    }
+    lassign $r cell o
     if {[catch {
         set numbers [::ixthal::bv::numbers]
         if {![dict exists $numbers behaviour corners]} { error "numbers file has no key behaviour.corners" }

@@ -15,6 +15,8 @@
 #   hyst_next m weights values z           -> Z' = f_data + Z * not f_null, 0/1 values
 #   stimulus inputs                        -> list of input vectors, one input changing per step
 #   expected m weights vectors             -> Z after each vector, from hyst_next (Z starts at 0)
+#   properties m weights vectors           -> per sample the hysteresis property it exercises (alone,
+#                                             partial, null_fall or -), and the properties required
 #   gate_line gate subject ok figure       -> the "GATE ..." text
 
 package require json
@@ -214,7 +216,9 @@ proc ::ixthal::bv::spice_parse {text cell source} {
 }
 
 # The internal node: the gate net of the output stage, found from the netlist. The output stage is
-# every device with one of d/s on the output and the other on a rail (PMOS to vdd, NMOS to vss).
+# every device with one of d/s on the output and the other on a rail (PMOS to vdd, NMOS to vss), or
+# with the other on a node from which a device of the same type and the same gate reaches that rail
+# (two in series: the pull-up of a single-sided Schmitt stage, netlist/thgen.tcl stage schmitt).
 # There must be at least one of each and they must share one gate net, which is not a port rail.
 proc ::ixthal::bv::find_internal {devices output vdd vss} {
     set gates {}
@@ -224,7 +228,15 @@ proc ::ixthal::bv::find_internal {devices output vdd vss} {
         set ds [list [dict get $d d] [dict get $d s]]
         set type [dict get $d type]
         set rail [expr {$type eq "pmos" ? $vdd : $vss}]
-        if {[lsort $ds] eq [lsort [list $output $rail]]} {
+        set hit [expr {[lsort $ds] eq [lsort [list $output $rail]]}]
+        if {!$hit && $output in $ds} {
+            set mid [lindex $ds [expr {1 - [lsearch -exact $ds $output]}]]
+            foreach e $devices {
+                if {[dict get $e type] eq $type && [dict get $e g] eq [dict get $d g] && $mid ni [list $vdd $vss] &&
+                    [lsort [list [dict get $e d] [dict get $e s]]] eq [lsort [list $mid $rail]]} { set hit 1; break }
+            }
+        }
+        if {$hit} {
             lappend gates [dict get $d g]
             if {$type eq "pmos"} { incr np } else { incr nn }
         }
@@ -343,4 +355,45 @@ proc ::ixthal::bv::expected {m weights vectors} {
 
 proc ::ixthal::bv::gate_line {gate subject ok figure} {
     return "GATE $gate $subject [expr {$ok ? "PASS" : "FAIL"}] $figure"
+}
+
+# The hysteresis properties each sample of a stimulus exercises, from the vectors and hyst_next:
+#   alone      exactly one input high, its weight below m, the vector before it all low: Z must stay 0
+#              (the output does not rise on one input alone)
+#   partial    Z was 1 before, the weighted sum is below m and some input is still high: Z must hold 1
+#              (the output holds through partial release)
+#   null_fall  every input low and Z was 1 before: Z must fall (it falls once every input is low; the
+#              partial samples show it does not fall before)
+#   -          none of these
+# Returns dict tags (one per vector) and required (the properties a gate with hysteresis must
+# exercise: all three when some weight is below m; for a static cell, where every input alone reaches
+# m, nothing is held and none is required).
+proc ::ixthal::bv::properties {m weights vectors} {
+    set exp [expected $m $weights $vectors]
+    set tags {}
+    set prev {}
+    set zprev 0
+    foreach v $vectors z $exp {
+        set sum 0
+        set high 0
+        set lone {}
+        foreach w $weights x $v {
+            if {$x} { incr sum $w; incr high; set lone $w }
+        }
+        set allprev [expr {$prev ne {} && [lsearch -exact $prev 1] < 0}]
+        if {$high == 1 && $lone < $m && $allprev} {
+            lappend tags alone
+        } elseif {$zprev == 1 && $sum < $m && $high > 0} {
+            lappend tags partial
+        } elseif {$zprev == 1 && $high == 0} {
+            lappend tags null_fall
+        } else {
+            lappend tags -
+        }
+        set prev $v
+        set zprev $z
+    }
+    set required {}
+    foreach w $weights { if {$w < $m} { set required {alone partial null_fall}; break } }
+    return [dict create tags $tags required $required]
 }

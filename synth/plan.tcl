@@ -152,6 +152,15 @@ proc ::ixthal::plan::Instances {row items fmap h devgeom} {
     return $out
 }
 
+# Is a supply component (shapes rs) in its own rail's row: VDD's in the upper half, VSS's in the lower?
+proc ::ixthal::plan::OwnRow {net rs vdd H} {
+    foreach r $rs {
+        lassign $r x0 y0 x1 y1
+        if {$net eq $vdd ? $y0 < $H / 2.0 : $y1 > $H / 2.0} { return 0 }
+    }
+    return 1
+}
+
 proc ::ixthal::plan::Attempt {g fing pl devgeom} {
     set site [T site]; set track [T track]; set H [T height]
     lassign [dict get $g supplies] vdd vss
@@ -205,11 +214,25 @@ proc ::ixthal::plan::Attempt {g fing pl devgeom} {
         cost_m1_h [T route_cost_m1_h] cost_m1_v [T route_cost_m1_v] \
         cost_m2_h [T route_cost_m2_h] cost_m2_v [T route_cost_m2_v] cost_via [T route_cost_via]]
     ::ixthal::route::build $xs $ys $fixed $prm
-    # terminals: the grid nodes inside each signal shape of the devices; shapes sharing a node join
+    # terminals: the grid nodes inside each signal shape of the devices; shapes sharing a node join.
+    # A supply terminal in its own row (VSS in the NMOS row, VDD in the PMOS row) is strapped to its
+    # rail and needs no route; one in the other row (the Ms PMOS of a Schmitt stage, source on VSS) is
+    # routed like a signal, to one terminal made of every own-row shape of that supply (all joined
+    # by the rail).
     set terms [dict create]
+    set railterm [dict create]
     foreach comp [::ixthal::shapes::components $devw] {
         lassign $comp l net rs
-        if {$net in [list $vdd $vss]} continue
+        if {$net in [list $vdd $vss] && [OwnRow $net $rs $vdd $H]} {
+            foreach id [::ixthal::route::terminal_nodes $net] {
+                lassign [::ixthal::route::where $id] nl nx ny
+                if {$nl != $l} continue
+                foreach w $rs {
+                    if {[::ixthal::geom::inside $nx $ny $w]} { dict lappend railterm $net $id; break }
+                }
+            }
+            continue
+        }
         set ns {}
         foreach id [::ixthal::route::terminal_nodes $net] {
             lassign [::ixthal::route::where $id] nl nx ny
@@ -231,11 +254,18 @@ proc ::ixthal::plan::Attempt {g fing pl devgeom} {
         lappend keep $merged
         dict set terms $net $keep
     }
+    foreach net [list $vdd $vss] {
+        if {![dict exists $terms $net]} continue
+        if {![dict exists $railterm $net]} {
+            return [dict create ok 0 why "supply $net has a terminal in the other row but no shape on its own rail's row" widen_at [expr {$C / 2}]]
+        }
+        dict lappend terms $net [lsort -unique [dict get $railterm $net]]
+    }
     # a terminal whose Metal1 is below the minimum area takes no via and no pin: its net leaves it
     # on Metal1, which adds the area
     foreach comp [::ixthal::shapes::components $devw] {
         lassign $comp l net rs
-        if {$net in [list $vdd $vss]} continue
+        if {$net in [list $vdd $vss] && [OwnRow $net $rs $vdd $H]} continue
         if {[::ixthal::geom::union_area $rs] >= [::ixthal::rules::get M1_d]} continue
         foreach t [dict get $terms $net] {
             foreach id $t {

@@ -7,12 +7,13 @@
 # A cells.json that cannot be read gives one job that prints FAIL with the reason.
 # Needs ::json (tcllib) and $root.
 
-# cells.json -> dict: cells (all, in file order), threshold, fill, characterise (lists of names).
+# cells.json -> dict: cells (all, in file order), threshold, fill, characterise, schmitt (lists of names;
+# schmitt: the characterised cells with "stage": "schmitt").
 proc gates_cells {path} {
     set f [open $path]; set t [read $f]; close $f
     set d [::json::json2dict $t]
     if {![dict exists $d cells]} { error "$path has no key 'cells'" }
-    set out [dict create cells {} threshold {} fill {} characterise {}]
+    set out [dict create cells {} threshold {} fill {} characterise {} schmitt {}]
     dict for {c e} [dict get $d cells] {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $c]} { error "$path: cell name '$c' is not a plain name" }
         if {[catch {dict get $e kind} kind] || $kind ni {threshold fill}} {
@@ -24,6 +25,7 @@ proc gates_cells {path} {
         dict lappend out cells $c
         dict lappend out $kind $c
         if {$ch eq "true"} { dict lappend out characterise $c }
+        if {$ch eq "true" && [dict exists $e stage] && [dict get $e stage] eq "schmitt"} { dict lappend out schmitt $c }
     }
     if {![llength [dict get $out threshold]]} { error "$path lists no threshold cell" }
     return $out
@@ -49,6 +51,9 @@ proc gates_list {cells} {
     lappend g [list xor [list "make -s xor"]]
     foreach c $all { lappend g [list lef-$c [list "make -s lefcheck-$c"]] }
     foreach c [dict get $cells characterise] { lappend g [list behaviour-$c [list "make -s drive-$c" "make -s behaviour-$c"]] }
+    if {[dict exists $cells schmitt]} {
+        foreach c [dict get $cells schmitt] { lappend g [list schmitt-$c [list "make -s schmitt-$c"]] }
+    }
     lappend g [list verilog [list "make -s verilog"]]
     lappend g [list liberty [list "make -s liberty-gates"]]
     lappend g [list liberty-xcheck [list "make -s liberty-xcheck"]]
@@ -69,6 +74,7 @@ proc block_list {} {
 #               which each placeholder is replaced by every value of its list (every combination):
 #                 <cell> <threshold> <fill> <char>   cells of netlist/cells.json: all, threshold, fill,
 #                                                    characterised ("characterise": true)
+#                 <schmitt>   characterised cells with "stage": "schmitt"
 #                 <corner>    keys of numbers.json corners         <bcorner>  behaviour.corners
 #                 <acorner>   keys of anchor.corners               <table>    anchor.tables
 #                 <top>       block.name
@@ -96,6 +102,7 @@ set gate_table {
     gate drive            <char>               {G.DRIVE}
     gate behaviour        <char>/<bcorner>     {G.PEX_BEHAVIOUR S11.EXTRACTED S14.PEX_SIM}
     gate behaviour-verilog <char>              {G.PEX_ICARUS S14.PEX_SIM}
+    gate schmitt          <schmitt>/<corner>   {G.SCHMITT_STAGE}
     gate verilog          <char>               {G.VERILOG S6.VERILOG}
     gate verilog          <fill>               {S6.VERILOG}
     gate verilog-delay    <char>               {S15.VERILOG_FROM_LIB G.VERILOG}
@@ -171,7 +178,8 @@ proc gate_rows {table} {
 # The values of each placeholder, from the cell lists (gates_cells) and the numbers dict.
 proc expect_values {cells numbers} {
     set v [dict create cell [dict get $cells cells] threshold [dict get $cells threshold] \
-               fill [dict get $cells fill] char [dict get $cells characterise]]
+               fill [dict get $cells fill] char [dict get $cells characterise] \
+               schmitt [expr {[dict exists $cells schmitt] ? [dict get $cells schmitt] : {}}]]
     foreach {ph keys how} {corner {corners} keys bcorner {behaviour corners} list acorner {anchor corners} keys
                            table {anchor tables} list top {block name} list} {
         if {![dict exists $numbers {*}$keys]} { error "spec/numbers.json has no [join $keys .]" }
@@ -210,7 +218,7 @@ proc expect_lines {table values} {
 
 if {[catch {gates_cells [file join $root netlist cells.json]} gate_cells]} {
     set cell_gates [list [list cells [list "echo 'GATE cells netlist/cells.json FAIL [string map {' {} \n { }} $gate_cells]'; exit 1"]]]
-    set gate_cells [dict create cells {} threshold {} fill {} characterise {}]
+    set gate_cells [dict create cells {} threshold {} fill {} characterise {} schmitt {}]
 } else {
     set cell_gates [gates_list $gate_cells]
 }

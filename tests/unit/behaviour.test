@@ -167,6 +167,79 @@ test behav-ref-4 {hyst_next on a weighted function: weight-2 input alone meets t
          [::ixthal::bv::hyst_next 2 {2 1} {0 1} 1] [::ixthal::bv::hyst_next 2 {2 1} {0 0} 1]
 } -result {1 0 1 0}
 
+# ---------------------------------------------------------------- hysteresis properties (TH23)
+# The three properties of the stimulus (::ixthal::bv::properties), judged on constructed read levels.
+proc th23props {} {
+    set v [::ixthal::bv::stimulus {A B C}]
+    list $v [::ixthal::bv::expected 2 {1 1 1} $v] [::ixthal::bv::properties 2 {1 1 1} $v]
+}
+test behav-prop-1 {TH23 stimulus exercises each property: one input alone, partial release, fall at NULL} -body {
+    lassign [th23props] v e p
+    set n {}
+    foreach t {alone partial null_fall} { lappend n [llength [lsearch -all -exact [dict get $p tags] $t]] }
+    list [llength $v] $n [dict get $p required] [::ixthal::behav::judge_props $p $e $e]
+} -result {73 {12 12 12} {alone partial null_fall} {ok 1 figure {properties: one input alone stays low 12/12, partial release holds high 12/12, falls at NULL 12/12}}}
+
+test behav-prop-2 {a sequence that rises on one input alone fails, naming the sample} -body {
+    lassign [th23props] v e p
+    set i [lsearch -exact [dict get $p tags] alone]
+    set r $e
+    lset r $i 1
+    list $i [lindex $v $i] [::ixthal::behav::judge_props $p $e $r]
+} -result {1 {1 0 0} {ok 0 figure {properties: one input alone stays low 11/12 (first miss s1 read 1), partial release holds high 12/12, falls at NULL 12/12}}}
+
+test behav-prop-3 {a sequence that drops during partial release fails; one undecided (X) there fails too} -body {
+    lassign [th23props] v e p
+    set i [lsearch -exact [dict get $p tags] partial]
+    set r $e; lset r $i 0
+    set r2 $e; lset r2 $i X
+    list $i [lindex $v $i] [dict get [::ixthal::behav::judge_props $p $e $r] figure] [dict get [::ixthal::behav::judge_props $p $e $r2] ok]
+} -result {5 {0 0 1} {properties: one input alone stays low 12/12, partial release holds high 11/12 (first miss s5 read 0), falls at NULL 12/12} 0}
+
+test behav-prop-4 {a sequence that stays high at NULL fails (falls only once every input is low, and then falls)} -body {
+    lassign [th23props] v e p
+    set i [lsearch -exact [dict get $p tags] null_fall]
+    set r $e; lset r $i 1
+    list $i [lindex $v $i] [dict get [::ixthal::behav::judge_props $p $e $r] ok]
+} -result {6 {0 0 0} 0}
+
+test behav-prop-5 {a stimulus that never exercises a property fails for a hysteresis cell; a static cell requires none} -body {
+    set v {{0 0 0} {1 0 0} {1 1 0} {1 1 1} {0 0 0}}
+    set e [::ixthal::bv::expected 2 {1 1 1} $v]
+    set p [::ixthal::bv::properties 2 {1 1 1} $v]
+    set ps [::ixthal::bv::properties 1 {1 1} {{0 0} {1 0} {0 0}}]
+    list [::ixthal::behav::judge_props $p $e $e] [dict get $ps required] \
+         [::ixthal::behav::judge_props $ps {0 1 0} {0 1 0}]
+} -result {{ok 0 figure {properties: one input alone stays low 1/1, partial release holds high: not exercised by the stimulus, falls at NULL 1/1}} {} {ok 1 figure {properties: falls at NULL 1/1}}}
+
+test behav-prop-6 {samples and tags of unequal length are refused} -body {
+    lassign [th23props] v e p
+    list [catch {::ixthal::behav::judge_props $p $e [lrange $e 1 end]} m] $m
+} -result {1 {72 samples for 73 property tags and 73 expected values}}
+
+test behav-prop-7 {the gate fails a corner whose samples drop during partial release, with the property named} -body {
+    lassign [th23props] v e p
+    set volts [lmap x $e {expr {$x ? 1.2 : 0.0}}]
+    set i [lsearch -exact [dict get $p tags] partial]
+    lset volts $i 0.1
+    set j [::ixthal::behav::judge $e $volts 1.2 0.2 0.8]
+    set pj [::ixthal::behav::judge_props $p $e [::ixthal::behav::levels $volts 1.2 0.2 0.8]]
+    list [dict get $j ok] [dict get $pj ok] [regexp {partial release holds high 11/12 \(first miss s5 read 0\)} [dict get $pj figure]]
+} -result {0 0 1}
+
+test behav-prop-8 {levels: 1 at or above the high limit, 0 at or below the low limit, X between} -body {
+    ::ixthal::behav::levels {0.96 0.959 0.24 0.241} 1.2 0.2 0.8
+} -result {1 X 0 X}
+
+test behav-find-1 {the internal node through a Schmitt stage's two series PMOS (TH23S gate netlist form)} -body {
+    set devs {}
+    foreach {t d g s} {pmos Z X n9 pmos n9 X VDD nmos Z X VSS pmos n9 Z VSS pmos n3 Z VDD nmos n8 Z VSS} {
+        lappend devs [dict create name M$d$s type $t d $d g $g s $s]
+    }
+    list [::ixthal::bv::find_internal $devs Z VDD VSS] \
+         [catch {::ixthal::bv::find_internal [lreplace $devs 1 1] Z VDD VSS} m] $m
+} -result {X 1 {no output stage: 0 PMOS from Z to VDD, 1 NMOS from Z to VSS}}
+
 # ---------------------------------------------------------------- judging samples
 test behav-judge-1 {just past the high limit fails, just within passes} -body {
     set a [::ixthal::behav::judge {1} {0.801} 1.0 0.2 0.8]

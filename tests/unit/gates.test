@@ -574,6 +574,13 @@ test cells-3 {"characterise": true on the added entry gives it extraction, Liber
     set got
 } -result {1 1 1 1 1 1}
 
+test cells-3b {a characterised cell with "stage": "schmitt" gets a schmitt-<CELL> target; a plain one has none} -body {
+    set r [mkroot schmitt [cellsjson $th22 $fill {"TH23S": {"kind": "threshold", "m": 2, "weights": [1, 1, 1], "inputs": ["A", "B", "C"], "output": "Z", "sizing": "schmitt", "stage": "schmitt", "characterise": true}}]]
+    lassign [mk $r schmitt-TH23S] rc out
+    lassign [mk $r schmitt-TH22] rc2 out2
+    list $rc [regexp {signoff/schmitt.tcl TH23S -pex \S+/build/TH23S/ext/TH23S.pex.spice -run } $out] $rc2
+} -result {0 1 1}
+
 test cells-4 {a fill cell is not in the LVS list} -body {
     set r [mkroot fill-lvs [cellsjson $th22 $fill]]
     lassign [mk $r signoff-lvs] rc out
@@ -676,6 +683,16 @@ test gatelist-3 {each gate runs the make target of its cell} -body {
 test gatelist-3b {the behaviour job runs the drive check and the behaviour gate as two commands, so a failing drive check does not stop the behaviour gate} -body {
     lsearch -inline -index 0 [gates_list [gates_cells [cellsfile g3b [cellsjson $th22 $fill]]]] behaviour-TH22
 } -result {behaviour-TH22 {{make -s drive-TH22} {make -s behaviour-TH22}}}
+
+set th23s {"TH23S": {"kind": "threshold", "m": 2, "weights": [1, 1, 1], "inputs": ["A", "B", "C"], "output": "Z", "sizing": "schmitt", "stage": "schmitt", "characterise": true}}
+test gatelist-3c {a characterised cell with "stage": "schmitt" gets the Schmitt-stage job and lines per corner; without characterise, none} -body {
+    set c [gates_cells [cellsfile g3c [cellsjson $th22 $fill $th23 $th23s]]]
+    set f [open [file join $root spec numbers.json]]; set n [::json::json2dict [read $f]]; close $f
+    set e [expect_lines $gate_table [expect_values $c $n]]
+    set c2 [gates_cells [cellsfile g3d [cellsjson $th22 $fill [string map {{, "characterise": true} {}} $th23s]]]]
+    list [dict get $c schmitt] [lsearch -inline -index 0 [gates_list $c] schmitt-TH23S] \
+         [lsearch -all -inline $e {schmitt *}] [dict get $c2 schmitt] [lsearch -all -inline [names $c2] schmitt-*]
+} -result {TH23S {schmitt-TH23S {{make -s schmitt-TH23S}}} {{schmitt TH23S/tt} {schmitt TH23S/ss} {schmitt TH23S/ff}} {} {}}
 
 test gatelist-4 {a garbled, a missing or a threshold-less cells.json is refused} -body {
     list [catch {gates_cells [cellsfile g4 [string range [cellsjson $th22] 0 20]]}] \

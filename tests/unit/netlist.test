@@ -386,7 +386,29 @@ test cells-build {every threshold cell of cells.json builds through thgen -cell 
         lappend r $c [llength [dict get $g devices]] [drive_mismatches $g]
     }
     set r
-} -result {TH12 6 {} TH13 8 {} TH22 12 {} TH23 20 {} TH23W2 16 {} TH33 16 {} TH34W2 26 {} TH44 20 {}}
+} -result {TH12 6 {} TH13 8 {} TH22 12 {} TH23 20 {} TH23S 22 {} TH23W2 16 {} TH33 16 {} TH34W2 26 {} TH44 20 {}}
+test stage-TH23S {TH23S: the single-sided Schmitt stage (two series out_p, out_n, Ms schmitt_s from their midpoint to VSS, gate Z) and Mp enlarged} -body {
+    set c [::ixthal::thgen::load_cell $cells TH23S]
+    set g [::ixthal::thgen::build TH23S [dict get $c m] [dict get $c weights] [dict get $c inputs] [dict get $c output] \
+        [::ixthal::thgen::load_sizing $sizing [dict get $c sizing]] [dict get $c stage]]
+    set r {}
+    foreach d [dict get $g devices] {
+        if {[dict get $d network] ni {out_p out_n schmitt_s fb_p}} continue
+        lappend r [list [dict get $d network] [dict get $d type] [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d w]]
+    }
+    list [dict get $g stage] $r
+} -result {schmitt {{fb_p pmos n3 Z VDD 2.24} {out_p pmos Z X n9 1.12} {out_p pmos n9 X VDD 1.12} {out_n nmos Z X VSS 0.74} {schmitt_s pmos n9 Z VSS 3.36}}}
+test stage-refuse {an unknown stage is refused naming the field; a Schmitt stage with a sizing entry without schmitt_s is refused} -body {
+    spit [file join $tmp st1.json] {{"cells": {"T": {"kind": "threshold", "m": 2, "weights": [1, 1], "inputs": ["A", "B"], "output": "Z", "sizing": "default", "stage": "double"}}}}
+    list [catch {::ixthal::thgen::load_cell [file join $tmp st1.json] T} e1] $e1 \
+         [catch {::ixthal::thgen::build T 2 {1 1} {A B} Z [::ixthal::thgen::load_sizing $sizing default] schmitt} e2] $e2
+} -match glob -result {1 {*field stage 'double' is not one of inverter schmitt} 1 {thgen: output stage schmitt needs a width for network schmitt_s in the sizing entry}}
+test stage-cdl {the TH23S CDL lists the schmitt_s network after out_n; the committed CDL equals the regenerated one} -body {
+    lassign [run_gen -cell TH23S -cells $cells -sizing $sizing -cdl [file join $tmp cli TH23S.cdl]] rc out
+    set t [slurp [file join $tmp cli TH23S.cdl]]
+    list $rc [regexp {\* network out_n\nMN9 Z X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n\* network schmitt_s\nMP11 n9 Z VSS VDD sg13_lv_pmos m=1 w=3.36u l=130.00n ng=1\n.ENDS} $t] \
+         [expr {$t eq [slurp [file join $root cells TH23S TH23S.cdl]]}]
+} -result {0 1 1}
 test cells-3 {entry without a field} -body {
     spit [file join $tmp c3.json] {{"cells": {"T": {"kind": "threshold", "m": 2, "weights": [1, 1], "inputs": ["A", "B"], "sizing": "default"}}}}
     ::ixthal::thgen::load_cell [file join $tmp c3.json] T

@@ -242,6 +242,7 @@ result is a FAIL.
 | G.PEX_BEHAVIOUR | (6c) TH22 extracted with parasitic capacitance (Magic ext2spice, bulk tied through the rings) and simulated in ngspice 45 with the kit's .spiceinit at tt 1.20 V 27 C, ss 1.08 V 125 C and ff 1.32 V -40 C: Z rises only when both inputs are high, holds through partial release, and falls only once every input is low. |
 | G.PEX_ICARUS | (6c) The same stimulus through the Verilog model in Icarus gives the same sequence of output values. |
 | G.DRIVE | (6c) Static drive check on the extracted netlist: in every input state and each held output state the internal node has a conducting path to exactly one rail. |
+| G.SCHMITT_STAGE | A cell with a single-sided Schmitt output stage (TH23S): on its extracted netlist and on that of the plain cell of the same function, the output stage's input (the internal node) is swept by DC from VDD to 0 and back at tt, ss and ff; the input-falling switching threshold (the side that suppresses positive glitches at Z) lies at least the specification's least move below the plain inverter's, and the gate line gives both thresholds of both stages. |
 | G.LEF | (6d) LEF written from the layout with the template's SITE, every pin on its own shape and on a track, OBS where needed; the committed LEF equals the regenerated one. |
 | G.LIBERTY | (6e) Liberty from the project's own ngspice runs at the three corners: NLDM 7x7 tables on the kit's indices (slews and loads in numbers.json; delays at 50 %, slews 20-80 %) of cell_rise, cell_fall, rise_transition and fall_transition for each arc; input pin capacitance; leakage per state; a statetable with an internal node and a state_function for the hysteresis. |
 | G.LIBERTY_DRIVER | (6e) The characterisation input is driven through a realistic driver, not a bare linear ramp. |
