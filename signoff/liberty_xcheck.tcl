@@ -36,7 +36,7 @@
 #    is compared with the leakage_power group whose `when` names it, and cell_leakage_power with the
 #    mean of the measured states (limit xcheck_leak_rel_max or xcheck_leak_abs_pw, the larger).
 #    An operating point that ngspice reaches only by its transient-op fallback is refused.
-# Limits: spec/numbers.json liberty.xcheck_*. Prints `GATE liberty-xcheck <corner> PASS|FAIL worst
+# Limits: spec/numbers.json liberty.xcheck_*. Prints `GATE liberty-xcheck <cell>/<corner> PASS|FAIL worst
 # <what> <err> ...` per corner and writes every figure to <out>/report.txt; exit 0 only when every
 # line is PASS. A missing file or tool, an ngspice error or an unparsed line is a FAIL.
 package require json
@@ -904,12 +904,13 @@ proc ::ixthal::xcheck::report_lines {corner res sim fn} {
     return $l
 }
 
-# Verdict lines of every corner. libs, sims: dict corner -> {lib DICT} / {sim DICT} or {error TEXT}.
-# Returns {ok lines report}.
-proc ::ixthal::xcheck::verdicts {corners fn libs sims limits} {
+# Verdict lines of every corner, subject <cell>/<corner> (cell: the given name, else the function's).
+# libs, sims: dict corner -> {lib DICT} / {sim DICT} or {error TEXT}. Returns {ok lines report}.
+proc ::ixthal::xcheck::verdicts {corners fn libs sims limits {cell {}}} {
     set lines {}
     set rep {}
     set ok 1
+    if {$cell eq {}} { set cell [dict get $fn name] }
     dict for {cn corner} $corners {
         if {[catch {
             foreach {d key} [list $libs lib $sims sim] {
@@ -919,13 +920,13 @@ proc ::ixthal::xcheck::verdicts {corners fn libs sims limits} {
             set sim [dict get $sims $cn sim]
             set res [judge [dict get $libs $cn lib] $sim $fn $limits]
             lappend rep {*}[report_lines $cn $res $sim $fn]
-            set line [gate_line $cn $res]
+            set line [gate_line $cell/$cn $res]
         } err]} {
-            set line "GATE liberty-xcheck $cn FAIL [string map {\n { }} $err]"
+            set line "GATE liberty-xcheck $cell/$cn FAIL [string map {\n { }} $err]"
             lappend rep $line
         }
         lappend lines $line
-        if {![string match "GATE liberty-xcheck $cn PASS *" $line]} { set ok 0 }
+        if {![string match "GATE liberty-xcheck $cell/$cn PASS *" $line]} { set ok 0 }
     }
     return [list $ok $lines $rep]
 }
@@ -963,7 +964,7 @@ proc ::ixthal::xcheck::run {opts numbers} {
             }
         }
     }
-    lassign [verdicts $corners $fn $libs $sims $limits] ok lines rep
+    lassign [verdicts $corners $fn $libs $sims $limits [dict get $opts -cell]] ok lines rep
     if {[catch {
         file mkdir $out
         set f [open [file join $out report.txt] w]

@@ -109,7 +109,7 @@ set gate_table {
     gate liberty-regen    <corner>             {G.LIBERTY G.LIBERTY_REGEN S15.LIB_REGEN S6.LIBERTY}
     gate liberty-resim    <char>/<corner>      {G.LIBERTY_RESIM S15.RESIM G.LIBERTY_ARCS G.LIBERTY_SENSE}
     gate liberty-sta      <corner>             {G.LIBERTY_STA S14.STA}
-    gate liberty-xcheck   <corner>             {G.LIBERTY G.LIBERTY_CAP}
+    gate liberty-xcheck   <char>/<corner>      {G.LIBERTY G.LIBERTY_CAP}
     gate liberty-entries  <char>/<corner>      {G.LIBERTY_FUNCTION G.LIBERTY_LIMITS}
     gate liberty-power    <char>/<corner>      {G.LIBERTY_POWER S6.LIBERTY_POWER}
     gate anchor           <acorner>/<table>    {G.ANCHOR}

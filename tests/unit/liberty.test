@@ -642,6 +642,6 @@ test lib-9.1 {a copy of the libraries edited as the review did fails liberty-ent
     list $ok1 [gates [join $l1 \n]] [llength [regexp -all -inline {statetable gives Z'=0 for A=1,B=1} [join $l1 \n]]] \
         $ok2 [gates [join $l2 \n]] [llength [regexp -all -inline {timing_sense negative_unate, measured positive_unate MISMATCH} [join $l2 \n]]] \
         $ok3 [gates [join $l3 \n]] [llength [regexp -all -inline {capacitance_range \([^)]*\): its first value \(least\) is greater} [join $l3 \n]]]
-} -result {0 {{liberty-entries TH22/tt FAIL} {liberty-entries TH22/ss FAIL} {liberty-entries TH22/ff FAIL}} 6 0 {{liberty-resim TH22/tt FAIL}} 4 0 {{liberty-xcheck tt FAIL}} 4}
+} -result {0 {{liberty-entries TH22/tt FAIL} {liberty-entries TH22/ss FAIL} {liberty-entries TH22/ff FAIL}} 6 0 {{liberty-resim TH22/tt FAIL}} 4 0 {{liberty-xcheck TH22/tt FAIL}} 4}
 
 cleanupTests

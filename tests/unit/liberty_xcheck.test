@@ -494,7 +494,7 @@ test xc-5.1 {one corner failing while the others pass fails the verdict} -body {
     }
     lassign [::ixthal::xcheck::verdicts $corners $FN $libs $sims $LIM] ok lines
     list $ok [gates [join $lines \n]]
-} -result {0 {{liberty-xcheck tt PASS} {liberty-xcheck ss FAIL} {liberty-xcheck ff PASS}}}
+} -result {0 {{liberty-xcheck TH22/tt PASS} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff PASS}}}
 
 test xc-5.2 {a corner whose bench or Liberty failed, or has no result, is a FAIL naming the reason} -body {
     set corners [dict get $NUM corners]
@@ -585,19 +585,19 @@ test xc-6.1 {a missing Liberty fails every corner (nothing is simulated)} -body 
     file mkdir [file join $TMP nolib]
     lassign [run {signoff liberty_check.tcl} xcheck -lib [file join $TMP nolib] -netlist $NET -out [file join $TMP g61]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {does not exist} $out]]
-} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 test xc-6.2 {a missing netlist fails every corner} -body {
     lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist [file join $TMP none.spice] -out [file join $TMP g62]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {netlist \S+ does not exist} $out]]
-} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 test xc-6.3 {ngspice missing from PATH fails} -body {
     set p [wfile [file join $TMP n63.spice] ".subckt TH22 A B Z VDD VSS\nC1 A VSS 1f\n.ends\n"]
     lassign [run {signoff liberty_check.tcl} -env [list PATH $NOSPICE] xcheck -lib $LIB -netlist $p \
         -out [file join $TMP g63]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {ngspice is not on PATH} $out]]
-} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 test xc-6.4 {an ngspice that prints an unparsable result line fails} -body {
     set bin [file join $TMP fakebin]
@@ -607,7 +607,7 @@ test xc-6.4 {an ngspice that prints an unparsable result line fails} -body {
     lassign [run {signoff liberty_check.tcl} -env [list PATH $bin:$NOSPICE] xcheck -lib $LIB -netlist $p \
         -out [file join $TMP g64]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {unparsed line} $out]]
-} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 test xc-6.5 {the removed -corners option is refused; a netlist with another port set fails every corner} -body {
     lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $NET -corners tt -out [file join $TMP g65]] rc1 out1
@@ -616,7 +616,7 @@ test xc-6.5 {the removed -corners option is refused; a netlist with another port
     lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $p -out [file join $TMP g65]] rc2 out2
     list $rc1 [string match "*FAIL*unknown option -corners*" $out1] $rc1b [string match "*FAIL*unknown option -corners*" $out1b] \
         $rc2 [gates $out2] [llength [regexp -all -inline {no port B} $out2]]
-} -result {1 1 1 1 1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 1 1 1 1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 # ---------------------------------------------------------------------------------------------
 # The real benches at tt on the extracted TH22 (about 4 s)

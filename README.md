@@ -8,8 +8,9 @@ ntap1 ring around the PMOS, routes it on Metal1 and Metal2, puts the pins on tra
 views a library needs: .mag, GDS, LEF, CDL, Verilog and Liberty. Every dimension comes from the kit's
 DRC rule values or from the template file. Each view is checked with the kit's own decks and tools.
 
-The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element)
-and FILL_1. The specification's other threshold cells (TH12, TH13, TH23, TH33, TH23W2, TH34W2, TH44)
+The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element),
+TH23, TH23S (TH23 with a single-sided Schmitt output stage and an enlarged feedback PMOS, `"stage":
+"schmitt"`, netlist/thgen.tcl) and FILL_1. The specification's other threshold cells (TH12, TH13, TH33, TH23W2, TH34W2, TH44)
 are built with their CDL, layout and LEF and pass the DRC, LVS, LEF and abutment-array gates; their
 Liberty, Verilog with delays, behaviour after extraction and datasheet are not built yet. Everything
 not built is in the unmet list (`spec/unmet.tsv`, printed by CI).
@@ -103,7 +104,8 @@ To add a gate: add its job to `gates_list` (or `block_list`) and a row to `gate_
 | xor | Activ, GatPoly and Metal1 of each cell against every kit cell: no cell equals a kit cell |
 | lef | per cell: pins on their own metal and on tracks, OBS over the rest, SITE and SIZE, committed LEF equals regenerated |
 | pex, drive | characterised cells: Magic extraction with parasitic capacitance; in every input and held output state the internal node reaches exactly one rail |
-| behaviour | each characterised cell extracted, in ngspice at tt/ss/ff: rises only on a full DATA set, holds through partial release, falls only once every input is low; the same stimulus through the Verilog model in Icarus |
+| behaviour | each characterised cell extracted, in ngspice at tt/ss/ff: rises only on a full DATA set, holds through partial release, falls only once every input is low (each of the three judged on the samples that exercise it: one input alone from NULL, partial release, the fall at NULL); the same stimulus through the Verilog model in Icarus |
+| schmitt | each characterised cell with `"stage": "schmitt"` (TH23S), against the plain cell of the same function (TH23), both extracted, at tt/ss/ff: a DC sweep of the output stage's input down and up; the input-falling threshold lies at least `schmitt.min_fall_move_v` below the plain inverter's; the line gives both thresholds of both stages |
 | verilog | the Verilog models against the hysteresis equation; specify delays equal the Liberty's |
 | liberty, anchor | see char/: the committed Liberty against a regeneration; every input arc re-simulated off-grid at two points (tables, rise minus fall, timing_sense against the measured sense); OpenSTA reads each file; the characteriser against the kit's sg13g2_inv_1 tables |
 | liberty-xcheck | TH22's pin capacitances (rise, fall, their ranges and their order, rise minus fall) and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |

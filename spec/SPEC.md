@@ -276,6 +276,7 @@ it to a copy of the project and the named gate must fail on that copy.
 | P.CONTACT_REMOVED | The only contact of a node removed: caught by LVS. |
 | P.INNER_CUT | An inner node of TH22 cut: caught by LVS. |
 | P.HOLD_NULL_DROP | One Hold-NULL transistor dropped from the generated TH22 netlist: caught by the drive check and the behaviour gate (LVS cannot see it, as layout and CDL both lose it). |
+| P.SCHMITT_MS_DROP | Ms dropped from TH23S's Schmitt output stage in the generated netlist: caught by the Schmitt-stage gate at tt, ss and ff (the input-falling threshold moves less than the least move); LVS still matches, as layout and CDL both lose the device. |
 | P.WL_STEP | One device's W or L one step (5 nm) past the LVS setup's tolerance (the kit's deck compares exactly): caught by LVS alone. |
 | P.L_STEP | One device's gate length L one step (5 nm) past the LVS setup's tolerance (the kit's deck compares exactly): caught by LVS alone. (P.WL_STEP's planted fault steps a width.) |
 | P.PORT_SWAP | Two ports swapped in the CDL subcircuit line: caught by LVS alone. |
