@@ -16,7 +16,9 @@ namespace eval ::ixthal::char {
     variable method [dict create]
     # driver: an inverter of the kit's x1 device sizes (um), multiplied by driver_m, fed by a
     # linear ramp whose 0-100 % time is ramp_factor * slew / (upper - lower threshold)
-    dict set method driver_m 8
+    # driver_m 16: with 8 the tuning did not reach the smallest table slew (0.0186 ns) at ss on TH23's
+    # input C, the most loaded of its pins (0.0188 to 0.0200 ns after 12 iterations, make at issue 7)
+    dict set method driver_m 16
     dict set method driver_wn 0.74
     dict set method driver_wp 1.12
     dict set method driver_l 0.13
@@ -35,8 +37,11 @@ namespace eval ::ixthal::char {
     dict set method tout_ps 50.0
     dict set method tout_ohm 2000.0
     dict set method tmax_min_ps 0.25
-    dict set method win_ps 500.0
-    dict set method win_ohm 2.0e4
+    # win_ps 1500, win_ohm 3e4: with 500 and 2e4 TH23's B fall (three PMOS in series to X) and TH23S's
+    # rise (two PMOS in series to Z) had not settled within 10 % of the rail by the window's end at ss
+    # (0.19 V left on a fall, 0.944 V of 1.08 V on a rise; make at issue 7)
+    dict set method win_ps 1500.0
+    dict set method win_ohm 3.0e4
     dict set method options klu
     # an output counts as switched when it ends within settle_frac * VDD of its rail
     dict set method settle_frac 0.1
@@ -316,8 +321,8 @@ proc ::ixthal::char::tune_loop {vars body} {
 # energy drawn from the cell's VDD (vdut_vdd) and the energy it returns into VSS (vdut_vss), each
 # VDD times that supply's charge from ta to tb. Leakage is not taken off: the supply current just
 # before an edge still carries the side inputs' and the driver's coupling currents (microamperes,
-# measured), while the window's leakage energy is about 0.04 fJ at most (TH22: 1.6 nW, its largest
-# leakage state at ss, for the longest window, 24 ns).
+# measured), while the window's leakage energy is about 0.11 fJ at most (TH23S: 4.2 nW, the largest
+# leakage state of the library at ss, for the longest window, 27 ns).
 proc ::ixthal::char::energy_meas {vdd ta tb} {
     set t "  meas tran m_qs integ i(vdut_vdd) from=[fmt $ta] to=[fmt $tb]\n"
     append t "  meas tran m_qg integ i(vdut_vss) from=[fmt $ta] to=[fmt $tb]\n"

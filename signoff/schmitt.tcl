@@ -129,7 +129,7 @@ proc ::ixthal::schmitt::judge {fall rise pfall prise limit} {
 
 # The stage's devices and source, named after the figures.
 proc ::ixthal::schmitt::source_note {} {
-    return "stage: single-sided Schmitt (two series PMOS, Ms PMOS gate Z to VSS; NCL soft-error paper, section IV.A, Schmitt-trigger figure)"
+    return "stage: single-sided Schmitt, two series PMOS and Ms (PMOS, gate Z, to VSS), Mp enlarged (sizes: netlist/sizing.json entry schmitt), after Design of Asynchronous Circuits for High Soft Error Tolerance in Deep Submicron CMOS Circuits, section IV.A and its Schmitt-trigger figure"
 }
 
 # The extracted subcircuit with X as a port, and its ports.

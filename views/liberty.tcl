@@ -118,7 +118,7 @@ proc ::ixthal::libw::power_note {} {
         "   fall_power (README.md, Power): internal_power values are energies per transition in pJ"
         "   (capacitive_load_unit 1 pF times voltage_unit 1 V squared). The energy of an edge is the mean"
         "   of the energy drawn from VDD and the energy returned into VSS (VDD times each supply's charge"
-        "   over the edge; the window's leakage, about 0.04 fJ at most, is not taken off). An output"
+        "   over the edge; the window's leakage, about 0.11 fJ at most, is not taken off). An output"
         "   arc's rise_power and fall_power are that energy less C_load*VDD^2/2: half of the load's"
         "   C_load*VDD^2 per cycle is switching energy of each edge, left to the tool. An input pin's"
         "   rise_power and fall_power (7x1 on input transition) are that energy while the input rises or"

@@ -193,7 +193,7 @@ rise_power and fall_power (7x1 on input transition, the kit's passive template) 
 switching while every other input is low and the output holds low, in a group with that `when` and a
 group without `when` holding the same tables, as the kit writes such a pin (sg13g2_nand2b_1 A_N).
 Values are energies per transition in pJ (1 pF times 1 V squared), as in the kit; the window's
-leakage (at most about 0.04 fJ: 1.6 nW, the largest leakage state at ss, for 24 ns) is not taken
+leakage (at most about 0.11 fJ: 4.2 nW, TH23S's largest leakage state at ss, for 27 ns) is not taken
 off. The characteriser measures the energies in the same runs as the delays (char/char.tcl); the
 liberty-power gate (`make liberty-power`, every figure in
 `build/char/<CELL>/power/report.txt`) measures them again with its own bench at one point off the
