@@ -446,6 +446,29 @@ test plan-4 {the inverter's planned Metal1 and Metal2 pass the planner's own che
     list [dict get $p ok] [::ixthal::shapes::check [dict get $p wires]]
 } -result {1 {}}
 
+# A single-sided Schmitt stage alone (netlist/thgen.tcl stage schmitt): two series PMOS, one NMOS, and
+# Ms, a PMOS whose source is on VSS: a supply terminal in the PMOS row, routed to the VSS rail.
+set sst [dict create cell SST inputs A output Z supplies {VDD VSS} devices [list \
+    [gdev MP0 pmos Z A s 1.12] [gdev MP1 pmos s A VDD 1.12] [gdev MN0 nmos Z A VSS 0.74] [gdev MP2 pmos s Z VSS 1.12]]]
+test plan-6 {a PMOS with a terminal on VSS is routed to the VSS rail's row (the Schmitt stage's Ms); own-row supplies are not routed} -body {
+    set p [::ixthal::plan::cell $sst $tmpl $devgeom]
+    set vss 0; set vdd 0
+    foreach w [dict get $p wires] {
+        if {[lindex $w 0] == 2 && [lindex $w 1] eq "VSS"} { incr vss }
+        if {[lindex $w 0] == 2 && [lindex $w 1] eq "VDD"} { incr vdd }
+    }
+    set q [::ixthal::plan::cell $inv $tmpl $devgeom]
+    set ivss 0
+    foreach w [dict get $q wires] { if {[lindex $w 1] eq "VSS" && [lindex $w 0] == 2} { incr ivss } }
+    list [dict get $p ok] [::ixthal::shapes::check [dict get $p wires]] [expr {$vss > 0}] $vdd $ivss
+} -result {1 {} 1 0 0}
+
+test plan-7 {own row: a VSS shape in the lower half, a VDD shape in the upper half; either one crossing the middle is not} -body {
+    list [::ixthal::plan::OwnRow VSS {{0 0 1 2}} VDD 5.04] [::ixthal::plan::OwnRow VSS {{0 3 1 4}} VDD 5.04] \
+         [::ixthal::plan::OwnRow VDD {{0 3 1 5.04}} VDD 5.04] [::ixthal::plan::OwnRow VDD {{0 2 1 5.04}} VDD 5.04] \
+         [::ixthal::plan::OwnRow VSS {{0 0 1 2} {0 2 1 2.6}} VDD 5.04]
+} -result {1 0 1 0 0}
+
 test plan-5 {a variant the planner has no geometry for stops it with the variant named} -body {
     ::ixthal::plan::cell $inv $tmpl [dict create {nmos 0.740 0.13 1} [dict get $devgeom {nmos 0.740 0.13 1}]]
 } -returnCodes error -match glob -result {*no measured geometry for device variant pmos*}
