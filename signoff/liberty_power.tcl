@@ -174,22 +174,31 @@ proc ::ixthal::lpower::cell_function {cellsjson cell} {
         weights [dict get $c weights]]
 }
 
-# Inputs held high while P rises so that the output rises: the heaviest others first, as long as
-# their sum stays below m; P must then reach m.
+# Inputs held high while P rises so that the output rises: the characteriser's side state (of the
+# assignments of the other inputs in binary order, the first other input the most significant bit,
+# the first with the largest sum below m: char/char.tcl describe_threshold), enumerated here; P must
+# then reach m.
 proc ::ixthal::lpower::rise_side {fn pin} {
     set m [dict get $fn m]
     set others {}
     set wp 0
     foreach p [dict get $fn inputs] w [dict get $fn weights] {
-        if {$p eq $pin} { set wp $w } else { lappend others [list $p $w] }
+        if {$p eq $pin} { set wp $w } else { lappend others $p $w }
     }
-    set sum 0
+    set n [expr {[llength $others] / 2}]
+    set sum -1
     set high {}
-    foreach pw [lsort -integer -decreasing -index 1 $others] {
-        lassign $pw p w
-        if {$sum + $w < $m} { incr sum $w; lappend high $p }
+    for {set code 0} {$code < (1 << $n)} {incr code} {
+        set s 0
+        set on {}
+        set k 0
+        foreach {p w} $others {
+            if {($code >> ($n - 1 - $k)) & 1} { incr s $w; lappend on $p }
+            incr k
+        }
+        if {$s < $m && $s > $sum} { set sum $s; set high $on }
     }
-    if {$sum + $wp < $m} { error "liberty-power: input $pin of [dict get $fn name] cannot switch the output" }
+    if {$sum < 0 || $sum + $wp < $m} { error "liberty-power: input $pin of [dict get $fn name] cannot switch the output" }
     return $high
 }
 

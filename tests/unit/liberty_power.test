@@ -173,7 +173,26 @@ test lpower-2.3 {the cell's function: TH22 and a weighted gate (an input of weig
     list [dict get $fn inputs] [dict get $fn m] [::ixthal::lpower::rise_side $fn A] [::ixthal::lpower::rise_side $w A] \
         [::ixthal::lpower::rise_side $w B] [lmap c [::ixthal::lpower::copies $w] {lindex $c 0}] \
         [catch {::ixthal::lpower::cell_function $CELLS NOCELL} e]
-} -result {{A B} 2 B B C {Ar Af Br Bf Bu Bd Cr Cf Cu Cd} 1}
+} -result {{A B} 2 B C C {Ar Af Br Bf Bu Bd Cr Cf Cu Cd} 1}
+
+test lpower-2.3b {the rising arc's side inputs are the characteriser's, here and in liberty-resim: TH23, TH23W2, TH34W2 and TH44, every input} -body {
+    source [file join $ROOT char char.tcl]
+    source [file join $ROOT signoff liberty_resim.tcl]
+    set bad {}
+    foreach {nm m w ins} {TH23 2 {1 1 1} {A B C} TH23W2 2 {2 1 1} {A B C} TH34W2 3 {2 1 1 1} {A B C D} TH44 4 {1 1 1 1} {A B C D}} {
+        set c [::ixthal::char::describe_threshold $nm $ins Z $m $w]
+        foreach a [dict get $c arcs] {
+            if {[dict get $a in_edge] ne "rise"} continue
+            set want {}
+            dict for {p v} [dict get $a side] { if {$v} { lappend want $p } }
+            set pin [dict get $a pin]
+            set got1 [::ixthal::lpower::rise_side [dict create name $nm inputs $ins output Z m $m weights $w] $pin]
+            set got2 [lindex [::ixthal::resim::side_state $ins $w $m $pin] 1]
+            if {$got1 ne $want || $got2 ne $want} { lappend bad "$nm $pin: char {$want} power {$got1} resim {$got2}" }
+        }
+    }
+    set bad
+} -result {}
 
 test lpower-2.4 {the netlist reader: ports from the subcircuit line; a missing file and a subcircuit given twice fail} -body {
     set p [wfile [file join $TMP n.spice] "* x\n.subckt TH22 A B\n+ Z VDD VSS\nM1 Z A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n.end\n"]
