@@ -176,28 +176,12 @@ proc ::ixthal::lpower::cell_function {cellsjson cell} {
 
 # Inputs held high while P rises so that the output rises: the characteriser's side state (of the
 # assignments of the other inputs in binary order, the first other input the most significant bit,
-# the first with the largest sum below m: char/char.tcl describe_threshold), enumerated here; P must
-# then reach m.
+# the first with the largest sum below m: char/char.tcl describe_threshold), enumerated by
+# ::ixthal::liberty::side_state (liberty_read.tcl); P must then reach m.
 proc ::ixthal::lpower::rise_side {fn pin} {
     set m [dict get $fn m]
-    set others {}
-    set wp 0
-    foreach p [dict get $fn inputs] w [dict get $fn weights] {
-        if {$p eq $pin} { set wp $w } else { lappend others $p $w }
-    }
-    set n [expr {[llength $others] / 2}]
-    set sum -1
-    set high {}
-    for {set code 0} {$code < (1 << $n)} {incr code} {
-        set s 0
-        set on {}
-        set k 0
-        foreach {p w} $others {
-            if {($code >> ($n - 1 - $k)) & 1} { incr s $w; lappend on $p }
-            incr k
-        }
-        if {$s < $m && $s > $sum} { set sum $s; set high $on }
-    }
+    set wp [lindex [dict get $fn weights] [lsearch -exact [dict get $fn inputs] $pin]]
+    lassign [::ixthal::liberty::side_state [dict get $fn inputs] [dict get $fn weights] $m $pin] sum high
     if {$sum < 0 || $sum + $wp < $m} { error "liberty-power: input $pin of [dict get $fn name] cannot switch the output" }
     return $high
 }

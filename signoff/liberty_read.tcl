@@ -408,3 +408,26 @@ proc ::ixthal::liberty::_seg {idx x} {
     }
     return [expr {$n - 2}]
 }
+
+# The characteriser's side state of a rising arc (char/char.tcl describe_threshold), enumerated here for
+# the Liberty checks: of the assignments of the inputs other than pin in binary order (the first other
+# input the most significant bit), the first with the largest weighted sum below m. Returns {sum high}:
+# that sum (-1 when no assignment stays below m) and the other inputs it holds high.
+proc ::ixthal::liberty::side_state {inputs weights m pin} {
+    set others {}
+    foreach p $inputs q $weights { if {$p ne $pin} { lappend others $p $q } }
+    set n [expr {[llength $others] / 2}]
+    set best -1
+    set high {}
+    for {set code 0} {$code < (1 << $n)} {incr code} {
+        set sum 0
+        set on {}
+        set k 0
+        foreach {p q} $others {
+            if {($code >> ($n - 1 - $k)) & 1} { incr sum $q; lappend on $p }
+            incr k
+        }
+        if {$sum < $m && $sum > $best} { set best $sum; set high $on }
+    }
+    return [list $best $high]
+}

@@ -31,7 +31,7 @@ proc ::ixthal::resim::cell_fn {cellname cellsjson} {
 # The arc of input pin: the other inputs held high during the rising edge, so that this input's edge
 # alone moves the output. The state is the characteriser's (char/char.tcl describe_threshold: of the
 # assignments of the other inputs in binary order, the first other input the most significant bit,
-# the first with the largest weighted sum below m), found here by its own enumeration (side_state),
+# the first with the largest weighted sum below m), enumerated by ::ixthal::liberty::side_state (liberty_read.tcl),
 # so that both measure the same arc: on TH23 the side input moves B's rising delay by about 10 %.
 proc ::ixthal::resim::cell_spec {cellname cellsjson pin} {
     set fn [cell_fn $cellname $cellsjson]
@@ -41,31 +41,11 @@ proc ::ixthal::resim::cell_spec {cellname cellsjson pin} {
     set i [lsearch -exact $inputs $pin]
     if {$i < 0} { error "resim: $cellname has no input $pin" }
     set wp [lindex $w $i]
-    lassign [side_state $inputs $w $m $pin] sum high
+    lassign [::ixthal::liberty::side_state $inputs $w $m $pin] sum high
     if {$sum < 0 || $sum + $wp < $m} { error "resim: input $pin of $cellname cannot switch the output" }
     return [dict create name $cellname inputs $inputs output [dict get $fn output] pin $pin high_for_rise $high]
 }
 
-# {sum high}: the other inputs (all but pin) to hold high: the first assignment in binary order (the
-# first other input the most significant bit) with the largest sum below m; sum -1 when there is none.
-proc ::ixthal::resim::side_state {inputs weights m pin} {
-    set others {}
-    foreach p $inputs q $weights { if {$p ne $pin} { lappend others $p $q } }
-    set n [expr {[llength $others] / 2}]
-    set best -1
-    set high {}
-    for {set code 0} {$code < (1 << $n)} {incr code} {
-        set sum 0
-        set on {}
-        set k 0
-        foreach {p q} $others {
-            if {($code >> ($n - 1 - $k)) & 1} { incr sum $q; lappend on $p }
-            incr k
-        }
-        if {$sum < $m && $sum > $best} { set best $sum; set high $on }
-    }
-    return [list $best $high]
-}
 
 # Own netlist reading: continuation lines joined, CDL M-lines of the kit's MOS subcircuits called
 # as X-lines, .end dropped. Returns {text ports}.

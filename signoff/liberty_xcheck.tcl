@@ -603,6 +603,21 @@ proc ::ixthal::xcheck::_outside {x lo hi} {
     return 0.0
 }
 
+# Is switching state c (pin, edge, others) the one the characteriser measured the pin's capacitance in?
+# A rising edge: the other inputs as ::ixthal::liberty::side_state holds them; a falling edge: every
+# other input low. A state without its others (constructed results) counts as the characteriser's.
+proc ::ixthal::xcheck::char_state {fn pin edge c} {
+    if {![dict exists $c others]} { return 1 }
+    set high {}
+    if {$edge eq "rise"} {
+        set high [lindex [::ixthal::liberty::side_state [dict get $fn inputs] [dict get $fn weights] [dict get $fn m] $pin] 1]
+    }
+    dict for {p v} [dict get $c others] {
+        if {$v != ($p in $high)} { return 0 }
+    }
+    return 1
+}
+
 proc ::ixthal::xcheck::judge {lib sim fn limits} {
     set items {}
     set problems {}
@@ -626,7 +641,14 @@ proc ::ixthal::xcheck::judge {lib sim fn limits} {
             foreach c [dict get $sim caps] {
                 if {[dict get $c pin] ne $pin || [dict get $c edge] ne $edge} continue
                 set sn [dict get $c state]
-                if {[dict get $c switch]} {
+                if {[dict get $c switch] && ![char_state $fn $pin $edge $c]} {
+                    # another switching state than the characteriser's (a rising edge of a cell with
+                    # three or more inputs): held to the range, as the non-switching states are
+                    set v [dict get $c caps]
+                    if {![llength $v]} { lappend problems "$pin $edge $sn: no capacitance measured"; continue }
+                    lappend items [list "$pin/${edge}:other-switching\[$sn\]-vs-${edge}_capacitance_range" \
+                        [_outside [expr {[tcl::mathop::+ {*}$v] / double([llength $v])}] $rlo $rhi] $srel]
+                } elseif {[dict get $c switch]} {
                     incr nsw
                     set v [dict get $c caps]
                     if {![llength $v]} { lappend problems "$pin $edge $sn: no capacitance measured"; continue }
@@ -865,7 +887,7 @@ proc ::ixthal::xcheck::simulate {fn netlist corners numbers base} {
             set k 0
             foreach st $sw {
                 lappend caps [dict create pin [dict get $st pin] edge [dict get $st edge] state [state_name $st] \
-                    switch 1 caps [dict get $rc $k]]
+                    switch 1 caps [dict get $rc $k] others [dict get $st others]]
                 incr k
             }
             foreach st $states {

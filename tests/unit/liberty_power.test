@@ -175,9 +175,8 @@ test lpower-2.3 {the cell's function: TH22 and a weighted gate (an input of weig
         [catch {::ixthal::lpower::cell_function $CELLS NOCELL} e]
 } -result {{A B} 2 B C C {Ar Af Br Bf Bu Bd Cr Cf Cu Cd} 1}
 
-test lpower-2.3b {the rising arc's side inputs are the characteriser's, here and in liberty-resim: TH23, TH23W2, TH34W2 and TH44, every input} -body {
+test lpower-2.3b {the rising arc's side inputs are the characteriser's, here (rise_side) and in ::ixthal::liberty::side_state (liberty-resim, liberty-xcheck): TH23, TH23W2, TH34W2 and TH44, every input} -body {
     source [file join $ROOT char char.tcl]
-    source [file join $ROOT signoff liberty_resim.tcl]
     set bad {}
     foreach {nm m w ins} {TH23 2 {1 1 1} {A B C} TH23W2 2 {2 1 1} {A B C} TH34W2 3 {2 1 1 1} {A B C D} TH44 4 {1 1 1 1} {A B C D}} {
         set c [::ixthal::char::describe_threshold $nm $ins Z $m $w]
@@ -187,7 +186,7 @@ test lpower-2.3b {the rising arc's side inputs are the characteriser's, here and
             dict for {p v} [dict get $a side] { if {$v} { lappend want $p } }
             set pin [dict get $a pin]
             set got1 [::ixthal::lpower::rise_side [dict create name $nm inputs $ins output Z m $m weights $w] $pin]
-            set got2 [lindex [::ixthal::resim::side_state $ins $w $m $pin] 1]
+            set got2 [lindex [::ixthal::liberty::side_state $ins $w $m $pin] 1]
             if {$got1 ne $want || $got2 ne $want} { lappend bad "$nm $pin: char {$want} power {$got1} resim {$got2}" }
         }
     }

@@ -650,4 +650,14 @@ test xc-7.1 {real benches at tt: the committed Liberty passes; doubled capacitan
     lappend r [expr {$sw ne $text}]
 } -result {committed PASS doubled FAIL swapped FAIL max FAIL 1}
 
+test xc-7.1 {three inputs: only the characteriser's switching state of a rising edge is held to the value and range ends; another is held to the widened range} -body {
+    set f3 [dict create name TH23 inputs {A B C} output Z m 2 weights {1 1 1}]
+    list [::ixthal::xcheck::char_state $f3 A rise [dict create others {B 0 C 1}]] \
+         [::ixthal::xcheck::char_state $f3 A rise [dict create others {B 1 C 0}]] \
+         [::ixthal::xcheck::char_state $f3 C rise [dict create others {A 0 B 1}]] \
+         [::ixthal::xcheck::char_state $f3 B fall [dict create others {A 0 C 0}]] \
+         [::ixthal::xcheck::char_state $f3 B fall [dict create others {A 1 C 0}]] \
+         [::ixthal::xcheck::char_state $f3 A rise [dict create]]
+} -result {1 0 1 1 0 1}
+
 cleanupTests
