@@ -94,6 +94,53 @@ proc ::ixthal::behav::judge {expected volts vdd lowfrac highfrac} {
         least $least at $at bad $bad]
 }
 
+# Logic levels of sampled voltages: 1 at or above highfrac * VDD, 0 at or below lowfrac * VDD, else X.
+proc ::ixthal::behav::levels {volts vdd lowfrac highfrac} {
+    set out {}
+    foreach v $volts {
+        lappend out [expr {$v >= $highfrac * $vdd ? 1 : ($v <= $lowfrac * $vdd ? 0 : "X")}]
+    }
+    return $out
+}
+
+# Judge the hysteresis properties (::ixthal::bv::properties) on read levels (0, 1, X or x): each sample
+# tagged with a property must read its expected value, and each required property must be exercised by
+# at least one sample. Returns dict ok figure.
+proc ::ixthal::behav::judge_props {props expected reads} {
+    set tags [dict get $props tags]
+    if {[llength $tags] != [llength $reads] || [llength $tags] != [llength $expected]} {
+        error "[llength $reads] samples for [llength $tags] property tags and [llength $expected] expected values"
+    }
+    set names {alone "one input alone stays low" partial "partial release holds high" null_fall "falls at NULL"}
+    set ok 1
+    set parts {}
+    foreach p {alone partial null_fall} {
+        set n 0
+        set good 0
+        set miss {}
+        set i 0
+        foreach t $tags e $expected r $reads {
+            if {$t eq $p} {
+                incr n
+                if {[string toupper $r] eq $e} { incr good } elseif {$miss eq {}} { set miss "s$i read $r" }
+            }
+            incr i
+        }
+        if {$n == 0} {
+            if {$p in [dict get $props required]} {
+                set ok 0
+                lappend parts "[dict get $names $p]: not exercised by the stimulus"
+            }
+            continue
+        }
+        set txt "[dict get $names $p] $good/$n"
+        if {$good != $n} { set ok 0; append txt " (first miss $miss)" }
+        lappend parts $txt
+    }
+    if {![llength $parts]} { lappend parts "none apply (static form)" }
+    return [dict create ok $ok figure "properties: [join $parts {, }]"]
+}
+
 proc ::ixthal::behav::figure {j} {
     set f "[dict get $j matched]/[dict get $j total] samples as the equation, least margin [format %.3f [dict get $j least]] V at s[dict get $j at]"
     if {[llength [dict get $j bad]]} {
@@ -188,6 +235,19 @@ proc ::ixthal::behav::port_nodes {func ports} {
         if {$need ni $ports} { error "extracted subcircuit has no port $need" }
     }
     return $conn
+}
+
+# Command line CELL ?-opt value ...? of a gate script: returns {cell opts}, opts the defaults dict with
+# the options given; an error (the usage, or the unknown option) otherwise.
+proc ::ixthal::behav::cli {script argv defaults} {
+    set usage "usage: $script CELL [join [lmap k [dict keys $defaults] {expr {"?$k FILE?"}}]]"
+    if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} { error $usage }
+    set o $defaults
+    foreach {k v} [lrange $argv 1 end] {
+        if {![dict exists $o $k]} { error "$script: unknown option $k" }
+        dict set o $k $v
+    }
+    return [list [lindex $argv 0] $o]
 }
 
 proc ::ixthal::behav::deck {cell p c cdict func ports xnode vectors expected} {
@@ -293,7 +353,7 @@ proc ::ixthal::behav::on_read {ch} {
     incr pending -1
 }
 
-proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vectors expected} {
+proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vectors expected {props {}}} {
     set lines {}
     set ok 1
     # read the extracted netlist and find the internal node once; a failure fails every corner
@@ -313,8 +373,12 @@ proc ::ixthal::behav::spice_gate {cell p numbers corners func pexfile rundir vec
         }
         return $lines
     }
+    if {$props eq {}} {
+        foreach c $corners { lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 "no hysteresis properties given for the samples"] }
+        return $lines
+    }
     return [corner_runs $cell $p $numbers $corners $rundir $sub \
-        [list ::ixthal::behav::tran_deck $cell $p $func [dict get $net ports] $xnode $vectors $expected] {}]
+        [list ::ixthal::behav::tran_deck $cell $p $func [dict get $net ports] $xnode $vectors $expected] {} $props]
 }
 
 # deck and expected values of the transient stimulus at one corner (corner_runs' mkdeck)
@@ -325,8 +389,8 @@ proc ::ixthal::behav::tran_deck {cell p func ports xnode vectors expected c cd} 
 # Every corner: its run folder (the subcircuit, the deck that mkdeck (a command prefix, called with
 # the corner's name and its dict, returning {deck expected}) writes, the kit's .spiceinit), the
 # prepared ones run side by side, then each judged: GATE behaviour CELL/<corner> lines, each figure
-# after the prefix label.
-proc ::ixthal::behav::corner_runs {cell p numbers corners rundir sub mkdeck label} {
+# after the prefix label; with props (::ixthal::bv::properties) the hysteresis properties are judged too.
+proc ::ixthal::behav::corner_runs {cell p numbers corners rundir sub mkdeck label {props {}}} {
     set lines {}
     set prep [dict create]
     foreach c $corners {
@@ -362,7 +426,13 @@ proc ::ixthal::behav::corner_runs {cell p numbers corners rundir sub mkdeck labe
             set volts [parse_meas $log [llength $expected]]
             set j [judge $expected $volts [dict get $cd vdd] [dict get $p logic_low_max_frac] [dict get $p logic_high_min_frac]]
             writefile [file join $dir samples.txt] "[join $volts \n]\n"
-            list [dict get $j ok] "$label[figure $j]"
+            if {$props eq {}} {
+                list [dict get $j ok] "$label[figure $j]"
+            } else {
+                set pj [judge_props $props $expected \
+                    [levels $volts [dict get $cd vdd] [dict get $p logic_low_max_frac] [dict get $p logic_high_min_frac]]]
+                list [expr {[dict get $j ok] && [dict get $pj ok]}] "$label[figure $j]; [dict get $pj figure]"
+            }
         } res]} {
             lappend lines [::ixthal::bv::gate_line behaviour $cell/$c 0 $res]
         } else {
@@ -486,7 +556,7 @@ proc ::ixthal::behav::parse_vvp {text n} {
     return $out
 }
 
-proc ::ixthal::behav::verilog_gate {cell p func vfile rundir vectors expected} {
+proc ::ixthal::behav::verilog_gate {cell p func vfile rundir vectors expected {props {}}} {
     if {[catch {
         if {![file readable $vfile]} { error "Verilog model $vfile is missing" }
         foreach tool {iverilog vvp} {
@@ -511,10 +581,12 @@ proc ::ixthal::behav::verilog_gate {cell p func vfile rundir vectors expected} {
             if {$g ne $e} { lappend bad "s$i expected $e got $g" }
             incr i
         }
+        if {$props eq {}} { error "no hysteresis properties given for the samples" }
+        set pj [judge_props $props $expected $got]
         if {[llength $bad]} {
-            list 0 "[expr {[llength $vectors] - [llength $bad]}]/[llength $vectors] samples as the equation, first miss [lindex $bad 0]"
+            list 0 "[expr {[llength $vectors] - [llength $bad]}]/[llength $vectors] samples as the equation, first miss [lindex $bad 0]; [dict get $pj figure]"
         } else {
-            list 1 "[llength $vectors]/[llength $vectors] samples as the equation (same stimulus and sample times as ngspice)"
+            list [dict get $pj ok] "[llength $vectors]/[llength $vectors] samples as the equation (same stimulus and sample times as ngspice); [dict get $pj figure]"
         }
     } res]} {
         return [::ixthal::bv::gate_line behaviour-verilog $cell 0 $res]
@@ -533,9 +605,11 @@ proc ::ixthal::behav::check {cell numbers pex verilog rundir corners sides} {
             # the Verilog model's stimulus: the input low, high, low, high; the output its inverse
             set vectors {0 1 0 1}
             set expected {1 0 1 0}
+            set props [dict create tags {- - - -} required {}]
         } else {
             set vectors [::ixthal::bv::stimulus [dict get $func inputs]]
             set expected [::ixthal::bv::expected [dict get $func m] [dict get $func weights] $vectors]
+            set props [::ixthal::bv::properties [dict get $func m] [dict get $func weights] $vectors]
         }
     } err]} {
         return [list [::ixthal::bv::gate_line behaviour $cell 0 $err]]
@@ -545,10 +619,10 @@ proc ::ixthal::behav::check {cell numbers pex verilog rundir corners sides} {
     if {"spice" in $sides && [dict get $func kind] eq "inverter"} {
         lappend lines {*}[dc_gate $cell $p $numbers $corners $func $pex $rundir]
     } elseif {"spice" in $sides} {
-        lappend lines {*}[spice_gate $cell $p $numbers $corners $func $pex $rundir $vectors $expected]
+        lappend lines {*}[spice_gate $cell $p $numbers $corners $func $pex $rundir $vectors $expected $props]
     }
     if {"verilog" in $sides} {
-        lappend lines [verilog_gate $cell $p $func $verilog $rundir $vectors $expected]
+        lappend lines [verilog_gate $cell $p $func $verilog $rundir $vectors $expected $props]
     }
     if {[llength $lines] == 0} { lappend lines [::ixthal::bv::gate_line behaviour $cell 0 "nothing checked"] }
     return $lines
@@ -556,18 +630,14 @@ proc ::ixthal::behav::check {cell numbers pex verilog rundir corners sides} {
 
 proc ::ixthal::behav::main {argv} {
     set ::env(PDK) ihp-sg13g2
-    if {[llength $argv] < 1 || [string index [lindex $argv 0] 0] eq "-"} {
-        puts stderr "usage: behav.tcl CELL ?-pex FILE? ?-verilog FILE? ?-run DIR?"
+    set root [::ixthal::bv::root]
+    set cell [lindex $argv 0]
+    if {[catch {cli behav.tcl $argv [dict create -pex [file join $root build $cell ext $cell.pex.spice] \
+            -verilog [file join $root cells $cell $cell.v] -run [file join $root build $cell behav]]} r]} {
+        puts stderr $r
         return 2
     }
-    set cell [lindex $argv 0]
-    set root [::ixthal::bv::root]
-    set o [dict create -pex [file join $root build $cell ext $cell.pex.spice] \
-        -verilog [file join $root cells $cell $cell.v] -run [file join $root build $cell behav]]
-    foreach {k v} [lrange $argv 1 end] {
-        if {![dict exists $o $k]} { puts stderr "behav.tcl: unknown option $k"; return 2 }
-        dict set o $k $v
-    }
+    lassign $r cell o
     if {[catch {
         set numbers [::ixthal::bv::numbers]
         if {![dict exists $numbers behaviour corners]} { error "numbers file has no key behaviour.corners" }

@@ -38,8 +38,11 @@ proc ::ixthal::resim::cell_fn {cellname cellsjson} {
         m [dict get $c m] weights [dict get $c weights]]
 }
 
-# The arc of input pin: the other inputs held high during the rising edge (heaviest first while the
-# sum stays below m), so that this input's edge alone moves the output.
+# The arc of input pin: the other inputs held high during the rising edge, so that this input's edge
+# alone moves the output. The state is the characteriser's (char/char.tcl describe_threshold: of the
+# assignments of the other inputs in binary order, the first other input the most significant bit,
+# the first with the largest weighted sum below m), enumerated by ::ixthal::liberty::side_state (liberty_read.tcl),
+# so that both measure the same arc: on TH23 the side input moves B's rising delay by about 10 %.
 proc ::ixthal::resim::cell_spec {cellname cellsjson pin} {
     set fn [cell_fn $cellname $cellsjson]
     set inputs [dict get $fn inputs]
@@ -48,17 +51,11 @@ proc ::ixthal::resim::cell_spec {cellname cellsjson pin} {
     set i [lsearch -exact $inputs $pin]
     if {$i < 0} { error "resim: $cellname has no input $pin" }
     set wp [lindex $w $i]
-    set others {}
-    foreach p $inputs q $w { if {$p ne $pin} { lappend others [list $p $q] } }
-    set sum 0
-    set high {}
-    foreach pq [lsort -integer -decreasing -index 1 $others] {
-        lassign $pq p q
-        if {$sum + $q < $m} { incr sum $q; lappend high $p }
-    }
-    if {$sum + $wp < $m} { error "resim: input $pin of $cellname cannot switch the output" }
+    lassign [::ixthal::liberty::side_state $inputs $w $m $pin] sum high
+    if {$sum < 0 || $sum + $wp < $m} { error "resim: input $pin of $cellname cannot switch the output" }
     return [dict create name $cellname inputs $inputs output [dict get $fn output] pin $pin high_for_rise $high]
 }
+
 
 # Own netlist reading: continuation lines joined, CDL M-lines of the kit's MOS subcircuits called
 # as X-lines, .end dropped. Returns {text ports}.

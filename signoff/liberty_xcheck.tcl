@@ -38,7 +38,7 @@
 #    is compared with the leakage_power group whose `when` names it, and cell_leakage_power with the
 #    mean of the measured states (limit xcheck_leak_rel_max or xcheck_leak_abs_pw, the larger).
 #    An operating point that ngspice reaches only by its transient-op fallback is refused.
-# Limits: spec/numbers.json liberty.xcheck_*. Prints `GATE liberty-xcheck <corner> PASS|FAIL worst
+# Limits: spec/numbers.json liberty.xcheck_*. Prints `GATE liberty-xcheck <cell>/<corner> PASS|FAIL worst
 # <what> <err> ...` per corner and writes every figure to <out>/report.txt; exit 0 only when every
 # line is PASS. A missing file or tool, an ngspice error or an unparsed line is a FAIL.
 package require json
@@ -629,6 +629,21 @@ proc ::ixthal::xcheck::_outside {x lo hi} {
     return 0.0
 }
 
+# Is switching state c (pin, edge, others) the one the characteriser measured the pin's capacitance in?
+# A rising edge: the other inputs as ::ixthal::liberty::side_state holds them; a falling edge: every
+# other input low. A state without its others (constructed results) counts as the characteriser's.
+proc ::ixthal::xcheck::char_state {fn pin edge c} {
+    if {![dict exists $c others]} { return 1 }
+    set high {}
+    if {$edge eq "rise"} {
+        set high [lindex [::ixthal::liberty::side_state [dict get $fn inputs] [dict get $fn weights] [dict get $fn m] $pin] 1]
+    }
+    dict for {p v} [dict get $c others] {
+        if {$v != ($p in $high)} { return 0 }
+    }
+    return 1
+}
+
 proc ::ixthal::xcheck::judge {lib sim fn limits} {
     set items {}
     set problems {}
@@ -652,7 +667,14 @@ proc ::ixthal::xcheck::judge {lib sim fn limits} {
             foreach c [dict get $sim caps] {
                 if {[dict get $c pin] ne $pin || [dict get $c edge] ne $edge} continue
                 set sn [dict get $c state]
-                if {[dict get $c switch]} {
+                if {[dict get $c switch] && ![char_state $fn $pin $edge $c]} {
+                    # another switching state than the characteriser's (a rising edge of a cell with
+                    # three or more inputs): held to the range, as the non-switching states are
+                    set v [dict get $c caps]
+                    if {![llength $v]} { lappend problems "$pin $edge $sn: no capacitance measured"; continue }
+                    lappend items [list "$pin/${edge}:other-switching\[$sn\]-vs-${edge}_capacitance_range" \
+                        [_outside [expr {[tcl::mathop::+ {*}$v] / double([llength $v])}] $rlo $rhi] $srel]
+                } elseif {[dict get $c switch]} {
                     incr nsw
                     set v [dict get $c caps]
                     if {![llength $v]} { lappend problems "$pin $edge $sn: no capacitance measured"; continue }
@@ -891,7 +913,8 @@ proc ::ixthal::xcheck::simulate {fn netlist corners numbers base} {
             set k 0
             foreach st $sw {
                 lappend caps [dict create pin [dict get $st pin] edge [dict get $st edge] state [state_name $st] \
-                    switch 1 caps [dict get $rc $k] nslews [llength [dict get $numbers liberty slews_ns]]]
+                    switch 1 caps [dict get $rc $k] nslews [llength [dict get $numbers liberty slews_ns]] \
+                        others [dict get $st others]]
                 incr k
             }
             foreach st $states {
@@ -933,12 +956,13 @@ proc ::ixthal::xcheck::report_lines {corner res sim fn} {
     return $l
 }
 
-# Verdict lines of every corner. libs, sims: dict corner -> {lib DICT} / {sim DICT} or {error TEXT}.
-# Returns {ok lines report}.
-proc ::ixthal::xcheck::verdicts {corners fn libs sims limits} {
+# Verdict lines of every corner, subject <cell>/<corner> (cell: the given name, else the function's).
+# libs, sims: dict corner -> {lib DICT} / {sim DICT} or {error TEXT}. Returns {ok lines report}.
+proc ::ixthal::xcheck::verdicts {corners fn libs sims limits {cell {}}} {
     set lines {}
     set rep {}
     set ok 1
+    if {$cell eq {}} { set cell [dict get $fn name] }
     dict for {cn corner} $corners {
         if {[catch {
             foreach {d key} [list $libs lib $sims sim] {
@@ -948,13 +972,13 @@ proc ::ixthal::xcheck::verdicts {corners fn libs sims limits} {
             set sim [dict get $sims $cn sim]
             set res [judge [dict get $libs $cn lib] $sim $fn $limits]
             lappend rep {*}[report_lines $cn $res $sim $fn]
-            set line [gate_line $cn $res]
+            set line [gate_line $cell/$cn $res]
         } err]} {
-            set line "GATE liberty-xcheck $cn FAIL [string map {\n { }} $err]"
+            set line "GATE liberty-xcheck $cell/$cn FAIL [string map {\n { }} $err]"
             lappend rep $line
         }
         lappend lines $line
-        if {![string match "GATE liberty-xcheck $cn PASS *" $line]} { set ok 0 }
+        if {![string match "GATE liberty-xcheck $cell/$cn PASS *" $line]} { set ok 0 }
     }
     return [list $ok $lines $rep]
 }
@@ -992,7 +1016,7 @@ proc ::ixthal::xcheck::run {opts numbers} {
             }
         }
     }
-    lassign [verdicts $corners $fn $libs $sims $limits] ok lines rep
+    lassign [verdicts $corners $fn $libs $sims $limits [dict get $opts -cell]] ok lines rep
     if {[catch {
         file mkdir $out
         set f [open [file join $out report.txt] w]

@@ -517,7 +517,7 @@ test xc-5.1 {one corner failing while the others pass fails the verdict} -body {
     }
     lassign [::ixthal::xcheck::verdicts $corners $FN $libs $sims $LIM] ok lines
     list $ok [gates [join $lines \n]]
-} -result {0 {{liberty-xcheck tt PASS} {liberty-xcheck ss FAIL} {liberty-xcheck ff PASS}}}
+} -result {0 {{liberty-xcheck TH22/tt PASS} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff PASS}}}
 
 test xc-5.2 {a corner whose bench or Liberty failed, or has no result, is a FAIL naming the reason} -body {
     set corners [dict get $NUM corners]
@@ -608,19 +608,19 @@ test xc-6.1 {a missing Liberty fails every corner (nothing is simulated)} -body 
     file mkdir [file join $TMP nolib]
     lassign [run {signoff liberty_check.tcl} xcheck -lib [file join $TMP nolib] -netlist $NET -out [file join $TMP g61]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {does not exist} $out]]
-} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 test xc-6.2 {a missing netlist fails every corner} -body {
     lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist [file join $TMP none.spice] -out [file join $TMP g62]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {netlist \S+ does not exist} $out]]
-} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 test xc-6.3 {ngspice missing from PATH fails} -body {
     set p [wfile [file join $TMP n63.spice] ".subckt TH22 A B Z VDD VSS\nC1 A VSS 1f\n.ends\n"]
     lassign [run {signoff liberty_check.tcl} -env [list PATH $NOSPICE] xcheck -lib $LIB -netlist $p \
         -out [file join $TMP g63]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {ngspice is not on PATH} $out]]
-} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 test xc-6.4 {an ngspice that prints an unparsable result line fails} -body {
     set bin [file join $TMP fakebin]
@@ -630,7 +630,7 @@ test xc-6.4 {an ngspice that prints an unparsable result line fails} -body {
     lassign [run {signoff liberty_check.tcl} -env [list PATH $bin:$NOSPICE] xcheck -lib $LIB -netlist $p \
         -out [file join $TMP g64]] rc out
     list $rc [gates $out] [llength [regexp -all -inline {unparsed line} $out]]
-} -result {1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 test xc-6.5 {the removed -corners option is refused; a netlist with another port set fails every corner} -body {
     lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $NET -corners tt -out [file join $TMP g65]] rc1 out1
@@ -639,7 +639,7 @@ test xc-6.5 {the removed -corners option is refused; a netlist with another port
     lassign [run {signoff liberty_check.tcl} xcheck -lib $LIB -netlist $p -out [file join $TMP g65]] rc2 out2
     list $rc1 [string match "*FAIL*unknown option -corners*" $out1] $rc1b [string match "*FAIL*unknown option -corners*" $out1b] \
         $rc2 [gates $out2] [llength [regexp -all -inline {no port B} $out2]]
-} -result {1 1 1 1 1 {{liberty-xcheck tt FAIL} {liberty-xcheck ss FAIL} {liberty-xcheck ff FAIL}} 3}
+} -result {1 1 1 1 1 {{liberty-xcheck TH22/tt FAIL} {liberty-xcheck TH22/ss FAIL} {liberty-xcheck TH22/ff FAIL}} 3}
 
 # ---------------------------------------------------------------------------------------------
 # The real benches at tt on the extracted TH22 (about 4 s)
@@ -680,5 +680,15 @@ test xc-7.1 {real benches at tt: the committed Liberty passes; doubled capacitan
     }
     lappend r [expr {$sw ne $text}]
 } -result {committed PASS doubled FAIL swapped FAIL max FAIL 1}
+
+test xc-7.1 {three inputs: only the characteriser's switching state of a rising edge is held to the value and range ends; another is held to the widened range} -body {
+    set f3 [dict create name TH23 inputs {A B C} output Z m 2 weights {1 1 1}]
+    list [::ixthal::xcheck::char_state $f3 A rise [dict create others {B 0 C 1}]] \
+         [::ixthal::xcheck::char_state $f3 A rise [dict create others {B 1 C 0}]] \
+         [::ixthal::xcheck::char_state $f3 C rise [dict create others {A 0 B 1}]] \
+         [::ixthal::xcheck::char_state $f3 B fall [dict create others {A 0 C 0}]] \
+         [::ixthal::xcheck::char_state $f3 B fall [dict create others {A 1 C 0}]] \
+         [::ixthal::xcheck::char_state $f3 A rise [dict create]]
+} -result {1 0 1 1 0 1}
 
 cleanupTests

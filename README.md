@@ -8,8 +8,9 @@ ntap1 ring around the PMOS, routes it on Metal1 and Metal2, puts the pins on tra
 views a library needs: .mag, GDS, LEF, CDL, Verilog and Liberty. Every dimension comes from the kit's
 DRC rule values or from the template file. Each view is checked with the kit's own decks and tools.
 
-The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element)
-and FILL_1. The specification's other threshold cells (TH12, TH13, TH23, TH33, TH23W2, TH34W2, TH44)
+The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element),
+TH23, TH23S (TH23 with a single-sided Schmitt output stage and an enlarged feedback PMOS, `"stage":
+"schmitt"`, netlist/thgen.tcl) and FILL_1. The specification's other threshold cells (TH12, TH13, TH33, TH23W2, TH34W2, TH44)
 are built with their CDL, layout and LEF and pass the DRC, LVS, LEF and abutment-array gates; their
 Liberty, Verilog with delays, behaviour after extraction and datasheet page are not built yet. Everything
 not built is in the unmet list (`spec/unmet.tsv`, printed by CI).
@@ -103,7 +104,8 @@ To add a gate: add its job to `gates_list` (or `block_list`) and a row to `gate_
 | xor | Activ, GatPoly and Metal1 of each cell against every kit cell: no cell equals a kit cell |
 | lef | per cell: pins on their own metal and on tracks, OBS over the rest, SITE and SIZE, committed LEF equals regenerated |
 | pex, drive | characterised cells: Magic extraction with parasitic capacitance; in every input and held output state the internal node reaches exactly one rail |
-| behaviour | each characterised cell extracted, in ngspice at tt/ss/ff: rises only on a full DATA set, holds through partial release, falls only once every input is low; the same stimulus through the Verilog model in Icarus |
+| behaviour | each characterised cell extracted, in ngspice at tt/ss/ff: rises only on a full DATA set, holds through partial release, falls only once every input is low (each of the three judged on the samples that exercise it: one input alone from NULL, partial release, the fall at NULL); the same stimulus through the Verilog model in Icarus |
+| schmitt | each characterised cell with `"stage": "schmitt"` (TH23S), against the plain cell of the same function (TH23), both extracted, at tt/ss/ff: a DC sweep of the output stage's input down and up; the input-falling threshold lies at least `schmitt.min_fall_move_v` below the plain inverter's; the line gives both thresholds of both stages |
 | verilog | the Verilog models against the hysteresis equation; specify delays equal the Liberty's |
 | liberty, anchor | see char/: the committed Liberty against a regeneration; every input arc re-simulated off-grid at two points (tables, rise minus fall, timing_sense against the measured sense); OpenSTA reads each file; the characteriser against the kit's sg13g2_inv_1 tables |
 | liberty-xcheck | TH22's pin capacitances (rise, fall, their ranges and their order, rise minus fall) and leakage per state against independent ngspice benches (ramp charge and small-signal AC; DC operating points) at each corner |
@@ -215,7 +217,7 @@ rise_power and fall_power (7x1 on input transition, the kit's passive template) 
 switching while every other input is low and the output holds low, in a group with that `when` and a
 group without `when` holding the same tables, as the kit writes such a pin (sg13g2_nand2b_1 A_N).
 Values are energies per transition in pJ (1 pF times 1 V squared), as in the kit; the window's
-leakage (at most about 0.04 fJ: 1.6 nW, the largest leakage state at ss, for 24 ns) is not taken
+leakage (at most about 0.11 fJ: 4.2 nW, TH23S's largest leakage state at ss, for 27 ns) is not taken
 off. The characteriser measures the energies in the same runs as the delays (char/char.tcl); the
 liberty-power gate (`make liberty-power`, every figure in
 `build/char/<CELL>/power/report.txt`) measures them again with its own bench at one point off the
