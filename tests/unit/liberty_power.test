@@ -306,7 +306,7 @@ test lpower-3.5 {bench output: a missing measurement and an output that did not 
     foreach c [::ixthal::lpower::copies $fn] {
         set id [string tolower [lindex $c 0]]
         set arc [expr {[lindex $c 2] eq "arc"}]
-        append good "sl_$id = 8.0e-10\nqdd_$id = -2.0e-14\nqss_$id = 1.0e-14\nza_$id = 0.0\nzb_$id = [expr {$arc ? 1.2 : 0.0}]\nzc_$id = 0.0\nzx_$id = [expr {$arc ? 1.2 : 0.01}]\n"
+        append good "sl_$id = 8.0e-10\nqdd_$id = -2.0e-14\nqss_$id = 1.0e-14\nza_$id = 0.0\nzb_$id = [expr {$arc ? 1.2 : 0.0}]\nzc_$id = 0.0\nzx_$id = [expr {$arc ? 1.2 : 0.01}]\nzm_$id = 0.0\n"
     }
     set res [::ixthal::lpower::parse $good $fn $corner $pt]
     set r [list [format %.4g [dict get $res Ar energy]] [format %.4g [dict get $res Ar slew]]]
