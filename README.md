@@ -8,11 +8,15 @@ ntap1 ring around the PMOS, routes it on Metal1 and Metal2, puts the pins on tra
 views a library needs: .mag, GDS, LEF, CDL, Verilog and Liberty. Every dimension comes from the kit's
 DRC rule values or from the template file. Each view is checked with the kit's own decks and tools.
 
-The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element),
-TH23, TH23S (TH23 with a single-sided Schmitt output stage and an enlarged feedback PMOS, `"stage":
-"schmitt"`, netlist/thgen.tcl) and FILL_1. The specification's other threshold cells (TH12, TH13, TH33, TH23W2, TH34W2, TH44)
-are built with their CDL, layout and LEF and pass the DRC, LVS, LEF and abutment-array gates; their
-Liberty, Verilog with delays, behaviour after extraction and datasheet page are not built yet. Everything
+The cells are the entries of `netlist/cells.json`. Built with every view so far: TH22 (the C-element)
+and FILL_1. The specification's other cells in cells.json (INV_X1, TH12, TH13, TH23, TH23S, TH33,
+TH23W2, TH34W2, TH44) are built with their CDL, layout and LEF and pass the DRC, LVS, XOR, LEF and
+abutment-array gates. INV_X1 is a cell of kind `inverter`; TH23S is TH23 with a single-sided Schmitt
+output stage and an enlarged feedback PMOS (`"stage": "schmitt"`, netlist/thgen.tcl and the sizing
+entry `schmitt`). None of them is characterised yet (`"characterise": true` is set on TH22 only): with
+TH12, INV_X1, TH23 or TH23S characterised, some of their Liberty gates or the block's cross-check
+failed (the unmet list gives the figures), so their Liberty, Verilog with delays, behaviour after
+extraction, Schmitt-stage check and datasheet page do not run in CI. Everything
 not built is in the unmet list (`spec/unmet.tsv`, printed by CI).
 
 ## The two commands
@@ -154,51 +158,30 @@ made them. A report gives the cell's LEF size, its width in sites and the lower 
 time of the whole `make` (timed by the runner), then that run's verdicts on the cell. The generated
 cases leave their run folders in `build/cases/<ID>/` (layout, CDL, `drc/`, `lvs/`, `synth.log`); gate
 outputs are in `build/tests/<gate>.out`. Figures quoted on this page come from
-`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 0ac4e33 on this project's
-8-core machine (the committed reports are that run's): it took 11.7 minutes (the specification's
-limit is 60), printed `1406 passed, 0 failed`, all 17 planted faults CAUGHT for their reasons, the
-generated cases 40/40 clean, and 70 rows on the unmet list; its `make snapshot && make all` took 75 s.
+`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit c3bf746 on this project's
+8-core machine (the committed reports are that run's): it took 18.6 minutes (the specification's
+limit is 60), printed `1503 passed, 0 failed`, all 17 planted faults CAUGHT for their reasons, the
+generated cases 40/40 clean, and 72 rows on the unmet list; its `make snapshot && make all` took 127 s.
 An earlier commit, ace30f2 (before issue 6 added the Liberty power, entry checks and faults), held to
 two cores (`taskset -c 0,1`, so `nproc` gives 2) on a clean clone took 31.5 minutes and printed
 `1265 passed, 0 failed` (other work ran on the machine's other cores then); the two-core time of the
 current commit was not measured.
 
-Cell widths from the run at 0ac4e33 (sites of 0.48 um; lower bound from the rule table as described
+Cell widths from the run at c3bf746 (sites of 0.48 um; lower bound from the rule table as described
 under Design notes; synthesis time of the Magic run in that run's parallel `make`):
 
 | cell | width | lower bound | synthesis |
 |---|---|---|---|
-| TH12 | 6 | 6 | 0.9 s |
-| TH13 | 7 | 7 | 1.3 s |
-| TH22 | 10 | 10 | 2.0 s |
-| TH23 | 14 | 14 | 3.9 s |
-| TH23W2 | 12 | 12 | 2.1 s |
-| TH33 | 11 | 11 | 2.1 s |
-| TH34W2 | 22 | 17 | 56.8 s |
-| TH44 | 14 | 14 | 4.3 s |
-
-## Datasheet
-
-`make` writes one page per characterised cell, `cells/<CELL>/<CELL>.datasheet.md` (committed; views/datasheet.tcl,
-after the Liberty stage). It holds the cell's function or statetable as the Liberty writes it; a link to the
-layout picture; area, cell leakage (with the least and greatest state), each input's rise and fall
-capacitance; and cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power (least to
-greatest over the input arcs) at three table points (`spec/numbers.json` `datasheet.points`, slew and load
-on the table index) at tt, ss and ff, each beside the kit cell's figure at the same point from the kit's
-Liberty (typ, slow, fast: the corners of `anchor.corners` with the same models) and the ratio of the cell's
-greatest to the kit's. The page says that the kit's typ is at 25 C where our tt is at 27 C.
-
-The kit cell is one of `datasheet.kit_cells` (sg13g2_inv_1, sg13g2_or2_1, sg13g2_and4_1, the specification's
-S6.DATASHEET list): the one with the cell's function (same inputs in pin order, same truth table), else the
-nearest by this rule: among those of the same sense (positive or negative unate; for a statetable, its set
-condition, next state H), the one whose output is high on the nearest share of its input vectors (an AND of
-n inputs is high on 1 of 2^n, an OR on 2^n-1 of 2^n), the first listed on a tie. A threshold gate whose
-threshold is its input count (TH22: 1 of 4) is set beside sg13g2_and4_1; TH23 (4 of 8) would be set beside
-sg13g2_or2_1 (3 of 4).
-
-The picture, `build/<CELL>/<CELL>.png`, is build output and not committed: KLayout in batch
-(`klayout -b -r views/datasheet_png.py`) renders `build/<CELL>/<CELL>.gds` with the kit's layer colours,
-the cell's bounding box at `datasheet.png_width_px` pixels wide. The page links it by that path.
+| INV_X1 | 4 | 4 | 0.9 s |
+| TH12 | 6 | 6 | 1.3 s |
+| TH13 | 7 | 7 | 1.5 s |
+| TH22 | 10 | 10 | 2.5 s |
+| TH23 | 14 | 14 | 4.3 s |
+| TH23S | 20 | 20 | 4.9 s |
+| TH23W2 | 12 | 12 | 2.0 s |
+| TH33 | 11 | 11 | 1.7 s |
+| TH34W2 | 22 | 17 | 75.4 s |
+| TH44 | 14 | 14 | 3.0 s |
 
 ## Power
 
@@ -217,7 +200,8 @@ rise_power and fall_power (7x1 on input transition, the kit's passive template) 
 switching while every other input is low and the output holds low, in a group with that `when` and a
 group without `when` holding the same tables, as the kit writes such a pin (sg13g2_nand2b_1 A_N).
 Values are energies per transition in pJ (1 pF times 1 V squared), as in the kit; the window's
-leakage (at most about 0.11 fJ: 4.2 nW, TH23S's largest leakage state at ss, for 27 ns) is not taken
+leakage (at most about 0.11 fJ: 4.2 nW, TH23S's largest leakage state at ss, for 27 ns, measured with
+TH23S characterised while building issue 7) is not taken
 off. The characteriser measures the energies in the same runs as the delays (char/char.tcl); the
 liberty-power gate (`make liberty-power`, every figure in
 `build/char/<CELL>/power/report.txt`) measures them again with its own bench at one point off the
@@ -227,7 +211,7 @@ rise_power and fall_power lie within a few per cent of each other (TH22: 0.45 to
 point), so swapped tables show only in the difference. In the CI run at 0ac4e33
 (`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone) the worst figure of each corner was a
 rise minus fall: 3.31 % (0.128 fJ) at tt, 4.73 % (0.136 fJ) at ss and 10 % (0.172 fJ, inside the
-0.4 fJ) at ff. A
+0.4 fJ) at ff (before the characteriser's driver and window changed while building issue 7). A
 halved table shows on every arc's figures (13 to 27 fJ), on the input pins' fall_power (1.5 to
 3.5 fJ) and on A's rise_power at tt and ff, not on the input pins' rise_power of -0.49 to -0.93 fJ
 (B at tt and ff, A and B at ss: half of it is below the 1 fJ floor and the 0.4 fJ on the
