@@ -208,10 +208,10 @@ liberty-power gate (`make liberty-power`, every figure in
 grid per corner (input slew between the grid slews 0.6408 and 1.263 ns, load 0.0519 pF), and judges
 each figure (5 % or 1 fJ) and each rise minus fall (5 % or 0.4 fJ): in this convention an arc's
 rise_power and fall_power lie within a few per cent of each other (TH22: 0.45 to 1.7 fJ apart at that
-point), so swapped tables show only in the difference. In the CI run at 0ac4e33
-(`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone) the worst figure of each corner was a
-rise minus fall: 3.31 % (0.128 fJ) at tt, 4.73 % (0.136 fJ) at ss and 10 % (0.172 fJ, inside the
-0.4 fJ) at ff (before the characteriser's driver and window changed while building issue 7). A
+point), so swapped tables show only in the difference. In the CI run at c3bf746
+(`env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone) the worst figure of each corner was
+1.39 % (0.254 fJ, B->Z fall_power) at tt, 1.89 % (0.267 fJ, B->Z fall_power) at ss and 9.85 %
+(0.169 fJ, B->Z rise minus fall, inside the 0.4 fJ) at ff. A
 halved table shows on every arc's figures (13 to 27 fJ), on the input pins' fall_power (1.5 to
 3.5 fJ) and on A's rise_power at tt and ff, not on the input pins' rise_power of -0.49 to -0.93 fJ
 (B at tt and ff, A and B at ss: half of it is below the 1 fJ floor and the 0.4 fJ on the
