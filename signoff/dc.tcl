@@ -18,29 +18,11 @@
 # Prints GATE dc CELL PASS|FAIL <figure> and exits 0 only on PASS. A missing layout, a missing tool,
 # a Magic run that stops early or an .ext file it did not write is a FAIL.
 #
-# This file is both the driver (tclsh) and the Magic batch script (the branch below, run with
-# IXTHAL_DC_INSIDE set).
+# Magic runs a batch script that signoff/magic_extract.tcl writes into the run folder.
 
-if {[info exists ::env(IXTHAL_DC_INSIDE)]} {
-    # ------------------------------------------------------------ inside Magic
-    set status ok
-    if {[catch {
-        addpath [file dirname $::env(IXTHAL_DC_MAG)]
-        load [file rootname $::env(IXTHAL_DC_MAG)] -silent
-        if {[cellname list self] ne $::env(IXTHAL_DC_CELL)} { error "loaded cell is '[cellname list self]', not $::env(IXTHAL_DC_CELL)" }
-        select top cell
-        extract path $::env(IXTHAL_DC_DIR)
-        extract style ngspice()
-        extract all
-    } err]} {
-        set status "error: $err"
-    }
-    puts "IXTHAL_DC_STATUS $status"
-    quit -noprompt
-}
+source [file join [file dirname [file normalize [info script]]] magic_extract.tcl]
 
 namespace eval ::ixthal::dc {
-    variable self [file normalize [info script]]
     # the rails of every cell (the template's rail labels; the CDL's ports of a fill cell)
     variable rails {VDD VSS}
     # line kinds of Magic 8.3's .ext format; "use", "device" and "fet" are read and judged below
@@ -135,27 +117,10 @@ proc ::ixthal::dc::run {cell mag dir} {
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     if {![file readable $rc]} { error "kit magicrc $rc is missing" }
     if {![file readable $mag]} { error "layout $mag is missing" }
-    set magic [auto_execok magic]
-    if {$magic eq {}} { error "magic not found on PATH" }
     set dir [file normalize $dir]
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *.ext magic.log] { file delete $f }
-    set ::env(PDK) ihp-sg13g2
-    set ::env(IXTHAL_DC_INSIDE) 1
-    set ::env(IXTHAL_DC_CELL) $cell
-    set ::env(IXTHAL_DC_MAG) [file normalize $mag]
-    set ::env(IXTHAL_DC_DIR) $dir
-    set cwd [pwd]
-    cd $dir
-    variable self
-    set st [catch {exec {*}$magic -dnull -noconsole -rcfile $rc $self </dev/null >& magic.log} msg]
-    cd $cwd
-    unset ::env(IXTHAL_DC_INSIDE)
-    set log [readfile [file join $dir magic.log] "Magic log"]
-    if {![regexp {IXTHAL_DC_STATUS ([^\n]*)} $log -> status]} {
-        error "Magic stopped before the extraction finished (see [file join $dir magic.log])[expr {$st ? ": $msg" : ""}]"
-    }
-    if {$status ne "ok"} { error "Magic: $status" }
+    ::ixthal::mx::extract $cell $mag $dir $rc {}
     set ext [file join $dir $cell.ext]
     lassign [judge [readfile $ext "extracted netlist"]] ok fig
     return [list $ok "$fig (Magic extraction of [file tail $mag])"]

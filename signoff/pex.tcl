@@ -9,11 +9,10 @@
 # form the kit's ngspice model library takes: cornerMOSlv.lib defines them as subcircuits) and every
 # extracted capacitance (cthresh 0).
 #
-# This file is both the driver (run by tclsh) and the Magic batch script: the driver checks its inputs,
-# runs
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc signoff/pex.tcl
-# with IXTHAL_PEX_* set in the environment (Magic then runs the branch at the end of this file:
-# extract style ngspice(), extract all, ext2spice cthresh 0, hierarchy off, subcircuit top on),
+# The driver checks its inputs, runs Magic with the kit's rc file on the batch script that
+# signoff/magic_extract.tcl writes into the run folder (the cell, layout and folder written into it
+# as values; extract style ngspice(), extract all, then ext2spice cthresh 0, hierarchy off,
+# subcircuit top on),
 # and then checks and rewrites Magic's netlist:
 #   - it parses (signoff/behav_lib.tcl spice_parse: any line it cannot read fails the step);
 #   - its ports are exactly the CDL's ports (a floating substrate or well shows up as an extra port);
@@ -23,37 +22,11 @@
 #   - the .subckt line is rewritten in the CDL's port order.
 # Prints GATE pex CELL PASS|FAIL <figure> and exits 0 only on PASS.
 
-if {[info exists ::env(IXTHAL_PEX_INSIDE)]} {
-    # ------------------------------------------------------------ inside Magic
-    set cell $::env(IXTHAL_PEX_CELL)
-    set mag $::env(IXTHAL_PEX_MAG)
-    set dir $::env(IXTHAL_PEX_DIR)
-    set status ok
-    if {[catch {
-        addpath [file dirname $mag]
-        load [file rootname $mag] -silent
-        if {[cellname list self] ne $cell} { error "loaded cell is '[cellname list self]', not $cell" }
-        select top cell
-        extract path $dir
-        extract style ngspice()
-        extract all
-        ext2spice format ngspice
-        ext2spice cthresh 0
-        ext2spice hierarchy off
-        ext2spice subcircuit top on
-        ext2spice -p $dir -o [file join $dir $cell.magic.spice]
-    } err]} {
-        set status "error: $err"
-    }
-    puts "IXTHAL_PEX_STATUS $status"
-    quit -noprompt
-}
-
 # ---------------------------------------------------------------- driver (tclsh)
 source [file join [file dirname [file normalize [info script]]] behav_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] magic_extract.tcl]
 
 namespace eval ::ixthal::pex {
-    variable self [file normalize [info script]]
 }
 
 # Ports of the CDL's .SUBCKT CELL line (continuation lines joined).
@@ -126,23 +99,13 @@ proc ::ixthal::pex::run {cell mag cdl dir} {
     if {![file readable $rc]} { error "kit magicrc $rc is missing" }
     if {![file readable $mag]} { error "layout $mag is missing" }
     set cdlports [cdl_ports $cdl $cell]
-    set magic [auto_execok magic]
-    if {$magic eq {}} { error "magic not found on PATH" }
-    set ::env(IXTHAL_PEX_INSIDE) 1
-    set ::env(IXTHAL_PEX_CELL) $cell
-    set ::env(IXTHAL_PEX_MAG) [file normalize $mag]
-    set ::env(IXTHAL_PEX_DIR) $dir
-    set cwd [pwd]
-    cd $dir
-    variable self
-    set st [catch {exec {*}$magic -dnull -noconsole -rcfile $rc $self </dev/null >& magic.log} msg]
-    cd $cwd
-    unset ::env(IXTHAL_PEX_INSIDE)
-    set log [::ixthal::bv::readfile [file join $dir magic.log] "Magic log"]
-    if {![regexp {IXTHAL_PEX_STATUS ([^\n]*)} $log -> status]} {
-        error "Magic stopped before the extraction finished (see [file join $dir magic.log])[expr {$st ? ": $msg" : ""}]"
-    }
-    if {$status ne "ok"} { error "Magic: $status" }
+    ::ixthal::mx::extract $cell $mag $dir $rc {
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice -p $dir -o [file join $dir $cell.magic.spice]
+}
     set raw [file join $dir $cell.magic.spice]
     set text [::ixthal::bv::readfile $raw "Magic netlist"]
     lassign [finish $text $cell $cdlports $raw] out fig
